@@ -1,0 +1,271 @@
+direct-run reference, @cell at @corner, @pair
+.lib "@models" @section
+.include "@netlist"
+.temp @temperature
+.options method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-17
+
+.param x=0 first=0 before=0 after=0 sign=-1 ramp=1n fraction=0.5
+.param tc=@tc tearly=@tearly quick=@quick
+
+@supplies
+vclock @clock 0 pwl(@clockwave)
+vdata @data 0 pwl(0 {first} {tearly} {first} {tearly+quick} {before}
++ {tc+sign*x-fraction*ramp} {before} {tc+sign*x-fraction*ramp+ramp} {after})
+xcell @ports @cell
+cload @output 0 @load
+
+.control
+set num_threads=1
+set numdgt=12
+
+* curve 0 is the setup curve, curve 1 its hold partner
+compose firsts values @firsts
+compose befores values @befores
+compose afters values @afters
+compose signs values (-1) (1)
+compose ramps values @ramps
+compose fractions values @fractions
+compose fars values @fars
+compose fails values @fails
+compose dthresholds values @dthresholds
+compose qtargets values @qtargets
+compose qstores values @qstores
+compose singles values (0) (1)
+
+let swing = @swing
+let qthreshold = @qthreshold
+let cthreshold = @cthreshold
+let tc = @tc
+let tcs = @tcs
+let tce = @tce
+let settle = @settle
+let step = @step
+let width = @width
+let limit = @limit
+let relax = @relax
+let pushout = @pushout
+
+* every state vector lives in the const plot, so let updates it after each tran
+let curve = 0
+let phase = 0
+let count = 0
+let x = 0
+let lo = 0
+let hi = 0
+let far = 0
+let fail = 0
+let tinf = 0
+let ok = 0
+let okback = 0
+let okback2 = 0
+let tcq = 0
+let tcqback = 0
+let tcqback2 = 0
+let running = 0
+let tmove = 0
+let tstop = 0
+let tclk = -1
+let tdat = -1
+let tout = -1
+let second = -1
+let qstore = -1
+let qend = -1
+let tlast = -1
+let clockcross = -1
+let datacross = -1
+let outcross = -1
+let secondcross = -1
+let stored = -1
+let sgn = 0
+let rmp = 0
+let frc = 0
+let dthreshold = 0
+let qtarget = 0
+let qstored = 0
+let single = 0
+let level = 0
+let value = 0
+let tsetup = 0
+let tpcq = 0
+let three = 0
+let slope = 0
+let slopeback = 0
+let slopegood = 0
+
+while curve < 2
+  let value = firsts[curve]
+  alterparam first = $&value
+  let value = befores[curve]
+  alterparam before = $&value
+  let value = afters[curve]
+  alterparam after = $&value
+  let sgn = signs[curve]
+  alterparam sign = $&sgn
+  let rmp = ramps[curve]
+  alterparam ramp = $&rmp
+  let frc = fractions[curve]
+  alterparam fraction = $&frc
+  let far = fars[curve]
+  let fail = fails[curve]
+  let dthreshold = dthresholds[curve]
+  let qtarget = qtargets[curve]
+  let qstored = qstores[curve]
+  let single = singles[curve]
+
+  echo "curve $&curve begin"
+  let phase = 0
+  let count = 0
+  let x = far
+  let lo = fail
+  let hi = far
+  let okback = 0
+  let okback2 = 0
+  let running = 1
+  while running > 0
+    if count >= limit
+      echo "abort the count of $&count transients is spent"
+      break
+    end
+
+    * window
+    let tmove = tc + sgn*x
+    let tstop = tmove - frc*rmp + rmp
+    if tstop < tce
+      let tstop = tce
+    end
+    let tstop = tstop + settle
+    alterparam x = $&x
+    reset
+    tran 1p $&tstop 0 @largest
+
+    * measures
+    let tclk = -1
+    let tdat = -1
+    let tout = -1
+    let second = -1
+    let qstore = -1
+    let qend = -1
+    let tlast = -1
+    meas tran tclk when v(@clock)=$&cthreshold rise=2
+    meas tran tdat when v(@data)=$&dthreshold cross=last
+    meas tran tout when v(@output)=$&qthreshold cross=last from=$&tcs
+    meas tran second when v(@output)=$&qthreshold cross=2 from=$&tcs
+    meas tran qstore find v(@output) at=$&tcs
+    let qend = v(@output)[length(v(@output))-1]
+    let tlast = time[length(time)-1]
+    let clockcross = tclk
+    let datacross = tdat
+    let outcross = tout
+    let secondcross = second
+    let stored = qstore
+    let count = count + 1
+
+    * capture
+    let ok = 0
+    if abs(qend - qtarget) < 0.1*swing
+      let ok = 1
+    end
+    if (single > 0) & (secondcross > 0)
+      let ok = 0
+    end
+    let tcq = outcross - clockcross
+    echo "sample"
+    print curve phase x clockcross datacross outcross secondcross stored qend tlast tstop ok
+    destroy all
+
+    if tlast < tstop - 1e-12
+      echo "abort the transient stopped at $&tlast"
+      break
+    end
+    if (clockcross < 0) | (datacross < 0)
+      echo "abort the clock or data crossing was not measured"
+      break
+    end
+    if abs(stored - qstored) > 0.1*swing
+      echo "abort the storing edge left the output at $&stored"
+      break
+    end
+
+    * search
+    if phase = 0
+      if ok = 0
+        echo "abort the far sample does not capture"
+        break
+      end
+      let tinf = tcq
+      if curve = 0
+        let tsetup = tcq
+      end
+      let level = relax*tinf
+      if tpcq > 0
+        let level = pushout*tsetup
+        if tpcq < level
+          let level = tpcq
+        end
+      end
+      let phase = 1
+      let x = fail
+    else
+      if phase = 1
+        if ok > 0
+          echo "abort the failing end captures"
+          break
+        end
+        let phase = 2
+        let x = (lo + hi)/2
+      else
+        if phase = 2
+          if ok > 0
+            let hi = x
+          else
+            let lo = x
+          end
+          let x = (lo + hi)/2
+          if hi - lo <= width
+            echo "dense from lo"
+            print lo
+            let phase = 3
+            let x = lo + step
+            let okback = 0
+            let okback2 = 0
+            let slopegood = 0
+          end
+        else
+          let three = (ok gt 0) & (okback gt 0) & (okback2 gt 0)
+          if three
+            let slope = (tcq - tcqback2)/(2*step)
+            if (curve = 0) & (tpcq = 0) & (slopegood > 0) & (slopeback < -1) & (slope >= -1)
+              let tpcq = tcqback2 + (tcqback - tcqback2)*(-1 - slopeback)/(slope - slopeback)
+            end
+            let slopeback = slope
+            let slopegood = 1
+          else
+            let slopegood = 0
+          end
+
+          * setup stops once relaxed with the slope above -1, hold once three samples lie under tpcq and the push-out level
+          if (curve = 0) & three & (tcq <= relax*tinf) & (tcq - tcqback2 >= -2*step)
+            let running = 0
+          end
+          if (curve = 1) & three & (tcqback2 <= level)
+            let running = 0
+          end
+          let okback2 = okback
+          let tcqback2 = tcqback
+          let okback = ok
+          let tcqback = tcq
+          let x = x + step
+          if (running > 0) & (x > far)
+            echo "abort the dense sweep reached the far end without relaxing"
+            break
+          end
+        end
+      end
+    end
+  end
+  echo "curve $&curve end"
+  let curve = curve + 1
+end
+echo "run end"
+.endc
+.end

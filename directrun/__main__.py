@@ -1,0 +1,3 @@
+from directrun.cli import main
+
+raise SystemExit(main())

@@ -1,0 +1,263 @@
+import gzip
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+
+constraint_types = ("setup_rising", "hold_rising", "setup_falling", "hold_falling")
+constraint_names = ("rise_constraint", "fall_constraint")
+
+
+class LibertyError(Exception):
+    pass
+
+
+def text(value):
+    return str(getattr(value, "value", value))
+
+
+def read_text(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{path}: no such Liberty file")
+    try:
+        if path.suffix == ".gz":
+            return gzip.open(path, "rt").read()
+        return path.read_text()
+    except (OSError, UnicodeDecodeError, EOFError) as error:
+        raise LibertyError(f"{path}: cannot read ({error})") from error
+
+
+def parse(path):
+    source = read_text(path)
+    if not source.strip():
+        raise LibertyError(f"{path}: empty file")
+    try:
+        return parse_liberty(source)
+    except Exception as error:
+        first = str(error).strip().splitlines()
+        raise LibertyError(f"{path}: not valid Liberty ({first[0] if first else type(error).__name__})") from error
+
+
+def seconds(unit):
+    match = re.fullmatch(r"\s*([0-9.]+)\s*(fs|ps|ns|us|ms|s)\s*", text(unit))
+    if not match:
+        raise LibertyError(f"time unit {text(unit)!r} not understood")
+    scale = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ms": 1e-3, "s": 1.0}
+    return float(match.group(1)) * scale[match.group(2)]
+
+
+def farads(unit):
+    if not isinstance(unit, list) or len(unit) != 2:
+        raise LibertyError(f"capacitive_load_unit {unit!r} not understood")
+    scale = {"ff": 1e-15, "pf": 1e-12, "nf": 1e-9}
+    name = text(unit[1]).lower()
+    if name not in scale:
+        raise LibertyError(f"capacitive_load_unit {unit!r} not understood")
+    return float(unit[0]) * scale[name]
+
+
+@dataclass
+class Header:
+    time_unit: float
+    derate: float
+    input_threshold: dict
+    output_threshold: dict
+    slew_lower: dict
+    slew_upper: dict
+
+    def ramp(self, slew, edge):
+        return slew * self.time_unit * self.derate * 100.0 / (self.slew_upper[edge] - self.slew_lower[edge])
+
+
+def header(library):
+    if library.group_name != "library":
+        raise LibertyError("no library group, so no header")
+
+    def number(name):
+        value = library[name]
+        if value is None:
+            raise LibertyError(f"library attribute {name} is missing")
+        return float(value)
+
+    derate = library["slew_derate_from_library"]
+    return Header(
+        time_unit=seconds(library["time_unit"]) if library["time_unit"] is not None else 1e-9,
+        derate=1.0 if derate is None else float(derate),
+        input_threshold={edge: number(f"input_threshold_pct_{edge}") for edge in ("rise", "fall")},
+        output_threshold={edge: number(f"output_threshold_pct_{edge}") for edge in ("rise", "fall")},
+        slew_lower={edge: number(f"slew_lower_threshold_pct_{edge}") for edge in ("rise", "fall")},
+        slew_upper={edge: number(f"slew_upper_threshold_pct_{edge}") for edge in ("rise", "fall")},
+    )
+
+
+@dataclass
+class Table:
+    pin: str
+    related_pin: str
+    timing_type: str
+    constraint: str
+    related_index: np.ndarray
+    constrained_index: np.ndarray
+    values: np.ndarray
+
+    @property
+    def name(self):
+        return f"{self.timing_type}/{self.constraint}"
+
+    @property
+    def label(self):
+        return f"{self.pin}/{self.related_pin}/{self.timing_type}/{self.constraint}"
+
+
+def find_cell(root, cell):
+    if root.group_name == "cell":
+        if cell and text(root.args[0]) != cell:
+            raise LibertyError(f"the file holds cell {text(root.args[0])}, not {cell}")
+        return root
+    cells = root.get_groups("cell")
+    if cell is None:
+        if len(cells) != 1:
+            raise LibertyError(f"{len(cells)} cells in the library; name one")
+        return cells[0]
+    for group in cells:
+        if text(group.args[0]) == cell:
+            return group
+    raise LibertyError(f"cell {cell} not in the library")
+
+
+def templates(root):
+    if root.group_name != "library":
+        return {}
+    return {text(group.args[0]): group for group in root.get_groups("lu_table_template")}
+
+
+def axes(group, template):
+    first = group.get_array("index_1")
+    second = group.get_array("index_2")
+    if first.size == 0 or second.size == 0:
+        raise LibertyError(f"{group.group_name} lacks index_1 or index_2")
+    values = group.get_array("values")
+    first, second = first.ravel(), second.ravel()
+    if values.shape != (first.size, second.size):
+        raise LibertyError(f"{group.group_name}: values are {values.shape}, axes {first.size} x {second.size}")
+    if template is not None and text(template["variable_1"]) == "constrained_pin_transition":
+        return second, first, values.T
+    return first, second, values
+
+
+def constraint_tables(root, cell):
+    library_templates = templates(root)
+    tables = []
+    for pin in find_cell(root, cell).get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            timing_type = text(timing["timing_type"]) if timing["timing_type"] is not None else ""
+            if timing_type not in constraint_types:
+                continue
+            for group in timing.groups:
+                if group.group_name not in constraint_names:
+                    continue
+                template = library_templates.get(text(group.args[0])) if group.args else None
+                related, constrained, values = axes(group, template)
+                tables.append(Table(
+                    pin=text(pin.args[0]),
+                    related_pin=text(timing["related_pin"]),
+                    timing_type=timing_type,
+                    constraint=group.group_name,
+                    related_index=np.asarray(related, dtype=float),
+                    constrained_index=np.asarray(constrained, dtype=float),
+                    values=np.asarray(values, dtype=float),
+                ))
+    return tables
+
+
+@dataclass
+class Electrical:
+    supplies: dict
+    power: float
+    ground: float
+    output: str
+    load: float
+    temperature: float
+
+
+def electrical(root, cell_name, related_pin, corner):
+    cell = find_cell(root, cell_name)
+    voltage_map = {}
+    for attribute in root.attributes:
+        if attribute.name == "voltage_map":
+            voltage_map[text(attribute.value[0])] = float(attribute.value[1])
+
+    supplies = {}
+    power = ground = None
+    for pin in cell.get_groups("pg_pin"):
+        name = text(pin.args[0])
+        voltage_name = text(pin["voltage_name"]) if pin["voltage_name"] is not None else name
+        if voltage_name not in voltage_map:
+            raise LibertyError(f"pg_pin {name}: voltage {voltage_name} is not in the voltage_map")
+        supplies[name] = voltage_map[voltage_name]
+        kind = text(pin["pg_type"]) if pin["pg_type"] is not None else ""
+        if kind == "primary_power":
+            power = supplies[name]
+        elif kind == "primary_ground":
+            ground = supplies[name]
+    if power is None or ground is None:
+        raise LibertyError(f"cell {cell_name} has no primary_power and primary_ground pg_pin")
+
+    states = [text(group.args[0]) for group in cell.get_groups("ff")]
+    if not states:
+        raise LibertyError(f"cell {cell_name} has no ff group")
+    outputs = [pin for pin in cell.get_groups("pin")
+               if pin["direction"] is not None and text(pin["direction"]) == "output"
+               and pin["function"] is not None and text(pin["function"]).strip() == states[0]]
+    if not outputs:
+        raise LibertyError(f"cell {cell_name} has no output pin whose function is {states[0]}")
+    output = outputs[0]
+
+    load = None
+    library_templates = templates(root)
+    for timing in output.get_groups("timing"):
+        if timing["related_pin"] is None or text(timing["related_pin"]) != related_pin:
+            continue
+        for group in timing.groups:
+            if group.group_name != "cell_rise":
+                continue
+            template = library_templates.get(text(group.args[0])) if group.args else None
+            axis = "index_2"
+            if template is not None and text(template["variable_1"]) == "total_output_net_capacitance":
+                axis = "index_1"
+            index = group.get_array(axis).ravel()
+            if index.size:
+                load = float(index[0])
+        if load is not None:
+            break
+    if load is None:
+        raise LibertyError(f"no cell_rise table from {related_pin} on {text(output.args[0])}, so no load")
+
+    operating = None
+    for group in root.get_groups("operating_conditions"):
+        if text(group.args[0]) == corner:
+            operating = group
+    if operating is None and root["default_operating_conditions"] is not None:
+        name = text(root["default_operating_conditions"])
+        for group in root.get_groups("operating_conditions"):
+            if text(group.args[0]) == name:
+                operating = group
+    if operating is not None and operating["temperature"] is not None:
+        temperature = float(operating["temperature"])
+    elif root["nom_temperature"] is not None:
+        temperature = float(root["nom_temperature"])
+    else:
+        raise LibertyError("no operating temperature in the library")
+
+    unit = root["capacitive_load_unit"]
+    return Electrical(
+        supplies=supplies,
+        power=power,
+        ground=ground,
+        output=text(output.args[0]),
+        load=load * farads(unit if unit is not None else [1.0, "pf"]),
+        temperature=temperature,
+    )

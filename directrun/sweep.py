@@ -1,0 +1,366 @@
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from directrun import figures
+
+deck_file = Path(__file__).resolve().parent.parent / "decks" / "direct.sp"
+
+# timeline of one transient, seconds
+lead = 50e-12
+quick = 100e-12
+gap = 300e-12
+margin = 700e-12
+late = 300e-12
+settle = 1.2e-9
+
+# search
+step = 1e-12
+width = 4 * step
+relax = 1.01
+limit = 200
+
+# a largest step of exactly 1 ps makes ngspice-45 stop with "timestep too small" at some
+# PWL corners, so the step limit sits just above it
+largest = 1.01e-12
+
+fatal = re.compile(r"timestep too small|singular matrix|error on line|could not find|unknown subckt"
+                   r"|fatal|no such vector|cannot open|not found|aborted", re.IGNORECASE)
+
+
+class DeckTemplate(Template):
+    delimiter = "@"
+
+
+class NetlistError(Exception):
+    pass
+
+
+def subcircuit(path, cell):
+    lines = Path(path).read_text().splitlines()
+    start = None
+    for number, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            start = number
+            break
+    if start is None:
+        raise NetlistError(f"{path}: no .subckt {cell}")
+    block = []
+    for line in lines[start:]:
+        block.append(line)
+        if line.split() and line.split()[0].lower() == ".ends":
+            break
+    else:
+        raise NetlistError(f"{path}: .subckt {cell} has no .ends")
+    header = block[0].split()[2:]
+    for line in block[1:]:
+        if not line.startswith("+"):
+            break
+        header += line[1:].split()
+    ports = [word for word in header if "=" not in word]
+    return "\n".join(block) + "\n", ports
+
+
+@dataclass
+class Case:
+    name: str
+    first: str
+    before: str
+    after: str
+    d_edge: str
+
+
+cases = {
+    "rise": (Case("setup_rise", "low", "low", "high", "rise"), Case("hold_fall", "low", "high", "low", "fall")),
+    "fall": (Case("setup_fall", "high", "high", "low", "fall"), Case("hold_rise", "high", "low", "high", "rise")),
+}
+
+
+@dataclass
+class Job:
+    name: str
+    folder: str
+    cell: str
+    corner: str
+    models: str
+    section: str
+    netlist: str
+    temperature: float
+    supplies: dict
+    power: float
+    ground: float
+    related_pin: str
+    pin: str
+    output: str
+    load: float
+    related_slew: float
+    constrained_slew: float
+    q_edge: str
+    clock_ramp: float
+    data_ramps: dict
+    input_threshold: dict
+    output_threshold: dict
+
+
+@dataclass
+class Curve:
+    case: str
+    samples: list = field(default_factory=list)
+    lo: float = None
+    abort: str = None
+    ended: bool = False
+
+
+def fraction(edge, percent):
+    return percent / 100 if edge == "rise" else 1 - percent / 100
+
+
+def number(value):
+    return f"{value:.12g}"
+
+
+def values_of(numbers):
+    # compose reads "-1 -2" as one difference, so every value is bracketed
+    return " ".join(f"({number(value)})" for value in numbers)
+
+
+def render(job):
+    _, ports = subcircuit(job.netlist, job.cell)
+    swing = job.power - job.ground
+    level = {"low": job.ground, "high": job.power}
+    pair = cases[job.q_edge]
+    ramps = [job.data_ramps[case.d_edge] for case in pair]
+    fractions = [fraction(case.d_edge, job.input_threshold[case.d_edge]) for case in pair]
+
+    tearly = lead + quick + gap
+    early = tearly + quick + 10e-12
+    tfall = tearly + quick + 100e-12
+    tcs = early + max(ramps) + margin
+    tce = tcs + job.clock_ramp
+    tc = tcs + job.clock_ramp * job.input_threshold["rise"] / 100
+    latest = tce + late
+
+    fars = [tc - (early + fractions[0] * ramps[0]), latest + fractions[1] * ramps[1] - tc]
+    fails = [tc - (latest + fractions[0] * ramps[0]), early + fractions[1] * ramps[1] - tc]
+
+    clockwave = [(0, job.ground), (lead, job.ground), (lead + quick, job.power), (tfall, job.power),
+                 (tfall + quick, job.ground), (tcs, job.ground), (tce, job.power)]
+
+    nodes = []
+    for port in ports:
+        if port in job.supplies or port in (job.related_pin, job.pin, job.output):
+            nodes.append(port)
+        else:
+            raise NetlistError(f"port {port} of {job.cell} is neither a supply nor {job.related_pin}, {job.pin} or {job.output}")
+    for needed in (job.related_pin, job.pin, job.output):
+        if needed not in ports:
+            raise NetlistError(f"{job.cell} has no port {needed}")
+
+    target = level["high"] if job.q_edge == "rise" else level["low"]
+    stored = level["low"] if job.q_edge == "rise" else level["high"]
+    values = {
+        "cell": job.cell,
+        "corner": job.corner,
+        "pair": f"{job.related_pin} {number(job.related_slew)}, {job.pin} {number(job.constrained_slew)}, q {job.q_edge}",
+        "models": job.models,
+        "section": job.section,
+        "netlist": "cell.spice",
+        "temperature": number(job.temperature),
+        "tc": number(tc),
+        "tearly": number(tearly),
+        "quick": number(quick),
+        "supplies": "\n".join(f"vsupply{index} {name} 0 {number(voltage)}"
+                              for index, (name, voltage) in enumerate(job.supplies.items())),
+        "clock": job.related_pin,
+        "clockwave": " ".join(f"{number(time)} {number(voltage)}" for time, voltage in clockwave),
+        "data": job.pin,
+        "output": job.output,
+        "ports": " ".join(nodes),
+        "load": number(job.load),
+        "firsts": values_of(level[case.first] for case in pair),
+        "befores": values_of(level[case.before] for case in pair),
+        "afters": values_of(level[case.after] for case in pair),
+        "ramps": values_of(ramps),
+        "fractions": values_of(fractions),
+        "fars": values_of(fars),
+        "fails": values_of(fails),
+        "dthresholds": values_of(job.ground + swing * job.input_threshold[case.d_edge] / 100 for case in pair),
+        "qtargets": values_of([target, target]),
+        "qstores": values_of([stored, stored]),
+        "swing": number(swing),
+        "qthreshold": number(job.ground + swing * job.output_threshold[job.q_edge] / 100),
+        "cthreshold": number(job.ground + swing * job.input_threshold["rise"] / 100),
+        "tcs": number(tcs),
+        "tce": number(tce),
+        "settle": number(settle),
+        "step": number(step),
+        "width": number(width),
+        "limit": str(limit),
+        "relax": number(relax),
+        "pushout": number(figures.pushout),
+        "largest": number(largest),
+    }
+    return DeckTemplate(deck_file.read_text()).substitute(values)
+
+
+def parse(log, q_edge, swing, ground, power):
+    curves = [Curve(case.name) for case in cases[q_edge]]
+    errors = []
+    current = None
+    sample = None
+    expect_lo = False
+    finished = False
+    for line in log.splitlines():
+        stripped = line.strip()
+        match = re.fullmatch(r"curve (\d) (begin|end)", stripped)
+        if match:
+            current = curves[int(match.group(1))]
+            current.ended = match.group(2) == "end"
+            sample = None
+            continue
+        if stripped == "run end":
+            finished = True
+            continue
+        if stripped.startswith("abort ") and current is not None:
+            current.abort = stripped[len("abort "):]
+            continue
+        if stripped == "sample" and current is not None:
+            sample = {}
+            current.samples.append(sample)
+            continue
+        if stripped == "dense from lo":
+            expect_lo = True
+            continue
+        match = re.fullmatch(r"(?:\w+\.)?(\w+) = (\S+)", stripped)
+        if match:
+            name, value = match.group(1), float(match.group(2))
+            if expect_lo and name == "lo":
+                current.lo = value
+                expect_lo = False
+            elif sample is not None:
+                sample[name] = value
+            continue
+        if fatal.search(stripped):
+            errors.append(stripped)
+    if not finished:
+        errors.append("ngspice ended before the run was done")
+    return curves, errors
+
+
+def captured(sample, target, swing, single):
+    good = abs(sample["qend"] - target) < 0.1 * swing
+    if single and sample["secondcross"] > 0:
+        good = False
+    return good
+
+
+def samples_of(curve, setup, target, swing):
+    single = not setup
+    keyed = []
+    for sample in curve.samples:
+        needed = ("phase", "x", "clockcross", "datacross", "outcross", "secondcross", "qend", "ok")
+        if any(name not in sample for name in needed):
+            raise figures.Unresolved("a sample line is incomplete")
+        good = captured(sample, target, swing, single)
+        if good != (sample["ok"] > 0):
+            raise figures.Unresolved(f"the deck and the reader disagree on capture at x = {sample['x']:.6g}")
+        if setup:
+            x = sample["clockcross"] - sample["datacross"]
+        else:
+            x = sample["datacross"] - sample["clockcross"]
+        tcq = sample["outcross"] - sample["clockcross"] if good else None
+        keyed.append((int(sample["phase"]), sample["x"], x, tcq, good))
+    return keyed
+
+
+def dense_of(keyed, lo):
+    if lo is None:
+        raise figures.Unresolved("the bisection never narrowed to the dense step")
+    starts = [entry for entry in keyed if entry[0] in (1, 2) and abs(entry[1] - lo) <= 1e-2 * step]
+    if not starts:
+        raise figures.Unresolved("the sample at the start of the dense sweep is missing")
+    dense = [starts[-1]] + [entry for entry in keyed if entry[0] == 3]
+    x = np.array([entry[2] for entry in dense])
+    if len(x) > 1 and np.max(np.abs(np.diff(x) - step)) > 1e-2 * step:
+        raise figures.Unresolved("the dense samples are not evenly spaced")
+    return x, [entry[3] for entry in dense], [entry[4] for entry in dense]
+
+
+def far_of(keyed):
+    far = [entry for entry in keyed if entry[0] == 0]
+    if not far or not far[0][4]:
+        raise figures.Unresolved("the far sample does not capture")
+    return far[0][3]
+
+
+def evaluate(curves, errors, q_edge, swing, target):
+    setup_curve, hold_curve = curves
+    result = {"setup": {"case": setup_curve.case, "failed": []}, "hold": {"case": hold_curve.case, "failed": []}}
+    for key, curve in (("setup", setup_curve), ("hold", hold_curve)):
+        result[key]["transients"] = len(curve.samples)
+        if errors:
+            result[key]["failed"].extend(errors)
+        if curve.abort:
+            result[key]["failed"].append(curve.abort)
+        elif not curve.ended:
+            result[key]["failed"].append("the curve did not finish")
+
+    setup = result["setup"]
+    tpcq = tcq_inf = None
+    try:
+        keyed = samples_of(setup_curve, True, target, swing)
+        x, tcq, good = dense_of(keyed, setup_curve.lo)
+        setup["samples"] = len(x)
+        setup["trace"] = [[float(a), None if b is None else float(b)] for a, b in zip(x, tcq)]
+        if not setup["failed"]:
+            setup.update(figures.setup_figures(x, tcq, good, far_of(keyed)))
+            tpcq, tcq_inf = setup["tpcq"], setup["tcq_inf"]
+    except figures.Unresolved as reason:
+        setup["failed"].append(str(reason))
+
+    hold = result["hold"]
+    try:
+        keyed = samples_of(hold_curve, False, target, swing)
+        x, tcq, good = dense_of(keyed, hold_curve.lo)
+        hold["samples"] = len(x)
+        hold["trace"] = [[float(a), None if b is None else float(b)] for a, b in zip(x, tcq)]
+        if not hold["failed"]:
+            hold["tcq_far"] = float(far_of(keyed))
+            hold.update(figures.hold_figures(x, tcq, good, tpcq, tcq_inf))
+            if tpcq is None:
+                hold["failed"].append("no tpcq from the setup curve, so no Weste-Harris hold")
+    except figures.Unresolved as reason:
+        hold["failed"].append(str(reason))
+    return result
+
+
+def run(job):
+    folder = Path(job.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text, _ = subcircuit(job.netlist, job.cell)
+    (folder / "cell.spice").write_text(text)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    (folder / "deck.sp").write_text(render(job))
+
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(folder / "ngspice.out", "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=output,
+                                   stderr=subprocess.STDOUT, env=environment)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    log = (folder / "ngspice.out").read_text(errors="replace")
+
+    swing = job.power - job.ground
+    target = job.power if job.q_edge == "rise" else job.ground
+    curves, errors = parse(log, job.q_edge, swing, job.ground, job.power)
+    if process.returncode != 0:
+        errors.insert(0, f"ngspice exited with {process.returncode}")
+    result = evaluate(curves, errors, job.q_edge, swing, target)
+    result["cpu_seconds"] = usage.ru_utime + usage.ru_stime
+    return result

@@ -1,0 +1,115 @@
+import argparse
+import json
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from . import kit as kit_stage
+from . import liberty, measure
+from .flop import LARGEST_STEP
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# what each scope characterises: kit, corner and cells; the sample is rebuilt on every landing,
+# the full scope is the batch job whose libraries are committed under libs/
+SCOPES = {
+    "sample": {"out": "build/sample", "measure": "build/sample/measure",
+               "runs": [("hd", "tt_025C_1v80", ["sky130_fd_sc_hd__dfxtp_1"])]},
+    "full": {"out": "libs", "measure": "build/measure",
+             "runs": [("hd", "tt_025C_1v80", ["sky130_fd_sc_hd__dfxtp_1"])]},
+}
+
+
+def commit():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return head + ("+changes" if dirty else "")
+
+
+def run(arguments):
+    scope = SCOPES[arguments.scope]
+    workers = arguments.jobs or os.cpu_count() or 1
+    stages = set(arguments.stages.split(","))
+    for kit_name, corner, cells in scope["runs"]:
+        kit_file = ROOT / "build" / "kit" / kit_name / f"{corner}.json"
+        started = time.time()
+        if "kit" in stages:
+            kit_stage.run(kit_name, corner, cells, out_root=str(ROOT / "build" / "kit"))
+            print(f"kit {kit_name} {corner}: {time.time() - started:.1f} s", flush=True)
+        kit = json.loads(kit_file.read_text())
+        results = {}
+        for cell in cells:
+            measured = ROOT / scope["measure"] / kit_name / corner / f"{cell}.json"
+            if "measure" in stages:
+                started = time.time()
+                result = measure.run(kit_file, cell, ROOT / scope["measure"], workers, LARGEST_STEP[kit["process"]])
+                print(f"measure {kit_name} {corner} {cell}: {result['seconds']:.1f} s, "
+                      f"{result['transients']} transients, {len(result['failed'])} failed", flush=True)
+            results[cell] = json.loads(measured.read_text())
+        if "model" in stages:
+            write_library(kit, results, ROOT / scope["out"] / kit_name / corner, arguments)
+    return 0
+
+
+def write_library(kit, results, folder, arguments):
+    folder.mkdir(parents=True, exist_ok=True)
+    fragments = []
+    left_out = []
+    for cell, measured in results.items():
+        if measured.get("failed"):
+            left_out.append(f"{cell}: {len(measured['failed'])} failed measurements")
+            continue
+        text = liberty.fragment(kit, cell, measured)
+        (folder / f"{cell}.lib").write_text(text)
+        fragments.append(text)
+    command = f"slipwindow run --scope {arguments.scope}"
+    provenance = [f"slipwindow_{kit['kit']}_{kit['corner']}: written by '{command}' at commit {commit()}",
+                  "from the project's own ngspice runs; no table is taken from the kit's Liberty"]
+    library = folder / f"{kit['corner']}.lib"
+    library.write_text(liberty.library(kit, fragments, provenance))
+    print(f"model {kit['kit']} {kit['corner']}: {library.relative_to(ROOT)} with {len(fragments)} cells", flush=True)
+    for line in left_out:
+        print(f"  left out: {line}", flush=True)
+
+
+def converge(arguments):
+    from . import converge as test
+    steps = [float(step) for step in arguments.steps.split(",")]
+    kit_file = ROOT / "build" / "kit" / arguments.kit / f"{arguments.corner}.json"
+    result = test.run(kit_file, arguments.cell, steps, ROOT / "build" / "run" / "converge", len(steps))
+    out = ROOT / "reports" / f"convergence_{arguments.kit}_{arguments.corner}.md"
+    out.parent.mkdir(exist_ok=True)
+    out.write_text(test.report(result))
+    print(out.read_text())
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="slipwindow")
+    commands = parser.add_subparsers(dest="command", required=True)
+    runner = commands.add_parser("run", help="characterise a scope: kit, measure and model stages")
+    runner.add_argument("--scope", choices=sorted(SCOPES), default="sample")
+    runner.add_argument("--stages", default="kit,measure,model")
+    runner.add_argument("--jobs", type=int, default=0, help="worker processes (default: the core count)")
+    converger = commands.add_parser("converge", help="the largest time step's convergence test")
+    converger.add_argument("--kit", default="hd")
+    converger.add_argument("--corner", default="tt_025C_1v80")
+    converger.add_argument("--cell", default="sky130_fd_sc_hd__dfxtp_1")
+    converger.add_argument("--steps", default="4e-12,2e-12,1e-12,0.5e-12")
+    arguments = parser.parse_args(argv)
+    if arguments.command == "run":
+        return run(arguments)
+    if arguments.command == "converge":
+        return converge(arguments)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

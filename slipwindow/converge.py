@@ -1,0 +1,59 @@
+import json
+import os
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from . import flop
+
+# the figures that the step must hold still, and how still
+FIGURES = (("setup", "weste_harris"), ("setup", "tpcq"), ("hold", "weste_harris"))
+TOLERANCE = 0.5e-12
+
+
+def _job(kit, cell, folder, step, clock_slew, data_slew):
+    bench = flop.Bench(kit, cell, Path(folder) / f"step-{step * 1e12:g}ps", step)
+    results = {}
+    for q_edge in ("rise", "fall"):
+        result = flop.setup_hold_job(bench, clock_slew, data_slew, q_edge, {}, 2 * flop.JOB_LIMIT[kit["process"]])
+        results[q_edge] = {side: {name: result[side][name] for _, name in FIGURES if _ == side} for side in ("setup", "hold")}
+        results[q_edge]["transients"] = result["transients"]
+    return results
+
+
+def run(kit_file, cell, steps, folder, workers):
+    """Every figure at the corner's worst slew pair (its slowest edges) at each step; a step
+    converges when a quarter of it moves no figure by TOLERANCE or more."""
+    kit = json.loads(Path(kit_file).read_text())
+    constraint = kit["cells"][cell]["constraints"][0]
+    pair = (constraint["index_1"][-1], constraint["index_2"][-1])
+    with ProcessPoolExecutor(max_workers=workers, max_tasks_per_child=1) as pool:
+        futures = {step: pool.submit(_job, kit, cell, str(folder), step, *pair) for step in steps}
+        figures = {step: future.result() for step, future in futures.items()}
+    verdicts = {}
+    for step in steps:
+        finer = step / 4
+        if finer not in figures:
+            continue
+        moves = [abs(figures[step][edge][side][name] - figures[finer][edge][side][name])
+                 for edge in ("rise", "fall") for side, name in FIGURES]
+        verdicts[step] = max(moves)
+    return {"kit": kit["kit"], "corner": kit["corner"], "cell": cell, "pair": pair,
+            "figures": figures, "moves": verdicts}
+
+
+def report(result):
+    lines = [f"# Convergence of the largest time step, {result['kit']} {result['corner']}", "",
+             f"Written by `slipwindow converge` for {result['cell']} at its worst slew pair, CLK {result['pair'][0]} ns "
+             f"and D {result['pair'][1]} ns. A step converges when a quarter of it moves the Weste-Harris "
+             f"setup, tpcq and hold of both Q edges by less than {TOLERANCE * 1e12:g} ps.", "",
+             "| step (ps) | Q edge | setup (ps) | tpcq (ps) | hold (ps) | transients |",
+             "|---|---|---|---|---|---|"]
+    for step, edges in sorted(result["figures"].items(), reverse=True):
+        for edge, values in edges.items():
+            lines.append(f"| {step * 1e12:g} | {edge} | {values['setup']['weste_harris'] * 1e12:.2f} | "
+                         f"{values['setup']['tpcq'] * 1e12:.2f} | {values['hold']['weste_harris'] * 1e12:.2f} | "
+                         f"{values['transients']} |")
+    lines += ["", "| step (ps) | largest move against a quarter step (ps) | converged |", "|---|---|---|"]
+    for step, move in sorted(result["moves"].items(), reverse=True):
+        lines.append(f"| {step * 1e12:g} | {move * 1e12:.2f} | {'yes' if move < TOLERANCE else 'no'} |")
+    return "\n".join(lines) + "\n"

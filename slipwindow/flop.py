@@ -1,0 +1,365 @@
+import os
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from . import search
+from .kit import ramp_time, measured_slew
+from .search import PITCH, Budget, Curve, SearchError, bracket, least_true, to_lattice
+from .spice import Session, SpiceError
+
+DECKS = Path(__file__).resolve().parent.parent / "decks"
+
+# per Q edge: the setup case and its hold partner, as (name, stored level, level at the edge, level after)
+CASES = {
+    "rise": {"setup": ("setup_rise", 0, 0, 1), "hold": ("hold_fall", 0, 1, 0)},
+    "fall": {"setup": ("setup_fall", 1, 1, 0), "hold": ("hold_rise", 1, 0, 1)},
+}
+
+# Liberty table of each case
+TABLES = {
+    "setup_rise": ("setup_rising", "rise_constraint"),
+    "setup_fall": ("setup_rising", "fall_constraint"),
+    "hold_rise": ("hold_rising", "rise_constraint"),
+    "hold_fall": ("hold_rising", "fall_constraint"),
+}
+
+# transient windows per process corner, in seconds: how far D may lead the clock (beyond half its
+# ramp), how late it may follow, and how long Q has to settle after the capturing edge
+WINDOWS = {
+    "tt": {"lead": 0.8e-9, "lag": 0.3e-9, "settle": 1.0e-9, "high": 0.5e-9, "delay_settle": 4e-9},
+    "ff": {"lead": 0.7e-9, "lag": 0.25e-9, "settle": 0.8e-9, "high": 0.5e-9, "delay_settle": 3e-9},
+    "ss": {"lead": 2.4e-9, "lag": 0.9e-9, "settle": 3.0e-9, "high": 1.5e-9, "delay_settle": 10e-9},
+}
+
+# transients allowed for one job: a setup curve and its hold partner, all criteria
+JOB_LIMIT = {"tt": 60, "ff": 60, "ss": 80}
+
+# tCQ with D far from the clock is taken where a further move changes it by less than this
+FAR_MOVE = 0.2e-9
+FAR_AGREEMENT = 0.1e-12
+
+PUSHOUT = 1.1
+
+# the storing clock pulse and D's move to the level to be captured are short and early; only the
+# capturing edges take the table's slews
+STORING_RAMP = 20e-12
+
+
+def render(kit, cell, load):
+    info = kit["cells"][cell]
+    nodes = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+    ports = " ".join(nodes.get(port, port.lower()) for port in info["ports"])
+    text = Template((DECKS / "flop.sp").read_text()).substitute(
+        cell=cell, clock="CLK", data="D", corner=kit["corner"], models=kit["models"],
+        section=kit["process"], netlist=str(Path(info["netlist"]).resolve()), temp=kit["temp"],
+        vdd=kit["vdd"], load=f"{load * 1e-12:.6e}", supplies="vsupply vpwr 0 {vdd}", ports=ports)
+    return text
+
+
+class Bench:
+    """One ngspice session with the flip-flop deck, run by one worker."""
+
+    def __init__(self, kit, cell, folder, largest_step):
+        self.kit = kit
+        self.header = kit["header"]
+        self.vdd = kit["vdd"]
+        self.window = WINDOWS[kit["process"]]
+        self.largest_step = largest_step
+        self.delay_load = kit["cells"][cell]["delays"][0]["index_2"][0]
+        self.session = Session(folder)
+        self.session.load(render(kit, cell, self.delay_load))
+
+    @property
+    def transients(self):
+        return self.session.transients
+
+    def stimulus(self, clock_slew, data_slew, case, load):
+        name, stored, at_edge, after = case
+        data_edge = "rise" if after > at_edge else "fall"
+        if after == at_edge:
+            data_edge = "rise" if at_edge > stored else "fall"
+        rc = ramp_time(self.header, clock_slew, "rise") * 1e-9
+        rd = ramp_time(self.header, data_slew, data_edge) * 1e-9
+        window = self.window
+        t1 = 50e-12
+        tpre = t1 + 2 * STORING_RAMP + window["high"] + 0.1e-9
+        lead = window["lead"] + rd / 2
+        # the capturing edge is kept off the lattice of the other source corners: ngspice stops
+        # with 'timestep too small' when a corner falls a rounding error away from a time step
+        tcap = max(tpre + STORING_RAMP + rd + lead, tpre + 0.05e-9 + rc / 2) + 1.0371e-12
+        return {
+            "rc": rc, "rd": rd, "rs": STORING_RAMP, "high": window["high"], "t1": t1, "tpre": tpre, "tcap": tcap,
+            "da": float(stored), "db": float(at_edge), "dc": float(after),
+            "xc": self.header["input_threshold_pct_rise"] / 100,
+            "xd": self.header[f"input_threshold_pct_{data_edge}"] / 100,
+            "cl": load * 1e-12,
+            "lead": lead, "lag": window["lag"] + rd / 2,
+        }
+
+    def run(self, stimulus, tdc, settle, hold=True):
+        if not -stimulus["lag"] <= tdc <= stimulus["lead"]:
+            raise SearchError(f"tDC {tdc:.4e} s lies outside the window")
+        parameters = {key: stimulus[key] for key in ("rc", "rd", "rs", "high", "t1", "tpre", "tcap", "da", "db", "dc", "xc", "xd", "cl")}
+        parameters["tdc"] = tdc
+        stop = stimulus["tcap"] + settle + stimulus["rc"] / 2
+        if hold:
+            stop += stimulus["lag"] + stimulus["rd"] / 2
+        return self.session.transient(parameters, self.largest_step, stop, self.largest_step,
+                                      ["v(clk)", "v(q)", "i(vd)", "i(vclk)"])
+
+
+def crossings(time, wave, level):
+    above = wave >= level
+    change = np.nonzero(above[1:] != above[:-1])[0]
+    result = []
+    for index in change:
+        v0, v1 = wave[index], wave[index + 1]
+        t = time[index] + (level - v0) * (time[index + 1] - time[index]) / (v1 - v0)
+        result.append((t, v1 > v0))
+    return result
+
+
+def clock_crossing(bench, stimulus, wave):
+    level = stimulus["xc"] * bench.vdd
+    found = [t for t, rising in crossings(wave["time"], wave["v(clk)"], level)
+             if rising and abs(t - stimulus["tcap"]) <= stimulus["rc"] / 2]
+    if not found:
+        raise SpiceError("the capturing clock edge has no threshold crossing")
+    return found[0]
+
+
+def outcome(bench, stimulus, wave, rising, hold):
+    """(tCQ, captured) of one transient: Q must end within 10 % of its rail and, in a hold case,
+    cross half the swing once only."""
+    tclk = clock_crossing(bench, stimulus, wave)
+    pct = bench.header["output_threshold_pct_rise" if rising else "output_threshold_pct_fall"]
+    q = wave["v(q)"]
+    moves = [(t, up) for t, up in crossings(wave["time"], q, pct / 100 * bench.vdd) if t > tclk]
+    rail = bench.vdd if rising else 0.0
+    settled = abs(q[-1] - rail) <= 0.1 * bench.vdd
+    if not moves or moves[0][1] != rising:
+        return None, False
+    if hold and len(moves) != 1:
+        return moves[0][0] - tclk, False
+    return moves[0][0] - tclk, settled
+
+
+def transition(bench, wave, rising, after):
+    header = bench.header
+    edge = "rise" if rising else "fall"
+    lower = header[f"slew_lower_threshold_pct_{edge}"] / 100 * bench.vdd
+    upper = header[f"slew_upper_threshold_pct_{edge}"] / 100 * bench.vdd
+    time, q = wave["time"], wave["v(q)"]
+    low = [t for t, up in crossings(time, q, lower) if t > after and up == rising]
+    high = [t for t, up in crossings(time, q, upper) if t > after and up == rising]
+    if not low or not high:
+        raise SpiceError(f"Q has no complete {edge} transition")
+    span = high[0] - low[0] if rising else low[0] - high[0]
+    if span <= 0:
+        raise SpiceError(f"Q's {edge} transition is not monotonic")
+    return measured_slew(header, span, edge)
+
+
+def inside(span):
+    return int(span // PITCH)
+
+
+def far_delay(bench, curve, far):
+    near, further = curve.delay(far - to_lattice(FAR_MOVE)), curve.delay(far)
+    if near is None or further is None:
+        raise SearchError("D far from the clock is not captured")
+    if abs(near - further) >= FAR_AGREEMENT:
+        raise SearchError(f"tCQ still moves {abs(near - further) * 1e12:.3f} ps with D far from the clock")
+    return further
+
+
+def tail_probes(curve, edge, ceiling, start, settled):
+    """Samples past the pass-fail edge at doubling distances, until one is settled: it meets every
+    delay target and, on a setup curve, the curve has become flatter than slope -1 before it.
+    The last sample bounds every search that follows."""
+    offset = max(2, start)
+    previous = None
+    while edge + offset < ceiling:
+        k = edge + offset
+        delay = curve.delay(k)
+        if delay is not None:
+            if settled(k, delay, previous):
+                return k
+            previous = (k, delay)
+        offset *= 2
+    return ceiling
+
+
+def curve_criteria(curve, edge, ceiling, targets, slope, floor, start):
+    """Least lattice points past the pass-fail edge where the delay meets each target, and the
+    slope -1 point where asked."""
+    goal = min(targets.values())
+
+    def settled(k, delay, previous):
+        if delay > goal:
+            return False
+        if not slope:
+            return True
+        return previous is not None and previous[1] - delay <= (k - previous[0]) * PITCH
+
+    top = tail_probes(curve, edge, ceiling, start, settled)
+    found = {}
+
+    def within(target):
+        return lambda k: curve.captured(k) and curve.delay(k) <= target
+
+    if slope:
+        def steep(k):
+            return curve.captured(k) and curve.captured(k + 1) and curve.delay(k) - curve.delay(k + 1) <= PITCH
+
+        estimate = lambda lo, hi: search.slope_estimate(curve.known(), floor)
+        found["weste_harris"] = least_true(steep, edge - 1, top, estimate=estimate, first=_first(estimate, edge, top))
+    for name, target in targets.items():
+        estimate = (lambda t: lambda lo, hi: search.exponential_estimate(curve.known(), t, floor))(target)
+        found[name] = least_true(within(target), edge - 1, top, estimate=estimate, first=_first(estimate, edge, top))
+    return found
+
+
+def _first(estimate, lo, hi):
+    proposal = estimate(lo, hi)
+    if proposal is None or not np.isfinite(proposal):
+        return None
+    return int(round(proposal))
+
+
+def setup_hold_job(bench, clock_slew, data_slew, q_edge, seed, limit):
+    """Every criterion of one setup curve and its hold partner at one slew pair. seed holds the
+    figures of a neighbouring slew pair, used only to place the first samples."""
+    budget = Budget(limit)
+    rising = q_edge == "rise"
+    cases = CASES[q_edge]
+    settle = bench.window["settle"]
+
+    setup_stimulus = bench.stimulus(clock_slew, data_slew, cases["setup"], bench.delay_load)
+    hold_stimulus = bench.stimulus(clock_slew, data_slew, cases["hold"], bench.delay_load)
+
+    def setup_point(x):
+        wave = bench.run(setup_stimulus, x, settle, hold=False)
+        return outcome(bench, setup_stimulus, wave, rising, hold=False)
+
+    def hold_point(x):
+        wave = bench.run(hold_stimulus, -x, settle, hold=True)
+        return outcome(bench, hold_stimulus, wave, rising, hold=True)
+
+    setup = Curve(setup_point, budget)
+    hold = Curve(hold_point, budget)
+
+    # setup curve
+    far = inside(setup_stimulus["lead"])
+    near_far = far - to_lattice(FAR_MOVE)
+    tcq_far = far_delay(bench, setup, far)
+    width = 8 if seed else 32
+    lo, hi = bracket(setup.captured, to_lattice(seed.get("setup_edge", 0.0)),
+                     -inside(setup_stimulus["lag"]), near_far, width=width)
+    setup_edge = least_true(setup.captured, lo, hi)
+    pushout_target = PUSHOUT * tcq_far
+    found = curve_criteria(setup, setup_edge, near_far, {"pushout": pushout_target}, True, tcq_far,
+                           to_lattice(seed.get("setup_offset", 0.0) / 2))
+    tpcq = setup.delay(found["weste_harris"])
+
+    # hold partner
+    hold_far = inside(hold_stimulus["lag"])
+    guess = seed.get("hold_edge", -setup_edge * PITCH)
+    lo, hi = bracket(hold.captured, to_lattice(guess), -inside(hold_stimulus["lead"]), hold_far, width=width)
+    hold_edge = least_true(hold.captured, lo, hi)
+    held = curve_criteria(hold, hold_edge, hold_far, {"weste_harris": tpcq, "pushout": pushout_target},
+                          False, tcq_far, to_lattice(seed.get("hold_offset", 0.0) / 2))
+
+    return {
+        "related_slew": clock_slew, "constrained_slew": data_slew, "q_edge": q_edge,
+        "transients": budget.used,
+        "setup": {
+            "case": cases["setup"][0], "tcq_inf": tcq_far, "tpcq": tpcq,
+            "weste_harris": found["weste_harris"] * PITCH, "pushout": found["pushout"] * PITCH,
+            "pass_fail": setup_edge * PITCH, "samples": setup.table(),
+        },
+        "hold": {
+            "case": cases["hold"][0],
+            "weste_harris": held["weste_harris"] * PITCH, "pushout": held["pushout"] * PITCH,
+            "pass_fail": hold_edge * PITCH, "samples": hold.table(),
+        },
+    }
+
+
+SEED_FIGURES = {
+    "setup_edge": lambda r: r["setup"]["pass_fail"],
+    "hold_edge": lambda r: r["hold"]["pass_fail"],
+    "setup_offset": lambda r: r["setup"]["weste_harris"] - r["setup"]["pass_fail"],
+    "hold_offset": lambda r: max(r["hold"]["weste_harris"], r["hold"]["pushout"]) - r["hold"]["pass_fail"],
+}
+
+
+def seed_from(neighbours, data_ramp):
+    """Where a job's searches start, from finished jobs at neighbouring slew pairs: "left" and
+    "left2" have the same clock slew and smaller data slews, "up" the smaller clock slew and the
+    same data slew, "diagonal" both smaller. Each is a (data ramp, result) pair. A seed only
+    places the first samples; the figures do not depend on it."""
+    left, left2 = neighbours.get("left"), neighbours.get("left2")
+    up, diagonal = neighbours.get("up"), neighbours.get("diagonal")
+    seed = {}
+    for name, figure in SEED_FIGURES.items():
+        if left and up and diagonal:
+            seed[name] = figure(left[1]) + figure(up[1]) - figure(diagonal[1])
+        elif left and left2 and left[0] != left2[0]:
+            slope = (figure(left[1]) - figure(left2[1])) / (left[0] - left2[0])
+            seed[name] = figure(left[1]) + slope * (data_ramp - left[0])
+        elif left or up:
+            seed[name] = figure((left or up)[1])
+    return seed
+
+
+def delay_point(bench, clock_slew, load, data_slew):
+    """CLK to Q delay and transition of both Q edges at one input slew and load."""
+    result = {}
+    for q_edge in ("rise", "fall"):
+        case = CASES[q_edge]["setup"]
+        stimulus = bench.stimulus(clock_slew, data_slew, case, load)
+        far = stimulus["lead"]
+        wave = bench.run(stimulus, far, bench.window["delay_settle"])
+        rising = q_edge == "rise"
+        tcq, captured = outcome(bench, stimulus, wave, rising, hold=False)
+        if not captured:
+            raise SpiceError(f"Q does not {q_edge} at slew {clock_slew} ns, load {load} pF")
+        tclk = clock_crossing(bench, stimulus, wave)
+        result[f"cell_{q_edge}"] = tcq * 1e9
+        result[f"{q_edge}_transition"] = transition(bench, wave, rising, tclk) * 1e9
+    return result
+
+
+def charge(time, current, start, stop):
+    inside = (time >= start) & (time <= stop)
+    return float(np.trapezoid(current[inside], time[inside]))
+
+
+def capacitance_point(bench, slew):
+    """Input capacitance of D and CLK, rise and fall, as charge over swing in pF, from the short
+    storing pulse and D's early move."""
+    settle = 0.3e-9
+    result = {}
+    for q_edge in ("rise", "fall"):
+        case = CASES[q_edge]["hold"]
+        stimulus = bench.stimulus(slew, slew, case, bench.delay_load)
+        wave = bench.run(stimulus, -stimulus["lag"], bench.window["settle"])
+        time = wave["time"]
+        data_edge = "rise" if case[2] > case[1] else "fall"
+        start, ramp = stimulus["tpre"], stimulus["rs"]
+        result.setdefault("D", {})[data_edge] = abs(charge(time, wave["i(vd)"], start - 1e-12, start + ramp + settle)) / bench.vdd * 1e12
+        if q_edge == "rise":
+            t1, high = stimulus["t1"], stimulus["high"]
+            clock = result.setdefault("CLK", {})
+            clock["rise"] = abs(charge(time, wave["i(vclk)"], t1 - 1e-12, t1 + ramp + settle)) / bench.vdd * 1e12
+            fall = t1 + ramp + high
+            clock["fall"] = abs(charge(time, wave["i(vclk)"], fall - 1e-12, fall + ramp + settle)) / bench.vdd * 1e12
+    return result
+
+
+# largest time step through the capturing edge, per process corner, fixed by the convergence
+# test at the corner's worst slew pair (reports/convergence_hd_tt_025C_1v80.md)
+LARGEST_STEP = {"tt": 2e-12}

@@ -1,0 +1,267 @@
+import json
+import os
+import sys
+import time
+import tomllib
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from pathlib import Path
+
+import numpy as np
+
+from . import flop
+from .kit import ramp_time
+from .search import SearchError
+from .spice import SpiceError
+from .model import constraint_tables
+from .table import bilinear, midpoint
+
+ROOT = Path(__file__).resolve().parent.parent
+
+_bench = None
+
+
+def _start_worker(kit, cell, folder, largest_step):
+    global _bench
+    _bench = flop.Bench(kit, cell, Path(folder) / f"worker-{os.getpid()}", largest_step)
+
+
+def _constraint(clock_slew, data_slew, q_edge, previous, limit):
+    ramp = ramp_time(_bench.header, data_slew, "rise" if q_edge == "rise" else "fall") * 1e-9
+    seed = flop.seed_from(previous, ramp)
+    start = _bench.transients
+    try:
+        result = flop.setup_hold_job(_bench, clock_slew, data_slew, q_edge, seed, limit)
+    except (SearchError, SpiceError) as error:
+        return {"related_slew": clock_slew, "constrained_slew": data_slew, "q_edge": q_edge,
+                "failed": str(error), "transients": _bench.transients - start}
+    result["ramp"] = ramp
+    return result
+
+
+def _delay(clock_slew, load, data_slew):
+    try:
+        return {"slew": clock_slew, "load": load, **flop.delay_point(_bench, clock_slew, load, data_slew)}
+    except (SearchError, SpiceError) as error:
+        return {"slew": clock_slew, "load": load, "failed": str(error)}
+
+
+def _capacitance(slew):
+    try:
+        return flop.capacitance_point(_bench, slew)
+    except (SearchError, SpiceError) as error:
+        return {"failed": str(error)}
+
+
+def accuracy():
+    with open(ROOT / "signoff" / "accuracy.toml", "rb") as handle:
+        return tomllib.load(handle)
+
+
+class Pool:
+    """Worker processes, each with its own ngspice session and run folder. Jobs whose seeds come
+    from other jobs wait for them, so every result is the same whatever the number of workers."""
+
+    def __init__(self, kit, cell, folder, largest_step, workers):
+        self.executor = ProcessPoolExecutor(max_workers=workers, initializer=_start_worker,
+                                            initargs=(kit, cell, str(folder), largest_step))
+
+    def run_constraints(self, clock_slews, data_slews, limit, report, known=None):
+        known = known or {}
+        done = {}
+        pending = {}
+        order = [(q_edge, i, j) for q_edge in ("rise", "fall")
+                 for i in range(len(clock_slews)) for j in range(len(data_slews))]
+
+        def neighbours(key):
+            q_edge, i, j = key
+            found = {"left": (q_edge, i, j - 1), "left2": (q_edge, i, j - 2),
+                     "up": (q_edge, i - 1, j), "diagonal": (q_edge, i - 1, j - 1)}
+            return {name: other for name, other in found.items() if other[1] >= 0 and other[2] >= 0}
+
+        def needs(key):
+            return list(neighbours(key).values())
+
+        def previous(key):
+            found = {}
+            for name, other in neighbours(key).items():
+                result = done[other]
+                if "failed" not in result:
+                    found[name] = (result["ramp"], result)
+            return found
+
+        waiting = list(order)
+        while waiting or pending:
+            for key in list(waiting):
+                q_edge, i, j = key
+                reuse = known.get((q_edge, clock_slews[i], data_slews[j]))
+                if reuse is not None:
+                    done[key] = reuse
+                    waiting.remove(key)
+                elif all(other in done for other in needs(key)):
+                    future = self.executor.submit(_constraint, clock_slews[i], data_slews[j], q_edge,
+                                                  previous(key), limit)
+                    pending[future] = key
+                    waiting.remove(key)
+            if not pending:
+                continue
+            finished, _ = wait(list(pending), return_when=FIRST_COMPLETED)
+            for future in finished:
+                key = pending.pop(future)
+                done[key] = future.result()
+                report(key, done[key])
+        return done
+
+    def map(self, function, arguments):
+        futures = [self.executor.submit(function, *args) for args in arguments]
+        return [future.result() for future in futures]
+
+    def close(self):
+        self.executor.shutdown()
+
+
+def midpoint_errors(values, index_1, index_2, bound):
+    """Estimated error of linear interpolation at each interval's centre, from the parabola
+    through the interval's ends and the next grid point: the axes whose intervals need a point."""
+    grow = {1: set(), 2: set()}
+    values = np.asarray(values, dtype=float)
+    for axis, index in ((1, index_1), (2, index_2)):
+        lines = values if axis == 2 else values.T
+        for line in lines:
+            for k in range(len(index) - 1):
+                third = k + 2 if k + 2 < len(index) else k - 1
+                if third < 0:
+                    continue
+                xs = [index[k], index[k + 1], index[third]]
+                ys = [line[k], line[k + 1], line[third]]
+                centre = (index[k] + index[k + 1]) / 2
+                quadratic = np.polyval(np.polyfit(xs, ys, 2), centre)
+                linear = (line[k] + line[k + 1]) / 2
+                if abs(quadratic - linear) > bound(quadratic):
+                    grow[axis].add(k)
+    return grow
+
+
+def run(kit_file, cell, out_root, workers, largest_step, rounds=2, log=sys.stderr):
+    kit = json.loads(Path(kit_file).read_text())
+    info = kit["cells"][cell]
+    limits = accuracy()["unseen"]
+    started = time.time()
+    folder = ROOT / "build" / "run" / kit["kit"] / kit["corner"]
+    pool = Pool(kit, cell, folder, largest_step, workers)
+    transients = 0
+
+    def report(key, result):
+        nonlocal transients
+        transients += result.get("transients", 0)
+        state = result.get("failed") or f"{result['transients']} transients"
+        print(f"  {cell} {key[0]} CLK {result['related_slew']} D {result['constrained_slew']}: {state}", file=log, flush=True)
+
+    try:
+        constraint = info["constraints"][0]
+        clock_slews = list(constraint["index_1"])
+        data_slews = list(constraint["index_2"])
+        limit = flop.JOB_LIMIT[kit["process"]]
+        known = {}
+        for round_ in range(rounds + 1):
+            done = pool.run_constraints(clock_slews, data_slews, limit, report, known)
+            curves = [done[key] for key in sorted(done)]
+            known = {(c["q_edge"], c["related_slew"], c["constrained_slew"]): c for c in curves}
+            failed = [f"{c['q_edge']} CLK {c['related_slew']} D {c['constrained_slew']}: {c['failed']}"
+                      for c in curves if "failed" in c]
+            if failed or round_ == rounds:
+                break
+            tables = constraint_tables({"pin": constraint["pin"], "index_1": clock_slews,
+                                        "index_2": data_slews, "curves": curves})
+            bound = lambda value: 0.5 * max(limits["relative"] * abs(value), limits["absolute_ps"] * 1e-3)
+            grow = {1: set(), 2: set()}
+            for group in tables.values():
+                for values in group.values():
+                    for axis, intervals in midpoint_errors(values, clock_slews, data_slews, bound).items():
+                        grow[axis] |= intervals
+            if not grow[1] and not grow[2]:
+                break
+            clock_slews = sorted(set(clock_slews) | {midpoint(clock_slews, k) for k in grow[1]})
+            data_slews = sorted(set(data_slews) | {midpoint(data_slews, k) for k in grow[2]})
+            print(f"  {cell}: constraint grid grows to CLK {clock_slews}, D {data_slews}", file=log, flush=True)
+
+        delay = info["delays"][0]
+        slews, loads = list(delay["index_1"]), list(delay["index_2"])
+        data_slew = data_slews[0]
+        delays, delay_failed = delay_tables(pool, slews, loads, data_slew, rounds)
+        capacitance = pool.map(_capacitance, [(data_slews[0],)])[0]
+    finally:
+        pool.close()
+
+    failed = list(failed) + delay_failed
+    if "failed" in capacitance:
+        failed.append(f"capacitance: {capacitance['failed']}")
+        capacitance = {}
+    transients += delays.pop("transients")
+    result = {
+        "kit": kit["kit"], "corner": kit["corner"], "cell": cell, "largest_step": largest_step,
+        "constraints": [{
+            "pin": constraint["pin"], "related_pin": constraint["related_pin"], "mode": "",
+            "index_1": clock_slews, "index_2": data_slews, "curves": curves,
+        }],
+        "delays": [dict({key: delay[key] for key in ("pin", "related_pin", "timing_type", "timing_sense")}, **delays)],
+        "capacitance": capacitance,
+        "failed": failed,
+        "transients": transients,
+        "seconds": round(time.time() - started, 1),
+    }
+    out = Path(out_root) / kit["kit"] / kit["corner"]
+    out.mkdir(parents=True, exist_ok=True)
+    (out / f"{cell}.json").write_text(json.dumps(result, indent=1, default=float) + "\n")
+    return result
+
+
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def delay_tables(pool, slews, loads, data_slew, rounds):
+    """CLK to Q tables on the kit's grid, with index points added where a simulated interval
+    centre lies further than 5 % from the interpolated value."""
+    points = {}
+    failed = []
+    transients = 0
+
+    def measure(pairs):
+        nonlocal transients
+        pairs = [pair for pair in pairs if pair not in points]
+        for result in pool.map(_delay, [(s, c, data_slew) for s, c in pairs]):
+            transients += 2
+            key = (result["slew"], result["load"])
+            if "failed" in result:
+                failed.append(f"delay {key}: {result['failed']}")
+            points[key] = result
+
+    for round_ in range(rounds + 1):
+        measure([(s, c) for s in slews for c in loads])
+        if failed:
+            break
+        centres = {(k, m): ((slews[k] + slews[k + 1]) / 2, (loads[m] + loads[m + 1]) / 2)
+                   for k in range(len(slews) - 1) for m in range(len(loads) - 1)}
+        if round_ == rounds:
+            break
+        measure(list(centres.values()))
+        if failed:
+            break
+        grow_slew, grow_load = set(), set()
+        for (k, m), (s, c) in centres.items():
+            for name in DELAY_TABLES:
+                grid = [[points[(a, b)][name] for b in loads] for a in slews]
+                guess = bilinear(slews, loads, grid, s, c)
+                truth = points[(s, c)][name]
+                if abs(guess - truth) > 0.8 * max(0.05 * abs(truth), 0.002):
+                    grow_slew.add(k)
+                    grow_load.add(m)
+        if not grow_slew:
+            break
+        slews = sorted(set(slews) | {midpoint(slews, k) for k in grow_slew})
+        loads = sorted(set(loads) | {midpoint(loads, k) for k in grow_load})
+
+    tables = {"index_1": slews, "index_2": loads, "transients": transients}
+    if not failed:
+        for name in DELAY_TABLES:
+            tables[name] = [[points[(s, c)][name] for c in loads] for s in slews]
+    return tables, failed

@@ -1,0 +1,130 @@
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from slipwindow import flop
+from slipwindow.spice import SpiceError
+
+HEADER = {
+    "input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0,
+    "output_threshold_pct_rise": 50.0, "output_threshold_pct_fall": 50.0,
+    "slew_lower_threshold_pct_rise": 20.0, "slew_lower_threshold_pct_fall": 20.0,
+    "slew_upper_threshold_pct_rise": 80.0, "slew_upper_threshold_pct_fall": 80.0,
+    "slew_derate_from_library": 1.0,
+}
+VDD = 1.8
+TCAP = 3e-9
+STIMULUS = {"tcap": TCAP, "rc": 100e-12, "xc": 0.5}
+
+
+def bench(derate=1.0):
+    return SimpleNamespace(header=dict(HEADER, slew_derate_from_library=derate), vdd=VDD)
+
+
+def wave(q_points):
+    time = np.linspace(0, 6e-9, 60001)
+    clock = np.interp(time, [0, TCAP - 50e-12, TCAP + 50e-12, 6e-9], [0, 0, VDD, VDD])
+    q = np.interp(time, [p[0] for p in q_points], [p[1] for p in q_points])
+    return {"time": time, "v(clk)": clock, "v(q)": q, "i(vd)": np.zeros_like(time)}
+
+
+def test_rising_capture_delay_by_hand():
+    # Q ramps 0 to vdd over 100 ps starting 150 ps after the clock's crossing: tCQ = 200 ps
+    w = wave([(0, 0), (TCAP + 150e-12, 0), (TCAP + 250e-12, VDD), (6e-9, VDD)])
+    tcq, captured = flop.outcome(bench(), STIMULUS, w, rising=True, hold=False)
+    assert captured
+    assert tcq == pytest.approx(200e-12, abs=0.05e-12)
+
+
+def test_no_edge_is_no_capture():
+    w = wave([(0, 0), (6e-9, 0)])
+    assert flop.outcome(bench(), STIMULUS, w, rising=True, hold=False) == (None, False)
+
+
+def test_wrong_sense_is_no_capture():
+    w = wave([(0, 0), (TCAP + 150e-12, 0), (TCAP + 250e-12, VDD), (6e-9, VDD)])
+    assert flop.outcome(bench(), STIMULUS, w, rising=False, hold=False) == (None, False)
+
+
+def test_end_just_outside_ten_percent_fails():
+    w = wave([(0, 0), (TCAP + 150e-12, 0), (TCAP + 250e-12, 0.89 * VDD), (6e-9, 0.89 * VDD)])
+    assert not flop.outcome(bench(), STIMULUS, w, rising=True, hold=False)[1]
+    w = wave([(0, 0), (TCAP + 150e-12, 0), (TCAP + 250e-12, 0.91 * VDD), (6e-9, 0.91 * VDD)])
+    assert flop.outcome(bench(), STIMULUS, w, rising=True, hold=False)[1]
+
+
+def test_hold_excursion_fails():
+    # Q falls, comes back past half the swing, then falls again: it moved more than once
+    w = wave([(0, VDD), (TCAP + 150e-12, VDD), (TCAP + 250e-12, 0), (TCAP + 400e-12, 0),
+              (TCAP + 500e-12, 0.6 * VDD), (TCAP + 700e-12, 0), (6e-9, 0)])
+    tcq, captured = flop.outcome(bench(), STIMULUS, w, rising=False, hold=True)
+    assert not captured
+    tcq, captured = flop.outcome(bench(), STIMULUS, w, rising=False, hold=False)
+    assert captured
+
+
+def test_hold_dip_below_half_passes():
+    w = wave([(0, VDD), (TCAP + 150e-12, VDD), (TCAP + 250e-12, 0), (TCAP + 400e-12, 0),
+              (TCAP + 500e-12, 0.4 * VDD), (TCAP + 700e-12, 0), (6e-9, 0)])
+    assert flop.outcome(bench(), STIMULUS, w, rising=False, hold=True)[1]
+
+
+def test_missing_clock_edge_is_a_failed_point():
+    w = wave([(0, 0), (6e-9, 0)])
+    w["v(clk)"] = np.zeros_like(w["time"])
+    with pytest.raises(SpiceError):
+        flop.outcome(bench(), STIMULUS, w, rising=True, hold=False)
+
+
+@pytest.mark.parametrize("derate, expected", [(1.0, 60e-12), (0.75, 80e-12)])
+def test_transition_by_hand(derate, expected):
+    w = wave([(0, 0), (TCAP + 150e-12, 0), (TCAP + 250e-12, VDD), (6e-9, VDD)])
+    assert flop.transition(bench(derate), w, True, TCAP) == pytest.approx(expected, abs=0.05e-12)
+    w = wave([(0, VDD), (TCAP + 150e-12, VDD), (TCAP + 250e-12, 0), (6e-9, 0)])
+    assert flop.transition(bench(derate), w, False, TCAP) == pytest.approx(expected, abs=0.05e-12)
+
+
+def test_incomplete_transition_fails():
+    w = wave([(0, 0), (TCAP + 150e-12, 0), (TCAP + 250e-12, 0.7 * VDD), (6e-9, 0.7 * VDD)])
+    with pytest.raises(SpiceError):
+        flop.transition(bench(), w, True, TCAP)
+
+
+def test_charge_by_hand():
+    time = np.linspace(0, 1e-9, 1001)
+    current = np.where((time > 0.2e-9) & (time < 0.4e-9), -1e-6, 0.0)
+    assert flop.charge(time, current, 0, 1e-9) == pytest.approx(-0.2e-15, rel=0.02)
+
+
+def test_cases_pair_each_hold_with_the_setup_of_its_q_edge():
+    assert flop.TABLES[flop.CASES["rise"]["setup"][0]] == ("setup_rising", "rise_constraint")
+    assert flop.TABLES[flop.CASES["fall"]["setup"][0]] == ("setup_rising", "fall_constraint")
+    assert flop.TABLES[flop.CASES["fall"]["hold"][0]] == ("hold_rising", "rise_constraint")
+    assert flop.TABLES[flop.CASES["rise"]["hold"][0]] == ("hold_rising", "fall_constraint")
+    for q_edge, cases in flop.CASES.items():
+        setup, hold = cases["setup"], cases["hold"]
+        final = setup[3] if q_edge == "rise" else 1 - setup[3]
+        assert final == 1
+        assert hold[1] == setup[1] and hold[2] == setup[3] and hold[3] == setup[1]
+
+
+def test_seed_extrapolates_along_the_ramp():
+    first = {"setup": {"pass_fail": 30e-12, "weste_harris": 38e-12},
+             "hold": {"pass_fail": -50e-12, "weste_harris": -33e-12, "pushout": -37e-12}}
+    second = {"setup": {"pass_fail": 110e-12, "weste_harris": 122e-12},
+              "hold": {"pass_fail": -250e-12, "weste_harris": -222e-12, "pushout": -227e-12}}
+    seed = flop.seed_from({"left": (0.833e-9, second), "left2": (0.0167e-9, first)}, 2.5e-9)
+    slope = (110e-12 - 30e-12) / (0.833e-9 - 0.0167e-9)
+    assert seed["setup_edge"] == pytest.approx(110e-12 + slope * (2.5e-9 - 0.833e-9))
+    assert flop.seed_from({}, 1e-9) == {}
+
+
+def test_seed_from_three_neighbours():
+    def result(edge):
+        return {"setup": {"pass_fail": edge, "weste_harris": edge + 10e-12},
+                "hold": {"pass_fail": -edge, "weste_harris": -edge + 5e-12, "pushout": -edge + 7e-12}}
+    seed = flop.seed_from({"left": (1e-9, result(100e-12)), "up": (2e-9, result(60e-12)),
+                           "diagonal": (1e-9, result(50e-12))}, 2e-9)
+    assert seed["setup_edge"] == pytest.approx(110e-12)
+    assert seed["hold_offset"] == pytest.approx(7e-12)
