@@ -31,6 +31,7 @@ compose dthresholds values @dthresholds
 compose qtargets values @qtargets
 compose qstores values @qstores
 compose singles values (0) (1)
+compose steps values @steps
 
 let swing = @swing
 let qthreshold = @qthreshold
@@ -39,10 +40,8 @@ let tc = @tc
 let tcs = @tcs
 let tce = @tce
 let settle = @settle
-let step = @step
-let width = @width
 let limit = @limit
-let relax = @relax
+let flat = @flat
 let pushout = @pushout
 
 * every state vector lives in the const plot, so let updates it after each tran
@@ -84,6 +83,9 @@ let qtarget = 0
 let qstored = 0
 let single = 0
 let level = 0
+let attempt = 0
+let step = 0
+let width = 0
 let value = 0
 let tsetup = 0
 let tpcq = 0
@@ -92,7 +94,7 @@ let slope = 0
 let slopeback = 0
 let slopegood = 0
 
-while curve < 2
+while curve < @curves
   let value = firsts[curve]
   alterparam first = $&value
   let value = befores[curve]
@@ -111,6 +113,8 @@ while curve < 2
   let qtarget = qtargets[curve]
   let qstored = qstores[curve]
   let single = singles[curve]
+  let step = steps[curve]
+  let width = 4*step
 
   echo "curve $&curve begin"
   let phase = 0
@@ -136,7 +140,23 @@ while curve < 2
     let tstop = tstop + settle
     alterparam x = $&x
     reset
-    tran 1p $&tstop 0 @largest
+
+    * a transient that stops with "timestep too small" is run once more at the second step limit
+    let attempt = 0
+    while attempt < 2
+      if attempt = 0
+        tran 10p $&tstop 0 @largest
+      else
+        echo "retry"
+        tran 10p $&tstop 0 @fallback
+      end
+      let tlast = -1
+      let tlast = time[length(time)-1]
+      if tlast >= tstop - 1e-12
+        break
+      end
+      let attempt = attempt + 1
+    end
 
     * measures
     let tclk = -1
@@ -145,14 +165,12 @@ while curve < 2
     let second = -1
     let qstore = -1
     let qend = -1
-    let tlast = -1
     meas tran tclk when v(@clock)=$&cthreshold rise=2
     meas tran tdat when v(@data)=$&dthreshold cross=last
     meas tran tout when v(@output)=$&qthreshold cross=last from=$&tcs
     meas tran second when v(@output)=$&qthreshold cross=2 from=$&tcs
     meas tran qstore find v(@output) at=$&tcs
     let qend = v(@output)[length(v(@output))-1]
-    let tlast = time[length(time)-1]
     let clockcross = tclk
     let datacross = tdat
     let outcross = tout
@@ -196,12 +214,9 @@ while curve < 2
       if curve = 0
         let tsetup = tcq
       end
-      let level = relax*tinf
-      if tpcq > 0
-        let level = pushout*tsetup
-        if tpcq < level
-          let level = tpcq
-        end
+      let level = pushout*tsetup
+      if (tpcq > 0) & (tpcq < level)
+        let level = tpcq
       end
       let phase = 1
       let x = fail
@@ -243,8 +258,8 @@ while curve < 2
             let slopegood = 0
           end
 
-          * setup stops once relaxed with the slope above -1, hold once three samples lie under tpcq and the push-out level
-          if (curve = 0) & three & (tcq <= relax*tinf) & (tcq - tcqback2 >= -2*step)
+          * setup stops once under the push-out level and flat, hold once three samples lie under tpcq and that level
+          if (curve = 0) & three & (tcq <= pushout*tinf) & (tcq - tcqback2 >= -2*flat*step)
             let running = 0
           end
           if (curve = 1) & three & (tcqback2 <= level)

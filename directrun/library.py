@@ -10,8 +10,22 @@ constraint_types = ("setup_rising", "hold_rising", "setup_falling", "hold_fallin
 constraint_names = ("rise_constraint", "fall_constraint")
 
 
+readings = {
+    ("setup_rising", "rise_constraint"): ("rise", "setup"),
+    ("setup_rising", "fall_constraint"): ("fall", "setup"),
+    ("hold_rising", "rise_constraint"): ("fall", "hold"),
+    ("hold_rising", "fall_constraint"): ("rise", "hold"),
+}
+
+
 class LibertyError(Exception):
     pass
+
+
+def reading(timing_type, constraint):
+    if (timing_type, constraint) not in readings:
+        raise LibertyError(f"{timing_type}/{constraint} has no direct reading")
+    return readings[(timing_type, constraint)]
 
 
 def text(value):

@@ -19,15 +19,20 @@ margin = 700e-12
 late = 300e-12
 settle = 1.2e-9
 
-# search
-step = 1e-12
-width = 4 * step
-relax = 1.01
+# search: the setup slope needs the fine step, and tpcq read from it sets the hold figure
+# through a shallow crossing, which the coarser hold step resolves as well
+steps = {"setup": 1e-12, "hold": 2e-12}
 limit = 200
 
-# a largest step of exactly 1 ps makes ngspice-45 stop with "timestep too small" at some
-# PWL corners, so the step limit sits just above it
+# the setup sweep ends once tCQ is under the push-out level and its slope above -0.1; waiting
+# for tCQ to come within 1 % of tCQ-infinity costs up to half a D ramp of samples, because tCQ
+# stays a few per cent high for as long as D still moves at the clock edge
+flat = 0.1
+
+# ngspice-45 stops now and then with "timestep too small" at a PWL corner (with 1 ps exactly,
+# and less often with 1.01 ps), so such a transient is run once more at the fallback limit
 largest = 1.01e-12
+fallback = 0.97e-12
 
 fatal = re.compile(r"timestep too small|singular matrix|error on line|could not find|unknown subckt"
                    r"|fatal|no such vector|cannot open|not found|aborted", re.IGNORECASE)
@@ -73,7 +78,7 @@ class Case:
     first: str
     before: str
     after: str
-    d_edge: str
+    data_edge: str
 
 
 cases = {
@@ -106,6 +111,7 @@ class Job:
     data_ramps: dict
     input_threshold: dict
     output_threshold: dict
+    curves: int = 2
 
 
 @dataclass
@@ -115,6 +121,7 @@ class Curve:
     lo: float = None
     abort: str = None
     ended: bool = False
+    retries: int = 0
 
 
 def fraction(edge, percent):
@@ -135,8 +142,8 @@ def render(job):
     swing = job.power - job.ground
     level = {"low": job.ground, "high": job.power}
     pair = cases[job.q_edge]
-    ramps = [job.data_ramps[case.d_edge] for case in pair]
-    fractions = [fraction(case.d_edge, job.input_threshold[case.d_edge]) for case in pair]
+    ramps = [job.data_ramps[case.data_edge] for case in pair]
+    fractions = [fraction(case.data_edge, job.input_threshold[case.data_edge]) for case in pair]
 
     tearly = lead + quick + gap
     early = tearly + quick + 10e-12
@@ -190,7 +197,7 @@ def render(job):
         "fractions": values_of(fractions),
         "fars": values_of(fars),
         "fails": values_of(fails),
-        "dthresholds": values_of(job.ground + swing * job.input_threshold[case.d_edge] / 100 for case in pair),
+        "dthresholds": values_of(job.ground + swing * job.input_threshold[case.data_edge] / 100 for case in pair),
         "qtargets": values_of([target, target]),
         "qstores": values_of([stored, stored]),
         "swing": number(swing),
@@ -199,25 +206,37 @@ def render(job):
         "tcs": number(tcs),
         "tce": number(tce),
         "settle": number(settle),
-        "step": number(step),
-        "width": number(width),
+        "curves": str(job.curves),
+        "steps": values_of([steps["setup"], steps["hold"]]),
         "limit": str(limit),
-        "relax": number(relax),
+        "flat": number(flat),
         "pushout": number(figures.pushout),
         "largest": number(largest),
+        "fallback": number(fallback),
     }
     return DeckTemplate(deck_file.read_text()).substitute(values)
 
 
-def parse(log, q_edge, swing, ground, power):
+def parse(log, q_edge):
     curves = [Curve(case.name) for case in cases[q_edge]]
     errors = []
+    pending = []
     current = None
     sample = None
     expect_lo = False
     finished = False
     for line in log.splitlines():
         stripped = line.strip()
+        if stripped == "retry" and current is not None:
+            current.retries += 1
+            pending = []
+            continue
+        if fatal.search(stripped):
+            pending.append(stripped)
+            continue
+        if stripped in ("sample", "run end") or stripped.startswith("curve "):
+            errors.extend(pending)
+            pending = []
         match = re.fullmatch(r"curve (\d) (begin|end)", stripped)
         if match:
             current = curves[int(match.group(1))]
@@ -245,9 +264,7 @@ def parse(log, q_edge, swing, ground, power):
                 expect_lo = False
             elif sample is not None:
                 sample[name] = value
-            continue
-        if fatal.search(stripped):
-            errors.append(stripped)
+    errors.extend(pending)
     if not finished:
         errors.append("ngspice ended before the run was done")
     return curves, errors
@@ -279,7 +296,7 @@ def samples_of(curve, setup, target, swing):
     return keyed
 
 
-def dense_of(keyed, lo):
+def dense_of(keyed, lo, step):
     if lo is None:
         raise figures.Unresolved("the bisection never narrowed to the dense step")
     starts = [entry for entry in keyed if entry[0] in (1, 2) and abs(entry[1] - lo) <= 1e-2 * step]
@@ -304,6 +321,7 @@ def evaluate(curves, errors, q_edge, swing, target):
     result = {"setup": {"case": setup_curve.case, "failed": []}, "hold": {"case": hold_curve.case, "failed": []}}
     for key, curve in (("setup", setup_curve), ("hold", hold_curve)):
         result[key]["transients"] = len(curve.samples)
+        result[key]["retries"] = curve.retries
         if errors:
             result[key]["failed"].extend(errors)
         if curve.abort:
@@ -315,7 +333,7 @@ def evaluate(curves, errors, q_edge, swing, target):
     tpcq = tcq_inf = None
     try:
         keyed = samples_of(setup_curve, True, target, swing)
-        x, tcq, good = dense_of(keyed, setup_curve.lo)
+        x, tcq, good = dense_of(keyed, setup_curve.lo, steps["setup"])
         setup["samples"] = len(x)
         setup["trace"] = [[float(a), None if b is None else float(b)] for a, b in zip(x, tcq)]
         if not setup["failed"]:
@@ -327,7 +345,7 @@ def evaluate(curves, errors, q_edge, swing, target):
     hold = result["hold"]
     try:
         keyed = samples_of(hold_curve, False, target, swing)
-        x, tcq, good = dense_of(keyed, hold_curve.lo)
+        x, tcq, good = dense_of(keyed, hold_curve.lo, steps["hold"])
         hold["samples"] = len(x)
         hold["trace"] = [[float(a), None if b is None else float(b)] for a, b in zip(x, tcq)]
         if not hold["failed"]:
@@ -358,7 +376,7 @@ def run(job):
 
     swing = job.power - job.ground
     target = job.power if job.q_edge == "rise" else job.ground
-    curves, errors = parse(log, job.q_edge, swing, job.ground, job.power)
+    curves, errors = parse(log, job.q_edge)
     if process.returncode != 0:
         errors.insert(0, f"ngspice exited with {process.returncode}")
     result = evaluate(curves, errors, job.q_edge, swing, target)

@@ -15,9 +15,11 @@ ROOT = Path(__file__).resolve().parent.parent
 # what each scope characterises: kit, corner and cells; the sample is rebuilt on every landing,
 # the full scope is the batch job whose libraries are committed under libs/
 SCOPES = {
-    "sample": {"out": "build/sample", "measure": "build/sample/measure",
+    "sample": {"out": "build/sample", "measure": "build/sample/measure", "direct": "build/direct",
+               "stages": "kit,measure,model",
                "runs": [("hd", "tt_025C_1v80", ["sky130_fd_sc_hd__dfxtp_1"])]},
-    "full": {"out": "libs", "measure": "build/measure",
+    "full": {"out": "libs", "measure": "build/measure", "direct": "build/direct-full",
+             "stages": "kit,measure,model,direct",
              "runs": [("hd", "tt_025C_1v80", ["sky130_fd_sc_hd__dfxtp_1"])]},
 }
 
@@ -36,7 +38,8 @@ def commit():
 def run(arguments):
     scope = SCOPES[arguments.scope]
     workers = arguments.jobs or os.cpu_count() or 1
-    stages = set(arguments.stages.split(","))
+    stages = set((arguments.stages or scope["stages"]).split(","))
+    status = 0
     for kit_name, corner, cells in scope["runs"]:
         kit_file = ROOT / "build" / "kit" / kit_name / f"{corner}.json"
         started = time.time()
@@ -53,9 +56,37 @@ def run(arguments):
                 print(f"measure {kit_name} {corner} {cell}: {result['seconds']:.1f} s, "
                       f"{result['transients']} transients, {len(result['failed'])} failed", flush=True)
             results[cell] = json.loads(measured.read_text())
+        folder = ROOT / scope["out"] / kit_name / corner
         if "model" in stages:
-            write_library(kit, results, ROOT / scope["out"] / kit_name / corner, arguments)
-    return 0
+            write_library(kit, results, folder, arguments)
+        if "direct" in stages:
+            for cell in cells:
+                if direct_check(kit, cell, folder, ROOT / scope["direct"], workers):
+                    print(f"direct {kit_name} {corner} {cell}: FAIL", flush=True)
+                    status = 1
+    return status
+
+
+def direct_check(kit, cell, folder, out, workers):
+    """The independent direct runs on a written fragment, recorded with the fragment's hash
+    under reports/direct/, which CI holds every committed fragment to."""
+    fragment = folder / f"{cell}.lib"
+    if not fragment.exists():
+        print(f"direct {cell}: no fragment was written", flush=True)
+        return 1
+    name = f"{kit['kit']}_{kit['corner']}_{cell}"
+    results = out / kit["kit"] / kit["corner"] / f"{cell}.json"
+    steps = [
+        ["run", "--liberty", str(folder / f"{kit['corner']}.lib"), "--cell", cell,
+         "--netlist", kit["cells"][cell]["netlist"], "--kit", kit["kit"], "--corner", kit["corner"],
+         "--jobs", str(workers), "--out", str(out)],
+        ["record", "--fragment", str(fragment), "--results", str(results),
+         "--out", str(ROOT / "reports" / "direct" / f"{name}.json")],
+    ]
+    status = 0
+    for step in steps:
+        status = status or subprocess.run([sys.executable, "-m", "directrun", *step], cwd=ROOT).returncode
+    return status
 
 
 def write_library(kit, results, folder, arguments):
@@ -69,6 +100,8 @@ def write_library(kit, results, folder, arguments):
         text = liberty.fragment(kit, cell, measured)
         (folder / f"{cell}.lib").write_text(text)
         fragments.append(text)
+        for table, reasons in liberty.left_out(measured).items():
+            left_out.append(f"{cell} {table}: " + "; ".join(reasons))
     command = f"slipwindow run --scope {arguments.scope}"
     provenance = [f"slipwindow_{kit['kit']}_{kit['corner']}: written by '{command}' at commit {commit()}",
                   "from the project's own ngspice runs; no table is taken from the kit's Liberty"]
@@ -96,7 +129,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     runner = commands.add_parser("run", help="characterise a scope: kit, measure and model stages")
     runner.add_argument("--scope", choices=sorted(SCOPES), default="sample")
-    runner.add_argument("--stages", default="kit,measure,model")
+    runner.add_argument("--stages", help="default: kit,measure,model, and direct for the full scope")
     runner.add_argument("--jobs", type=int, default=0, help="worker processes (default: the core count)")
     converger = commands.add_parser("converge", help="the largest time step's convergence test")
     converger.add_argument("--kit", default="hd")

@@ -4,10 +4,34 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import flop
+from .search import PITCH
 
 # the figures that the step must hold still, and how still
 FIGURES = (("setup", "weste_harris"), ("setup", "tpcq"), ("hold", "weste_harris"))
 TOLERANCE = 0.5e-12
+
+
+def positions(result):
+    """Where each figure's condition turns, between the lattice point that fails it and the one
+    that meets it, by linear interpolation of those two samples (0.5 ps apart). Only this test
+    reads them: a move of one lattice step can come from a shift far smaller than the step."""
+    pitch = PITCH
+    setup = {round(x / pitch): tcq for x, tcq, ok in result["setup"]["samples"] if ok}
+    hold = {round(x / pitch): tcq for x, tcq, ok in result["hold"]["samples"] if ok}
+    k = round(result["setup"]["weste_harris"] / pitch)
+    before = (setup[k] - setup[k - 1]) / pitch if k - 1 in setup else None
+    after = (setup[k + 1] - setup[k]) / pitch
+    if before is None or after == before:
+        setup_at = k * pitch
+    else:
+        setup_at = (k - 0.5) * pitch + pitch * (-1 - before) / (after - before)
+    tpcq = result["setup"]["tpcq"]
+    k = round(result["hold"]["weste_harris"] / pitch)
+    if k - 1 in hold and hold[k - 1] != hold[k]:
+        hold_at = (k - 1) * pitch + pitch * (hold[k - 1] - tpcq) / (hold[k - 1] - hold[k])
+    else:
+        hold_at = k * pitch
+    return {"setup": {"weste_harris": setup_at, "tpcq": tpcq}, "hold": {"weste_harris": hold_at}}
 
 
 def _job(kit, cell, folder, step, clock_slew, data_slew):
@@ -16,6 +40,7 @@ def _job(kit, cell, folder, step, clock_slew, data_slew):
     for q_edge in ("rise", "fall"):
         result = flop.setup_hold_job(bench, clock_slew, data_slew, q_edge, {}, 2 * flop.JOB_LIMIT[kit["process"]])
         results[q_edge] = {side: {name: result[side][name] for _, name in FIGURES if _ == side} for side in ("setup", "hold")}
+        results[q_edge]["positions"] = positions(result)
         results[q_edge]["transients"] = result["transients"]
     return results
 
@@ -34,9 +59,11 @@ def run(kit_file, cell, steps, folder, workers):
         finer = step / 4
         if finer not in figures:
             continue
-        moves = [abs(figures[step][edge][side][name] - figures[finer][edge][side][name])
+        moves = [abs(figures[step][edge]["positions"][side][name] - figures[finer][edge]["positions"][side][name])
                  for edge in ("rise", "fall") for side, name in FIGURES]
-        verdicts[step] = max(moves)
+        lattice = [abs(figures[step][edge][side][name] - figures[finer][edge][side][name])
+                   for edge in ("rise", "fall") for side, name in FIGURES]
+        verdicts[step] = (max(moves), max(lattice))
     return {"kit": kit["kit"], "corner": kit["corner"], "cell": cell, "pair": pair,
             "figures": figures, "moves": verdicts}
 
@@ -45,15 +72,21 @@ def report(result):
     lines = [f"# Convergence of the largest time step, {result['kit']} {result['corner']}", "",
              f"Written by `slipwindow converge` for {result['cell']} at its worst slew pair, CLK {result['pair'][0]} ns "
              f"and D {result['pair'][1]} ns. A step converges when a quarter of it moves the Weste-Harris "
-             f"setup, tpcq and hold of both Q edges by less than {TOLERANCE * 1e12:g} ps.", "",
-             "| step (ps) | Q edge | setup (ps) | tpcq (ps) | hold (ps) | transients |",
-             "|---|---|---|---|---|---|"]
+             f"setup, tpcq and hold of both Q edges by less than {TOLERANCE * 1e12:g} ps. The figures are "
+             "lattice points 0.5 ps apart, so the moves are taken between the positions where each "
+             "condition turns, interpolated between the two lattice samples around it; the move of the "
+             "lattice figures is shown beside them.", "",
+             "| step (ps) | Q edge | setup (ps) | tpcq (ps) | hold (ps) | setup position (ps) | hold position (ps) | transients |",
+             "|---|---|---|---|---|---|---|---|"]
     for step, edges in sorted(result["figures"].items(), reverse=True):
         for edge, values in edges.items():
-            lines.append(f"| {step * 1e12:g} | {edge} | {values['setup']['weste_harris'] * 1e12:.2f} | "
-                         f"{values['setup']['tpcq'] * 1e12:.2f} | {values['hold']['weste_harris'] * 1e12:.2f} | "
+            at = values["positions"]
+            lines.append(f"| {step * 1e12:g} | {edge} | {values['setup']['weste_harris'] * 1e12:.1f} | "
+                         f"{values['setup']['tpcq'] * 1e12:.2f} | {values['hold']['weste_harris'] * 1e12:.1f} | "
+                         f"{at['setup']['weste_harris'] * 1e12:.2f} | {at['hold']['weste_harris'] * 1e12:.2f} | "
                          f"{values['transients']} |")
-    lines += ["", "| step (ps) | largest move against a quarter step (ps) | converged |", "|---|---|---|"]
-    for step, move in sorted(result["moves"].items(), reverse=True):
-        lines.append(f"| {step * 1e12:g} | {move * 1e12:.2f} | {'yes' if move < TOLERANCE else 'no'} |")
+    lines += ["", "| step (ps) | largest move against a quarter step (ps) | lattice figures' move (ps) | converged |",
+              "|---|---|---|---|"]
+    for step, (move, lattice) in sorted(result["moves"].items(), reverse=True):
+        lines.append(f"| {step * 1e12:g} | {move * 1e12:.2f} | {lattice * 1e12:.1f} | {'yes' if move < TOLERANCE else 'no'} |")
     return "\n".join(lines) + "\n"

@@ -1,3 +1,4 @@
+import math
 import os
 from pathlib import Path
 from string import Template
@@ -46,6 +47,9 @@ PUSHOUT = 1.1
 # capturing edges take the table's slews
 STORING_RAMP = 20e-12
 
+# time that Q is given to reach the stored level, per pF of load, before D moves
+STORED_SETTLE = 15e-9
+
 
 def render(kit, cell, load):
     info = kit["cells"][cell]
@@ -84,7 +88,7 @@ class Bench:
         rd = ramp_time(self.header, data_slew, data_edge) * 1e-9
         window = self.window
         t1 = 50e-12
-        tpre = t1 + 2 * STORING_RAMP + window["high"] + 0.1e-9
+        tpre = t1 + 2 * STORING_RAMP + window["high"] + 0.1e-9 + STORED_SETTLE * load
         lead = window["lead"] + rd / 2
         # the capturing edge is kept off the lattice of the other source corners: ngspice stops
         # with 'timestep too small' when a corner falls a rounding error away from a time step
@@ -136,6 +140,9 @@ def outcome(bench, stimulus, wave, rising, hold):
     tclk = clock_crossing(bench, stimulus, wave)
     pct = bench.header["output_threshold_pct_rise" if rising else "output_threshold_pct_fall"]
     q = wave["v(q)"]
+    before = np.interp(stimulus["tcap"] - stimulus["xc"] * stimulus["rc"], wave["time"], q)
+    if abs(before - stimulus["da"] * bench.vdd) > 0.1 * bench.vdd:
+        raise SpiceError(f"the storing pulse left Q at {before:.3f} V")
     moves = [(t, up) for t, up in crossings(wave["time"], q, pct / 100 * bench.vdd) if t > tclk]
     rail = bench.vdd if rising else 0.0
     settled = abs(q[-1] - rail) <= 0.1 * bench.vdd
@@ -194,8 +201,9 @@ def tail_probes(curve, edge, ceiling, start, settled):
 
 def curve_criteria(curve, edge, ceiling, targets, slope, floor, start):
     """Least lattice points past the pass-fail edge where the delay meets each target, and the
-    slope -1 point where asked."""
-    goal = min(targets.values())
+    slope -1 point where asked. A figure whose condition does not hold even at the last sample
+    is missed, with the reason, and gets no value."""
+    goal = min(targets.values()) if targets else math.inf
 
     def settled(k, delay, previous):
         if delay > goal:
@@ -205,21 +213,28 @@ def curve_criteria(curve, edge, ceiling, targets, slope, floor, start):
         return previous is not None and previous[1] - delay <= (k - previous[0]) * PITCH
 
     top = tail_probes(curve, edge, ceiling, start, settled)
-    found = {}
+    found, missed = {}, {}
 
     def within(target):
         return lambda k: curve.captured(k) and curve.delay(k) <= target
 
+    conditions = {}
     if slope:
         def steep(k):
             return curve.captured(k) and curve.captured(k + 1) and curve.delay(k) - curve.delay(k + 1) <= PITCH
 
-        estimate = lambda lo, hi: search.slope_estimate(curve.known(), floor)
-        found["weste_harris"] = least_true(steep, edge - 1, top, estimate=estimate, first=_first(estimate, edge, top))
+        conditions["weste_harris"] = (steep, lambda lo, hi: search.slope_estimate(curve.known(), floor))
     for name, target in targets.items():
         estimate = (lambda t: lambda lo, hi: search.exponential_estimate(curve.known(), t, floor))(target)
-        found[name] = least_true(within(target), edge - 1, top, estimate=estimate, first=_first(estimate, edge, top))
-    return found
+        conditions[name] = (within(target), estimate)
+    for name, (condition, estimate) in conditions.items():
+        if not condition(top):
+            delay = curve.delay(top)
+            missed[name] = (f"not met up to {top * PITCH * 1e12:.1f} ps, where tCQ is "
+                            f"{delay * 1e12:.2f} ps" if delay is not None else "not met in the window")
+            continue
+        found[name] = least_true(condition, edge - 1, top, estimate=estimate, first=_first(estimate, edge, top))
+    return found, missed
 
 
 def _first(estimate, lo, hi):
@@ -260,30 +275,40 @@ def setup_hold_job(bench, clock_slew, data_slew, q_edge, seed, limit):
                      -inside(setup_stimulus["lag"]), near_far, width=width)
     setup_edge = least_true(setup.captured, lo, hi)
     pushout_target = PUSHOUT * tcq_far
-    found = curve_criteria(setup, setup_edge, near_far, {"pushout": pushout_target}, True, tcq_far,
-                           to_lattice(seed.get("setup_offset", 0.0) / 2))
-    tpcq = setup.delay(found["weste_harris"])
+    found, missed = curve_criteria(setup, setup_edge, near_far, {"pushout": pushout_target}, True, tcq_far,
+                                   to_lattice(seed.get("setup_offset", 0.0) / 2))
+    tpcq = setup.delay(found["weste_harris"]) if "weste_harris" in found else None
 
     # hold partner
     hold_far = inside(hold_stimulus["lag"])
     guess = seed.get("hold_edge", -setup_edge * PITCH)
     lo, hi = bracket(hold.captured, to_lattice(guess), -inside(hold_stimulus["lead"]), hold_far, width=width)
     hold_edge = least_true(hold.captured, lo, hi)
-    held = curve_criteria(hold, hold_edge, hold_far, {"weste_harris": tpcq, "pushout": pushout_target},
-                          False, tcq_far, to_lattice(seed.get("hold_offset", 0.0) / 2))
+    targets = {"pushout": pushout_target}
+    if tpcq is not None:
+        targets["weste_harris"] = tpcq
+    held, hold_missed = curve_criteria(hold, hold_edge, hold_far, targets, False, tcq_far,
+                                       to_lattice(seed.get("hold_offset", 0.0) / 2))
+    if tpcq is None:
+        hold_missed["weste_harris"] = "the setup curve has no tpcq"
+
+    def figures(found, missed, names):
+        result = {name: found[name] * PITCH if name in found else None for name in names}
+        if missed:
+            result["missed"] = missed
+        return result
 
     return {
         "related_slew": clock_slew, "constrained_slew": data_slew, "q_edge": q_edge,
         "transients": budget.used,
         "setup": {
-            "case": cases["setup"][0], "tcq_inf": tcq_far, "tpcq": tpcq,
-            "weste_harris": found["weste_harris"] * PITCH, "pushout": found["pushout"] * PITCH,
-            "pass_fail": setup_edge * PITCH, "samples": setup.table(),
+            "case": cases["setup"][0], "tcq_inf": tcq_far, "tpcq": tpcq, "pass_fail": setup_edge * PITCH,
+            **figures(found, missed, ("weste_harris", "pushout")), "samples": setup.table(),
         },
         "hold": {
-            "case": cases["hold"][0],
-            "weste_harris": held["weste_harris"] * PITCH, "pushout": held["pushout"] * PITCH,
-            "pass_fail": hold_edge * PITCH, "samples": hold.table(),
+            "case": cases["hold"][0], "tcq_inf": hold.delay(hold_far) if hold_far in hold.samples else None,
+            "pass_fail": hold_edge * PITCH,
+            **figures(held, hold_missed, ("weste_harris", "pushout")), "samples": hold.table(),
         },
     }
 
@@ -291,8 +316,8 @@ def setup_hold_job(bench, clock_slew, data_slew, q_edge, seed, limit):
 SEED_FIGURES = {
     "setup_edge": lambda r: r["setup"]["pass_fail"],
     "hold_edge": lambda r: r["hold"]["pass_fail"],
-    "setup_offset": lambda r: r["setup"]["weste_harris"] - r["setup"]["pass_fail"],
-    "hold_offset": lambda r: max(r["hold"]["weste_harris"], r["hold"]["pushout"]) - r["hold"]["pass_fail"],
+    "setup_offset": lambda r: (r["setup"]["weste_harris"] or r["setup"]["pushout"] or r["setup"]["pass_fail"]) - r["setup"]["pass_fail"],
+    "hold_offset": lambda r: max(v for v in (r["hold"]["weste_harris"], r["hold"]["pushout"], r["hold"]["pass_fail"]) if v is not None) - r["hold"]["pass_fail"],
 }
 
 

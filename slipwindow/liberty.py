@@ -100,18 +100,26 @@ def fragment(kit, cell, measured):
 
 def constraint_groups(constraint):
     lines = []
-    written = constraint_tables(constraint)
+    written, _ = constraint_tables(constraint)
     for timing_type in sorted(written):
         tables = written[timing_type]
         lines += [f"{INDENT * 2}timing () {{",
                   f'{INDENT * 3}related_pin : "{constraint["related_pin"]}";',
                   f'{INDENT * 3}timing_type : "{timing_type}";']
         for name in ("rise_constraint", "fall_constraint"):
-            if name not in tables:
-                raise LibertyError(f"{timing_type} of {constraint['pin']} has no {name}")
-            lines += table(name, "constraint", constraint["index_1"], constraint["index_2"], tables[name], 3)
+            if name in tables:
+                lines += table(name, "constraint", constraint["index_1"], constraint["index_2"], tables[name], 3)
         lines.append(f"{INDENT * 2}}}")
     return lines
+
+
+def left_out(measured):
+    """Constraint tables that the fragment leaves out, with the reason for each."""
+    found = {}
+    for constraint in measured["constraints"]:
+        for (group, name), reasons in constraint_tables(constraint)[1].items():
+            found[f"{constraint['pin']} {group} {name}"] = reasons
+    return found
 
 
 def delay_group(delay):

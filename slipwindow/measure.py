@@ -2,7 +2,6 @@ import json
 import os
 import sys
 import time
-import tomllib
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from pathlib import Path
 
@@ -12,7 +11,6 @@ from . import flop
 from .kit import ramp_time
 from .search import SearchError
 from .spice import SpiceError
-from .model import constraint_tables
 from .table import bilinear, midpoint
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -52,11 +50,6 @@ def _capacitance(slew):
         return {"failed": str(error)}
 
 
-def accuracy():
-    with open(ROOT / "signoff" / "accuracy.toml", "rb") as handle:
-        return tomllib.load(handle)
-
-
 class Pool:
     """Worker processes, each with its own ngspice session and run folder. Jobs whose seeds come
     from other jobs wait for them, so every result is the same whatever the number of workers."""
@@ -65,8 +58,7 @@ class Pool:
         self.executor = ProcessPoolExecutor(max_workers=workers, initializer=_start_worker,
                                             initargs=(kit, cell, str(folder), largest_step))
 
-    def run_constraints(self, clock_slews, data_slews, limit, report, known=None):
-        known = known or {}
+    def run_constraints(self, clock_slews, data_slews, limit, report):
         done = {}
         pending = {}
         order = [(q_edge, i, j) for q_edge in ("rise", "fall")
@@ -92,12 +84,8 @@ class Pool:
         waiting = list(order)
         while waiting or pending:
             for key in list(waiting):
-                q_edge, i, j = key
-                reuse = known.get((q_edge, clock_slews[i], data_slews[j]))
-                if reuse is not None:
-                    done[key] = reuse
-                    waiting.remove(key)
-                elif all(other in done for other in needs(key)):
+                if all(other in done for other in needs(key)):
+                    q_edge, i, j = key
                     future = self.executor.submit(_constraint, clock_slews[i], data_slews[j], q_edge,
                                                   previous(key), limit)
                     pending[future] = key
@@ -119,32 +107,14 @@ class Pool:
         self.executor.shutdown()
 
 
-def midpoint_errors(values, index_1, index_2, bound):
-    """Estimated error of linear interpolation at each interval's centre, from the parabola
-    through the interval's ends and the next grid point: the axes whose intervals need a point."""
-    grow = {1: set(), 2: set()}
-    values = np.asarray(values, dtype=float)
-    for axis, index in ((1, index_1), (2, index_2)):
-        lines = values if axis == 2 else values.T
-        for line in lines:
-            for k in range(len(index) - 1):
-                third = k + 2 if k + 2 < len(index) else k - 1
-                if third < 0:
-                    continue
-                xs = [index[k], index[k + 1], index[third]]
-                ys = [line[k], line[k + 1], line[third]]
-                centre = (index[k] + index[k + 1]) / 2
-                quadratic = np.polyval(np.polyfit(xs, ys, 2), centre)
-                linear = (line[k] + line[k + 1]) / 2
-                if abs(quadratic - linear) > bound(quadratic):
-                    grow[axis].add(k)
-    return grow
+# index values added to a kit's constraint grid where the direct runs at an interval's centre
+# missed their bound, by kit, corner and cell
+ADDED_INDEX = {}
 
 
 def run(kit_file, cell, out_root, workers, largest_step, rounds=2, log=sys.stderr):
     kit = json.loads(Path(kit_file).read_text())
     info = kit["cells"][cell]
-    limits = accuracy()["unseen"]
     started = time.time()
     folder = ROOT / "build" / "run" / kit["kit"] / kit["corner"]
     pool = Pool(kit, cell, folder, largest_step, workers)
@@ -158,31 +128,14 @@ def run(kit_file, cell, out_root, workers, largest_step, rounds=2, log=sys.stder
 
     try:
         constraint = info["constraints"][0]
-        clock_slews = list(constraint["index_1"])
-        data_slews = list(constraint["index_2"])
+        added = ADDED_INDEX.get((kit["kit"], kit["corner"], cell), {})
+        clock_slews = sorted(set(constraint["index_1"]) | set(added.get("index_1", [])))
+        data_slews = sorted(set(constraint["index_2"]) | set(added.get("index_2", [])))
         limit = flop.JOB_LIMIT[kit["process"]]
-        known = {}
-        for round_ in range(rounds + 1):
-            done = pool.run_constraints(clock_slews, data_slews, limit, report, known)
-            curves = [done[key] for key in sorted(done)]
-            known = {(c["q_edge"], c["related_slew"], c["constrained_slew"]): c for c in curves}
-            failed = [f"{c['q_edge']} CLK {c['related_slew']} D {c['constrained_slew']}: {c['failed']}"
-                      for c in curves if "failed" in c]
-            if failed or round_ == rounds:
-                break
-            tables = constraint_tables({"pin": constraint["pin"], "index_1": clock_slews,
-                                        "index_2": data_slews, "curves": curves})
-            bound = lambda value: 0.5 * max(limits["relative"] * abs(value), limits["absolute_ps"] * 1e-3)
-            grow = {1: set(), 2: set()}
-            for group in tables.values():
-                for values in group.values():
-                    for axis, intervals in midpoint_errors(values, clock_slews, data_slews, bound).items():
-                        grow[axis] |= intervals
-            if not grow[1] and not grow[2]:
-                break
-            clock_slews = sorted(set(clock_slews) | {midpoint(clock_slews, k) for k in grow[1]})
-            data_slews = sorted(set(data_slews) | {midpoint(data_slews, k) for k in grow[2]})
-            print(f"  {cell}: constraint grid grows to CLK {clock_slews}, D {data_slews}", file=log, flush=True)
+        done = pool.run_constraints(clock_slews, data_slews, limit, report)
+        curves = [done[key] for key in sorted(done)]
+        failed = [f"{c['q_edge']} CLK {c['related_slew']} D {c['constrained_slew']}: {c['failed']}"
+                  for c in curves if "failed" in c]
 
         delay = info["delays"][0]
         slews, loads = list(delay["index_1"]), list(delay["index_2"])

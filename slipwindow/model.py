@@ -6,9 +6,10 @@ class ModelError(RuntimeError):
 
 
 def constraint_tables(constraint):
-    """Weste-Harris figures of every curve, placed in the Liberty table of its case (ns)."""
+    """Weste-Harris figures of every curve, placed in the Liberty table of its case (ns). A table
+    with a grid point that has no figure is left out, with the reasons, and never filled."""
     index_1, index_2 = constraint["index_1"], constraint["index_2"]
-    tables = {}
+    tables, reasons = {}, {}
     for curve in constraint["curves"]:
         if "failed" in curve:
             raise ModelError(f"curve {curve['q_edge']} at {curve['related_slew']}/{curve['constrained_slew']} failed: {curve['failed']}")
@@ -17,9 +18,17 @@ def constraint_tables(constraint):
         for side in ("setup", "hold"):
             group, name = TABLES[curve[side]["case"]]
             table = tables.setdefault(group, {}).setdefault(name, [[None] * len(index_2) for _ in index_1])
-            table[i][j] = curve[side]["weste_harris"] * 1e9
+            figure = curve[side]["weste_harris"]
+            if figure is None:
+                why = curve[side].get("missed", {}).get("weste_harris", "no figure")
+                reasons.setdefault((group, name), []).append(
+                    f"CLK {curve['related_slew']} ns, D {curve['constrained_slew']} ns: {why}")
+                continue
+            table[i][j] = figure * 1e9
     for group, named in tables.items():
         for name, table in named.items():
-            if any(value is None for row in table for value in row):
+            if any(value is None for row in table for value in row) and (group, name) not in reasons:
                 raise ModelError(f"{group} {name} of {constraint['pin']} has grid points with no curve")
-    return tables
+    written = {group: {name: table for name, table in named.items() if (group, name) not in reasons}
+               for group, named in tables.items()}
+    return {group: named for group, named in written.items() if named}, reasons

@@ -15,7 +15,8 @@ HEADER = {
 }
 VDD = 1.8
 TCAP = 3e-9
-STIMULUS = {"tcap": TCAP, "rc": 100e-12, "xc": 0.5}
+STIMULUS = {"tcap": TCAP, "rc": 100e-12, "xc": 0.5, "da": 0.0}
+STORED_ONE = dict(STIMULUS, da=1.0)
 
 
 def bench(derate=1.0):
@@ -58,16 +59,32 @@ def test_hold_excursion_fails():
     # Q falls, comes back past half the swing, then falls again: it moved more than once
     w = wave([(0, VDD), (TCAP + 150e-12, VDD), (TCAP + 250e-12, 0), (TCAP + 400e-12, 0),
               (TCAP + 500e-12, 0.6 * VDD), (TCAP + 700e-12, 0), (6e-9, 0)])
-    tcq, captured = flop.outcome(bench(), STIMULUS, w, rising=False, hold=True)
+    tcq, captured = flop.outcome(bench(), STORED_ONE, w, rising=False, hold=True)
     assert not captured
-    tcq, captured = flop.outcome(bench(), STIMULUS, w, rising=False, hold=False)
+    tcq, captured = flop.outcome(bench(), STORED_ONE, w, rising=False, hold=False)
     assert captured
 
 
 def test_hold_dip_below_half_passes():
     w = wave([(0, VDD), (TCAP + 150e-12, VDD), (TCAP + 250e-12, 0), (TCAP + 400e-12, 0),
               (TCAP + 500e-12, 0.4 * VDD), (TCAP + 700e-12, 0), (6e-9, 0)])
-    assert flop.outcome(bench(), STIMULUS, w, rising=False, hold=True)[1]
+    assert flop.outcome(bench(), STORED_ONE, w, rising=False, hold=True)[1]
+
+
+def test_storing_pulse_that_left_q_wrong_is_a_failed_point():
+    w = wave([(0, 0), (TCAP + 150e-12, 0), (TCAP + 250e-12, VDD), (6e-9, VDD)])
+    with pytest.raises(SpiceError, match="storing"):
+        flop.outcome(bench(), STORED_ONE, w, rising=True, hold=False)
+
+
+def test_capturing_edge_is_told_from_the_storing_pulse():
+    # a slow capturing edge whose window reaches back over the storing pulse
+    time = np.linspace(0, 6e-9, 60001)
+    clock = np.interp(time, [0, 0.1e-9, 0.12e-9, 0.6e-9, 0.62e-9, TCAP - 1.25e-9, TCAP + 1.25e-9, 6e-9],
+                      [0, 0, VDD, VDD, 0, 0, VDD, VDD])
+    stimulus = dict(STIMULUS, rc=2.5e-9)
+    w = {"time": time, "v(clk)": clock}
+    assert flop.clock_crossing(bench(), stimulus, w) == pytest.approx(TCAP, abs=1e-13)
 
 
 def test_missing_clock_edge_is_a_failed_point():

@@ -1,0 +1,286 @@
+import hashlib
+import json
+from pathlib import Path
+
+from directrun import grid, library
+
+
+class GateError(Exception):
+    pass
+
+
+def ps(value):
+    return f"{value * 1e12:.2f} ps"
+
+
+def same(first, second):
+    return abs(float(first) - float(second)) <= 1e-9 * max(1.0, abs(float(first)))
+
+
+def load_results(path):
+    path = Path(path)
+    if not path.is_file():
+        raise GateError(f"{path}: no such results file")
+    try:
+        document = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise GateError(f"{path}: not readable JSON ({error})") from error
+    if not isinstance(document, dict) or not isinstance(document.get("points"), list):
+        raise GateError(f"{path}: no list of points")
+    if not isinstance(document.get("cell"), str):
+        raise GateError(f"{path}: no cell name")
+    for number, point in enumerate(document["points"]):
+        if not isinstance(point, dict):
+            raise GateError(f"{path}: point {number} is not an object")
+        for key, kind in (("pin", str), ("related_pin", str), ("related_slew", (int, float)),
+                          ("constrained_slew", (int, float)), ("q_edge", str), ("tables", list),
+                          ("setup", dict), ("hold", dict), ("failed", list)):
+            if not isinstance(point.get(key), kind):
+                raise GateError(f"{path}: point {number} lacks a valid {key}")
+        if point["q_edge"] not in ("rise", "fall"):
+            raise GateError(f"{path}: point {number} has q_edge {point['q_edge']!r}")
+    return document
+
+
+def find_point(document, pin, related_pin, q_edge, related, constrained):
+    for point in document["points"]:
+        if (point["pin"] == pin and point["related_pin"] == related_pin and point["q_edge"] == q_edge
+                and same(point["related_slew"], related) and same(point["constrained_slew"], constrained)):
+            return point
+    return None
+
+
+def figure(point, curve, name):
+    value = point[curve].get(name)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        return None
+    return float(value)
+
+
+def time_unit(root, document):
+    if root.group_name == "library":
+        if root["time_unit"] is None:
+            return 1e-9
+        return library.seconds(root["time_unit"])
+    if not isinstance(document.get("time_unit"), (int, float)):
+        raise GateError("a bare cell group needs the results' time_unit, and there is none")
+    return float(document["time_unit"])
+
+
+def judge(liberty, results, cell=None, accuracy=None):
+    bounds = grid.bounds(accuracy) if accuracy else grid.bounds()
+    document = load_results(results)
+    if cell is not None and cell != document["cell"]:
+        raise GateError(f"the results are for {document['cell']}, not {cell}")
+    cell = document["cell"]
+    root = library.parse(liberty)
+    unit = time_unit(root, document)
+    tables = library.constraint_tables(root, cell)
+    if not tables:
+        raise GateError(f"{liberty}: cell {cell} has no setup or hold table")
+
+    lines = []
+    passed = True
+
+    def verdict(text, good):
+        nonlocal passed
+        passed = passed and good
+        lines.append(f"{text}: {'pass' if good else 'FAIL'}")
+
+    present = {(table.pin, table.related_pin, table.timing_type, table.constraint) for table in tables}
+    for point in document["points"]:
+        for tag in point["tables"]:
+            key = (point["pin"], point["related_pin"], tag.get("timing_type"), tag.get("constraint"))
+            if key not in present:
+                verdict(f"{'/'.join(map(str, key))}: a direct point was made for this table, and the Liberty lacks it", False)
+
+    for table in tables:
+        try:
+            q_edge, curve = library.reading(table.timing_type, table.constraint)
+        except library.LibertyError as error:
+            verdict(f"{table.label}: {error}", False)
+            continue
+
+        for point in document["points"]:
+            tags = [tag for tag in point["tables"]
+                    if tag.get("timing_type") == table.timing_type and tag.get("constraint") == table.constraint]
+            if point["pin"] != table.pin or point["related_pin"] != table.related_pin or not tags:
+                continue
+            pair = (float(point["related_slew"]), float(point["constrained_slew"]))
+            if grid.absorbed(pair, table.related_index, table.constrained_index, bounds.least_distance):
+                verdict(f"{table.label} ({pair[0]:g}, {pair[1]:g}): the grid absorbs this direct point "
+                        f"(within {bounds.least_distance:g} of an interval from an index)", False)
+
+        for rule, (related, constrained) in grid.rule_points(bounds.points, table.related_index, table.constrained_index):
+            label = f"{table.label} {rule} ({related:g}, {constrained:g})"
+            point = find_point(document, table.pin, table.related_pin, q_edge, related, constrained)
+            if point is None:
+                verdict(f"{label}: no direct result", False)
+                continue
+            if point["failed"]:
+                verdict(f"{label}: the direct point failed ({'; '.join(map(str, point['failed']))})", False)
+                continue
+            direct = figure(point, curve, "weste_harris")
+            if direct is None:
+                verdict(f"{label}: the direct point has no Weste-Harris {curve} figure", False)
+                continue
+            value = grid.bilinear(related, constrained, table.related_index, table.constrained_index, table.values) * unit
+            error = abs(value - direct)
+            bound = bounds.limit(direct)
+            verdict(f"{label}: liberty {ps(value)}, direct {ps(direct)}, error {ps(error)}, bound {ps(bound)}",
+                    error <= bound)
+    return passed, lines
+
+
+criteria_names = {
+    "setup": ("weste_harris", "tpcq", "pushout", "pass_fail", "tcq_inf"),
+    "hold": ("weste_harris", "pushout", "pass_fail"),
+}
+
+
+def load_measure(path):
+    path = Path(path)
+    if not path.is_file():
+        raise GateError(f"{path}: no such measure file")
+    try:
+        document = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise GateError(f"{path}: not readable JSON ({error})") from error
+    if not isinstance(document, dict) or not isinstance(document.get("constraints"), list):
+        raise GateError(f"{path}: no list of constraints")
+    return document
+
+
+def compare(results, measure, pair, accuracy=None):
+    bounds = grid.bounds(accuracy) if accuracy else grid.bounds()
+    document = load_results(results)
+    measured = load_measure(measure)
+    related, constrained = pair
+    lines = []
+    passed = True
+
+    def verdict(text, good):
+        nonlocal passed
+        passed = passed and good
+        lines.append(f"{text}: {'pass' if good else 'FAIL'}")
+
+    direct_points = [point for point in document["points"]
+                     if same(point["related_slew"], related) and same(point["constrained_slew"], constrained)]
+    if not direct_points:
+        raise GateError(f"no direct point at ({related:g}, {constrained:g}) in {results}")
+
+    for point in direct_points:
+        label = f"{point['pin']}/{point['related_pin']} ({related:g}, {constrained:g}) q {point['q_edge']}"
+        entries = [entry for entry in measured["constraints"]
+                   if isinstance(entry, dict) and entry.get("pin") == point["pin"]
+                   and entry.get("related_pin") == point["related_pin"]]
+        if not entries:
+            verdict(f"{label}: the measure output has no constraint of this pin", False)
+            continue
+        for entry in entries:
+            mode = entry.get("mode") or ""
+            curves = [curve for curve in entry.get("curves") or []
+                      if isinstance(curve, dict) and curve.get("q_edge") == point["q_edge"]
+                      and isinstance(curve.get("related_slew"), (int, float))
+                      and isinstance(curve.get("constrained_slew"), (int, float))
+                      and same(curve["related_slew"], related) and same(curve["constrained_slew"], constrained)]
+            where = f"{label}{' mode ' + mode if mode else ''}"
+            if len(curves) != 1:
+                verdict(f"{where}: {len(curves)} measured curves at this point, not one", False)
+                continue
+            for curve_name, names in criteria_names.items():
+                block = curves[0].get(curve_name)
+                for name in names:
+                    text = f"{where} {curve_name} {name}"
+                    direct = figure(point, curve_name, name)
+                    if point[curve_name].get("failed"):
+                        verdict(f"{text}: the direct curve failed ({'; '.join(map(str, point[curve_name]['failed']))})", False)
+                        continue
+                    if direct is None:
+                        verdict(f"{text}: no direct figure", False)
+                        continue
+                    value = block.get(name) if isinstance(block, dict) else None
+                    if isinstance(value, bool) or not isinstance(value, (int, float)):
+                        verdict(f"{text}: no measured figure", False)
+                        continue
+                    error = abs(float(value) - direct)
+                    bound = bounds.limit(direct)
+                    verdict(f"{text}: measure {ps(value)}, direct {ps(direct)}, error {ps(error)}, bound {ps(bound)}",
+                            error <= bound)
+    return passed, lines
+
+
+def sha256(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def record(fragment, results, out, cell=None, accuracy=None, command=""):
+    try:
+        passed, lines = judge(fragment, results, cell, accuracy)
+    except (GateError, library.LibertyError, grid.RuleError) as error:
+        passed, lines = False, [f"error: {error}"]
+    fragment_path = Path(fragment)
+    document = {
+        "fragment": str(fragment),
+        "sha256": sha256(fragment_path) if fragment_path.is_file() else None,
+        "results": str(results),
+        "results_sha256": sha256(results) if Path(results).is_file() else None,
+        "accuracy_sha256": sha256(accuracy or grid.accuracy_file),
+        "command": command,
+        "pass": passed,
+        "lines": lines,
+    }
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(document, indent=1) + "\n")
+    return passed, lines
+
+
+def carries_constraints(path):
+    root = library.parse(path)
+    cells = [root] if root.group_name == "cell" else root.get_groups("cell")
+    for cell in cells:
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                if timing["timing_type"] is not None and library.text(timing["timing_type"]) in library.constraint_types:
+                    return True
+    return False
+
+
+def committed(libs, records):
+    libs, records = Path(libs), Path(records)
+    if not libs.is_dir():
+        raise GateError(f"{libs}: no such folder")
+    passes = {}
+    if records.is_dir():
+        for path in sorted(records.glob("*.json")):
+            try:
+                document = json.loads(path.read_text())
+            except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+                raise GateError(f"{path}: not readable JSON ({error})") from error
+            if not isinstance(document, dict) or not isinstance(document.get("sha256"), str):
+                raise GateError(f"{path}: not a direct-run record")
+            if document.get("pass") is True:
+                passes.setdefault(document["sha256"], path)
+
+    lines = []
+    passed = True
+    fragments = sorted(path for path in libs.glob("*/*/*.lib") if path.name != f"{path.parent.name}.lib")
+    for path in fragments:
+        try:
+            carrying = carries_constraints(path)
+        except library.LibertyError as error:
+            lines.append(f"{path}: {error}: FAIL")
+            passed = False
+            continue
+        if not carrying:
+            continue
+        digest = sha256(path)
+        if digest in passes:
+            lines.append(f"{path}: passed in {passes[digest]}: pass")
+        else:
+            lines.append(f"{path}: no passing direct-run record with sha256 {digest[:12]}: FAIL")
+            passed = False
+    if not lines:
+        lines.append(f"no fragment under {libs} carries setup or hold tables")
+    return passed, lines

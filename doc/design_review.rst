@@ -1,0 +1,157 @@
+Design review
+=============
+
+The plan was reviewed twice before it was built. The first review gave findings R1 to R12; the
+second, by reading the plan and the specification without simulation, gave cases S1 to S3. Each
+finding is listed with its failing case, its severity, the fix and what covers it now. A finding
+whose part is not built yet names that part and its row in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R1
+     - The budgets did not add up: at ss a transient spans 45 ns and costs 3 to 4.5 s, one pin at
+       tt on the bare grid needed 7 to 16 CPU-minutes, and a three-corner sample about 3.9 h on
+       2 cores.
+     - high
+     - Budgets from measured seconds; the sample is one flip-flop at tt; windows sized per slew
+       and corner; searches seeded from neighbouring slew pairs; the full scope is a batch job
+       whose libraries CI judges without rebuilding them.
+     - ``.ci/run`` prints each stage's time and the sample's transient count; the timed run under
+       ``taskset -c 0,1`` is given in the closing note of the issue that built the sample.
+   * - R2
+     - hdll's ``slew_derate_from_library`` is 0.75 and its driver is a pre-driver; ramps built as
+       slew / 0.6 made hdll edges 33 % slow, and twins compared at equal index disagreed by
+       812 ps where equal physical slews give 71 ps.
+     - high
+     - Each kit's own thresholds and derate set its ramps and written transitions; twins are
+       compared at equal physical slews; the report states the pre-driver difference.
+     - ``tests/test_kit.py``: a 0.5 ns index is a 0.833 ns ramp in hd and 0.625 ns in hdll, read
+       from the kits' headers. The twin comparison is not built yet (``plan:report:twins``).
+   * - R3
+     - One configuration and one pending list for both scopes left the committed full libraries
+       judged by nothing, and a median pooled over cells could hide the flip-flops.
+     - high
+     - One configuration per kit judges ``libs/``; ``[[rebuilt]]`` ties the sample's fresh
+       fragments to the committed ones; a fixed combinational cell list; per-cell medians in the
+       report.
+     - ``signoff/hd.toml`` judges ``libs/hd/`` and ties the sample fragment of dfxtp_1 by
+       ``[[rebuilt]]``. ``signoff/hdll.toml`` and the per-cell medians are not built yet
+       (``plan:cells:sky130_fd_sc_hdll__dfrtp_4``, ``plan:report:findings``).
+   * - R4
+     - setup_slope_half is missed if the reference shares the product's slope constant;
+       hold_sign_flipped is not caught by signoff's arcs check where holds are negative.
+     - high
+     - The reference owns its definitions and code; the slope fault's build measures the sample
+       again; the other two faults only rewrite Liberty; a catcher is named only where a run
+       shows it.
+     - ``signoff run signoff/hd.toml --only faults``: each of the three faults makes the direct-run
+       gate fail and the clean copy passes.
+   * - R5
+     - Locked unseen points could not follow grids that differ by corner or gain points: a pair
+       at 1.0 ns becomes a grid point when 0.5 to 1.5 ns is bisected.
+     - medium
+     - The rule is locked, not the points; no unseen point within a tenth of an interval of a
+       grid index.
+     - ``tests/test_directrun.py``: a refined grid that absorbs an unseen point fails the gate.
+   * - R6
+     - The constraint groups of sdfrtp_1 and edfxtp_1 carry no ``when``; some enable cases keep
+       the stored value, so Q has no edge, and sdfrtp_1's SCE has two setup curves ending with Q
+       falling.
+     - high
+     - Modes from the ff function; a no-edge case judged by Q's excursion; tpcq keyed by pin,
+       mode, Q edge and slews; each table takes the worse mode.
+     - The rules are in ``doc/method.rst``; the cells are not built yet
+       (``plan:cells:sky130_fd_sc_hd__edfxtp_1``, ``plan:cells:sky130_fd_sc_hd__sdfrtp_1``).
+   * - R7
+     - The hold point was read off cached samples spaced geometrically from the edge, with tpcq
+       from another job; a crossing 40 ps from the edge came out at 44.9 to 47 ps.
+     - high
+     - A job is one setup curve with its hold partner; every figure is the least point of a
+       0.5 ps lattice that meets its condition, resting on fresh transients.
+     - ``tests/test_search.py``: crossings of made-up 1/x and exponential curves that lie
+       between samples are found within 0.5 ps; the direct-run gate checks both hold tables at
+       their unseen slew pairs.
+   * - R8
+     - ``write_path_spice`` writes no ``.temp`` and no corner section, so the replay ran at 27 °C,
+       and its ramps ignore hdll's derate.
+     - medium
+     - A model file per corner with a ``.lib`` and a ``.temp`` line; hdll edges rescaled.
+     - Not built yet (``plan:sta:hold_replay``).
+   * - R9
+     - Read as 3 ps flat, the bound between constraint grid points needed 6, 9 and 5 points per
+       axis and about 188 CPU-hours.
+     - high
+     - The specification's bound: 5 % or 3 ps, whichever is larger; points are added where a
+       direct run at an interval's centre misses it.
+     - The direct-run gate at the unseen slew pairs of every sample table, in ``.ci/run``.
+   * - R10
+     - The Weste-Harris minimum of tDC + tCQ is flat; at a 20 ps step noise spread it by 3.5 ps,
+       and at 2 ps the slope −1 point moved 0.7 ps.
+     - high
+     - The largest time step is fixed by a convergence test at the worst slew pair of each
+       corner.
+     - ``slipwindow converge``, whose table is ``reports/convergence_hd_tt_025C_1v80.md``; ss
+       and ff are not characterised yet.
+   * - R11
+     - The 25 % kit median holds only at tt: dfxtp_1's plain-netlist delays lie 24 % from the hd
+       tables at tt and 35 % at ss.
+     - high
+     - A corner whose median misses is left out of the library and listed with its error.
+     - signoff's reference check at tt in ``signoff run signoff/hd.toml``; ss and ff are not
+       characterised yet (``hd:liberty:ss_n40C_1v44/present``, ``hd:liberty:ff_100C_1v95/present``).
+   * - R12
+     - The hdll CDL names eight 0.36 µm devices of dfrtp_4 and sdfrtp_1 ``nfet_01v8``, which has no
+       model bin at that width, so every hdll twin would fail in ngspice.
+     - high
+     - The conversion writes them as ``special_nfet_01v8``; signoff gets the converted netlists.
+     - ``tests/test_kit.py``: every distinct device of the converted dfrtp_4 and sdfrtp_1 loads
+       in one ngspice operating point. signoff's logic check on hdll is not run yet
+       (``plan:cells:sky130_fd_sc_hdll__dfrtp_4``).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - S1
+     - Setup and hold tables outside the tt sample would ship with no accuracy check: a full-scope
+       table 40 ps too small is judged by nothing, because the direct runs cover the sample only
+       and ``[[rebuilt]]`` ties only sample cells.
+     - high
+     - The full scope runs the direct check on every written fragment and commits its outcome
+       with the fragment's hash under ``reports/direct/``; CI fails where a committed fragment has
+       no matching pass.
+     - ``python3 -m directrun committed`` in ``.ci/run``, and its tests in
+       ``tests/test_directrun.py``.
+   * - S2
+     - A latch hold case has no delay that depends on tCD, so all three criteria reduce to
+       capture, and the Weste-Harris hold would allow a Q glitch of almost half the swing.
+     - high
+     - The latch hold takes the no-edge rule: the least tCD at which Q's excursion stays under
+       10 % of the swing, in the production search and the direct runs.
+     - The rule is in ``doc/method.rst``; dlxtp_1 is not built yet
+       (``plan:cells:sky130_fd_sc_hd__dlxtp_1``).
+   * - S3
+     - The twin table needs shipped hdll values past the end of the shipped tables: five of the
+       nine pairs have a slew whose hdll index lies beyond the table's last index.
+     - medium
+     - Shipped values are compared only at physical slews inside both kits' table ranges; other
+       pairs are marked "outside the shipped table" and get only the measured comparison.
+     - The rule is in ``doc/method.rst``; the twin table is not built yet (``plan:report:twins``).

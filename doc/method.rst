@@ -1,0 +1,166 @@
+Measurement method
+==================
+
+slip-window measures each constrained pin of a sequential cell with ngspice on the kit's own
+netlist and device models (``libs.tech/combined/sky130.lib.spice`` at the corner's section and
+temperature). The setup and hold curves of the Weste-Harris method give the three criteria; the
+Weste-Harris figures are written to Liberty, the other two stay in the measure output.
+
+Stimulus
+--------
+
+Every input edge is a straight ramp. A table slew is the time between the kit's lower and upper
+slew thresholds after scaling by ``slew_derate_from_library``, so the whole ramp lasts
+slew × derate × 100 / (upper − lower). With 20 % and 80 % thresholds a 0.5 ns index is a
+0.833 ns ramp in hd (derate 1.0) and a 0.625 ns ramp in hdll (derate 0.75). A measured transition
+is written back as its threshold time divided by the derate. Delays are taken at the kit's input
+and output thresholds (50 % in both kits).
+
+The bench
+---------
+
+One deck (``decks/flop.sp``) serves every figure of a flip-flop. A short clock pulse first stores
+a known state, so every internal node starts from a real state and no ``.ic`` is used. D then
+moves, with a 20 ps ramp, to the level that the capturing edge is to see, and last makes the
+move whose timing is measured, with the table's slew. The capturing clock edge takes the table's
+clock slew and crosses its threshold at ``tcap``.
+
+The transient window is sized from the slews and the process corner. D may lead the capturing
+edge by up to 0.8 ns plus half its ramp at tt, and follow it by up to 0.3 ns plus half its ramp.
+Q then has 1 ns plus half the clock ramp to settle; that end of the window stands for the next
+clock edge. The capturing edge is placed 0.0371 fs off the 0.5 ps lattice of the other source
+corners, because ngspice stops with "timestep too small" where a source corner falls within a
+rounding error of a time step.
+
+The four cases
+--------------
+
+tDC is the time from D's threshold crossing to the clock's, positive when D moves first, and tCQ
+the time from the clock's crossing to Q's. tCD = −tDC is the clock-to-D-change time of the hold
+cases. The cases follow the erratum to Weste and Harris's figure of the four curves (*Hold time
+definition in Weste and Harris, CMOS VLSI Design*, the question's second edit and the comments
+on the answer): a 0 is captured on the "D falls, Q falls" and "D rises, Q falls" curves, and a 1
+on the "D rises, Q rises" and "D falls, Q rises" curves.
+
+========== ======== ================== ========== ====== =================================
+case       stored Q D before the edge  D after    Q edge Liberty group
+========== ======== ================== ========== ====== =================================
+setup rise 0        rises tDC before   1          rise   setup_rising, rise_constraint
+setup fall 1        falls tDC before   0          fall   setup_rising, fall_constraint
+hold rise  1        0                  rises tCD  fall   hold_rising, rise_constraint
+hold fall  0        1                  falls tCD  rise   hold_rising, fall_constraint
+========== ======== ================== ========== ====== =================================
+
+A capture is correct when Q ends within 10 % of the expected rail at the end of the window and,
+in the hold cases, crosses half the swing only once. A setup curve and the hold curve with the
+same Q edge and the same slews form one job (setup rise with hold fall, setup fall with hold
+rise).
+
+Criteria
+--------
+
+============================ ============================================ ==========================================
+criterion                    setup                                        hold
+============================ ============================================ ==========================================
+Weste-Harris (Liberty)       tDC where dtCQ/dtDC = −1; tpcq is tCQ there  least tCD that captures with tCQ ≤ tpcq
+10 % push-out                least tDC with tCQ ≤ 1.1 tCQ∞                least tCD with tCQ ≤ 1.1 tCQ∞
+pass-fail                    least tDC that captures                      least tCD that captures
+============================ ============================================ ==========================================
+
+The Weste-Harris setup is the point of the "D falls, Q falls" kind of curve where its slope is −1,
+which is where tDC + tCQ is least; tpcq bounds tCQ for any D that arrives earlier, and the hold
+time is the least clock-to-D-change time that still captures with tCQ ≤ tpcq (*Hold time
+definition in Weste and Harris, CMOS VLSI Design*, the question and the accepted answer). The
+10 % push-out and the pass-fail criteria are those of *How are setup and hold values decided for
+a flip flop* (the replies on clock-to-Q push-out and on the pass/fail method).
+
+tCQ∞ is tCQ with D far from the clock: the delay at the far end of the window, where moving D
+a further 200 ps earlier changes tCQ by less than 0.1 ps, or the curve fails. The hold curves
+take tpcq and tCQ∞ from the setup curve of their Q edge, so each hold figure comes from exactly
+one setup curve.
+
+Searches
+--------
+
+Every figure is resolved on a lattice of 0.5 ps in tDC or tCD, and is defined as the least lattice
+point that meets its condition: capture for pass-fail, tCQ under its bound for push-out and
+Weste-Harris hold, and a forward difference of tCQ over one lattice step no steeper than −1 for
+the Weste-Harris setup. Each condition is monotonic along the curve, so the figure is the same
+whichever bracket the search starts from, and every figure rests on two fresh transients 0.5 ps
+apart. No crossing is interpolated between samples.
+
+Brackets start from the figures of neighbouring slew pairs. The pass-fail edge is found by
+bisection. Past the edge, samples at doubling distances bound the other searches, which are then
+guided by an exponential model of tCQ's settling tail and fall back to bisection whenever a guess
+fails to halve the bracket. A job may spend at most 60 transients at tt; a job that runs out, a
+curve that never changes outcome inside its window, or any ngspice error makes the job fail, and
+nothing is written for it.
+
+Each worker keeps one ngspice session through libngspice, with one thread and its own run folder,
+and changes the deck's parameters with ``alterparam`` and ``reset`` between transients. Jobs wait
+for the neighbours that seed them, so the figures do not depend on the number of workers or the
+order in which jobs finish.
+
+Largest time step
+-----------------
+
+The largest time step of every transient is fixed per corner by a convergence test at the
+corner's slowest slew pair: a step is taken when a quarter of it moves the Weste-Harris setup,
+tpcq and hold of both Q edges by less than 0.5 ps. ``slipwindow converge`` runs the test and
+writes its table to ``reports/``.
+
+Delay tables and capacitance
+----------------------------
+
+The CLK→Q tables are measured on the kit's delay grid with D far from the clock: delay and
+transition of both Q edges at each input slew and load. Each interval's centre is simulated too,
+and an index point is added where the interpolated value there is further than 4 % (or 1.6 ps)
+from ngspice, so that the table holds 5 % between points. Input capacitance is the charge that
+the input's source delivers over one edge divided by the swing, for both edges of D and CLK.
+
+Constraint grids
+----------------
+
+Setup and hold tables are written on the kit's constraint grid. The independent direct-run check
+(below) judges them between grid points; where it misses, the missed interval's centre is added
+to the grid and the cell is measured again.
+
+The direct-run reference
+------------------------
+
+The direct runs are a second, independent measurement: their own deck, one batch ngspice process
+per sweep, a dense uniform sweep of tDC, and the criteria taken by plain finite differences from
+their own definitions, with no code or constant shared with the production search. At every
+written constraint table they measure the slew pairs that the rule in ``signoff/accuracy.toml``
+makes from the table's grid (the centre of the last interval in both axes, and the centre of the
+first related-pin interval with the last constrained-pin interval), and the gate compares the
+Liberty value interpolated there with the direct figure, within 5 % or 3 ps, whichever is larger.
+A direct point within a tenth of an interval of a grid index fails the gate. At one grid point the
+direct runs also check every criterion of the measure output.
+
+Rules for cells still to come
+-----------------------------
+
+Modes come from each cell's ``ff`` function: a pin is measured in every mode in which it can
+change the next state, and each table takes the worse mode.
+
+Some cases of an enable or select pin keep the stored value, so Q has no edge (DE falling before
+CLK with D unlike Q, DE rising after CLK). For these the criterion is the least tDC or tCD at which
+Q's excursion stays under 10 % of the swing, and pass-fail is the least at which Q ends correct.
+
+For the latch the closing GATE edge plays the clock's part and the D-to-Q delay plays tCQ's,
+because Q follows D while the gate is open. A latch hold case has no delay that depends on tCD:
+Q has already followed D before the gate closes, so "tCQ ≤ tpcq" and push-out hold at every tCD
+that captures, and capture alone would accept an excursion of Q of almost half the swing.
+The latch hold therefore takes the no-edge rule: the least tCD at which Q's excursion stays under
+10 % of the swing, in the production search and the direct runs alike.
+
+The hdll CDL names the 0.36 µm pass devices of dfrtp_4 and sdfrtp_1 ``nfet_01v8``, for which the
+combined models have no bin at that width, so ngspice stops with "could not find a valid
+modelname". The conversion writes them as ``special_nfet_01v8``, the name that hd's SPICE gives the
+same devices; every other device keeps its model, size and multiplier.
+
+The hd and hdll twins are compared at equal physical slews (index × derate). Shipped values are
+compared only at physical slews inside both kits' shipped table ranges, interpolated there; a
+pair outside either range is marked "outside the shipped table" and given only its measured
+comparison, because a value past the end of a shipped table would be an extrapolation.

@@ -1,0 +1,126 @@
+import copy
+import json
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+from slipwindow import liberty
+from slipwindow.model import ModelError, constraint_tables
+
+CASES = Path(__file__).parent / "cases"
+KIT = json.loads((CASES / "liberty" / "kit.json").read_text())
+CELL = "sky130_fd_sc_hd__dfxtp_1"
+
+
+def curve(clock, data, q_edge, setup, hold):
+    cases = {"rise": ("setup_rise", "hold_fall"), "fall": ("setup_fall", "hold_rise")}[q_edge]
+    return {"related_slew": clock, "constrained_slew": data, "q_edge": q_edge,
+            "setup": {"case": cases[0], "weste_harris": setup},
+            "hold": {"case": cases[1], "weste_harris": hold}}
+
+
+def measured():
+    index = [0.01, 0.5]
+    curves = []
+    for i, clock in enumerate(index):
+        for j, data in enumerate(index):
+            # every figure differs: hundreds by case, tens by clock slew, ones by data slew
+            curves.append(curve(clock, data, "rise", (100 + 10 * i + j) * 1e-12, -(200 + 10 * i + j) * 1e-12))
+            curves.append(curve(clock, data, "fall", (300 + 10 * i + j) * 1e-12, -(400 + 10 * i + j) * 1e-12))
+    delay = {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "timing_sense": "non_unate",
+             "index_1": [0.01, 0.1], "index_2": [0.0005, 0.005]}
+    for n, name in enumerate(("cell_rise", "cell_fall", "rise_transition", "fall_transition")):
+        delay[name] = [[0.1 * (n + 1), 0.2 * (n + 1)], [0.3 * (n + 1), 0.4 * (n + 1)]]
+    return {"constraints": [{"pin": "D", "related_pin": "CLK", "index_1": index, "index_2": index, "curves": curves}],
+            "delays": [delay],
+            "capacitance": {"CLK": {"rise": 0.0013, "fall": 0.0012}, "D": {"rise": 0.0011, "fall": 0.0010}},
+            "failed": []}
+
+
+def test_each_case_lands_in_its_table():
+    tables, reasons = constraint_tables(measured()["constraints"][0])
+    assert not reasons
+    assert tables["setup_rising"]["rise_constraint"][1][0] == pytest.approx(0.110)
+    assert tables["setup_rising"]["fall_constraint"][0][1] == pytest.approx(0.301)
+    assert tables["hold_rising"]["rise_constraint"][1][1] == pytest.approx(-0.411)
+    assert tables["hold_rising"]["fall_constraint"][0][0] == pytest.approx(-0.200)
+
+
+def test_failed_curve_is_never_written():
+    data = measured()
+    data["constraints"][0]["curves"][3] = {"related_slew": 0.01, "constrained_slew": 0.5, "q_edge": "fall",
+                                           "failed": "no bracket"}
+    with pytest.raises(ModelError, match="failed"):
+        constraint_tables(data["constraints"][0])
+
+
+def test_missing_grid_point_is_never_written():
+    data = measured()
+    del data["constraints"][0]["curves"][0]
+    with pytest.raises(ModelError, match="no curve"):
+        constraint_tables(data["constraints"][0])
+
+
+def test_table_with_a_missed_figure_is_left_out():
+    data = measured()
+    curves = data["constraints"][0]["curves"]
+    curves[0]["hold"]["weste_harris"] = None
+    curves[0]["hold"]["missed"] = {"weste_harris": "not met up to 300.0 ps"}
+    tables, reasons = constraint_tables(data["constraints"][0])
+    assert "fall_constraint" not in tables["hold_rising"]
+    assert "rise_constraint" in tables["hold_rising"]
+    assert "not met" in reasons[("hold_rising", "fall_constraint")][0]
+    text = liberty.fragment(KIT, CELL, data)
+    hold = text[text.index('"hold_rising"'):text.index('"setup_rising"')]
+    assert "rise_constraint" in hold and "fall_constraint" not in hold
+    assert "D hold_rising fall_constraint" in liberty.left_out(data)
+
+
+def test_failed_measurement_stops_the_fragment():
+    data = measured()
+    data["failed"] = ["delay (0.01, 0.0005): no transition"]
+    with pytest.raises(liberty.LibertyError):
+        liberty.fragment(KIT, CELL, data)
+
+
+def test_missing_capacitance_stops_the_fragment():
+    data = measured()
+    del data["capacitance"]["D"]
+    with pytest.raises(liberty.LibertyError, match="capacitance"):
+        liberty.fragment(KIT, CELL, data)
+
+
+def test_table_must_fit_its_index():
+    with pytest.raises(liberty.LibertyError):
+        liberty.table("cell_rise", "delay", [0.1, 0.2], [1, 2], [[1, 2]], 0)
+
+
+def test_library_reads_back(tmp_path):
+    text = liberty.library(KIT, [liberty.fragment(KIT, CELL, measured())], ["test library"])
+    path = tmp_path / "test.lib"
+    path.write_text(text)
+    library = parse_liberty(text)
+    assert library.args == ["slipwindow_hd_tt_025C_1v80"]
+    assert float(library["slew_derate_from_library"]) == 1.0
+    assert "driver_waveform" not in text and "normalized_driver_waveform" not in text
+    cell = library.get_group("cell", CELL)
+    pin = cell.get_group("pin", "D")
+    setup = [t for t in pin.get_groups("timing") if t["timing_type"] == "setup_rising"][0]
+    values = setup.get_group("fall_constraint").get_array("values")
+    assert values[1][0] == pytest.approx(0.310)
+
+
+@pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA is not installed")
+def test_opensta_reads_without_warning(tmp_path):
+    path = tmp_path / "test.lib"
+    path.write_text(liberty.library(KIT, [liberty.fragment(KIT, CELL, measured())], ["test library"]))
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nputs [get_name [get_lib_cells */{CELL}]]\nexit\n")
+    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True, timeout=60)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert "Warning" not in output and "Error" not in output, output
+    assert CELL in output
