@@ -41,6 +41,7 @@ let tcs = @tcs
 let tce = @tce
 let settle = @settle
 let limit = @limit
+let relax = @relax
 let flat = @flat
 let pushout = @pushout
 
@@ -75,9 +76,9 @@ let datacross = -1
 let outcross = -1
 let secondcross = -1
 let stored = -1
-let sgn = 0
-let rmp = 0
-let frc = 0
+let orientation = 0
+let duration = 0
+let share = 0
 let dthreshold = 0
 let qtarget = 0
 let qstored = 0
@@ -101,12 +102,12 @@ while curve < @curves
   alterparam before = $&value
   let value = afters[curve]
   alterparam after = $&value
-  let sgn = signs[curve]
-  alterparam sign = $&sgn
-  let rmp = ramps[curve]
-  alterparam ramp = $&rmp
-  let frc = fractions[curve]
-  alterparam fraction = $&frc
+  let orientation = signs[curve]
+  alterparam sign = $&orientation
+  let duration = ramps[curve]
+  alterparam ramp = $&duration
+  let share = fractions[curve]
+  alterparam fraction = $&share
   let far = fars[curve]
   let fail = fails[curve]
   let dthreshold = dthresholds[curve]
@@ -132,8 +133,8 @@ while curve < @curves
     end
 
     * window
-    let tmove = tc + sgn*x
-    let tstop = tmove - frc*rmp + rmp
+    let tmove = tc + orientation*x
+    let tstop = tmove - share*duration + duration
     if tstop < tce
       let tstop = tce
     end
@@ -258,10 +259,14 @@ while curve < @curves
             let slopegood = 0
           end
 
-          * setup stops once under the push-out level and flat, hold once three samples lie under tpcq and that level
-          if (curve = 0) & three & (tcq <= pushout*tinf) & (tcq - tcqback2 >= -2*flat*step)
-            let running = 0
+          * setup stops past the slope of -1 and under the push-out level, once within 1 % of tinf or flat
+          if (curve = 0) & three & (tcq <= pushout*tinf) & (tcq - tcqback2 >= -2*step)
+            if (tcq <= relax*tinf) | (tcq - tcqback2 >= -2*flat*step)
+              let running = 0
+            end
           end
+
+          * hold stops once three samples lie under tpcq and the push-out level
           if (curve = 1) & three & (tcqback2 <= level)
             let running = 0
           end

@@ -2,7 +2,7 @@
 .lib "${models}" ${section}
 .include "${netlist}"
 .temp ${temp}
-.option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 noinit
+.option method=gear reltol=1e-5 abstol=1e-13 vntol=1e-7 chgtol=1e-17 noinit
 .param vdd=${vdd}
 .param rc=100p rd=100p rs=20p high=500p t1=50p tpre=1.5n tcap=3n tdc=0
 .param da=0 db=0 dc=0 xc=0.5 xd=0.5 cl=${load}

@@ -91,10 +91,7 @@ def run(liberty, cell, netlist, kit, corner, jobs=None, out="build/direct", poin
     folder = Path(out) / kit / corner / cell
     work = []
     for entry in entries:
-        related_pins = {table.related_pin for table in tables if table.pin == entry["pin"]}
         electrical = library.electrical(root, cell, entry["related_pin"], corner)
-        if entry["related_pin"] not in related_pins:
-            raise RunError(f"no table of {entry['pin']} is related to {entry['related_pin']}")
         work.append(sweep.Job(
             name=job_name(entry),
             folder=str((folder / job_name(entry)).resolve()),
@@ -142,6 +139,8 @@ def run(liberty, cell, netlist, kit, corner, jobs=None, out="build/direct", poin
         "method": {
             "steps": sweep.steps,
             "largest_step": sweep.largest,
+            "fallback_step": sweep.fallback,
+            "relax": sweep.relax,
             "flat": sweep.flat,
             "pushout": figures.pushout,
             "slope": figures.slope,

@@ -24,15 +24,16 @@ settle = 1.2e-9
 steps = {"setup": 1e-12, "hold": 2e-12}
 limit = 200
 
-# the setup sweep ends once tCQ is under the push-out level and its slope above -0.1; waiting
-# for tCQ to come within 1 % of tCQ-infinity costs up to half a D ramp of samples, because tCQ
-# stays a few per cent high for as long as D still moves at the clock edge
+# the setup sweep ends within 1 % of tCQ-infinity, or once its slope is above -0.1, because tCQ
+# stays a few per cent high for as long as D still moves at the clock edge (up to half a D ramp)
+relax = 1.01
 flat = 0.1
 
-# ngspice-45 stops now and then with "timestep too small" at a PWL corner (with 1 ps exactly,
-# and less often with 1.01 ps), so such a transient is run once more at the fallback limit
-largest = 1.01e-12
-fallback = 0.97e-12
+# 2 ps moves setup by 0.01 ps, tpcq by 0.05 ps and hold by 0.2 ps against 1 ps, at 60 % of the cost.
+# ngspice-45 stops now and then with "timestep too small" at a PWL corner (seen with 1 ps and
+# 1.01 ps), so such a transient is run once more at the fallback limit
+largest = 2.01e-12
+fallback = 1.97e-12
 
 fatal = re.compile(r"timestep too small|singular matrix|error on line|could not find|unknown subckt"
                    r"|fatal|no such vector|cannot open|not found|aborted", re.IGNORECASE)
@@ -209,6 +210,7 @@ def render(job):
         "curves": str(job.curves),
         "steps": values_of([steps["setup"], steps["hold"]]),
         "limit": str(limit),
+        "relax": number(relax),
         "flat": number(flat),
         "pushout": number(figures.pushout),
         "largest": number(largest),
@@ -316,7 +318,7 @@ def far_of(keyed):
     return far[0][3]
 
 
-def evaluate(curves, errors, q_edge, swing, target):
+def evaluate(curves, errors, swing, target):
     setup_curve, hold_curve = curves
     result = {"setup": {"case": setup_curve.case, "failed": []}, "hold": {"case": hold_curve.case, "failed": []}}
     for key, curve in (("setup", setup_curve), ("hold", hold_curve)):
@@ -379,6 +381,6 @@ def run(job):
     curves, errors = parse(log, job.q_edge)
     if process.returncode != 0:
         errors.insert(0, f"ngspice exited with {process.returncode}")
-    result = evaluate(curves, errors, job.q_edge, swing, target)
+    result = evaluate(curves, errors, swing, target)
     result["cpu_seconds"] = usage.ru_utime + usage.ru_stime
     return result

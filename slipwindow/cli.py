@@ -7,7 +7,7 @@ import time
 from pathlib import Path
 
 from . import kit as kit_stage
-from . import liberty, measure
+from . import compare, liberty, measure
 from .flop import LARGEST_STEP
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,10 +16,10 @@ ROOT = Path(__file__).resolve().parent.parent
 # the full scope is the batch job whose libraries are committed under libs/
 SCOPES = {
     "sample": {"out": "build/sample", "measure": "build/sample/measure", "direct": "build/direct",
-               "stages": "kit,measure,model",
+               "reports": "build/sample/reports", "stages": "kit,measure,model,compare",
                "runs": [("hd", "tt_025C_1v80", ["sky130_fd_sc_hd__dfxtp_1"])]},
     "full": {"out": "libs", "measure": "build/measure", "direct": "build/direct-full",
-             "stages": "kit,measure,model,direct",
+             "reports": "reports", "stages": "kit,measure,model,compare,direct",
              "runs": [("hd", "tt_025C_1v80", ["sky130_fd_sc_hd__dfxtp_1"])]},
 }
 
@@ -37,7 +37,7 @@ def commit():
 
 def run(arguments):
     scope = SCOPES[arguments.scope]
-    workers = arguments.jobs or os.cpu_count() or 1
+    workers = arguments.jobs or len(os.sched_getaffinity(0))
     stages = set((arguments.stages or scope["stages"]).split(","))
     status = 0
     for kit_name, corner, cells in scope["runs"]:
@@ -59,6 +59,13 @@ def run(arguments):
         folder = ROOT / scope["out"] / kit_name / corner
         if "model" in stages:
             write_library(kit, results, folder, arguments)
+        if "compare" in stages:
+            reports = ROOT / scope["reports"]
+            reports.mkdir(parents=True, exist_ok=True)
+            for cell, measured in results.items():
+                out = reports / f"criteria_{kit_name}_{corner}_{cell}.md"
+                out.write_text(compare.report(kit_name, corner, measured, f"slipwindow run --scope {arguments.scope}"))
+                print(f"compare {kit_name} {corner} {cell}: {out.relative_to(ROOT)}", flush=True)
         if "direct" in stages:
             for cell in cells:
                 if direct_check(kit, cell, folder, ROOT / scope["direct"], workers):
@@ -129,7 +136,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     runner = commands.add_parser("run", help="characterise a scope: kit, measure and model stages")
     runner.add_argument("--scope", choices=sorted(SCOPES), default="sample")
-    runner.add_argument("--stages", help="default: kit,measure,model, and direct for the full scope")
+    runner.add_argument("--stages", help="default: kit,measure,model,compare, and direct for the full scope")
     runner.add_argument("--jobs", type=int, default=0, help="worker processes (default: the core count)")
     converger = commands.add_parser("converge", help="the largest time step's convergence test")
     converger.add_argument("--kit", default="hd")

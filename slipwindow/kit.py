@@ -356,6 +356,13 @@ def _load_cell(path, cell):
     return values, supplies
 
 
+def cell_group(kit, corner, cell, liberty=None):
+    """The kit's own Liberty group of one cell, values included; only the compare stage reads it."""
+    path = Path(liberty) if liberty else liberty_path(kit, corner)
+    text, _ = _cell_text(path, cell)
+    return _parse("library (cut) {\n" + text + "\n}\n", path).get_groups("cell")[0]
+
+
 def read_cell(kit, corner, cell, liberty=None):
     path = Path(liberty) if liberty else liberty_path(kit, corner)
     return _load_cell(path, cell)[0]

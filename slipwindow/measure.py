@@ -108,8 +108,12 @@ class Pool:
 
 
 # index values added to a kit's constraint grid where the direct runs at an interval's centre
-# missed their bound, by kit, corner and cell
-ADDED_INDEX = {}
+# missed their bound, by kit, corner and cell. dfxtp_1 at tt: on the kit's grid the direct runs at
+# CLK 0.255 ns, D 1.0 ns lay 7.4 ps from setup rise (bound 5.2 ps) and 4.9 ps from hold rise
+# (bound 3.3 ps), so the first CLK interval is split at its centre.
+ADDED_INDEX = {
+    ("hd", "tt_025C_1v80", "sky130_fd_sc_hd__dfxtp_1"): {"index_1": [0.255]},
+}
 
 
 def run(kit_file, cell, out_root, workers, largest_step, rounds=2, log=sys.stderr):

@@ -1,7 +1,6 @@
 import json
 import math
 import os
-import re
 import shutil
 from pathlib import Path
 
@@ -102,10 +101,10 @@ def test_rule_points_on_the_kit_grid():
 def test_bounds_come_from_the_locked_file():
     bounds = grid.bounds()
     assert bounds.relative == 0.05
-    assert bounds.absolute == pytest.approx(3 * ps)
+    assert bounds.absolute == pytest.approx(3 * ps, abs=1e-16)
     assert bounds.least_distance == 0.1
-    assert bounds.limit(100 * ps) == pytest.approx(5 * ps)
-    assert bounds.limit(-20 * ps) == pytest.approx(3 * ps)
+    assert bounds.limit(100 * ps) == pytest.approx(5 * ps, abs=1e-16)
+    assert bounds.limit(-20 * ps) == pytest.approx(3 * ps, abs=1e-16)
 
 
 def test_distance_to_either_neighbour():
@@ -121,7 +120,7 @@ def test_ramp_follows_thresholds_and_derate():
     head = library.header(library.parse(small))
     assert head.ramp(0.5, "rise") == pytest.approx(0.8333e-9, rel=1e-3)
     head.derate = 0.75
-    assert head.ramp(0.5, "fall") == pytest.approx(0.625e-9)
+    assert head.ramp(0.5, "fall") == pytest.approx(0.625e-9, abs=1e-16)
 
 
 # gate
@@ -322,7 +321,7 @@ def test_slope_point_of_a_hyperbola(offset):
     assert found["tpcq"] == pytest.approx(280 * ps, abs=0.5 * ps)
     assert found["pushout"] == pytest.approx(60 * ps + (30 * ps) ** 2 / (25 * ps), abs=0.5 * ps)
     edge = x[np.argmax(captured)]
-    assert found["pass_fail"] == pytest.approx(edge - 0.5 * ps)
+    assert found["pass_fail"] == pytest.approx(edge - 0.5 * ps, abs=1e-16)
 
 
 def test_hold_crossing_of_an_exponential():
@@ -334,7 +333,7 @@ def test_hold_crossing_of_an_exponential():
     found = figures.hold_figures(x, tcq, captured, level, a)
     assert found["weste_harris"] == pytest.approx(start + tau * math.log(c / (level - a)), abs=0.5 * ps)
     assert found["pushout"] == pytest.approx(start + tau * math.log(c / (0.1 * a)), abs=0.5 * ps)
-    assert found["pass_fail"] == pytest.approx((x[~captured][-1] + x[captured][0]) / 2)
+    assert found["pass_fail"] == pytest.approx((x[~captured][-1] + x[captured][0]) / 2, abs=1e-16)
 
 
 def test_hold_crossing_at_the_edge_is_the_edge():
@@ -342,8 +341,8 @@ def test_hold_crossing_at_the_edge_is_the_edge():
     captured = x >= 10 * ps
     tcq = [251 * ps if good else None for good in captured]
     found = figures.hold_figures(x, tcq, captured, 260 * ps, 250 * ps)
-    assert found["weste_harris"] == found["pass_fail"] == pytest.approx(9 * ps)
-    assert found["pushout"] == pytest.approx(9 * ps)
+    assert found["weste_harris"] == found["pass_fail"] == pytest.approx(9 * ps, abs=1e-16)
+    assert found["pushout"] == pytest.approx(9 * ps, abs=1e-16)
 
 
 @pytest.mark.parametrize("pattern, edge", [
@@ -351,7 +350,7 @@ def test_hold_crossing_at_the_edge_is_the_edge():
 ])
 def test_pass_fail_takes_the_last_failure(pattern, edge):
     x = np.arange(len(pattern)) * ps
-    assert figures.pass_fail(x, [mark == "C" for mark in pattern])[0] == pytest.approx(edge * ps)
+    assert figures.pass_fail(x, [mark == "C" for mark in pattern])[0] == pytest.approx(edge * ps, abs=1e-16)
 
 
 def test_pass_fail_needs_both_ends():
@@ -449,7 +448,7 @@ def log_of(samples, lo, tail="", retry=False):
     for phase, x, tcq, good in samples:
         if retry:
             lines += ["doAnalyses: TRAN:  Timestep too small; time = 1e-09", "tran simulation(s) aborted", "retry"]
-        lines += ["sample", f"const.curve = 0", f"const.phase = {phase}", f"const.x = {x!r}",
+        lines += ["sample", "const.curve = 0", f"const.phase = {phase}", f"const.x = {x!r}",
                   f"const.clockcross = {3e-9!r}", f"const.datacross = {3e-9 - x!r}",
                   f"const.outcross = {3e-9 + (tcq if good else 0.0)!r}", "const.secondcross = -1",
                   "const.stored = 0", f"const.qend = {1.8 if good else 0.0}", "const.tlast = 5e-09",
@@ -472,7 +471,7 @@ def test_log_reader_and_figures():
     curves, errors = sweep.parse(log_of(made_up_samples(), 55 * ps, "run end", retry=True), "rise")
     assert errors == []
     assert curves[0].retries == len(made_up_samples())
-    result = sweep.evaluate(curves, errors, "rise", 1.8, 1.8)
+    result = sweep.evaluate(curves, errors, 1.8, 1.8)
     assert result["setup"]["failed"] == []
     assert result["setup"]["weste_harris"] == pytest.approx(90 * ps, abs=0.5 * ps)
     assert result["setup"]["samples"] == 120
@@ -483,7 +482,7 @@ def test_log_reader_keeps_errors_that_were_not_retried():
     log = log_of(made_up_samples(), 55 * ps, "run end").replace(
         "curve 0 end", "doAnalyses: TRAN:  Timestep too small; time = 1e-09\ncurve 0 end")
     curves, errors = sweep.parse(log, "rise")
-    result = sweep.evaluate(curves, errors, "rise", 1.8, 1.8)
+    result = sweep.evaluate(curves, errors, 1.8, 1.8)
     assert any("Timestep too small" in reason for reason in result["setup"]["failed"])
     assert "weste_harris" not in result["setup"]
 

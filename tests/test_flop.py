@@ -111,7 +111,7 @@ def test_incomplete_transition_fails():
 def test_charge_by_hand():
     time = np.linspace(0, 1e-9, 1001)
     current = np.where((time > 0.2e-9) & (time < 0.4e-9), -1e-6, 0.0)
-    assert flop.charge(time, current, 0, 1e-9) == pytest.approx(-0.2e-15, rel=0.02)
+    assert flop.charge(time, current, 0, 1e-9) == pytest.approx(-0.2e-15, rel=0.02, abs=0)
 
 
 def test_cases_pair_each_hold_with_the_setup_of_its_q_edge():
@@ -133,7 +133,7 @@ def test_seed_extrapolates_along_the_ramp():
               "hold": {"pass_fail": -250e-12, "weste_harris": -222e-12, "pushout": -227e-12}}
     seed = flop.seed_from({"left": (0.833e-9, second), "left2": (0.0167e-9, first)}, 2.5e-9)
     slope = (110e-12 - 30e-12) / (0.833e-9 - 0.0167e-9)
-    assert seed["setup_edge"] == pytest.approx(110e-12 + slope * (2.5e-9 - 0.833e-9))
+    assert seed["setup_edge"] == pytest.approx(110e-12 + slope * (2.5e-9 - 0.833e-9), abs=1e-16)
     assert flop.seed_from({}, 1e-9) == {}
 
 
@@ -143,5 +143,5 @@ def test_seed_from_three_neighbours():
                 "hold": {"pass_fail": -edge, "weste_harris": -edge + 5e-12, "pushout": -edge + 7e-12}}
     seed = flop.seed_from({"left": (1e-9, result(100e-12)), "up": (2e-9, result(60e-12)),
                            "diagonal": (1e-9, result(50e-12))}, 2e-9)
-    assert seed["setup_edge"] == pytest.approx(110e-12)
-    assert seed["hold_offset"] == pytest.approx(7e-12)
+    assert seed["setup_edge"] == pytest.approx(110e-12, abs=1e-16)
+    assert seed["hold_offset"] == pytest.approx(7e-12, abs=1e-16)

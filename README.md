@@ -19,7 +19,7 @@ that is built so far and writes the libraries that are committed under `libs/`.
 
 | command | what it does |
 |---|---|
-| `slipwindow run [--scope sample\|full] [--stages kit,measure,model] [--jobs N]` | kit, measure and model stages |
+| `slipwindow run [--scope sample\|full] [--stages ...] [--jobs N]` | the kit, measure, model and compare stages, and for the full scope the direct runs on every written fragment |
 | `slipwindow converge` | the convergence test of the largest time step, written to `reports/` |
 | `python3 -m directrun run --liberty LIB --cell CELL --netlist NETLIST --kit hd --corner CORNER` | the independent direct runs at the unseen slew pairs |
 | `python3 -m directrun gate --liberty LIB --results RESULTS` | the direct-run accuracy gate |

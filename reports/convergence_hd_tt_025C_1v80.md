@@ -1,16 +1,19 @@
 # Convergence of the largest time step, hd tt_025C_1v80
 
-Written by `slipwindow converge` for sky130_fd_sc_hd__dfxtp_1 at its worst slew pair, CLK 1.5 ns and D 1.5 ns. A step converges when a quarter of it moves the Weste-Harris setup, tpcq and hold of both Q edges by less than 0.5 ps.
+Written by `slipwindow converge` for sky130_fd_sc_hd__dfxtp_1 at its worst slew pair, CLK 1.5 ns and D 1.5 ns. A step converges when a quarter of it moves the Weste-Harris setup, tpcq and hold of both Q edges by less than 0.5 ps. The figures are lattice points 0.5 ps apart, so the moves are taken between the positions where each condition turns, interpolated between the two lattice samples around it; the move of the lattice figures is shown beside them.
 
-| step (ps) | Q edge | setup (ps) | tpcq (ps) | hold (ps) | transients |
-|---|---|---|---|---|---|
-| 1 | rise | 121.50 | 290.14 | -160.50 | 51 |
-| 1 | fall | 475.00 | 270.33 | -102.00 | 55 |
-| 0.5 | rise | 121.50 | 290.13 | -160.50 | 51 |
-| 0.5 | fall | 475.00 | 270.33 | -102.00 | 55 |
-| 0.25 | rise | 121.50 | 290.13 | -161.00 | 51 |
-| 0.25 | fall | 475.00 | 270.32 | -102.00 | 55 |
+| step (ps) | Q edge | setup (ps) | tpcq (ps) | hold (ps) | setup position (ps) | hold position (ps) | transients |
+|---|---|---|---|---|---|---|---|
+| 2 | rise | 121.5 | 290.15 | -159.5 | 121.51 | -159.90 | 51 |
+| 2 | fall | 475.5 | 269.86 | -102.0 | 475.27 | -102.21 | 61 |
+| 1 | rise | 121.5 | 290.14 | -160.5 | 121.52 | -160.54 | 52 |
+| 1 | fall | 475.0 | 270.33 | -102.0 | 475.21 | -102.32 | 56 |
+| 0.5 | rise | 121.5 | 290.13 | -160.5 | 121.52 | -160.75 | 52 |
+| 0.5 | fall | 475.0 | 270.33 | -102.0 | 475.19 | -102.32 | 56 |
+| 0.25 | rise | 121.5 | 290.13 | -161.0 | 121.53 | -161.20 | 52 |
+| 0.25 | fall | 475.0 | 270.32 | -102.0 | 475.19 | -102.32 | 56 |
 
-| step (ps) | largest move against a quarter step (ps) | converged |
-|---|---|---|
-| 1 | 0.50 | yes |
+| step (ps) | largest move against a quarter step (ps) | lattice figures' move (ps) | converged |
+|---|---|---|---|
+| 2 | 0.85 | 1.0 | no |
+| 1 | 0.67 | 0.5 | no |
