@@ -79,6 +79,13 @@ a further 200 ps earlier changes tCQ by less than 0.1 ps, or the curve fails. Th
 take tpcq and tCQ∞ from the setup curve of their Q edge, so each hold figure comes from exactly
 one setup curve.
 
+With a slow clock edge the setup curve of a rising Q can dip below its settled delay before it
+settles: D that arrives just before the clock gives a slightly faster Q than D that arrived long
+before. tpcq then lies below tCQ∞, while the hold curve settles from above to about tCQ∞, so no
+tCD meets tCQ ≤ tpcq and the Weste-Harris hold does not exist at that slew pair. Such a figure is
+recorded as missed, with the delay that the hold curve reached, and its table is left out of the
+written library and listed in ``signoff/pending``; the other two criteria are still reported.
+
 Searches
 --------
 
@@ -106,8 +113,12 @@ Largest time step
 
 The largest time step of every transient is fixed per corner by a convergence test at the
 corner's slowest slew pair: a step is taken when a quarter of it moves the Weste-Harris setup,
-tpcq and hold of both Q edges by less than 0.5 ps. ``slipwindow converge`` runs the test and
-writes its table to ``reports/``.
+tpcq and hold of both Q edges by less than 0.5 ps. Because the figures are lattice points, the
+test compares the positions where each condition turns, interpolated between the two lattice
+samples around it. ``slipwindow converge`` runs the test and writes its table to ``reports/``.
+The deck's relative tolerance is 1e-5: with 1e-4, ``slipwindow converge`` at tt found the hold
+of a slowly settling hold curve moving 0.85 ps between a 2 ps and a 0.5 ps step, and 0.67 ps
+between 1 ps and 0.25 ps.
 
 Delay tables and capacitance
 ----------------------------
@@ -123,7 +134,8 @@ Constraint grids
 
 Setup and hold tables are written on the kit's constraint grid. The independent direct-run check
 (below) judges them between grid points; where it misses, the missed interval's centre is added
-to the grid and the cell is measured again.
+to the grid and the cell is measured again. The added index values are kept in the measure
+stage with the miss that called for each.
 
 The direct-run reference
 ------------------------

@@ -54,7 +54,9 @@ def run(arguments):
                 started = time.time()
                 result = measure.run(kit_file, cell, ROOT / scope["measure"], workers, LARGEST_STEP[kit["process"]])
                 print(f"measure {kit_name} {corner} {cell}: {result['seconds']:.1f} s, "
-                      f"{result['transients']} transients, {len(result['failed'])} failed", flush=True)
+                      f"{result['transients']} transients, CPU {result['cpu_seconds']['constraints']:.0f} s for "
+                      f"the constraints and {result['cpu_seconds']['delays']:.0f} s for the delays, "
+                      f"{len(result['failed'])} failed", flush=True)
             results[cell] = json.loads(measured.read_text())
         folder = ROOT / scope["out"] / kit_name / corner
         if "model" in stages:

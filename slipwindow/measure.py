@@ -26,21 +26,25 @@ def _start_worker(kit, cell, folder, largest_step):
 def _constraint(clock_slew, data_slew, q_edge, previous, limit):
     ramp = ramp_time(_bench.header, data_slew, "rise" if q_edge == "rise" else "fall") * 1e-9
     seed = flop.seed_from(previous, ramp)
-    start = _bench.transients
+    start, clock = _bench.transients, time.process_time()
     try:
         result = flop.setup_hold_job(_bench, clock_slew, data_slew, q_edge, seed, limit)
     except (SearchError, SpiceError) as error:
-        return {"related_slew": clock_slew, "constrained_slew": data_slew, "q_edge": q_edge,
-                "failed": str(error), "transients": _bench.transients - start}
+        result = {"related_slew": clock_slew, "constrained_slew": data_slew, "q_edge": q_edge,
+                  "failed": str(error), "transients": _bench.transients - start}
     result["ramp"] = ramp
+    result["cpu_seconds"] = round(time.process_time() - clock, 2)
     return result
 
 
 def _delay(clock_slew, load, data_slew):
+    clock = time.process_time()
     try:
-        return {"slew": clock_slew, "load": load, **flop.delay_point(_bench, clock_slew, load, data_slew)}
+        result = {"slew": clock_slew, "load": load, **flop.delay_point(_bench, clock_slew, load, data_slew)}
     except (SearchError, SpiceError) as error:
-        return {"slew": clock_slew, "load": load, "failed": str(error)}
+        result = {"slew": clock_slew, "load": load, "failed": str(error)}
+    result["cpu_seconds"] = time.process_time() - clock
+    return result
 
 
 def _capacitance(slew):
@@ -154,6 +158,8 @@ def run(kit_file, cell, out_root, workers, largest_step, rounds=2, log=sys.stder
         failed.append(f"capacitance: {capacitance['failed']}")
         capacitance = {}
     transients += delays.pop("transients")
+    cpu = {"constraints": round(sum(c.get("cpu_seconds", 0) for c in curves), 1),
+           "delays": delays.pop("cpu_seconds")}
     result = {
         "kit": kit["kit"], "corner": kit["corner"], "cell": cell, "largest_step": largest_step,
         "constraints": [{
@@ -164,6 +170,7 @@ def run(kit_file, cell, out_root, workers, largest_step, rounds=2, log=sys.stder
         "capacitance": capacitance,
         "failed": failed,
         "transients": transients,
+        "cpu_seconds": cpu,
         "seconds": round(time.time() - started, 1),
     }
     out = Path(out_root) / kit["kit"] / kit["corner"]
@@ -181,12 +188,14 @@ def delay_tables(pool, slews, loads, data_slew, rounds):
     points = {}
     failed = []
     transients = 0
+    cpu = 0.0
 
     def measure(pairs):
-        nonlocal transients
+        nonlocal transients, cpu
         pairs = [pair for pair in pairs if pair not in points]
         for result in pool.map(_delay, [(s, c, data_slew) for s, c in pairs]):
             transients += 2
+            cpu += result.pop("cpu_seconds", 0.0)
             key = (result["slew"], result["load"])
             if "failed" in result:
                 failed.append(f"delay {key}: {result['failed']}")
@@ -217,7 +226,7 @@ def delay_tables(pool, slews, loads, data_slew, rounds):
         slews = sorted(set(slews) | {midpoint(slews, k) for k in grow_slew})
         loads = sorted(set(loads) | {midpoint(loads, k) for k in grow_load})
 
-    tables = {"index_1": slews, "index_2": loads, "transients": transients}
+    tables = {"index_1": slews, "index_2": loads, "transients": transients, "cpu_seconds": round(cpu, 1)}
     if not failed:
         for name in DELAY_TABLES:
             tables[name] = [[points[(s, c)][name] for c in loads] for s in slews]
