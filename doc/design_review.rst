@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed twice before it was built. The first review gave findings R1 to R12; the
-second, by reading the plan and the specification without simulation, gave cases S1 to S3. Each
-finding is listed with its failing case, its severity, the fix and what covers it now. A finding
-whose part is not built yet names that part and its row in ``signoff/pending``.
+Two reviews of the plan gave these findings before it was built. The first gave findings R1 to
+R12; the second, which read the plan and the specification and simulated nothing, gave cases S1
+to S3. Each finding is listed with its failing case, its severity, the fix and what covers it
+now. A finding whose part is not built yet names that part and its row in ``signoff/pending``.
 
 First review
 ------------
