@@ -17,14 +17,18 @@ def same(first, second):
     return abs(float(first) - float(second)) <= 1e-9 * max(1.0, abs(float(first)))
 
 
-def load_results(path):
+def read_json(path, what):
     path = Path(path)
     if not path.is_file():
-        raise GateError(f"{path}: no such results file")
+        raise GateError(f"{path}: no such {what} file")
     try:
-        document = json.loads(path.read_text())
+        return path, json.loads(path.read_text())
     except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
         raise GateError(f"{path}: not readable JSON ({error})") from error
+
+
+def load_results(path):
+    path, document = read_json(path, "results")
     if not isinstance(document, dict) or not isinstance(document.get("points"), list):
         raise GateError(f"{path}: no list of points")
     if not isinstance(document.get("cell"), str):
@@ -139,13 +143,7 @@ criteria_names = {
 
 
 def load_measure(path):
-    path = Path(path)
-    if not path.is_file():
-        raise GateError(f"{path}: no such measure file")
-    try:
-        document = json.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise GateError(f"{path}: not readable JSON ({error})") from error
+    path, document = read_json(path, "measure")
     if not isinstance(document, dict) or not isinstance(document.get("constraints"), list):
         raise GateError(f"{path}: no list of constraints")
     return document

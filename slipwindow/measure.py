@@ -142,8 +142,6 @@ def run(kit_file, cell, out_root, workers, largest_step, rounds=2, log=sys.stder
         limit = flop.JOB_LIMIT[kit["process"]]
         done = pool.run_constraints(clock_slews, data_slews, limit, report)
         curves = [done[key] for key in sorted(done)]
-        failed = [f"{c['q_edge']} CLK {c['related_slew']} D {c['constrained_slew']}: {c['failed']}"
-                  for c in curves if "failed" in c]
 
         delay = info["delays"][0]
         slews, loads = list(delay["index_1"]), list(delay["index_2"])
@@ -153,7 +151,7 @@ def run(kit_file, cell, out_root, workers, largest_step, rounds=2, log=sys.stder
     finally:
         pool.close()
 
-    failed = list(failed) + delay_failed
+    failed = list(delay_failed)
     if "failed" in capacitance:
         failed.append(f"capacitance: {capacitance['failed']}")
         capacitance = {}

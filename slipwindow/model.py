@@ -1,4 +1,4 @@
-from .flop import TABLES
+from .flop import CASES, TABLES
 
 
 class ModelError(RuntimeError):
@@ -7,20 +7,19 @@ class ModelError(RuntimeError):
 
 def constraint_tables(constraint):
     """Weste-Harris figures of every curve, placed in the Liberty table of its case (ns). A table
-    with a grid point that has no figure is left out, with the reasons, and never filled."""
+    with a grid point that has no figure, missed or from a failed job, is left out with the
+    reasons, and never filled."""
     index_1, index_2 = constraint["index_1"], constraint["index_2"]
     tables, reasons = {}, {}
     for curve in constraint["curves"]:
-        if "failed" in curve:
-            raise ModelError(f"curve {curve['q_edge']} at {curve['related_slew']}/{curve['constrained_slew']} failed: {curve['failed']}")
         i = index_1.index(curve["related_slew"])
         j = index_2.index(curve["constrained_slew"])
         for side in ("setup", "hold"):
-            group, name = TABLES[curve[side]["case"]]
+            group, name = TABLES[CASES[curve["q_edge"]][side][0]]
             table = tables.setdefault(group, {}).setdefault(name, [[None] * len(index_2) for _ in index_1])
-            figure = curve[side]["weste_harris"]
+            figure = None if "failed" in curve else curve[side]["weste_harris"]
             if figure is None:
-                why = curve[side].get("missed", {}).get("weste_harris", "no figure")
+                why = curve["failed"] if "failed" in curve else curve[side].get("missed", {}).get("weste_harris", "no figure")
                 reasons.setdefault((group, name), []).append(
                     f"CLK {curve['related_slew']} ns, D {curve['constrained_slew']} ns: {why}")
                 continue

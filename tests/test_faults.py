@@ -14,6 +14,6 @@ def test_three_faults():
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda p: p.stem)
 def test_patch_applies_to_the_tree(patch):
     assert patch.read_text().startswith("Deliberate test bug")
-    run = subprocess.run(["patch", "-p1", "--dry-run", "--silent", "-i", str(patch)], cwd=ROOT,
+    run = subprocess.run(["patch", "-p1", "-F0", "--dry-run", "--silent", "-i", str(patch)], cwd=ROOT,
                          capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr

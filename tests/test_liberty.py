@@ -49,12 +49,15 @@ def test_each_case_lands_in_its_table():
     assert tables["hold_rising"]["fall_constraint"][0][0] == pytest.approx(-0.200)
 
 
-def test_failed_curve_is_never_written():
+def test_failed_curve_leaves_its_two_tables_out():
     data = measured()
     data["constraints"][0]["curves"][3] = {"related_slew": 0.01, "constrained_slew": 0.5, "q_edge": "fall",
                                            "failed": "no bracket"}
-    with pytest.raises(ModelError, match="failed"):
-        constraint_tables(data["constraints"][0])
+    tables, reasons = constraint_tables(data["constraints"][0])
+    assert set(reasons) == {("setup_rising", "fall_constraint"), ("hold_rising", "rise_constraint")}
+    assert "no bracket" in reasons[("setup_rising", "fall_constraint")][0]
+    assert "fall_constraint" not in tables["setup_rising"] and "rise_constraint" not in tables["hold_rising"]
+    assert tables["setup_rising"]["rise_constraint"][0][1] == pytest.approx(0.101)
 
 
 def test_missing_grid_point_is_never_written():
