@@ -55,7 +55,11 @@ First review
        again; the other two faults only rewrite Liberty; a catcher is named only where a run
        shows it.
      - ``signoff run signoff/hd.toml --only faults``: each of the three faults makes the direct-run
-       gate fail and the clean copy passes.
+       gate fail and the clean copy passes. hold_sign_flipped and constrained_edge_swapped miss at
+       every point they touch. setup_slope_half moves the setup figures by less than their 5 %
+       bound and is seen through tpcq: in a copy with the patch, hold rise missed by 4.78 ps
+       against 4.22 ps at CLK 1 ns, D 1 ns and by 3.52 ps against 3.49 ps at CLK 0.1325 ns, D 1 ns,
+       and setup rise was left out because two of its jobs reached their limit of 60 transients.
    * - R5
      - Locked unseen points could not follow grids that differ by corner or gain points: a pair
        at 1.0 ns becomes a grid point when 0.5 to 1.5 ns is bisected.

@@ -101,7 +101,8 @@ bisection. Past the edge, samples at doubling distances bound the other searches
 guided by an exponential model of tCQ's settling tail and fall back to bisection whenever a guess
 fails to halve the bracket. A job may spend at most 60 transients at tt; a job that runs out, a
 curve that never changes outcome inside its window, or any ngspice error makes the job fail, and
-nothing is written for it.
+nothing is written for it: the two tables that its curves feed are left out of the library and
+listed with the reason. A failed delay or capacitance point leaves the whole cell out.
 
 Each worker keeps one ngspice session through libngspice, with one thread and its own run folder,
 and changes the deck's parameters with ``alterparam`` and ``reset`` between transients. Jobs wait

@@ -46,6 +46,9 @@ def run(arguments):
         if "kit" in stages:
             kit_stage.run(kit_name, corner, cells, out_root=str(ROOT / "build" / "kit"))
             print(f"kit {kit_name} {corner}: {time.time() - started:.1f} s", flush=True)
+        if not kit_file.is_file():
+            print(f"slipwindow: {kit_file.relative_to(ROOT)} is missing; run the kit stage first", file=sys.stderr)
+            return 2
         kit = json.loads(kit_file.read_text())
         results = {}
         for cell in cells:
@@ -57,6 +60,9 @@ def run(arguments):
                       f"{result['transients']} transients, CPU {result['cpu_seconds']['constraints']:.0f} s for "
                       f"the constraints and {result['cpu_seconds']['delays']:.0f} s for the delays, "
                       f"{len(result['failed'])} failed", flush=True)
+            if not measured.is_file():
+                print(f"slipwindow: {measured.relative_to(ROOT)} is missing; run the measure stage first", file=sys.stderr)
+                return 2
             results[cell] = json.loads(measured.read_text())
         folder = ROOT / scope["out"] / kit_name / corner
         if "model" in stages:
