@@ -39,6 +39,7 @@ def run(arguments):
     scope = SCOPES[arguments.scope]
     workers = arguments.jobs or len(os.sched_getaffinity(0))
     stages = set((arguments.stages or scope["stages"]).split(","))
+    arguments.commit = commit()
     status = 0
     for kit_name, corner, cells in scope["runs"]:
         kit_file = ROOT / "build" / "kit" / kit_name / f"{corner}.json"
@@ -118,7 +119,7 @@ def write_library(kit, results, folder, arguments):
         for table, reasons in liberty.left_out(measured).items():
             left_out.append(f"{cell} {table}: " + "; ".join(reasons))
     command = f"slipwindow run --scope {arguments.scope}"
-    provenance = [f"slipwindow_{kit['kit']}_{kit['corner']}: written by '{command}' at commit {commit()}",
+    provenance = [f"slipwindow_{kit['kit']}_{kit['corner']}: written by '{command}' at commit {arguments.commit}",
                   "from the project's own ngspice runs; no table is taken from the kit's Liberty"]
     library = folder / f"{kit['corner']}.lib"
     library.write_text(liberty.library(kit, fragments, provenance))
