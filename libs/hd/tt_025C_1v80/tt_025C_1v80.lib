@@ -1,4 +1,4 @@
-/* slipwindow_hd_tt_025C_1v80: written by 'slipwindow run --scope full' at commit 878899ecf522+changes */
+/* slipwindow_hd_tt_025C_1v80: written by 'slipwindow run --scope full' at commit b22ec50027d2 */
 /* from the project's own ngspice runs; no table is taken from the kit's Liberty */
 library ("slipwindow_hd_tt_025C_1v80") {
     technology ("cmos");
