@@ -1,5 +1,4 @@
 import json
-import os
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 

@@ -1,5 +1,4 @@
 import math
-import os
 from pathlib import Path
 from string import Template
 
@@ -30,12 +29,10 @@ TABLES = {
 # ramp), how late it may follow, and how long Q has to settle after the capturing edge
 WINDOWS = {
     "tt": {"lead": 0.8e-9, "lag": 0.3e-9, "settle": 1.0e-9, "high": 0.5e-9, "delay_settle": 4e-9},
-    "ff": {"lead": 0.7e-9, "lag": 0.25e-9, "settle": 0.8e-9, "high": 0.5e-9, "delay_settle": 3e-9},
-    "ss": {"lead": 2.4e-9, "lag": 0.9e-9, "settle": 3.0e-9, "high": 1.5e-9, "delay_settle": 10e-9},
 }
 
 # transients allowed for one job: a setup curve and its hold partner, all criteria
-JOB_LIMIT = {"tt": 60, "ff": 60, "ss": 80}
+JOB_LIMIT = {"tt": 60}
 
 # tCQ with D far from the clock is taken where a further move changes it by less than this
 FAR_MOVE = 0.2e-9
@@ -80,7 +77,7 @@ class Bench:
         return self.session.transients
 
     def stimulus(self, clock_slew, data_slew, case, load):
-        name, stored, at_edge, after = case
+        _, stored, at_edge, after = case
         data_edge = "rise" if after > at_edge else "fall"
         if after == at_edge:
             data_edge = "rise" if at_edge > stored else "fall"

@@ -1,6 +1,3 @@
-import hashlib
-from pathlib import Path
-
 from .model import constraint_tables
 
 INDENT = "    "
@@ -182,7 +179,3 @@ def library(kit, fragments, provenance):
         lines += [INDENT + line if line else line for line in text.splitlines()]
     lines.append("}")
     return "\n".join(lines) + "\n"
-
-
-def digest(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()

@@ -5,8 +5,6 @@ import time
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from pathlib import Path
 
-import numpy as np
-
 from . import flop
 from .kit import ramp_time
 from .search import SearchError
