@@ -26,8 +26,10 @@ First review
      - Budgets from measured seconds; the sample is one flip-flop at tt; windows sized per slew
        and corner; searches seeded from neighbouring slew pairs; the full scope is a batch job
        whose libraries CI judges without rebuilding them.
-     - ``.ci/run`` prints each stage's time and the sample's transient count; the timed run under
-       ``taskset -c 0,1`` is given in the closing note of the issue that built the sample.
+     - ``.ci/run`` prints each stage's time and the sample's transient count. On a clean clone at
+       commit 0754d94 under ``taskset -c 0,1`` with an empty HOME it took 31.2 minutes: sample
+       621 s (1115 transients), direct runs 475 s, ``signoff run`` 717 s. The per-curve, per-pin
+       and sample budgets are missed and listed in ``signoff/pending``.
    * - R2
      - hdll's ``slew_derate_from_library`` is 0.75 and its driver is a pre-driver; ramps built as
        slew / 0.6 made hdll edges 33 % slow, and twins compared at equal index disagreed by
