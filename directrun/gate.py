@@ -280,5 +280,6 @@ def committed(libs, records):
             lines.append(f"{path}: no passing direct-run record with sha256 {digest[:12]}: FAIL")
             passed = False
     if not lines:
-        lines.append(f"no fragment under {libs} carries setup or hold tables")
+        lines.append(f"no fragment under {libs} carries setup or hold tables, so nothing was judged")
+        passed = False
     return passed, lines

@@ -279,6 +279,12 @@ def test_criteria_missing_point_fails(tmp_path, capsys):
 
 # records of committed fragments
 
+def test_committed_with_no_fragment_fails(tmp_path):
+    (tmp_path / "libs" / "hd" / "tt_025C_1v80").mkdir(parents=True)
+    (tmp_path / "records").mkdir()
+    assert cli.main(["committed", "--libs", str(tmp_path / "libs"), "--records", str(tmp_path / "records")]) == 1
+
+
 def test_record_and_committed(tmp_path, capsys):
     lib = liberty(tmp_path / "lib.lib", [0.01, 0.5, 1.5], [0.01, 0.5, 1.5], four(0.2, 0.3, -0.1, -0.2))
     text = lib.read_text()
