@@ -19,8 +19,10 @@ and output thresholds (50 % in both kits).
 The bench
 ---------
 
-One deck (``decks/flop.sp``) serves every figure of a flip-flop. A short clock pulse first stores
-a known state, so every internal node starts from a real state and no ``.ic`` is used. D then
+One deck (``decks/flop.sp``) serves every figure of a flip-flop. A short clock pulse (0.5 ns high,
+20 ps edges) first stores a known state, so every internal node starts from a real state and no
+``.ic`` is used, and Q is given 15 ns per pF of load to reach the stored level. A transient whose
+Q is not within 10 % of the stored level when the capturing edge starts is a failed point. D then
 moves, with a 20 ps ramp, to the level that the capturing edge is to see, and last makes the
 move whose timing is measured, with the table's slew. The capturing clock edge takes the table's
 clock slew and crosses its threshold at ``tcap``.
@@ -28,7 +30,7 @@ clock slew and crosses its threshold at ``tcap``.
 The transient window is sized from the slews and the process corner. D may lead the capturing
 edge by up to 0.8 ns plus half its ramp at tt, and follow it by up to 0.3 ns plus half its ramp.
 Q then has 1 ns plus half the clock ramp to settle; that end of the window stands for the next
-clock edge. The capturing edge is placed 0.0371 fs off the 0.5 ps lattice of the other source
+clock edge. The capturing edge is placed 37.1 fs off the 0.5 ps lattice of the other source
 corners, because ngspice stops with "timestep too small" where a source corner falls within a
 rounding error of a time step.
 
