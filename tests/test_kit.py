@@ -10,6 +10,7 @@ from slipwindow import kit
 from slipwindow.kit import KitError
 
 CASES = Path(__file__).parent / "cases" / "kit"
+FIXTURES = Path(__file__).parent / "fixtures" / "kit"
 TT = "tt_025C_1v80"
 DFXTP = "sky130_fd_sc_hd__dfxtp_1"
 DFRTP = "sky130_fd_sc_hdll__dfrtp_4"
@@ -188,7 +189,7 @@ def test_unknown_kit(call, tmp_path):
 
 
 def test_truncated_liberty(tmp_path):
-    truncated = CASES / "truncated.lib"
+    truncated = FIXTURES / "truncated.lib"
     with pytest.raises(KitError, match="truncated"):
         kit.read_header("hd", TT, liberty=truncated)
     with pytest.raises(KitError, match="truncated"):
