@@ -13,6 +13,18 @@ def ps(value):
     return f"{value * 1e12:.2f} ps"
 
 
+class Verdicts:
+    """Lines of a check, one per item, and whether every item passed."""
+
+    def __init__(self):
+        self.lines = []
+        self.passed = True
+
+    def __call__(self, text, good):
+        self.passed = self.passed and good
+        self.lines.append(f"{text}: {'pass' if good else 'FAIL'}")
+
+
 def same(first, second):
     return abs(float(first) - float(second)) <= 1e-9 * max(1.0, abs(float(first)))
 
@@ -83,13 +95,7 @@ def judge(liberty, results, cell=None, accuracy=None):
     if not tables:
         raise GateError(f"{liberty}: cell {cell} has no setup or hold table")
 
-    lines = []
-    passed = True
-
-    def verdict(text, good):
-        nonlocal passed
-        passed = passed and good
-        lines.append(f"{text}: {'pass' if good else 'FAIL'}")
+    verdict = Verdicts()
 
     present = {(table.pin, table.related_pin, table.timing_type, table.constraint) for table in tables}
     for point in document["points"]:
@@ -133,7 +139,7 @@ def judge(liberty, results, cell=None, accuracy=None):
             bound = bounds.limit(direct)
             verdict(f"{label}: liberty {ps(value)}, direct {ps(direct)}, error {ps(error)}, bound {ps(bound)}",
                     error <= bound)
-    return passed, lines
+    return verdict.passed, verdict.lines
 
 
 criteria_names = {
@@ -154,13 +160,7 @@ def compare(results, measure, pair, accuracy=None):
     document = load_results(results)
     measured = load_measure(measure)
     related, constrained = pair
-    lines = []
-    passed = True
-
-    def verdict(text, good):
-        nonlocal passed
-        passed = passed and good
-        lines.append(f"{text}: {'pass' if good else 'FAIL'}")
+    verdict = Verdicts()
 
     direct_points = [point for point in document["points"]
                      if same(point["related_slew"], related) and same(point["constrained_slew"], constrained)]
@@ -205,7 +205,7 @@ def compare(results, measure, pair, accuracy=None):
                     bound = bounds.limit(direct)
                     verdict(f"{text}: measure {ps(value)}, direct {ps(direct)}, error {ps(error)}, bound {ps(bound)}",
                             error <= bound)
-    return passed, lines
+    return verdict.passed, verdict.lines
 
 
 def sha256(path):

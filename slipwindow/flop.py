@@ -357,6 +357,8 @@ def delay_point(bench, clock_slew, load, data_slew):
 
 def charge(time, current, start, stop):
     inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise SpiceError(f"no samples between {start:.4e} s and {stop:.4e} s to integrate")
     return float(np.trapezoid(current[inside], time[inside]))
 
 

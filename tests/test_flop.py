@@ -114,6 +114,12 @@ def test_charge_by_hand():
     assert flop.charge(time, current, 0, 1e-9) == pytest.approx(-0.2e-15, rel=0.02, abs=0)
 
 
+def test_charge_without_samples_is_a_failed_point():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(SpiceError):
+        flop.charge(time, np.zeros_like(time), 2e-9, 3e-9)
+
+
 def test_cases_pair_each_hold_with_the_setup_of_its_q_edge():
     assert flop.TABLES[flop.CASES["rise"]["setup"][0]] == ("setup_rising", "rise_constraint")
     assert flop.TABLES[flop.CASES["fall"]["setup"][0]] == ("setup_rising", "fall_constraint")
