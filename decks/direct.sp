@@ -31,6 +31,10 @@ compose dthresholds values @dthresholds
 compose qtargets values @qtargets
 compose qstores values @qstores
 compose singles values (0) (1)
+compose runs values @runs
+compose windows values @windows
+compose lows values @lows
+compose counts values @counts
 compose steps values @steps
 
 let swing = @swing
@@ -64,6 +68,10 @@ let tcqback2 = 0
 let running = 0
 let tmove = 0
 let tstop = 0
+let window = 0
+let low = 0
+let samples = 0
+let index = 0
 let tclk = -1
 let tdat = -1
 let tout = -1
@@ -95,7 +103,7 @@ let slope = 0
 let slopeback = 0
 let slopegood = 0
 
-while curve < @curves
+while curve < 2
   let value = firsts[curve]
   alterparam first = $&value
   let value = befores[curve]
@@ -116,6 +124,9 @@ while curve < @curves
   let single = singles[curve]
   let step = steps[curve]
   let width = 4*step
+  let window = windows[curve]
+  let low = lows[curve]
+  let samples = counts[curve]
 
   echo "curve $&curve begin"
   let phase = 0
@@ -125,18 +136,28 @@ while curve < @curves
   let hi = far
   let okback = 0
   let okback2 = 0
-  let running = 1
+  let running = runs[curve]
+  if running = 0
+    echo "skipped"
+  end
+
+  * a window sweeps its samples and nothing else
+  if window > 0
+    let phase = 4
+    let index = 0
+    let x = low
+  end
   while running > 0
     if count >= limit
       echo "abort the count of $&count transients is spent"
       break
     end
 
-    * window
+    * run length
     let tmove = tc + orientation*x
     let tstop = tmove - share*duration + duration
-    if tstop < tce
-      let tstop = tce
+    if tstop < tc
+      let tstop = tc
     end
     let tstop = tstop + settle
     alterparam x = $&x
@@ -206,78 +227,86 @@ while curve < @curves
     end
 
     * search
-    if phase = 0
-      if ok = 0
-        echo "abort the far sample does not capture"
-        break
+    if phase = 4
+      let index = index + 1
+      let x = low + index*step
+      if index >= samples
+        let running = 0
       end
-      let tinf = tcq
-      if curve = 0
-        let tsetup = tcq
-      end
-      let level = pushout*tsetup
-      if (tpcq > 0) & (tpcq < level)
-        let level = tpcq
-      end
-      let phase = 1
-      let x = fail
     else
-      if phase = 1
-        if ok > 0
-          echo "abort the failing end captures"
+      if phase = 0
+        if ok = 0
+          echo "abort the far sample does not capture"
           break
         end
-        let phase = 2
-        let x = (lo + hi)/2
+        let tinf = tcq
+        if curve = 0
+          let tsetup = tcq
+        end
+        let level = pushout*tsetup
+        if (tpcq > 0) & (tpcq < level)
+          let level = tpcq
+        end
+        let phase = 1
+        let x = fail
       else
-        if phase = 2
+        if phase = 1
           if ok > 0
-            let hi = x
-          else
-            let lo = x
+            echo "abort the failing end captures"
+            break
           end
+          let phase = 2
           let x = (lo + hi)/2
-          if hi - lo <= width
-            echo "dense from lo"
-            print lo
-            let phase = 3
-            let x = lo + step
-            let okback = 0
-            let okback2 = 0
-            let slopegood = 0
-          end
         else
-          let three = (ok gt 0) & (okback gt 0) & (okback2 gt 0)
-          if three
-            let slope = (tcq - tcqback2)/(2*step)
-            if (curve = 0) & (tpcq = 0) & (slopegood > 0) & (slopeback < -1) & (slope >= -1)
-              let tpcq = tcqback2 + (tcqback - tcqback2)*(-1 - slopeback)/(slope - slopeback)
+          if phase = 2
+            if ok > 0
+              let hi = x
+            else
+              let lo = x
             end
-            let slopeback = slope
-            let slopegood = 1
+            let x = (lo + hi)/2
+            if hi - lo <= width
+              echo "dense from lo"
+              print lo
+              let phase = 3
+              let x = lo + step
+              let okback = 0
+              let okback2 = 0
+              let slopegood = 0
+            end
           else
-            let slopegood = 0
-          end
+            let three = (ok gt 0) & (okback gt 0) & (okback2 gt 0)
+            if three
+              let slope = (tcq - tcqback2)/(2*step)
+              if (curve = 0) & (tpcq = 0) & (slopegood > 0) & (slopeback < -1) & (slope >= -1)
+                let tpcq = tcqback2 + (tcqback - tcqback2)*(-1 - slopeback)/(slope - slopeback)
+              end
+              let slopeback = slope
+              let slopegood = 1
+            else
+              let slopegood = 0
+            end
 
-          * setup stops past the slope of -1 and under the push-out level, once within 1 % of tinf or flat
-          if (curve = 0) & three & (tcq <= pushout*tinf) & (tcq - tcqback2 >= -2*step)
-            if (tcq <= relax*tinf) | (tcq - tcqback2 >= -2*flat*step)
+            * setup stops past the slope of -1 and under the push-out level, once within 1 % of tinf or flat
+            if (curve = 0) & three & (tcq <= pushout*tinf) & (tcq - tcqback2 >= -2*step)
+              if (tcq <= relax*tinf) | (tcq - tcqback2 >= -2*flat*step)
+                let running = 0
+              end
+            end
+
+            * hold stops once three samples lie under tpcq and the push-out level
+            if (curve = 1) & three & (tcqback2 <= level)
               let running = 0
             end
-          end
-
-          * hold stops once three samples lie under tpcq and the push-out level
-          if (curve = 1) & three & (tcqback2 <= level)
-            let running = 0
-          end
-          let okback2 = okback
-          let tcqback2 = tcqback
-          let okback = ok
-          let tcqback = tcq
-          let x = x + step
-          if (running > 0) & (x > far)
-            echo "abort the dense sweep reached the far end without relaxing"
-            break
+            let okback2 = okback
+            let tcqback2 = tcqback
+            let okback = ok
+            let tcqback = tcq
+            let x = x + step
+            if (running > 0) & (x > far)
+              echo "abort the dense sweep reached the far end without relaxing"
+              break
+            end
           end
         end
       end

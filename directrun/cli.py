@@ -1,6 +1,7 @@
 import argparse
-import shlex
+import json
 import sys
+from pathlib import Path
 
 from directrun import gate, grid, library, run, sweep
 
@@ -30,12 +31,14 @@ def parser():
     command.add_argument("--point", type=pair, action="append", default=[])
     command.add_argument("--models")
     command.add_argument("--accuracy")
+    command.add_argument("--centres", action="store_true", help="every cell centre of every table's own grid")
 
     command = commands.add_parser("gate", help="judge a library against the direct points")
     command.add_argument("--liberty", required=True)
     command.add_argument("--results", required=True)
     command.add_argument("--cell")
     command.add_argument("--accuracy")
+    command.add_argument("--centres", action="store_true", help="judge every cell centre, not the rule's points")
 
     command = commands.add_parser("criteria", help="check every measured criterion at one point")
     command.add_argument("--results", required=True)
@@ -49,6 +52,22 @@ def parser():
     command.add_argument("--out", required=True)
     command.add_argument("--cell")
     command.add_argument("--accuracy")
+    command.add_argument("--centres", action="store_true", help="judge every cell centre, not the rule's points")
+
+    command = commands.add_parser("check", help="the gate and the criteria check together, each with its verdict")
+    command.add_argument("--liberty", required=True)
+    command.add_argument("--results", required=True)
+    command.add_argument("--measure", required=True)
+    command.add_argument("--point", type=pair, required=True)
+    command.add_argument("--accuracy")
+
+    command = commands.add_parser("verdicts", help="write each table's verdict as JSON")
+    command.add_argument("--liberty", required=True)
+    command.add_argument("--results", required=True)
+    command.add_argument("--out", required=True)
+    command.add_argument("--cell")
+    command.add_argument("--accuracy")
+    command.add_argument("--centres", action="store_true", help="judge every cell centre, not the rule's points")
 
     command = commands.add_parser("committed", help="check that every committed fragment has a passing record")
     command.add_argument("--libs", required=True)
@@ -74,26 +93,37 @@ def main(argv=None):
         try:
             target, document = run.run(arguments.liberty, arguments.cell, arguments.netlist, arguments.kit,
                                        arguments.corner, arguments.jobs, arguments.out, arguments.point,
-                                       arguments.models, arguments.accuracy)
+                                       arguments.models, arguments.accuracy, arguments.centres)
         except problems as error:
             print(f"direct-run run: {error}", file=sys.stderr)
             return 2
         for point in document["points"]:
             for curve in ("setup", "hold"):
                 figures = point[curve]
+                if figures.get("skipped"):
+                    continue
                 shown = ", ".join(f"{name} {gate.ps(figures[name])}" for name in gate.criteria_names[curve]
                                   if isinstance(figures.get(name), float))
+                shape = point["windows"][curve]
+                sweep_text = ("full sweep" if shape is None else
+                              f"window {shape['low'] * 1e12:.1f} to {shape['high'] * 1e12:.1f} ps by {shape['step'] * 1e12:g} ps")
                 print(f"{point['pin']}/{point['related_pin']} ({point['related_slew']:g}, {point['constrained_slew']:g}) "
-                      f"{figures.get('case')}: {shown or 'no figures'}; {figures.get('samples', 0)} samples, "
+                      f"{figures.get('case')}: {shown or 'no figures'}; {sweep_text}, {figures.get('samples', 0)} samples, "
                       f"{figures.get('transients', 0)} transients"
                       + (f"; failed: {'; '.join(figures['failed'])}" if figures.get("failed") else ""))
+            if point.get("first_run"):
+                first = point["first_run"]
+                how = "the finest setup step" if first["setup_sweep"] == "finest" else "a full setup sweep"
+                print(f"  measured again with {how}, after: "
+                      f"{'; '.join(first['failed']['setup'] + first['failed']['hold'])}")
         print(f"wrote {target}: {len(document['points'])} points, {len(document['failed'])} failed, "
-              f"{document['cpu_seconds']:.1f} CPU seconds")
+              f"{document['transients']} transients, {document['cpu_seconds']:.1f} CPU seconds")
         return 1 if document["failed"] else 0
 
     if arguments.command == "gate":
         try:
-            passed, lines = gate.judge(arguments.liberty, arguments.results, arguments.cell, arguments.accuracy)
+            passed, lines = gate.judge(arguments.liberty, arguments.results, arguments.cell, arguments.accuracy,
+                                       arguments.centres)
         except problems as error:
             passed, lines = False, [f"error: {error}"]
         return report(lines, passed, "gate")
@@ -105,11 +135,44 @@ def main(argv=None):
             passed, lines = False, [f"error: {error}"]
         return report(lines, passed, "criteria")
 
+    if arguments.command == "check":
+        try:
+            passed, lines = gate.judge(arguments.liberty, arguments.results, None, arguments.accuracy)
+        except problems as error:
+            passed, lines = False, [f"error: {error}"]
+        gate_status = report(lines, passed, "gate")
+        try:
+            passed, lines = gate.compare(arguments.results, arguments.measure, arguments.point, arguments.accuracy)
+        except problems as error:
+            passed, lines = False, [f"error: {error}"]
+        return report(lines, passed, "criteria") or gate_status
+
+    if arguments.command == "verdicts":
+        try:
+            found = gate.table_verdicts(arguments.liberty, arguments.results, arguments.cell, arguments.accuracy,
+                                        arguments.centres)
+        except problems as error:
+            print(f"direct-run verdicts: {error}", file=sys.stderr)
+            return 2
+        if not found:
+            print("direct-run verdicts: no table was judged", file=sys.stderr)
+            return 2
+        tables = [{"pin": pin, "related_pin": related, "timing_type": kind, "constraint": name, **verdict}
+                  for (pin, related, kind, name), verdict in sorted(found.items())]
+        Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
+        Path(arguments.out).write_text(json.dumps(tables, indent=1) + "\n")
+        for table in tables:
+            print(f"{table['pin']}/{table['related_pin']}/{table['timing_type']}/{table['constraint']}: "
+                  f"{'pass' if table['passed'] else 'FAIL'}")
+        return 0
+
     if arguments.command == "record":
-        command = "python -m directrun " + shlex.join(argv if argv is not None else sys.argv[1:])
-        passed, lines = gate.record(arguments.fragment, arguments.results, arguments.out, arguments.cell,
-                                    arguments.accuracy, command)
-        print(f"wrote {arguments.out}")
+        try:
+            passed, lines = gate.record(arguments.fragment, arguments.results, arguments.out, arguments.cell,
+                                        arguments.accuracy, arguments.centres)
+            print(f"wrote {arguments.out}")
+        except (gate.GateError, OSError) as error:
+            passed, lines = False, [f"error: {error}; no record was written"]
         return report(lines, passed, "record")
 
     try:

@@ -72,3 +72,68 @@ def hold_figures(x, tcq, captured, tpcq, tcq_inf):
         late = settled_crossing(x, values, tpcq, first)
         figures["weste_harris"] = float(edge if late is None else late)
     return figures
+
+
+def inside(x, value, step, name):
+    """A window's figure must lie a whole step inside its first and last samples."""
+    spare = step * (1 - 1e-3)
+    if value - x[0] < spare or x[-1] - value < spare:
+        raise Unresolved(f"the Weste-Harris {name} {value * 1e12:.2f} ps lies at the window's edge "
+                         f"({x[0] * 1e12:.2f} to {x[-1] * 1e12:.2f} ps)")
+    return float(value)
+
+
+def capturing_slope_point(x, tcq, captured):
+    x = np.asarray(x, dtype=float)
+    failing = [index for index, good in enumerate(captured) if not good]
+    first = failing[-1] + 1 if failing else 0
+    values = [value if good else np.nan for value, good in zip(tcq, captured)]
+    point = slope_point(x, values, first)
+    return point, float(np.interp(point, x[first:], values[first:]))
+
+
+def window_setup(x, tcq, captured, step):
+    x = np.asarray(x, dtype=float)
+    try:
+        point, tpcq = capturing_slope_point(x, tcq, captured)
+    except Unresolved as reason:
+        raise Unresolved(f"the Weste-Harris setup lies at the window's edge "
+                         f"({x[0] * 1e12:.2f} to {x[-1] * 1e12:.2f} ps): {reason}") from None
+    inside(x, point, step, "setup")
+    return {"weste_harris": float(point), "tpcq": tpcq}
+
+
+def tpcq_error(x, tcq, captured):
+    """The error of tpcq that the window's step makes, taken as a third of how far tpcq moves when
+    every other sample is dropped (either way), because the error grows with the square of the step."""
+    _, tpcq = capturing_slope_point(x, tcq, captured)
+    x = np.asarray(x, dtype=float)
+    return max(abs(capturing_slope_point(x[offset::2], tcq[offset::2], captured[offset::2])[1] - tpcq)
+               for offset in (0, 1)) / 3
+
+
+def hold_shift(x, tcq, captured, tpcq, step, error):
+    """How far the Weste-Harris hold moves when tpcq moves by error either way."""
+    figure = window_hold(x, tcq, captured, tpcq, step)["weste_harris"]
+    return max(abs(window_hold(x, tcq, captured, tpcq + sign * error, step)["weste_harris"] - figure)
+               for sign in (-1, 1))
+
+
+def window_hold(x, tcq, captured, tpcq, step):
+    x = np.asarray(x, dtype=float)
+    span = f"({x[0] * 1e12:.2f} to {x[-1] * 1e12:.2f} ps)"
+    failing = [index for index, good in enumerate(captured) if not good]
+    if failing and failing[-1] == len(x) - 1:
+        raise Unresolved(f"the Weste-Harris hold lies at the window's edge {span}: the last sample fails")
+    first = failing[-1] + 1 if failing else 0
+    values = [value if good else np.nan for value, good in zip(tcq, captured)]
+    try:
+        late = settled_crossing(x, values, tpcq, first)
+    except Unresolved as reason:
+        raise Unresolved(f"the Weste-Harris hold lies at the window's edge {span}: {reason}") from None
+    if late is None:
+        if not failing:
+            raise Unresolved(f"the Weste-Harris hold lies at the window's edge {span}: every sample "
+                             f"captures at or below tpcq")
+        late = (x[first - 1] + x[first]) / 2
+    return {"weste_harris": inside(x, late, step, "hold")}

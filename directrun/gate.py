@@ -1,5 +1,7 @@
 import hashlib
 import json
+import shlex
+from dataclasses import dataclass
 from pathlib import Path
 
 from directrun import grid, library
@@ -83,7 +85,22 @@ def time_unit(root, document):
     return float(document["time_unit"])
 
 
-def judge(liberty, results, cell=None, accuracy=None):
+@dataclass
+class Item:
+    """One judged point or problem of one table; key is (pin, related_pin, timing_type, constraint)."""
+    key: tuple
+    text: str
+    good: bool
+    error: float = None
+    bound: float = None
+
+
+def reasons(point, curve):
+    """A hold figure needs the setup curve's tpcq, so a failed setup curve fails its hold partner too."""
+    return [str(reason) for reason in point["failed"] if curve == "hold" or not str(reason).startswith("hold: ")]
+
+
+def items(liberty, results, cell=None, accuracy=None, centres=False):
     bounds = grid.bounds(accuracy) if accuracy else grid.bounds()
     document = load_results(results)
     if cell is not None and cell != document["cell"]:
@@ -95,20 +112,22 @@ def judge(liberty, results, cell=None, accuracy=None):
     if not tables:
         raise GateError(f"{liberty}: cell {cell} has no setup or hold table")
 
-    verdict = Verdicts()
-
+    found = []
     present = {(table.pin, table.related_pin, table.timing_type, table.constraint) for table in tables}
     for point in document["points"]:
         for tag in point["tables"]:
             key = (point["pin"], point["related_pin"], tag.get("timing_type"), tag.get("constraint"))
             if key not in present:
-                verdict(f"{'/'.join(map(str, key))}: a direct point was made for this table, and the Liberty lacks it", False)
+                found.append(Item(key, f"{'/'.join(map(str, key))}: a direct point was made for this table, "
+                                       f"and the Liberty lacks it", False))
 
     for table in tables:
+        key = (table.pin, table.related_pin, table.timing_type, table.constraint)
         try:
             q_edge, curve = library.reading(table.timing_type, table.constraint)
-        except library.LibertyError as error:
-            verdict(f"{table.label}: {error}", False)
+            planned = grid.table_points(bounds.points, table.related_index, table.constrained_index, centres)
+        except (library.LibertyError, grid.RuleError) as error:
+            found.append(Item(key, f"{table.label}: {error}", False))
             continue
 
         for point in document["points"]:
@@ -118,28 +137,52 @@ def judge(liberty, results, cell=None, accuracy=None):
                 continue
             pair = (float(point["related_slew"]), float(point["constrained_slew"]))
             if grid.absorbed(pair, table.related_index, table.constrained_index, bounds.least_distance):
-                verdict(f"{table.label} ({pair[0]:g}, {pair[1]:g}): the grid absorbs this direct point "
-                        f"(within {bounds.least_distance:g} of an interval from an index)", False)
+                found.append(Item(key, f"{table.label} ({pair[0]:g}, {pair[1]:g}): the grid absorbs this direct point "
+                                       f"(within {bounds.least_distance:g} of an interval from an index)", False))
 
-        for rule, (related, constrained) in grid.rule_points(bounds.points, table.related_index, table.constrained_index):
-            label = f"{table.label} {rule} ({related:g}, {constrained:g})"
+        for name, (related, constrained) in planned:
+            label = f"{table.label} {name} ({related:g}, {constrained:g})"
             point = find_point(document, table.pin, table.related_pin, q_edge, related, constrained)
             if point is None:
-                verdict(f"{label}: no direct result", False)
+                found.append(Item(key, f"{label}: no direct result", False))
                 continue
-            if point["failed"]:
-                verdict(f"{label}: the direct point failed ({'; '.join(map(str, point['failed']))})", False)
+            failed = reasons(point, curve)
+            if failed:
+                found.append(Item(key, f"{label}: the direct point failed ({'; '.join(failed)})", False))
                 continue
             direct = figure(point, curve, "weste_harris")
             if direct is None:
-                verdict(f"{label}: the direct point has no Weste-Harris {curve} figure", False)
+                found.append(Item(key, f"{label}: the direct point has no Weste-Harris {curve} figure", False))
                 continue
             value = grid.bilinear(related, constrained, table.related_index, table.constrained_index, table.values) * unit
             error = abs(value - direct)
             bound = bounds.limit(direct)
-            verdict(f"{label}: liberty {ps(value)}, direct {ps(direct)}, error {ps(error)}, bound {ps(bound)}",
-                    error <= bound)
+            found.append(Item(key, f"{label}: liberty {ps(value)}, direct {ps(direct)}, error {ps(error)}, "
+                                   f"bound {ps(bound)}", error <= bound, error, bound))
+    return found
+
+
+def judge(liberty, results, cell=None, accuracy=None, centres=False):
+    verdict = Verdicts()
+    for item in items(liberty, results, cell, accuracy, centres):
+        verdict(item.text, item.good)
     return verdict.passed, verdict.lines
+
+
+def table_verdicts(liberty, results, cell=None, accuracy=None, centres=False):
+    """Per table, whether every point passed, the error and bound (seconds) of its worst compared
+    point, and how many points failed without a figure to compare (a window's edge among them)."""
+    tables = {}
+    for item in items(liberty, results, cell, accuracy, centres):
+        table = tables.setdefault(item.key, {"passed": True, "error": None, "bound": None, "unresolved": 0,
+                                             "lines": []})
+        table["passed"] = table["passed"] and item.good
+        table["unresolved"] += not item.good and item.error is None
+        table["lines"].append(f"{item.text}: {'pass' if item.good else 'FAIL'}")
+        if item.error is not None and (table["error"] is None
+                                       or item.error / item.bound > table["error"] / table["bound"]):
+            table["error"], table["bound"] = item.error, item.bound
+    return tables
 
 
 criteria_names = {
@@ -212,19 +255,51 @@ def sha256(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
-def record(fragment, results, out, cell=None, accuracy=None, command=""):
+def project_root(accuracy=None):
+    """The folder that holds signoff/accuracy.toml."""
+    path = Path(accuracy).resolve() if accuracy else grid.accuracy_file
+    if path.parent.name != "signoff" or not path.is_file():
+        raise GateError(f"{path} is not a signoff/accuracy.toml, so there is no project root")
+    return path.parent.parent
+
+
+def relative(path, root, what):
+    path = Path(path).resolve()
     try:
-        passed, lines = judge(fragment, results, cell, accuracy)
+        return path.relative_to(root).as_posix()
+    except ValueError:
+        raise GateError(f"the {what} {path} lies outside the project root {root}") from None
+
+
+def record(fragment, results, out, cell=None, accuracy=None, centres=False):
+    """Judge a fragment and write the outcome to out, with every path relative to the project root."""
+    root = project_root(accuracy)
+    names = {what: relative(path, root, what)
+             for what, path in (("fragment", fragment), ("results", results), ("record", out))}
+    if accuracy:
+        names["accuracy"] = relative(accuracy, root, "accuracy file")
+    try:
+        passed, lines = judge(fragment, results, cell, accuracy, centres)
     except (GateError, library.LibertyError, grid.RuleError) as error:
         passed, lines = False, [f"error: {error}"]
+
+    words = ["python3", "-m", "directrun", "record", "--fragment", names["fragment"], "--results", names["results"],
+             "--out", names["record"]]
+    if cell:
+        words += ["--cell", cell]
+    if accuracy:
+        words += ["--accuracy", names["accuracy"]]
+    if centres:
+        words.append("--centres")
     fragment_path = Path(fragment)
     document = {
-        "fragment": str(fragment),
+        "fragment": names["fragment"],
         "sha256": sha256(fragment_path) if fragment_path.is_file() else None,
-        "results": str(results),
+        "results": names["results"],
         "results_sha256": sha256(results) if Path(results).is_file() else None,
         "accuracy_sha256": sha256(accuracy or grid.accuracy_file),
-        "command": command,
+        "points": "centres" if centres else "rule",
+        "command": shlex.join(words),
         "pass": passed,
         "lines": lines,
     }
@@ -232,6 +307,27 @@ def record(fragment, results, out, cell=None, accuracy=None, command=""):
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(document, indent=1) + "\n")
     return passed, lines
+
+
+def machine_paths(document):
+    """Paths of this machine that a record names, where every path must be relative to the project root."""
+    found = []
+    for name in ("fragment", "results"):
+        value = document.get(name)
+        if not isinstance(value, str) or not value:
+            found.append(f"no {name} path")
+        elif value.startswith(("/", "~")) or ".." in Path(value).parts:
+            found.append(value)
+    command = document.get("command")
+    try:
+        words = shlex.split(command) if isinstance(command, str) else None
+    except ValueError:
+        words = None
+    if words is None:
+        found.append("no readable command")
+    else:
+        found += [word for word in words if word.startswith(("/", "~")) or ".." in Path(word).parts]
+    return list(dict.fromkeys(found))
 
 
 def carries_constraints(path):
@@ -249,6 +345,8 @@ def committed(libs, records):
     libs, records = Path(libs), Path(records)
     if not libs.is_dir():
         raise GateError(f"{libs}: no such folder")
+    lines = []
+    passed = True
     passes = {}
     if records.is_dir():
         for path in sorted(records.glob("*.json")):
@@ -258,12 +356,17 @@ def committed(libs, records):
                 raise GateError(f"{path}: not readable JSON ({error})") from error
             if not isinstance(document, dict) or not isinstance(document.get("sha256"), str):
                 raise GateError(f"{path}: not a direct-run record")
-            if document.get("pass") is True:
+            named = machine_paths(document)
+            if named:
+                lines.append(f"{path}: names paths that are not relative to the project root "
+                             f"({', '.join(named)}): FAIL")
+                passed = False
+                continue
+            if document.get("pass") is True and document.get("points") == "centres":
                 passes.setdefault(document["sha256"], path)
 
-    lines = []
-    passed = True
     fragments = sorted(path for path in libs.glob("*/*/*.lib") if path.name != f"{path.parent.name}.lib")
+    judged = 0
     for path in fragments:
         try:
             carrying = carries_constraints(path)
@@ -273,13 +376,14 @@ def committed(libs, records):
             continue
         if not carrying:
             continue
+        judged += 1
         digest = sha256(path)
         if digest in passes:
-            lines.append(f"{path}: passed in {passes[digest]}: pass")
+            lines.append(f"{path}: passed at every cell centre in {passes[digest]}: pass")
         else:
-            lines.append(f"{path}: no passing direct-run record with sha256 {digest[:12]}: FAIL")
+            lines.append(f"{path}: no passing direct-run record made with --centres for sha256 {digest[:12]}: FAIL")
             passed = False
-    if not lines:
+    if not judged:
         lines.append(f"no fragment under {libs} carries setup or hold tables, so nothing was judged")
         passed = False
     return passed, lines

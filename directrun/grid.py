@@ -66,6 +66,31 @@ def rule_points(rules, related_index, constrained_index):
     return points
 
 
+def centre_points(related_index, constrained_index, rules=()):
+    related_index = np.asarray(related_index, dtype=float)
+    constrained_index = np.asarray(constrained_index, dtype=float)
+    if related_index.size < 2 or constrained_index.size < 2:
+        raise RuleError(f"a {related_index.size} x {constrained_index.size} grid has no cell, so no centre")
+    named = rule_points(rules, related_index, constrained_index) if rules else []
+    points = []
+    for row in range(related_index.size - 1):
+        for column in range(constrained_index.size - 1):
+            point = ((related_index[row] + related_index[row + 1]) / 2,
+                     (constrained_index[column] + constrained_index[column + 1]) / 2)
+            name = f"centre {row + 1},{column + 1}"
+            for rule, spot in named:
+                if abs(spot[0] - point[0]) <= 1e-12 and abs(spot[1] - point[1]) <= 1e-12:
+                    name += f" ({rule})"
+            points.append((name, (float(point[0]), float(point[1]))))
+    return points
+
+
+def table_points(rules, related_index, constrained_index, centres=False):
+    if centres:
+        return centre_points(related_index, constrained_index, rules)
+    return rule_points(rules, related_index, constrained_index)
+
+
 def distance(value, index):
     index = np.asarray(index, dtype=float)
     lower = int(np.clip(np.searchsorted(index, value, side="right") - 1, 0, index.size - 2))

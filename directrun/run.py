@@ -1,5 +1,6 @@
 import hashlib
 import json
+import math
 import os
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -11,11 +12,18 @@ class RunError(Exception):
     pass
 
 
+# a window reaches 1.5 bounds either side of the Liberty value and spare steps beyond; its step is
+# the largest whole multiple of the finest step that stays within an eighth of the bound (guard)
+factor = 1.5
+spare = 3
+guard = 8
+
+
 def slew_key(value):
     return round(float(value), 9)
 
 
-def plan(tables, rules, points):
+def plan(tables, rules, points, centres=False, unit=1e-9):
     jobs = {}
 
     def entry(pin, related_pin, related, constrained, q_edge):
@@ -27,10 +35,13 @@ def plan(tables, rules, points):
         })
 
     for table in tables:
-        q_edge, _ = library.reading(table.timing_type, table.constraint)
-        for rule, (related, constrained) in grid.rule_points(rules, table.related_index, table.constrained_index):
+        q_edge, curve = library.reading(table.timing_type, table.constraint)
+        for name, (related, constrained) in grid.table_points(rules, table.related_index, table.constrained_index,
+                                                              centres):
+            value = grid.bilinear(related, constrained, table.related_index, table.constrained_index, table.values)
             entry(table.pin, table.related_pin, related, constrained, q_edge)["tables"].append(
-                {"timing_type": table.timing_type, "constraint": table.constraint, "rule": rule})
+                {"timing_type": table.timing_type, "constraint": table.constraint, "point": name,
+                 "curve": curve, "value": value * unit})
     pins = sorted({(table.pin, table.related_pin) for table in tables})
     for related, constrained in points:
         for pin, related_pin in pins:
@@ -39,12 +50,62 @@ def plan(tables, rules, points):
     return list(jobs.values())
 
 
+def scale(bound, step):
+    return max(1, math.floor(bound / (guard * step) + 1e-9))
+
+
+def window(values, bounds, step):
+    """The sweep that holds every listed Liberty value's own band, 1.5 bounds either side and a few steps."""
+    centre = (min(values) + max(values)) / 2
+    half = max(abs(value - centre) + factor * bounds.limit(value) for value in values) + spare * step
+    return sweep.Window(centre=centre, half=half, step=step, bound=min(bounds.limit(value) for value in values))
+
+
+def sweeps(entry, bounds, setup_sweep="window"):
+    """Setup and hold windows of one job (None for a full sweep), and whether each curve runs. The
+    setup curve takes a window with its scaled step, or with the finest step, or a full sweep."""
+    if entry["requested"]:
+        return (None, None), (True, True)
+    values = {"setup": [], "hold": []}
+    for tag in entry["tables"]:
+        values[tag["curve"]].append(tag["value"])
+
+    shapes = {}
+    for curve, values_of_curve in values.items():
+        if not values_of_curve:
+            shapes[curve] = None
+            continue
+        step = sweep.steps[curve]
+        if curve == "hold" or setup_sweep == "window":
+            step *= scale(min(bounds.limit(value) for value in values_of_curve), step)
+        shapes[curve] = window(values_of_curve, bounds, step)
+    if setup_sweep == "full":
+        shapes["setup"] = None
+    return (shapes["setup"], shapes["hold"]), (True, bool(values["hold"]))
+
+
+def execute(work, jobs):
+    order = schedule(work)
+    with ProcessPoolExecutor(max_workers=jobs or os.cpu_count()) as pool:
+        finished = dict(zip(order, pool.map(attempt, [work[number] for number in order])))
+    return [finished[number] for number in range(len(work))]
+
+
+def schedule(work):
+    """Full sweeps first, then the widest windows, so that no worker is left with a long job at the end."""
+    return sorted(range(len(work)), key=lambda number: -work[number].transients)
+
+
 def job_name(entry):
     return (f"{entry['pin']}_{entry['related_pin']}_{entry['related_slew']:g}_"
             f"{entry['constrained_slew']:g}_{entry['q_edge']}")
 
 
 def attempt(job):
+    wide = [f"the {curve} window needs {shape.count} transients, over the limit of {sweep.limit}"
+            for curve, shape in zip(("setup", "hold"), job.windows) if shape and shape.count > sweep.limit]
+    if wide:
+        return {"setup": {"failed": wide}, "hold": {"failed": list(wide)}, "cpu_seconds": 0.0}
     try:
         return sweep.run(job)
     except (OSError, sweep.NetlistError) as error:
@@ -69,7 +130,8 @@ def sha256(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
-def run(liberty, cell, netlist, kit, corner, jobs=None, out="build/direct", points=(), models=None, accuracy=None):
+def run(liberty, cell, netlist, kit, corner, jobs=None, out="build/direct", points=(), models=None, accuracy=None,
+        centres=False):
     if kit not in ("hd", "hdll"):
         raise RunError(f"kit {kit!r} is not hd or hdll")
     bounds = grid.bounds(accuracy) if accuracy else grid.bounds()
@@ -87,14 +149,21 @@ def run(liberty, cell, netlist, kit, corner, jobs=None, out="build/direct", poin
     models = models_path(models)
     section = corner.split("_")[0]
 
-    entries = plan(tables, bounds.points, points)
+    entries = plan(tables, bounds.points, points, centres, head.time_unit)
     folder = Path(out) / kit / corner / cell
-    work = []
-    for entry in entries:
+
+    def job_of(entry, setup_sweep="window"):
+        windows, runs = sweeps(entry, bounds, setup_sweep)
+        entry["windows"] = {curve: None if shape is None else {
+            "centre": shape.centre, "half": shape.half, "step": shape.step, "bound": shape.bound,
+            "low": shape.low, "high": shape.high, "count": shape.count,
+        } for curve, shape in zip(("setup", "hold"), windows)}
+        entry["runs"] = {"setup": runs[0], "hold": runs[1]}
+        name = job_name(entry) + ("" if setup_sweep == "window" else f"_{setup_sweep}")
         electrical = library.electrical(root, cell, entry["related_pin"], corner)
-        work.append(sweep.Job(
-            name=job_name(entry),
-            folder=str((folder / job_name(entry)).resolve()),
+        return sweep.Job(
+            name=name,
+            folder=str((folder / name).resolve()),
             cell=cell, corner=corner, models=str(models), section=section, netlist=str(netlist),
             temperature=electrical.temperature, supplies=electrical.supplies,
             power=electrical.power, ground=electrical.ground,
@@ -103,10 +172,27 @@ def run(liberty, cell, netlist, kit, corner, jobs=None, out="build/direct", poin
             clock_ramp=head.ramp(entry["related_slew"], "rise"),
             data_ramps={edge: head.ramp(entry["constrained_slew"], edge) for edge in ("rise", "fall")},
             input_threshold=head.input_threshold, output_threshold=head.output_threshold,
-        ))
+            runs=runs, windows=windows,
+        )
 
-    with ProcessPoolExecutor(max_workers=jobs or os.cpu_count()) as pool:
-        outcomes = list(pool.map(attempt, work))
+    outcomes = execute([job_of(entry) for entry in entries], jobs)
+    for entry, outcome in zip(entries, outcomes):
+        entry["transients"] = sum(outcome[curve].get("transients", 0) for curve in ("setup", "hold"))
+
+    # a hold that a coarse setup step may have moved is measured again with the finest setup step;
+    # a failed setup window leaves its hold without tpcq, so a full setup sweep gives tpcq, and the
+    # setup figure with its true error, which lies outside the window and so fails the bound anyway
+    again = [number for number, outcome in enumerate(outcomes) if outcome.get("again")]
+    if again:
+        repeated = execute([job_of(entries[number], outcomes[number]["again"]) for number in again], jobs)
+        for number, outcome in zip(again, repeated):
+            entries[number]["first_run"] = {
+                "setup_sweep": outcomes[number]["again"],
+                "failed": {curve: outcomes[number][curve].get("failed", []) for curve in ("setup", "hold")},
+            }
+            entries[number]["transients"] += sum(outcome[curve].get("transients", 0) for curve in ("setup", "hold"))
+            outcome["cpu_seconds"] += outcomes[number]["cpu_seconds"]
+            outcomes[number] = outcome
 
     failed = []
     for entry, outcome in zip(entries, outcomes):
@@ -122,6 +208,7 @@ def run(liberty, cell, netlist, kit, corner, jobs=None, out="build/direct", poin
         "kit": kit,
         "corner": corner,
         "cell": cell,
+        "points_judged": "centres" if centres else "rule",
         "liberty": str(Path(liberty).resolve()),
         "liberty_sha256": sha256(liberty),
         "netlist": str(netlist),
@@ -146,8 +233,10 @@ def run(liberty, cell, netlist, kit, corner, jobs=None, out="build/direct", poin
             "slope": figures.slope,
             "settle": sweep.settle,
             "limit": sweep.limit,
+            "window": {"factor": factor, "spare_steps": spare, "guard": guard},
         },
         "cpu_seconds": round(sum(entry["cpu_seconds"] for entry in entries), 3),
+        "transients": sum(entry["transients"] for entry in entries),
         "points": entries,
         "failed": failed,
     }

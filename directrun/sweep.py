@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -17,7 +18,11 @@ quick = 100e-12
 gap = 300e-12
 margin = 700e-12
 late = 300e-12
-settle = 1.2e-9
+
+# a run ends settle after the later of the clock's threshold crossing and the end of D's ramp; in
+# 2697 samples of dfxtp_1 Q's last crossing came at most 279 ps after that point, and the end of a
+# run changes no earlier time point, so no figure moves with it
+settle = 800e-12
 
 # search: the setup slope needs the fine step, and tpcq read from it sets the hold figure
 # through a shallow crossing, which the coarser hold step resolves as well
@@ -89,6 +94,30 @@ cases = {
 
 
 @dataclass
+class Window:
+    centre: float
+    half: float
+    step: float
+    bound: float = None
+
+    @property
+    def reach(self):
+        return math.ceil(self.half / self.step - 1e-9)
+
+    @property
+    def low(self):
+        return self.centre - self.reach * self.step
+
+    @property
+    def high(self):
+        return self.centre + self.reach * self.step
+
+    @property
+    def count(self):
+        return 2 * self.reach + 1
+
+
+@dataclass
 class Job:
     name: str
     folder: str
@@ -112,7 +141,16 @@ class Job:
     data_ramps: dict
     input_threshold: dict
     output_threshold: dict
-    curves: int = 2
+    runs: tuple = (True, True)
+    windows: tuple = (None, None)
+
+    def step(self, index):
+        window = self.windows[index]
+        return window.step if window else steps[("setup", "hold")[index]]
+
+    @property
+    def transients(self):
+        return sum(window.count if window else limit for run, window in zip(self.runs, self.windows) if run)
 
 
 @dataclass
@@ -207,8 +245,11 @@ def render(job):
         "tcs": number(tcs),
         "tce": number(tce),
         "settle": number(settle),
-        "curves": str(job.curves),
-        "steps": values_of([steps["setup"], steps["hold"]]),
+        "runs": values_of(1 if run else 0 for run in job.runs),
+        "windows": values_of(0 if window is None else 1 for window in job.windows),
+        "lows": values_of(0 if window is None else window.low for window in job.windows),
+        "counts": values_of(0 if window is None else window.count for window in job.windows),
+        "steps": values_of(job.step(index) for index in range(2)),
         "limit": str(limit),
         "relax": number(relax),
         "flat": number(flat),
@@ -260,7 +301,11 @@ def parse(log, q_edge):
             continue
         match = re.fullmatch(r"(?:\w+\.)?(\w+) = (\S+)", stripped)
         if match:
-            name, value = match.group(1), float(match.group(2))
+            try:
+                name, value = match.group(1), float(match.group(2))
+            except ValueError:
+                errors.append(f"unreadable line in the log: {stripped}")
+                continue
             if expect_lo and name == "lo":
                 current.lo = value
                 expect_lo = False
@@ -311,6 +356,16 @@ def dense_of(keyed, lo, step):
     return x, [entry[3] for entry in dense], [entry[4] for entry in dense]
 
 
+def window_of(keyed, window):
+    samples = [entry for entry in keyed if entry[0] == 4]
+    if len(samples) != window.count:
+        raise figures.Unresolved(f"the window has {len(samples)} samples, not {window.count}")
+    x = np.array([entry[2] for entry in samples])
+    if np.max(np.abs(np.diff(x) - window.step)) > 1e-2 * window.step:
+        raise figures.Unresolved("the window's samples are not evenly spaced")
+    return x, [entry[3] for entry in samples], [entry[4] for entry in samples]
+
+
 def far_of(keyed):
     far = [entry for entry in keyed if entry[0] == 0]
     if not far or not far[0][4]:
@@ -318,10 +373,37 @@ def far_of(keyed):
     return far[0][3]
 
 
-def evaluate(curves, errors, swing, target):
+def trace(x, tcq):
+    return [[float(a), None if b is None else float(b)] for a, b in zip(x, tcq)]
+
+
+def coarse(result, setup_samples, hold_samples, tpcq, windows):
+    """A setup step coarser than the finest must not move the hold, through tpcq, by a tenth of its bound."""
+    hold = result["hold"]
+    try:
+        error = figures.tpcq_error(*setup_samples)
+        shift = figures.hold_shift(*hold_samples, tpcq, windows[1].step, error)
+    except figures.Unresolved as reason:
+        hold["failed"].append(f"the {windows[0].step * 1e12:g} ps setup step leaves the hold's "
+                              f"dependence on tpcq unknown ({reason})")
+        result["again"] = "finest"
+        return
+    result["setup"]["tpcq_error"] = error
+    hold["tpcq_shift"] = shift
+    if shift > windows[1].bound / 10:
+        hold["failed"].append(f"tpcq from the {windows[0].step * 1e12:g} ps setup step can move the hold by "
+                              f"{shift * 1e12:.2f} ps, over a tenth of its bound")
+        result["again"] = "finest"
+
+
+def evaluate(curves, errors, swing, target, windows=(None, None), runs=(True, True)):
     setup_curve, hold_curve = curves
-    result = {"setup": {"case": setup_curve.case, "failed": []}, "hold": {"case": hold_curve.case, "failed": []}}
-    for key, curve in (("setup", setup_curve), ("hold", hold_curve)):
+    result = {}
+    for key, curve, running in zip(("setup", "hold"), curves, runs):
+        result[key] = {"case": curve.case, "failed": []}
+        if not running:
+            result[key]["skipped"] = True
+            continue
         result[key]["transients"] = len(curve.samples)
         result[key]["retries"] = curve.retries
         if errors:
@@ -332,31 +414,56 @@ def evaluate(curves, errors, swing, target):
             result[key]["failed"].append("the curve did not finish")
 
     setup = result["setup"]
-    tpcq = tcq_inf = None
+    tpcq = tcq_inf = setup_samples = None
     try:
         keyed = samples_of(setup_curve, True, target, swing)
-        x, tcq, good = dense_of(keyed, setup_curve.lo, steps["setup"])
+        if windows[0]:
+            x, tcq, good = window_of(keyed, windows[0])
+        else:
+            x, tcq, good = dense_of(keyed, setup_curve.lo, steps["setup"])
+        setup_samples = (x, tcq, good)
         setup["samples"] = len(x)
-        setup["trace"] = [[float(a), None if b is None else float(b)] for a, b in zip(x, tcq)]
+        setup["trace"] = trace(x, tcq)
         if not setup["failed"]:
-            setup.update(figures.setup_figures(x, tcq, good, far_of(keyed)))
-            tpcq, tcq_inf = setup["tpcq"], setup["tcq_inf"]
+            if windows[0]:
+                setup.update(figures.window_setup(x, tcq, good, windows[0].step))
+            else:
+                setup.update(figures.setup_figures(x, tcq, good, far_of(keyed)))
+                tcq_inf = setup["tcq_inf"]
+            tpcq = setup["tpcq"]
     except figures.Unresolved as reason:
         setup["failed"].append(str(reason))
 
     hold = result["hold"]
+    if not runs[1]:
+        return result
+    if windows[0] and windows[1] and setup["failed"]:
+        result["again"] = "full"
     try:
         keyed = samples_of(hold_curve, False, target, swing)
-        x, tcq, good = dense_of(keyed, hold_curve.lo, steps["hold"])
+        if windows[1]:
+            x, tcq, good = window_of(keyed, windows[1])
+        else:
+            x, tcq, good = dense_of(keyed, hold_curve.lo, steps["hold"])
         hold["samples"] = len(x)
-        hold["trace"] = [[float(a), None if b is None else float(b)] for a, b in zip(x, tcq)]
+        hold["trace"] = trace(x, tcq)
         if not hold["failed"]:
-            hold["tcq_far"] = float(far_of(keyed))
-            hold.update(figures.hold_figures(x, tcq, good, tpcq, tcq_inf))
             if tpcq is None:
                 hold["failed"].append("no tpcq from the setup curve, so no Weste-Harris hold")
+            elif windows[1]:
+                hold.update(figures.window_hold(x, tcq, good, tpcq, windows[1].step))
+                if windows[0] and windows[0].step > steps["setup"] * (1 + 1e-6):
+                    coarse(result, setup_samples, (x, tcq, good), tpcq, windows)
+            else:
+                hold["tcq_far"] = float(far_of(keyed))
+                hold.update(figures.hold_figures(x, tcq, good, tpcq, tcq_inf))
     except figures.Unresolved as reason:
         hold["failed"].append(str(reason))
+
+    # tpcq from a coarse setup step may have put the hold at its window's edge
+    coarse_step = windows[0] and windows[0].step > steps["setup"] * (1 + 1e-6)
+    if coarse_step and tpcq is not None and hold["failed"] and "again" not in result:
+        result["again"] = "finest"
     return result
 
 
@@ -381,6 +488,6 @@ def run(job):
     curves, errors = parse(log, job.q_edge)
     if process.returncode != 0:
         errors.insert(0, f"ngspice exited with {process.returncode}")
-    result = evaluate(curves, errors, swing, target)
+    result = evaluate(curves, errors, swing, target, job.windows, job.runs)
     result["cpu_seconds"] = usage.ru_utime + usage.ru_stime
     return result

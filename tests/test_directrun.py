@@ -285,7 +285,9 @@ def test_committed_with_no_fragment_fails(tmp_path):
     assert cli.main(["committed", "--libs", str(tmp_path / "libs"), "--records", str(tmp_path / "records")]) == 1
 
 
-def test_record_and_committed(tmp_path, capsys):
+def project(tmp_path):
+    (tmp_path / "signoff").mkdir(parents=True)
+    shutil.copy(grid.accuracy_file, tmp_path / "signoff" / "accuracy.toml")
     lib = liberty(tmp_path / "lib.lib", [0.01, 0.5, 1.5], [0.01, 0.5, 1.5], four(0.2, 0.3, -0.1, -0.2))
     text = lib.read_text()
     corner = tmp_path / "libs" / "hd" / "tt_025C_1v80"
@@ -293,22 +295,108 @@ def test_record_and_committed(tmp_path, capsys):
     fragment = corner / f"{cell}.lib"
     fragment.write_text(text[text.index("    cell ("): text.rindex("}")])
     (corner / "tt_025C_1v80.lib").write_text("not parsed, because the assembled library is skipped")
-    found = full_results(tmp_path / "results.json", 200 * ps, 300 * ps, -100 * ps, -200 * ps)
-    records = tmp_path / "reports" / "direct"
+    (tmp_path / "build").mkdir()
+    found = centre_results(tmp_path / "build" / "results.json", 200 * ps, 300 * ps, -100 * ps, -200 * ps)
+    return fragment, found, tmp_path / "signoff" / "accuracy.toml"
 
-    assert cli.main(["committed", "--libs", str(tmp_path / "libs"), "--records", str(records)]) == 1
-    assert cli.main(["record", "--fragment", str(fragment), "--results", str(found),
-                     "--out", str(records / "dfxtp.json")]) == 0
-    document = json.loads((records / "dfxtp.json").read_text())
+
+def centre_results(path, setup_rise, setup_fall, hold_rise, hold_fall, index=(0.01, 0.5, 1.5)):
+    points = []
+    for name, (related, constrained) in grid.centre_points(index, index):
+        points.append(point(related, constrained, "rise", setup_rise, hold_fall,
+                            [("setup_rising", "rise_constraint", name), ("hold_rising", "fall_constraint", name)]))
+        points.append(point(related, constrained, "fall", setup_fall, hold_rise,
+                            [("setup_rising", "fall_constraint", name), ("hold_rising", "rise_constraint", name)]))
+    return results(path, points)
+
+
+def record(fragment, found, accuracy, out, *extra):
+    return cli.main(["record", "--fragment", str(fragment), "--results", str(found), "--out", str(out),
+                     "--accuracy", str(accuracy), *extra])
+
+
+def committed(tmp_path):
+    return cli.main(["committed", "--libs", str(tmp_path / "libs"), "--records", str(tmp_path / "reports" / "direct")])
+
+
+def test_record_and_committed(tmp_path, capsys):
+    fragment, found, accuracy = project(tmp_path)
+    out = tmp_path / "reports" / "direct" / "dfxtp.json"
+
+    assert committed(tmp_path) == 1
+    assert record(fragment, found, accuracy, out, "--centres") == 0
+    document = json.loads(out.read_text())
     assert document["pass"] is True and len(document["sha256"]) == 64
-    assert cli.main(["committed", "--libs", str(tmp_path / "libs"), "--records", str(records)]) == 0
+    assert document["points"] == "centres"
+    assert document["fragment"] == f"libs/hd/tt_025C_1v80/{cell}.lib"
+    assert document["results"] == "build/results.json"
+    assert document["command"] == (f"python3 -m directrun record --fragment libs/hd/tt_025C_1v80/{cell}.lib "
+                                   f"--results build/results.json --out reports/direct/dfxtp.json "
+                                   f"--accuracy signoff/accuracy.toml --centres")
+    assert str(tmp_path) not in out.read_text()
+    assert committed(tmp_path) == 0
 
     fragment.write_text(fragment.read_text().replace("0.2000000000", "0.2500000000"))
-    assert cli.main(["committed", "--libs", str(tmp_path / "libs"), "--records", str(records)]) == 1
-    assert cli.main(["record", "--fragment", str(fragment), "--results", str(found),
-                     "--out", str(records / "dfxtp.json")]) == 1
-    assert cli.main(["committed", "--libs", str(tmp_path / "libs"), "--records", str(records)]) == 1
+    assert committed(tmp_path) == 1
+    assert record(fragment, found, accuracy, out, "--centres") == 1
+    assert committed(tmp_path) == 1
     assert "FAIL" in capsys.readouterr().out
+
+
+def test_committed_refuses_a_record_without_centres(tmp_path, capsys):
+    fragment, found, accuracy = project(tmp_path)
+    out = tmp_path / "reports" / "direct" / "dfxtp.json"
+    assert record(fragment, found, accuracy, out) == 0
+    assert json.loads(out.read_text())["points"] == "rule"
+    capsys.readouterr()
+    assert committed(tmp_path) == 1
+    assert "no passing direct-run record made with --centres" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("field", ["fragment", "results", "command"])
+def test_committed_refuses_a_record_with_an_absolute_path(tmp_path, capsys, field):
+    fragment, found, accuracy = project(tmp_path)
+    out = tmp_path / "reports" / "direct" / "dfxtp.json"
+    assert record(fragment, found, accuracy, out, "--centres") == 0
+    assert committed(tmp_path) == 0
+    document = json.loads(out.read_text())
+    if field == "command":
+        document[field] = document[field].replace("build/results.json", str(found))
+    else:
+        document[field] = str(tmp_path / document[field])
+    out.write_text(json.dumps(document))
+    capsys.readouterr()
+    assert committed(tmp_path) == 1
+    assert "not relative to the project root" in capsys.readouterr().out
+
+
+def test_record_refuses_a_path_outside_the_project(tmp_path, capsys):
+    fragment, found, accuracy = project(tmp_path / "project")
+    outside = shutil.copy(found, tmp_path / "results.json")
+    out = tmp_path / "project" / "reports" / "direct" / "dfxtp.json"
+    assert record(fragment, outside, accuracy, out, "--centres") == 1
+    assert not out.exists()
+    assert "outside the project root" in capsys.readouterr().out
+    assert record(fragment, found, accuracy, tmp_path / "dfxtp.json", "--centres") == 1
+    assert not (tmp_path / "dfxtp.json").exists()
+
+
+def test_record_of_a_missing_fragment_fails(tmp_path):
+    fragment, found, accuracy = project(tmp_path)
+    fragment.unlink()
+    out = tmp_path / "reports" / "direct" / "dfxtp.json"
+    assert record(fragment, found, accuracy, out, "--centres") == 1
+    assert json.loads(out.read_text())["pass"] is False
+    assert committed(tmp_path) == 1
+
+
+def test_committed_with_a_garbled_record_fails(tmp_path, capsys):
+    fragment, found, accuracy = project(tmp_path)
+    out = tmp_path / "reports" / "direct" / "dfxtp.json"
+    assert record(fragment, found, accuracy, out, "--centres") == 0
+    out.write_text(out.read_text()[:40])
+    assert committed(tmp_path) == 1
+    assert "not readable JSON" in capsys.readouterr().out
 
 
 # figures from made-up curves
@@ -403,6 +491,267 @@ def test_slope_point_never_below_is_unresolved():
         figures.slope_point(x, -2.0 * x, 0)
 
 
+# windows
+
+def setup_window(start, stop):
+    x = np.arange(start, stop, 1.0) * ps
+    return figures.window_setup(x, [hyperbola(value) if value > 62 * ps else None for value in x], x > 62 * ps, 1 * ps)
+
+
+@pytest.mark.parametrize("start, stop, good", [
+    (88.9, 110, True), (89.2, 110, False), (70.1, 91.2, True), (69.8, 90.9, False),
+])
+def test_setup_window_needs_a_step_to_spare_at_either_end(start, stop, good):
+    if good:
+        assert setup_window(start, stop)["weste_harris"] == pytest.approx(90 * ps, abs=0.1 * ps)
+    else:
+        with pytest.raises(figures.Unresolved, match="at the window's edge"):
+            setup_window(start, stop)
+
+
+def test_setup_window_that_never_captures_is_at_its_edge():
+    with pytest.raises(figures.Unresolved, match="at the window's edge"):
+        setup_window(40, 61)
+
+
+tau, start, base, rise, level = 40 * ps, -180 * ps, 250 * ps, 60 * ps, 262 * ps
+crossing = start + tau * math.log(rise / (level - base))
+
+
+def hold_window(first, last, threshold=level):
+    x = np.arange(first, last + 1e-3 * ps, 2 * ps)
+    captured = x > start
+    tcq = [base + rise * math.exp(-(value - start) / tau) if good else None for value, good in zip(x, captured)]
+    return figures.window_hold(x, tcq, captured, threshold, 2 * ps)
+
+
+@pytest.mark.parametrize("first, last, good", [
+    (crossing - 2.2 * ps, crossing + 20 * ps, True), (crossing - 1.8 * ps, crossing + 20 * ps, False),
+    (crossing - 20 * ps, crossing + 2.2 * ps, True), (crossing - 20 * ps, crossing + 1.8 * ps, False),
+])
+def test_hold_window_needs_a_step_to_spare_at_either_end(first, last, good):
+    if good:
+        assert hold_window(first, last)["weste_harris"] == pytest.approx(crossing, abs=0.5 * ps)
+    else:
+        with pytest.raises(figures.Unresolved, match="at the window's edge"):
+            hold_window(first, last)
+
+
+@pytest.mark.parametrize("first, good", [(-190.3 * ps, True), (-181.3 * ps, False)])
+def test_hold_window_counts_a_failed_capture_as_above(first, good):
+    if good:
+        assert hold_window(first, -150 * ps, 400 * ps)["weste_harris"] == pytest.approx(-179.3 * ps, abs=1e-16)
+    else:
+        with pytest.raises(figures.Unresolved, match="at the window's edge"):
+            hold_window(first, -150 * ps, 400 * ps)
+
+
+def test_hold_window_whose_last_sample_fails_is_at_its_edge():
+    with pytest.raises(figures.Unresolved, match="the last sample fails"):
+        hold_window(-200 * ps, -181 * ps)
+
+
+@pytest.mark.parametrize("value", [100 * ps, -100 * ps, 20 * ps, -20 * ps, 350 * ps])
+def test_a_figure_outside_the_window_misses_the_bound(value):
+    bounds = grid.bounds()
+    shape = run.window([value], bounds, 1 * ps)
+    assert shape.half >= 1.5 * bounds.limit(value) + run.spare * shape.step
+    assert shape.low < value < shape.high
+    for outside in (shape.low + shape.step - 1e-3 * ps, shape.high - shape.step + 1e-3 * ps):
+        assert abs(outside - value) > bounds.limit(outside)
+
+
+def tagged(curves, requested=False):
+    return {"requested": requested,
+            "tables": [{"curve": curve, "value": value} for curve, value in curves]}
+
+
+def test_window_steps_and_curves():
+    bounds = grid.bounds()
+    entry = tagged([("setup", 350 * ps), ("hold", -80 * ps)])
+    (setup, hold), runs = run.sweeps(entry, bounds)
+    assert runs == (True, True)
+    assert hold.step == pytest.approx(2 * ps) and hold.bound == pytest.approx(4 * ps)
+
+    # a step of up to an eighth of the bound, in whole finest steps, and the finest on request
+    assert setup.step == pytest.approx(2 * ps) and setup.step <= bounds.limit(350 * ps) / 8
+    assert setup.count == 2 * math.ceil((1.5 * 17.5 + 6) / 2 - 1e-9) + 1
+    (finest, _), _ = run.sweeps(entry, bounds, "finest")
+    assert finest.step == pytest.approx(1 * ps)
+    assert finest.count == 2 * math.ceil(1.5 * 17.5 + 3 - 1e-9) + 1 < sweep.limit
+    (setup, _), _ = run.sweeps(tagged([("setup", 100 * ps)]), bounds)
+    assert setup.step == pytest.approx(1 * ps)
+    (setup, _), _ = run.sweeps(tagged([("setup", 319 * ps)]), bounds)
+    assert setup.step == pytest.approx(1 * ps)
+    (setup, _), _ = run.sweeps(tagged([("setup", 480 * ps)]), bounds)
+    assert setup.step == pytest.approx(3 * ps)
+
+    (setup, hold), runs = run.sweeps(tagged([("setup", 350 * ps)]), bounds)
+    assert runs == (True, False) and hold is None
+
+    # a hold table without its setup table still needs tpcq, from a full setup sweep
+    (setup, hold), runs = run.sweeps(tagged([("hold", 300 * ps)]), bounds)
+    assert runs == (True, True) and setup is None
+    assert hold.step == pytest.approx(2 * ps)
+
+    assert run.sweeps(tagged([("setup", 350 * ps)], requested=True), bounds) == ((None, None), (True, True))
+    (setup, hold), runs = run.sweeps(entry, bounds, "full")
+    assert setup is None and hold.step == pytest.approx(2 * ps) and runs == (True, True)
+
+
+def test_two_values_of_one_curve_share_a_window():
+    bounds = grid.bounds()
+    shape = run.window([100 * ps, 110 * ps], bounds, 1 * ps)
+    assert shape.low <= 100 * ps - 1.5 * bounds.limit(100 * ps) - 3 * ps
+    assert shape.high >= 110 * ps + 1.5 * bounds.limit(110 * ps) + 3 * ps
+
+
+def test_full_sweeps_are_scheduled_first(tmp_path):
+    works = []
+    for windows in [(sweep.Window(0, 10 * ps, 1 * ps), None), (None, None),
+                    (sweep.Window(0, 30 * ps, 1 * ps), sweep.Window(0, 10 * ps, 2 * ps))]:
+        work = job(tmp_path)
+        work.windows, work.runs = windows, (True, windows[1] is not None or windows[0] is None)
+        works.append(work)
+    assert run.schedule(works) == [1, 2, 0]
+
+
+def fake_run(work):
+    """Stands in for ngspice: a coarse setup step asks for the finest, a rise setup window fails at its edge."""
+    setup_window, hold_window = work.windows
+    result = {"setup": {"case": "setup", "failed": [], "transients": 10},
+              "hold": {"case": "hold", "failed": [], "transients": 5}, "cpu_seconds": 1.0}
+    if setup_window and work.q_edge == "rise":
+        result["setup"]["failed"].append("the Weste-Harris setup lies at the window's edge")
+        result["hold"]["failed"].append("no tpcq from the setup curve, so no Weste-Harris hold")
+        result["again"] = "full"
+    elif setup_window and setup_window.step > 1.5 * ps:
+        result["hold"]["failed"].append("tpcq from the 2 ps setup step can move the hold")
+        result["again"] = "finest"
+    else:
+        result["setup"].update(weste_harris=350 * ps, tpcq=250 * ps)
+        result["hold"].update(weste_harris=-100 * ps)
+    return result
+
+
+def test_second_runs_after_a_coarse_step_or_a_failed_setup_window(tmp_path, monkeypatch):
+    lib = liberty(tmp_path / "lib.lib", [0.01, 0.5, 1.5], [0.01, 0.5, 1.5], four(0.35, 0.35, -0.1, -0.1))
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(f".subckt {cell} CLK D VGND VNB VPB VPWR Q\n.ends\n")
+    monkeypatch.setattr(sweep, "run", fake_run)
+    _, document = run.run(lib, cell, netlist, "hd", "tt_025C_1v80", 2, tmp_path / "out", models=small)
+    assert len(document["points"]) == 4
+    for entry in document["points"]:
+        first = entry["first_run"]
+        assert entry["transients"] == 30 and entry["cpu_seconds"] == 2.0
+        if entry["q_edge"] == "rise":
+            assert first["setup_sweep"] == "full" and entry["windows"]["setup"] is None
+        else:
+            assert first["setup_sweep"] == "finest" and entry["windows"]["setup"]["step"] == pytest.approx(1 * ps)
+        assert entry["windows"]["hold"]["step"] == pytest.approx(2 * ps)
+        assert entry["failed"] == [] and entry["setup"]["weste_harris"] == pytest.approx(350 * ps)
+    assert document["transients"] == 120
+
+
+# centres
+
+def edge_liberty(path, grids, values):
+    """A Liberty whose Q rise tables (setup rise, hold fall) and Q fall tables lie on their own grids."""
+    def group(constraint, q_edge, value):
+        related, constrained = grids[q_edge]
+        rows = ", \\\n".join('"' + ", ".join(f"{value:.10f}" for _ in constrained) + '"' for _ in related)
+        return (f'{constraint} ("vio_3_3_1") {{\nindex_1("{", ".join(f"{number:.10f}" for number in related)}");\n'
+                f'index_2("{", ".join(f"{number:.10f}" for number in constrained)}");\nvalues({rows});\n}}\n')
+
+    body = ""
+    for timing_type, edges in (("setup_rising", ("rise", "fall")), ("hold_rising", ("fall", "rise"))):
+        body += (f"timing () {{\n{group('rise_constraint', edges[0], values[timing_type][0])}"
+                 f"{group('fall_constraint', edges[1], values[timing_type][1])}"
+                 f'related_pin : "CLK";\ntiming_type : "{timing_type}";\n}}\n')
+    text = small.read_text()
+    begin = text.index("            timing () {\n                fall_constraint")
+    end = text.index("        pin (\"Q\")")
+    path.write_text(text[:begin] + body + "        }\n" + text[end:])
+    return path
+
+
+grids = {"rise": ([0.01, 0.2, 0.6, 1.5], [0.01, 0.5, 1.5]), "fall": ([0.01, 0.3, 0.9, 1.5], [0.01, 0.25, 1.5])}
+
+
+def test_centres_of_each_q_edge_grid(tmp_path):
+    lib = edge_liberty(tmp_path / "lib.lib", grids,
+                       {"setup_rising": (0.1, 0.3), "hold_rising": (-0.05, -0.15)})
+    tables = library.constraint_tables(library.parse(lib), cell)
+    entries = run.plan(tables, grid.bounds().points, [], centres=True)
+    for q_edge, (related, constrained) in grids.items():
+        mine = [entry for entry in entries if entry["q_edge"] == q_edge]
+        assert len(mine) == 6
+        expected = {(round((related[i] + related[i + 1]) / 2, 9), round((constrained[j] + constrained[j + 1]) / 2, 9))
+                    for i in range(3) for j in range(2)}
+        assert {(entry["related_slew"], entry["constrained_slew"]) for entry in mine} == expected
+        for entry in mine:
+            assert len(entry["tables"]) == 2
+            assert {library.reading(tag["timing_type"], tag["constraint"])[0] for tag in entry["tables"]} == {q_edge}
+        names = [tag["point"] for entry in mine for tag in entry["tables"]]
+        assert sum("(last,last)" in name for name in names) == 2
+        assert sum("(first,last)" in name for name in names) == 2
+
+    rule_entries = run.plan(tables, grid.bounds().points, [])
+    assert len(rule_entries) == 4
+
+
+def test_centres_need_an_interval():
+    with pytest.raises(grid.RuleError):
+        grid.centre_points([0.5], [0.01, 0.5])
+
+
+def test_gate_with_centres(tmp_path):
+    lib = liberty(tmp_path / "lib.lib", [0.01, 0.5, 1.5], [0.01, 0.5, 1.5], four(0.2, 0.3, -0.1, -0.2))
+    found = centre_results(tmp_path / "centres.json", 200 * ps, 300 * ps, -100 * ps, -200 * ps)
+    passed, lines = gate.judge(lib, found, centres=True)
+    assert passed, lines
+    assert len(lines) == 16
+    rules = full_results(tmp_path / "rules.json", 200 * ps, 300 * ps, -100 * ps, -200 * ps)
+    passed, lines = gate.judge(lib, rules, centres=True)
+    assert not passed
+    assert sum("no direct result" in line for line in lines) == 8
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_table_verdicts_take_the_worst_point(tmp_path, order):
+    lib = liberty(tmp_path / "lib.lib", [0.01, 0.5, 1.5], [0.01, 0.5, 1.5], four(0.2, 0.3, -0.1, -0.2))
+    found = centre_results(tmp_path / "centres.json", 200 * ps, 300 * ps, -100 * ps, -200 * ps)
+    document = json.loads(found.read_text())
+    rises = [entry for entry in document["points"] if entry["q_edge"] == "rise"]
+    rises[order[0]]["setup"]["weste_harris"] = 204 * ps
+    rises[order[1]]["setup"]["weste_harris"] = 212 * ps
+    rises[2]["hold"]["failed"] = ["the Weste-Harris hold lies at the window's edge"]
+    rises[2]["failed"] = ["hold: the Weste-Harris hold lies at the window's edge"]
+    found.write_text(json.dumps(document))
+
+    verdicts = gate.table_verdicts(lib, found, centres=True)
+    assert len(verdicts) == 4
+    setup = verdicts[("D", "CLK", "setup_rising", "rise_constraint")]
+    assert not setup["passed"]
+    assert setup["error"] == pytest.approx(12 * ps, abs=1e-15)
+    assert setup["bound"] == pytest.approx(10.6 * ps, abs=1e-15)
+    assert setup["unresolved"] == 0
+    hold = verdicts[("D", "CLK", "hold_rising", "fall_constraint")]
+    assert not hold["passed"] and any("window's edge" in line for line in hold["lines"])
+    assert hold["unresolved"] == 1 and hold["error"] == pytest.approx(0, abs=1e-15)
+    assert verdicts[("D", "CLK", "setup_rising", "fall_constraint")]["passed"]
+    assert verdicts[("D", "CLK", "hold_rising", "rise_constraint")]["passed"]
+
+
+def test_a_failed_hold_leaves_its_setup_table_standing(tmp_path):
+    lib = liberty(tmp_path / "lib.lib", [0.01, 0.5, 1.5], [0.01, 0.5, 1.5], four(0.2, 0.3, -0.1, -0.2))
+    found = full_results(tmp_path / "results.json", 200 * ps, 300 * ps, -100 * ps, -200 * ps,
+                         failed=["hold: the Weste-Harris hold lies at the window's edge"])
+    verdicts = gate.table_verdicts(lib, found)
+    assert verdicts[("D", "CLK", "setup_rising", "rise_constraint")]["passed"]
+    assert not verdicts[("D", "CLK", "hold_rising", "fall_constraint")]["passed"]
+
+
 # planning, the deck and the log
 
 def test_plan_shares_curves_between_tables():
@@ -493,9 +842,130 @@ def test_log_reader_keeps_errors_that_were_not_retried():
     assert "weste_harris" not in result["setup"]
 
 
+def test_log_reader_reports_a_garbled_value():
+    log = log_of(made_up_samples(), 55 * ps, "run end").replace("const.stored = 0", "const.stored = 0.0.1", 1)
+    curves, errors = sweep.parse(log, "rise")
+    assert errors == ["unreadable line in the log: const.stored = 0.0.1"]
+    result = sweep.evaluate(curves, errors, 1.8, 1.8)
+    assert "weste_harris" not in result["setup"]
+
+
 def test_log_reader_needs_the_end_of_the_run():
     curves, errors = sweep.parse(log_of(made_up_samples(), 55 * ps), "rise")
     assert "ngspice ended before the run was done" in errors
+
+
+def window_log(curves):
+    lines = []
+    for number, samples in enumerate(curves):
+        lines.append(f"curve {number} begin")
+        if samples is None:
+            lines.append("skipped")
+        for x, tcq in samples or []:
+            x, good = float(x), tcq is not None
+            tcq = float(tcq) if good else 0.0
+            lines += ["sample", f"const.curve = {number}", "const.phase = 4", f"const.x = {x!r}",
+                      f"const.clockcross = {3e-9!r}", f"const.datacross = {3e-9 - x if number == 0 else 3e-9 + x!r}",
+                      f"const.outcross = {3e-9 + tcq!r}", "const.secondcross = -1",
+                      "const.stored = 0", f"const.qend = {1.8 if good else 0.0}", "const.tlast = 5e-09",
+                      "const.tstop = 5e-09", f"const.ok = {1 if good else 0}"]
+        lines.append(f"curve {number} end")
+    return "\n".join(lines + ["run end"]) + "\n"
+
+
+def hold_samples(shape):
+    x = shape.low + np.arange(shape.count) * shape.step
+    return [(value, base + rise * math.exp(-(value - start) / tau) if value > start else None) for value in x]
+
+
+@pytest.mark.parametrize("centre, good", [(-150 * ps, True), (-128 * ps, False), (-176 * ps, False)])
+def test_window_log_to_figures(centre, good):
+    setup = sweep.Window(centre=92 * ps, half=12 * ps, step=1 * ps)
+    hold = sweep.Window(centre=centre, half=12 * ps, step=2 * ps)
+    setups = [(value, hyperbola(value)) for value in setup.low + np.arange(setup.count) * ps]
+    tpcq = figures.window_setup(np.array([x for x, _ in setups]), [y for _, y in setups], [True] * setup.count, ps)["tpcq"]
+    curves, errors = sweep.parse(window_log([setups, hold_samples(hold)]), "rise")
+    assert errors == []
+    result = sweep.evaluate(curves, errors, 1.8, 1.8, (setup, hold))
+    assert result["setup"]["failed"] == []
+    assert result["setup"]["weste_harris"] == pytest.approx(90 * ps, abs=0.1 * ps)
+    assert result["setup"]["transients"] == setup.count
+    if good:
+        assert result["hold"]["failed"] == []
+        assert result["hold"]["weste_harris"] == pytest.approx(start + tau * math.log(rise / (tpcq - base)), abs=0.5 * ps)
+    else:
+        assert "weste_harris" not in result["hold"]
+        assert any("at the window's edge" in reason for reason in result["hold"]["failed"])
+
+
+@pytest.mark.parametrize("tau, again", [(400 * ps, "finest"), (10 * ps, None)])
+def test_coarse_setup_step_against_a_shallow_hold(tau, again):
+    setup = sweep.Window(centre=91.3 * ps, half=20 * ps, step=2 * ps)
+    setups = [(value, hyperbola(value)) for value in setup.low + np.arange(setup.count) * setup.step]
+    tpcq = figures.window_setup(np.array([x for x, _ in setups]), [y for _, y in setups], [True] * setup.count,
+                                2 * ps)["tpcq"]
+    centre = start + tau * math.log(rise / (tpcq - base))
+    hold = sweep.Window(centre=centre + 0.5 * ps, half=12 * ps, step=2 * ps, bound=4 * ps)
+    holds = [(value, base + rise * math.exp(-(value - start) / tau) if value > start else None)
+             for value in hold.low + np.arange(hold.count) * hold.step]
+    curves, errors = sweep.parse(window_log([setups, holds]), "rise")
+    result = sweep.evaluate(curves, errors, 1.8, 1.8, (setup, hold))
+    assert result.get("again") == again
+    assert result["hold"]["weste_harris"] == pytest.approx(centre, abs=0.5 * ps)
+    assert 0.05 * ps < result["setup"]["tpcq_error"] < 0.15 * ps
+    if again:
+        assert result["hold"]["tpcq_shift"] > 0.4 * ps
+        assert any("over a tenth of its bound" in reason for reason in result["hold"]["failed"])
+    else:
+        assert result["hold"]["tpcq_shift"] < 0.1 * ps and result["hold"]["failed"] == []
+
+
+def test_hold_at_its_edge_after_a_coarse_setup_step_is_measured_again():
+    setup = sweep.Window(centre=91.3 * ps, half=20 * ps, step=2 * ps)
+    setups = [(value, hyperbola(value)) for value in setup.low + np.arange(setup.count) * setup.step]
+    hold = sweep.Window(centre=-90 * ps, half=12 * ps, step=2 * ps, bound=4 * ps)
+    curves, errors = sweep.parse(window_log([setups, hold_samples(hold)]), "rise")
+    result = sweep.evaluate(curves, errors, 1.8, 1.8, (setup, hold))
+    assert any("at the window's edge" in reason for reason in result["hold"]["failed"])
+    assert result["again"] == "finest"
+    fine = sweep.Window(centre=91.3 * ps, half=20 * ps, step=1 * ps)
+    setups = [(value, hyperbola(value)) for value in fine.low + np.arange(fine.count) * fine.step]
+    curves, errors = sweep.parse(window_log([setups, hold_samples(hold)]), "rise")
+    assert "again" not in sweep.evaluate(curves, errors, 1.8, 1.8, (fine, hold))
+
+
+def test_window_log_with_a_missing_sample_fails():
+    setup = sweep.Window(centre=92 * ps, half=12 * ps, step=1 * ps)
+    setups = [(value, hyperbola(value)) for value in setup.low + np.arange(setup.count) * ps]
+    curves, errors = sweep.parse(window_log([setups[:-1], None]), "rise")
+    result = sweep.evaluate(curves, errors, 1.8, 1.8, (setup, None), (True, False))
+    assert any("not 25" in reason for reason in result["setup"]["failed"])
+    assert result["hold"] == {"case": "hold_fall", "failed": [], "skipped": True}
+
+
+def test_window_log_of_a_setup_edge_fails_its_hold():
+    setup = sweep.Window(centre=110 * ps, half=8 * ps, step=1 * ps)
+    hold = sweep.Window(centre=-110 * ps, half=12 * ps, step=2 * ps)
+    setups = [(value, hyperbola(value)) for value in setup.low + np.arange(setup.count) * ps]
+    curves, errors = sweep.parse(window_log([setups, hold_samples(hold)]), "rise")
+    result = sweep.evaluate(curves, errors, 1.8, 1.8, (setup, hold))
+    assert any("at the window's edge" in reason for reason in result["setup"]["failed"])
+    assert "no tpcq from the setup curve, so no Weste-Harris hold" in result["hold"]["failed"]
+
+
+def test_run_with_a_garbled_or_missing_input_fails(tmp_path, capsys):
+    text = small.read_text()
+    (tmp_path / "cut.lib").write_text(text[: len(text) // 2])
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(f".subckt {cell} CLK D VGND VNB VPB VPWR Q\n.ends\n")
+    common = ["--cell", cell, "--kit", "hd", "--corner", "tt_025C_1v80", "--out", str(tmp_path / "out")]
+    assert cli.main(["run", "--liberty", str(tmp_path / "cut.lib"), "--netlist", str(netlist), *common]) == 2
+    assert "not valid Liberty" in capsys.readouterr().err
+    assert cli.main(["run", "--liberty", str(small), "--netlist", str(tmp_path / "none.spice"), *common]) == 2
+    assert "no such netlist" in capsys.readouterr().err
+    netlist.write_text(f".subckt other CLK D Q\n.ends\n")
+    assert cli.main(["run", "--liberty", str(small), "--netlist", str(netlist), *common]) == 2
+    assert f"no .subckt {cell}" in capsys.readouterr().err
 
 
 # a real sweep
@@ -505,15 +975,25 @@ models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" 
 
 
 @pytest.mark.slow
-@pytest.mark.skipif(shutil.which("ngspice") is None or not netlists.is_file() or not models.is_file(),
-                    reason="needs ngspice and the sky130 kit")
 def test_real_setup_rise_at_the_fast_clock(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not installed"
+    assert netlists.is_file() and models.is_file(), "the sky130 kit is not installed"
     work = job(tmp_path, "rise", 0.01, 0.5, netlist=netlists)
     work.models = str(models)
-    work.curves = 1
+    work.runs = (True, False)
     result = sweep.run(work)
     setup = result["setup"]
     assert setup["failed"] == [], setup
+    assert result["hold"]["skipped"]
     assert 100 * ps < setup["pass_fail"] < 150 * ps
     assert setup["pass_fail"] < setup["pushout"] < setup["weste_harris"]
     assert setup["tcq_inf"] < setup["tpcq"] < 1.2 * setup["tcq_inf"]
+
+    # a window off the figure's centre finds the same figure from its own samples
+    work.folder = str(tmp_path / "window")
+    work.windows = (sweep.Window(centre=setup["weste_harris"] + 2.7 * ps, half=7 * ps, step=1 * ps), None)
+    windowed = sweep.run(work)["setup"]
+    assert windowed["failed"] == [], windowed
+    assert windowed["transients"] == 15
+    assert windowed["weste_harris"] == pytest.approx(setup["weste_harris"], abs=0.2 * ps)
+    assert windowed["tpcq"] == pytest.approx(setup["tpcq"], abs=0.2 * ps)
