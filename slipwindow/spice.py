@@ -1,10 +1,14 @@
 import ctypes
 import ctypes.util
+import hashlib
+import json
 import os
 import re
 from pathlib import Path
 
 import numpy as np
+
+from .cache import FORMAT, SourceError, TransientCache, deck_digest, file_digest
 
 
 class SpiceError(RuntimeError):
@@ -46,19 +50,50 @@ def find_library():
     return found
 
 
+def _loaded_path(name):
+    """The file the dynamic loader took for name, which may be a bare soname."""
+    if os.path.isabs(name) and os.path.exists(name):
+        return os.path.realpath(name)
+    stem = os.path.basename(name).split(".so")[0]
+    with open("/proc/self/maps") as maps:
+        for line in maps:
+            path = line.split(None, 5)[-1].strip()
+            if os.path.basename(path).startswith(stem + ".so") and os.path.exists(path):
+                return os.path.realpath(path)
+    raise SpiceError(f"cannot find the loaded file of {name} to identify it")
+
+
+def _startup_files(library, folder):
+    """Content hashes of the scripts that ngspice may run when it starts, None for an absent one.
+    The run folder is named by role only, so that a copy of the project keeps its keys."""
+    candidates = {
+        "spinit": Path(library).parent.parent / "share" / "ngspice" / "scripts" / "spinit",
+        "folder": Path(folder) / ".spiceinit", "home": Path.home() / ".spiceinit",
+    }
+    if os.environ.get("SPICE_LIB_DIR"):
+        candidates["lib_dir"] = Path(os.environ["SPICE_LIB_DIR"]) / "scripts" / "spinit"
+    return {role: file_digest(path) if path.is_file() else None for role, path in candidates.items()}
+
+
 class Session:
-    """One ngspice instance per process: libngspice keeps global state."""
+    """One ngspice instance per process: libngspice keeps global state.
+
+    With a cache folder, a transient whose key is stored there is read instead of simulated. The key
+    covers the libngspice file, its startup scripts, every setting sent, the deck as loaded with
+    every file and library section it reads, every alterparam since the load and the tran line."""
 
     _loaded = None
 
-    def __init__(self, folder):
+    def __init__(self, folder, cache=None):
         if Session._loaded is not None:
             raise SpiceError("one ngspice session per process")
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
+        self.cache = TransientCache(Path(cache).resolve()) if cache is not None else None
         os.chdir(self.folder)
         os.environ["OMP_NUM_THREADS"] = "1"
-        self.lib = ctypes.CDLL(find_library())
+        self.library = find_library()
+        self.lib = ctypes.CDLL(self.library)
         self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
         self.lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
@@ -67,6 +102,11 @@ class Session:
         self.output = []
         self.exited = False
         self.transients = 0
+        self.hits = 0
+        self.settings = []
+        self.alterations = {}
+        self.deck = None
+        self._identity = None
         self._callbacks = (_SEND_CHAR(self._on_text), _SEND_STAT(self._on_status), _EXIT(self._on_exit))
         self.lib.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2], None, None, None, None)
         Session._loaded = self
@@ -85,6 +125,18 @@ class Session:
         return 0
 
     def command(self, text):
+        words = text.split(None, 1)
+        if words and words[0].lower() == "alterparam":
+            # a parameter keeps its altered value until the next load, so later transients
+            # are keyed by every alteration, not only their own
+            name = " ".join(text.split("=", 1)[0].split()[1:]).lower()
+            self.alterations.pop(name, None)
+            self.alterations[name] = text
+        else:
+            self.settings.append(text)
+        return self._send(text)
+
+    def _send(self, text):
         start = len(self.output)
         status = self.lib.ngSpice_Command(text.encode())
         lines = self.output[start:]
@@ -108,6 +160,13 @@ class Session:
                     and not _HARMLESS.search(line[7:])]
         if problems or self.exited:
             raise SpiceError(f"ngspice could not load the deck: {' | '.join(problems[:5])}")
+        self.alterations = {}
+        self.deck = None
+        if self.cache is not None:
+            try:
+                self.deck = {"text": deck_digest(deck_text, Path.cwd()), "settings": list(self.settings)}
+            except (SourceError, OSError) as error:
+                raise SpiceError(f"the cache cannot key this deck: {error}") from error
 
     def vector(self, name):
         info = self.lib.ngGet_Vec_Info(name.encode())
@@ -118,14 +177,40 @@ class Session:
             raise SpiceError(f"vector {name} is empty")
         return np.ctypeslib.as_array(info.contents.real, shape=(length,)).copy()
 
+    def identity(self):
+        if self._identity is None:
+            path = _loaded_path(self.library)
+            self._identity = {"path": path, "content": file_digest(path),
+                              "startup": _startup_files(path, Path.cwd())}
+        return self._identity
+
+    def key(self, line, names):
+        if self.deck is None:
+            raise SpiceError("no deck is loaded")
+        parts = {
+            "format": FORMAT, "ngspice": self.identity(), "deck": self.deck, "settings": self.settings,
+            "alterparam": list(self.alterations.values()), "tran": line, "vectors": list(names),
+        }
+        return hashlib.sha256(json.dumps(parts).encode()).hexdigest()
+
     def transient(self, parameters, step, stop, largest_step, vectors):
         for name, value in parameters.items():
             self.command(f"alterparam {name}={value:.9e}")
-        self.command("reset")
-        self.command(f"tran {step:.6e} {stop:.6e} 0 {largest_step:.6e}")
-        self.transients += 1
-        result = {name: self.vector(name) for name in ("time", *vectors)}
-        self.command("destroy all")
+        line = f"tran {step:.6e} {stop:.6e} 0 {largest_step:.6e}"
+        names = ("time", *vectors)
+        key = self.key(line, names) if self.cache is not None else None
+        stored = self.cache.read(key, names) if key else None
+        if stored is not None:
+            result = stored
+            self.hits += 1
+        else:
+            self._send("reset")
+            self._send(line)
+            self.transients += 1
+            result = {name: self.vector(name) for name in names}
+            self._send("destroy all")
         if result["time"][-1] < stop * (1 - 1e-6):
             raise SpiceError(f"transient stopped at {result['time'][-1]:.4e} s of {stop:.4e} s")
+        if key and stored is None:
+            self.cache.write(key, result)
         return result

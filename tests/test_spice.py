@@ -36,14 +36,14 @@ def test_transient_and_alterparam(tmp_path):
             wave = session.transient({{"r": r}}, 1e-11, 5e-9, 1e-11, ["v(out)"])
             t = np.interp(0.632, wave["v(out)"], wave["time"]) - 1.005e-9
             print(f"tau {{t * 1e9:.3f}}")
-        print("transients", session.transients)
+        print("transients", session.transients, "hits", session.hits)
     """
     run = run_session(body, tmp_path)
     assert run.returncode == 0, run.stderr
     taus = [float(line.split()[1]) for line in run.stdout.splitlines() if line.startswith("tau")]
     # r times c by hand: 1 ns, then 2 ns after alterparam
     assert abs(taus[0] - 1.0) < 0.02 and abs(taus[1] - 2.0) < 0.04
-    assert "transients 2" in run.stdout
+    assert "transients 2 hits 0" in run.stdout
 
 
 def test_unknown_model_is_an_error(tmp_path):
