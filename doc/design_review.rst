@@ -161,3 +161,70 @@ Second review
      - Shipped values are compared only at physical slews inside both kits' table ranges; other
        pairs are marked "outside the shipped table" and get only the measured comparison.
      - The rule is in ``doc/method.rst``; the twin table is not built yet (``plan:report:twins``).
+
+Third review: the refinement rule
+---------------------------------
+
+The rule that refines constraint grids (``doc/method.rst``, Constraint grids) was given, with the
+plan and the specification's files and nothing else, to one reviewer who had no part in it and
+was told to break it with made-up tables. Its five findings are V1 to V5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - V1
+     - The rule, the full scope's direct runs and CI's gate all read cell centres. A table whose
+       curvatures in the two axes have opposite signs cancels there: setup = 120 + φ(D) − φ(CLK)
+       ps with φ(s) = 120 (1 − e^(−s/0.5 ns)) keeps the kit's grid in round 1, yet at CLK 1.4 ns,
+       D 0.235 ns the bilinear value lies 6.4 ps from it (bound 3 ps).
+     - high
+     - Not taken: the specification's rule reads the centre of every interval. The case is kept
+       and listed (``miss:refine_centres_pass_a_saddle``); the side midpoints of every missing
+       cell are measured and recorded, which shows such a shape where a cell misses.
+     - ``tests/test_refine.py``, the saddle case, which asserts the weakness and will fail once
+       the rule reads more than centres.
+   * - V2
+     - Leaving one table out keeps the cell, so OpenSTA makes no check for that constrained edge
+       and a path through it reports no violation.
+     - high
+     - Not taken as stated: the specification leaves a missing table out with its error rather
+       than the cell. Every table left out is a row of ``signoff/pending`` with its measured
+       error, so the library cannot be released, and signoff's liberty check notes the missing
+       check.
+     - ``tests/test_liberty.py``: a table left out by the measure stage is absent from the
+       fragment and its partner is written; the rows of ``signoff/pending``.
+   * - V3
+     - The 0.8 share is close to the resolution of a centre error built from five figures each
+       resolved to 0.5 ps, and a centre that passes the share can still fail the direct runs,
+       which then drop the table with no further round. The axis tie-break compared side
+       errors in ps across tables with different bounds.
+     - medium
+     - Side errors are compared as shares of each table's own bound, and a tie is a difference
+       under a tenth of the bound. A table whose centre fails the direct runs is left out and
+       listed; it is not sent back into the rounds.
+     - ``tests/test_refine.py``: the axis choice with unequal side errors in both orders and
+       with equal ones.
+   * - V4
+     - A kink (two modes crossing) or a jump is never landed on by halving, so the error stops
+       shrinking and the table is left out after the last round; nothing caps the grid, and the
+       CI sample measures the committed grid, so its cost grows with it.
+     - medium
+     - Rounds are limited by count and a table still missing is left out with its error. The
+       grid size and the sample's cost are measured in ``.ci/run`` and listed where a budget is
+       missed. Mode crossings come with the cells that have modes (edfxtp_1, sdfrtp_1).
+     - ``tests/test_refine.py``: the round limit leaves a kinked table out with its error.
+   * - V5
+     - Seeds from neighbouring slew pairs would make a figure depend on which job finished
+       first, and so on the number of workers.
+     - medium
+     - Already met: a job waits for the neighbours that seed it, so its seed depends on the grid
+       alone; the final round measures the final grid exactly as the sample does; midpoints are
+       rounded to 6 significant digits and written with 10.
+     - ``[[rebuilt]]`` in ``signoff run signoff/hd.toml`` ties the sample's fragment to the
+       committed one.

@@ -21,18 +21,34 @@ The bench
 
 One deck (``decks/flop.sp``) serves every figure of a flip-flop. A short clock pulse (0.5 ns high,
 20 ps edges) first stores a known state, so every internal node starts from a real state and no
-``.ic`` is used, and Q is given 15 ns per pF of load to reach the stored level. A transient whose
-Q is not within 10 % of the stored level when the capturing edge starts is a failed point. D then
-moves, with a 20 ps ramp, to the level that the capturing edge is to see, and last makes the
-move whose timing is measured, with the table's slew. The capturing clock edge takes the table's
-clock slew and crosses its threshold at ``tcap``.
+``.ic`` is used, and Q is given 15 ns per pF of load to reach the stored level (``tpre``). A
+transient whose Q is not within 10 % of the stored level when the capturing edge starts is a
+failed point. In the hold cases D then moves, with a 20 ps ramp, to the level that the capturing
+edge is to see. Last, D makes the move whose timing is measured, with the table's slew, and the
+capturing clock edge takes the table's clock slew.
 
-The transient window is sized from the slews and the process corner. D may lead the capturing
-edge by up to 0.8 ns plus half its ramp at tt, and follow it by up to 0.3 ns plus half its ramp.
-Q then has 1 ns plus half the clock ramp to settle; that end of the window stands for the next
-clock edge. The capturing edge is placed 37.1 fs off the 0.5 ps lattice of the other source
-corners, because ngspice stops with "timestep too small" where a source corner falls within a
-rounding error of a time step.
+Each transient places the capturing edge as early as its stimulus allows, so that no transient
+idles before it: D's timed ramp starts no earlier than 100 ps after ``tpre`` plus the 20 ps early
+move, the clock's ramp no earlier than 100 ps after that, and in the hold cases the capturing edge
+crosses at least 400 ps after D's early move, which is several times the setup time of a 20 ps D
+edge at tt. The transient ends 0.5 ns after both the clock and D have stopped moving; that end
+stands for the next clock edge. D may lead the capturing edge by up to 0.8 ns plus half its ramp
+at tt, and follow it by up to 0.3 ns plus half its ramp. The capturing edge is placed 37.1 fs off
+the 0.5 ps lattice of the other source corners, because ngspice stops with "timestep too small"
+where a source corner falls within a rounding error of a time step.
+
+tCQ with D far from the clock (tCQ∞) comes from a far stimulus: a 20 ps D edge 0.8 ns before the
+capturing edge, checked against one 200 ps nearer. It does not depend on the table's data slew,
+so the jobs at one clock slew share its transients. The CLK→Q delay tables use the same stimulus.
+
+Every transient is kept in a cache in the run folder (``build/run/KIT/CORNER/transients``), keyed
+by the deck as loaded with the content of every file it reads (the netlist, and the model
+library's section with everything it includes), each parameter sent, the ``tran`` line, the
+vectors read back, the session's settings and the libngspice build. A transient whose key is
+stored is read back instead of simulated; a changed deck, parameter, model section, netlist or
+step is a new key. The cache serves the jobs that share a far stimulus, the refinement rounds
+that measure a grid again, and signoff's fault copies, which are made with the build folder. The
+figures count every transient a search reads; the run also reports how many ngspice simulated.
 
 The four cases
 --------------
@@ -76,10 +92,9 @@ definition in Weste and Harris, CMOS VLSI Design*, the question and the accepted
 10 % push-out and the pass-fail criteria are those of *How are setup and hold values decided for
 a flip flop* (the replies on clock-to-Q push-out and on the pass/fail method).
 
-tCQ∞ is tCQ with D far from the clock: the delay at the far end of the window, where moving D
-a further 200 ps earlier changes tCQ by less than 0.1 ps, or the curve fails. The hold curves
-take tpcq and tCQ∞ from the setup curve of their Q edge, so each hold figure comes from exactly
-one setup curve.
+tCQ∞ is tCQ with D far from the clock, from the far stimulus: where moving D a further 200 ps
+earlier changes tCQ by less than 0.1 ps, or the curve fails. The hold curves take tpcq and tCQ∞
+from the setup curve of their Q edge, so each hold figure comes from exactly one setup curve.
 
 With a slow clock edge the setup curve of a rising Q can dip below its settled delay before it
 settles: D that arrives just before the clock gives a slightly faster Q than D that arrived long
@@ -126,19 +141,42 @@ between 1 ps and 0.25 ps.
 Delay tables and capacitance
 ----------------------------
 
-The CLK→Q tables are measured on the kit's delay grid with D far from the clock: delay and
-transition of both Q edges at each input slew and load. Each interval's centre is simulated too,
-and an index point is added where the interpolated value there is further than 4 % (or 1.6 ps)
-from ngspice, so that the table holds 5 % between points. Input capacitance is the charge that
-the input's source delivers over one edge divided by the swing, for both edges of D and CLK.
+The CLK→Q tables are measured with the far stimulus: delay and transition of both Q edges at each
+input slew and load, with 0.5 ns plus 20 ns per pF of load for Q to finish its transition. The full
+scope simulates each interval's centre too, and adds an index point where the interpolated value
+there is further than 4 % (or 1.6 ps) from ngspice, so that the table holds 5 % between points.
+Input capacitance is the charge that the input's source delivers over one edge divided by the
+swing, for both edges of D and CLK.
 
 Constraint grids
 ----------------
 
-Setup and hold tables are written on the kit's constraint grid. The independent direct-run check
-(below) judges them between grid points; where it misses, the missed interval's centre is added
-to the grid and the cell is measured again. The added index values are kept in the measure
-stage with the miss that called for each.
+The full scope refines each constraint grid by rule. The setup and the hold table of one Q edge
+share a grid, because one job measures both; the two Q edges can end with different grids, and
+each Liberty table carries its own index. The grid starts as the kit's, and each round, at most
+three:
+
+1. runs the production job at every grid point, seeded from its grid neighbours;
+2. runs it at the centre of every cell (one related-pin interval with one constrained-pin
+   interval), seeded bilinearly from the cell's corners;
+3. compares, for each written table, the Weste-Harris figure at each centre with the bilinear value
+   of the grid there. A cell misses where the difference exceeds 0.8 of the bound of
+   ``signoff/accuracy.toml`` (5 % or 3 ps, whichever is larger).
+
+A round in which no cell misses ends the refinement. Otherwise the job also runs at the midpoints
+of each missing cell's four sides. An axis needs a split where the midpoint of a side along it lies
+further than 0.8 of the bound from the mean of that side's ends; where neither axis does, the axis
+with the larger side error is split, and both where the two differ by less than a tenth of the
+bound, which is under the 0.5 ps resolution of the figures at the 3 ps bound. A split inserts the
+interval's midpoint (6 significant digits) into the axis. A table that still misses in the last
+round, or whose grid point or centre has no figure, is left out of the library and listed with its
+error.
+
+The last round measures the final grid exactly as the sample scope does, so the written tables
+are the ones that CI reproduces. The sample scope never refines: it measures on the grids of the
+committed fragment, both constraint and delay, and a missing or unreadable fragment stops it.
+The measure output and the criteria report record each round, the centres tried, the side
+midpoints and the splits.
 
 The direct-run reference
 ------------------------

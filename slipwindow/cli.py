@@ -7,7 +7,7 @@ import time
 from pathlib import Path
 
 from . import kit as kit_stage
-from . import compare, liberty, measure
+from . import committed, compare, liberty, measure
 from .flop import LARGEST_STEP
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -55,12 +55,26 @@ def run(arguments):
         for cell in cells:
             measured = ROOT / scope["measure"] / kit_name / corner / f"{cell}.json"
             if "measure" in stages:
-                started = time.time()
-                result = measure.run(kit_file, cell, ROOT / scope["measure"], workers, LARGEST_STEP[kit["process"]])
+                grids = None
+                if arguments.scope == "sample":
+                    try:
+                        grids = committed.grids(ROOT / "libs" / kit_name / corner / f"{cell}.lib", cell)
+                    except committed.CommittedError as error:
+                        print(f"slipwindow: {error}", file=sys.stderr)
+                        return 2
+                try:
+                    result = measure.run(kit_file, cell, ROOT / scope["measure"], workers, LARGEST_STEP[kit["process"]],
+                                         grids=grids)
+                except measure.MeasureError as error:
+                    print(f"slipwindow: {error}", file=sys.stderr)
+                    return 2
+                jobs = result["jobs"]
                 print(f"measure {kit_name} {corner} {cell}: {result['seconds']:.1f} s, "
-                      f"{result['transients']} transients, CPU {result['cpu_seconds']['constraints']:.0f} s for "
-                      f"the constraints and {result['cpu_seconds']['delays']:.0f} s for the delays, "
-                      f"{len(result['failed'])} failed", flush=True)
+                      f"{result['transients']} transients of which {result['simulated']} simulated; "
+                      f"{jobs['count']} constraint jobs, {jobs['transients'] / max(jobs['count'], 1):.1f} transients "
+                      f"and {jobs['simulated'] / max(jobs['count'], 1):.1f} simulated per job; "
+                      f"CPU {result['cpu_seconds']['constraints']:.0f} s for the constraints and "
+                      f"{result['cpu_seconds']['delays']:.0f} s for the delays, {len(result['failed'])} failed", flush=True)
             if not measured.is_file():
                 print(f"slipwindow: {measured.relative_to(ROOT)} is missing; run the measure stage first", file=sys.stderr)
                 return 2
@@ -68,6 +82,12 @@ def run(arguments):
         folder = ROOT / scope["out"] / kit_name / corner
         if "model" in stages:
             write_library(kit, results, folder, arguments)
+        if "direct" in stages:
+            for cell in cells:
+                measured = ROOT / scope["measure"] / kit_name / corner / f"{cell}.json"
+                if direct_stage(kit, cell, folder, ROOT / scope["direct"], workers, measured, results, arguments):
+                    print(f"direct {kit_name} {corner} {cell}: FAIL", flush=True)
+                    status = 1
         if "compare" in stages:
             reports = ROOT / scope["reports"]
             reports.mkdir(parents=True, exist_ok=True)
@@ -75,34 +95,54 @@ def run(arguments):
                 out = reports / f"criteria_{kit_name}_{corner}_{cell}.md"
                 out.write_text(compare.report(kit_name, corner, measured, f"slipwindow run --scope {arguments.scope}"))
                 print(f"compare {kit_name} {corner} {cell}: {out.relative_to(ROOT)}", flush=True)
-        if "direct" in stages:
-            for cell in cells:
-                if direct_check(kit, cell, folder, ROOT / scope["direct"], workers):
-                    print(f"direct {kit_name} {corner} {cell}: FAIL", flush=True)
-                    status = 1
     return status
 
 
-def direct_check(kit, cell, folder, out, workers):
-    """The independent direct runs on a written fragment, recorded with the fragment's hash
-    under reports/direct/, which CI holds every committed fragment to."""
+# passes of the full scope's direct stage: a pass that leaves a table out is followed by one on
+# the fragment written without it
+DIRECT_PASSES = 2
+
+
+def directrun(*arguments):
+    return subprocess.run([sys.executable, "-m", "directrun", *map(str, arguments)], cwd=ROOT).returncode
+
+
+def direct_stage(kit, cell, folder, out, workers, measured, results, arguments):
+    """The independent direct runs at the centre of every cell of each written table's grid. A
+    table with a centre that misses its bound, or that has no direct figure, is left out, the
+    fragment is written again without it and judged again; the passing outcome is recorded with
+    the fragment's hash under reports/direct/, which CI holds every committed fragment to."""
     fragment = folder / f"{cell}.lib"
-    if not fragment.exists():
-        print(f"direct {cell}: no fragment was written", flush=True)
-        return 1
     name = f"{kit['kit']}_{kit['corner']}_{cell}"
     results = out / kit["kit"] / kit["corner"] / f"{cell}.json"
-    steps = [
-        ["run", "--liberty", str(folder / f"{kit['corner']}.lib"), "--cell", cell,
-         "--netlist", kit["cells"][cell]["netlist"], "--kit", kit["kit"], "--corner", kit["corner"],
-         "--jobs", str(workers), "--out", str(out)],
-        ["record", "--fragment", str(fragment), "--results", str(results),
-         "--out", str(ROOT / "reports" / "direct" / f"{name}.json")],
-    ]
-    status = 0
-    for step in steps:
-        status = status or subprocess.run([sys.executable, "-m", "directrun", *step], cwd=ROOT).returncode
-    return status
+    verdicts = out / kit["kit"] / kit["corner"] / f"{cell}.verdicts.json"
+    for _ in range(DIRECT_PASSES):
+        if not fragment.exists():
+            print(f"direct {cell}: no fragment was written", flush=True)
+            return 1
+        directrun("run", "--liberty", folder / f"{kit['corner']}.lib", "--cell", cell, "--netlist",
+                  kit["cells"][cell]["netlist"], "--kit", kit["kit"], "--corner", kit["corner"],
+                  "--jobs", workers, "--out", out, "--centres")
+        if directrun("verdicts", "--liberty", fragment, "--results", results, "--out", verdicts, "--centres"):
+            return 1
+        failing = [table for table in json.loads(verdicts.read_text()) if not table["passed"]]
+        if not failing:
+            return directrun("record", "--fragment", fragment.relative_to(ROOT), "--results", results.relative_to(ROOT),
+                             "--out", Path("reports") / "direct" / f"{name}.json", "--centres")
+        document = json.loads(measured.read_text())
+        for table in failing:
+            constraint = next(entry for entry in document["constraints"] if entry["pin"] == table["pin"])
+            why = (f"direct runs at the centres of its grid: worst error {table['error'] * 1e12:.2f} ps, "
+                   f"bound {table['bound'] * 1e12:.2f} ps" if table["error"] is not None else "direct runs at the centres of its grid")
+            if table["unresolved"]:
+                why += f"; {table['unresolved']} centres with no direct figure"
+            constraint.setdefault("left_out", {}).setdefault(f"{table['timing_type']} {table['constraint']}", []).append(why)
+            print(f"direct {cell} {table['timing_type']} {table['constraint']}: left out, {why}", flush=True)
+        measured.write_text(json.dumps(document, indent=1) + "\n")
+        results[cell] = document
+        write_library(kit, results, folder, arguments)
+    print(f"direct {cell}: tables still failing after {DIRECT_PASSES} passes", flush=True)
+    return 1
 
 
 def write_library(kit, results, folder, arguments):

@@ -48,6 +48,50 @@ def criteria_rows(kit, corner, measured):
     return sorted(rows, key=lambda row: (row["pin"], order.index(row["case"]), row["related_slew"], row["constrained_slew"]))
 
 
+def numbers(values):
+    return ", ".join(f"{value:g}" for value in values)
+
+
+def grid_lines(constraint):
+    """The grids of each Q edge, and for the full scope each refinement round: the centres tried
+    with their errors, the side midpoints measured and the splits made."""
+    pin = constraint["pin"]
+    lines = ["", f"## Grids of pin {pin}", ""]
+    refinement = constraint.get("refinement") or {}
+    if "from" in refinement:
+        lines.append(f"Measured on {refinement['from']}; refining a grid is the full scope's decision.")
+    lines += ["", "| Q edge | CLK index (ns) | D index (ns) |", "|---|---|---|"]
+    for q_edge, grid in sorted(constraint["grids"].items()):
+        lines.append(f"| {q_edge} | {numbers(grid['index_1'])} | {numbers(grid['index_2'])} |")
+    for reason_table, reasons in sorted((constraint.get("left_out") or {}).items()):
+        lines.append("")
+        lines.append(f"Left out: {pin} {reason_table}: " + "; ".join(reasons) + ".")
+    if "from" in refinement or not refinement:
+        return lines
+    lines += ["", "Each round measures the grid and the centre of every cell. A centre further than 0.8 of the "
+              "bound (5 % or 3 ps) from the bilinear value of a written table misses; each missing cell is split "
+              "at its centre in the axis whose side midpoints need it (errors as a share of the bound).", "",
+              "| Q edge | round | CLK (ns) | D (ns) | table | figure (ps) | bilinear (ps) | error (ps) | bound (ps) | miss |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    splits = []
+    for q_edge, history in sorted(refinement.items()):
+        for record in history["rounds"]:
+            for entry in record["centres"]:
+                for table, found in sorted(entry["tables"].items()):
+                    lines.append(f"| {q_edge} | {record['round']} | {entry['related']:g} | {entry['constrained']:g} | "
+                                 f"{table} | {found['figure'] * 1e12:.1f} | {found['bilinear'] * 1e12:.2f} | "
+                                 f"{found['error'] * 1e12:.2f} | {found['bound'] * 1e12:.2f} | {'yes' if found['miss'] else 'no'} |")
+            for side in record["sides"]:
+                i, j = side["cell"]
+                splits.append(f"| {q_edge} | {record['round']} | {record['index_1'][i]:g} to {record['index_1'][i + 1]:g} | "
+                              f"{record['index_2'][j]:g} to {record['index_2'][j + 1]:g} | {side['errors']['1']:.2f} | "
+                              f"{side['errors']['2']:.2f} | {', '.join('CLK' if axis == 1 else 'D' for axis in side['split'])} |")
+    lines += ["", "| Q edge | round | missing cell, CLK (ns) | D (ns) | CLK side error | D side error | split |",
+              "|---|---|---|---|---|---|---|"]
+    lines += splits or ["| | | no cell missed | | | | |"]
+    return lines
+
+
 def report(kit, corner, measured, command):
     def ps(value):
         return "missed" if value is None else f"{value * 1e12:.1f}"
@@ -57,7 +101,7 @@ def report(kit, corner, measured, command):
              "of the measure stage; the shipped value is the kit's table at the same index (interpolated "
              "where the index is not on the kit's grid, marked *). A criterion is listed as optimistic where "
              "the shipped setup or hold is below the measured one. \"missed\" is a figure whose condition "
-             "no sample met (see doc/method.rst).", "",
+             "no sample met (Measurement method, Criteria).", "",
              "| pin | case | CLK (ns) | D (ns) | shipped (ps) | Weste-Harris (ps) | push-out (ps) | pass-fail (ps) | shipped optimistic under |",
              "|---|---|---|---|---|---|---|---|---|"]
     for row in criteria_rows(kit, corner, measured):
@@ -65,4 +109,6 @@ def report(kit, corner, measured, command):
         lines.append(f"| {row['pin']} | {row['case'].replace('_', ' ')} | {row['related_slew']:g} | {row['constrained_slew']:g} | "
                      f"{ps(row['shipped'])}{mark} | {ps(row['weste_harris'])} | {ps(row['pushout'])} | {ps(row['pass_fail'])} | "
                      f"{', '.join(name.replace('_', '-') for name in row['optimistic']) or 'none'} |")
+    for constraint in measured["constraints"]:
+        lines += grid_lines(constraint)
     return "\n".join(lines) + "\n"

@@ -26,17 +26,28 @@ TABLES = {
 }
 
 # transient windows per process corner, in seconds: how far D may lead the clock (beyond half its
-# ramp), how late it may follow, and how long Q has to settle after the capturing edge
+# ramp), how late it may follow, how long Q has to settle once the inputs stop moving, and how long
+# D rests after its early move in the hold cases before the capturing edge
 WINDOWS = {
-    "tt": {"lead": 0.8e-9, "lag": 0.3e-9, "settle": 1.0e-9, "high": 0.5e-9, "delay_settle": 4e-9},
+    "tt": {"lead": 0.8e-9, "lag": 0.3e-9, "settle": 0.5e-9, "high": 0.5e-9, "hold_rest": 0.4e-9},
 }
 
 # transients allowed for one job: a setup curve and its hold partner, all criteria
 JOB_LIMIT = {"tt": 60}
 
-# tCQ with D far from the clock is taken where a further move changes it by less than this
+# tCQ with D far from the clock: a fast D edge FAR_LEAD before the capturing edge, checked against
+# one FAR_MOVE nearer. The far stimulus is the same for every data slew at one clock slew, so the
+# transient cache serves it after the first.
+FAR_LEAD = 0.8e-9
 FAR_MOVE = 0.2e-9
 FAR_AGREEMENT = 0.1e-12
+
+# time for Q to reach the end of its transition in the delay tables, per pF of load, beyond settle
+DELAY_SETTLE = 20e-9
+
+# quiet time after the storing pulse before D's timed ramp may start, and before the capturing
+# edge's ramp may start
+QUIET = 0.1e-9
 
 PUSHOUT = 1.1
 
@@ -62,53 +73,66 @@ def render(kit, cell, load):
 class Bench:
     """One ngspice session with the flip-flop deck, run by one worker."""
 
-    def __init__(self, kit, cell, folder, largest_step):
+    def __init__(self, kit, cell, folder, largest_step, cache=None):
         self.kit = kit
         self.header = kit["header"]
         self.vdd = kit["vdd"]
         self.window = WINDOWS[kit["process"]]
         self.largest_step = largest_step
         self.delay_load = kit["cells"][cell]["delays"][0]["index_2"][0]
-        self.session = Session(folder)
+        self.session = Session(folder, cache=cache)
         self.session.load(render(kit, cell, self.delay_load))
 
     @property
     def transients(self):
         return self.session.transients
 
-    def stimulus(self, clock_slew, data_slew, case, load):
+    def stimulus(self, clock_slew, data_slew, case, load, data_ramp=None):
         _, stored, at_edge, after = case
         data_edge = "rise" if after > at_edge else "fall"
         if after == at_edge:
             data_edge = "rise" if at_edge > stored else "fall"
         rc = ramp_time(self.header, clock_slew, "rise") * 1e-9
-        rd = ramp_time(self.header, data_slew, data_edge) * 1e-9
+        rd = data_ramp or ramp_time(self.header, data_slew, data_edge) * 1e-9
         window = self.window
         t1 = 50e-12
         tpre = t1 + 2 * STORING_RAMP + window["high"] + 0.1e-9 + STORED_SETTLE * load
-        lead = window["lead"] + rd / 2
-        # the capturing edge is kept off the lattice of the other source corners: ngspice stops
-        # with 'timestep too small' when a corner falls a rounding error away from a time step
-        tcap = max(tpre + STORING_RAMP + rd + lead, tpre + 0.05e-9 + rc / 2) + 1.0371e-12
+        xc = self.header["input_threshold_pct_rise"] / 100
+        xd = self.header[f"input_threshold_pct_{data_edge}"] / 100
+        # the earliest capturing edge: after the storing pulse, and in the hold cases a rest after
+        # D's early move to the level to be captured
+        rest = window["hold_rest"] if at_edge != stored else QUIET
+        earliest = tpre + STORING_RAMP + max(rest, QUIET + xc * rc)
         return {
-            "rc": rc, "rd": rd, "rs": STORING_RAMP, "high": window["high"], "t1": t1, "tpre": tpre, "tcap": tcap,
-            "da": float(stored), "db": float(at_edge), "dc": float(after),
-            "xc": self.header["input_threshold_pct_rise"] / 100,
-            "xd": self.header[f"input_threshold_pct_{data_edge}"] / 100,
-            "cl": load * 1e-12,
-            "lead": lead, "lag": window["lag"] + rd / 2,
+            "rc": rc, "rd": rd, "rs": STORING_RAMP, "high": window["high"], "t1": t1, "tpre": tpre,
+            "da": float(stored), "db": float(at_edge), "dc": float(after), "xc": xc, "xd": xd,
+            "cl": load * 1e-12, "earliest": earliest, "start": tpre + STORING_RAMP + QUIET,
+            "lead": window["lead"] + rd / 2, "lag": window["lag"] + rd / 2,
         }
 
-    def run(self, stimulus, tdc, settle, hold=True):
+    def capture_time(self, stimulus, tdc):
+        """The capturing edge's threshold crossing for one tDC: as early as the storing pulse and
+        the start of D's timed ramp allow, so that no transient idles before it. It is kept off
+        the lattice of the other source corners, because ngspice stops with 'timestep too small'
+        when a corner falls a rounding error away from a time step."""
+        start = stimulus["start"] + stimulus["xd"] * stimulus["rd"] + tdc
+        return max(start, stimulus["earliest"]) + 1.0371e-12
+
+    def run(self, stimulus, tdc, settle):
         if not -stimulus["lag"] <= tdc <= stimulus["lead"]:
             raise SearchError(f"tDC {tdc:.4e} s lies outside the window")
-        parameters = {key: stimulus[key] for key in ("rc", "rd", "rs", "high", "t1", "tpre", "tcap", "da", "db", "dc", "xc", "xd", "cl")}
+        parameters = {key: stimulus[key] for key in ("rc", "rd", "rs", "high", "t1", "tpre", "da", "db", "dc", "xc", "xd", "cl")}
+        tcap = self.capture_time(stimulus, tdc)
+        parameters["tcap"] = tcap
         parameters["tdc"] = tdc
-        stop = stimulus["tcap"] + settle + stimulus["rc"] / 2
-        if hold:
-            stop += stimulus["lag"] + stimulus["rd"] / 2
-        return self.session.transient(parameters, self.largest_step, stop, self.largest_step,
+        # Q settles once the clock and D have both stopped moving
+        clock_end = tcap + (1 - stimulus["xc"]) * stimulus["rc"]
+        data_end = tcap - tdc + (1 - stimulus["xd"]) * stimulus["rd"]
+        stop = max(clock_end, data_end) + settle
+        wave = self.session.transient(parameters, self.largest_step, stop, self.largest_step,
                                       ["v(clk)", "v(q)", "i(vd)", "i(vclk)"])
+        wave["tcap"] = tcap
+        return wave
 
 
 def crossings(time, wave, level):
@@ -125,7 +149,7 @@ def crossings(time, wave, level):
 def clock_crossing(bench, stimulus, wave):
     level = stimulus["xc"] * bench.vdd
     found = [t for t, rising in crossings(wave["time"], wave["v(clk)"], level)
-             if rising and abs(t - stimulus["tcap"]) <= stimulus["rc"] / 2]
+             if rising and abs(t - wave["tcap"]) <= stimulus["rc"] / 2]
     if not found:
         raise SpiceError("the capturing clock edge has no threshold crossing")
     return found[0]
@@ -137,7 +161,7 @@ def outcome(bench, stimulus, wave, rising, hold):
     tclk = clock_crossing(bench, stimulus, wave)
     pct = bench.header["output_threshold_pct_rise" if rising else "output_threshold_pct_fall"]
     q = wave["v(q)"]
-    before = np.interp(stimulus["tcap"] - stimulus["xc"] * stimulus["rc"], wave["time"], q)
+    before = np.interp(wave["tcap"] - stimulus["xc"] * stimulus["rc"], wave["time"], q)
     if abs(before - stimulus["da"] * bench.vdd) > 0.1 * bench.vdd:
         raise SpiceError(f"the storing pulse left Q at {before:.3f} V")
     moves = [(t, up) for t, up in crossings(wave["time"], q, pct / 100 * bench.vdd) if t > tclk]
@@ -170,13 +194,28 @@ def inside(span):
     return int(span // PITCH)
 
 
-def far_delay(bench, curve, far):
-    near, further = curve.delay(far - to_lattice(FAR_MOVE)), curve.delay(far)
-    if near is None or further is None:
-        raise SearchError("D far from the clock is not captured")
-    if abs(near - further) >= FAR_AGREEMENT:
-        raise SearchError(f"tCQ still moves {abs(near - further) * 1e12:.3f} ps with D far from the clock")
-    return further
+def far_stimulus(bench, clock_slew, q_edge, load):
+    return bench.stimulus(clock_slew, None, CASES[q_edge]["setup"], load, data_ramp=STORING_RAMP)
+
+
+def far_settle(bench, load):
+    return bench.window["settle"] + DELAY_SETTLE * load
+
+
+def far_delay(bench, clock_slew, q_edge, budget):
+    """tCQ with D far from the clock, from the far stimulus at FAR_LEAD and FAR_MOVE nearer."""
+    stimulus = far_stimulus(bench, clock_slew, q_edge, bench.delay_load)
+    delays = []
+    for tdc in (FAR_LEAD, FAR_LEAD - FAR_MOVE):
+        budget.spend()
+        wave = bench.run(stimulus, tdc, far_settle(bench, bench.delay_load))
+        tcq, captured = outcome(bench, stimulus, wave, q_edge == "rise", hold=False)
+        if not captured:
+            raise SearchError("D far from the clock is not captured")
+        delays.append(tcq)
+    if abs(delays[0] - delays[1]) >= FAR_AGREEMENT:
+        raise SearchError(f"tCQ still moves {abs(delays[0] - delays[1]) * 1e12:.3f} ps with D far from the clock")
+    return delays[0]
 
 
 def tail_probes(curve, edge, ceiling, start, settled):
@@ -253,20 +292,19 @@ def setup_hold_job(bench, clock_slew, data_slew, q_edge, seed, limit):
     hold_stimulus = bench.stimulus(clock_slew, data_slew, cases["hold"], bench.delay_load)
 
     def setup_point(x):
-        wave = bench.run(setup_stimulus, x, settle, hold=False)
+        wave = bench.run(setup_stimulus, x, settle)
         return outcome(bench, setup_stimulus, wave, rising, hold=False)
 
     def hold_point(x):
-        wave = bench.run(hold_stimulus, -x, settle, hold=True)
+        wave = bench.run(hold_stimulus, -x, settle)
         return outcome(bench, hold_stimulus, wave, rising, hold=True)
 
     setup = Curve(setup_point, budget)
     hold = Curve(hold_point, budget)
 
     # setup curve
-    far = inside(setup_stimulus["lead"])
-    near_far = far - to_lattice(FAR_MOVE)
-    tcq_far = far_delay(bench, setup, far)
+    near_far = inside(setup_stimulus["lead"]) - to_lattice(FAR_MOVE)
+    tcq_far = far_delay(bench, clock_slew, q_edge, budget)
     width = 8 if seed else 32
     lo, hi = bracket(setup.captured, to_lattice(seed.get("setup_edge", 0.0)),
                      -inside(setup_stimulus["lag"]), near_far, width=width)
@@ -337,14 +375,13 @@ def seed_from(neighbours, data_ramp):
     return seed
 
 
-def delay_point(bench, clock_slew, load, data_slew):
-    """CLK to Q delay and transition of both Q edges at one input slew and load."""
+def delay_point(bench, clock_slew, load):
+    """CLK to Q delay and transition of both Q edges at one input slew and load, from the far
+    stimulus."""
     result = {}
     for q_edge in ("rise", "fall"):
-        case = CASES[q_edge]["setup"]
-        stimulus = bench.stimulus(clock_slew, data_slew, case, load)
-        far = stimulus["lead"]
-        wave = bench.run(stimulus, far, bench.window["delay_settle"])
+        stimulus = far_stimulus(bench, clock_slew, q_edge, load)
+        wave = bench.run(stimulus, FAR_LEAD, far_settle(bench, load))
         rising = q_edge == "rise"
         tcq, captured = outcome(bench, stimulus, wave, rising, hold=False)
         if not captured:

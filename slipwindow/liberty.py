@@ -105,7 +105,8 @@ def constraint_groups(constraint):
                   f'{INDENT * 3}timing_type : "{timing_type}";']
         for name in ("rise_constraint", "fall_constraint"):
             if name in tables:
-                lines += table(name, "constraint", constraint["index_1"], constraint["index_2"], tables[name], 3)
+                found = tables[name]
+                lines += table(name, "constraint", found["index_1"], found["index_2"], found["values"], 3)
         lines.append(f"{INDENT * 2}}}")
     return lines
 

@@ -1,11 +1,12 @@
 import json
 import os
 import sys
+import threading
 import time
-from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, ThreadPoolExecutor, wait
 from pathlib import Path
 
-from . import flop
+from . import flop, refine
 from .kit import ramp_time
 from .search import SearchError
 from .spice import SpiceError
@@ -13,35 +14,44 @@ from .table import bilinear, midpoint
 
 ROOT = Path(__file__).resolve().parent.parent
 
+
+class MeasureError(RuntimeError):
+    pass
+
+
 _bench = None
 
 
 def _start_worker(kit, cell, folder, largest_step):
     global _bench
-    _bench = flop.Bench(kit, cell, Path(folder) / f"worker-{os.getpid()}", largest_step)
+    # the transient cache is shared by the workers of a kit and corner, and is copied with the build
+    # folder into signoff's fault copies
+    _bench = flop.Bench(kit, cell, Path(folder) / f"worker-{os.getpid()}", largest_step, cache=Path(folder) / "transients")
 
 
-def _constraint(clock_slew, data_slew, q_edge, previous, limit):
-    ramp = ramp_time(_bench.header, data_slew, "rise" if q_edge == "rise" else "fall") * 1e-9
-    seed = flop.seed_from(previous, ramp)
+def _constraint(clock_slew, data_slew, q_edge, seed, limit):
     start, clock = _bench.transients, time.process_time()
+    hits = _bench.session.hits
     try:
         result = flop.setup_hold_job(_bench, clock_slew, data_slew, q_edge, seed, limit)
     except (SearchError, SpiceError) as error:
-        result = {"related_slew": clock_slew, "constrained_slew": data_slew, "q_edge": q_edge,
-                  "failed": str(error), "transients": _bench.transients - start}
-    result["ramp"] = ramp
+        result = {"related_slew": clock_slew, "constrained_slew": data_slew, "q_edge": q_edge, "failed": str(error),
+                  "transients": _bench.transients - start + _bench.session.hits - hits}
+    result["simulated"] = _bench.transients - start
+    result["cached"] = _bench.session.hits - hits
+    result["ramp"] = ramp_time(_bench.header, data_slew, "rise" if q_edge == "rise" else "fall") * 1e-9
     result["cpu_seconds"] = round(time.process_time() - clock, 2)
     return result
 
 
-def _delay(clock_slew, load, data_slew):
-    clock = time.process_time()
+def _delay(clock_slew, load):
+    clock, start = time.process_time(), _bench.transients
     try:
-        result = {"slew": clock_slew, "load": load, **flop.delay_point(_bench, clock_slew, load, data_slew)}
+        result = {"slew": clock_slew, "load": load, **flop.delay_point(_bench, clock_slew, load)}
     except (SearchError, SpiceError) as error:
         result = {"slew": clock_slew, "load": load, "failed": str(error)}
     result["cpu_seconds"] = time.process_time() - clock
+    result["simulated"] = _bench.transients - start
     return result
 
 
@@ -57,14 +67,18 @@ class Pool:
     from other jobs wait for them, so every result is the same whatever the number of workers."""
 
     def __init__(self, kit, cell, folder, largest_step, workers):
+        self.header = kit["header"]
         self.executor = ProcessPoolExecutor(max_workers=workers, initializer=_start_worker,
                                             initargs=(kit, cell, str(folder), largest_step))
 
-    def run_constraints(self, clock_slews, data_slews, limit, report):
+    def run_constraints(self, grids, limit, report):
+        """Every grid point of each Q edge's grid, {q_edge: (index_1, index_2)}, keyed by
+        (q_edge, related slew, constrained slew). A job is seeded from its finished neighbours
+        along the grid."""
         done = {}
         pending = {}
-        order = [(q_edge, i, j) for q_edge in ("rise", "fall")
-                 for i in range(len(clock_slews)) for j in range(len(data_slews))]
+        order = [(q_edge, i, j) for q_edge, (index_1, index_2) in sorted(grids.items())
+                 for i in range(len(index_1)) for j in range(len(index_2))]
 
         def neighbours(key):
             q_edge, i, j = key
@@ -72,24 +86,23 @@ class Pool:
                      "up": (q_edge, i - 1, j), "diagonal": (q_edge, i - 1, j - 1)}
             return {name: other for name, other in found.items() if other[1] >= 0 and other[2] >= 0}
 
-        def needs(key):
-            return list(neighbours(key).values())
-
-        def previous(key):
+        def seed(key):
             found = {}
             for name, other in neighbours(key).items():
                 result = done[other]
                 if "failed" not in result:
                     found[name] = (result["ramp"], result)
-            return found
+            q_edge, _, j = key
+            ramp = ramp_time(self.header, grids[q_edge][1][j], "rise" if q_edge == "rise" else "fall") * 1e-9
+            return flop.seed_from(found, ramp)
 
         waiting = list(order)
         while waiting or pending:
             for key in list(waiting):
-                if all(other in done for other in needs(key)):
+                if all(other in done for other in neighbours(key).values()):
                     q_edge, i, j = key
-                    future = self.executor.submit(_constraint, clock_slews[i], data_slews[j], q_edge,
-                                                  previous(key), limit)
+                    index_1, index_2 = grids[q_edge]
+                    future = self.executor.submit(_constraint, index_1[i], index_2[j], q_edge, seed(key), limit)
                     pending[future] = key
                     waiting.remove(key)
             if not pending:
@@ -98,8 +111,18 @@ class Pool:
             for future in finished:
                 key = pending.pop(future)
                 done[key] = future.result()
-                report(key, done[key])
-        return done
+                report(key[0], done[key])
+        return {(q_edge, grids[q_edge][0][i], grids[q_edge][1][j]): result for (q_edge, i, j), result in done.items()}
+
+    def run_points(self, q_edge, points, grid, index_1, index_2, limit, report):
+        """Jobs between grid points, each seeded from the grid results around it."""
+        futures = [self.executor.submit(_constraint, x, y, q_edge, seed_between(grid, index_1, index_2, x, y, q_edge), limit)
+                   for x, y in points]
+        results = {}
+        for (x, y), future in zip(points, futures):
+            results[(x, y)] = future.result()
+            report(q_edge, results[(x, y)])
+        return results
 
     def map(self, function, arguments):
         futures = [self.executor.submit(function, *args) for args in arguments]
@@ -109,43 +132,116 @@ class Pool:
         self.executor.shutdown()
 
 
-# index values added to a kit's constraint grid where the direct runs at an interval's centre
-# missed their bound, by kit, corner and cell. dfxtp_1 at tt: on the kit's grid the direct runs at
-# CLK 0.255 ns, D 1.0 ns lay 7.4 ps from setup rise (bound 5.2 ps) and 4.9 ps from hold rise
-# (bound 3.3 ps), so the first CLK interval is split at its centre.
-ADDED_INDEX = {
-    ("hd", "tt_025C_1v80", "sky130_fd_sc_hd__dfxtp_1"): {"index_1": [0.255]},
-}
+def seed_between(grid, index_1, index_2, x, y, q_edge):
+    """Seed figures at (x, y) taken bilinearly from the grid results of the cell around it; a
+    failed corner is left out and the others weighted again."""
+    i = max(k for k in range(len(index_1) - 1) if index_1[k] <= x) if x >= index_1[0] else 0
+    j = max(k for k in range(len(index_2) - 1) if index_2[k] <= y) if y >= index_2[0] else 0
+    u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
+    v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
+    corners = [((index_1[i], index_2[j]), (1 - u) * (1 - v)), ((index_1[i + 1], index_2[j]), u * (1 - v)),
+               ((index_1[i], index_2[j + 1]), (1 - u) * v), ((index_1[i + 1], index_2[j + 1]), u * v)]
+    usable = [(grid[(q_edge, *point)], weight) for point, weight in corners
+              if weight > 0 and "failed" not in grid.get((q_edge, *point), {"failed": "absent"})]
+    total = sum(weight for _, weight in usable)
+    if not usable or total <= 0:
+        return {}
+    return {name: sum(figure(result) * weight for result, weight in usable) / total
+            for name, figure in flop.SEED_FIGURES.items()}
 
 
-def run(kit_file, cell, out_root, workers, largest_step, rounds=2, log=sys.stderr):
+def figures_of(result):
+    """The Weste-Harris figures of one job by table, as the refinement reads them."""
+    if "failed" in result:
+        return {"failed": result["failed"]}
+    found = {}
+    for side in ("setup", "hold"):
+        table = " ".join(flop.TABLES[result[side]["case"]])
+        found[table] = result[side]["weste_harris"]
+        if found[table] is None:
+            found[f"{table}_missed"] = result[side].get("missed", {}).get("weste_harris", "no figure")
+    return found
+
+
+def refine_edge(pool, kit, q_edge, index_1, index_2, limit, report, bound, rounds):
+    """The refinement rounds of one Q edge, with the final grid's job results."""
+    tables = [" ".join(flop.TABLES[flop.CASES[q_edge][side][0]]) for side in ("setup", "hold")]
+    last = {}
+    extra = {}
+
+    def measure_grid(axis_1, axis_2):
+        last.clear()
+        last.update(pool.run_constraints({q_edge: (axis_1, axis_2)}, limit, report))
+        return {(x, y): figures_of(result) for (_, x, y), result in last.items()}
+
+    def measure_points(points, axis_1, axis_2):
+        found = pool.run_points(q_edge, points, last, axis_1, axis_2, limit, report)
+        extra.update(found)
+        return {point: figures_of(result) for point, result in found.items()}
+
+    outcome = refine.refine(index_1, index_2, tables, measure_grid, measure_points, bound, rounds)
+    outcome["between"] = [dict(related=x, constrained=y, transients=result.get("transients", 0),
+                               simulated=result.get("simulated", 0), **figures_of(result))
+                          for (x, y), result in sorted(extra.items())]
+    return outcome, [last[key] for key in sorted(last)]
+
+
+def run(kit_file, cell, out_root, workers, largest_step, grids=None, rounds=refine.ROUNDS, log=sys.stderr):
+    """Every figure of one cell. With grids (the committed fragment's, {"constraints": {pin:
+    {q_edge: (index_1, index_2)}}, "delays": {pin: (index_1, index_2)}}) the cell is measured on
+    them; without, the constraint grids are refined by rule from the kit's and the delay grid
+    gains the points that 5 % between points needs."""
     kit = json.loads(Path(kit_file).read_text())
     info = kit["cells"][cell]
     started = time.time()
     folder = ROOT / "build" / "run" / kit["kit"] / kit["corner"]
     pool = Pool(kit, cell, folder, largest_step, workers)
-    transients = 0
+    counts = {"transients": 0, "simulated": 0}
+    lock = threading.Lock()
 
-    def report(key, result):
-        nonlocal transients
-        transients += result.get("transients", 0)
-        state = result.get("failed") or f"{result['transients']} transients"
-        print(f"  {cell} {key[0]} CLK {result['related_slew']} D {result['constrained_slew']}: {state}", file=log, flush=True)
+    def report(q_edge, result):
+        with lock:
+            counts["transients"] += result.get("transients", 0)
+            counts["simulated"] += result.get("simulated", 0)
+        state = result.get("failed") or f"{result['transients']} transients, {result.get('simulated', 0)} simulated"
+        print(f"  {cell} {q_edge} CLK {result['related_slew']} D {result['constrained_slew']}: {state}", file=log, flush=True)
 
     try:
         constraint = info["constraints"][0]
-        added = ADDED_INDEX.get((kit["kit"], kit["corner"], cell), {})
-        clock_slews = sorted(set(constraint["index_1"]) | set(added.get("index_1", [])))
-        data_slews = sorted(set(constraint["index_2"]) | set(added.get("index_2", [])))
         limit = flop.JOB_LIMIT[kit["process"]]
-        done = pool.run_constraints(clock_slews, data_slews, limit, report)
-        curves = [done[key] for key in sorted(done)]
-
         delay = info["delays"][0]
-        slews, loads = list(delay["index_1"]), list(delay["index_2"])
-        data_slew = data_slews[0]
-        delays, delay_failed = delay_tables(pool, slews, loads, data_slew, rounds)
-        capacitance = pool.map(_capacitance, [(data_slews[0],)])[0]
+        if grids is None:
+            bound = refine.bound_of()
+            with ThreadPoolExecutor(max_workers=2) as edges:
+                futures = {q_edge: edges.submit(refine_edge, pool, kit, q_edge, list(constraint["index_1"]),
+                                                list(constraint["index_2"]), limit, report, bound, rounds)
+                           for q_edge in flop.CASES}
+                refined = {q_edge: future.result() for q_edge, future in futures.items()}
+            edge_grids = {q_edge: {"index_1": outcome["index_1"], "index_2": outcome["index_2"]}
+                          for q_edge, (outcome, _) in refined.items()}
+            curves = [curve for q_edge in sorted(refined) for curve in refined[q_edge][1]]
+            refinement = {q_edge: {"rounds": outcome["rounds"], "between": outcome["between"]}
+                          for q_edge, (outcome, _) in refined.items()}
+            left_out = {table: reasons for outcome, _ in refined.values() for table, reasons in outcome["left_out"].items()}
+            slews, loads = list(delay["index_1"]), list(delay["index_2"])
+            delay_rounds = DELAY_ROUNDS
+        else:
+            pins = grids["constraints"]
+            if constraint["pin"] not in pins:
+                raise MeasureError(f"the committed fragment has no setup or hold table of pin {constraint['pin']}")
+            edge_grids = {q_edge: {"index_1": list(axes[0]), "index_2": list(axes[1])}
+                          for q_edge, axes in pins[constraint["pin"]].items()}
+            done = pool.run_constraints({q_edge: (axes["index_1"], axes["index_2"]) for q_edge, axes in edge_grids.items()},
+                                        limit, report)
+            curves = [done[key] for key in sorted(done)]
+            refinement = {"from": "the committed fragment's grids"}
+            left_out = {}
+            if delay["pin"] not in grids["delays"]:
+                raise MeasureError(f"the committed fragment has no delay table of pin {delay['pin']}")
+            slews, loads = (list(axis) for axis in grids["delays"][delay["pin"]])
+            delay_rounds = 0
+        delays, delay_failed = delay_tables(pool, slews, loads, delay_rounds)
+        capacitance = pool.map(_capacitance, [(constraint["index_2"][0],)])[0]
     finally:
         pool.close()
 
@@ -153,19 +249,24 @@ def run(kit_file, cell, out_root, workers, largest_step, rounds=2, log=sys.stder
     if "failed" in capacitance:
         failed.append(f"capacitance: {capacitance['failed']}")
         capacitance = {}
-    transients += delays.pop("transients")
+    counts["transients"] += delays.pop("transients")
+    counts["simulated"] += delays.pop("simulated")
     cpu = {"constraints": round(sum(c.get("cpu_seconds", 0) for c in curves), 1),
            "delays": delays.pop("cpu_seconds")}
+    jobs = [curve for curve in curves if "transients" in curve]
     result = {
         "kit": kit["kit"], "corner": kit["corner"], "cell": cell, "largest_step": largest_step,
         "constraints": [{
             "pin": constraint["pin"], "related_pin": constraint["related_pin"], "mode": "",
-            "index_1": clock_slews, "index_2": data_slews, "curves": curves,
+            "grids": edge_grids, "curves": curves, "refinement": refinement, "left_out": left_out,
         }],
         "delays": [dict({key: delay[key] for key in ("pin", "related_pin", "timing_type", "timing_sense")}, **delays)],
         "capacitance": capacitance,
         "failed": failed,
-        "transients": transients,
+        "transients": counts["transients"],
+        "simulated": counts["simulated"],
+        "jobs": {"count": len(jobs), "transients": sum(c["transients"] for c in jobs),
+                 "simulated": sum(c.get("simulated", 0) for c in jobs)},
         "cpu_seconds": cpu,
         "seconds": round(time.time() - started, 1),
     }
@@ -175,22 +276,27 @@ def run(kit_file, cell, out_root, workers, largest_step, rounds=2, log=sys.stder
     return result
 
 
+# rounds of points added to the delay grid by the full scope
+DELAY_ROUNDS = 2
+
+
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
-def delay_tables(pool, slews, loads, data_slew, rounds):
-    """CLK to Q tables on the kit's grid, with index points added where a simulated interval
-    centre lies further than 5 % from the interpolated value."""
+def delay_tables(pool, slews, loads, rounds):
+    """CLK to Q tables on a grid, with index points added in up to `rounds` rounds where a
+    simulated interval centre lies further than 4 % (or 1.6 ps) from the interpolated value."""
     points = {}
     failed = []
-    transients = 0
+    transients = simulated = 0
     cpu = 0.0
 
     def measure(pairs):
-        nonlocal transients, cpu
+        nonlocal transients, simulated, cpu
         pairs = [pair for pair in pairs if pair not in points]
-        for result in pool.map(_delay, [(s, c, data_slew) for s, c in pairs]):
+        for result in pool.map(_delay, pairs):
             transients += 2
+            simulated += result.pop("simulated", 2)
             cpu += result.pop("cpu_seconds", 0.0)
             key = (result["slew"], result["load"])
             if "failed" in result:
@@ -222,7 +328,8 @@ def delay_tables(pool, slews, loads, data_slew, rounds):
         slews = sorted(set(slews) | {midpoint(slews, k) for k in grow_slew})
         loads = sorted(set(loads) | {midpoint(loads, k) for k in grow_load})
 
-    tables = {"index_1": slews, "index_2": loads, "transients": transients, "cpu_seconds": round(cpu, 1)}
+    tables = {"index_1": slews, "index_2": loads, "transients": transients, "simulated": simulated,
+              "cpu_seconds": round(cpu, 1)}
     if not failed:
         for name in DELAY_TABLES:
             tables[name] = [[points[(s, c)][name] for c in loads] for s in slews]

@@ -15,7 +15,7 @@ HEADER = {
 }
 VDD = 1.8
 TCAP = 3e-9
-STIMULUS = {"tcap": TCAP, "rc": 100e-12, "xc": 0.5, "da": 0.0}
+STIMULUS = {"rc": 100e-12, "xc": 0.5, "da": 0.0}
 STORED_ONE = dict(STIMULUS, da=1.0)
 
 
@@ -27,7 +27,7 @@ def wave(q_points):
     time = np.linspace(0, 6e-9, 60001)
     clock = np.interp(time, [0, TCAP - 50e-12, TCAP + 50e-12, 6e-9], [0, 0, VDD, VDD])
     q = np.interp(time, [p[0] for p in q_points], [p[1] for p in q_points])
-    return {"time": time, "v(clk)": clock, "v(q)": q, "i(vd)": np.zeros_like(time)}
+    return {"time": time, "v(clk)": clock, "v(q)": q, "i(vd)": np.zeros_like(time), "tcap": TCAP}
 
 
 def test_rising_capture_delay_by_hand():
@@ -83,7 +83,7 @@ def test_capturing_edge_is_told_from_the_storing_pulse():
     clock = np.interp(time, [0, 0.1e-9, 0.12e-9, 0.6e-9, 0.62e-9, TCAP - 1.25e-9, TCAP + 1.25e-9, 6e-9],
                       [0, 0, VDD, VDD, 0, 0, VDD, VDD])
     stimulus = dict(STIMULUS, rc=2.5e-9)
-    w = {"time": time, "v(clk)": clock}
+    w = {"time": time, "v(clk)": clock, "tcap": TCAP}
     assert flop.clock_crossing(bench(), stimulus, w) == pytest.approx(TCAP, abs=1e-13)
 
 
@@ -151,3 +151,76 @@ def test_seed_from_three_neighbours():
                            "diagonal": (1e-9, result(50e-12))}, 2e-9)
     assert seed["setup_edge"] == pytest.approx(110e-12, abs=1e-16)
     assert seed["hold_offset"] == pytest.approx(7e-12, abs=1e-16)
+
+
+def fake_bench(transient=None):
+    return SimpleNamespace(header=HEADER, vdd=VDD, window=flop.WINDOWS["tt"], delay_load=0.0005, largest_step=2e-12,
+                           session=SimpleNamespace(transient=transient),
+                           capture_time=lambda stimulus, tdc: flop.Bench.capture_time(None, stimulus, tdc))
+
+
+def stimulus(case, clock_slew=0.5, data_slew=0.5):
+    return flop.Bench.stimulus(fake_bench(), clock_slew, data_slew, case, 0.0005)
+
+
+def test_capture_time_by_hand():
+    # 0.5 ns slews are 833.3 ps ramps; the storing pulse and Q's settling end at tpre = 697.5 ps
+    setup = stimulus(("setup_rise", 0, 0, 1))
+    assert setup["tpre"] == pytest.approx(697.5e-12)
+    # D's timed ramp may start 120 ps after tpre: its crossing is half a ramp later, and tDC more
+    assert flop.Bench.capture_time(None, setup, 85e-12) == pytest.approx((817.5 + 416.67 + 85 + 1.0371) * 1e-12, abs=0.01e-12)
+    # a small tDC puts the edge at the earliest the clock ramp allows: 120 ps after tpre less the
+    # 20 ps of the early move, plus half the clock ramp
+    assert flop.Bench.capture_time(None, setup, -100e-12) == pytest.approx((717.5 + 100 + 416.67 + 1.0371) * 1e-12, abs=0.01e-12)
+    # a fast clock in a hold case waits the 400 ps rest after D's early move
+    hold = stimulus(("hold_fall", 0, 1, 0), clock_slew=0.01, data_slew=0.01)
+    assert flop.Bench.capture_time(None, hold, -50e-12) == pytest.approx((717.5 + 400 + 1.0371) * 1e-12, abs=0.01e-12)
+
+
+@pytest.mark.parametrize("tdc", [-0.3e-9, 0.0, 0.085e-9, 1.2e-9])
+def test_timed_ramp_never_starts_before_the_quiet_time(tdc):
+    setup = stimulus(("setup_rise", 0, 0, 1))
+    tcap = flop.Bench.capture_time(None, setup, tdc)
+    assert tcap - tdc - setup["xd"] * setup["rd"] >= setup["start"] - 1e-18
+    assert tcap - setup["xc"] * setup["rc"] >= setup["tpre"] + flop.STORING_RAMP + flop.QUIET - 1e-18
+
+
+def test_window_ends_a_settling_time_after_the_last_input_move():
+    seen = {}
+
+    def transient(parameters, step, stop, largest, vectors):
+        seen.update(parameters, stop=stop)
+        return {"time": np.array([0.0, stop])}
+
+    bench = fake_bench(transient)
+    hold = stimulus(("hold_fall", 0, 1, 0))
+    flop.Bench.run(bench, hold, 0.1e-9, 1e-9)
+    clock_end = seen["tcap"] + 0.5 * hold["rc"]
+    assert seen["stop"] == pytest.approx(clock_end + 1e-9)
+    flop.Bench.run(bench, hold, -0.3e-9 - hold["rd"] / 2, 1e-9)
+    data_end = seen["tcap"] + 0.3e-9 + hold["rd"]
+    assert seen["stop"] == pytest.approx(data_end + 1e-9)
+    with pytest.raises(flop.SearchError, match="outside the window"):
+        flop.Bench.run(bench, hold, -0.31e-9 - hold["rd"] / 2, 1e-9)
+
+
+def test_far_delay_and_the_delay_table_share_one_transient():
+    calls = []
+
+    def transient(parameters, step, stop, largest, vectors):
+        calls.append((tuple(sorted(parameters.items())), stop))
+        tcap = parameters["tcap"]
+        time = np.linspace(0, stop, 20001)
+        clock = np.interp(time, [0, tcap - 10e-12, tcap + 10e-12, stop], [0, 0, VDD, VDD])
+        q = np.interp(time, [0, tcap + 150e-12, tcap + 250e-12, stop], [0, 0, VDD, VDD])
+        if parameters["da"] == 1.0:
+            q = VDD - q
+        return {"time": time, "v(clk)": clock, "v(q)": q}
+
+    bench = fake_bench(transient)
+    bench.stimulus = lambda *args, **kwargs: flop.Bench.stimulus(bench, *args, **kwargs)
+    bench.run = lambda *args: flop.Bench.run(bench, *args)
+    tcq = flop.far_delay(bench, 0.5, "rise", flop.Budget(10))
+    assert tcq == pytest.approx(200e-12, abs=0.05e-12)
+    flop.delay_point(bench, 0.5, 0.0005)
+    assert calls[2] == calls[0]

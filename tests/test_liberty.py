@@ -1,6 +1,5 @@
 import copy
 import json
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -34,7 +33,8 @@ def measured():
              "index_1": [0.01, 0.1], "index_2": [0.0005, 0.005]}
     for n, name in enumerate(("cell_rise", "cell_fall", "rise_transition", "fall_transition")):
         delay[name] = [[0.1 * (n + 1), 0.2 * (n + 1)], [0.3 * (n + 1), 0.4 * (n + 1)]]
-    return {"constraints": [{"pin": "D", "related_pin": "CLK", "index_1": index, "index_2": index, "curves": curves}],
+    grids = {q_edge: {"index_1": index, "index_2": index} for q_edge in ("rise", "fall")}
+    return {"constraints": [{"pin": "D", "related_pin": "CLK", "grids": grids, "curves": curves}],
             "delays": [delay],
             "capacitance": {"CLK": {"rise": 0.0013, "fall": 0.0012}, "D": {"rise": 0.0011, "fall": 0.0010}},
             "failed": []}
@@ -43,10 +43,10 @@ def measured():
 def test_each_case_lands_in_its_table():
     tables, reasons = constraint_tables(measured()["constraints"][0])
     assert not reasons
-    assert tables["setup_rising"]["rise_constraint"][1][0] == pytest.approx(0.110)
-    assert tables["setup_rising"]["fall_constraint"][0][1] == pytest.approx(0.301)
-    assert tables["hold_rising"]["rise_constraint"][1][1] == pytest.approx(-0.411)
-    assert tables["hold_rising"]["fall_constraint"][0][0] == pytest.approx(-0.200)
+    assert tables["setup_rising"]["rise_constraint"]["values"][1][0] == pytest.approx(0.110)
+    assert tables["setup_rising"]["fall_constraint"]["values"][0][1] == pytest.approx(0.301)
+    assert tables["hold_rising"]["rise_constraint"]["values"][1][1] == pytest.approx(-0.411)
+    assert tables["hold_rising"]["fall_constraint"]["values"][0][0] == pytest.approx(-0.200)
 
 
 def test_failed_curve_leaves_its_two_tables_out():
@@ -57,7 +57,7 @@ def test_failed_curve_leaves_its_two_tables_out():
     assert set(reasons) == {("setup_rising", "fall_constraint"), ("hold_rising", "rise_constraint")}
     assert "no bracket" in reasons[("setup_rising", "fall_constraint")][0]
     assert "fall_constraint" not in tables["setup_rising"] and "rise_constraint" not in tables["hold_rising"]
-    assert tables["setup_rising"]["rise_constraint"][0][1] == pytest.approx(0.101)
+    assert tables["setup_rising"]["rise_constraint"]["values"][0][1] == pytest.approx(0.101)
 
 
 def test_missing_grid_point_is_never_written():
@@ -116,10 +116,45 @@ def test_library_reads_back(tmp_path):
     assert values[1][0] == pytest.approx(0.310)
 
 
-@pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA is not installed")
+def two_grids():
+    """Q rise on a 3 x 2 grid, Q fall on the 2 x 2 grid of measured()."""
+    data = measured()
+    constraint = data["constraints"][0]
+    constraint["grids"]["rise"] = {"index_1": [0.01, 0.255, 0.5], "index_2": [0.01, 0.5]}
+    constraint["curves"] = [c for c in constraint["curves"] if c["q_edge"] == "fall"]
+    for i, clock in enumerate(constraint["grids"]["rise"]["index_1"]):
+        for j, data_slew in enumerate(constraint["grids"]["rise"]["index_2"]):
+            constraint["curves"].append(curve(clock, data_slew, "rise", (500 + 10 * i + j) * 1e-12, -(600 + 10 * i + j) * 1e-12))
+    return data
+
+
+def test_each_q_edge_keeps_its_own_grid():
+    tables, reasons = constraint_tables(two_grids()["constraints"][0])
+    assert not reasons
+    rise, fall = tables["setup_rising"]["rise_constraint"], tables["setup_rising"]["fall_constraint"]
+    assert rise["index_1"] == [0.01, 0.255, 0.5] and fall["index_1"] == [0.01, 0.5]
+    assert tables["hold_rising"]["fall_constraint"]["index_1"] == rise["index_1"]
+    assert rise["values"][2][1] == pytest.approx(0.521)
+    assert tables["hold_rising"]["rise_constraint"]["values"][1][0] == pytest.approx(-0.410)
+    library = parse_liberty(liberty.library(KIT, [liberty.fragment(KIT, CELL, two_grids())], ["test library"]))
+    pin = library.get_group("cell", CELL).get_group("pin", "D")
+    setup = [t for t in pin.get_groups("timing") if t["timing_type"] == "setup_rising"][0]
+    assert list(setup.get_group("rise_constraint").get_array("index_1")[0]) == [0.01, 0.255, 0.5]
+    assert list(setup.get_group("fall_constraint").get_array("index_1")[0]) == [0.01, 0.5]
+
+
+def test_table_left_out_by_the_measure_stage():
+    data = measured()
+    data["constraints"][0]["left_out"] = {"setup_rising rise_constraint": ["still missed after round 3"]}
+    tables, reasons = constraint_tables(data["constraints"][0])
+    assert "rise_constraint" not in tables["setup_rising"] and "fall_constraint" in tables["setup_rising"]
+    assert reasons[("setup_rising", "rise_constraint")] == ["still missed after round 3"]
+    assert "rise_constraint" in tables["hold_rising"]
+
+
 def test_opensta_reads_without_warning(tmp_path):
     path = tmp_path / "test.lib"
-    path.write_text(liberty.library(KIT, [liberty.fragment(KIT, CELL, measured())], ["test library"]))
+    path.write_text(liberty.library(KIT, [liberty.fragment(KIT, CELL, two_grids())], ["test library"]))
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {path}\nputs [get_name [get_lib_cells */{CELL}]]\nexit\n")
     run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True, timeout=60)

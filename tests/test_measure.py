@@ -17,7 +17,7 @@ class FakePool:
 
     def map(self, function, arguments):
         results = []
-        for slew, load, _ in arguments:
+        for slew, load in arguments:
             self.calls += 1
             value = self.formula(slew, load)
             results.append({"slew": slew, "load": load, "cell_rise": value, "cell_fall": value * 0.9,
@@ -27,7 +27,7 @@ class FakePool:
 
 def test_plane_needs_no_points():
     pool = FakePool(lambda s, c: 0.1 + 0.2 * s + 3 * c + 4 * s * c)
-    tables, failed = measure.delay_tables(pool, SLEWS, LOADS, 0.01, rounds=2)
+    tables, failed = measure.delay_tables(pool, SLEWS, LOADS, rounds=2)
     assert not failed
     assert tables["index_1"] == SLEWS and tables["index_2"] == LOADS
     assert tables["cell_rise"][2][1] == pytest.approx(0.1 + 0.2 + 0.03 + 0.04)
@@ -35,7 +35,7 @@ def test_plane_needs_no_points():
 
 def test_curved_table_gains_points():
     pool = FakePool(lambda s, c: 0.1 + 0.5 * math.sqrt(s) + 3 * c)
-    tables, failed = measure.delay_tables(pool, SLEWS, LOADS, 0.01, rounds=2)
+    tables, failed = measure.delay_tables(pool, SLEWS, LOADS, rounds=2)
     assert not failed
     assert len(tables["index_1"]) > len(SLEWS)
     assert set(SLEWS) <= set(tables["index_1"])
@@ -51,9 +51,9 @@ def test_centre_just_inside_and_past_the_margin():
             return base * (1 + size) if (s, c) == centre else base
         return formula
 
-    tables, _ = measure.delay_tables(FakePool(bump(0.039)), SLEWS, LOADS, 0.01, rounds=1)
+    tables, _ = measure.delay_tables(FakePool(bump(0.039)), SLEWS, LOADS, rounds=1)
     assert tables["index_1"] == SLEWS
-    tables, _ = measure.delay_tables(FakePool(bump(0.045)), SLEWS, LOADS, 0.01, rounds=1)
+    tables, _ = measure.delay_tables(FakePool(bump(0.045)), SLEWS, LOADS, rounds=1)
     assert 0.55 in tables["index_1"] and 0.055 in tables["index_2"]
 
 
@@ -64,5 +64,5 @@ def test_failed_point_gives_no_table():
             results[3] = {"slew": results[3]["slew"], "load": results[3]["load"], "failed": "no transition"}
             return results
 
-    tables, failed = measure.delay_tables(Failing(lambda s, c: 0.2), SLEWS, LOADS, 0.01, rounds=2)
+    tables, failed = measure.delay_tables(Failing(lambda s, c: 0.2), SLEWS, LOADS, rounds=2)
     assert failed and "cell_rise" not in tables

@@ -1,0 +1,66 @@
+from pathlib import Path
+
+from .flop import CASES, TABLES
+from .kit import KitError, _index, _parse, _plain
+
+# Q edge of the job that measures each constraint table
+Q_EDGES = {TABLES[case[0]]: q_edge for q_edge, pair in CASES.items() for case in pair.values()}
+
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+class CommittedError(RuntimeError):
+    pass
+
+
+def _text(value):
+    return str(_plain(value)).strip('"')
+
+
+def grids(path, cell):
+    """The grids of a committed fragment: per constrained pin and Q edge the index of its setup
+    and hold tables, and per output pin the index of its delay tables. The sample measures on
+    these, because refining a grid is the full scope's decision."""
+    path = Path(path)
+    if not path.is_file():
+        raise CommittedError(f"{path}: no committed fragment of {cell}; the sample measures on its grids, "
+                             "so 'slipwindow run --scope full' must write it first")
+    try:
+        root = _parse(path.read_text(encoding="utf-8"), path)
+    except (OSError, UnicodeDecodeError, KitError) as error:
+        raise CommittedError(f"{path}: the committed fragment cannot be read ({error})") from error
+    if root.group_name != "cell" or not root.args or _text(root.args[0]) != cell:
+        raise CommittedError(f"{path}: the committed fragment is not the cell group of {cell}")
+
+    constraints, delays = {}, {}
+    try:
+        for pin in root.get_groups("pin"):
+            name = _text(pin.args[0])
+            for timing in pin.get_groups("timing"):
+                kind = _text(timing["timing_type"]) if timing["timing_type"] is not None else ""
+                where = f"{path} pin {name} {kind}"
+                for table_name in ("rise_constraint", "fall_constraint"):
+                    for table in timing.get_groups(table_name):
+                        if (kind, table_name) not in Q_EDGES:
+                            raise CommittedError(f"{where}: {table_name} is not a table the project writes")
+                        index = (_index(table, "index_1", where), _index(table, "index_2", where))
+                        edges = constraints.setdefault(name, {})
+                        q_edge = Q_EDGES[(kind, table_name)]
+                        if edges.setdefault(q_edge, index) != index:
+                            raise CommittedError(f"{where}: the setup and hold tables of Q {q_edge} have different grids")
+                for table_name in DELAY_TABLES:
+                    for table in timing.get_groups(table_name):
+                        index = (_index(table, "index_1", where), _index(table, "index_2", where))
+                        if delays.setdefault(name, index) != index:
+                            raise CommittedError(f"{where}: the delay tables have different grids")
+    except KitError as error:
+        raise CommittedError(f"{path}: {error}") from error
+    for name, edges in constraints.items():
+        for q_edge in CASES:
+            if q_edge not in edges:
+                raise CommittedError(f"{path}: pin {name} has no table of Q {q_edge}, so its grid is unknown")
+    if not constraints:
+        raise CommittedError(f"{path}: the committed fragment holds no setup or hold table")
+    if not delays:
+        raise CommittedError(f"{path}: the committed fragment holds no delay table")
+    return {"constraints": constraints, "delays": delays}

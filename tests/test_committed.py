@@ -1,0 +1,102 @@
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from slipwindow import cli, committed
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+CELL = "sky130_fd_sc_hd__dfxtp_1"
+
+
+def table(name, index_1, index_2):
+    rows = ", ".join('"' + ", ".join("0.1" for _ in index_2) + '"' for _ in index_1)
+    return (f'{name} ("t") {{ index_1 ("{", ".join(map(str, index_1))}"); '
+            f'index_2 ("{", ".join(map(str, index_2))}"); values ({rows}); }}')
+
+
+def fragment(rise=([0.01, 0.255, 0.5], [0.01, 0.5]), fall=([0.01, 0.5], [0.01, 0.5]), hold_fall=None, drop=()):
+    hold_fall = hold_fall or rise
+    tables = {"setup_rising": [table("rise_constraint", *rise), table("fall_constraint", *fall)],
+              "hold_rising": [table("rise_constraint", *fall), table("fall_constraint", *hold_fall)]}
+    timing = []
+    for kind, bodies in tables.items():
+        kept = [body for body in bodies if (kind, body.split()[0]) not in drop]
+        if kept:
+            timing.append(f'timing () {{ related_pin : "CLK"; timing_type : "{kind}"; {" ".join(kept)} }}')
+    delay = ('timing () { related_pin : "CLK"; timing_type : "rising_edge"; '
+             + " ".join(table(name, [0.01, 0.1], [0.0005, 0.005])
+                        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")) + " }")
+    return (f'cell ("{CELL}") {{ area : 20; pin ("D") {{ direction : "input"; {" ".join(timing)} }} '
+            f'pin ("Q") {{ direction : "output"; {delay} }} }}\n')
+
+
+def write(tmp_path, text):
+    path = tmp_path / f"{CELL}.lib"
+    path.write_text(text)
+    return path
+
+
+def test_grids_of_each_q_edge(tmp_path):
+    grids = committed.grids(write(tmp_path, fragment()), CELL)
+    assert grids["constraints"]["D"]["rise"] == ([0.01, 0.255, 0.5], [0.01, 0.5])
+    assert grids["constraints"]["D"]["fall"] == ([0.01, 0.5], [0.01, 0.5])
+    assert grids["delays"]["Q"] == ([0.01, 0.1], [0.0005, 0.005])
+
+
+def test_a_left_out_table_takes_its_partners_grid(tmp_path):
+    grids = committed.grids(write(tmp_path, fragment(drop=[("hold_rising", "fall_constraint")])), CELL)
+    assert grids["constraints"]["D"]["rise"] == ([0.01, 0.255, 0.5], [0.01, 0.5])
+
+
+def test_both_tables_of_a_q_edge_left_out_fails(tmp_path):
+    path = write(tmp_path, fragment(drop=[("hold_rising", "fall_constraint"), ("setup_rising", "rise_constraint")]))
+    with pytest.raises(committed.CommittedError, match="no table of Q rise"):
+        committed.grids(path, CELL)
+
+
+def test_setup_and_hold_of_one_q_edge_on_other_grids_fails(tmp_path):
+    with pytest.raises(committed.CommittedError, match="different grids"):
+        committed.grids(write(tmp_path, fragment(hold_fall=([0.01, 0.5], [0.01, 0.5]))), CELL)
+
+
+def test_missing_fragment_fails(tmp_path):
+    with pytest.raises(committed.CommittedError, match="no committed fragment"):
+        committed.grids(tmp_path / f"{CELL}.lib", CELL)
+
+
+@pytest.mark.parametrize("text", ["", "cell (\"x\") {", fragment().replace('index_2 ("0.01, 0.5")', 'index_2 ("a, b")', 1),
+                                  fragment().replace(CELL, "sky130_fd_sc_hd__dfrtp_4")])
+def test_garbled_fragment_fails(tmp_path, text):
+    with pytest.raises(committed.CommittedError):
+        committed.grids(write(tmp_path, text), CELL)
+
+
+def test_committed_fragment_of_the_project_reads():
+    grids = committed.grids(ROOT / "libs" / "hd" / "tt_025C_1v80" / f"{CELL}.lib", CELL)
+    assert set(grids["constraints"]["D"]) == {"rise", "fall"}
+
+
+def test_sample_without_a_committed_fragment_fails_clearly(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    kit = tmp_path / "build" / "kit" / "hd"
+    kit.mkdir(parents=True)
+    shutil.copy(CASES / "liberty" / "kit.json", kit / "tt_025C_1v80.json")
+    assert cli.main(["run", "--stages", "measure"]) == 2
+    error = capsys.readouterr().err
+    assert "no committed fragment" in error and "--scope full" in error
+
+
+def test_sample_with_a_garbled_committed_fragment_fails_clearly(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    kit = tmp_path / "build" / "kit" / "hd"
+    kit.mkdir(parents=True)
+    shutil.copy(CASES / "liberty" / "kit.json", kit / "tt_025C_1v80.json")
+    libs = tmp_path / "libs" / "hd" / "tt_025C_1v80"
+    libs.mkdir(parents=True)
+    (libs / f"{CELL}.lib").write_text('cell ("' + CELL + '") { pin ("D") { timing () {')
+    assert cli.main(["run", "--stages", "measure"]) == 2
+    assert "cannot be read" in capsys.readouterr().err
+    assert json.loads((kit / "tt_025C_1v80.json").read_text())["kit"] == "hd"
