@@ -179,66 +179,45 @@ def far_delay(bench, curve, far):
     return further
 
 
-def tail_probes(curve, edge, ceiling, start, settled):
-    """Samples past the pass-fail edge at doubling distances, until one is settled: it meets every
-    delay target and, on a setup curve, the curve has become flatter than slope -1 before it.
-    The last sample bounds every search that follows."""
-    offset = max(2, start)
-    previous = None
-    while edge + offset < ceiling:
-        k = edge + offset
-        delay = curve.delay(k)
-        if delay is not None:
-            if settled(k, delay, previous):
-                return k
-            previous = (k, delay)
-        offset *= 2
-    return ceiling
-
-
-def curve_criteria(curve, edge, ceiling, targets, slope, floor, start):
+def curve_criteria(curve, edge, ceiling, targets, slope, floor, seed):
     """Least lattice points past the pass-fail edge where the delay meets each target, and the
-    slope -1 point where asked. A figure whose condition does not hold even at the last sample
-    is missed, with the reason, and gets no value."""
-    goal = min(targets.values()) if targets else math.inf
-
-    def settled(k, delay, previous):
-        if delay > goal:
-            return False
-        if not slope:
-            return True
-        return previous is not None and previous[1] - delay <= (k - previous[0]) * PITCH
-
-    top = tail_probes(curve, edge, ceiling, start, settled)
-    found, missed = {}, {}
-
-    def within(target):
-        return lambda k: curve.captured(k) and curve.delay(k) <= target
-
+    slope -1 point where asked. seed holds a neighbour's offset of each figure from its edge, used
+    only to place the first sample. A figure whose condition does not hold even at the ceiling is
+    missed, with the reason, and gets no value."""
     conditions = {}
     if slope:
         def steep(k):
             return curve.captured(k) and curve.captured(k + 1) and curve.delay(k) - curve.delay(k + 1) <= PITCH
 
-        conditions["weste_harris"] = (steep, lambda lo, hi: search.slope_estimate(curve.known(), floor))
+        conditions["weste_harris"] = (steep, lambda lo, hi: search.slope_estimate(curve.known()))
     for name, target in targets.items():
-        estimate = (lambda t: lambda lo, hi: search.exponential_estimate(curve.known(), t, floor))(target)
-        conditions[name] = (within(target), estimate)
+        def within(k, target=target):
+            return curve.captured(k) and curve.delay(k) <= target
+
+        def estimate(lo, hi, target=target):
+            return search.exponential_estimate(curve.known(), target, floor)
+
+        conditions[name] = (within, estimate)
+
+    found, missed = {}, {}
     for name, (condition, estimate) in conditions.items():
-        if not condition(top):
-            delay = curve.delay(top)
-            missed[name] = (f"not met up to {top * PITCH * 1e12:.1f} ps, where tCQ is "
+        # bracket from the samples already taken
+        known = [k for k in sorted(curve.samples) if k >= edge - 1 and (name in targets or k + 1 in curve.samples)]
+        met = [k for k in known if condition(k)]
+        hi = met[0] if met else ceiling
+        lo = max(k for k in known if k < hi and not condition(k))
+        first = edge + to_lattice(seed[name]) if name in seed and not met else None
+        # a target under the settled delay is met at the ceiling or nowhere
+        if name in targets and targets[name] <= floor:
+            first = ceiling
+        figure = least_true(condition, lo, hi, estimate=estimate, first=first, held=bool(met))
+        if figure is None:
+            delay = curve.delay(ceiling)
+            missed[name] = (f"not met up to {ceiling * PITCH * 1e12:.1f} ps, where tCQ is "
                             f"{delay * 1e12:.2f} ps" if delay is not None else "not met in the window")
-            continue
-        found[name] = least_true(condition, edge - 1, top, estimate=estimate, first=_first(estimate, edge, top))
+        else:
+            found[name] = figure
     return found, missed
-
-
-def _first(estimate, lo, hi):
-    proposal = estimate(lo, hi)
-    if proposal is None or not np.isfinite(proposal):
-        return None
-    return int(round(proposal))
 
 
 def setup_hold_job(bench, clock_slew, data_slew, q_edge, seed, limit):
@@ -267,25 +246,25 @@ def setup_hold_job(bench, clock_slew, data_slew, q_edge, seed, limit):
     far = inside(setup_stimulus["lead"])
     near_far = far - to_lattice(FAR_MOVE)
     tcq_far = far_delay(bench, setup, far)
-    width = 8 if seed else 32
-    lo, hi = bracket(setup.captured, to_lattice(seed.get("setup_edge", 0.0)),
+    width = to_lattice(seed.get("spread", LOOSE_SEED))
+    lo, hi = bracket(setup.captured, to_lattice(seed.get("setup_pass_fail", 0.0)),
                      -inside(setup_stimulus["lag"]), near_far, width=width)
     setup_edge = least_true(setup.captured, lo, hi)
     pushout_target = PUSHOUT * tcq_far
     found, missed = curve_criteria(setup, setup_edge, near_far, {"pushout": pushout_target}, True, tcq_far,
-                                   to_lattice(seed.get("setup_offset", 0.0) / 2))
+                                   offsets(seed, "setup"))
     tpcq = setup.delay(found["weste_harris"]) if "weste_harris" in found else None
 
     # hold partner
     hold_far = inside(hold_stimulus["lag"])
-    guess = seed.get("hold_edge", -setup_edge * PITCH)
+    guess = seed.get("hold_pass_fail", -setup_edge * PITCH)
     lo, hi = bracket(hold.captured, to_lattice(guess), -inside(hold_stimulus["lead"]), hold_far, width=width)
     hold_edge = least_true(hold.captured, lo, hi)
     targets = {"pushout": pushout_target}
     if tpcq is not None:
         targets["weste_harris"] = tpcq
     held, hold_missed = curve_criteria(hold, hold_edge, hold_far, targets, False, tcq_far,
-                                       to_lattice(seed.get("hold_offset", 0.0) / 2))
+                                       offsets(seed, "hold"))
     if tpcq is None:
         hold_missed["weste_harris"] = "the setup curve has no tpcq"
 
@@ -310,12 +289,23 @@ def setup_hold_job(bench, clock_slew, data_slew, q_edge, seed, limit):
     }
 
 
+# how far a seeded pass-fail edge is expected to lie from the figure: the first brackets of the
+# edge searches are this wide
+CLOSE_SEED = 2e-12
+LOOSE_SEED = 16e-12
+
 SEED_FIGURES = {
-    "setup_edge": lambda r: r["setup"]["pass_fail"],
-    "hold_edge": lambda r: r["hold"]["pass_fail"],
-    "setup_offset": lambda r: (r["setup"]["weste_harris"] or r["setup"]["pushout"] or r["setup"]["pass_fail"]) - r["setup"]["pass_fail"],
-    "hold_offset": lambda r: max(v for v in (r["hold"]["weste_harris"], r["hold"]["pushout"], r["hold"]["pass_fail"]) if v is not None) - r["hold"]["pass_fail"],
+    f"{side}_{name}": (lambda side, name: lambda r: r[side][name])(side, name)
+    for side in ("setup", "hold") for name in ("pass_fail", "weste_harris", "pushout")
 }
+
+
+def offsets(seed, side):
+    """A seed's figures of one curve as offsets from its pass-fail edge."""
+    edge = seed.get(f"{side}_pass_fail")
+    if edge is None:
+        return {}
+    return {name: seed[f"{side}_{name}"] - edge for name in ("weste_harris", "pushout") if f"{side}_{name}" in seed}
 
 
 def seed_from(neighbours, data_ramp):
@@ -326,14 +316,17 @@ def seed_from(neighbours, data_ramp):
     left, left2 = neighbours.get("left"), neighbours.get("left2")
     up, diagonal = neighbours.get("up"), neighbours.get("diagonal")
     seed = {}
+    if left or up:
+        seed["spread"] = CLOSE_SEED if left and up and diagonal else LOOSE_SEED
     for name, figure in SEED_FIGURES.items():
-        if left and up and diagonal:
-            seed[name] = figure(left[1]) + figure(up[1]) - figure(diagonal[1])
-        elif left and left2 and left[0] != left2[0]:
-            slope = (figure(left[1]) - figure(left2[1])) / (left[0] - left2[0])
-            seed[name] = figure(left[1]) + slope * (data_ramp - left[0])
-        elif left or up:
-            seed[name] = figure((left or up)[1])
+        value = (lambda neighbour: figure(neighbour[1]) if neighbour else None)
+        if all(value(n) is not None for n in (left, up, diagonal)):
+            seed[name] = value(left) + value(up) - value(diagonal)
+        elif value(left) is not None and value(left2) is not None and left[0] != left2[0]:
+            slope = (value(left) - value(left2)) / (left[0] - left2[0])
+            seed[name] = value(left) + slope * (data_ramp - left[0])
+        elif value(left) is not None or value(up) is not None:
+            seed[name] = value(left) if value(left) is not None else value(up)
     return seed
 
 

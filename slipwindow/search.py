@@ -77,45 +77,52 @@ def bracket(predicate, guess, floor, ceiling, width=16, limit=12):
     raise SearchError(f"no change of outcome between {floor * PITCH:.4e} s and {ceiling * PITCH:.4e} s")
 
 
-def least_true(predicate, lo, hi, estimate=None, first=None, limit=40):
-    """Least lattice point in (lo, hi] where a monotonic predicate holds.
+def least_true(predicate, lo, hi, estimate=None, first=None, held=True, limit=40):
+    """Least lattice point in (lo, hi] where a monotonic predicate holds, or None where it does not
+    hold at hi either.
 
-    predicate(lo) is false and predicate(hi) true. estimate(lo, hi) may propose a point, which is
-    tried together with its neighbour, so a good estimate closes the bracket in two steps. An
-    estimate that fails to halve the bracket is followed by a bisection step."""
-    steps = 0
-    guided = estimate is not None
+    predicate(lo) is false. With held false, predicate(hi) is not yet known and is evaluated only
+    when the search needs it. Each step tries the point nearest estimate(lo, hi) (first, at the
+    first step), or else the centre of the bracket, or without a known upper end the point past lo
+    at a doubling distance. After CREEP steps running that moved the same end by at most two
+    points, the next point is placed 4, 8, 16 ... points from that end, and a bracket that four
+    steps did not halve is bisected."""
+    last, creep, reach = None, 0, 1
+    widths = []
     while hi - lo > 1:
-        steps += 1
-        if steps > limit:
+        if len(widths) >= limit:
             raise SearchError(f"bracket still {(hi - lo) * PITCH:.3e} s wide after {limit} steps")
-        width = hi - lo
-        point = None
-        if first is not None and steps == 1 and lo < first < hi:
-            point = first
-        elif guided:
+        widths.append(hi - lo if held else math.inf)
+        middle = (lo + hi) // 2
+        proposal = first if len(widths) == 1 else None
+        if proposal is None and estimate is not None:
             proposal = estimate(lo, hi)
-            if proposal is not None and math.isfinite(proposal):
-                point = min(max(int(round(proposal)), lo + 1), hi - 1)
-        if point is None:
-            point = (lo + hi) // 2
-            guided = False
+        if proposal is None or math.isnan(proposal):
+            proposal = middle if held else lo + reach
+        point = int(round(min(max(proposal, lo + 1), hi - 1 if held else hi)))
+        end = {"hi": hi, "lo": lo}.get(last)
+        near = end is not None and abs(point - end) <= 2
+        if len(widths) > 4 and widths[-1] > widths[-5] / 2:
+            point = middle
+        elif near and creep >= CREEP:
+            distance = 2 ** (creep - CREEP + 2)
+            point = max(hi - distance, middle) if last == "hi" else min(lo + distance, middle if held else hi)
         if predicate(point):
-            hi = point
-            if guided and hi - lo > 1:
-                if predicate(hi - 1):
-                    hi -= 1
-                else:
-                    lo = hi - 1
+            side, hi, held = "hi", point, True
+        elif point == hi:
+            return None
         else:
-            lo = point
-            if guided and hi - lo > 1:
-                if predicate(lo + 1):
-                    hi = lo + 1
-                else:
-                    lo += 1
-        guided = estimate is not None and hi - lo <= width / 2
+            side, lo = "lo", point
+            reach *= 2
+        creep = creep + 1 if side == last and near else 0
+        last = side
+    if not held and not predicate(hi):
+        return None
     return hi
+
+
+# steps next to the same end of a bracket before an estimate is overruled
+CREEP = 3
 
 
 # excess delays below this are too close to the settled delay to say anything about its decay
@@ -127,40 +134,78 @@ def _tail(points, floor):
 
 
 def exponential_estimate(points, target, floor):
-    """Lattice position where the delay falls to target, taking the excess over floor as
-    exponential in x, from the two samples nearest the target (straddling it where possible)."""
-    tail = _tail(points, floor)
-    excess = target - floor
-    if len(tail) < 2 or excess <= 0:
+    """Lattice position where the delay falls to target. The log of the excess over floor is
+    interpolated between the two samples that straddle the target, bent through the next sample
+    beside them where that keeps the result between the two, or else extrapolated from the two
+    samples nearest the target."""
+    tail = [(k, math.log(excess)) for k, excess in _tail(points, floor)]
+    if len(tail) < 2 or target - floor <= 0:
         return None
-    above = [p for p in tail if p[1] > excess]
-    below = [p for p in tail if p[1] <= excess]
+    level = math.log(target - floor)
+    above = [p for p in tail if p[1] > level]
+    below = [p for p in tail if p[1] <= level]
     if above and below:
         pair = [max(above), min(below)]
     elif above:
         pair = sorted(above)[-2:]
     else:
         pair = sorted(below)[:2]
-    (k1, d1), (k2, d2) = pair
-    if k1 == k2 or d1 == d2:
-        return None
-    rate = (math.log(d1) - math.log(d2)) / (k2 - k1)
+    (k1, y1), (k2, y2) = pair
+    if y1 <= y2:
+        # a tail that has stopped falling above the target meets it, if at all, at the far end
+        return math.inf if not below else None
+    position = k1 + (k2 - k1) * (y1 - level) / (y1 - y2)
+    beside = sorted(above)[-2:-1] + sorted(below)[1:2]
+    if above and below and beside:
+        third = min(beside, key=lambda p: min(abs(p[0] - k1), abs(p[0] - k2)))
+        nodes = [(k1, y1), (k2, y2), third]
+        if len({y for _, y in nodes}) == 3:
+            bent = sum(k * math.prod((level - y_other) / (y - y_other) for _, y_other in nodes if y_other != y)
+                       for k, y in nodes)
+            if k1 < bent < k2:
+                return bent
+    return position
+
+
+# a difference over more lattice steps than this says little about the local slope
+SPAN = 40
+
+
+def slope_estimate(points):
+    """Lattice position where the forward difference of the delay over one step falls to one pitch.
+
+    The difference of each two neighbouring samples, per step, stands for the forward difference
+    at their centre, scaled as on an exponential. Its log is interpolated linearly between the two
+    positions nearest to where it crosses one pitch, or extrapolated from the two nearest where none
+    does."""
+    drops = []
+    for (k1, d1), (k2, d2) in zip(points, points[1:]):
+        if k2 - k1 <= SPAN:
+            drops.append(((k1 + k2) / 2 - 0.5, (d1 - d2) / (k2 - k1), k2 - k1))
+    steep = [drop for drop in drops if drop[1] > PITCH]
+    flat = [drop for drop in drops if drop[1] <= PITCH]
+    if steep and flat:
+        return _crossing(steep[-1], flat[0]) if flat[0][0] > steep[-1][0] else None
+    if len(steep) >= 2:
+        return _crossing(*steep[-2:])
+    if len(flat) >= 2:
+        return _crossing(*flat[:2])
+    return None
+
+
+def _crossing(first, second):
+    (k1, d1, h1), (k2, d2, h2) = first, second
+    if d2 <= 0:
+        return k1 + (k2 - k1) * (d1 - PITCH) / (d1 - d2) if d1 > PITCH else None
+    rate = math.log(d1 / d2) / (k2 - k1)
+    for _ in range(20):
+        if rate <= 0 or rate * max(h1, h2) > 50:
+            return None
+        # on an exponential the difference over h steps exceeds the one-step difference at the
+        # same centre by sinh(rate h / 2) / (h sinh(rate / 2))
+        c1 = d1 * h1 * math.sinh(rate / 2) / math.sinh(rate * h1 / 2)
+        c2 = d2 * h2 * math.sinh(rate / 2) / math.sinh(rate * h2 / 2)
+        rate = math.log(c1 / c2) / (k2 - k1)
     if rate <= 0:
         return None
-    return k1 + (math.log(d1) - math.log(excess)) / rate
-
-
-def slope_estimate(points, floor):
-    """Lattice position where the delay's slope against x is -1: under the same exponential model
-    that is where the excess delay equals its decay length."""
-    tail = sorted(_tail(points, floor))
-    best = None
-    for (k1, d1), (k2, d2) in zip(tail, tail[1:]):
-        if d1 <= d2:
-            continue
-        length = (k2 - k1) * PITCH / math.log(d1 / d2)
-        position = k1 + length * math.log(d1 / length) / PITCH
-        miss = abs(math.log(math.sqrt(d1 * d2) / length))
-        if best is None or miss < best[0]:
-            best = (miss, position)
-    return None if best is None else best[1]
+    return k1 + math.log(c1 / PITCH) / rate

@@ -133,21 +133,143 @@ def test_cases_pair_each_hold_with_the_setup_of_its_q_edge():
 
 
 def test_seed_extrapolates_along_the_ramp():
-    first = {"setup": {"pass_fail": 30e-12, "weste_harris": 38e-12},
+    first = {"setup": {"pass_fail": 30e-12, "weste_harris": 38e-12, "pushout": 36e-12},
              "hold": {"pass_fail": -50e-12, "weste_harris": -33e-12, "pushout": -37e-12}}
-    second = {"setup": {"pass_fail": 110e-12, "weste_harris": 122e-12},
+    second = {"setup": {"pass_fail": 110e-12, "weste_harris": 122e-12, "pushout": 119e-12},
               "hold": {"pass_fail": -250e-12, "weste_harris": -222e-12, "pushout": -227e-12}}
     seed = flop.seed_from({"left": (0.833e-9, second), "left2": (0.0167e-9, first)}, 2.5e-9)
     slope = (110e-12 - 30e-12) / (0.833e-9 - 0.0167e-9)
-    assert seed["setup_edge"] == pytest.approx(110e-12 + slope * (2.5e-9 - 0.833e-9), abs=1e-16)
+    assert seed["setup_pass_fail"] == pytest.approx(110e-12 + slope * (2.5e-9 - 0.833e-9), abs=1e-16)
     assert flop.seed_from({}, 1e-9) == {}
 
 
 def test_seed_from_three_neighbours():
     def result(edge):
-        return {"setup": {"pass_fail": edge, "weste_harris": edge + 10e-12},
+        return {"setup": {"pass_fail": edge, "weste_harris": edge + 10e-12, "pushout": edge + 8e-12},
                 "hold": {"pass_fail": -edge, "weste_harris": -edge + 5e-12, "pushout": -edge + 7e-12}}
     seed = flop.seed_from({"left": (1e-9, result(100e-12)), "up": (2e-9, result(60e-12)),
                            "diagonal": (1e-9, result(50e-12))}, 2e-9)
-    assert seed["setup_edge"] == pytest.approx(110e-12, abs=1e-16)
-    assert seed["hold_offset"] == pytest.approx(7e-12, abs=1e-16)
+    assert seed["setup_pass_fail"] == pytest.approx(110e-12, abs=1e-16)
+    assert flop.offsets(seed, "hold")["pushout"] == pytest.approx(7e-12, abs=1e-16)
+
+
+def figures(r):
+    return {"setup": {"pass_fail": r[0], "weste_harris": r[1], "pushout": r[2]},
+            "hold": {"pass_fail": r[3], "weste_harris": r[4], "pushout": r[5]}}
+
+
+def test_seed_spread_follows_its_neighbours():
+    near = (1e-9, figures([100e-12, 115e-12, 110e-12, -60e-12, -50e-12, -55e-12]))
+    three = flop.seed_from({"left": near, "up": near, "diagonal": near}, 1e-9)
+    assert three["spread"] == flop.CLOSE_SEED
+    assert flop.seed_from({"up": near}, 1e-9)["spread"] == flop.LOOSE_SEED
+    assert flop.offsets(three, "setup") == pytest.approx({"weste_harris": 15e-12, "pushout": 10e-12}, abs=1e-18)
+
+
+def test_seed_passes_over_a_figure_that_a_neighbour_missed():
+    missed = figures([100e-12, 115e-12, 110e-12, -60e-12, None, -55e-12])
+    full = figures([90e-12, 104e-12, 99e-12, -50e-12, -41e-12, -45e-12])
+    seed = flop.seed_from({"left": (1e-9, missed), "up": (1e-9, full), "diagonal": (1e-9, full)}, 1e-9)
+    assert seed["hold_weste_harris"] == pytest.approx(-41e-12, abs=1e-18)
+    assert seed["hold_pushout"] == pytest.approx(-55e-12, abs=1e-18)
+    seed = flop.seed_from({"left": (1e-9, missed), "up": (1e-9, missed), "diagonal": (1e-9, full)}, 1e-9)
+    assert "hold_weste_harris" not in seed
+    assert "weste_harris" not in flop.offsets(seed, "hold")
+
+
+FLOOR = 200e-12
+PITCH = flop.PITCH
+
+
+def setup_curve(x):
+    # fast rise near the edge, then an exponential tail
+    edge = 30.37e-12
+    if x <= edge:
+        return None, False
+    return FLOOR + 20e-24 / (x - edge) + 60e-12 * np.exp(-(x - edge) / 9e-12), True
+
+
+def hold_curve(settle):
+    def simulate(x):
+        edge = -41.13e-12
+        if x <= edge:
+            return None, False
+        return settle + 300e-24 / (x - edge), True
+    return simulate
+
+
+class FakeBench:
+    header = HEADER
+    vdd = VDD
+    window = flop.WINDOWS["tt"]
+    delay_load = 0.0017
+
+    def stimulus(self, clock_slew, data_slew, case, load):
+        return {"case": case[0], "lead": self.window["lead"] + 50e-12, "lag": self.window["lag"] + 50e-12}
+
+    def run(self, stimulus, tdc, settle, hold=True):
+        return stimulus["case"], tdc
+
+
+def fake_outcome(curve):
+    def outcome(bench, stimulus, wave, rising, hold):
+        case, tdc = wave
+        return setup_curve(tdc) if case.startswith("setup") else curve(-tdc)
+    return outcome
+
+
+def lattice_least(condition, start=-400):
+    k = start
+    while not condition(k):
+        k += 1
+    return k
+
+
+def truths(hold):
+    delay = lambda curve, k: curve(k * PITCH)[0] if curve(k * PITCH)[1] else None
+    setup_edge = lattice_least(lambda k: setup_curve(k * PITCH)[1])
+    weste_harris = lattice_least(lambda k: delay(setup_curve, k) is not None and delay(setup_curve, k + 1) is not None
+                                 and delay(setup_curve, k) - delay(setup_curve, k + 1) <= PITCH)
+    tcq_inf = setup_curve(flop.inside(FakeBench().stimulus(0, 0, ("setup",), 0)["lead"]) * PITCH)[0]
+    target = 1.1 * tcq_inf
+    tpcq = delay(setup_curve, weste_harris)
+    return {
+        "setup": (setup_edge, weste_harris, lattice_least(lambda k: (delay(setup_curve, k) or 1) <= target)),
+        "hold": (lattice_least(lambda k: hold(k * PITCH)[1]), lattice_least(lambda k: (delay(hold, k) or 1) <= tpcq),
+                 lattice_least(lambda k: (delay(hold, k) or 1) <= target)),
+    }
+
+
+@pytest.mark.parametrize("shift", [None, 0.0, -9e-12, 9e-12])
+def test_job_figures_are_the_least_lattice_points(monkeypatch, shift):
+    hold = hold_curve(FLOOR)
+    monkeypatch.setattr(flop, "outcome", fake_outcome(hold))
+    truth = truths(hold)
+    seed = {}
+    if shift is not None:
+        for side, values in truth.items():
+            for name, k in zip(("pass_fail", "weste_harris", "pushout"), values):
+                seed[f"{side}_{name}"] = k * PITCH + shift
+        seed["spread"] = flop.CLOSE_SEED
+    result = flop.setup_hold_job(FakeBench(), 0.5, 0.5, "rise", seed, 60)
+    for side in ("setup", "hold"):
+        found = tuple(round(result[side][name] / PITCH) for name in ("pass_fail", "weste_harris", "pushout"))
+        assert found == truth[side]
+    if shift == 0.0:
+        assert result["transients"] <= 19
+
+
+def test_hold_that_settles_above_tpcq_is_missed(monkeypatch):
+    monkeypatch.setattr(flop, "outcome", fake_outcome(hold_curve(FLOOR + 15e-12)))
+    result = flop.setup_hold_job(FakeBench(), 0.5, 0.5, "rise", {}, 60)
+    assert result["hold"]["weste_harris"] is None
+    assert "not met up to" in result["hold"]["missed"]["weste_harris"]
+    assert result["hold"]["pushout"] is not None
+
+
+def test_job_limit_just_past(monkeypatch):
+    monkeypatch.setattr(flop, "outcome", fake_outcome(hold_curve(FLOOR)))
+    used = flop.setup_hold_job(FakeBench(), 0.5, 0.5, "rise", {}, 60)["transients"]
+    assert flop.setup_hold_job(FakeBench(), 0.5, 0.5, "rise", {}, used)["transients"] == used
+    with pytest.raises(flop.SearchError, match=f"limit of {used - 1}"):
+        flop.setup_hold_job(FakeBench(), 0.5, 0.5, "rise", {}, used - 1)
