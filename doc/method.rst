@@ -98,13 +98,26 @@ the Weste-Harris setup. Each condition is monotonic along the curve, so the figu
 whichever bracket the search starts from, and every figure rests on two fresh transients 0.5 ps
 apart. No crossing is interpolated between samples.
 
-Brackets start from the figures of neighbouring slew pairs. The pass-fail edge is found by
-bisection. Past the edge, samples at doubling distances bound the other searches, which are then
-guided by an exponential model of tCQ's settling tail and fall back to bisection whenever a guess
-fails to halve the bracket. A job may spend at most 60 transients at tt; a job that runs out, a
-curve that never changes outcome inside its window, or any ngspice error makes the job fail, and
-nothing is written for it: the two tables that its curves feed are left out of the library and
-listed with the reason. A failed delay or capacitance point leaves the whole cell out.
+The figures of neighbouring slew pairs only place the first samples of each search. The pass-fail
+edge is bracketed around the neighbours' edge, 2 ps wide where three neighbours give the seed and
+16 ps wide otherwise, and the width doubles until the outcome changes. The edge is then found by
+bisection.
+
+The other figures are searched past the edge. Each search starts from the samples already taken, and
+from the neighbours' offset of its figure from their edge where those samples do not yet bracket the
+figure. Each further sample is placed where the known samples put the figure. For a bound on tCQ,
+the log of tCQ's excess over tCQ∞ is interpolated between the samples on either side of the bound
+and bent through a third sample beside them. For the Weste-Harris setup, the log of the difference
+of neighbouring samples per step is interpolated to where it passes one pitch, after each difference
+is scaled as on an exponential to the one-step difference at its centre. An estimate that keeps
+placing samples next to the same end of the bracket is overruled by steps of 4, 8, 16 and more
+lattice points, and a bracket that four samples do not halve is bisected. A bound under tCQ∞ is
+checked first at the far end of the window, where it is either met or missed.
+
+A job may spend at most 60 transients at tt; a job that runs out, a curve that never changes outcome
+inside its window, or any ngspice error makes the job fail, and nothing is written for it: the two
+tables that its curves feed are left out of the library and listed with the reason. A failed delay
+or capacitance point leaves the whole cell out.
 
 Each worker keeps one ngspice session through libngspice, with one thread and its own run folder,
 and changes the deck's parameters with ``alterparam`` and ``reset`` between transients. Jobs wait
