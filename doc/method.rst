@@ -101,18 +101,21 @@ apart. No crossing is interpolated between samples.
 The figures of neighbouring slew pairs only place the first samples of each search. The pass-fail
 edge is bracketed around the neighbours' edge, 2 ps wide where three neighbours give the seed and
 16 ps wide otherwise, and the width doubles until the outcome changes. The edge is then found by
-bisection.
+bisection, except that after each new captured sample the next sample is placed where the inverse of
+tCQ's excess over tCQ∞, taken as linear through the two captured samples nearest the edge, reaches
+zero.
 
 The other figures are searched past the edge. Each search starts from the samples already taken, and
-from the neighbours' offset of its figure from their edge where those samples do not yet bracket the
-figure. Each further sample is placed where the known samples put the figure. For a bound on tCQ,
-the log of tCQ's excess over tCQ∞ is interpolated between the samples on either side of the bound
-and bent through a third sample beside them. For the Weste-Harris setup, the log of the difference
-of neighbouring samples per step is interpolated to where it passes one pitch, after each difference
-is scaled as on an exponential to the one-step difference at its centre. An estimate that keeps
-placing samples next to the same end of the bracket is overruled by steps of 4, 8, 16 and more
-lattice points, and a bracket that four samples do not halve is bisected. A bound under tCQ∞ is
-checked first at the far end of the window, where it is either met or missed.
+where those do not yet bracket its figure, from the neighbours' spacing between that figure and the
+one found before it on the curve, which for the first is the pass-fail edge. Each further sample is
+placed where the known samples put the figure. For a bound on tCQ, the log of tCQ's excess over tCQ∞
+is interpolated between the samples on either side of the bound and bent through a third sample
+beside them. For the Weste-Harris setup, the log of the difference of neighbouring samples per step
+is interpolated to where it passes one pitch, after each difference is scaled as on an exponential
+to the one-step difference at its centre. An estimate that keeps placing samples next to the same
+end of the bracket is overruled by steps of 4, 8, 16 and more lattice points, and a bracket that
+four samples do not halve is bisected. A bound under tCQ∞ is checked first at the far end of the
+window, where it is either met or missed.
 
 A job may spend at most 60 transients at tt; a job that runs out, a curve that never changes outcome
 inside its window, or any ngspice error makes the job fail, and nothing is written for it: the two

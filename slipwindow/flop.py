@@ -181,9 +181,9 @@ def far_delay(bench, curve, far):
 
 def curve_criteria(curve, edge, ceiling, targets, slope, floor, seed):
     """Least lattice points past the pass-fail edge where the delay meets each target, and the
-    slope -1 point where asked. seed holds a neighbour's offset of each figure from its edge, used
-    only to place the first sample. A figure whose condition does not hold even at the ceiling is
-    missed, with the reason, and gets no value."""
+    slope -1 point where asked. seed holds the neighbours' offset of each figure from their edge,
+    used only to place the first sample of a search. A figure whose condition does not hold even at
+    the ceiling is missed, with the reason, and gets no value."""
     conditions = {}
     if slope:
         def steep(k):
@@ -200,13 +200,15 @@ def curve_criteria(curve, edge, ceiling, targets, slope, floor, seed):
         conditions[name] = (within, estimate)
 
     found, missed = {}, {}
+    anchor = (edge, 0.0)
     for name, (condition, estimate) in conditions.items():
         # bracket from the samples already taken
         known = [k for k in sorted(curve.samples) if k >= edge - 1 and (name in targets or k + 1 in curve.samples)]
         met = [k for k in known if condition(k)]
         hi = met[0] if met else ceiling
         lo = max(k for k in known if k < hi and not condition(k))
-        first = edge + to_lattice(seed[name]) if name in seed and not met else None
+        # the neighbours' spacing from the figure found before this one
+        first = anchor[0] + to_lattice(seed[name] - anchor[1]) if name in seed and not met else None
         # a target under the settled delay is met at the ceiling or nowhere
         if name in targets and targets[name] <= floor:
             first = ceiling
@@ -217,7 +219,25 @@ def curve_criteria(curve, edge, ceiling, targets, slope, floor, seed):
                             f"{delay * 1e12:.2f} ps" if delay is not None else "not met in the window")
         else:
             found[name] = figure
+            if name in seed:
+                anchor = (figure, seed[name])
     return found, missed
+
+
+def pass_fail_edge(curve, lo, hi, floor):
+    """Least captured lattice point in (lo, hi]. After each new captured sample the next point is
+    where the edge estimate puts the edge, rounded up, and otherwise the bracket is bisected."""
+    tried = set()
+
+    def estimate(lo, hi):
+        known = curve.known()
+        if len(known) in tried:
+            return None
+        tried.add(len(known))
+        position = search.edge_estimate(known, floor)
+        return None if position is None else math.ceil(position)
+
+    return least_true(curve.captured, lo, hi, estimate=estimate)
 
 
 def setup_hold_job(bench, clock_slew, data_slew, q_edge, seed, limit):
@@ -249,7 +269,7 @@ def setup_hold_job(bench, clock_slew, data_slew, q_edge, seed, limit):
     width = to_lattice(seed.get("spread", LOOSE_SEED))
     lo, hi = bracket(setup.captured, to_lattice(seed.get("setup_pass_fail", 0.0)),
                      -inside(setup_stimulus["lag"]), near_far, width=width)
-    setup_edge = least_true(setup.captured, lo, hi)
+    setup_edge = pass_fail_edge(setup, lo, hi, tcq_far)
     pushout_target = PUSHOUT * tcq_far
     found, missed = curve_criteria(setup, setup_edge, near_far, {"pushout": pushout_target}, True, tcq_far,
                                    offsets(seed, "setup"))
@@ -259,7 +279,7 @@ def setup_hold_job(bench, clock_slew, data_slew, q_edge, seed, limit):
     hold_far = inside(hold_stimulus["lag"])
     guess = seed.get("hold_pass_fail", -setup_edge * PITCH)
     lo, hi = bracket(hold.captured, to_lattice(guess), -inside(hold_stimulus["lead"]), hold_far, width=width)
-    hold_edge = least_true(hold.captured, lo, hi)
+    hold_edge = pass_fail_edge(hold, lo, hi, tcq_far)
     targets = {"pushout": pushout_target}
     if tpcq is not None:
         targets["weste_harris"] = tpcq

@@ -209,3 +209,16 @@ def _crossing(first, second):
     if rate <= 0:
         return None
     return k1 + math.log(c1 / PITCH) / rate
+
+
+def edge_estimate(points, floor):
+    """Lattice position where the delay would grow without bound, taking the inverse of the excess
+    delay over floor as linear in x through the two samples nearest the edge. On the measured
+    curves this lands up to a few picoseconds before the edge."""
+    tail = [(k, excess) for k, excess in _tail(points, floor) if excess >= 1e-12][:2]
+    if len(tail) < 2:
+        return None
+    (k1, d1), (k2, d2) = tail
+    if d1 <= d2:
+        return None
+    return k1 - (k2 - k1) * d2 / (d1 - d2)

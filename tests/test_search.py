@@ -214,3 +214,23 @@ def test_creeping_estimate_still_finds_the_answer():
     for estimate in (lambda lo, hi: lo + 1, lambda lo, hi: hi - 1):
         assert least_true(predicate, 0, 3000, estimate=estimate) == 700
         assert least_true(predicate, 0, 3000, estimate=estimate, held=False) == 700
+
+
+def test_edge_estimate_is_exact_on_hyperbola():
+    edge = 100.13e-12
+    simulate = hyperbola(edge, 150e-12, 400e-24)
+    points = [(k, simulate(k * PITCH)[0]) for k in (205, 230, 900)]
+    assert search.edge_estimate(points, 150e-12) == pytest.approx(edge / PITCH, abs=1e-6)
+    assert search.edge_estimate(points[:1], 150e-12) is None
+
+
+@pytest.mark.parametrize("simulate", [hyperbola(100.13e-12, 150e-12, 400e-24),
+                                      exponential(33.3e-12, 150e-12, 120e-12, 17.1e-12),
+                                      hyperbola(-52.21e-12, 150e-12, 30e-24)])
+def test_pass_fail_edge_with_estimates(simulate):
+    from slipwindow import flop
+    truth = brute(lambda k: simulate(k * PITCH)[1], -2000, 2000)
+    curve = Curve(simulate, Budget(40))
+    lo, hi = bracket(curve.captured, truth + 300, -2000, 2000, width=64)
+    assert flop.pass_fail_edge(curve, lo, hi, 150e-12) == truth
+    assert curve.budget.used <= 16
