@@ -84,7 +84,7 @@ def least_true(predicate, lo, hi, estimate=None, first=None, held=True, limit=40
     predicate(lo) is false. With held false, predicate(hi) is not yet known and is evaluated only
     when the search needs it. Each step tries the point nearest estimate(lo, hi) (first, at the
     first step), or else the centre of the bracket, or without a known upper end the point past lo
-    at a doubling distance. After CREEP steps running that moved the same end by at most two
+    at a doubling distance. After three steps running that moved the same end by at most two
     points, the next point is placed 4, 8, 16 ... points from that end, and a bracket that four
     steps did not halve is bisected."""
     last, creep, reach = None, 0, 1
