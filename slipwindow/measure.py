@@ -141,13 +141,18 @@ def seed_between(grid, index_1, index_2, x, y, q_edge):
     v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
     corners = [((index_1[i], index_2[j]), (1 - u) * (1 - v)), ((index_1[i + 1], index_2[j]), u * (1 - v)),
                ((index_1[i], index_2[j + 1]), (1 - u) * v), ((index_1[i + 1], index_2[j + 1]), u * v)]
-    usable = [(grid[(q_edge, *point)], weight) for point, weight in corners
-              if weight > 0 and "failed" not in grid.get((q_edge, *point), {"failed": "absent"})]
-    total = sum(weight for _, weight in usable)
-    if not usable or total <= 0:
+    weighted = [(point, weight) for point, weight in corners if weight > 0]
+    usable = [(grid[(q_edge, *point)], weight) for point, weight in weighted
+              if "failed" not in grid.get((q_edge, *point), {"failed": "absent"})]
+    if not usable:
         return {}
-    return {name: sum(figure(result) * weight for result, weight in usable) / total
-            for name, figure in flop.SEED_FIGURES.items()}
+    seed = {"spread": flop.CLOSE_SEED if len(usable) == len(weighted) else flop.LOOSE_SEED}
+    for name, figure in flop.SEED_FIGURES.items():
+        values = [(figure(result), weight) for result, weight in usable if figure(result) is not None]
+        total = sum(weight for _, weight in values)
+        if values and total > 0:
+            seed[name] = sum(value * weight for value, weight in values) / total
+    return seed
 
 
 def figures_of(result):

@@ -66,3 +66,21 @@ def test_failed_point_gives_no_table():
 
     tables, failed = measure.delay_tables(Failing(lambda s, c: 0.2), SLEWS, LOADS, rounds=2)
     assert failed and "cell_rise" not in tables
+
+
+def test_seed_between_grid_points():
+    def result(edge, hold=-50e-12):
+        return {"setup": {"pass_fail": edge, "weste_harris": edge + 10e-12, "pushout": edge + 8e-12},
+                "hold": {"pass_fail": hold, "weste_harris": None, "pushout": hold + 7e-12}}
+    grid = {("rise", 0.01, 0.01): result(10e-12), ("rise", 0.5, 0.01): result(30e-12),
+            ("rise", 0.01, 0.5): result(50e-12), ("rise", 0.5, 0.5): result(90e-12)}
+    seed = measure.seed_between(grid, [0.01, 0.5], [0.01, 0.5], 0.255, 0.255, "rise")
+    assert seed["setup_pass_fail"] == pytest.approx(45e-12)
+    assert seed["spread"] == measure.flop.CLOSE_SEED
+    assert "hold_weste_harris" not in seed
+    # off the centre the nearer corners weigh more: a quarter of the way along the related axis
+    seed = measure.seed_between(grid, [0.01, 0.5], [0.01, 0.5], 0.1325, 0.01, "rise")
+    assert seed["setup_pass_fail"] == pytest.approx(15e-12)
+    grid[("rise", 0.5, 0.5)] = {"failed": "no bracket"}
+    seed = measure.seed_between(grid, [0.01, 0.5], [0.01, 0.5], 0.255, 0.255, "rise")
+    assert seed["setup_pass_fail"] == pytest.approx(30e-12) and seed["spread"] == measure.flop.LOOSE_SEED
