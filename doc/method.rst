@@ -170,7 +170,7 @@ Constraint grids
 The full scope refines each constraint grid by rule. The setup and the hold table of one Q edge
 share a grid, because one job measures both; the two Q edges can end with different grids, and
 each Liberty table carries its own index. The grid starts as the kit's, and each round, at most
-three:
+five:
 
 1. runs the production job at every grid point, seeded from its grid neighbours;
 2. runs it at the centre of every cell (one related-pin interval with one constrained-pin
@@ -187,6 +187,12 @@ bound, which is under the 0.5 ps resolution of the figures at the 3 ps bound. A 
 interval's midpoint (6 significant digits) into the axis. A table that still misses in the last
 round, or whose grid point or centre has no figure, is left out of the library and listed with its
 error.
+
+At the kit's slew pairs a job measures all three criteria, which the criteria report compares with
+the kit's tables. At the pairs that refinement adds it measures the Weste-Harris figures alone,
+growing each bracket from the seed's figure: the Weste-Harris conditions are false wherever the
+curve does not capture, so they need no pass-fail edge, and the figure is the same least lattice
+point.
 
 The last round measures the final grid exactly as the sample scope does, so the written tables
 are the ones that CI reproduces. The sample scope never refines: it measures on the grids of the

@@ -38,12 +38,13 @@ def criteria_rows(kit, corner, measured):
                 kit_value = bilinear(index_1, index_2, values, curve["related_slew"], curve["constrained_slew"])
                 on_grid = curve["related_slew"] in index_1 and curve["constrained_slew"] in index_2
                 measured_values = {name: figures.get(name) for name in CRITERIA}
+                only = curve.get("criteria") == "weste_harris"
                 optimistic = [name for name, value in measured_values.items()
                               if value is not None and kit_value * 1e-9 < value]
                 rows.append({"pin": constraint["pin"], "case": figures["case"], "table": table,
                              "related_slew": curve["related_slew"], "constrained_slew": curve["constrained_slew"],
                              "shipped": kit_value * 1e-9, "shipped_on_grid": on_grid,
-                             **measured_values, "optimistic": optimistic})
+                             **measured_values, "optimistic": optimistic, "only": only})
     order = ["setup_rise", "setup_fall", "hold_rise", "hold_fall"]
     return sorted(rows, key=lambda row: (row["pin"], order.index(row["case"]), row["related_slew"], row["constrained_slew"]))
 
@@ -93,21 +94,25 @@ def grid_lines(constraint):
 
 
 def report(kit, corner, measured, command):
-    def ps(value):
-        return "missed" if value is None else f"{value * 1e12:.1f}"
+    def ps(value, only=False):
+        if value is None:
+            return "-" if only else "missed"
+        return f"{value * 1e12:.1f}"
 
     lines = [f"# {measured['cell']} at {corner}: criteria against the shipped tables", "",
              f"Written by `{command}` from the measure output and the kit's Liberty. Each row is one curve "
              "of the measure stage; the shipped value is the kit's table at the same index (interpolated "
              "where the index is not on the kit's grid, marked *). A criterion is listed as optimistic where "
              "the shipped setup or hold is below the measured one. \"missed\" is a figure whose condition "
-             "no sample met (Measurement method, Criteria).", "",
+             "no sample met (Measurement method, Criteria); \"-\" a criterion not measured at a pair that the refinement "
+             "added, where only the Weste-Harris figures feed the tables.", "",
              "| pin | case | CLK (ns) | D (ns) | shipped (ps) | Weste-Harris (ps) | push-out (ps) | pass-fail (ps) | shipped optimistic under |",
              "|---|---|---|---|---|---|---|---|---|"]
     for row in criteria_rows(kit, corner, measured):
         mark = "" if row["shipped_on_grid"] else "*"
         lines.append(f"| {row['pin']} | {row['case'].replace('_', ' ')} | {row['related_slew']:g} | {row['constrained_slew']:g} | "
-                     f"{ps(row['shipped'])}{mark} | {ps(row['weste_harris'])} | {ps(row['pushout'])} | {ps(row['pass_fail'])} | "
+                     f"{ps(row['shipped'])}{mark} | {ps(row['weste_harris'])} | {ps(row['pushout'], row['only'])} | "
+                     f"{ps(row['pass_fail'], row['only'])} | "
                      f"{', '.join(name.replace('_', '-') for name in row['optimistic']) or 'none'} |")
     for constraint in measured["constraints"]:
         lines += grid_lines(constraint)

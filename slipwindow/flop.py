@@ -279,9 +279,18 @@ def pass_fail_edge(curve, lo, hi, floor):
     return least_true(curve.captured, lo, hi, estimate=estimate)
 
 
-def setup_hold_job(bench, clock_slew, data_slew, q_edge, seed, limit):
-    """Every criterion of one setup curve and its hold partner at one slew pair. seed holds the
-    figures of a neighbouring slew pair, used only to place the first samples."""
+def weste_harris_only(curve, condition, estimate, guess, floor, ceiling, width):
+    """The least lattice point of one Weste-Harris condition with no pass-fail edge: a bracket is
+    grown from the seed's figure and closed by estimate. The condition is false wherever the curve
+    does not capture, so any bracket gives the same figure."""
+    lo, hi = bracket(condition, guess, floor, ceiling, width=width)
+    return least_true(condition, lo, hi, estimate=estimate)
+
+
+def setup_hold_job(bench, clock_slew, data_slew, q_edge, seed, limit, every=True):
+    """The criteria of one setup curve and its hold partner at one slew pair: all three, or with
+    every false, where the seed gives both, the Weste-Harris figures alone. seed holds the figures
+    of neighbouring slew pairs, used only to place the first samples."""
     budget = Budget(limit)
     rising = q_edge == "rise"
     cases = CASES[q_edge]
@@ -300,31 +309,61 @@ def setup_hold_job(bench, clock_slew, data_slew, q_edge, seed, limit):
 
     setup = Curve(setup_point, budget)
     hold = Curve(hold_point, budget)
-
-    # setup curve
     near_far = inside(setup_stimulus["lead"]) - to_lattice(FAR_MOVE)
+    hold_far = inside(hold_stimulus["lag"])
     tcq_far = far_delay(bench, clock_slew, q_edge, budget)
     width = to_lattice(seed.get("spread", LOOSE_SEED))
-    lo, hi = bracket(setup.captured, to_lattice(seed.get("setup_pass_fail", 0.0)),
-                     -inside(setup_stimulus["lag"]), near_far, width=width)
-    setup_edge = pass_fail_edge(setup, lo, hi, tcq_far)
     pushout_target = PUSHOUT * tcq_far
-    found, missed = curve_criteria(setup, setup_edge, near_far, {"pushout": pushout_target}, True, tcq_far,
-                                   offsets(seed, "setup"))
-    tpcq = setup.delay(found["weste_harris"]) if "weste_harris" in found else None
+    every = every or "setup_weste_harris" not in seed or "hold_weste_harris" not in seed
 
-    # hold partner
-    hold_far = inside(hold_stimulus["lag"])
-    guess = seed.get("hold_pass_fail", -setup_edge * PITCH)
-    lo, hi = bracket(hold.captured, to_lattice(guess), -inside(hold_stimulus["lead"]), hold_far, width=width)
-    hold_edge = pass_fail_edge(hold, lo, hi, tcq_far)
-    targets = {"pushout": pushout_target}
-    if tpcq is not None:
-        targets["weste_harris"] = tpcq
-    held, hold_missed = curve_criteria(hold, hold_edge, hold_far, targets, False, tcq_far,
-                                       offsets(seed, "hold"))
-    if tpcq is None:
-        hold_missed["weste_harris"] = "the setup curve has no tpcq"
+    if not every:
+        def steep(k):
+            return setup.captured(k) and setup.captured(k + 1) and setup.delay(k) - setup.delay(k + 1) <= PITCH
+
+        found, missed = {}, {}
+        found["weste_harris"] = weste_harris_only(setup, steep, lambda lo, hi: search.slope_estimate(setup.known()),
+                                                  to_lattice(seed["setup_weste_harris"]), -inside(setup_stimulus["lag"]),
+                                                  near_far - 1, width)
+        tpcq = setup.delay(found["weste_harris"])
+        setup_edge = None
+
+        def within(k):
+            return hold.captured(k) and hold.delay(k) <= tpcq
+
+        held, hold_missed = {}, {}
+        try:
+            if tpcq <= tcq_far and not within(hold_far):
+                raise SearchError("a tpcq under the settled delay is met at the far end or nowhere")
+            held["weste_harris"] = weste_harris_only(
+                hold, within, lambda lo, hi: search.exponential_estimate(hold.known(), tpcq, tcq_far),
+                to_lattice(seed["hold_weste_harris"]), -inside(hold_stimulus["lead"]), hold_far, width)
+        except SearchError:
+            if within(hold_far):
+                raise
+            delay = hold.delay(hold_far)
+            hold_missed["weste_harris"] = (f"not met up to {hold_far * PITCH * 1e12:.1f} ps, where tCQ is "
+                                           f"{delay * 1e12:.2f} ps" if delay is not None else "not met in the window")
+        hold_edge = None
+    else:
+        # setup curve; a seed with no pass-fail edge starts from its Weste-Harris figure
+        guess = seed.get("setup_pass_fail", seed.get("setup_weste_harris", 0.0))
+        lo, hi = bracket(setup.captured, to_lattice(guess), -inside(setup_stimulus["lag"]), near_far, width=width)
+        setup_edge = pass_fail_edge(setup, lo, hi, tcq_far)
+        found, missed = curve_criteria(setup, setup_edge, near_far, {"pushout": pushout_target}, True, tcq_far,
+                                       offsets(seed, "setup"))
+        tpcq = setup.delay(found["weste_harris"]) if "weste_harris" in found else None
+
+        # hold partner
+        guess = seed.get("hold_pass_fail", seed.get("hold_weste_harris", -setup_edge * PITCH))
+        lo, hi = bracket(hold.captured, to_lattice(guess), -inside(hold_stimulus["lead"]), hold_far, width=width)
+        hold_edge = pass_fail_edge(hold, lo, hi, tcq_far)
+        targets = {"pushout": pushout_target}
+        if tpcq is not None:
+            targets["weste_harris"] = tpcq
+        held, hold_missed = curve_criteria(hold, hold_edge, hold_far, targets, False, tcq_far,
+                                           offsets(seed, "hold"))
+        if tpcq is None:
+            hold_missed["weste_harris"] = "the setup curve has no tpcq"
 
     def figures(found, missed, names):
         result = {name: found[name] * PITCH if name in found else None for name in names}
@@ -334,14 +373,15 @@ def setup_hold_job(bench, clock_slew, data_slew, q_edge, seed, limit):
 
     return {
         "related_slew": clock_slew, "constrained_slew": data_slew, "q_edge": q_edge,
-        "transients": budget.used,
+        "transients": budget.used, "criteria": "all" if every else "weste_harris",
         "setup": {
-            "case": cases["setup"][0], "tcq_inf": tcq_far, "tpcq": tpcq, "pass_fail": setup_edge * PITCH,
+            "case": cases["setup"][0], "tcq_inf": tcq_far, "tpcq": tpcq,
+            "pass_fail": None if setup_edge is None else setup_edge * PITCH,
             **figures(found, missed, ("weste_harris", "pushout")), "samples": setup.table(),
         },
         "hold": {
             "case": cases["hold"][0], "tcq_inf": hold.delay(hold_far) if hold_far in hold.samples else None,
-            "pass_fail": hold_edge * PITCH,
+            "pass_fail": None if hold_edge is None else hold_edge * PITCH,
             **figures(held, hold_missed, ("weste_harris", "pushout")), "samples": hold.table(),
         },
     }

@@ -29,11 +29,11 @@ def _start_worker(kit, cell, folder, largest_step):
     _bench = flop.Bench(kit, cell, Path(folder) / f"worker-{os.getpid()}", largest_step, cache=Path(folder) / "transients")
 
 
-def _constraint(clock_slew, data_slew, q_edge, seed, limit):
+def _constraint(clock_slew, data_slew, q_edge, seed, limit, every):
     start, clock = _bench.transients, time.process_time()
     hits = _bench.session.hits
     try:
-        result = flop.setup_hold_job(_bench, clock_slew, data_slew, q_edge, seed, limit)
+        result = flop.setup_hold_job(_bench, clock_slew, data_slew, q_edge, seed, limit, every)
     except (SearchError, SpiceError) as error:
         result = {"related_slew": clock_slew, "constrained_slew": data_slew, "q_edge": q_edge, "failed": str(error),
                   "transients": _bench.transients - start + _bench.session.hits - hits}
@@ -68,6 +68,10 @@ class Pool:
 
     def __init__(self, kit, cell, folder, largest_step, workers):
         self.header = kit["header"]
+        # every criterion at the kit's slew pairs, where the report compares them with the kit's
+        # tables; the Weste-Harris figures alone at the pairs that refinement adds
+        constraint = kit["cells"][cell]["constraints"][0]
+        self.kit_pairs = {(x, y) for x in constraint["index_1"] for y in constraint["index_2"]}
         self.executor = ProcessPoolExecutor(max_workers=workers, initializer=_start_worker,
                                             initargs=(kit, cell, str(folder), largest_step))
 
@@ -102,7 +106,8 @@ class Pool:
                 if all(other in done for other in neighbours(key).values()):
                     q_edge, i, j = key
                     index_1, index_2 = grids[q_edge]
-                    future = self.executor.submit(_constraint, index_1[i], index_2[j], q_edge, seed(key), limit)
+                    future = self.executor.submit(_constraint, index_1[i], index_2[j], q_edge, seed(key), limit,
+                                                  (index_1[i], index_2[j]) in self.kit_pairs)
                     pending[future] = key
                     waiting.remove(key)
             if not pending:
@@ -116,7 +121,8 @@ class Pool:
 
     def run_points(self, q_edge, points, grid, index_1, index_2, limit, report):
         """Jobs between grid points, each seeded from the grid results around it."""
-        futures = [self.executor.submit(_constraint, x, y, q_edge, seed_between(grid, index_1, index_2, x, y, q_edge), limit)
+        futures = [self.executor.submit(_constraint, x, y, q_edge, seed_between(grid, index_1, index_2, x, y, q_edge),
+                                        limit, (x, y) in self.kit_pairs)
                    for x, y in points]
         results = {}
         for (x, y), future in zip(points, futures):

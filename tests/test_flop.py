@@ -346,3 +346,34 @@ def test_far_delay_and_the_delay_table_share_one_transient():
     assert tcq == pytest.approx(200e-12, abs=0.05e-12)
     flop.delay_point(bench, 0.5, 0.0005)
     assert calls[2] == calls[0]
+
+
+@pytest.mark.parametrize("shift", [0.0, -9e-12, 9e-12])
+def test_weste_harris_only_gives_the_figures_of_the_whole_job(monkeypatch, shift):
+    hold = hold_curve(FLOOR)
+    monkeypatch.setattr(flop, "outcome", fake_outcome(hold))
+    truth = truths(hold)
+    seed = {"setup_weste_harris": truth["setup"][1] * PITCH + shift, "hold_weste_harris": truth["hold"][1] * PITCH + shift,
+            "spread": flop.CLOSE_SEED}
+    every = flop.setup_hold_job(FakeBench(), 0.5, 0.5, "rise", seed, 60)
+    only = flop.setup_hold_job(FakeBench(), 0.5, 0.5, "rise", seed, 60, every=False)
+    assert only["criteria"] == "weste_harris" and every["criteria"] == "all"
+    for side in ("setup", "hold"):
+        assert round(only[side]["weste_harris"] / PITCH) == truth[side][1]
+        assert only[side]["pass_fail"] is None and only[side]["pushout"] is None
+    assert only["setup"]["tpcq"] == every["setup"]["tpcq"]
+    assert only["transients"] < every["transients"]
+
+
+def test_weste_harris_only_needs_both_seeds(monkeypatch):
+    monkeypatch.setattr(flop, "outcome", fake_outcome(hold_curve(FLOOR)))
+    result = flop.setup_hold_job(FakeBench(), 0.5, 0.5, "rise", {"setup_weste_harris": 40e-12}, 60, every=False)
+    assert result["criteria"] == "all" and result["setup"]["pass_fail"] is not None
+
+
+def test_weste_harris_only_hold_that_settles_above_tpcq_is_missed(monkeypatch):
+    monkeypatch.setattr(flop, "outcome", fake_outcome(hold_curve(FLOOR + 15e-12)))
+    seed = {"setup_weste_harris": 40e-12, "hold_weste_harris": -20e-12, "spread": flop.CLOSE_SEED}
+    result = flop.setup_hold_job(FakeBench(), 0.5, 0.5, "rise", seed, 60, every=False)
+    assert result["hold"]["weste_harris"] is None
+    assert "not met up to" in result["hold"]["missed"]["weste_harris"]
