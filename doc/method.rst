@@ -204,14 +204,24 @@ The direct-run reference
 ------------------------
 
 The direct runs are a second, independent measurement: their own deck, one batch ngspice process
-per sweep, a dense uniform sweep of tDC, and the criteria taken by plain finite differences from
-their own definitions, with no code or constant shared with the production search. At every
-written constraint table they measure the slew pairs that the rule in ``signoff/accuracy.toml``
-makes from the table's grid (the centre of the last interval in both axes, and the centre of the
-first related-pin interval with the last constrained-pin interval), and the gate compares the
-Liberty value interpolated there with the direct figure, within 5 % or 3 ps, whichever is larger.
-A direct point within a tenth of an interval of a grid index fails the gate. At one grid point the
-direct runs also check every criterion of the measure output.
+per job, a uniform sweep of tDC, and the criteria taken by plain finite differences from their own
+definitions, with no code or constant shared with the production search. A point planned from a
+table sweeps a window centred on the table's bilinear value there, reaching 1.5 times the bound
+plus three steps to either side, with a step of at most an eighth of the bound (1 ps for setup and
+2 ps for hold at the finest). A figure that is not bracketed at least one step inside its window
+fails the point: it lies further than the bound from the Liberty value, so no value is given for
+it. A point asked for by name (``--point``) sweeps the whole curve from its pass-fail edge, and
+there the direct runs check every criterion of the measure output.
+
+CI's gate judges the slew pairs that the rule in ``signoff/accuracy.toml`` makes from each
+table's own grid: the centre of the last interval in both axes, and the centre of the first
+related-pin interval with the last constrained-pin interval. The full scope judges the centre of
+every cell of every table (``--centres``); a table with a centre that misses the bound, or that has
+no direct figure, is left out, the fragment is written again and judged again, and the passing
+outcome is recorded with the fragment's hash under ``reports/direct/``. Both compare the Liberty
+value with the direct figure within 5 % or 3 ps, whichever is larger, and fail a direct point
+that lies within a tenth of an interval of a grid index. Records name paths relative to the
+project's root, and CI accepts a committed fragment only with a passing record of its centres.
 
 Rules for cells still to come
 -----------------------------

@@ -114,7 +114,7 @@ def direct_stage(kit, cell, folder, out, workers, measured, results, arguments):
     the fragment's hash under reports/direct/, which CI holds every committed fragment to."""
     fragment = folder / f"{cell}.lib"
     name = f"{kit['kit']}_{kit['corner']}_{cell}"
-    results = out / kit["kit"] / kit["corner"] / f"{cell}.json"
+    direct = out / kit["kit"] / kit["corner"] / f"{cell}.json"
     verdicts = out / kit["kit"] / kit["corner"] / f"{cell}.verdicts.json"
     for _ in range(DIRECT_PASSES):
         if not fragment.exists():
@@ -123,11 +123,11 @@ def direct_stage(kit, cell, folder, out, workers, measured, results, arguments):
         directrun("run", "--liberty", folder / f"{kit['corner']}.lib", "--cell", cell, "--netlist",
                   kit["cells"][cell]["netlist"], "--kit", kit["kit"], "--corner", kit["corner"],
                   "--jobs", workers, "--out", out, "--centres")
-        if directrun("verdicts", "--liberty", fragment, "--results", results, "--out", verdicts, "--centres"):
+        if directrun("verdicts", "--liberty", fragment, "--results", direct, "--out", verdicts, "--centres"):
             return 1
         failing = [table for table in json.loads(verdicts.read_text()) if not table["passed"]]
         if not failing:
-            return directrun("record", "--fragment", fragment.relative_to(ROOT), "--results", results.relative_to(ROOT),
+            return directrun("record", "--fragment", fragment.relative_to(ROOT), "--results", direct.relative_to(ROOT),
                              "--out", Path("reports") / "direct" / f"{name}.json", "--centres")
         document = json.loads(measured.read_text())
         for table in failing:

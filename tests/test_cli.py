@@ -21,3 +21,57 @@ def test_model_stage_without_measure_output_fails(tmp_path, monkeypatch, capsys)
     assert cli.main(["run", "--stages", "model"]) == 2
     assert "run the measure stage first" in capsys.readouterr().err
     assert not (tmp_path / "build" / "sample" / "hd").exists()
+
+
+def test_direct_stage_leaves_a_failing_table_out_and_records_the_rest(tmp_path, monkeypatch):
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    cell = "sky130_fd_sc_hd__dfxtp_1"
+    kit = {"kit": "hd", "corner": "tt_025C_1v80", "cells": {cell: {"netlist": "build/kit/hd/cell.spice"}}}
+    folder = tmp_path / "libs" / "hd" / "tt_025C_1v80"
+    folder.mkdir(parents=True)
+    (folder / f"{cell}.lib").write_text("cell")
+    measured = tmp_path / "build" / "measure.json"
+    measured.parent.mkdir(parents=True)
+    measured.write_text(json.dumps({"constraints": [{"pin": "D", "left_out": {}}]}))
+    calls = []
+    verdicts = [[{"pin": "D", "related_pin": "CLK", "timing_type": "hold_rising", "constraint": "rise_constraint",
+                  "passed": False, "error": 4.1e-12, "bound": 3e-12, "unresolved": 1},
+                 {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising", "constraint": "rise_constraint",
+                  "passed": True, "error": 1e-12, "bound": 3e-12, "unresolved": 0}],
+                [{"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising", "constraint": "rise_constraint",
+                  "passed": True, "error": 1e-12, "bound": 3e-12, "unresolved": 0}]]
+
+    def directrun(*arguments):
+        calls.append([str(word) for word in arguments])
+        if arguments[0] == "verdicts":
+            out = Path(arguments[arguments.index("--out") + 1])
+            out.parent.mkdir(parents=True, exist_ok=True)
+            out.write_text(json.dumps(verdicts.pop(0)))
+        return 0
+
+    written = []
+    monkeypatch.setattr(cli, "directrun", directrun)
+    monkeypatch.setattr(cli, "write_library", lambda kit, results, folder, arguments: written.append(results))
+    results = {}
+    assert cli.direct_stage(kit, cell, folder, tmp_path / "build" / "direct-full", 2, measured, results, None) == 0
+    left = json.loads(measured.read_text())["constraints"][0]["left_out"]
+    assert list(left) == ["hold_rising rise_constraint"]
+    assert "worst error 4.10 ps, bound 3.00 ps" in left["hold_rising rise_constraint"][0]
+    assert "1 centres with no direct figure" in left["hold_rising rise_constraint"][0]
+    assert len(written) == 1 and results[cell]["constraints"][0]["left_out"] == left
+    assert [call[0] for call in calls] == ["run", "verdicts", "run", "verdicts", "record"]
+    assert all("--centres" in call for call in calls)
+    record = calls[-1]
+    assert record[record.index("--fragment") + 1] == f"libs/hd/tt_025C_1v80/{cell}.lib"
+
+
+def test_direct_stage_that_cannot_judge_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    cell = "sky130_fd_sc_hd__dfxtp_1"
+    kit = {"kit": "hd", "corner": "tt_025C_1v80", "cells": {cell: {"netlist": "cell.spice"}}}
+    folder = tmp_path / "libs"
+    folder.mkdir()
+    assert cli.direct_stage(kit, cell, folder, tmp_path / "out", 2, tmp_path / "m.json", {}, None) == 1
+    (folder / f"{cell}.lib").write_text("cell")
+    monkeypatch.setattr(cli, "directrun", lambda *arguments: 2 if arguments[0] == "verdicts" else 0)
+    assert cli.direct_stage(kit, cell, folder, tmp_path / "out", 2, tmp_path / "m.json", {}, None) == 1

@@ -14,15 +14,23 @@ and runs the main job, the sample scope; the second runs the tests.
     python3 -m pytest -q
 
 The sample scope characterises sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 afresh into
-`build/sample/`. `python3 -m slipwindow run --scope full` characterises every cell and corner
-that is built so far and writes the libraries that are committed under `libs/`.
+`build/sample/`, on the grids of the committed fragment under `libs/`. `python3 -m slipwindow run
+--scope full` characterises every cell and corner that is built so far, refines each constraint
+grid by rule, runs the direct runs at the centre of every cell of each written table, and writes
+the libraries that are committed under `libs/` with their records under `reports/direct/`.
 
 | command | what it does |
 |---|---|
 | `slipwindow run [--scope sample\|full] [--stages ...] [--jobs N]` | the kit, measure, model and compare stages, and for the full scope the direct runs on every written fragment |
-| `slipwindow converge` | the convergence test of the largest time step, written to `reports/` |
-| `python3 -m directrun run --liberty LIB --cell CELL --netlist NETLIST --kit hd --corner CORNER` | the independent direct runs at the unseen slew pairs |
-| `python3 -m directrun gate --liberty LIB --results RESULTS` | the direct-run accuracy gate |
+| `slipwindow converge [--steps ...]` | the convergence test of the largest time step, written to `reports/` |
+| `python3 -m directrun run --liberty LIB --cell CELL --netlist NETLIST --kit hd --corner CORNER [--centres] [--point S,S]` | the independent direct runs at the locked rule's slew pairs, or at every cell centre |
+| `python3 -m directrun gate --liberty LIB --results RESULTS [--centres]` | the direct-run accuracy gate |
+| `python3 -m directrun criteria --results RESULTS --measure MEASURE --point S,S` | every criterion of the measure output against the direct runs at one pair |
+| `python3 -m directrun check ...` | the gate and the criteria check together |
+| `python3 -m directrun committed --libs libs --records reports/direct` | every committed fragment has a passing record of its centres |
+
+Transients are cached in `build/run/`, keyed by the deck, the files it reads and every parameter,
+so a run after a change simulates only what the change touches.
 
 ## Tools
 
