@@ -46,33 +46,44 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
         timing () {
             related_pin : "CLK";
             timing_type : "hold_rising";
-            rise_constraint ("constraint_4x3") {
-                index_1 ("0.01, 0.255, 0.5, 1.5");
-                index_2 ("0.01, 0.5, 1.5");
-                values ("-0.019, -0.0835, -0.08", \
-                        "0, -0.06, -0.0575", \
-                        "-0.0015, -0.061, -0.06", \
-                        "-0.042, -0.1005, -0.102");
+            rise_constraint ("constraint_8x8") {
+                index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
+                index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
+                values ("-0.0185, -0.038, -0.0505, -0.065, -0.083, -0.0885, -0.089, -0.0795", \
+                        "-0.0075, -0.0265, -0.038, -0.0515, -0.0685, -0.0745, -0.075, -0.066", \
+                        "-0.0035, -0.022, -0.0335, -0.047, -0.0635, -0.069, -0.0695, -0.061", \
+                        "0, -0.018, -0.0295, -0.043, -0.059, -0.0655, -0.066, -0.057", \
+                        "-0.0015, -0.019, -0.031, -0.0455, -0.06, -0.0665, -0.0675, -0.0595", \
+                        "-0.0085, -0.0255, -0.0375, -0.052, -0.067, -0.073, -0.0745, -0.067", \
+                        "-0.018, -0.035, -0.0465, -0.0615, -0.0765, -0.0825, -0.084, -0.077", \
+                        "-0.042, -0.0585, -0.0705, -0.085, -0.1, -0.1065, -0.108, -0.102");
             }
         }
         timing () {
             related_pin : "CLK";
             timing_type : "setup_rising";
-            rise_constraint ("constraint_4x3") {
-                index_1 ("0.01, 0.255, 0.5, 1.5");
-                index_2 ("0.01, 0.5, 1.5");
-                values ("0.0385, 0.122, 0.142", \
-                        "0.0185, 0.0885, 0.102", \
-                        "0.018, 0.085, 0.0965", \
-                        "0.05, 0.1125, 0.1215");
+            rise_constraint ("constraint_7x7") {
+                index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
+                index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
+                values ("0.0385, 0.0585, 0.0745, 0.0965, 0.122, 0.1415, 0.142", \
+                        "0.0265, 0.046, 0.0605, 0.0805, 0.104, 0.122, 0.1225", \
+                        "0.022, 0.0415, 0.055, 0.074, 0.096, 0.1125, 0.1115", \
+                        "0.0185, 0.037, 0.0505, 0.0685, 0.0885, 0.104, 0.102", \
+                        "0.018, 0.0365, 0.0495, 0.066, 0.085, 0.099, 0.0965", \
+                        "0.03, 0.047, 0.0595, 0.076, 0.094, 0.1065, 0.104", \
+                        "0.05, 0.067, 0.0795, 0.0955, 0.1125, 0.1245, 0.1215");
             }
-            fall_constraint ("constraint_4x3") {
-                index_1 ("0.01, 0.255, 0.5, 1.5");
-                index_2 ("0.01, 0.5, 1.5");
-                values ("0.088, 0.292, 0.552", \
-                        "0.039, 0.2425, 0.5065", \
-                        "0.0205, 0.2225, 0.489", \
-                        "0.0085, 0.208, 0.475");
+            fall_constraint ("constraint_8x8") {
+                index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
+                index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
+                values ("0.088, 0.115, 0.1435, 0.199, 0.292, 0.3695, 0.436, 0.552", \
+                        "0.0675, 0.095, 0.1235, 0.1795, 0.2715, 0.3485, 0.4155, 0.5315", \
+                        "0.0555, 0.0825, 0.1115, 0.167, 0.259, 0.3365, 0.404, 0.5205", \
+                        "0.039, 0.066, 0.095, 0.1505, 0.2425, 0.32, 0.388, 0.5065", \
+                        "0.0205, 0.0485, 0.077, 0.131, 0.2225, 0.3005, 0.369, 0.489", \
+                        "0.011, 0.039, 0.068, 0.1215, 0.212, 0.29, 0.3585, 0.4795", \
+                        "0.0065, 0.035, 0.064, 0.117, 0.2075, 0.285, 0.3535, 0.4745", \
+                        "0.0085, 0.0365, 0.065, 0.118, 0.208, 0.285, 0.354, 0.475");
             }
         }
     }
@@ -90,46 +101,46 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
             cell_rise ("delay_7x7") {
                 index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                 index_2 ("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                values ("0.1680348253, 0.1754582091, 0.1925224767, 0.2347935751, 0.3432331218, 0.6251635774, 1.362884256", \
-                        "0.1726952547, 0.1801179622, 0.1971805829, 0.2394531358, 0.3478920589, 0.6298224652, 1.367543997", \
-                        "0.1834049696, 0.1908274307, 0.2078909919, 0.2501627323, 0.3586018548, 0.6405333214, 1.378256746", \
-                        "0.2039397506, 0.2113622325, 0.2284282903, 0.2706963017, 0.3791361816, 0.6610707853, 1.398795961", \
-                        "0.2321289026, 0.239549525, 0.2566149254, 0.2988837117, 0.4073219994, 0.6892616151, 1.426990492", \
-                        "0.2643248029, 0.2717487534, 0.2888121736, 0.3310746738, 0.4395129946, 0.7214561815, 1.459192167", \
-                        "0.2863085209, 0.2937390753, 0.3107928606, 0.3530398046, 0.4614740899, 0.743430386, 1.481171329");
+                values ("0.1680369401, 0.1754617961, 0.1925271065, 0.2347956183, 0.3432361958, 0.6251641799, 1.362885566", \
+                        "0.1726969604, 0.1801209976, 0.1971849157, 0.2394557397, 0.3478935227, 0.6298235692, 1.367544777", \
+                        "0.1834085102, 0.1908311658, 0.2078964869, 0.250165644, 0.3586046374, 0.6405327639, 1.378258177", \
+                        "0.2039434987, 0.2113663493, 0.2284305079, 0.2707009006, 0.3791385919, 0.6610712338, 1.398797139", \
+                        "0.2321308148, 0.2395542397, 0.2566178541, 0.2988864501, 0.4073267307, 0.6892620823, 1.426992826", \
+                        "0.2643258661, 0.2717522083, 0.2888121216, 0.3310772487, 0.4395119504, 0.7214567966, 1.459189845", \
+                        "0.2863066469, 0.2937372459, 0.3107935648, 0.3530382625, 0.4614711572, 0.7434252639, 1.481168804");
             }
             cell_fall ("delay_7x7") {
                 index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                 index_2 ("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                values ("0.1500954956, 0.1555811729, 0.1661117852, 0.187155, 0.2352785777, 0.3579531553, 0.659739698", \
-                        "0.154709463, 0.1601939433, 0.1707268548, 0.1917687987, 0.2398920193, 0.3625724329, 0.66448875", \
-                        "0.1654831183, 0.1709692984, 0.1814991875, 0.2025441036, 0.2506662918, 0.37335728, 0.6755724986", \
-                        "0.1852423614, 0.1907278103, 0.201258613, 0.2223002075, 0.2704208578, 0.3931300142, 0.6958841143", \
-                        "0.2115437977, 0.2170267586, 0.2275574226, 0.248597553, 0.2967178387, 0.4194507643, 0.7228982545", \
-                        "0.2403784418, 0.2458619459, 0.2563896828, 0.2774321602, 0.3255504254, 0.4483022098, 0.7524841456", \
-                        "0.2539865503, 0.2594715062, 0.2700049499, 0.2910456527, 0.3391676828, 0.462092477, 0.7749316009");
+                values ("0.1500952682, 0.1555802498, 0.1661120658, 0.1871556186, 0.2352795123, 0.3580339311, 0.6620946438", \
+                        "0.1547101402, 0.160195653, 0.1707272598, 0.1917697249, 0.2398931896, 0.3626521622, 0.6668274736", \
+                        "0.165484194, 0.1709683371, 0.1815012684, 0.2025451924, 0.2506671136, 0.3734341188, 0.6778770597", \
+                        "0.1852427194, 0.1907254902, 0.2012591962, 0.2222993661, 0.2704216221, 0.3932016075, 0.6981256464", \
+                        "0.2115431179, 0.2170259861, 0.2275596722, 0.2485967625, 0.2967187778, 0.4195132482, 0.7250571814", \
+                        "0.2403761026, 0.2458591114, 0.2563881961, 0.2774308081, 0.3255500717, 0.4483604321, 0.7545541399", \
+                        "0.253985035, 0.2594699882, 0.2700032206, 0.2910452431, 0.339165748, 0.4620992591, 0.7758111794");
             }
             rise_transition ("delay_7x7") {
                 index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                 index_2 ("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                values ("0.01472853926, 0.02251136527, 0.04370090979, 0.1014180663, 0.2541946406, 0.6551472009, 1.706321643", \
-                        "0.01472287514, 0.02251150473, 0.04370113686, 0.101422285, 0.2541953169, 0.6551467559, 1.706321643", \
-                        "0.01472535165, 0.02251141998, 0.04370125498, 0.1014183073, 0.254196609, 0.6551471996, 1.706321512", \
-                        "0.01472851785, 0.02251137011, 0.04369927507, 0.1014205409, 0.2541956637, 0.6551471682, 1.706321618", \
-                        "0.01472604166, 0.0225174879, 0.0437050441, 0.1014203132, 0.2541966346, 0.6551473373, 1.706321698", \
-                        "0.01474392354, 0.02252528268, 0.04370512927, 0.1014195898, 0.2541973186, 0.6551474591, 1.706321668", \
-                        "0.01477849856, 0.02255816754, 0.04372030476, 0.101431332, 0.2541987907, 0.6551475081, 1.706321739");
+                values ("0.01473257925, 0.02251117636, 0.04369889621, 0.1014173315, 0.2541949646, 0.6551471687, 1.706321642", \
+                        "0.01472961042, 0.02251161229, 0.04370034801, 0.1014197832, 0.2541967255, 0.655147264, 1.706321643", \
+                        "0.01472552201, 0.02250793853, 0.04369853554, 0.1014197026, 0.2541950684, 0.6551473134, 1.706321524", \
+                        "0.01472278798, 0.02251123685, 0.04370197443, 0.1014194046, 0.2541968921, 0.6551472281, 1.706321506", \
+                        "0.01473545659, 0.02251842585, 0.04368840343, 0.1014242518, 0.2541970511, 0.6551475249, 1.706321595", \
+                        "0.01474660152, 0.02251981484, 0.04370313816, 0.1014204012, 0.2541970577, 0.6551473945, 1.706321565", \
+                        "0.01478148787, 0.02255855517, 0.04371161007, 0.1014260321, 0.2541989875, 0.655147526, 1.706321417");
             }
             fall_transition ("delay_7x7") {
                 index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                 index_2 ("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                values ("0.01076523342, 0.01449213357, 0.02325280861, 0.04518561946, 0.1043738895, 0.2648918202, 0.6882058687", \
-                        "0.01076534037, 0.01449479873, 0.02325307422, 0.04519027544, 0.1043741391, 0.2648925023, 0.6882066054", \
-                        "0.01076785224, 0.01449245285, 0.02324979209, 0.04518279296, 0.1043741056, 0.2648916635, 0.6882065582", \
-                        "0.01076519243, 0.01449129234, 0.02325269235, 0.04519014919, 0.1043769249, 0.2648925284, 0.6882060734", \
-                        "0.01076773363, 0.01448788513, 0.02324043624, 0.04518089575, 0.1043772187, 0.2648916482, 0.6882060997", \
-                        "0.01076610235, 0.01449091571, 0.02324967889, 0.04519106072, 0.1043748723, 0.2648919213, 0.6882061007", \
-                        "0.01077677129, 0.01450397483, 0.02325922528, 0.04518139768, 0.1043733836, 0.2648898448, 0.6882061862");
+                values ("0.01076667389, 0.01449166425, 0.02325339696, 0.04517713229, 0.1043731864, 0.2648926386, 0.6882064829", \
+                        "0.0107664717, 0.01449264151, 0.02325131568, 0.04517558014, 0.1043731406, 0.2648922446, 0.6882064407", \
+                        "0.01076633726, 0.01449555501, 0.02325111348, 0.04519047568, 0.1043737686, 0.2648924408, 0.6882062236", \
+                        "0.01076609348, 0.01449471619, 0.02325229716, 0.04519039262, 0.1043720702, 0.2648921533, 0.6882054391", \
+                        "0.01076639911, 0.01448996097, 0.02323294474, 0.04518378428, 0.1043738266, 0.2648921077, 0.6882059364", \
+                        "0.0107675554, 0.01449165598, 0.02324950003, 0.04518599792, 0.1043754516, 0.2648919282, 0.6882059977", \
+                        "0.0107780219, 0.01450539104, 0.02325852864, 0.04519498567, 0.1043796349, 0.2648899446, 0.6882061413");
             }
         }
     }
