@@ -29,13 +29,17 @@ capturing clock edge takes the table's clock slew.
 
 Each transient places the capturing edge as early as its stimulus allows, so that no transient
 idles before it: D's timed ramp starts no earlier than 100 ps after ``tpre`` plus the 20 ps early
-move, the clock's ramp no earlier than 100 ps after that, and in the hold cases the capturing edge
-crosses at least 400 ps after D's early move, which is several times the setup time of a 20 ps D
-edge at tt. The transient ends 0.5 ns after both the clock and D have stopped moving; that end
-stands for the next clock edge. D may lead the capturing edge by up to 0.8 ns plus half its ramp
-at tt, and follow it by up to 0.3 ns plus half its ramp. The capturing edge is placed 37.1 fs off
-the 0.5 ps lattice of the other source corners, because ngspice stops with "timestep too small"
-where a source corner falls within a rounding error of a time step.
+move, and the clock's ramp no earlier than 100 ps after that. In the hold cases the capturing edge
+crosses at least 1.2 ns after D's early move, because the master settles slowly from that move.
+With 0.4 ns the Weste-Harris hold rise at CLK 0.1325 ns, D 0.255 ns came out at −47.0 ps against
+−49.0 ps, while rests of 1.2 and 2 ns gave equal Weste-Harris holds at seven slew pairs, and
+push-out and pass-fail figures within one lattice step.
+
+The transient ends 0.5 ns after both the clock and D have stopped moving; that end stands for the
+next clock edge. D may lead the capturing edge by up to 0.8 ns plus half its ramp at tt, and
+follow it by up to 0.3 ns plus half its ramp. The capturing edge is placed 37.1 fs off the 0.5 ps
+lattice of the other source corners, because ngspice stops with "timestep too small" where a
+source corner falls within a rounding error of a time step.
 
 tCQ with D far from the clock (tCQ∞) comes from a far stimulus: a 20 ps D edge 0.8 ns before the
 capturing edge, checked against one 200 ps nearer. It does not depend on the table's data slew,

@@ -29,7 +29,7 @@ TABLES = {
 # ramp), how late it may follow, how long Q has to settle once the inputs stop moving, and how long
 # D rests after its early move in the hold cases before the capturing edge
 WINDOWS = {
-    "tt": {"lead": 0.8e-9, "lag": 0.3e-9, "settle": 0.5e-9, "high": 0.5e-9, "hold_rest": 0.4e-9},
+    "tt": {"lead": 0.8e-9, "lag": 0.3e-9, "settle": 0.5e-9, "high": 0.5e-9, "hold_rest": 1.2e-9},
 }
 
 # transients allowed for one job: a setup curve and its hold partner, all criteria

@@ -294,9 +294,9 @@ def test_capture_time_by_hand():
     # a small tDC puts the edge at the earliest the clock ramp allows: 120 ps after tpre less the
     # 20 ps of the early move, plus half the clock ramp
     assert flop.Bench.capture_time(None, setup, -100e-12) == pytest.approx((717.5 + 100 + 416.67 + 1.0371) * 1e-12, abs=0.01e-12)
-    # a fast clock in a hold case waits the 400 ps rest after D's early move
+    # a fast clock in a hold case waits the 1.2 ns rest after D's early move
     hold = stimulus(("hold_fall", 0, 1, 0), clock_slew=0.01, data_slew=0.01)
-    assert flop.Bench.capture_time(None, hold, -50e-12) == pytest.approx((717.5 + 400 + 1.0371) * 1e-12, abs=0.01e-12)
+    assert flop.Bench.capture_time(None, hold, -50e-12) == pytest.approx((717.5 + 1200 + 1.0371) * 1e-12, abs=0.01e-12)
 
 
 @pytest.mark.parametrize("tdc", [-0.3e-9, 0.0, 0.085e-9, 1.2e-9])
