@@ -1,4 +1,4 @@
-/* slipwindow_hd_tt_025C_1v80: written by 'slipwindow run --scope full' at commit 78bd11371375 */
+/* slipwindow_hd_tt_025C_1v80: written by 'slipwindow run --scope full' at commit ec0b8b0a2ffa */
 /* from the project's own ngspice runs; no table is taken from the kit's Liberty */
 library ("slipwindow_hd_tt_025C_1v80") {
     technology ("cmos");
@@ -104,11 +104,11 @@ library ("slipwindow_hd_tt_025C_1v80") {
                 rise_constraint ("constraint_8x8") {
                     index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
                     index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
-                    values ("-0.0185, -0.038, -0.0505, -0.065, -0.083, -0.0885, -0.089, -0.0795", \
-                            "-0.0075, -0.0265, -0.038, -0.0515, -0.0685, -0.0745, -0.075, -0.066", \
-                            "-0.0035, -0.022, -0.0335, -0.047, -0.0635, -0.069, -0.0695, -0.061", \
-                            "0, -0.018, -0.0295, -0.043, -0.059, -0.0655, -0.066, -0.057", \
-                            "-0.0015, -0.019, -0.031, -0.0455, -0.06, -0.0665, -0.0675, -0.0595", \
+                    values ("-0.019, -0.0385, -0.0515, -0.0675, -0.0835, -0.0885, -0.089, -0.0795", \
+                            "-0.008, -0.0265, -0.039, -0.054, -0.069, -0.0745, -0.075, -0.066", \
+                            "-0.0035, -0.022, -0.034, -0.049, -0.064, -0.069, -0.0695, -0.061", \
+                            "0, -0.0185, -0.0305, -0.045, -0.0595, -0.0655, -0.066, -0.057", \
+                            "-0.0015, -0.019, -0.031, -0.0455, -0.0605, -0.0665, -0.0675, -0.0595", \
                             "-0.0085, -0.0255, -0.0375, -0.052, -0.067, -0.073, -0.0745, -0.067", \
                             "-0.018, -0.035, -0.0465, -0.0615, -0.0765, -0.0825, -0.084, -0.077", \
                             "-0.042, -0.0585, -0.0705, -0.085, -0.1, -0.1065, -0.108, -0.102");
