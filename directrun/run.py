@@ -86,7 +86,7 @@ def sweeps(entry, bounds, setup_sweep="window"):
 
 def execute(work, jobs):
     order = schedule(work)
-    with ProcessPoolExecutor(max_workers=jobs or os.cpu_count()) as pool:
+    with ProcessPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
         finished = dict(zip(order, pool.map(attempt, [work[number] for number in order])))
     return [finished[number] for number in range(len(work))]
 

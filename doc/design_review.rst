@@ -27,9 +27,11 @@ First review
        and corner; searches seeded from neighbouring slew pairs; the full scope is a batch job
        whose libraries CI judges without rebuilding them.
      - ``.ci/run`` prints each stage's time and the sample's transient count. On a clean clone at
-       commit 0754d94 under ``taskset -c 0,1`` with an empty HOME it took 31.2 minutes: sample
-       621 s (1115 transients), direct runs 475 s, ``signoff run`` 717 s. The per-curve, per-pin
-       and sample budgets are missed and listed in ``signoff/pending``.
+       commit 42e4615 under ``taskset -c 0,1`` with an empty HOME it took 966 s (16.1 minutes):
+       tests 74 s, sample 473 s (113 jobs on the refined grids, 15.2 transients a job of which
+       13.5 simulated), direct runs 209 s with one worker, because ``nproc`` followed
+       ``OMP_NUM_THREADS=1``, and ``signoff run`` 203 s. The per-pin CPU budget, set for the kit's
+       3 × 3 grid, is missed on the refined grids and listed in ``signoff/pending``.
    * - R2
      - hdll's ``slew_derate_from_library`` is 0.75 and its driver is a pre-driver; ramps built as
        slew / 0.6 made hdll edges 33 % slow, and twins compared at equal index disagreed by
@@ -56,12 +58,13 @@ First review
      - The reference owns its definitions and code; the slope fault's build measures the sample
        again; the other two faults only rewrite Liberty; a catcher is named only where a run
        shows it.
-     - ``signoff run signoff/hd.toml --only faults``: each of the three faults makes the direct-run
-       gate fail and the clean copy passes. hold_sign_flipped and constrained_edge_swapped miss at
-       every point they touch. setup_slope_half moves the setup figures by less than their 5 %
-       bound and is seen through tpcq: in a copy with the patch, hold rise missed by 4.78 ps
-       against 4.22 ps at CLK 1 ns, D 1 ns and by 3.52 ps against 3.49 ps at CLK 0.1325 ns, D 1 ns,
-       and setup rise was left out because two of its jobs reached their limit of 60 transients.
+     - ``signoff run signoff/hd.toml`` in ``.ci/run`` at commit 42e4615: each fault fails its
+       named check and the clean copy passes. hold_sign_flipped and constrained_edge_swapped fail
+       the direct-run gate. setup_slope_half is caught by the criteria check at CLK 0.5 ns,
+       D 0.5 ns: its setup rise came out at 94.0 ps against the direct 85.05 ps (bound 4.25 ps),
+       and its hold fall lost its figure. On the refined grids it passes the gate, whose largest
+       error under the patch is 2.48 ps against 6.63 ps (setup rise at CLK 0.040625 ns,
+       D 1.25 ns).
    * - R5
      - Locked unseen points could not follow grids that differ by corner or gain points: a pair
        at 1.0 ns becomes a grid point when 0.5 to 1.5 ns is bisected.
@@ -97,9 +100,11 @@ First review
      - Read as 3 ps flat, the bound between constraint grid points needed 6, 9 and 5 points per
        axis and about 188 CPU-hours.
      - high
-     - The specification's bound: 5 % or 3 ps, whichever is larger; points are added where a
-       direct run at an interval's centre misses it.
-     - The direct-run gate at the unseen slew pairs of every sample table, in ``.ci/run``.
+     - The specification's bound: 5 % or 3 ps, whichever is larger; each constraint grid is
+       refined by rule at the centre of every cell (third review below).
+     - The direct-run gate at the unseen slew pairs of every sample table, in ``.ci/run``; the
+       full scope's direct runs at all 85 cell centres of dfxtp_1 at tt, recorded in
+       ``reports/direct/``.
    * - R10
      - The Weste-Harris minimum of tDC + tCQ is flat; at a 20 ps step noise spread it by 3.5 ps,
        and at 2 ps the slope −1 point moved 0.7 ps.

@@ -174,7 +174,7 @@ def figures_of(result):
     return found
 
 
-def refine_edge(pool, kit, q_edge, index_1, index_2, limit, report, bound, rounds):
+def refine_edge(pool, q_edge, index_1, index_2, limit, report, bound, rounds):
     """The refinement rounds of one Q edge, with the final grid's job results."""
     tables = [" ".join(flop.TABLES[flop.CASES[q_edge][side][0]]) for side in ("setup", "hold")]
     last = {}
@@ -224,7 +224,7 @@ def run(kit_file, cell, out_root, workers, largest_step, grids=None, rounds=refi
         if grids is None:
             bound = refine.bound_of()
             with ThreadPoolExecutor(max_workers=2) as edges:
-                futures = {q_edge: edges.submit(refine_edge, pool, kit, q_edge, list(constraint["index_1"]),
+                futures = {q_edge: edges.submit(refine_edge, pool, q_edge, list(constraint["index_1"]),
                                                 list(constraint["index_2"]), limit, report, bound, rounds)
                            for q_edge in flop.CASES}
                 refined = {q_edge: future.result() for q_edge, future in futures.items()}
