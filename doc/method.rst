@@ -31,9 +31,10 @@ Each transient places the capturing edge as early as its stimulus allows, so tha
 idles before it: D's timed ramp starts no earlier than 100 ps after ``tpre`` plus the 20 ps early
 move, and the clock's ramp no earlier than 100 ps after that. In the hold cases the capturing edge
 crosses at least 1.2 ns after D's early move, because the master settles slowly from that move.
-With 0.4 ns the Weste-Harris hold rise at CLK 0.1325 ns, D 0.255 ns came out at −47.0 ps against
-−49.0 ps, while rests of 1.2 and 2 ns gave equal Weste-Harris holds at seven slew pairs, and
-push-out and pass-fail figures within one lattice step.
+With 0.4 ns the full scope at commit 78bd113 wrote a Weste-Harris hold rise of −47.0 ps at
+CLK 0.1325 ns, D 0.255 ns, where a direct run gives −49.0 ps. Single production jobs at seven slew
+pairs, run at commit 3e5a9c4 with a rest of 1.2 ns and of 2 ns (and of 0.4 or 0.8 ns), gave equal
+Weste-Harris holds for 1.2 and 2 ns, and push-out and pass-fail figures within one lattice step.
 
 The transient ends 0.5 ns after both the clock and D have stopped moving; that end stands for the
 next clock edge. D may lead the capturing edge by up to 0.8 ns plus half its ramp at tt, and
