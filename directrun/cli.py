@@ -16,6 +16,13 @@ def pair(text):
     return related, constrained
 
 
+def criteria_arguments(command):
+    command.add_argument("--results", required=True)
+    command.add_argument("--measure", required=True)
+    command.add_argument("--point", type=pair, required=True)
+    command.add_argument("--accuracy")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="python -m directrun")
     commands = top.add_subparsers(dest="command", required=True)
@@ -41,10 +48,7 @@ def parser():
     command.add_argument("--centres", action="store_true", help="judge every cell centre, not the rule's points")
 
     command = commands.add_parser("criteria", help="check every measured criterion at one point")
-    command.add_argument("--results", required=True)
-    command.add_argument("--measure", required=True)
-    command.add_argument("--point", type=pair, required=True)
-    command.add_argument("--accuracy")
+    criteria_arguments(command)
 
     command = commands.add_parser("record", help="record the gate outcome of a library fragment")
     command.add_argument("--fragment", required=True)
@@ -56,10 +60,7 @@ def parser():
 
     command = commands.add_parser("check", help="the gate and the criteria check together, each with its verdict")
     command.add_argument("--liberty", required=True)
-    command.add_argument("--results", required=True)
-    command.add_argument("--measure", required=True)
-    command.add_argument("--point", type=pair, required=True)
-    command.add_argument("--accuracy")
+    criteria_arguments(command)
 
     command = commands.add_parser("verdicts", help="write each table's verdict as JSON")
     command.add_argument("--liberty", required=True)

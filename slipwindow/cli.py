@@ -120,9 +120,15 @@ def direct_stage(kit, cell, folder, out, workers, measured, results, arguments):
         if not fragment.exists():
             print(f"direct {cell}: no fragment was written", flush=True)
             return 1
-        directrun("run", "--liberty", folder / f"{kit['corner']}.lib", "--cell", cell, "--netlist",
-                  kit["cells"][cell]["netlist"], "--kit", kit["kit"], "--corner", kit["corner"],
-                  "--jobs", workers, "--out", out, "--centres")
+        # a results file left by an earlier pass must never be judged in place of this one; exit 1
+        # (some points failed) goes on to the verdicts, which leave those tables out
+        direct.unlink(missing_ok=True)
+        status = directrun("run", "--liberty", folder / f"{kit['corner']}.lib", "--cell", cell, "--netlist",
+                           kit["cells"][cell]["netlist"], "--kit", kit["kit"], "--corner", kit["corner"],
+                           "--jobs", workers, "--out", out, "--centres")
+        if status not in (0, 1) or not direct.is_file():
+            print(f"direct {cell}: the direct runs did not run (exit {status})", flush=True)
+            return 1
         if directrun("verdicts", "--liberty", fragment, "--results", direct, "--out", verdicts, "--centres"):
             return 1
         failing = [table for table in json.loads(verdicts.read_text()) if not table["passed"]]

@@ -1,10 +1,8 @@
 import json
-import shutil
 from pathlib import Path
 
 from slipwindow import cli
 
-CASES = Path(__file__).parent / "cases"
 
 
 def test_model_stage_without_kit_output_fails(tmp_path, monkeypatch, capsys):
@@ -13,14 +11,10 @@ def test_model_stage_without_kit_output_fails(tmp_path, monkeypatch, capsys):
     assert "run the kit stage first" in capsys.readouterr().err
 
 
-def test_model_stage_without_measure_output_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(cli, "ROOT", tmp_path)
-    kit = tmp_path / "build" / "kit" / "hd"
-    kit.mkdir(parents=True)
-    shutil.copy(CASES / "liberty" / "kit.json", kit / "tt_025C_1v80.json")
+def test_model_stage_without_measure_output_fails(kit_root, capsys):
     assert cli.main(["run", "--stages", "model"]) == 2
     assert "run the measure stage first" in capsys.readouterr().err
-    assert not (tmp_path / "build" / "sample" / "hd").exists()
+    assert not (kit_root / "build" / "sample" / "hd").exists()
 
 
 def test_direct_stage_leaves_a_failing_table_out_and_records_the_rest(tmp_path, monkeypatch):
@@ -43,6 +37,10 @@ def test_direct_stage_leaves_a_failing_table_out_and_records_the_rest(tmp_path, 
 
     def directrun(*arguments):
         calls.append([str(word) for word in arguments])
+        if arguments[0] == "run":
+            results = Path(arguments[arguments.index("--out") + 1]) / "hd" / "tt_025C_1v80" / f"{cell}.json"
+            results.parent.mkdir(parents=True, exist_ok=True)
+            results.write_text("{}")
         if arguments[0] == "verdicts":
             out = Path(arguments[arguments.index("--out") + 1])
             out.parent.mkdir(parents=True, exist_ok=True)
@@ -73,5 +71,34 @@ def test_direct_stage_that_cannot_judge_fails(tmp_path, monkeypatch):
     folder.mkdir()
     assert cli.direct_stage(kit, cell, folder, tmp_path / "out", 2, tmp_path / "m.json", {}, None) == 1
     (folder / f"{cell}.lib").write_text("cell")
-    monkeypatch.setattr(cli, "directrun", lambda *arguments: 2 if arguments[0] == "verdicts" else 0)
+    def judged_nothing(*arguments):
+        if arguments[0] == "run":
+            results = tmp_path / "out" / "hd" / "tt_025C_1v80" / f"{cell}.json"
+            results.parent.mkdir(parents=True, exist_ok=True)
+            results.write_text("{}")
+        return 2 if arguments[0] == "verdicts" else 0
+
+    monkeypatch.setattr(cli, "directrun", judged_nothing)
     assert cli.direct_stage(kit, cell, folder, tmp_path / "out", 2, tmp_path / "m.json", {}, None) == 1
+
+
+def test_direct_stage_never_judges_a_stale_results_file(tmp_path, monkeypatch):
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    cell = "sky130_fd_sc_hd__dfxtp_1"
+    kit = {"kit": "hd", "corner": "tt_025C_1v80", "cells": {cell: {"netlist": "cell.spice"}}}
+    folder = tmp_path / "libs"
+    folder.mkdir()
+    (folder / f"{cell}.lib").write_text("cell")
+    out = tmp_path / "out"
+    stale = out / "hd" / "tt_025C_1v80" / f"{cell}.json"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("{}")
+    calls = []
+
+    def crashed(*arguments):
+        calls.append(arguments[0])
+        return 2 if arguments[0] == "run" else 0
+
+    monkeypatch.setattr(cli, "directrun", crashed)
+    assert cli.direct_stage(kit, cell, folder, out, 2, tmp_path / "m.json", {}, None) == 1
+    assert calls == ["run"] and not stale.exists()

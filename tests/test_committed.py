@@ -1,5 +1,4 @@
 import json
-import shutil
 from pathlib import Path
 
 import pytest
@@ -7,7 +6,6 @@ import pytest
 from slipwindow import cli, committed
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = Path(__file__).parent / "cases"
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 
 
@@ -79,24 +77,16 @@ def test_committed_fragment_of_the_project_reads():
     assert set(grids["constraints"]["D"]) == {"rise", "fall"}
 
 
-def test_sample_without_a_committed_fragment_fails_clearly(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(cli, "ROOT", tmp_path)
-    kit = tmp_path / "build" / "kit" / "hd"
-    kit.mkdir(parents=True)
-    shutil.copy(CASES / "liberty" / "kit.json", kit / "tt_025C_1v80.json")
+def test_sample_without_a_committed_fragment_fails_clearly(kit_root, capsys):
     assert cli.main(["run", "--stages", "measure"]) == 2
     error = capsys.readouterr().err
     assert "no committed fragment" in error and "--scope full" in error
 
 
-def test_sample_with_a_garbled_committed_fragment_fails_clearly(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(cli, "ROOT", tmp_path)
-    kit = tmp_path / "build" / "kit" / "hd"
-    kit.mkdir(parents=True)
-    shutil.copy(CASES / "liberty" / "kit.json", kit / "tt_025C_1v80.json")
-    libs = tmp_path / "libs" / "hd" / "tt_025C_1v80"
+def test_sample_with_a_garbled_committed_fragment_fails_clearly(kit_root, capsys):
+    libs = kit_root / "libs" / "hd" / "tt_025C_1v80"
     libs.mkdir(parents=True)
     (libs / f"{CELL}.lib").write_text('cell ("' + CELL + '") { pin ("D") { timing () {')
     assert cli.main(["run", "--stages", "measure"]) == 2
     assert "cannot be read" in capsys.readouterr().err
-    assert json.loads((kit / "tt_025C_1v80.json").read_text())["kit"] == "hd"
+    assert json.loads((kit_root / "build" / "kit" / "hd" / "tt_025C_1v80.json").read_text())["kit"] == "hd"
