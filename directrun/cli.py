@@ -23,6 +23,17 @@ def criteria_arguments(command):
     command.add_argument("--accuracy")
 
 
+def judged_arguments(command, library, out=False):
+    """A library, or a fragment, judged against the direct results, as gate, record and verdicts take them."""
+    command.add_argument(library, required=True)
+    command.add_argument("--results", required=True)
+    if out:
+        command.add_argument("--out", required=True)
+    command.add_argument("--cell")
+    command.add_argument("--accuracy")
+    command.add_argument("--centres", action="store_true", help="judge every cell centre, not the rule's points")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="python -m directrun")
     commands = top.add_subparsers(dest="command", required=True)
@@ -41,34 +52,20 @@ def parser():
     command.add_argument("--centres", action="store_true", help="every cell centre of every table's own grid")
 
     command = commands.add_parser("gate", help="judge a library against the direct points")
-    command.add_argument("--liberty", required=True)
-    command.add_argument("--results", required=True)
-    command.add_argument("--cell")
-    command.add_argument("--accuracy")
-    command.add_argument("--centres", action="store_true", help="judge every cell centre, not the rule's points")
+    judged_arguments(command, "--liberty")
 
     command = commands.add_parser("criteria", help="check every measured criterion at one point")
     criteria_arguments(command)
 
     command = commands.add_parser("record", help="record the gate outcome of a library fragment")
-    command.add_argument("--fragment", required=True)
-    command.add_argument("--results", required=True)
-    command.add_argument("--out", required=True)
-    command.add_argument("--cell")
-    command.add_argument("--accuracy")
-    command.add_argument("--centres", action="store_true", help="judge every cell centre, not the rule's points")
+    judged_arguments(command, "--fragment", out=True)
 
     command = commands.add_parser("check", help="the gate and the criteria check together, each with its verdict")
     command.add_argument("--liberty", required=True)
     criteria_arguments(command)
 
     command = commands.add_parser("verdicts", help="write each table's verdict as JSON")
-    command.add_argument("--liberty", required=True)
-    command.add_argument("--results", required=True)
-    command.add_argument("--out", required=True)
-    command.add_argument("--cell")
-    command.add_argument("--accuracy")
-    command.add_argument("--centres", action="store_true", help="judge every cell centre, not the rule's points")
+    judged_arguments(command, "--liberty", out=True)
 
     command = commands.add_parser("committed", help="check that every committed fragment has a passing record")
     command.add_argument("--libs", required=True)

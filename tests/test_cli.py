@@ -17,6 +17,13 @@ def test_model_stage_without_measure_output_fails(kit_root, capsys):
     assert not (kit_root / "build" / "sample" / "hd").exists()
 
 
+def write_results(arguments, cell):
+    """What a direct run that finished leaves behind, for the stage's stand-in of directrun."""
+    results = Path(str(arguments[list(arguments).index("--out") + 1])) / "hd" / "tt_025C_1v80" / f"{cell}.json"
+    results.parent.mkdir(parents=True, exist_ok=True)
+    results.write_text("{}")
+
+
 def test_direct_stage_leaves_a_failing_table_out_and_records_the_rest(tmp_path, monkeypatch):
     monkeypatch.setattr(cli, "ROOT", tmp_path)
     cell = "sky130_fd_sc_hd__dfxtp_1"
@@ -38,9 +45,7 @@ def test_direct_stage_leaves_a_failing_table_out_and_records_the_rest(tmp_path, 
     def directrun(*arguments):
         calls.append([str(word) for word in arguments])
         if arguments[0] == "run":
-            results = Path(arguments[arguments.index("--out") + 1]) / "hd" / "tt_025C_1v80" / f"{cell}.json"
-            results.parent.mkdir(parents=True, exist_ok=True)
-            results.write_text("{}")
+            write_results(arguments, cell)
         if arguments[0] == "verdicts":
             out = Path(arguments[arguments.index("--out") + 1])
             out.parent.mkdir(parents=True, exist_ok=True)
@@ -73,9 +78,7 @@ def test_direct_stage_that_cannot_judge_fails(tmp_path, monkeypatch):
     (folder / f"{cell}.lib").write_text("cell")
     def judged_nothing(*arguments):
         if arguments[0] == "run":
-            results = tmp_path / "out" / "hd" / "tt_025C_1v80" / f"{cell}.json"
-            results.parent.mkdir(parents=True, exist_ok=True)
-            results.write_text("{}")
+            write_results(arguments, cell)
         return 2 if arguments[0] == "verdicts" else 0
 
     monkeypatch.setattr(cli, "directrun", judged_nothing)
