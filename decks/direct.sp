@@ -8,6 +8,7 @@ direct-run reference, @cell at @corner, @pair
 .param tc=@tc tearly=@tearly quick=@quick
 
 @supplies
+@held
 vclock @clock 0 pwl(@clockwave)
 vdata @data 0 pwl(0 {first} {tearly} {first} {tearly+quick} {before}
 + {tc+sign*x-fraction*ramp} {before} {tc+sign*x-fraction*ramp+ramp} {after})

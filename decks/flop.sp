@@ -18,5 +18,5 @@ vd d 0 pwl(0 {da*vdd} tpre {da*vdd} {tpre+rs} {db*vdd}
 ${supplies}
 xdut ${ports} ${cell}
 cload q 0 {cl}
-.save v(clk) v(q) i(vd) i(vclk)
+.save v(clk) v(q) i(vd) i(vclk)${saves}
 .end

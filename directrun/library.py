@@ -188,6 +188,43 @@ def constraint_tables(root, cell):
 
 
 @dataclass
+class Held:
+    pin: str
+    attribute: str
+    expression: str
+    level: str
+
+
+def held(root, cell_name):
+    """Every pin named by a state group's clear or preset, with the level that keeps it inactive."""
+    cell = find_cell(root, cell_name)
+    inputs = {text(pin.args[0]) for pin in cell.get_groups("pin")
+              if pin["direction"] is not None and text(pin["direction"]) == "input"}
+    found = {}
+    for state in cell.get_groups("ff") + cell.get_groups("latch"):
+        for attribute in ("clear", "preset"):
+            if state[attribute] is None:
+                continue
+            expression = text(state[attribute]).strip()
+            match = re.fullmatch(r"(!\s*)?([A-Za-z_]\w*)\s*(')?", expression)
+            if not match or (match.group(1) and match.group(3)):
+                raise LibertyError(f"cell {cell_name}: {state.group_name} {attribute} {expression!r} is not "
+                                   f"one pin or its inverse, so its inactive level is not known")
+            pin = match.group(2)
+            if pin not in inputs:
+                raise LibertyError(f"cell {cell_name}: {state.group_name} {attribute} names {pin}, "
+                                   f"which is not an input pin of the cell")
+
+            # an active-low pin is inactive at the supply
+            level = "high" if match.group(1) or match.group(3) else "low"
+            if pin in found and found[pin].level != level:
+                raise LibertyError(f"cell {cell_name}: no level of {pin} keeps both {found[pin].attribute} "
+                                   f"{found[pin].expression!r} and {attribute} {expression!r} inactive")
+            found.setdefault(pin, Held(pin, attribute, expression, level))
+    return list(found.values())
+
+
+@dataclass
 class Electrical:
     supplies: dict
     power: float
@@ -195,6 +232,9 @@ class Electrical:
     output: str
     load: float
     temperature: float
+
+    def voltage(self, level):
+        return self.power if level == "high" else self.ground
 
 
 def electrical(root, cell_name, related_pin, corner):

@@ -142,6 +142,7 @@ def run(liberty, cell, netlist, kit, corner, jobs=None, out="build/direct", poin
         raise RunError(f"{liberty}: cell {cell} has no setup or hold table")
     for table in tables:
         library.reading(table.timing_type, table.constraint)
+    held = library.held(root, cell)
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
         raise RunError(f"{netlist}: no such netlist")
@@ -173,6 +174,7 @@ def run(liberty, cell, netlist, kit, corner, jobs=None, out="build/direct", poin
             data_ramps={edge: head.ramp(entry["constrained_slew"], edge) for edge in ("rise", "fall")},
             input_threshold=head.input_threshold, output_threshold=head.output_threshold,
             runs=runs, windows=windows,
+            held={pin.pin: electrical.voltage(pin.level) for pin in held},
         )
 
     outcomes = execute([job_of(entry) for entry in entries], jobs)
@@ -223,6 +225,8 @@ def run(liberty, cell, netlist, kit, corner, jobs=None, out="build/direct", poin
         "temperature": electrical.temperature if electrical else None,
         "supplies": electrical.supplies if electrical else None,
         "load": electrical.load if electrical else None,
+        "held": {pin.pin: {"attribute": pin.attribute, "expression": pin.expression, "level": pin.level,
+                           "voltage": electrical.voltage(pin.level) if electrical else None} for pin in held},
         "method": {
             "steps": sweep.steps,
             "largest_step": sweep.largest,

@@ -143,6 +143,7 @@ class Job:
     output_threshold: dict
     runs: tuple = (True, True)
     windows: tuple = (None, None)
+    held: dict = field(default_factory=dict)
 
     def step(self, index):
         window = self.windows[index]
@@ -200,13 +201,17 @@ def render(job):
 
     nodes = []
     for port in ports:
-        if port in job.supplies or port in (job.related_pin, job.pin, job.output):
+        if port in job.supplies or port in job.held or port in (job.related_pin, job.pin, job.output):
             nodes.append(port)
         else:
-            raise NetlistError(f"port {port} of {job.cell} is neither a supply nor {job.related_pin}, {job.pin} or {job.output}")
-    for needed in (job.related_pin, job.pin, job.output):
+            raise NetlistError(f"port {port} of {job.cell} is neither a supply, a held clear or preset, "
+                               f"nor {job.related_pin}, {job.pin} or {job.output}")
+    for needed in (job.related_pin, job.pin, job.output, *job.held):
         if needed not in ports:
             raise NetlistError(f"{job.cell} has no port {needed}")
+    driven = [name for name in job.held if name in job.supplies or name in (job.related_pin, job.pin, job.output)]
+    if driven:
+        raise NetlistError(f"{', '.join(driven)} of {job.cell} cannot be held, because the deck drives it already")
 
     target = level["high"] if job.q_edge == "rise" else level["low"]
     stored = level["low"] if job.q_edge == "rise" else level["high"]
@@ -223,6 +228,8 @@ def render(job):
         "quick": number(quick),
         "supplies": "\n".join(f"vsupply{index} {name} 0 {number(voltage)}"
                               for index, (name, voltage) in enumerate(job.supplies.items())),
+        "held": "\n".join(f"vheld{index} {name} 0 {number(voltage)}"
+                           for index, (name, voltage) in enumerate(job.held.items())),
         "clock": job.related_pin,
         "clockwave": " ".join(f"{number(time)} {number(voltage)}" for time, voltage in clockwave),
         "data": job.pin,

@@ -164,10 +164,45 @@ Delay tables and capacitance
 
 The CLK→Q tables are measured with the far stimulus: delay and transition of both Q edges at each
 input slew and load, with 0.5 ns plus 20 ns per pF of load for Q to finish its transition. The full
-scope simulates each interval's centre too, and adds an index point where the interpolated value
-there is further than 4 % (or 1.6 ps) from ngspice, so that the table holds 5 % between points.
+scope refines each arc's grid by the rule of the constraint grids (below) against 5 % or 2 ps: a
+cell whose simulated centre lies further than 0.8 of that from the bilinear value of any table of
+the arc is split at its centre, in the axis or axes that its side midpoints show to need it, in up
+to two splitting rounds, so that the table holds 5 % between points. Splitting both axes of every
+such cell gave hdll dfrtp_4's clear arc 16 loads where no load interval needed a point.
 Input capacitance is the charge that the input's source delivers over one edge divided by the
-swing, for both edges of D and CLK.
+swing, for both edges of every input.
+
+The written library keeps the kit's timing groups of each arc. hd gives dfrtp_4 one CLK→Q group
+with four tables and one RESET_B→Q group, none with a ``when``; hdll splits CLK→Q by D (a rise-only
+group with ``when : "(D&RESET_B)"`` and a fall-only one) and RESET_B→Q into four groups, one per
+level of CLK and D. Each group keeps its ``when``, ``sdf_cond`` and ``timing_sense``, and the tables
+it holds. The groups of one arc share one grid. A table entry is the delay of the slowest side
+state that the group's ``when`` allows, and the transition of that same state:
+
+=============== =========================================== =========================================
+arc             side states simulated                       group without ``when`` takes
+=============== =========================================== =========================================
+CLK→Q           D at the level captured, RESET_B high       the one state of each Q edge
+RESET_B→Q clear CLK low or high, D low or high (four)       the slowest of the four
+=============== =========================================== =========================================
+
+Asynchronous pins
+-----------------
+
+A pin named by the ``ff`` group's ``clear`` or ``preset`` is driven by a source of its own, held at
+the level that lets the clock act (RESET_B high for ``clear : "!RESET_B"``). Every transient sets
+its timing, because ngspice keeps an altered parameter for the rest of the session. In the setup,
+hold and CLK→Q transients the pin stays at that level throughout; a transient in which it leaves
+the level by more than 10 % of the swing is a failed point, like one whose stored level is wrong.
+
+The clear arc starts from Q stored at 1 by the storing pulse with D high. CLK and D are then
+brought to the side state. With CLK low, D moves to its level once Q has settled at 1
+(``tpre``). With CLK high, the clock rises again while D is still high, and D crosses 100 ps after
+that edge, so that Q stays at 1. RESET_B falls 0.5 ns after the last move, with the table's slew, and the delay runs from
+its threshold crossing to Q's. A transient whose Q is not at 1, or whose CLK is not at its side
+level, when RESET_B starts to fall, or whose Q does not fall exactly once and end within 10 % of
+ground, is a failed point. The capacitance of RESET_B is taken from a 20 ps fall and rise 1 ns
+apart in the state CLK low, D high.
 
 Constraint grids
 ----------------

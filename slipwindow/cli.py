@@ -17,10 +17,12 @@ ROOT = Path(__file__).resolve().parent.parent
 SCOPES = {
     "sample": {"out": "build/sample", "measure": "build/sample/measure", "direct": "build/direct",
                "reports": "build/sample/reports", "stages": "kit,measure,model,compare",
-               "runs": [("hd", "tt_025C_1v80", ["sky130_fd_sc_hd__dfxtp_1"])]},
+               "runs": [("hd", "tt_025C_1v80", ["sky130_fd_sc_hd__dfxtp_1"]),
+                        ("hdll", "tt_025C_1v80", ["sky130_fd_sc_hdll__dfrtp_4"])]},
     "full": {"out": "libs", "measure": "build/measure", "direct": "build/direct-full",
              "reports": "reports", "stages": "kit,measure,model,compare,direct",
-             "runs": [("hd", "tt_025C_1v80", ["sky130_fd_sc_hd__dfxtp_1"])]},
+             "runs": [("hd", "tt_025C_1v80", ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4"]),
+                      ("hdll", "tt_025C_1v80", ["sky130_fd_sc_hdll__dfrtp_4"])]},
 }
 
 
@@ -41,7 +43,11 @@ def run(arguments):
     stages = set((arguments.stages or scope["stages"]).split(","))
     arguments.commit = commit()
     status = 0
-    for kit_name, corner, cells in scope["runs"]:
+    runs = [run for run in scope["runs"] if not arguments.kits or run[0] in arguments.kits.split(",")]
+    if not runs:
+        print(f"slipwindow: the {arguments.scope} scope has no kit {arguments.kits}", file=sys.stderr)
+        return 2
+    for kit_name, corner, cells in runs:
         kit_file = ROOT / "build" / "kit" / kit_name / f"{corner}.json"
         started = time.time()
         if "kit" in stages:
@@ -187,12 +193,18 @@ def converge(arguments):
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["medians"]:
+        from . import medians
+        return medians.main(argv[1:])
     parser = argparse.ArgumentParser(prog="slipwindow")
     commands = parser.add_subparsers(dest="command", required=True)
     runner = commands.add_parser("run", help="characterise a scope: kit, measure and model stages")
     runner.add_argument("--scope", choices=sorted(SCOPES), default="sample")
     runner.add_argument("--stages", help="default: kit,measure,model,compare, and direct for the full scope")
     runner.add_argument("--jobs", type=int, default=0, help="worker processes (default: the core count)")
+    runner.add_argument("--kits", help="only these kits of the scope, comma-separated (default: all)")
+    commands.add_parser("medians", help="each cell's median error against its kit, from signoff's reference check")
     converger = commands.add_parser("converge", help="the largest time step's convergence test")
     converger.add_argument("--kit", default="hd")
     converger.add_argument("--corner", default="tt_025C_1v80")

@@ -19,8 +19,9 @@ def _text(value):
 
 def grids(path, cell):
     """The grids of a committed fragment: per constrained pin and Q edge the index of its setup
-    and hold tables, and per output pin the index of its delay tables. The sample measures on
-    these, because refining a grid is the full scope's decision."""
+    and hold tables, and per delay arc the index of its tables. The sample measures on
+    these, because refining a grid is the full scope's decision. Delay grids are keyed by pin,
+    related pin and timing type."""
     path = Path(path)
     if not path.is_file():
         raise CommittedError(f"{path}: no committed fragment of {cell}; the sample measures on its grids, "
@@ -48,11 +49,12 @@ def grids(path, cell):
                         q_edge = Q_EDGES[(kind, table_name)]
                         if edges.setdefault(q_edge, index) != index:
                             raise CommittedError(f"{where}: the setup and hold tables of Q {q_edge} have different grids")
+                related = _text(timing["related_pin"]) if timing["related_pin"] is not None else ""
                 for table_name in DELAY_TABLES:
                     for table in timing.get_groups(table_name):
                         index = (_index(table, "index_1", where), _index(table, "index_2", where))
-                        if delays.setdefault(name, index) != index:
-                            raise CommittedError(f"{where}: the delay tables have different grids")
+                        if delays.setdefault(f"{name} {related} {kind}", index) != index:
+                            raise CommittedError(f"{where}: the delay tables from {related} have different grids")
     except KitError as error:
         raise CommittedError(f"{path}: {error}") from error
     for name, edges in constraints.items():

@@ -59,14 +59,34 @@ STORING_RAMP = 20e-12
 STORED_SETTLE = 15e-9
 
 
+def controls(info):
+    """Asynchronous pins as (pin, node, parameter prefix, inactive level)."""
+    return [(pin, pin.lower(), f"c{number}", level)
+            for number, (pin, level) in enumerate(sorted(info.get("storage", {}).get("inactive", {}).items()))]
+
+
+def control_lines(info):
+    """A source per asynchronous pin: inactive, then from its threshold crossing at {P}t active
+    until {P}b, with ramps of {P}r. The defaults keep it inactive through any transient."""
+    lines = []
+    for pin, node, prefix, level in controls(info):
+        idle, active = ("{vdd}", "0") if level else ("0", "{vdd}")
+        lines += [f".param {prefix}t=1 {prefix}b=2 {prefix}r=20p {prefix}x=0.5",
+                  f"v{node} {node} 0 pwl(0 {idle} {{{prefix}t-{prefix}x*{prefix}r}} {idle} "
+                  f"{{{prefix}t+(1-{prefix}x)*{prefix}r}} {active} {{{prefix}b}} {active} {{{prefix}b+{prefix}r}} {idle})"]
+    return "".join("\n" + line for line in lines)
+
+
 def render(kit, cell, load):
     info = kit["cells"][cell]
     nodes = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
     ports = " ".join(nodes.get(port, port.lower()) for port in info["ports"])
+    saves = "".join(f" v({node}) i(v{node})" for _, node, _, _ in controls(info))
     text = Template((DECKS / "flop.sp").read_text()).substitute(
         cell=cell, clock="CLK", data="D", corner=kit["corner"], models=kit["models"],
         section=kit["process"], netlist=str(Path(info["netlist"]).resolve()), temp=kit["temp"],
-        vdd=kit["vdd"], load=f"{load * 1e-12:.6e}", supplies="vsupply vpwr 0 {vdd}", ports=ports)
+        vdd=kit["vdd"], load=f"{load * 1e-12:.6e}", supplies="vsupply vpwr 0 {vdd}" + control_lines(info),
+        ports=ports, saves=saves)
     return text
 
 
@@ -80,6 +100,10 @@ class Bench:
         self.window = WINDOWS[kit["process"]]
         self.largest_step = largest_step
         self.delay_load = kit["cells"][cell]["delays"][0]["index_2"][0]
+        self.storage = kit["cells"][cell].get("storage", {})
+        self.controls = controls(kit["cells"][cell])
+        self.vectors = ["v(clk)", "v(q)", "i(vd)", "i(vclk)"]
+        self.vectors += [name for _, node, _, _ in self.controls for name in (f"v({node})", f"i(v{node})")]
         self.session = Session(folder, cache=cache)
         self.session.load(render(kit, cell, self.delay_load))
 
@@ -108,7 +132,15 @@ class Bench:
             "da": float(stored), "db": float(at_edge), "dc": float(after), "xc": xc, "xd": xd,
             "cl": load * 1e-12, "earliest": earliest, "start": tpre + STORING_RAMP + QUIET,
             "lead": window["lead"] + rd / 2, "lag": window["lag"] + rd / 2,
+            "controls": self.idle_controls(),
         }
+
+    def idle_controls(self):
+        """Every asynchronous pin inactive; each transient sets them, because alterparam persists."""
+        found = {}
+        for _, _, prefix, _ in self.controls:
+            found.update({f"{prefix}t": 1.0, f"{prefix}b": 2.0, f"{prefix}r": STORING_RAMP, f"{prefix}x": 0.5})
+        return found
 
     def capture_time(self, stimulus, tdc):
         """The capturing edge's threshold crossing for one tDC: as early as the storing pulse and
@@ -125,12 +157,12 @@ class Bench:
         tcap = self.capture_time(stimulus, tdc)
         parameters["tcap"] = tcap
         parameters["tdc"] = tdc
+        parameters.update(stimulus["controls"])
         # Q settles once the clock and D have both stopped moving
         clock_end = tcap + (1 - stimulus["xc"]) * stimulus["rc"]
         data_end = tcap - tdc + (1 - stimulus["xd"]) * stimulus["rd"]
-        stop = max(clock_end, data_end) + settle
-        wave = self.session.transient(parameters, self.largest_step, stop, self.largest_step,
-                                      ["v(clk)", "v(q)", "i(vd)", "i(vclk)"])
+        stop = max(clock_end, data_end, stimulus.get("stop", 0.0)) + settle
+        wave = self.session.transient(parameters, self.largest_step, stop, self.largest_step, self.vectors)
         wave["tcap"] = tcap
         return wave
 
@@ -164,6 +196,7 @@ def outcome(bench, stimulus, wave, rising, hold):
     before = np.interp(wave["tcap"] - stimulus["xc"] * stimulus["rc"], wave["time"], q)
     if abs(before - stimulus["da"] * bench.vdd) > 0.1 * bench.vdd:
         raise SpiceError(f"the storing pulse left Q at {before:.3f} V")
+    held(bench, wave)
     moves = [(t, up) for t, up in crossings(wave["time"], q, pct / 100 * bench.vdd) if t > tclk]
     rail = bench.vdd if rising else 0.0
     settled = abs(q[-1] - rail) <= 0.1 * bench.vdd
@@ -172,6 +205,14 @@ def outcome(bench, stimulus, wave, rising, hold):
     if hold and len(moves) != 1:
         return moves[0][0] - tclk, False
     return moves[0][0] - tclk, settled
+
+
+def held(bench, wave):
+    """Every asynchronous pin stays within 10 % of its inactive level through the transient."""
+    for pin, node, _, level in bench.controls:
+        worst = np.max(np.abs(wave[f"v({node})"] - level * bench.vdd))
+        if worst > 0.1 * bench.vdd:
+            raise SpiceError(f"{pin} left its inactive level by {worst:.3f} V during the transient")
 
 
 def transition(bench, wave, rising, after):
@@ -429,9 +470,9 @@ def seed_from(neighbours, data_ramp):
 
 
 def delay_point(bench, clock_slew, load):
-    """CLK to Q delay and transition of both Q edges at one input slew and load, from the far
-    stimulus."""
-    result = {}
+    """CLK to Q delay and transition of both Q edges at one input slew and load, in ns, from the
+    far stimulus, as side states: D at the level captured, every asynchronous pin inactive."""
+    found = []
     for q_edge in ("rise", "fall"):
         stimulus = far_stimulus(bench, clock_slew, q_edge, load)
         wave = bench.run(stimulus, FAR_LEAD, far_settle(bench, load))
@@ -440,9 +481,77 @@ def delay_point(bench, clock_slew, load):
         if not captured:
             raise SpiceError(f"Q does not {q_edge} at slew {clock_slew} ns, load {load} pF")
         tclk = clock_crossing(bench, stimulus, wave)
-        result[f"cell_{q_edge}"] = tcq * 1e9
-        result[f"{q_edge}_transition"] = transition(bench, wave, rising, tclk) * 1e9
-    return result
+        levels = {bench.storage.get("next_state", "D"): int(rising)}
+        levels.update({pin: level for pin, _, _, level in bench.controls})
+        found.append({"levels": levels, "q_edge": q_edge, "delay": tcq * 1e9,
+                      "transition": transition(bench, wave, rising, tclk) * 1e9})
+    return found
+
+
+def clear_stimulus(bench, pin, slew, load, levels, back=None):
+    """Q stored at 1, the clock and D brought to their side levels, then the clear pin asserted
+    with a ramp of the table's slew, crossing its threshold at {P}t. With the clock high, D moves
+    only after the clock's edge, so that the edge captures the stored 1 again."""
+    _, node, prefix, level = next(entry for entry in bench.controls if entry[0] == pin)
+    storage = bench.storage
+    clock, data = levels[storage["clocked_on"]], levels[storage["next_state"]]
+    edge = "fall" if level else "rise"
+    rs = STORING_RAMP
+    xc = bench.header["input_threshold_pct_rise"] / 100
+    t1 = 50e-12
+    tpre = t1 + 2 * rs + bench.window["high"] + 0.1e-9 + STORED_SETTLE * load
+    parameters = {"rc": rs, "rd": rs, "rs": rs, "high": bench.window["high"], "t1": t1, "tpre": tpre,
+                  "da": 1.0, "xc": xc, "xd": 0.5, "cl": load * 1e-12}
+    if clock:
+        tcap = tpre + rs + QUIET + xc * rs + 1.0371e-12
+        parameters.update(db=1.0, dc=float(data), tcap=tcap, tdc=-QUIET)
+        last = tcap + QUIET + rs
+    else:
+        parameters.update(db=float(data), dc=float(data), tcap=0.5, tdc=0.0)
+        last = tpre + rs
+    ramp = ramp_time(bench.header, slew, edge) * 1e-9 if back is None else rs
+    share = bench.header[f"input_threshold_pct_{edge}"] / 100
+    share = 1 - share if edge == "fall" else share
+    assert_at = last + bench.window["settle"] + share * ramp + 1.0371e-12
+    controls = bench.idle_controls()
+    controls.update({f"{prefix}t": assert_at, f"{prefix}r": ramp, f"{prefix}x": share})
+    if back is not None:
+        controls[f"{prefix}b"] = assert_at + back
+    parameters.update(controls)
+    return {"parameters": parameters, "node": node, "edge": edge, "ramp": ramp, "share": share,
+            "assert_at": assert_at, "start": assert_at - share * ramp, "clock": clock, "data": data}
+
+
+def clear_point(bench, pin, slew, load, states):
+    """Delay and transition from the clear pin's assertion to Q's fall, in ns, in every side state
+    (levels of the clock and D) given."""
+    found = []
+    for levels in states:
+        stimulus = clear_stimulus(bench, pin, slew, load, levels)
+        stop = stimulus["assert_at"] + (1 - stimulus["share"]) * stimulus["ramp"] + far_settle(bench, load)
+        wave = bench.session.transient(stimulus["parameters"], bench.largest_step, stop, bench.largest_step,
+                                       bench.vectors)
+        time, q, vdd = wave["time"], wave["v(q)"], bench.vdd
+        start = stimulus["start"]
+        state = " ".join(f"{name}={value}" for name, value in levels.items())
+        if abs(np.interp(start, time, q) - vdd) > 0.1 * vdd:
+            raise SpiceError(f"{state}: Q is at {np.interp(start, time, q):.3f} V, not 1, when {pin} is asserted")
+        if abs(np.interp(start, time, wave["v(clk)"]) - stimulus["clock"] * vdd) > 0.1 * vdd:
+            raise SpiceError(f"{state}: the clock is not at its side level when {pin} is asserted")
+        level = bench.header[f"input_threshold_pct_{stimulus['edge']}"] / 100 * vdd
+        asserted = [t for t, up in crossings(time, wave[f"v({stimulus['node']})"], level)
+                    if up == (stimulus["edge"] == "rise") and abs(t - stimulus["assert_at"]) <= stimulus["ramp"]]
+        if not asserted:
+            raise SpiceError(f"{state}: {pin} has no threshold crossing")
+        output = bench.header["output_threshold_pct_fall"] / 100 * vdd
+        moves = [(t, up) for t, up in crossings(time, q, output) if t > start]
+        if len(moves) != 1 or moves[0][1]:
+            raise SpiceError(f"{state}: Q does not fall once after {pin} is asserted")
+        if abs(q[-1]) > 0.1 * vdd:
+            raise SpiceError(f"{state}: Q ends at {q[-1]:.3f} V after {pin} is asserted")
+        found.append({"levels": dict(levels), "q_edge": "fall", "delay": (moves[0][0] - asserted[0]) * 1e9,
+                      "transition": transition(bench, wave, False, start) * 1e9})
+    return found
 
 
 def charge(time, current, start, stop):
@@ -471,6 +580,21 @@ def capacitance_point(bench, slew):
             clock["rise"] = abs(charge(time, wave["i(vclk)"], t1 - 1e-12, t1 + ramp + settle)) / bench.vdd * 1e12
             fall = t1 + ramp + high
             clock["fall"] = abs(charge(time, wave["i(vclk)"], fall - 1e-12, fall + ramp + settle)) / bench.vdd * 1e12
+
+    # each asynchronous pin asserted and released with the storing ramp, Q stored at 1
+    storage = bench.storage
+    for pin, node, prefix, level in bench.controls:
+        levels = {storage["clocked_on"]: 0, storage["next_state"]: 1}
+        stimulus = clear_stimulus(bench, pin, slew, bench.delay_load, levels, back=1e-9)
+        back = stimulus["parameters"][f"{prefix}b"]
+        wave = bench.session.transient(stimulus["parameters"], bench.largest_step, back + STORING_RAMP + settle + 0.1e-9,
+                                       bench.largest_step, bench.vectors)
+        time, current, start = wave["time"], wave[f"i(v{node})"], stimulus["start"]
+        other = "rise" if stimulus["edge"] == "fall" else "fall"
+        result[pin] = {
+            stimulus["edge"]: abs(charge(time, current, start - 1e-12, start + STORING_RAMP + settle)) / bench.vdd * 1e12,
+            other: abs(charge(time, current, back - 1e-12, back + STORING_RAMP + settle)) / bench.vdd * 1e12,
+        }
     return result
 
 

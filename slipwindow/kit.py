@@ -343,17 +343,119 @@ def _load_cell(path, cell):
                                     "index_1": index_1, "index_2": index_2})
             elif any(timing.get_groups(table) for table in _DELAY_TABLES):
                 entry = {"pin": name, "related_pin": related, "timing_type": kind}
-                if timing.get_attributes("timing_sense"):
-                    entry["timing_sense"] = _word(timing, "timing_sense", arc)
-                entry["index_1"], entry["index_2"] = _table_indices(timing, _DELAY_TABLES, arc)
+                for key in ("timing_sense", "when", "sdf_cond"):
+                    if timing.get_attributes(key):
+                        entry[key] = _word(timing, key, arc)
 
-                # hdll repeats an arc once per sdf_cond, and the entries carry no condition
-                if entry not in delays:
-                    delays.append(entry)
+                # hdll splits an arc into groups by the side inputs' state, each with some of the tables
+                entry["tables"] = [table for table in _DELAY_TABLES if timing.get_groups(table)]
+                entry["index_1"], entry["index_2"] = _table_indices(timing, _DELAY_TABLES, arc)
+                if entry in delays:
+                    raise KitError(f"{arc}: the group is given twice")
+                delays.append(entry)
 
     values = {"area": _number(group, "area", where), "groups": "\n".join(copied), "pins": pins,
-              "constraints": constraints, "delays": delays}
+              "storage": _storage(group, pins, where), "constraints": constraints, "delays": delays}
     return values, supplies
+
+
+def _storage(group, pins, where):
+    """The ff or latch group's clock, data and asynchronous pins, each asynchronous pin with the
+    level at which it lets the clock act."""
+    found = group.get_groups("ff") + group.get_groups("latch")
+    if len(found) != 1:
+        raise KitError(f"{where}: {len(found)} ff or latch groups, expected one")
+    storage = found[0]
+    values = {"kind": storage.group_name}
+    for key in ("clocked_on", "next_state", "enable", "data_in"):
+        if storage.get_attributes(key):
+            values[key] = _word(storage, key, f"{where} {storage.group_name}")
+    values["inactive"] = {}
+    for key in ("clear", "preset"):
+        if storage.get_attributes(key):
+            pin, level = inactive_level(_word(storage, key, f"{where} {storage.group_name}"))
+            if pins.get(pin, {}).get("direction") != "input":
+                raise KitError(f"{where}: {key} names {pin}, which is not an input pin")
+            values["inactive"][pin] = level
+    return values
+
+
+def inactive_level(expression):
+    """(pin, level) at which a clear or preset expression of one pin is false: 1 for '!PIN' or
+    "PIN'", 0 for 'PIN'."""
+    text = expression.strip()
+    match = re.fullmatch(r"!\s*([A-Za-z_]\w*)|([A-Za-z_]\w*)\s*'|([A-Za-z_]\w*)", text)
+    if match is None:
+        raise KitError(f"clear or preset {expression!r} is not one pin or its complement")
+    if match.group(3):
+        return match.group(3), 0
+    return match.group(1) or match.group(2), 1
+
+
+_WHEN_TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|(.))")
+
+
+def holds(expression, levels):
+    """Whether a Liberty boolean expression (! ' & * | + ^, parentheses, and a space as and) is
+    true for the given pin levels."""
+    tokens = []
+    for match in _WHEN_TOKEN.finditer(expression.strip()):
+        if match.group(1):
+            tokens.append(("pin", match.group(1)))
+        elif match.group(2) in "!'&*|+^()":
+            tokens.append(("op", match.group(2)))
+        elif match.group(2) and not match.group(2).isspace():
+            raise KitError(f"{expression!r}: {match.group(2)!r} is not a Liberty operator")
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else (None, None)
+
+    def take():
+        nonlocal position
+        position += 1
+        return tokens[position - 1]
+
+    def primary():
+        kind, value = take() if peek()[0] else (None, None)
+        if kind == "op" and value == "!":
+            result = not primary()
+        elif kind == "op" and value == "(":
+            result = either()
+            if peek() != ("op", ")"):
+                raise KitError(f"{expression!r}: a parenthesis is not closed")
+            take()
+        elif kind == "pin":
+            if value not in levels:
+                raise KitError(f"{expression!r}: no level is given for {value}")
+            result = bool(levels[value])
+        else:
+            raise KitError(f"{expression!r}: an operand is missing")
+        while peek() == ("op", "'"):
+            take()
+            result = not result
+        return result
+
+    def both():
+        result = primary()
+        while peek()[0] == "pin" or peek() in (("op", "&"), ("op", "*"), ("op", "!"), ("op", "(")):
+            if peek() in (("op", "&"), ("op", "*")):
+                take()
+            result = primary() and result
+        return result
+
+    def either():
+        result = both()
+        while peek() in (("op", "|"), ("op", "+"), ("op", "^")):
+            _, operator = take()
+            other = both()
+            result = (result != other) if operator == "^" else (result or other)
+        return result
+
+    value = either()
+    if position != len(tokens):
+        raise KitError(f"{expression!r}: unexpected {tokens[position][1]!r}")
+    return value
 
 
 def cell_group(kit, corner, cell, liberty=None):
@@ -507,7 +609,7 @@ def run(kit, corner, cells, out_root="build/kit"):
         if missing:
             raise KitError(f"{cell}: Liberty pins {', '.join(missing)} are not ports of the netlist")
         result["cells"][cell] = {"area": values["area"], "netlist": str(netlist), "ports": ports,
-                                 **{key: values[key] for key in ("groups", "pins", "constraints", "delays")}}
+                                 **{key: values[key] for key in ("groups", "pins", "storage", "constraints", "delays")}}
 
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{corner}.json").write_text(json.dumps(result, indent=2) + "\n")

@@ -69,7 +69,9 @@ def fragment(kit, cell, measured):
     """The cell group alone, from the kit's view of the cell and the measure stage's figures."""
     info = kit["cells"][cell]
     constraints = {c["pin"]: c for c in measured["constraints"]}
-    delays = {d["pin"]: d for d in measured["delays"]}
+    delays = {}
+    for arc in measured["delays"]:
+        delays.setdefault(arc["pin"], []).append(arc)
     capacitance = measured.get("capacitance") or {}
     if measured.get("failed"):
         raise LibertyError(f"{cell} has failed measurements: {'; '.join(measured['failed'][:3])}")
@@ -88,8 +90,8 @@ def fragment(kit, cell, measured):
         lines += [INDENT * 2 + line for line in body]
         if pin in constraints:
             lines += constraint_groups(constraints[pin])
-        if pin in delays:
-            lines += delay_group(delays[pin])
+        for arc in delays.get(pin, []):
+            lines += delay_groups(arc)
         lines.append(f"{INDENT}}}")
     lines.append("}")
     return "\n".join(lines) + "\n"
@@ -120,16 +122,22 @@ def left_out(measured):
     return found
 
 
-def delay_group(delay):
-    lines = [f"{INDENT * 2}timing () {{",
-             f'{INDENT * 3}related_pin : "{delay["related_pin"]}";',
-             f'{INDENT * 3}timing_sense : "{delay["timing_sense"]}";',
-             f'{INDENT * 3}timing_type : "{delay["timing_type"]}";']
-    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        if name not in delay:
-            raise LibertyError(f"{delay['pin']} has no {name} table")
-        lines += table(name, "delay", delay["index_1"], delay["index_2"], delay[name], 3)
-    lines.append(f"{INDENT * 2}}}")
+def delay_groups(arc):
+    """The timing groups of one arc, as the kit splits them by the side inputs' state."""
+    lines = []
+    for group in arc["groups"]:
+        lines += [f"{INDENT * 2}timing () {{",
+                  f'{INDENT * 3}related_pin : "{arc["related_pin"]}";']
+        for key in ("timing_sense", "timing_type", "when", "sdf_cond"):
+            value = arc[key] if key == "timing_type" else group.get(key)
+            if value is not None:
+                lines.append(f'{INDENT * 3}{key} : "{value}";')
+        if not group.get("tables"):
+            raise LibertyError(f"a {arc['timing_type']} group of {arc['pin']} from {arc['related_pin']} has no tables")
+        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            if name in group["tables"]:
+                lines += table(name, "delay", arc["index_1"], arc["index_2"], group["tables"][name], 3)
+        lines.append(f"{INDENT * 2}}}")
     return lines
 
 

@@ -4,13 +4,13 @@ import sys
 import threading
 import time
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, ThreadPoolExecutor, wait
+from itertools import product
 from pathlib import Path
 
 from . import flop, refine
-from .kit import ramp_time
+from .kit import KitError, holds, ramp_time
 from .search import SearchError
 from .spice import SpiceError
-from .table import bilinear, midpoint
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -45,13 +45,22 @@ def _constraint(clock_slew, data_slew, q_edge, seed, limit, every):
 
 
 def _delay(clock_slew, load):
-    clock, start = time.process_time(), _bench.transients
+    return _states(flop.delay_point, clock_slew, load)
+
+
+def _clear(pin, slew, load, states):
+    return _states(lambda bench, slew, load: flop.clear_point(bench, pin, slew, load, states), slew, load)
+
+
+def _states(function, slew, load):
+    clock, start, hits = time.process_time(), _bench.transients, _bench.session.hits
     try:
-        result = {"slew": clock_slew, "load": load, **flop.delay_point(_bench, clock_slew, load)}
+        result = {"slew": slew, "load": load, "states": function(_bench, slew, load)}
     except (SearchError, SpiceError) as error:
-        result = {"slew": clock_slew, "load": load, "failed": str(error)}
+        result = {"slew": slew, "load": load, "failed": str(error)}
     result["cpu_seconds"] = time.process_time() - clock
     result["simulated"] = _bench.transients - start
+    result["transients"] = result["simulated"] + _bench.session.hits - hits
     return result
 
 
@@ -220,7 +229,7 @@ def run(kit_file, cell, out_root, workers, largest_step, grids=None, rounds=refi
     try:
         constraint = info["constraints"][0]
         limit = flop.JOB_LIMIT[kit["process"]]
-        delay = info["delays"][0]
+        arcs = arcs_of(info)
         if grids is None:
             bound = refine.bound_of()
             with ThreadPoolExecutor(max_workers=2) as edges:
@@ -234,7 +243,7 @@ def run(kit_file, cell, out_root, workers, largest_step, grids=None, rounds=refi
             refinement = {q_edge: {"rounds": outcome["rounds"], "between": outcome["between"]}
                           for q_edge, (outcome, _) in refined.items()}
             left_out = {table: reasons for outcome, _ in refined.values() for table, reasons in outcome["left_out"].items()}
-            slews, loads = list(delay["index_1"]), list(delay["index_2"])
+            axes = {arc_key(arc): (list(arc["index_1"]), list(arc["index_2"])) for arc in arcs}
             delay_rounds = DELAY_ROUNDS
         else:
             pins = grids["constraints"]
@@ -247,23 +256,30 @@ def run(kit_file, cell, out_root, workers, largest_step, grids=None, rounds=refi
             curves = [done[key] for key in sorted(done)]
             refinement = {"from": "the committed fragment's grids"}
             left_out = {}
-            if delay["pin"] not in grids["delays"]:
-                raise MeasureError(f"the committed fragment has no delay table of pin {delay['pin']}")
-            slews, loads = (list(axis) for axis in grids["delays"][delay["pin"]])
+            axes = {}
+            for arc in arcs:
+                if arc_key(arc) not in grids["delays"]:
+                    raise MeasureError(f"the committed fragment has no {arc['timing_type']} tables of pin {arc['pin']} "
+                                       f"from {arc['related_pin']}")
+                axes[arc_key(arc)] = tuple(list(axis) for axis in grids["delays"][arc_key(arc)])
             delay_rounds = 0
-        delays, delay_failed = delay_tables(pool, slews, loads, delay_rounds)
+        delays, failed = [], []
+        for arc in arcs:
+            tables, arc_failed = delay_tables(pool, arc, *axes[arc_key(arc)], delay_rounds)
+            delays.append(tables)
+            failed += arc_failed
         capacitance = pool.map(_capacitance, [(constraint["index_2"][0],)])[0]
     finally:
         pool.close()
 
-    failed = list(delay_failed)
     if "failed" in capacitance:
         failed.append(f"capacitance: {capacitance['failed']}")
         capacitance = {}
-    counts["transients"] += delays.pop("transients")
-    counts["simulated"] += delays.pop("simulated")
+    for tables in delays:
+        counts["transients"] += tables.pop("transients")
+        counts["simulated"] += tables.pop("simulated")
     cpu = {"constraints": round(sum(c.get("cpu_seconds", 0) for c in curves), 1),
-           "delays": delays.pop("cpu_seconds")}
+           "delays": round(sum(tables.pop("cpu_seconds") for tables in delays), 1)}
     jobs = [curve for curve in curves if "transients" in curve]
     result = {
         "kit": kit["kit"], "corner": kit["corner"], "cell": cell, "largest_step": largest_step,
@@ -271,7 +287,7 @@ def run(kit_file, cell, out_root, workers, largest_step, grids=None, rounds=refi
             "pin": constraint["pin"], "related_pin": constraint["related_pin"], "mode": "",
             "grids": edge_grids, "curves": curves, "refinement": refinement, "left_out": left_out,
         }],
-        "delays": [dict({key: delay[key] for key in ("pin", "related_pin", "timing_type", "timing_sense")}, **delays)],
+        "delays": delays,
         "capacitance": capacitance,
         "failed": failed,
         "transients": counts["transients"],
@@ -294,54 +310,109 @@ DELAY_ROUNDS = 2
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
-def delay_tables(pool, slews, loads, rounds):
-    """CLK to Q tables on a grid, with index points added in up to `rounds` rounds where a
-    simulated interval centre lies further than 4 % (or 1.6 ps) from the interpolated value."""
+def arc_key(arc):
+    return f"{arc['pin']} {arc['related_pin']} {arc['timing_type']}"
+
+
+def arcs_of(info):
+    """The kit's delay groups gathered by pin, related pin and timing type. The groups of one arc
+    differ by the side inputs' state (when) and the tables they hold, and share one grid."""
+    arcs = {}
+    for entry in info["delays"]:
+        arc = arcs.setdefault(arc_key(entry), {key: entry[key] for key in ("pin", "related_pin", "timing_type",
+                                                                         "index_1", "index_2")})
+        if (entry["index_1"], entry["index_2"]) != (arc["index_1"], arc["index_2"]):
+            raise MeasureError(f"the {entry['timing_type']} groups of {entry['pin']} from {entry['related_pin']} "
+                               "have different grids")
+        arc.setdefault("groups", []).append({key: entry[key] for key in ("timing_sense", "when", "sdf_cond", "tables")
+                                             if key in entry})
+    storage = info.get("storage", {})
+    for arc in arcs.values():
+        if arc["timing_type"] == "rising_edge" and arc["related_pin"] == storage.get("clocked_on", "CLK"):
+            arc["measure"] = "clock"
+        elif arc["timing_type"] == "clear" and arc["related_pin"] in storage.get("inactive", {}):
+            arc["measure"] = "clear"
+            side = (storage["clocked_on"], storage["next_state"])
+            arc["states"] = [{side[0]: clock, side[1]: data} for clock in (0, 1) for data in (0, 1)]
+        else:
+            raise MeasureError(f"{arc['timing_type']} arcs from {arc['related_pin']} are not measured")
+    return list(arcs.values())
+
+
+def group_values(group, states):
+    """A group's table values at one point: per table, the slowest side state that its when allows."""
+    values = {}
+    for name in group["tables"]:
+        edge = "rise" if "rise" in name else "fall"
+        try:
+            allowed = [state for state in states if state["q_edge"] == edge
+                       and ("when" not in group or holds(group["when"], state["levels"]))]
+        except KitError as error:
+            raise MeasureError(f"when of a {name} group: {error}") from error
+        if not allowed:
+            raise MeasureError(f"no measured state meets when {group.get('when')!r} of a {name} group")
+        slowest = max(allowed, key=lambda state: state["delay"])
+        values[name] = slowest["delay"] if name.startswith("cell_") else slowest["transition"]
+    return values
+
+
+def delay_bound(value):
+    """5 % or 2 ps, in ns, the bound of a delay or slew between grid points."""
+    return max(0.05 * abs(value), 0.002)
+
+
+def delay_tables(pool, arc, slews, loads, rounds):
+    """One arc's tables on a grid. With rounds, the grid is refined by the rule of the constraint
+    grids (refine.refine) against 5 % or 2 ps: a cell whose simulated centre lies further than 0.8
+    of it from the bilinear value of any table of any group is split in the axis that its side
+    midpoints show to need it, in up to `rounds` splitting rounds."""
     points = {}
     failed = []
-    transients = simulated = 0
-    cpu = 0.0
+    counts = {"transients": 0, "simulated": 0, "cpu_seconds": 0.0}
+    groups = arc["groups"]
+    names = [f"{number} {name}" for number, group in enumerate(groups) for name in group["tables"]]
 
     def measure(pairs):
-        nonlocal transients, simulated, cpu
-        pairs = [pair for pair in pairs if pair not in points]
-        for result in pool.map(_delay, pairs):
-            transients += 2
-            simulated += result.pop("simulated", 2)
-            cpu += result.pop("cpu_seconds", 0.0)
+        pairs = list(pairs)
+        wanted = [pair for pair in pairs if pair not in points]
+        if arc["measure"] == "clock":
+            results = pool.map(_delay, wanted)
+        else:
+            results = pool.map(_clear, [(arc["related_pin"], s, c, arc["states"]) for s, c in wanted])
+        for result in results:
+            for key in counts:
+                counts[key] += result.pop(key, 0)
             key = (result["slew"], result["load"])
             if "failed" in result:
-                failed.append(f"delay {key}: {result['failed']}")
-            points[key] = result
+                failed.append(f"{arc_key(arc)} {key}: {result['failed']}")
+                points[key] = {"failed": result["failed"]}
+            else:
+                points[key] = {f"{number} {name}": value for number, group in enumerate(groups)
+                               for name, value in group_values(group, result["states"]).items()}
+        return {pair: points[pair] for pair in pairs}
 
-    for round_ in range(rounds + 1):
-        measure([(s, c) for s in slews for c in loads])
-        if failed:
-            break
-        centres = {(k, m): ((slews[k] + slews[k + 1]) / 2, (loads[m] + loads[m + 1]) / 2)
-                   for k in range(len(slews) - 1) for m in range(len(loads) - 1)}
-        if round_ == rounds:
-            break
-        measure(list(centres.values()))
-        if failed:
-            break
-        grow_slew, grow_load = set(), set()
-        for (k, m), (s, c) in centres.items():
-            for name in DELAY_TABLES:
-                grid = [[points[(a, b)][name] for b in loads] for a in slews]
-                guess = bilinear(slews, loads, grid, s, c)
-                truth = points[(s, c)][name]
-                if abs(guess - truth) > 0.8 * max(0.05 * abs(truth), 0.002):
-                    grow_slew.add(k)
-                    grow_load.add(m)
-        if not grow_slew:
-            break
-        slews = sorted(set(slews) | {midpoint(slews, k) for k in grow_slew})
-        loads = sorted(set(loads) | {midpoint(loads, k) for k in grow_load})
+    refinement = None
+    if rounds:
+        outcome = refine.refine(slews, loads, names, lambda first, second: measure(product(first, second)),
+                                lambda wanted, first, second: measure(wanted), delay_bound, rounds + 1)
+        slews, loads = outcome["index_1"], outcome["index_2"]
+        refinement = {"rounds": [{"round": record["round"], "grid": [len(record["index_1"]), len(record["index_2"])],
+                                  "misses": sum(any(found["miss"] for found in entry["tables"].values())
+                                                for entry in record["centres"]),
+                                  "splits": record["splits"]} for record in outcome["rounds"]],
+                      "still_missed": outcome["left_out"]}
+    else:
+        measure(product(slews, loads))
 
-    tables = {"index_1": slews, "index_2": loads, "transients": transients, "simulated": simulated,
-              "cpu_seconds": round(cpu, 1)}
-    if not failed:
-        for name in DELAY_TABLES:
-            tables[name] = [[points[(s, c)][name] for c in loads] for s in slews]
+    tables = {key: arc[key] for key in ("pin", "related_pin", "timing_type")}
+    tables.update({"index_1": slews, "index_2": loads, "groups": [], **counts})
+    tables["cpu_seconds"] = round(tables["cpu_seconds"], 1)
+    if refinement:
+        tables["refinement"] = refinement
+    for number, group in enumerate(groups):
+        written = {key: group[key] for key in ("timing_sense", "when", "sdf_cond") if key in group}
+        if not failed:
+            written["tables"] = {name: [[points[(s, c)][f"{number} {name}"] for c in loads] for s in slews]
+                                 for name in group["tables"]}
+        tables["groups"].append(written)
     return tables, failed

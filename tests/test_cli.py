@@ -105,3 +105,15 @@ def test_direct_stage_never_judges_a_stale_results_file(tmp_path, monkeypatch):
     monkeypatch.setattr(cli, "directrun", crashed)
     assert cli.direct_stage(kit, cell, folder, out, 2, tmp_path / "m.json", {}, None) == 1
     assert calls == ["run"] and not stale.exists()
+
+
+def test_a_kit_that_the_scope_lacks_fails(capsys):
+    assert cli.main(["run", "--kits", "nokit"]) == 2
+    assert "has no kit nokit" in capsys.readouterr().err
+
+
+def test_scopes_hold_the_twin_pair():
+    assert ("hdll", "tt_025C_1v80", ["sky130_fd_sc_hdll__dfrtp_4"]) in cli.SCOPES["sample"]["runs"]
+    full = {kit: cells for kit, _, cells in cli.SCOPES["full"]["runs"]}
+    assert full == {"hd": ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4"],
+                    "hdll": ["sky130_fd_sc_hdll__dfrtp_4"]}

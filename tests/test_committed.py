@@ -15,7 +15,8 @@ def table(name, index_1, index_2):
             f'index_2 ("{", ".join(map(str, index_2))}"); values ({rows}); }}')
 
 
-def fragment(rise=([0.01, 0.255, 0.5], [0.01, 0.5]), fall=([0.01, 0.5], [0.01, 0.5]), hold_fall=None, drop=()):
+def fragment(rise=([0.01, 0.255, 0.5], [0.01, 0.5]), fall=([0.01, 0.5], [0.01, 0.5]), hold_fall=None, drop=(),
+             clear=()):
     hold_fall = hold_fall or rise
     tables = {"setup_rising": [table("rise_constraint", *rise), table("fall_constraint", *fall)],
               "hold_rising": [table("rise_constraint", *fall), table("fall_constraint", *hold_fall)]}
@@ -27,6 +28,9 @@ def fragment(rise=([0.01, 0.255, 0.5], [0.01, 0.5]), fall=([0.01, 0.5], [0.01, 0
     delay = ('timing () { related_pin : "CLK"; timing_type : "rising_edge"; '
              + " ".join(table(name, [0.01, 0.1], [0.0005, 0.005])
                         for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")) + " }")
+    for when, index_1 in clear:
+        delay += (f' timing () {{ related_pin : "RESET_B"; timing_type : "clear"; when : "{when}"; '
+                  + " ".join(table(name, index_1, [0.0005, 0.005]) for name in ("cell_fall", "fall_transition")) + " }")
     return (f'cell ("{CELL}") {{ area : 20; pin ("D") {{ direction : "input"; {" ".join(timing)} }} '
             f'pin ("Q") {{ direction : "output"; {delay} }} }}\n')
 
@@ -41,7 +45,7 @@ def test_grids_of_each_q_edge(tmp_path):
     grids = committed.grids(write(tmp_path, fragment()), CELL)
     assert grids["constraints"]["D"]["rise"] == ([0.01, 0.255, 0.5], [0.01, 0.5])
     assert grids["constraints"]["D"]["fall"] == ([0.01, 0.5], [0.01, 0.5])
-    assert grids["delays"]["Q"] == ([0.01, 0.1], [0.0005, 0.005])
+    assert grids["delays"]["Q CLK rising_edge"] == ([0.01, 0.1], [0.0005, 0.005])
 
 
 def test_a_left_out_table_takes_its_partners_grid(tmp_path):
@@ -90,3 +94,16 @@ def test_sample_with_a_garbled_committed_fragment_fails_clearly(kit_root, capsys
     assert cli.main(["run", "--stages", "measure"]) == 2
     assert "cannot be read" in capsys.readouterr().err
     assert json.loads((kit_root / "build" / "kit" / "hd" / "tt_025C_1v80.json").read_text())["kit"] == "hd"
+
+
+def test_each_arc_keeps_its_own_grid(tmp_path):
+    text = fragment(clear=[("(!CLK&!D)", [0.01, 0.2, 1.5]), ("(CLK&D)", [0.01, 0.2, 1.5])])
+    grids = committed.grids(write(tmp_path, text), CELL)
+    assert grids["delays"]["Q CLK rising_edge"] == ([0.01, 0.1], [0.0005, 0.005])
+    assert grids["delays"]["Q RESET_B clear"] == ([0.01, 0.2, 1.5], [0.0005, 0.005])
+
+
+def test_groups_of_one_arc_on_other_grids_fail(tmp_path):
+    text = fragment(clear=[("(!CLK&!D)", [0.01, 0.2, 1.5]), ("(CLK&D)", [0.01, 1.5])])
+    with pytest.raises(committed.CommittedError, match="delay tables from RESET_B have different grids"):
+        committed.grids(write(tmp_path, text), CELL)

@@ -12,6 +12,8 @@ from directrun import cli, figures, gate, grid, library, run, sweep
 cases = Path(__file__).parent / "cases" / "directrun"
 small = cases / "small.lib"
 cell = "sky130_fd_sc_hd__dfxtp_1"
+dfrtp_hdll = cases / "dfrtp_hdll.lib"
+dfrtp = "sky130_fd_sc_hdll__dfrtp_4"
 ps = 1e-12
 
 
@@ -121,6 +123,13 @@ def test_ramp_follows_thresholds_and_derate():
     assert head.ramp(0.5, "rise") == pytest.approx(0.8333e-9, rel=1e-3)
     head.derate = 0.75
     assert head.ramp(0.5, "fall") == pytest.approx(0.625e-9, abs=1e-16)
+
+
+def test_ramp_of_the_hdll_header():
+    head = library.header(library.parse(dfrtp_hdll))
+    assert head.derate == 0.75
+    for edge in ("rise", "fall"):
+        assert head.ramp(0.5, edge) == pytest.approx(0.625e-9, abs=1e-16)
 
 
 # gate
@@ -767,24 +776,25 @@ def test_plan_shares_curves_between_tables():
     assert sum(entry["requested"] for entry in entries) == 4
 
 
-def job(tmp_path, q_edge="rise", related=0.5, constrained=1.0, netlist=None):
+def job(tmp_path, q_edge="rise", related=0.5, constrained=1.0, netlist=None, name=cell, held=None):
     head = library.header(library.parse(small))
     if netlist is None:
         netlist = tmp_path / "cell.spice"
         netlist.write_text(f".subckt {cell} CLK D VGND VNB VPB VPWR Q\n+ \nX0 Q D VGND VNB nfet w=1 l=1\n.ends\n")
     return sweep.Job(
-        name="probe", folder=str(tmp_path / "run"), cell=cell, corner="tt_025C_1v80", models="models.spice",
+        name="probe", folder=str(tmp_path / "run"), cell=name, corner="tt_025C_1v80", models="models.spice",
         section="tt", netlist=str(netlist), temperature=25.0,
         supplies={"VGND": 0.0, "VNB": 0.0, "VPB": 1.8, "VPWR": 1.8}, power=1.8, ground=0.0,
         related_pin="CLK", pin="D", output="Q", load=5e-16, related_slew=related, constrained_slew=constrained,
         q_edge=q_edge, clock_ramp=head.ramp(related, "rise"),
         data_ramps={edge: head.ramp(constrained, edge) for edge in ("rise", "fall")},
-        input_threshold=head.input_threshold, output_threshold=head.output_threshold)
+        input_threshold=head.input_threshold, output_threshold=head.output_threshold, held=held or {})
 
 
 def test_deck_is_filled(tmp_path):
     deck = sweep.render(job(tmp_path))
     assert "@" not in deck
+    assert "vheld" not in deck
     assert deck.splitlines()[0].startswith("direct-run reference")
     assert "xcell CLK D VGND VNB VPB VPWR Q sky130_fd_sc_hd__dfxtp_1" in deck
     assert "compose ramps values (1.66666666667e-09) (1.66666666667e-09)" in deck
@@ -796,6 +806,30 @@ def test_deck_rejects_an_unknown_port(tmp_path):
     netlist.write_text(f".subckt {cell} CLK D RESET_B VGND VNB VPB VPWR Q\n.ends\n")
     with pytest.raises(sweep.NetlistError):
         sweep.render(job(tmp_path, netlist=netlist))
+
+
+def dfrtp_netlist(path, ports="CLK D RESET_B VGND VNB VPB VPWR Q"):
+    path.write_text(f".subckt {dfrtp} {ports}\nX0 Q D VGND VNB nfet w=1 l=1\n.ends\n")
+    return path
+
+
+def test_deck_holds_the_clear_at_the_supply(tmp_path):
+    netlist = dfrtp_netlist(tmp_path / "dfrtp.spice")
+    deck = sweep.render(job(tmp_path, "fall", netlist=netlist, name=dfrtp, held={"RESET_B": 1.8}))
+    assert "@" not in deck
+    assert "\nvheld0 RESET_B 0 1.8\n" in deck
+    assert f"xcell CLK D RESET_B VGND VNB VPB VPWR Q {dfrtp}" in deck
+
+
+@pytest.mark.parametrize("ports, held, message", [
+    ("CLK D RESET_B SET_B VGND VNB VPB VPWR Q", {"RESET_B": 1.8}, "port SET_B"),
+    ("CLK D VGND VNB VPB VPWR Q", {"RESET_B": 1.8}, "no port RESET_B"),
+    ("CLK D RESET_B VGND VNB VPB VPWR Q", {"RESET_B": 1.8, "D": 0.0}, "D of .* cannot be held"),
+])
+def test_deck_rejects_a_port_it_cannot_explain(tmp_path, ports, held, message):
+    netlist = dfrtp_netlist(tmp_path / "dfrtp.spice", ports)
+    with pytest.raises(sweep.NetlistError, match=message):
+        sweep.render(job(tmp_path, netlist=netlist, name=dfrtp, held=held))
 
 
 def log_of(samples, lo, tail="", retry=False):
@@ -968,6 +1002,89 @@ def test_run_with_a_garbled_or_missing_input_fails(tmp_path, capsys):
     assert f"no .subckt {cell}" in capsys.readouterr().err
 
 
+# clear and preset
+
+def state_liberty(path, lines, inputs=("RESET_B",)):
+    """The made-up dfrtp with other clear and preset lines and other input pins beside CLK and D."""
+    text = dfrtp_hdll.read_text()
+    text = text.replace('            clear : "!RESET_B";\n', "".join(f"            {line}\n" for line in lines))
+    pins = "".join(f'        pin ("{pin}") {{\n            direction : "input";\n        }}\n' for pin in inputs)
+    path.write_text(text.replace('        pin ("RESET_B") {\n            direction : "input";\n        }\n', pins))
+    return path
+
+
+def held_of(path, name=dfrtp):
+    return [(pin.pin, pin.attribute, pin.level) for pin in library.held(library.parse(path), name)]
+
+
+def test_active_low_clear_is_held_at_the_supply(tmp_path):
+    assert held_of(dfrtp_hdll) == [("RESET_B", "clear", "high")]
+    assert held_of(state_liberty(tmp_path / "prime.lib", ["clear : \"RESET_B'\";"])) == [("RESET_B", "clear", "high")]
+    assert held_of(small, cell) == []
+
+
+def test_active_high_clear_is_held_at_ground(tmp_path):
+    lib = state_liberty(tmp_path / "high.lib", ['clear : "RESET";', 'preset : "!SET_B";'], ("RESET", "SET_B"))
+    assert held_of(lib) == [("RESET", "clear", "low"), ("SET_B", "preset", "high")]
+
+
+@pytest.mark.parametrize("lines, message", [
+    (['clear : "!A & !B";'], "is not one pin or its inverse"),
+    (['clear : "A | B";'], "is not one pin or its inverse"),
+    (['clear : "A B";'], "is not one pin or its inverse"),
+    (['clear : "!RESET_B\'";'], "is not one pin or its inverse"),
+    (['clear : "";'], "is not one pin or its inverse"),
+    (['clear : "!Q";'], "names Q, which is not an input pin"),
+    (['clear : "!RESET";'], "names RESET, which is not an input pin"),
+    (['clear : "!RESET_B";', 'preset : "RESET_B";'], "no level of RESET_B keeps both"),
+])
+def test_unreadable_clear_or_preset_fails(tmp_path, lines, message):
+    lib = state_liberty(tmp_path / "bad.lib", lines, ("A", "B", "RESET_B"))
+    with pytest.raises(library.LibertyError, match=message):
+        library.held(library.parse(lib), dfrtp)
+
+
+def test_run_with_an_unreadable_clear_fails(tmp_path, capsys):
+    lib = state_liberty(tmp_path / "bad.lib", ['clear : "!A & !B";'], ("A", "B"))
+    netlist = dfrtp_netlist(tmp_path / "dfrtp.spice", "CLK D A B VGND VNB VPB VPWR Q")
+    assert cli.main(["run", "--liberty", str(lib), "--netlist", str(netlist), "--cell", dfrtp, "--kit", "hdll",
+                     "--corner", "tt_025C_1v80", "--out", str(tmp_path / "out"), "--models", str(small)]) == 2
+    assert "clear '!A & !B' is not one pin or its inverse" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
+def test_run_holds_the_clear_and_derates_every_ramp(tmp_path, monkeypatch):
+    netlist = dfrtp_netlist(tmp_path / "dfrtp.spice")
+    works = []
+
+    def execute(work, jobs):
+        works.extend(work)
+        return [{"setup": {"failed": [], "transients": 1}, "hold": {"failed": [], "transients": 1}, "cpu_seconds": 0.0}
+                for _ in work]
+
+    monkeypatch.setattr(run, "execute", execute)
+    _, document = run.run(dfrtp_hdll, dfrtp, netlist, "hdll", "tt_025C_1v80", 1, tmp_path / "out", [(0.5, 0.5)],
+                          models=small)
+    assert document["held"] == {"RESET_B": {"attribute": "clear", "expression": "!RESET_B", "level": "high",
+                                            "voltage": 1.8}}
+    assert document["slew_derate_from_library"] == 0.75
+    assert len(works) == 6
+    for work in works:
+        assert work.held == {"RESET_B": 1.8}
+        assert work.clock_ramp == pytest.approx(work.related_slew * 1.25e-9, abs=1e-16)
+        for edge in ("rise", "fall"):
+            assert work.data_ramps[edge] == pytest.approx(work.constrained_slew * 1.25e-9, abs=1e-16)
+
+    requested = [work for work in works if (work.related_slew, work.constrained_slew) == (0.5, 0.5)]
+    assert len(requested) == 2
+    deck = sweep.render(requested[0])
+    assert "\nvheld0 RESET_B 0 1.8\n" in deck
+    assert "compose ramps values (6.25e-10) (6.25e-10)" in deck
+    clock = [line for line in deck.splitlines() if line.startswith("vclock")][0]
+    times = [float(word) for word in clock[clock.index("(") + 1:-1].split()[::2]]
+    assert times[-1] - times[-2] == pytest.approx(0.625e-9, abs=1e-16)
+
+
 # a real sweep
 
 netlists = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
@@ -997,3 +1114,17 @@ def test_real_setup_rise_at_the_fast_clock(tmp_path):
     assert windowed["transients"] == 15
     assert windowed["weste_harris"] == pytest.approx(setup["weste_harris"], abs=0.2 * ps)
     assert windowed["tpcq"] == pytest.approx(setup["tpcq"], abs=0.2 * ps)
+
+
+@pytest.mark.slow
+def test_real_dfrtp_with_its_clear_held(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not installed"
+    assert netlists.is_file() and models.is_file(), "the sky130 kit is not installed"
+    work = job(tmp_path, "fall", 0.5, 0.5, netlist=netlists, name="sky130_fd_sc_hd__dfrtp_4", held={"RESET_B": 1.8})
+    work.models = str(models)
+    result = sweep.run(work)
+    setup, hold = result["setup"], result["hold"]
+    assert setup["failed"] == [] and hold["failed"] == [], result
+    assert setup["tcq_inf"] < setup["tpcq"] < 1.2 * setup["tcq_inf"]
+    assert setup["pass_fail"] < setup["pushout"] < setup["weste_harris"]
+    assert hold["pass_fail"] < hold["pushout"] < hold["weste_harris"] < setup["weste_harris"]

@@ -20,7 +20,7 @@ STORED_ONE = dict(STIMULUS, da=1.0)
 
 
 def bench(derate=1.0):
-    return SimpleNamespace(header=dict(HEADER, slew_derate_from_library=derate), vdd=VDD)
+    return SimpleNamespace(header=dict(HEADER, slew_derate_from_library=derate), vdd=VDD, controls=[])
 
 
 def wave(q_points):
@@ -277,7 +277,8 @@ def test_job_limit_just_past(monkeypatch):
 
 def fake_bench(transient=None):
     return SimpleNamespace(header=HEADER, vdd=VDD, window=flop.WINDOWS["tt"], delay_load=0.0005, largest_step=2e-12,
-                           session=SimpleNamespace(transient=transient),
+                           session=SimpleNamespace(transient=transient), controls=[], storage={}, idle_controls=dict,
+                           vectors=["v(clk)", "v(q)", "i(vd)", "i(vclk)"],
                            capture_time=lambda stimulus, tdc: flop.Bench.capture_time(None, stimulus, tdc))
 
 

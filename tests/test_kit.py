@@ -91,12 +91,66 @@ def test_dfxtp_indices():
     assert "values" not in json.dumps(cell)
 
 
-def test_hdll_repeated_arcs():
+def test_hdll_groups_by_state():
     cell = kit.read_cell("hdll", TT, DFRTP)
-    arcs = [(entry["related_pin"], entry["timing_type"], entry["timing_sense"]) for entry in cell["delays"]]
-    assert arcs == [("CLK", "rising_edge", "positive_unate"), ("CLK", "rising_edge", "negative_unate"),
-                    ("RESET_B", "clear", "positive_unate")]
+    groups = [(entry["related_pin"], entry["timing_type"], entry["timing_sense"], entry.get("when"), entry["tables"])
+              for entry in cell["delays"]]
+    assert groups == [
+        ("CLK", "rising_edge", "positive_unate", "(D&RESET_B)", ["cell_rise", "rise_transition"]),
+        ("CLK", "rising_edge", "negative_unate", "(!D&RESET_B)", ["cell_fall", "fall_transition"]),
+        ("RESET_B", "clear", "positive_unate", "(!CLK&!D)", ["cell_fall", "fall_transition"]),
+        ("RESET_B", "clear", "positive_unate", "(!CLK&D)", ["cell_fall", "fall_transition"]),
+        ("RESET_B", "clear", "positive_unate", "(CLK&!D)", ["cell_fall", "fall_transition"]),
+        ("RESET_B", "clear", "positive_unate", "(CLK&D)", ["cell_fall", "fall_transition"])]
     assert [entry["timing_type"] for entry in cell["constraints"]] == ["setup_rising", "hold_rising"]
+    assert cell["storage"] == {"kind": "ff", "clocked_on": "CLK", "next_state": "D", "inactive": {"RESET_B": 1}}
+
+
+def test_hd_dfrtp_groups():
+    cell = kit.read_cell("hd", TT, "sky130_fd_sc_hd__dfrtp_4")
+    groups = [(entry["related_pin"], entry["timing_type"], entry["timing_sense"], entry.get("when"), entry["tables"])
+              for entry in cell["delays"]]
+    assert groups == [
+        ("CLK", "rising_edge", "non_unate", None, ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]),
+        ("RESET_B", "clear", "positive_unate", None, ["cell_fall", "fall_transition"])]
+    assert cell["storage"]["inactive"] == {"RESET_B": 1}
+
+
+# boolean expressions
+
+@pytest.mark.parametrize("expression, levels, expected", [
+    ("(D&RESET_B)", {"D": 1, "RESET_B": 1}, True),
+    ("(!D&RESET_B)", {"D": 1, "RESET_B": 1}, False),
+    ("(!CLK&!D)", {"CLK": 0, "D": 0}, True),
+    ("CLK D", {"CLK": 1, "D": 0}, False),
+    ("A' + B", {"A": 1, "B": 0}, False),
+    ("A' + B", {"A": 0, "B": 0}, True),
+    ("A ^ B", {"A": 1, "B": 0}, True),
+    ("!(A | B)", {"A": 0, "B": 0}, True),
+])
+def test_holds(expression, levels, expected):
+    assert kit.holds(expression, levels) is expected
+
+
+@pytest.mark.parametrize("expression, message", [
+    ("(A", "not closed"), ("A &", "operand is missing"), ("A # B", "not a Liberty operator"),
+    ("C", "no level is given for C"), ("A B)", "unexpected"),
+])
+def test_holds_garbled(expression, message):
+    with pytest.raises(KitError, match=message):
+        kit.holds(expression, {"A": 1, "B": 1})
+
+
+@pytest.mark.parametrize("expression, expected", [
+    ("!RESET_B", ("RESET_B", 1)), ("SET_B'", ("SET_B", 1)), ("RESET", ("RESET", 0)),
+])
+def test_inactive_level(expression, expected):
+    assert kit.inactive_level(expression) == expected
+
+
+def test_inactive_level_garbled():
+    with pytest.raises(KitError, match="not one pin"):
+        kit.inactive_level("!A & !B")
 
 
 def test_table_indices():
@@ -130,6 +184,45 @@ def test_hdll_conversion(tmp_path):
     assert not re.search(r"sky130_fd_pr__nfet_01v8 w=0\.36 ", text)
     assert sum(device[5] == "sky130_fd_pr__special_nfet_01v8" for device in converted) == 4
     assert sum("m=4" in device for device in converted) == 2
+
+
+def cdl_devices(block):
+    """Name, nodes, model, width, length and multiplier of each device of a CDL subckt."""
+    lines = []
+    for line in block.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.startswith("M"):
+            lines.append(line)
+    found = {}
+    for line in lines:
+        words = line.split()
+        values = dict(word.split("=") for word in words[6:])
+        found[words[0]] = (words[1:5], words[5], float(values["w"]), float(values["l"]),
+                           int(values["m"]) * int(values["mult"]))
+    return found
+
+
+def test_hdll_conversion_keeps_every_device(tmp_path):
+    out = tmp_path / f"{DFRTP}.spice"
+    kit.extract_netlist("hdll", DFRTP, out)
+    block = re.search(rf"^\.SUBCKT {DFRTP} .*?^\.ENDS", kit.netlist_path("hdll").read_text(), re.M | re.S).group()
+    expected = cdl_devices(block)
+
+    converted = {}
+    for device in devices(out):
+        values = dict(word.split("=") for word in device[6:])
+        converted[device[0].removeprefix("X")] = (device[1:5], device[5].removeprefix("sky130_fd_pr__"),
+                                                  float(values["w"]), float(values["l"]), int(values.get("m", 1)))
+    assert sorted(converted) == sorted(expected)
+
+    # the four 0.36 um pass devices are the only change
+    changed = sorted(name for name in expected if converted[name] != expected[name])
+    assert changed == ["MI4", "MI42", "MI649", "MI655"]
+    for name in changed:
+        nodes, model, width, length, multiplier = expected[name]
+        assert (model, width) == ("nfet_01v8", 0.36)
+        assert converted[name] == (nodes, "special_nfet_01v8", width, length, multiplier)
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
@@ -171,7 +264,7 @@ def test_run(tmp_path):
     assert (written["library"], written["process"], written["vdd"], written["temp"]) == (
         f"sky130_fd_sc_hd__{TT}", "tt", 1.8, 25.0)
     cell = written["cells"][DFXTP]
-    assert list(cell) == ["area", "netlist", "ports", "groups", "pins", "constraints", "delays"]
+    assert list(cell) == ["area", "netlist", "ports", "groups", "pins", "storage", "constraints", "delays"]
     assert Path(cell["netlist"]).read_text().startswith(f".subckt {DFXTP} ")
 
 

@@ -29,10 +29,11 @@ def measured():
             # every figure differs: hundreds by case, tens by clock slew, ones by data slew
             curves.append(curve(clock, data, "rise", (100 + 10 * i + j) * 1e-12, -(200 + 10 * i + j) * 1e-12))
             curves.append(curve(clock, data, "fall", (300 + 10 * i + j) * 1e-12, -(400 + 10 * i + j) * 1e-12))
-    delay = {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "timing_sense": "non_unate",
-             "index_1": [0.01, 0.1], "index_2": [0.0005, 0.005]}
-    for n, name in enumerate(("cell_rise", "cell_fall", "rise_transition", "fall_transition")):
-        delay[name] = [[0.1 * (n + 1), 0.2 * (n + 1)], [0.3 * (n + 1), 0.4 * (n + 1)]]
+    tables = {name: [[0.1 * (n + 1), 0.2 * (n + 1)], [0.3 * (n + 1), 0.4 * (n + 1)]]
+              for n, name in enumerate(("cell_rise", "cell_fall", "rise_transition", "fall_transition"))}
+    delay = {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge",
+             "index_1": [0.01, 0.1], "index_2": [0.0005, 0.005],
+             "groups": [{"timing_sense": "non_unate", "tables": tables}]}
     grids = {q_edge: {"index_1": index, "index_2": index} for q_edge in ("rise", "fall")}
     return {"constraints": [{"pin": "D", "related_pin": "CLK", "grids": grids, "curves": curves}],
             "delays": [delay],
@@ -162,3 +163,46 @@ def test_opensta_reads_without_warning(tmp_path):
     assert run.returncode == 0, output
     assert "Warning" not in output and "Error" not in output, output
     assert CELL in output
+
+
+def hdll_groups():
+    """A clock arc split by D, and a clear arc with one group per side state, as hdll writes them."""
+    index_1, index_2 = [0.01, 0.5], [0.0005, 0.01]
+
+    def values(base):
+        return [[base, base + 0.01], [base + 0.1, base + 0.11]]
+
+    clock = {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "index_1": index_1, "index_2": index_2,
+             "groups": [{"timing_sense": "positive_unate", "when": "(D&RESET_B)", "sdf_cond": "D==1'b1&&RESETB==1'b1",
+                         "tables": {"cell_rise": values(0.3), "rise_transition": values(0.05)}},
+                        {"timing_sense": "negative_unate", "when": "(!D&RESET_B)", "sdf_cond": "D==1'b0&&RESETB==1'b1",
+                         "tables": {"cell_fall": values(0.4), "fall_transition": values(0.06)}}]}
+    clear = {"pin": "Q", "related_pin": "RESET_B", "timing_type": "clear", "index_1": index_1, "index_2": index_2,
+             "groups": [{"timing_sense": "positive_unate", "when": when,
+                         "tables": {"cell_fall": values(0.2 + 0.01 * n), "fall_transition": values(0.07)}}
+                        for n, when in enumerate(("(!CLK&!D)", "(!CLK&D)", "(CLK&!D)", "(CLK&D)"))]}
+    return [clock, clear]
+
+
+def test_groups_keep_their_state_and_tables():
+    text = "\n".join(line for arc in hdll_groups() for line in liberty.delay_groups(arc))
+    cell = parse_liberty("library (x) {\ncell (c) {\npin (Q) {\n" + text + "\n}\n}\n}\n").get_group("cell", "c")
+    timings = cell.get_group("pin", "Q").get_groups("timing")
+    assert [(str(t["related_pin"]).strip('"'), str(t["timing_type"]).strip('"'), str(t["when"]).strip('"'),
+             [g.group_name for g in t.groups]) for t in timings] == [
+        ("CLK", "rising_edge", "(D&RESET_B)", ["cell_rise", "rise_transition"]),
+        ("CLK", "rising_edge", "(!D&RESET_B)", ["cell_fall", "fall_transition"]),
+        ("RESET_B", "clear", "(!CLK&!D)", ["cell_fall", "fall_transition"]),
+        ("RESET_B", "clear", "(!CLK&D)", ["cell_fall", "fall_transition"]),
+        ("RESET_B", "clear", "(CLK&!D)", ["cell_fall", "fall_transition"]),
+        ("RESET_B", "clear", "(CLK&D)", ["cell_fall", "fall_transition"])]
+    assert str(timings[0]["sdf_cond"]).strip('"') == "D==1'b1&&RESETB==1'b1"
+    assert str(timings[5]["timing_sense"]).strip('"') == "positive_unate"
+    assert timings[5].get_group("cell_fall").get_array("values")[1][0] == pytest.approx(0.33)
+
+
+def test_group_with_no_tables_stops_the_fragment():
+    arc = hdll_groups()[1]
+    del arc["groups"][2]["tables"]
+    with pytest.raises(liberty.LibertyError, match="clear group of Q from RESET_B has no tables"):
+        liberty.delay_groups(arc)

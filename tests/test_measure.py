@@ -8,6 +8,10 @@ SLEWS = [0.01, 0.1, 1.0]
 LOADS = [0.001, 0.01, 0.1]
 
 
+ARC = {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "measure": "clock",
+       "groups": [{"timing_sense": "non_unate", "tables": list(measure.DELAY_TABLES)}]}
+
+
 class FakePool:
     """Stands in for the worker pool: each delay point is a formula of slew and load."""
 
@@ -20,22 +24,28 @@ class FakePool:
         for slew, load in arguments:
             self.calls += 1
             value = self.formula(slew, load)
-            results.append({"slew": slew, "load": load, "cell_rise": value, "cell_fall": value * 0.9,
-                            "rise_transition": value * 0.5, "fall_transition": value * 0.4})
+            states = [{"levels": {"D": 1}, "q_edge": "rise", "delay": value, "transition": value * 0.5},
+                      {"levels": {"D": 0}, "q_edge": "fall", "delay": value * 0.9, "transition": value * 0.4}]
+            results.append({"slew": slew, "load": load, "states": states, "transients": 2, "simulated": 2})
         return results
+
+
+def table(tables, name):
+    return tables["groups"][0]["tables"][name]
 
 
 def test_plane_needs_no_points():
     pool = FakePool(lambda s, c: 0.1 + 0.2 * s + 3 * c + 4 * s * c)
-    tables, failed = measure.delay_tables(pool, SLEWS, LOADS, rounds=2)
+    tables, failed = measure.delay_tables(pool, ARC, SLEWS, LOADS, rounds=2)
     assert not failed
     assert tables["index_1"] == SLEWS and tables["index_2"] == LOADS
-    assert tables["cell_rise"][2][1] == pytest.approx(0.1 + 0.2 + 0.03 + 0.04)
+    assert table(tables, "cell_rise")[2][1] == pytest.approx(0.1 + 0.2 + 0.03 + 0.04)
+    assert table(tables, "fall_transition")[2][1] == pytest.approx(0.4 * (0.1 + 0.2 + 0.03 + 0.04))
 
 
 def test_curved_table_gains_points():
     pool = FakePool(lambda s, c: 0.1 + 0.5 * math.sqrt(s) + 3 * c)
-    tables, failed = measure.delay_tables(pool, SLEWS, LOADS, rounds=2)
+    tables, failed = measure.delay_tables(pool, ARC, SLEWS, LOADS, rounds=2)
     assert not failed
     assert len(tables["index_1"]) > len(SLEWS)
     assert set(SLEWS) <= set(tables["index_1"])
@@ -51,9 +61,9 @@ def test_centre_just_inside_and_past_the_margin():
             return base * (1 + size) if (s, c) == centre else base
         return formula
 
-    tables, _ = measure.delay_tables(FakePool(bump(0.039)), SLEWS, LOADS, rounds=1)
+    tables, _ = measure.delay_tables(FakePool(bump(0.039)), ARC, SLEWS, LOADS, rounds=1)
     assert tables["index_1"] == SLEWS
-    tables, _ = measure.delay_tables(FakePool(bump(0.045)), SLEWS, LOADS, rounds=1)
+    tables, _ = measure.delay_tables(FakePool(bump(0.045)), ARC, SLEWS, LOADS, rounds=1)
     assert 0.55 in tables["index_1"] and 0.055 in tables["index_2"]
 
 
@@ -61,11 +71,62 @@ def test_failed_point_gives_no_table():
     class Failing(FakePool):
         def map(self, function, arguments):
             results = super().map(function, arguments)
-            results[3] = {"slew": results[3]["slew"], "load": results[3]["load"], "failed": "no transition"}
+            results[3] = {"slew": results[3]["slew"], "load": results[3]["load"], "failed": "no transition",
+                          "transients": 1, "simulated": 1}
             return results
 
-    tables, failed = measure.delay_tables(Failing(lambda s, c: 0.2), SLEWS, LOADS, rounds=2)
-    assert failed and "cell_rise" not in tables
+    tables, failed = measure.delay_tables(Failing(lambda s, c: 0.2), ARC, SLEWS, LOADS, rounds=2)
+    assert failed and "tables" not in tables["groups"][0]
+
+
+# side states
+
+CLEAR_STATES = [
+    {"levels": {"CLK": 0, "D": 0}, "q_edge": "fall", "delay": 0.30, "transition": 0.08},
+    {"levels": {"CLK": 0, "D": 1}, "q_edge": "fall", "delay": 0.32, "transition": 0.07},
+    {"levels": {"CLK": 1, "D": 0}, "q_edge": "fall", "delay": 0.31, "transition": 0.09},
+    {"levels": {"CLK": 1, "D": 1}, "q_edge": "fall", "delay": 0.29, "transition": 0.06},
+]
+CLEAR_TABLES = ["cell_fall", "fall_transition"]
+
+
+@pytest.mark.parametrize("states", [CLEAR_STATES, CLEAR_STATES[::-1]])
+def test_group_without_when_takes_the_slowest_state(states):
+    # the slew is the slowest state's, not the largest
+    values = measure.group_values({"tables": CLEAR_TABLES}, states)
+    assert values == {"cell_fall": 0.32, "fall_transition": 0.07}
+
+
+@pytest.mark.parametrize("when, expected", [
+    ("(!CLK&!D)", 0.30), ("(!CLK&D)", 0.32), ("(CLK&!D)", 0.31), ("(CLK&D)", 0.29), ("CLK", 0.31), ("!D", 0.31),
+])
+def test_group_takes_the_slowest_state_its_when_allows(when, expected):
+    assert measure.group_values({"when": when, "tables": CLEAR_TABLES}, CLEAR_STATES)["cell_fall"] == expected
+
+
+def test_group_whose_when_no_state_meets_fails():
+    with pytest.raises(measure.MeasureError, match="no measured state"):
+        measure.group_values({"when": "(CLK&!CLK)", "tables": CLEAR_TABLES}, CLEAR_STATES)
+    with pytest.raises(measure.MeasureError, match="RESET_B"):
+        measure.group_values({"when": "(RESET_B)", "tables": CLEAR_TABLES}, CLEAR_STATES)
+    with pytest.raises(measure.MeasureError, match="no measured state"):
+        measure.group_values({"tables": ["cell_rise"]}, CLEAR_STATES)
+
+
+def test_arcs_gather_the_groups_of_hdll():
+    from slipwindow import kit
+    arcs = measure.arcs_of(kit.read_cell("hdll", "tt_025C_1v80", "sky130_fd_sc_hdll__dfrtp_4"))
+    assert [(arc["related_pin"], arc["timing_type"], arc["measure"], len(arc["groups"])) for arc in arcs] == [
+        ("CLK", "rising_edge", "clock", 2), ("RESET_B", "clear", "clear", 4)]
+    assert arcs[1]["states"] == [{"CLK": 0, "D": 0}, {"CLK": 0, "D": 1}, {"CLK": 1, "D": 0}, {"CLK": 1, "D": 1}]
+
+
+def test_arc_of_another_kind_fails():
+    info = {"storage": {"clocked_on": "CLK", "next_state": "D", "inactive": {}},
+            "delays": [{"pin": "Q", "related_pin": "SET_B", "timing_type": "preset", "tables": ["cell_rise"],
+                        "index_1": [0.01], "index_2": [0.001]}]}
+    with pytest.raises(measure.MeasureError, match="preset arcs from SET_B are not measured"):
+        measure.arcs_of(info)
 
 
 def test_seed_between_grid_points():
@@ -84,3 +145,22 @@ def test_seed_between_grid_points():
     grid[("rise", 0.5, 0.5)] = {"failed": "no bracket"}
     seed = measure.seed_between(grid, [0.01, 0.5], [0.01, 0.5], 0.255, 0.255, "rise")
     assert seed["setup_pass_fail"] == pytest.approx(30e-12) and seed["spread"] == measure.flop.LOOSE_SEED
+
+
+def test_curvature_in_one_axis_splits_that_axis_only():
+    # curved in slew, straight in load: the side midpoints send every split to the slew axis
+    pool = FakePool(lambda s, c: 0.1 + 0.5 * math.sqrt(s) + 3 * c)
+    tables, _ = measure.delay_tables(pool, ARC, SLEWS, LOADS, rounds=2)
+    assert tables["index_2"] == LOADS
+    assert len(tables["index_1"]) > len(SLEWS)
+    pool = FakePool(lambda s, c: 0.1 + 0.5 * s + 3 * math.sqrt(c))
+    tables, _ = measure.delay_tables(pool, ARC, SLEWS, LOADS, rounds=2)
+    assert tables["index_1"] == SLEWS
+    assert len(tables["index_2"]) > len(LOADS)
+
+
+def test_sample_measures_the_grid_alone():
+    pool = FakePool(lambda s, c: 0.1 + 0.5 * math.sqrt(s) + 3 * c)
+    tables, _ = measure.delay_tables(pool, ARC, SLEWS, LOADS, rounds=0)
+    assert pool.calls == len(SLEWS) * len(LOADS)
+    assert (tables["index_1"], tables["index_2"]) == (SLEWS, LOADS) and "refinement" not in tables

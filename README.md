@@ -13,8 +13,8 @@ and runs the main job, the sample scope; the second runs the tests.
     python3 -m pip install -e ".[test]" && python3 -m slipwindow run
     python3 -m pytest -q
 
-The sample scope characterises sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 afresh into
-`build/sample/`, on the grids of the committed fragment under `libs/`. `python3 -m slipwindow run
+The sample scope characterises sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hdll__dfrtp_4 at
+tt_025C_1v80 afresh into `build/sample/`, on the grids of the committed fragments under `libs/`. `python3 -m slipwindow run
 --scope full` characterises every cell and corner that is built so far, refines each constraint
 grid by rule, runs the direct runs at the centre of every cell of each written table, and writes
 the libraries that are committed under `libs/` with their records under `reports/direct/`.
@@ -23,7 +23,8 @@ the libraries that are committed under `libs/` with their records under `reports
 |---|---|
 | `slipwindow run [--scope sample\|full] [--stages ...] [--jobs N]` | the kit, measure, model and compare stages, and for the full scope the direct runs on every written fragment |
 | `slipwindow converge [--steps ...]` | the convergence test of the largest time step, written to `reports/` |
-| `python3 -m directrun run --liberty LIB --cell CELL --netlist NETLIST --kit hd --corner CORNER [--centres] [--point S,S]` | the independent direct runs at the locked rule's slew pairs, or at every cell centre |
+| `slipwindow medians --signoff build/signoff/hd [--signoff build/signoff/hdll] --out FILE --commit C` | each kit's and each cell's median error against the kit's tables, from signoff's reference check |
+| `python3 -m directrun run --liberty LIB --cell CELL --netlist NETLIST --kit hd\|hdll --corner CORNER [--centres] [--point S,S]` | the independent direct runs at the locked rule's slew pairs, or at every cell centre |
 | `python3 -m directrun gate --liberty LIB --results RESULTS [--centres]` | the direct-run accuracy gate |
 | `python3 -m directrun criteria --results RESULTS --measure MEASURE --point S,S` | every criterion of the measure output against the direct runs at one pair |
 | `python3 -m directrun check ...` | the gate and the criteria check together |
@@ -36,8 +37,11 @@ so a run after a change simulates only what the change touches.
 
 The project needs ngspice 45 with libngspice, the sky130A kit and sky130_fd_sc_hdll in
 `$PDK_ROOT`, OpenSTA and Yosys, and the sign-off command `signoff`, which judges every library
-the project ships (`signoff run signoff/hd.toml`). Only a run whose last line is SIGNOFF PASS is
-signed off. `signoff/pending` lists what is not met or not built yet.
+the project ships (`signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml`). Only a
+run whose last line is SIGNOFF PASS is signed off. `signoff/pending` lists what is not met or not
+built yet. The hdll cells are measured and signed off on the kit stage's conversion of the kit's
+CDL (`build/kit/hdll/CELL.spice`), which signoff reads through its netlist key, so the kit stage
+must have run before `signoff run signoff/hdll.toml`.
 
 Liberty is read with liberty-parser. The method and its definitions are in `doc/method.rst`,
 and the findings of the design review with the tests that cover them in `doc/design_review.rst`.
