@@ -167,8 +167,7 @@ input slew and load, with 0.5 ns plus 20 ns per pF of load for Q to finish its t
 scope refines each arc's grid by the rule of the constraint grids (below) against 5 % or 2 ps: a
 cell whose simulated centre lies further than 0.8 of that from the bilinear value of any table of
 the arc is split at its centre, in the axis or axes that its side midpoints show to need it, in up
-to two splitting rounds, so that the table holds 5 % between points. Splitting both axes of every
-such cell gave hdll dfrtp_4's clear arc 16 loads where no load interval needed a point.
+to two splitting rounds, so that the table holds 5 % between points.
 Input capacitance is the charge that the input's source delivers over one edge divided by the
 swing, for both edges of every input.
 
@@ -176,14 +175,17 @@ The written library keeps the kit's timing groups of each arc. hd gives dfrtp_4 
 with four tables and one RESET_B→Q group, none with a ``when``; hdll splits CLK→Q by D (a rise-only
 group with ``when : "(D&RESET_B)"`` and a fall-only one) and RESET_B→Q into four groups, one per
 level of CLK and D. Each group keeps its ``when``, ``sdf_cond`` and ``timing_sense``, and the tables
-it holds. The groups of one arc share one grid. A table entry is the delay of the slowest side
-state that the group's ``when`` allows, and the transition of that same state:
+it holds. The groups of one arc share one grid. A table entry is the largest over the side states
+that the group's ``when`` allows, each table apart: the delay of the slowest state, and the largest
+transition. The slowest state's own transition would jump where the slowest state changes, which
+in hd's clear arc left a centre 8.2 ps from the bilinear value, against a 2 ps bound, after two splitting rounds
+(full scope at commit 1d19d66, stopped there).
 
 =============== =========================================== =========================================
 arc             side states simulated                       group without ``when`` takes
 =============== =========================================== =========================================
 CLK→Q           D at the level captured, RESET_B high       the one state of each Q edge
-RESET_B→Q clear CLK low or high, D low or high (four)       the slowest of the four
+RESET_B→Q clear CLK low or high, D low or high (four)       the largest of the four
 =============== =========================================== =========================================
 
 Asynchronous pins

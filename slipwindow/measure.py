@@ -340,7 +340,9 @@ def arcs_of(info):
 
 
 def group_values(group, states):
-    """A group's table values at one point: per table, the slowest side state that its when allows."""
+    """A group's table values at one point: per table, the largest over the side states that its
+    when allows. A delay is so the slowest state's; a transition is the largest too, not the
+    slowest state's, which would jump where the slowest state changes."""
     values = {}
     for name in group["tables"]:
         edge = "rise" if "rise" in name else "fall"
@@ -351,14 +353,13 @@ def group_values(group, states):
             raise MeasureError(f"when of a {name} group: {error}") from error
         if not allowed:
             raise MeasureError(f"no measured state meets when {group.get('when')!r} of a {name} group")
-        slowest = max(allowed, key=lambda state: state["delay"])
-        values[name] = slowest["delay"] if name.startswith("cell_") else slowest["transition"]
+        values[name] = max(state["delay"] if name.startswith("cell_") else state["transition"] for state in allowed)
     return values
 
 
 def delay_bound(value):
-    """5 % or 2 ps, in ns, the bound of a delay or slew between grid points."""
-    return max(0.05 * abs(value), 0.002)
+    """5 % or 2 ps, the bound of a delay or slew between grid points, in seconds."""
+    return max(0.05 * abs(value), 2e-12)
 
 
 def delay_tables(pool, arc, slews, loads, rounds):
@@ -393,8 +394,13 @@ def delay_tables(pool, arc, slews, loads, rounds):
 
     refinement = None
     if rounds:
-        outcome = refine.refine(slews, loads, names, lambda first, second: measure(product(first, second)),
-                                lambda wanted, first, second: measure(wanted), delay_bound, rounds + 1)
+        # the rule reads seconds
+        def seconds(found):
+            return {pair: {name: value * 1e-9 if name != "failed" else value for name, value in figures.items()}
+                    for pair, figures in found.items()}
+
+        outcome = refine.refine(slews, loads, names, lambda first, second: seconds(measure(product(first, second))),
+                                lambda wanted, first, second: seconds(measure(wanted)), delay_bound, rounds + 1)
         slews, loads = outcome["index_1"], outcome["index_2"]
         refinement = {"rounds": [{"round": record["round"], "grid": [len(record["index_1"]), len(record["index_2"])],
                                   "misses": sum(any(found["miss"] for found in entry["tables"].values())

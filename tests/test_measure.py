@@ -91,10 +91,10 @@ CLEAR_TABLES = ["cell_fall", "fall_transition"]
 
 
 @pytest.mark.parametrize("states", [CLEAR_STATES, CLEAR_STATES[::-1]])
-def test_group_without_when_takes_the_slowest_state(states):
-    # the slew is the slowest state's, not the largest
+def test_group_without_when_takes_the_largest_of_each_table(states):
+    # the delay is the slowest state's, the transition the largest, which is another state's
     values = measure.group_values({"tables": CLEAR_TABLES}, states)
-    assert values == {"cell_fall": 0.32, "fall_transition": 0.07}
+    assert values == {"cell_fall": 0.32, "fall_transition": 0.09}
 
 
 @pytest.mark.parametrize("when, expected", [
@@ -102,6 +102,11 @@ def test_group_without_when_takes_the_slowest_state(states):
 ])
 def test_group_takes_the_slowest_state_its_when_allows(when, expected):
     assert measure.group_values({"when": when, "tables": CLEAR_TABLES}, CLEAR_STATES)["cell_fall"] == expected
+
+
+def test_group_with_when_of_one_state_takes_its_transition():
+    values = measure.group_values({"when": "(!CLK&D)", "tables": CLEAR_TABLES}, CLEAR_STATES)
+    assert values == {"cell_fall": 0.32, "fall_transition": 0.07}
 
 
 def test_group_whose_when_no_state_meets_fails():
