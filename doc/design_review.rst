@@ -49,8 +49,9 @@ First review
        fragments to the committed ones; a fixed combinational cell list; per-cell medians in the
        report.
      - ``signoff/hd.toml`` judges ``libs/hd/`` and ties the sample fragment of dfxtp_1 by
-       ``[[rebuilt]]``. ``signoff/hdll.toml`` and the per-cell medians are not built yet
-       (``plan:cells:sky130_fd_sc_hdll__dfrtp_4``, ``plan:report:findings``).
+       ``[[rebuilt]]``; ``signoff/hdll.toml`` judges ``libs/hdll/`` and ties hdll dfrtp_4's. CI runs
+       both. ``slipwindow medians`` splits signoff's reference rows by cell, and its pooled median
+       must equal signoff's figure (``reports/medians.md``).
    * - R4
      - setup_slope_half is missed if the reference shares the product's slope constant;
        hold_sign_flipped is not caught by signoff's arcs check where holds are negative.
@@ -126,8 +127,10 @@ First review
      - high
      - The conversion writes them as ``special_nfet_01v8``; signoff gets the converted netlists.
      - ``tests/test_kit.py``: every distinct device of the converted dfrtp_4 and sdfrtp_1 loads
-       in one ngspice operating point. signoff's logic check on hdll is not run yet
-       (``plan:cells:sky130_fd_sc_hdll__dfrtp_4``).
+       in one ngspice operating point, and the converted dfrtp_4 has every device of the CDL with
+       its nodes, size and multiplier, the four 0.36 µm pass devices (MI4, MI42, MI649, MI655)
+       being the only ones whose model changes. signoff simulates the converted netlist through
+       its netlist key, and its logic check on hdll dfrtp_4 runs in CI.
 
 Second review
 -------------

@@ -172,14 +172,14 @@ Input capacitance is the charge that the input's source delivers over one edge d
 swing, for both edges of every input.
 
 The written library keeps the kit's timing groups of each arc. hd gives dfrtp_4 one CLK→Q group
-with four tables and one RESET_B→Q group, none with a ``when``; hdll splits CLK→Q by D (a rise-only
-group with ``when : "(D&RESET_B)"`` and a fall-only one) and RESET_B→Q into four groups, one per
-level of CLK and D. Each group keeps its ``when``, ``sdf_cond`` and ``timing_sense``, and the tables
-it holds. The groups of one arc share one grid. A table entry is the largest over the side states
-that the group's ``when`` allows, each table apart: the delay of the slowest state, and the largest
-transition. The slowest state's own transition would jump where the slowest state changes, which
-in hd's clear arc left a centre 8.2 ps from the bilinear value, against a 2 ps bound, after two splitting rounds
-(full scope at commit 1d19d66, stopped there).
+with four tables and one RESET_B→Q group, neither with a ``when``. hdll splits CLK→Q by D (a
+rise-only group with ``when : "(D&RESET_B)"`` and a fall-only one) and RESET_B→Q into four groups,
+one per level of CLK and D. Each group keeps its ``when``, ``sdf_cond`` and ``timing_sense``, and
+the tables it holds. The groups of one arc share one grid. A table entry is the largest over the
+side states that the group's ``when`` allows, each table apart: the delay of the slowest state,
+and the largest transition. The slowest state's own transition jumps where the slowest state
+changes. In hd's clear arc that left a centre 8.2 ps from the bilinear value, against a 2 ps
+bound, after two splitting rounds (full scope at commit 1d19d66, stopped there).
 
 =============== =========================================== =========================================
 arc             side states simulated                       group without ``when`` takes

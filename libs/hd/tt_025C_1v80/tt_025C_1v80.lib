@@ -1,4 +1,4 @@
-/* slipwindow_hd_tt_025C_1v80: written by 'slipwindow run --scope full' at commit 1d19d66a8077 */
+/* slipwindow_hd_tt_025C_1v80: written by 'slipwindow run --scope full' at commit 58abf337f1c6 */
 /* from the project's own ngspice runs; no table is taken from the kit's Liberty */
 library ("slipwindow_hd_tt_025C_1v80") {
     technology ("cmos");
@@ -47,17 +47,17 @@ library ("slipwindow_hd_tt_025C_1v80") {
         index_1 ("1, 2, 3, 4, 5, 6, 7, 8");
         index_2 ("1, 2, 3, 4, 5, 6, 7, 8");
     }
-    lu_table_template ("delay_12x14") {
-        variable_1 : "input_net_transition";
-        variable_2 : "total_output_net_capacitance";
-        index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12");
-        index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14");
-    }
     lu_table_template ("delay_7x7") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
         index_1 ("1, 2, 3, 4, 5, 6, 7");
         index_2 ("1, 2, 3, 4, 5, 6, 7");
+    }
+    lu_table_template ("delay_8x8") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1 ("1, 2, 3, 4, 5, 6, 7, 8");
+        index_2 ("1, 2, 3, 4, 5, 6, 7, 8");
     }
     cell ("sky130_fd_sc_hd__dfxtp_1") {
         area : 20.0192;
@@ -356,37 +356,29 @@ library ("slipwindow_hd_tt_025C_1v80") {
                 related_pin : "RESET_B";
                 timing_sense : "positive_unate";
                 timing_type : "clear";
-                cell_fall ("delay_12x14") {
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.0878035, 0.122474, 0.202392, 0.282311, 0.374419, 0.466527, 0.558635, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.00160702, 0.00338602, 0.00516502, 0.00802391, 0.0108828, 0.0137417, 0.0166006, 0.0257892, 0.0349777, 0.0533548, 0.112419, 0.171484, 0.551157");
-                    values ("0.2107505634, 0.2171803797, 0.2256028481, 0.2326919518, 0.2424860862, 0.2506347767, 0.2573537384, 0.2630780385, 0.2808827311, 0.2951715256, 0.3172477245, 0.3722481265, 0.4214598968, 0.7267637364", \
-                            "0.2165937227, 0.2230167482, 0.2314447645, 0.2385471552, 0.2483536261, 0.2564484076, 0.2631087103, 0.2687910726, 0.2866875174, 0.3009804372, 0.3230551684, 0.3780588931, 0.4272716872, 0.7325757505", \
-                            "0.2304494819, 0.2368559085, 0.2452996561, 0.2524403027, 0.2622480181, 0.2701864332, 0.2767008486, 0.2822712325, 0.3004129262, 0.3147028077, 0.3367813999, 0.3917871367, 0.4410006029, 0.7463053812", \
-                            "0.2466852049, 0.2530857113, 0.2615768593, 0.2687920425, 0.278496808, 0.2861598491, 0.2924563766, 0.2982225659, 0.3164651918, 0.330756224, 0.3528308986, 0.4078361722, 0.4570502055, 0.7623575467", \
-                            "0.2630719509, 0.2694929432, 0.2780647906, 0.2853403354, 0.2947836833, 0.3021365852, 0.3082060363, 0.3144240281, 0.3326624428, 0.3469524864, 0.3690237981, 0.4240267696, 0.4732415652, 0.7785521167", \
-                            "0.3012554057, 0.3078342, 0.3166064637, 0.3235108577, 0.3320026598, 0.3386806481, 0.345481122, 0.3520932057, 0.3703189783, 0.3845994016, 0.4066626577, 0.4616623717, 0.5108796989, 0.8162012031", \
-                            "0.3400661491, 0.3467700936, 0.3548344114, 0.3609068699, 0.3685384148, 0.3761647035, 0.3834107382, 0.3900180893, 0.4082274682, 0.4224980241, 0.4445523098, 0.4995500006, 0.5487700773, 0.8541081139", \
-                            "0.384936647, 0.3905846407, 0.3974070358, 0.4027648774, 0.4119002923, 0.4200467078, 0.4272817036, 0.4338821228, 0.4520728495, 0.4663283246, 0.4883737541, 0.543368382, 0.592593059, 0.8979522967", \
-                            "0.4272273012, 0.432039483, 0.4392598298, 0.4462975842, 0.4558175696, 0.4639463238, 0.4711722662, 0.4777655836, 0.4959388753, 0.5101794811, 0.532213096, 0.5871984635, 0.6364257512, 0.9418025861", \
-                            "0.4678085242, 0.4742810121, 0.4827659641, 0.4898188477, 0.4993514636, 0.5074934723, 0.5147280761, 0.5213302948, 0.5395158014, 0.5537553118, 0.5757678817, 0.6307291309, 0.6799488424, 0.9853233925", \
-                            "0.5089439416, 0.5156825453, 0.5245070448, 0.5318094528, 0.5416161116, 0.5499312473, 0.5572815474, 0.5639665074, 0.5823018069, 0.5965729993, 0.6185896448, 0.6735054696, 0.7227013381, 1.028034865", \
-                            "0.8146664721, 0.8230258258, 0.8342100604, 0.8435532882, 0.8562029599, 0.8670018238, 0.876575128, 0.8852802832, 0.9085126779, 0.925128469, 0.9486223576, 1.004383273, 1.053635699, 1.358314483");
+                cell_fall ("delay_8x8") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.466527, 0.650743, 1.5");
+                    index_2 ("0.0005, 0.00160702, 0.00516502, 0.0166006, 0.0533548, 0.112419, 0.171484, 0.551157");
+                    values ("0.2107505634, 0.2171803797, 0.2326919518, 0.2630780385, 0.3172477245, 0.3722481265, 0.4214598968, 0.7267637364", \
+                            "0.2165937227, 0.2230167482, 0.2385471552, 0.2687910726, 0.3230551684, 0.3780588931, 0.4272716872, 0.7325757505", \
+                            "0.2304494819, 0.2368559085, 0.2524403027, 0.2822712325, 0.3367813999, 0.3917871367, 0.4410006029, 0.7463053812", \
+                            "0.2630719509, 0.2694929432, 0.2853403354, 0.3144240281, 0.3690237981, 0.4240267696, 0.4732415652, 0.7785521167", \
+                            "0.3400661491, 0.3467700936, 0.3609068699, 0.3900180893, 0.4445523098, 0.4995500006, 0.5487700773, 0.8541081139", \
+                            "0.4272273012, 0.432039483, 0.4462975842, 0.4777655836, 0.532213096, 0.5871984635, 0.6364257512, 0.9418025861", \
+                            "0.5089439416, 0.5156825453, 0.5318094528, 0.5639665074, 0.6185896448, 0.6735054696, 0.7227013381, 1.028034865", \
+                            "0.8146664721, 0.8230258258, 0.8435532882, 0.8852802832, 0.9486223576, 1.004383273, 1.053635699, 1.358314483");
                 }
-                fall_transition ("delay_12x14") {
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.0878035, 0.122474, 0.202392, 0.282311, 0.374419, 0.466527, 0.558635, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.00160702, 0.00338602, 0.00516502, 0.00802391, 0.0108828, 0.0137417, 0.0166006, 0.0257892, 0.0349777, 0.0533548, 0.112419, 0.171484, 0.551157");
-                    values ("0.04047743889, 0.0439130903, 0.04857320384, 0.05177177636, 0.05511988053, 0.0575345881, 0.05958517956, 0.06145835062, 0.07704980115, 0.08343599773, 0.09589417845, 0.142989121, 0.1985735906, 0.59117206", \
-                            "0.04049082555, 0.04394681271, 0.04856575656, 0.05167790371, 0.05494610198, 0.05732160723, 0.05934535962, 0.06120113878, 0.07704231227, 0.08342892572, 0.09589878986, 0.1429925914, 0.1985728843, 0.5911730843", \
-                            "0.04052936041, 0.0440559194, 0.04849894481, 0.0514036214, 0.05448635744, 0.05676836457, 0.05873635207, 0.06055333564, 0.07705158219, 0.08343601182, 0.09589943525, 0.1429869309, 0.1985738806, 0.5911730571", \
-                            "0.04062846836, 0.04420046745, 0.04826854788, 0.0508705672, 0.05369913823, 0.05585410246, 0.05773284403, 0.06908783017, 0.07705093502, 0.08343722165, 0.09590581269, 0.1429910291, 0.198573428, 0.591172785", \
-                            "0.040812705, 0.04423916112, 0.04782913888, 0.05014438941, 0.05274347549, 0.05476624876, 0.05654334759, 0.06908730128, 0.077056571, 0.08344184687, 0.09590809836, 0.1429924988, 0.1985751946, 0.5911719994", \
-                            "0.04098035843, 0.04346881573, 0.04608776645, 0.04789452321, 0.0500282231, 0.05173948774, 0.06561850482, 0.0690835579, 0.07706368356, 0.08346082935, 0.09593981546, 0.1430028563, 0.198579429, 0.5911720742", \
-                            "0.03972662002, 0.04147372767, 0.04345363677, 0.04487199574, 0.04656689055, 0.06140853068, 0.06561753674, 0.06908863219, 0.0770812783, 0.08348525234, 0.09597064486, 0.1430157119, 0.1985806151, 0.5911718586", \
-                            "0.03653787257, 0.03777075474, 0.03918360457, 0.04024823321, 0.05659239502, 0.0614145546, 0.06562430695, 0.06909999192, 0.07710794771, 0.08352288831, 0.09600115399, 0.1430278247, 0.1985832922, 0.5911722435", \
-                            "0.03111875763, 0.03215697551, 0.047380755, 0.05128051071, 0.05669160167, 0.0615189687, 0.06572892293, 0.06920034015, 0.07719255797, 0.08359766427, 0.09605453115, 0.1430461288, 0.198591811, 0.5911723882", \
-                            "0.04088058566, 0.0441653289, 0.04856729972, 0.05229969872, 0.05752534851, 0.06224383346, 0.0663649608, 0.0697660771, 0.07760928091, 0.0839212219, 0.09626419572, 0.1431052792, 0.1986216347, 0.5911737923", \
-                            "0.04396189118, 0.04719142121, 0.05145832983, 0.05503830077, 0.06003348094, 0.06452770026, 0.06842773879, 0.07162739551, 0.07894432848, 0.08490636977, 0.09684133711, 0.1432698764, 0.1986967016, 0.5911765827", \
-                            "0.06864376982, 0.07201908012, 0.07688036129, 0.08116586688, 0.08727562559, 0.09261036225, 0.09667598687, 0.09940743217, 0.1035445981, 0.106141133, 0.1124088469, 0.1497596552, 0.2026309243, 0.591704862");
+                fall_transition ("delay_8x8") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.466527, 0.650743, 1.5");
+                    index_2 ("0.0005, 0.00160702, 0.00516502, 0.0166006, 0.0533548, 0.112419, 0.171484, 0.551157");
+                    values ("0.04047767444, 0.04391333593, 0.0517718867, 0.06908471998, 0.09589417845, 0.142989121, 0.1985735906, 0.5911723061", \
+                            "0.04049082555, 0.04394800121, 0.05167860225, 0.06908205654, 0.09589878986, 0.1429925914, 0.1985728843, 0.5911730843", \
+                            "0.04053165906, 0.04405612288, 0.05140403459, 0.06908668221, 0.09589943525, 0.1429869309, 0.1985738806, 0.5911730571", \
+                            "0.040812705, 0.0442397226, 0.05125308192, 0.06908730128, 0.09591162944, 0.1429924988, 0.1985751946, 0.5911719994", \
+                            "0.03972690874, 0.04267654016, 0.05122495907, 0.06908863219, 0.09597064486, 0.1430159883, 0.1985806151, 0.5911723584", \
+                            "0.0392092405, 0.04272329683, 0.05128162603, 0.06920034015, 0.09605453115, 0.1430461288, 0.198591811, 0.5911728274", \
+                            "0.04396344931, 0.04719142121, 0.05503830077, 0.07162739551, 0.09684133711, 0.1432698764, 0.1986967016, 0.5911765827", \
+                            "0.06864376982, 0.07201908012, 0.0811669479, 0.09940749742, 0.1124088469, 0.1497660509, 0.2026309243, 0.5917660746");
                 }
             }
         }
