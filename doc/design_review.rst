@@ -30,8 +30,12 @@ First review
        commit 42e4615 under ``taskset -c 0,1`` with an empty HOME it took 966 s (16.1 minutes):
        tests 74 s, sample 473 s (113 jobs on the refined grids, 15.2 transients a job of which
        13.5 simulated), direct runs 209 s with one worker, because ``nproc`` followed
-       ``OMP_NUM_THREADS=1``, and ``signoff run`` 203 s. The per-pin CPU budget, set for the kit's
-       3 × 3 grid, is missed on the refined grids and listed in ``signoff/pending``.
+       ``OMP_NUM_THREADS=1``, and ``signoff run`` 203 s. With hdll dfrtp_4 in the sample, at
+       commit da43d3e, it took 1936 s (32.3 minutes): tests 141 s, sample 1251 s (hd dfxtp_1
+       552 s, hdll dfrtp_4 697 s with 84 jobs of 16.6 transients, 14.9 simulated), direct runs
+       291 s, ``signoff run`` 235 s for hd (222 s of them its faults) and 8 s for hdll. The per-pin
+       CPU budget, set for the kit's 3 × 3 grid, and the sample's 15 minutes are missed and listed
+       in ``signoff/pending``.
    * - R2
      - hdll's ``slew_derate_from_library`` is 0.75 and its driver is a pre-driver; ramps built as
        slew / 0.6 made hdll edges 33 % slow, and twins compared at equal index disagreed by

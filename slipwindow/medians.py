@@ -3,6 +3,7 @@ import csv
 import json
 import math
 import re
+import shlex
 import statistics
 import sys
 from pathlib import Path
@@ -213,14 +214,15 @@ def run_lines(run, commit):
     return lines
 
 
-def write(runs, commit, out):
-    lines = ["# Median errors against the kits' tables", "",
-             "signoff's reference check interpolates the kit's table of the same arc, worst side state, at every "
-             "entry of the written tables that lies inside the kit's index range, and takes the entry's error as "
-             "|own − kit| / |kit|. Its median over all cells' delays and slews of a corner is judged against the "
-             "bound for plain or extracted netlists. Constraints are pooled apart and only recorded. The split by "
-             "cell below is taken from the rows of signoff's models/reference.CORNER.csv, and its pooled median "
-             "agrees with signoff's figure to the CSV's six significant digits.", ""]
+def write(runs, commit, out, command=None):
+    lines = ["# Median errors against the kits' tables", ""]
+    if command:
+        lines += [f"Written by `{command}` from signoff's out folders.", ""]
+    lines += ["signoff's reference check takes the median error of the written delays and slews against the kit's "
+              "tables of a corner, over all cells, and judges it against the bound for plain or extracted netlists. "
+              "Constraints are pooled apart and only recorded. Each entry's error below is |own − kit| / |kit| from "
+              "the own_ps and kit_ps columns of signoff's models/reference.CORNER.csv, split by cell, and the median "
+              "of all the rows agrees with signoff's figure to the CSV's six significant digits.", ""]
     for run in runs:
         lines += run_lines(run, commit)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -241,7 +243,8 @@ def main(argv=None):
         names = [run["report"]["name"] for run in runs]
         if len(set(names)) < len(names):
             raise MediansError(f"two folders hold signoff's run of the same name ({', '.join(names)})")
-        write(runs, arguments.commit, arguments.out)
+        command = "slipwindow medians " + " ".join(shlex.quote(word) for word in (sys.argv[1:] if argv is None else argv))
+        write(runs, arguments.commit, arguments.out, command)
     except MediansError as error:
         print(f"slipwindow medians: {error}", file=sys.stderr)
         return 2

@@ -41,7 +41,8 @@ the project ships (`signoff run signoff/hd.toml` and `signoff run signoff/hdll.t
 run whose last line is SIGNOFF PASS is signed off. `signoff/pending` lists what is not met or not
 built yet. The hdll cells are measured and signed off on the kit stage's conversion of the kit's
 CDL (`build/kit/hdll/CELL.spice`), which signoff reads through its netlist key, so the kit stage
-must have run before `signoff run signoff/hdll.toml`.
+must have run before `signoff run signoff/hdll.toml`. `reports/medians.md` gives each kit's median
+error against its shipped tables and each cell's own, from the rows of signoff's reference check.
 
 Liberty is read with liberty-parser. The method and its definitions are in `doc/method.rst`,
 and the findings of the design review with the tests that cover them in `doc/design_review.rst`.
