@@ -1,7 +1,7 @@
 from pathlib import Path
 
 from .flop import CASES, TABLES
-from .kit import KitError, _index, _parse, _plain
+from .kit import KitError, _index, _parse, _plain, arc_key
 
 # Q edge of the job that measures each constraint table
 Q_EDGES = {TABLES[case[0]]: q_edge for q_edge, pair in CASES.items() for case in pair.values()}
@@ -53,7 +53,8 @@ def grids(path, cell):
                 for table_name in DELAY_TABLES:
                     for table in timing.get_groups(table_name):
                         index = (_index(table, "index_1", where), _index(table, "index_2", where))
-                        if delays.setdefault(f"{name} {related} {kind}", index) != index:
+                        key = arc_key({"pin": name, "related_pin": related, "timing_type": kind})
+                        if delays.setdefault(key, index) != index:
                             raise CommittedError(f"{where}: the delay tables from {related} have different grids")
     except KitError as error:
         raise CommittedError(f"{path}: {error}") from error

@@ -161,7 +161,7 @@ class Bench:
         # Q settles once the clock and D have both stopped moving
         clock_end = tcap + (1 - stimulus["xc"]) * stimulus["rc"]
         data_end = tcap - tdc + (1 - stimulus["xd"]) * stimulus["rd"]
-        stop = max(clock_end, data_end, stimulus.get("stop", 0.0)) + settle
+        stop = max(clock_end, data_end) + settle
         wave = self.session.transient(parameters, self.largest_step, stop, self.largest_step, self.vectors)
         wave["tcap"] = tcap
         return wave
@@ -492,7 +492,10 @@ def clear_stimulus(bench, pin, slew, load, levels, back=None):
     """Q stored at 1, the clock and D brought to their side levels, then the clear pin asserted
     with a ramp of the table's slew, crossing its threshold at {P}t. With the clock high, D moves
     only after the clock's edge, so that the edge captures the stored 1 again."""
-    _, node, prefix, level = next(entry for entry in bench.controls if entry[0] == pin)
+    found = [entry for entry in bench.controls if entry[0] == pin]
+    if not found:
+        raise SpiceError(f"{pin} is not an asynchronous pin of the bench")
+    _, node, prefix, level = found[0]
     storage = bench.storage
     clock, data = levels[storage["clocked_on"]], levels[storage["next_state"]]
     edge = "fall" if level else "rise"

@@ -380,6 +380,11 @@ def _storage(group, pins, where):
     return values
 
 
+def arc_key(group):
+    """Pin, related pin and timing type: the groups of one delay arc share this key and one grid."""
+    return f"{group['pin']} {group['related_pin']} {group['timing_type']}"
+
+
 def inactive_level(expression):
     """(pin, level) at which a clear or preset expression of one pin is false: 1 for '!PIN' or
     "PIN'", 0 for 'PIN'."""

@@ -8,7 +8,7 @@ from itertools import product
 from pathlib import Path
 
 from . import flop, refine
-from .kit import KitError, holds, ramp_time
+from .kit import KitError, arc_key, holds, ramp_time
 from .search import SearchError
 from .spice import SpiceError
 
@@ -308,10 +308,6 @@ DELAY_ROUNDS = 2
 
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-
-
-def arc_key(arc):
-    return f"{arc['pin']} {arc['related_pin']} {arc['timing_type']}"
 
 
 def arcs_of(info):

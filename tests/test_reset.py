@@ -110,3 +110,9 @@ print delay slew
     print(f"clear at 0.5 ns, {load} pF: bench {found['delay']:.5f} ns, {found['transition']:.5f} ns; plain deck {delay:.5f} ns, {slew:.5f} ns")
     assert found["delay"] == pytest.approx(delay, abs=0.001)
     assert found["transition"] == pytest.approx(slew, rel=0.01)
+
+
+def test_clear_of_a_pin_the_bench_does_not_drive_fails():
+    bench = SimpleNamespace(controls=[], storage={"clocked_on": "CLK", "next_state": "D"})
+    with pytest.raises(flop.SpiceError, match="SET_B is not an asynchronous pin"):
+        flop.clear_stimulus(bench, "SET_B", 0.5, 0.001, {"CLK": 0, "D": 1})
