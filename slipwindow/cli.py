@@ -7,7 +7,7 @@ import time
 from pathlib import Path
 
 from . import kit as kit_stage
-from . import committed, compare, liberty, measure
+from . import committed, compare, figures, liberty, measure, twins
 from .flop import LARGEST_STEP
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -69,9 +69,11 @@ def run(arguments):
                         print(f"slipwindow: {error}", file=sys.stderr)
                         return 2
                 try:
+                    pairs = twin_pairs(kit, cell) if arguments.scope == "full" else ()
                     result = measure.run(kit_file, cell, ROOT / scope["measure"], workers, LARGEST_STEP[kit["process"]],
-                                         grids=grids)
-                except measure.MeasureError as error:
+                                         grids=grids, twins=pairs,
+                                         run_name=f"slipwindow run --scope {arguments.scope} at commit {arguments.commit}")
+                except (measure.MeasureError, kit_stage.KitError, twins.TwinError) as error:
                     print(f"slipwindow: {error}", file=sys.stderr)
                     return 2
                 jobs = result["jobs"]
@@ -101,7 +103,21 @@ def run(arguments):
                 out = reports / f"criteria_{kit_name}_{corner}_{cell}.md"
                 out.write_text(compare.report(kit_name, corner, measured, f"slipwindow run --scope {arguments.scope}"))
                 print(f"compare {kit_name} {corner} {cell}: {out.relative_to(ROOT)}", flush=True)
+                record = folder / f"{cell}.figures.json"
+                figures.write(record, figures.record(measured, f"slipwindow run --scope {arguments.scope}",
+                                                     arguments.commit))
+                print(f"compare {kit_name} {corner} {cell}: {record.relative_to(ROOT)}", flush=True)
     return status
+
+
+def twin_pairs(kit, cell):
+    """The slew pairs of an hdll cell at the physical slews of its hd twin's constraint index, which
+    the full scope measures for the twin table alone; none for any other cell."""
+    hd_cell = twins.hd_cell_of(cell) if kit["kit"] == "hdll" else None
+    if hd_cell is None:
+        return ()
+    hd = kit_stage.read_cell("hd", kit["corner"], hd_cell)
+    return twins.twin_pairs(hd["constraints"][0], kit_stage.read_header("hd", kit["corner"]), kit["header"])
 
 
 # passes of the full scope's direct stage: a pass that leaves a table out is followed by one on

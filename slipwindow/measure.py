@@ -128,10 +128,11 @@ class Pool:
                 report(key[0], done[key])
         return {(q_edge, grids[q_edge][0][i], grids[q_edge][1][j]): result for (q_edge, i, j), result in done.items()}
 
-    def run_points(self, q_edge, points, grid, index_1, index_2, limit, report):
-        """Jobs between grid points, each seeded from the grid results around it."""
+    def run_points(self, q_edge, points, grid, index_1, index_2, limit, report, every=None):
+        """Jobs between grid points, each seeded from the grid results around it; every criterion
+        at the kit's pairs, or at all of them with every=True."""
         futures = [self.executor.submit(_constraint, x, y, q_edge, seed_between(grid, index_1, index_2, x, y, q_edge),
-                                        limit, (x, y) in self.kit_pairs)
+                                        limit, every or (x, y) in self.kit_pairs)
                    for x, y in points]
         results = {}
         for (x, y), future in zip(points, futures):
@@ -149,7 +150,10 @@ class Pool:
 
 def seed_between(grid, index_1, index_2, x, y, q_edge):
     """Seed figures at (x, y) taken bilinearly from the grid results of the cell around it; a
-    failed corner is left out and the others weighted again."""
+    failed corner is left out and the others weighted again. A point outside the grid takes the
+    seed of the nearest point on its edge."""
+    x = min(max(x, index_1[0]), index_1[-1])
+    y = min(max(y, index_2[0]), index_2[-1])
     i = max(k for k in range(len(index_1) - 1) if index_1[k] <= x) if x >= index_1[0] else 0
     j = max(k for k in range(len(index_2) - 1) if index_2[k] <= y) if y >= index_2[0] else 0
     u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
@@ -206,11 +210,14 @@ def refine_edge(pool, q_edge, index_1, index_2, limit, report, bound, rounds):
     return outcome, [last[key] for key in sorted(last)]
 
 
-def run(kit_file, cell, out_root, workers, largest_step, grids=None, rounds=refine.ROUNDS, log=sys.stderr):
+def run(kit_file, cell, out_root, workers, largest_step, grids=None, rounds=refine.ROUNDS, twins=(), log=sys.stderr,
+        run_name=None):
     """Every figure of one cell. With grids (the committed fragment's, {"constraints": {pin:
     {q_edge: (index_1, index_2)}}, "delays": {pin: (index_1, index_2)}}) the cell is measured on
     them; without, the constraint grids are refined by rule from the kit's and the delay grid
-    gains the points that 5 % between points needs."""
+    gains the points that 5 % between points needs. twins are (related, constrained) slews, in
+    this kit's index, at which every criterion is measured for the twin table alone: they are kept
+    apart from the curves and never reach a Liberty table."""
     kit = json.loads(Path(kit_file).read_text())
     info = kit["cells"][cell]
     started = time.time()
@@ -263,6 +270,15 @@ def run(kit_file, cell, out_root, workers, largest_step, grids=None, rounds=refi
                                        f"from {arc['related_pin']}")
                 axes[arc_key(arc)] = tuple(list(axis) for axis in grids["delays"][arc_key(arc)])
             delay_rounds = 0
+        twin_curves = []
+        if twins:
+            for q_edge in sorted(edge_grids):
+                axes_of = edge_grids[q_edge]
+                grid = {(curve["q_edge"], curve["related_slew"], curve["constrained_slew"]): curve
+                        for curve in curves if curve["q_edge"] == q_edge}
+                found = pool.run_points(q_edge, list(twins), grid, axes_of["index_1"], axes_of["index_2"], limit,
+                                        report, every=True)
+                twin_curves += [found[pair] for pair in twins]
         delays, failed = [], []
         for arc in arcs:
             tables, arc_failed = delay_tables(pool, arc, *axes[arc_key(arc)], delay_rounds)
@@ -278,14 +294,15 @@ def run(kit_file, cell, out_root, workers, largest_step, grids=None, rounds=refi
     for tables in delays:
         counts["transients"] += tables.pop("transients")
         counts["simulated"] += tables.pop("simulated")
-    cpu = {"constraints": round(sum(c.get("cpu_seconds", 0) for c in curves), 1),
+    cpu = {"constraints": round(sum(c.get("cpu_seconds", 0) for c in curves + twin_curves), 1),
            "delays": round(sum(tables.pop("cpu_seconds") for tables in delays), 1)}
-    jobs = [curve for curve in curves if "transients" in curve]
+    jobs = [curve for curve in curves + twin_curves if "transients" in curve]
     result = {
-        "kit": kit["kit"], "corner": kit["corner"], "cell": cell, "largest_step": largest_step,
+        "kit": kit["kit"], "corner": kit["corner"], "cell": cell, "run": run_name, "largest_step": largest_step,
         "constraints": [{
             "pin": constraint["pin"], "related_pin": constraint["related_pin"], "mode": "",
             "grids": edge_grids, "curves": curves, "refinement": refinement, "left_out": left_out,
+            "twin_curves": twin_curves,
         }],
         "delays": delays,
         "capacitance": capacitance,

@@ -1,0 +1,117 @@
+"""The figure record of one kit, corner and cell: the criteria of every curve of the measure output,
+without its samples. The full scope commits it beside the library, and `slipwindow report` reads it
+instead of the measure output."""
+import json
+import math
+from pathlib import Path
+
+from .flop import CASES
+
+CRITERIA = ("weste_harris", "pushout", "pass_fail")
+# the figures of one side of a curve that the record keeps; the samples stay in the measure output
+SIDE_KEYS = ("case", "tcq_inf", "tpcq", *CRITERIA, "missed")
+CURVE_KEYS = ("related_slew", "constrained_slew", "q_edge", "criteria", "failed")
+
+
+class FiguresError(ValueError):
+    pass
+
+
+def curve_record(curve):
+    kept = {key: curve[key] for key in CURVE_KEYS if key in curve}
+    for side in ("setup", "hold"):
+        if side in curve:
+            kept[side] = {key: curve[side][key] for key in SIDE_KEYS if key in curve[side]}
+    return kept
+
+
+def record(measured, command, commit):
+    return {
+        "generator": f"slipwindow/figures.py, from the measure output, in `{command}` at commit {commit}",
+        "run": measured.get("run") or f"{command} at commit {commit}",
+        "kit": measured["kit"], "corner": measured["corner"], "cell": measured["cell"],
+        "constraints": [{
+            "pin": constraint["pin"], "related_pin": constraint["related_pin"], "mode": constraint["mode"],
+            "grids": constraint["grids"], "left_out": constraint.get("left_out") or {},
+            "curves": [curve_record(curve) for curve in constraint["curves"]],
+            "twin_curves": [curve_record(curve) for curve in constraint.get("twin_curves") or []],
+        } for constraint in measured["constraints"]],
+    }
+
+
+def write(path, document):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(document, indent=1) + "\n")
+
+
+def _need(mapping, key, kind, where):
+    if not isinstance(mapping, dict) or key not in mapping:
+        raise FiguresError(f"{where}: no {key}")
+    if not isinstance(mapping[key], kind):
+        raise FiguresError(f"{where}: {key} is {mapping[key]!r}")
+    return mapping[key]
+
+
+def _figure(side, key, where):
+    value = side.get(key)
+    if value is None:
+        return
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise FiguresError(f"{where}: {key} is {value!r}, not a number")
+    if abs(value) > 1e-6:
+        raise FiguresError(f"{where}: {key} is {value!r} s, not a time of a flip-flop's constraint")
+
+
+def _check_curve(curve, where):
+    for key in ("related_slew", "constrained_slew"):
+        value = _need(curve, key, (int, float), where)
+        if not math.isfinite(value) or value <= 0:
+            raise FiguresError(f"{where}: {key} is {value!r}")
+    q_edge = _need(curve, "q_edge", str, where)
+    if q_edge not in CASES:
+        raise FiguresError(f"{where}: q_edge is {q_edge!r}")
+    if "failed" in curve:
+        _need(curve, "failed", str, where)
+        return
+    criteria = _need(curve, "criteria", str, where)
+    if criteria not in ("all", "weste_harris"):
+        raise FiguresError(f"{where}: criteria is {criteria!r}")
+    for side in ("setup", "hold"):
+        figures = _need(curve, side, dict, where)
+        case = _need(figures, "case", str, f"{where} {side}")
+        if case != CASES[q_edge][side][0]:
+            raise FiguresError(f"{where} {side}: case {case!r} is not the {side} case of Q {q_edge}")
+        for key in CRITERIA:
+            if key not in figures:
+                raise FiguresError(f"{where} {side}: no {key} (null where it was missed or not measured)")
+            _figure(figures, key, f"{where} {side}")
+        for key in CRITERIA if criteria == "all" else ("weste_harris",):
+            if figures[key] is None and key not in (figures.get("missed") or {}):
+                raise FiguresError(f"{where} {side}: {key} is null and no reason is given")
+
+
+def read(path):
+    """One figure record, checked: a missing, garbled or incomplete record is an error."""
+    path = Path(path)
+    try:
+        document = json.loads(path.read_text())
+    except OSError as error:
+        raise FiguresError(f"{path} can't be read: {error.strerror}") from None
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise FiguresError(f"{path} is not JSON: {error}") from None
+    where = str(path)
+    for key in ("run", "kit", "corner", "cell"):
+        _need(document, key, str, where)
+    constraints = _need(document, "constraints", list, where)
+    if not constraints:
+        raise FiguresError(f"{where}: no constraint")
+    for constraint in constraints:
+        pin = _need(constraint, "pin", str, where)
+        for key in ("curves", "twin_curves"):
+            for number, curve in enumerate(_need(constraint, key, list, f"{where} pin {pin}")):
+                _check_curve(curve, f"{where} pin {pin} {key}[{number}]")
+        if not constraint["curves"]:
+            raise FiguresError(f"{where} pin {pin}: no curve")
+        _need(constraint, "left_out", dict, f"{where} pin {pin}")
+    return document
