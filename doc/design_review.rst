@@ -240,3 +240,95 @@ was told to break it with made-up tables. Its five findings are V1 to V5.
        rounded to 6 significant digits and written with 10.
      - ``[[rebuilt]]`` in ``signoff run signoff/hd.toml`` ties the sample's fragment to the
        committed one.
+
+Fourth review: the findings report
+----------------------------------
+
+The design of the findings report (figure records, the twin jobs, ``slipwindow report`` and its
+agreement with signoff's arcs check on the shipped tables) was given, with the specification and
+the plan and nothing else, to one reviewer who had no part in it and was told to break it with
+concrete cases. Its twelve findings are F1 to F12.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - F1
+     - hdll's twin curves at index 2.0 lie past the end of its shipped table; read as findings
+       they would take an extrapolated shipped value and count in hdll's totals alone.
+     - high
+     - Twin curves feed only the twin table. A pair outside a shipped table gets no shipped value
+       and is marked "outside the shipped table".
+     - ``tests/test_report.py``: a point outside the table, and the twin row at hd's 1.5 ns.
+   * - F2
+     - The cross-check with signoff could pass on an empty set: a missing or stale
+       ``report.json``, or an hdll run that stops on the CDL's device names.
+     - high
+     - A missing ``report.json``, a run with no arcs check or one that judged no setup or hold,
+       and an unparsed item fail; every cell of the findings must have been judged. The hdll
+       configuration names the converted netlists.
+     - ``tests/test_report.py``: the cross-check cases; ``.ci/run`` stage ``shipped``.
+   * - F3
+     - Both axes carry 0.01, 0.5 and 1.5 ns, so a swapped reading of related and constrained slew
+       would still look plausible.
+     - high
+     - Both kits' templates give ``related_pin_transition`` as variable_1. The cross-check matches
+       signoff's own reading of the shipped entry (hd dfxtp_1 hold rise at CLK 0.01 ns, D 0.5 ns
+       is −131.7 ps) to 0.05 ps.
+     - ``.ci/run`` stage ``shipped``; ``tests/test_report.py``: the swapped pair differs.
+   * - F4
+     - Twin slews fixed to tt's index would be wrong at ss, whose index is 0.01, 2.5 and 5.0 ns.
+     - medium
+     - The twin pairs are computed from hd's own index and both headers at each corner.
+     - ``tests/test_report.py``: the physical-slew mapping.
+   * - F5
+     - Twins measured at different Q loads would differ for a reason unrelated to the constraint.
+     - medium
+     - Each bench loads Q with its kit's first CLK→Q load, 0.5 fF in both; findings.md states both
+       loads, read from the kits' Liberty.
+     - ``reports/findings.md``, hd against hdll.
+   * - F6
+     - Unanchored bins could mix optimistic and safe margins, and drop values out of range.
+     - medium
+     - Bin edges are multiples of 25 ps, each bin holds its low edge, the range is taken from the
+       values, and a value outside the bins is an error.
+     - ``tests/test_report.py``: bins and counts by hand.
+   * - F7
+     - The worst five could list entries that are not optimistic, and ties could reorder.
+     - medium
+     - Only optimistic rows are listed, with a full sort key.
+     - ``tests/test_report.py``: worst entries in both orders.
+   * - F8
+     - A null figure with no reason would read as "not measured", and a fragment with no record
+       would drop out of the findings unseen.
+     - medium
+     - The record reader fails a null figure with no reason where every criterion was measured;
+       the report fails on a fragment with no record beside it.
+     - ``tests/test_report.py``: garbled and missing inputs.
+   * - F9
+     - The pre-driver difference, the left-out tables and the pending rows were not in the design.
+     - medium
+     - findings.md states the pre-driver difference; rows of a left-out table carry that note; the
+       three ``plan:report`` rows leave ``signoff/pending``.
+     - ``reports/findings.md``; ``reports/findings.csv``.
+   * - F10
+     - A signoff item at a pair with no findings row had no defined outcome.
+     - medium
+     - It is a failed agreement, printed with its pair.
+     - ``tests/test_report.py``: an item off the findings' pairs.
+   * - F11
+     - Counts mix own-index and interpolated rows, where Weste-Harris alone is measured.
+     - low
+     - Own-index and interpolated counts are separate columns; the histograms take own-index rows.
+     - ``reports/findings.md``.
+   * - F12
+     - The medians come from a third input, which must name its run and fail when absent.
+     - low
+     - ``reports/medians.json`` is written with ``reports/medians.md`` by ``slipwindow medians``,
+       names signoff's configuration and commit, and a missing one fails the report.
+     - ``tests/test_medians.py``: the record; ``tests/test_report.py``: a missing record.

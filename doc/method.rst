@@ -265,6 +265,46 @@ value with the direct figure within 5 % or 3 ps, whichever is larger, and fail a
 that lies within a tenth of an interval of a grid index. Records name paths relative to the
 project's root, and CI accepts a committed fragment only with a passing record of its centres.
 
+Findings against the shipped tables
+-----------------------------------
+
+The full scope writes a figure record beside each fragment (``libs/KIT/CORNER/CELL.figures.json``):
+every curve of the measure output with its criteria and tpcq, without the samples, and the tables
+left out with their reasons. ``slipwindow report`` reads these records and the kits' shipped
+Liberty and nothing else that the runs made, so it simulates nothing, and CI writes the report
+again and compares it with the committed one.
+
+A finding is one side of one curve, a setup or hold with its rise or fall constraint, at one slew
+pair of the kit's own index. At the kit's index pairs the shipped value is the table entry itself.
+At a pair that the grid refinement added it is the shipped table interpolated bilinearly, and the
+row is marked interpolated; only the Weste-Harris figure is measured there. A shipped setup or
+hold below the measured one is optimistic under that criterion, and the margin (shipped minus
+measured) is then negative. A missed or failed figure is written as such, never as a number, and
+is neither counted nor drawn. Rows of a table that the written library leaves out carry that note.
+
+The histograms take the margins at the kit's own index pairs, setup and hold apart, in 25 ps bins
+whose edges are multiples of 25 ps, each bin holding its low edge, so 0 is an edge and a margin of
+exactly 0 is counted on the safe side. The text table in ``reports/findings.md`` and the pictures
+use the same bins.
+
+The hd and hdll twins are compared at equal physical slews (index × ``slew_derate_from_library``,
+1.0 in hd and 0.75 in hdll) at every pair of hd's own constraint index. hd is measured there on its
+own grid; the full scope measures hdll at the same physical slews with extra jobs that take every
+criterion and never reach its Liberty grid. Both benches load Q with the first load of their
+kit's CLK→Q table, 0.5 fF in both. Shipped values are compared only at physical slews inside both
+kits' table ranges, interpolated there; a pair outside either range (hd's 1.5 ns is hdll's 2.0) is
+marked "outside the shipped table" and given only its measured comparison, because a value past
+the end of a shipped table would be an extrapolation. The hdll tables were made with a pre-driver
+waveform and the project drives straight ramps in both kits, so part of a shipped difference is
+one of definition.
+
+signoff's arcs check, run on the kits' shipped Liberty (``signoff/shipped_hd.toml`` and
+``signoff/shipped_hdll.toml``, arcs alone), tries each setup and hold table at one grid point and
+reports the shipped entries at which the netlist fails. ``slipwindow report --signoff`` reads its
+``report.json`` and fails unless each such entry is a row of ``reports/findings.csv`` that is
+optimistic under pass-fail and under every criterion whose figure there is no looser than
+pass-fail's, and unless every cell of the findings was judged.
+
 Rules for cells still to come
 -----------------------------
 
@@ -287,7 +327,3 @@ combined models have no bin at that width, so ngspice stops with "could not find
 modelname". The conversion writes them as ``special_nfet_01v8``, the name that hd's SPICE gives the
 same devices; every other device keeps its model, size and multiplier.
 
-The hd and hdll twins are compared at equal physical slews (index × derate). Shipped values are
-compared only at physical slews inside both kits' shipped table ranges, interpolated there; a
-pair outside either range is marked "outside the shipped table" and given only its measured
-comparison, because a value past the end of a shipped table would be an extrapolation.

@@ -100,13 +100,18 @@ def run(arguments):
             reports = ROOT / scope["reports"]
             reports.mkdir(parents=True, exist_ok=True)
             for cell, measured in results.items():
+                record = folder / f"{cell}.figures.json"
+                try:
+                    figures.write(record, figures.record(measured, f"slipwindow run --scope {arguments.scope}",
+                                                         arguments.commit))
+                    figures.read(record)
+                except figures.FiguresError as error:
+                    print(f"slipwindow: {cell}: {error}", file=sys.stderr)
+                    return 2
+                print(f"compare {kit_name} {corner} {cell}: {record.relative_to(ROOT)}", flush=True)
                 out = reports / f"criteria_{kit_name}_{corner}_{cell}.md"
                 out.write_text(compare.report(kit_name, corner, measured, f"slipwindow run --scope {arguments.scope}"))
                 print(f"compare {kit_name} {corner} {cell}: {out.relative_to(ROOT)}", flush=True)
-                record = folder / f"{cell}.figures.json"
-                figures.write(record, figures.record(measured, f"slipwindow run --scope {arguments.scope}",
-                                                     arguments.commit))
-                print(f"compare {kit_name} {corner} {cell}: {record.relative_to(ROOT)}", flush=True)
     return status
 
 
@@ -213,6 +218,9 @@ def main(argv=None):
     if argv[:1] == ["medians"]:
         from . import medians
         return medians.main(argv[1:])
+    if argv[:1] == ["report"]:
+        from . import report
+        return report.main(argv[1:])
     parser = argparse.ArgumentParser(prog="slipwindow")
     commands = parser.add_subparsers(dest="command", required=True)
     runner = commands.add_parser("run", help="characterise a scope: kit, measure and model stages")
@@ -221,6 +229,7 @@ def main(argv=None):
     runner.add_argument("--jobs", type=int, default=0, help="worker processes (default: the core count)")
     runner.add_argument("--kits", help="only these kits of the scope, comma-separated (default: all)")
     commands.add_parser("medians", help="each cell's median error against its kit, from signoff's reference check")
+    commands.add_parser("report", help="findings, twin table and histograms from the figure records, with no simulation")
     converger = commands.add_parser("converge", help="the largest time step's convergence test")
     converger.add_argument("--kit", default="hd")
     converger.add_argument("--corner", default="tt_025C_1v80")

@@ -5,9 +5,9 @@ from .table import bilinear
 CRITERIA = ("weste_harris", "pushout", "pass_fail")
 
 
-def shipped_tables(kit, corner, cell, pin):
+def shipped_tables(kit, corner, cell, pin, liberty=None):
     """The kit's setup and hold tables of one pin, by (timing type, table name), in ns."""
-    group = cell_group(kit, corner, cell)
+    group = cell_group(kit, corner, cell, liberty)
     found = {}
     for pin_group in group.get_groups("pin"):
         if str(pin_group.args[0]).strip('"') != pin:

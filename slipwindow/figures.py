@@ -26,6 +26,15 @@ def curve_record(curve):
 
 
 def record(measured, command, commit):
+    """The record of one measure output; a garbled one is an error, and the record written is read
+    back with the same checks as the report's."""
+    try:
+        return _record(measured, command, commit)
+    except (KeyError, TypeError, AttributeError) as error:
+        raise FiguresError(f"the measure output is incomplete or garbled ({type(error).__name__}: {error})") from None
+
+
+def _record(measured, command, commit):
     return {
         "generator": f"slipwindow/figures.py, from the measure output, in `{command}` at commit {commit}",
         "run": measured.get("run") or f"{command} at commit {commit}",

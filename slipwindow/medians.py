@@ -227,6 +227,27 @@ def write(runs, commit, out, command=None):
         lines += run_lines(run, commit)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines).rstrip("\n") + "\n")
+    out.with_suffix(".json").write_text(json.dumps(record(runs, commit, command), indent=1) + "\n")
+
+
+def record(runs, commit, command):
+    """The figures of the summary for slipwindow report: each cell's median delay error with
+    signoff's pooled and constraint medians."""
+    found = {"generator": "slipwindow/medians.py", "command": command or "slipwindow medians", "runs": []}
+    for run in runs:
+        report = run["report"]
+        corners = []
+        for corner in run["corners"]:
+            cells = cell_medians(corner["delays"], lambda row: row["table"])
+            corners.append({"corner": corner["corner"], "kind": corner["kind"], "status": corner["status"],
+                            "delay_figure": list(corner["delay_figure"]),
+                            "constraint_figure": list(corner["constraint_figure"]) if corner["constraint_figure"] else None,
+                            "cells": {cell: {"median": round(value[0], 4), "entries": value[1]}
+                                      for (cell, key), value in sorted(cells.items(), key=lambda item: item[0][0]) if key is None}})
+        found["runs"].append({"name": report["name"], "configuration": run["configuration"].as_posix(),
+                              "commit": commit, "signoff": report.get("version"), "verdict": report.get("verdict"),
+                              "corners": corners})
+    return found
 
 
 def main(argv=None):

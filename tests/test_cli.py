@@ -117,3 +117,25 @@ def test_scopes_hold_the_twin_pair():
     full = {kit: cells for kit, _, cells in cli.SCOPES["full"]["runs"]}
     assert full == {"hd": ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4"],
                     "hdll": ["sky130_fd_sc_hdll__dfrtp_4"]}
+
+
+def test_compare_stage_with_a_garbled_measure_output_fails(kit_root, capsys):
+    cell = "sky130_fd_sc_hd__dfxtp_1"
+    measured = kit_root / "build" / "sample" / "measure" / "hd" / "tt_025C_1v80" / f"{cell}.json"
+    measured.parent.mkdir(parents=True)
+    measured.write_text(json.dumps({"kit": "hd", "corner": "tt_025C_1v80", "cell": cell,
+                                    "constraints": [{"pin": "D", "curves": [{"q_edge": "rise"}]}]}))
+    assert cli.main(["run", "--stages", "compare", "--kits", "hd"]) == 2
+    assert "the measure output is incomplete or garbled" in capsys.readouterr().err
+
+
+def test_twin_pairs_at_hd_physical_slews(monkeypatch):
+    # hd's 0.5 ns at derate 1.0 is hdll's 0.5 / 0.75 = 0.6667 ns of index
+    monkeypatch.setattr(cli.kit_stage, "read_cell",
+                        lambda kit, corner, cell: {"constraints": [{"index_1": [0.01, 0.5], "index_2": [1.5]}]})
+    monkeypatch.setattr(cli.kit_stage, "read_header", lambda kit, corner: {"slew_derate_from_library": 1.0})
+    kit = {"kit": "hdll", "corner": "tt_025C_1v80", "header": {"slew_derate_from_library": 0.75}}
+    pairs = cli.twin_pairs(kit, "sky130_fd_sc_hdll__dfrtp_4")
+    assert [tuple(round(value, 6) for value in pair) for pair in pairs] == [(0.013333, 2.0), (0.666667, 2.0)]
+    assert cli.twin_pairs({**kit, "kit": "hd"}, "sky130_fd_sc_hd__dfrtp_4") == ()
+    assert cli.twin_pairs(kit, "sky130_fd_sc_hdll__sdfxtp_1") == ()

@@ -66,6 +66,17 @@ def test_hand_calculated_medians(project):
     assert f"| {DXF} | setup_rising | rise_constraint | 1 | 25.00 |" in text
 
 
+def test_record_for_the_report(project):
+    assert run() == 0
+    found = json.loads(Path("reports/medians.json").read_text())
+    run_record = found["runs"][0]
+    assert (run_record["name"], run_record["configuration"], run_record["commit"]) == ("hd", "signoff/hd.toml", "abc123")
+    corner = run_record["corners"][0]
+    assert corner["delay_figure"] == ["kit_median_error_tt_025C_1v80_plain_pct", 20.0]
+    assert corner["constraint_figure"] == ["kit_median_error_tt_025C_1v80_constraints_pct", 22.5]
+    assert corner["cells"] == {DRT: {"median": 25.0, "entries": 4}, DXF: {"median": 20.0, "entries": 3}}
+
+
 @pytest.mark.parametrize("order", [lambda rows: rows[::-1], lambda rows: rows[5:] + rows[:5]])
 def test_row_order_changes_nothing(project, order):
     assert run() == 0

@@ -23,7 +23,9 @@ the libraries that are committed under `libs/` with their records under `reports
 |---|---|
 | `slipwindow run [--scope sample\|full] [--stages ...] [--jobs N]` | the kit, measure, model and compare stages, and for the full scope the direct runs on every written fragment |
 | `slipwindow converge [--steps ...]` | the convergence test of the largest time step, written to `reports/` |
-| `slipwindow medians --signoff build/signoff/hd [--signoff build/signoff/hdll] --out FILE --commit C` | each kit's and each cell's median error against the kit's tables, from signoff's reference check |
+| `slipwindow medians --signoff build/signoff/hd [--signoff build/signoff/hdll] --out FILE --commit C` | each kit's and each cell's median error against the kit's tables, from signoff's reference check (FILE and its `.json` record) |
+| `slipwindow report [--out DIR]` | findings against the shipped tables, the hd and hdll twin table and the histograms, from the committed figure records and the kits' Liberty, with no simulation |
+| `slipwindow report --signoff build/signoff/shipped_hd [--signoff ...]` | each shipped setup or hold that signoff's arcs check fails must be optimistic in `reports/findings.csv` |
 | `python3 -m directrun run --liberty LIB --cell CELL --netlist NETLIST --kit hd\|hdll --corner CORNER [--centres] [--point S,S]` | the independent direct runs at the locked rule's slew pairs, or at every cell centre |
 | `python3 -m directrun gate --liberty LIB --results RESULTS [--centres]` | the direct-run accuracy gate |
 | `python3 -m directrun criteria --results RESULTS --measure MEASURE --point S,S` | every criterion of the measure output against the direct runs at one pair |
@@ -43,6 +45,17 @@ built yet. The hdll cells are measured and signed off on the kit stage's convers
 CDL (`build/kit/hdll/CELL.spice`), which signoff reads through its netlist key, so the kit stage
 must have run before `signoff run signoff/hdll.toml`. `reports/medians.md` gives each kit's median
 error against its shipped tables and each cell's own, from the rows of signoff's reference check.
+
+## Findings
+
+`reports/findings.md` answers where the shipped hd and hdll setup and hold tables are optimistic,
+under which criterion, and where the two kits disagree. `reports/findings.csv` holds every row,
+`reports/twins.csv` the twin table, and `reports/histogram_KIT_CORNER_CRITERION.png` the margins
+of each kit's own entries. They are written by `slipwindow report` from the figure records that
+the full scope commits beside each fragment (`libs/KIT/CORNER/CELL.figures.json`), and CI writes
+them again and fails on any difference. `signoff/shipped_hd.toml` and `signoff/shipped_hdll.toml`
+run signoff's arcs check on the kits' own Liberty; those runs fail where a shipped table is
+optimistic, and CI holds the findings to them.
 
 Liberty is read with liberty-parser. The method and its definitions are in `doc/method.rst`,
 and the findings of the design review with the tests that cover them in `doc/design_review.rst`.
