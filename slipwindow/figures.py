@@ -5,6 +5,7 @@ import json
 import math
 from pathlib import Path
 
+from .files import read_json
 from .flop import CASES
 
 CRITERIA = ("weste_harris", "pushout", "pass_fail")
@@ -102,13 +103,7 @@ def _check_curve(curve, where):
 
 def read(path):
     """One figure record, checked: a missing, garbled or incomplete record is an error."""
-    path = Path(path)
-    try:
-        document = json.loads(path.read_text())
-    except OSError as error:
-        raise FiguresError(f"{path} can't be read: {error.strerror}") from None
-    except (UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise FiguresError(f"{path} is not JSON: {error}") from None
+    document = read_json(path, FiguresError)
     where = str(path)
     for key in ("run", "kit", "corner", "cell"):
         _need(document, key, str, where)

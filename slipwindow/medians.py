@@ -8,6 +8,8 @@ import statistics
 import sys
 from pathlib import Path
 
+from .files import read_json
+
 COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 DELAYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CONSTRAINTS = ("rise_constraint", "fall_constraint")
@@ -73,12 +75,7 @@ def rows_of(path, reader):
 
 def read_report(folder):
     path = folder / "report.json"
-    try:
-        report = json.loads(path.read_text())
-    except OSError as error:
-        raise MediansError(f"{path} can't be read: {error.strerror}") from None
-    except (UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise MediansError(f"{path} is not JSON: {error}") from None
+    report = read_json(path, MediansError)
     if not isinstance(report, dict) or not isinstance(report.get("figures"), dict) or not report.get("name"):
         raise MediansError(f"{path} has no name or figures")
     reference = (report.get("checks") or {}).get("reference")

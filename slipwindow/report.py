@@ -1,12 +1,12 @@
 import argparse
 import csv
-import json
 import math
 import re
 import sys
 from pathlib import Path
 
 from . import figures, twins
+from .files import read_json
 from .compare import shipped_tables
 from .flop import CASES, TABLES
 from .kit import KITS, KitError, read_cell, read_header
@@ -461,12 +461,7 @@ def twin_lines(records, rows):
 # the whole report
 
 def read_medians(path):
-    try:
-        medians = json.loads(Path(path).read_text())
-    except OSError as error:
-        raise ReportError(f"{path} can't be read: {error.strerror}") from None
-    except (UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise ReportError(f"{path} is not JSON: {error}") from None
+    medians = read_json(path, ReportError)
     if not isinstance(medians, dict) or not isinstance(medians.get("runs"), list) or not medians.get("command"):
         raise ReportError(f"{path} has no runs or command; write it with slipwindow medians")
     medians["source"] = Path(path).as_posix()
@@ -539,12 +534,7 @@ def agree(folder, findings):
     must be a row of findings.csv, optimistic under pass-fail and under every criterion whose figure
     is no looser than pass-fail's there. Returns the lines to print and the count of disagreements."""
     path = Path(folder) / "report.json"
-    try:
-        report = json.loads(path.read_text())
-    except OSError as error:
-        raise ReportError(f"{path} can't be read: {error.strerror}; run signoff first") from None
-    except (UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise ReportError(f"{path} is not JSON: {error}") from None
+    report = read_json(path, ReportError, "; run signoff first")
     arcs = ((report.get("checks") or {}) if isinstance(report, dict) else {}).get("arcs")
     if not isinstance(arcs, dict) or not isinstance(arcs.get("items"), list):
         raise ReportError(f"{path} holds no arcs check; run signoff with --only arcs")
