@@ -1,4 +1,4 @@
-/* slipwindow_hd_tt_025C_1v80: written by 'slipwindow run --scope full' at commit 58abf337f1c6 */
+/* slipwindow_hd_tt_025C_1v80: written by 'slipwindow run --scope full' at commit 06f1e90e5dd1 */
 /* from the project's own ngspice runs; no table is taken from the kit's Liberty */
 library ("slipwindow_hd_tt_025C_1v80") {
     technology ("cmos");
