@@ -264,7 +264,8 @@ concrete cases. Its twelve findings are F1 to F12.
      - high
      - Twin curves feed only the twin table. A pair outside a shipped table gets no shipped value
        and is marked "outside the shipped table".
-     - ``tests/test_report.py``: a point outside the table, and the twin row at hd's 1.5 ns.
+     - ``tests/test_report.py``: ``test_shipped_between_points`` (a point outside the table) and
+       ``test_twin_table`` (the twin row at hd's 1.5 ns).
    * - F2
      - The cross-check with signoff could pass on an empty set: a missing or stale
        ``report.json``, or an hdll run that stops on the CDL's device names.
@@ -272,7 +273,7 @@ concrete cases. Its twelve findings are F1 to F12.
      - A missing ``report.json``, a run with no arcs check or one that judged no setup or hold,
        and an unparsed item fail; every cell of the findings must have been judged. The hdll
        configuration names the converted netlists.
-     - ``tests/test_report.py``: the cross-check cases; ``.ci/run`` stage ``shipped``.
+     - ``tests/test_report.py``: ``test_signoff_agrees``; ``.ci/run`` stage ``shipped``.
    * - F3
      - Both axes carry 0.01, 0.5 and 1.5 ns, so a swapped reading of related and constrained slew
        would still look plausible.
@@ -280,12 +281,14 @@ concrete cases. Its twelve findings are F1 to F12.
      - Both kits' templates give ``related_pin_transition`` as variable_1. The cross-check matches
        signoff's own reading of the shipped entry (hd dfxtp_1 hold rise at CLK 0.01 ns, D 0.5 ns
        is −131.7 ps) to 0.05 ps.
-     - ``.ci/run`` stage ``shipped``; ``tests/test_report.py``: the swapped pair differs.
+     - ``.ci/run`` stage ``shipped``; ``tests/test_report.py``: ``test_shipped_between_points``, whose
+       two axes are weighted unequally, so a swap gives 284 ps for 200 ps.
    * - F4
      - Twin slews fixed to tt's index would be wrong at ss, whose index is 0.01, 2.5 and 5.0 ns.
      - medium
      - The twin pairs are computed from hd's own index and both headers at each corner.
-     - ``tests/test_report.py``: the physical-slew mapping.
+     - ``tests/test_report.py``: ``test_twin_physical_slew``; ``tests/test_cli.py``:
+       ``test_twin_pairs_at_hd_physical_slews``.
    * - F5
      - Twins measured at different Q loads would differ for a reason unrelated to the constraint.
      - medium
@@ -297,19 +300,22 @@ concrete cases. Its twelve findings are F1 to F12.
      - medium
      - Bin edges are multiples of 25 ps, each bin holds its low edge, the range is taken from the
        values, and a value outside the bins is an error.
-     - ``tests/test_report.py``: bins and counts by hand.
+     - ``tests/test_report.py``: ``test_histogram_bins`` and
+       ``test_histogram_leaves_out_missed_and_failed``.
    * - F7
      - The worst five could list entries that are not optimistic, and ties could reorder.
      - medium
      - Only optimistic rows are listed, with a full sort key.
-     - ``tests/test_report.py``: worst entries in both orders.
+     - ``tests/test_report.py``: ``test_worst_entries`` and ``test_largest_disagreements``, each in
+       both orders.
    * - F8
      - A null figure with no reason would read as "not measured", and a fragment with no record
        would drop out of the findings unseen.
      - medium
      - The record reader fails a null figure with no reason where every criterion was measured;
        the report fails on a fragment with no record beside it.
-     - ``tests/test_report.py``: garbled and missing inputs.
+     - ``tests/test_report.py``: ``test_garbled_inputs``; ``tests/test_cli.py``:
+       ``test_compare_stage_with_a_garbled_measure_output_fails``.
    * - F9
      - The pre-driver difference, the left-out tables and the pending rows were not in the design.
      - medium
@@ -320,7 +326,7 @@ concrete cases. Its twelve findings are F1 to F12.
      - A signoff item at a pair with no findings row had no defined outcome.
      - medium
      - It is a failed agreement, printed with its pair.
-     - ``tests/test_report.py``: an item off the findings' pairs.
+     - ``tests/test_report.py``: ``test_signoff_agrees`` (an item off the findings' pairs).
    * - F11
      - Counts mix own-index and interpolated rows, where Weste-Harris alone is measured.
      - low
@@ -331,4 +337,5 @@ concrete cases. Its twelve findings are F1 to F12.
      - low
      - ``reports/medians.json`` is written with ``reports/medians.md`` by ``slipwindow medians``,
        names signoff's configuration and commit, and a missing one fails the report.
-     - ``tests/test_medians.py``: the record; ``tests/test_report.py``: a missing record.
+     - ``tests/test_medians.py``: ``test_record_for_the_report``; ``tests/test_report.py``:
+       ``test_garbled_inputs`` (a missing record).

@@ -22,7 +22,7 @@ COLUMNS = ("kit", "corner", "cell", "pin", "mode", "related_pin", "timing_type",
            "note")
 TWIN_COLUMNS = ("corner", "hd_cell", "hdll_cell", "pin", "timing_type", "table", "related_physical_ns",
                 "constrained_physical_ns", "hd_related_index", "hd_constrained_index", "hdll_related_index",
-                "hdll_constrained_index", "hd_shipped_ps", "hdll_shipped_ps", "shipped_difference_ps",
+                "hdll_constrained_index", "hd_shipped_ps", "hdll_shipped_ps", "hdll_shipped_at", "shipped_difference_ps",
                 *(f"{side}_{key}_ps" for key in CRITERIA for side in ("hd", "hdll", "difference")))
 # a twin's measured slews are matched to hd's physical slews to this many ns
 SLEW_MATCH = 1e-9
@@ -325,6 +325,7 @@ def write_twins_csv(rows, path):
             writer.writerow([row["corner"], row["hd_cell"], row["hdll_cell"], row["pin"], timing_type, table,
                              *(f"{value:.6g}" for value in row["physical"] + row["hd_index"] + row["hdll_index"]),
                              ps_text(row["hd_shipped"]), ps_text(row["hdll_shipped"]) or row["hdll_shipped_at"],
+                             row["hdll_shipped_at"],
                              ps_text(differences["shipped"]) or "outside the shipped table", *measured_columns])
 
 
@@ -427,7 +428,8 @@ def twin_lines(records, rows):
              "0.75 in hdll) at every pair of hd's own constraint index. hd is measured on its own index; hdll is "
              "measured at the same physical slews by extra jobs of the full scope that are not written into its "
              "Liberty grid. hdll's shipped value is its table interpolated at that pair, and is compared only where "
-             "its index covers it; hd's 1.5 ns is hdll's 2.0, outside its table. The hdll tables were made with a "
+             "its index covers it, and a physical slew past the end of hdll's index is outside its table. The hdll "
+             "tables were made with a "
              "pre-driver waveform (driver_model snps_predriver), while the project drives straight ramps in both "
              "kits, so part of a shipped difference is one of definition. Differences are hdll minus hd.", ""]
     for row in {(row["corner"], row["hd_cell"], row["hdll_cell"]): row for row in rows}.values():
@@ -445,6 +447,19 @@ def twin_lines(records, rows):
                 lines.append(f"| {'shipped' if key == 'shipped' else NAMES[key]} | {row['hd_cell']} | "
                              f"{label(row['case'])} | {row['physical'][0]:g} | {row['physical'][1]:g} | "
                              f"{hd_value:.2f} | {hdll_value:.2f} | {twin_figures(row)[key]:.2f} |")
+    lost = {}
+    for row in rows:
+        for kit in ("hd", "hdll"):
+            for key in CRITERIA:
+                value, state, reason = row[f"{kit}_{key}"]
+                if state in ("failed", "missed"):
+                    entry = lost.setdefault((row["hd_cell"], kit, row["physical"], state, reason), set())
+                    entry.add(f"{label(row['case'])} {NAMES[key]}")
+    if lost:
+        lines += ["", "Twin figures that were not measured, by physical slew pair:", "",
+                  "| hd cell | kit | CLK (ns, physical) | D (ns, physical) | figures | reason |", "|---|---|---|---|---|---|"]
+        for (cell, kit, physical, state, reason), names in sorted(lost.items()):
+            lines.append(f"| {cell} | {kit} | {physical[0]:g} | {physical[1]:g} | {len(names)} | {state}: {reason} |")
     characterised = {(record["kit"], record["cell"]) for record in records}
     lines += ["", "| hd cell | hdll twin |", "|---|---|"]
     for hd_cell, (twin, reason) in twins.TWINS.items():

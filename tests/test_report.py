@@ -299,6 +299,11 @@ def test_signoff_text_of_four_digits(tmp_path, findings):
     item = (arc(HD, "setup", "fall"), "fail", fails("the table gives 1305 ps at slews CLK 10 ps, D 500 ps"))
     lines, misses, _ = report.agree(signoff(tmp_path, item), report.read_findings(findings))
     assert misses == 0, lines
+    # 1306 ps is 0.70 ps off, past the 0.505 ps that four digits allow there
+    item = (arc(HD, "setup", "fall"), "fail", fails("the table gives 1306 ps at slews CLK 10 ps, D 500 ps"))
+    lines, misses, _ = report.agree(signoff(tmp_path / "past", item), report.read_findings(findings))
+    assert misses == 1 and "gives shipped 1305.30 ps" in lines[0]
+    assert report.printed_tolerance(199.8) == pytest.approx(0.055 + 1e-9)
 
 
 def test_write_is_reproducible(written):

@@ -1,16 +1,16 @@
 # Median errors against the kits' tables
 
-Written by `slipwindow medians --signoff build/signoff/hd --signoff build/signoff/hdll --out reports/medians.md --commit da43d3e` from signoff's out folders.
+Written by `slipwindow medians --signoff build/signoff/hd --signoff build/signoff/hdll --out reports/medians.md --commit 621bb5a` from signoff's out folders.
 
 signoff's reference check takes the median error of the written delays and slews against the kit's tables of a corner, over all cells, and judges it against the bound for plain or extracted netlists. Constraints are pooled apart and only recorded. Each entry's error below is |own − kit| / |kit| from the own_ps and kit_ps columns of signoff's models/reference.CORNER.csv, split by cell, and the median of all the rows agrees with signoff's figure to the CSV's six significant digits.
 
 ## hd
 
-Read from build/signoff/hd, written by signoff 1.6c with the configuration signoff/hd.toml at commit da43d3e (verdict PARTIAL).
+Read from build/signoff/hd, written by signoff 1.6c with the configuration signoff/hd.toml at commit 621bb5a (verdict PARTIAL).
 
 | library | sha256 |
 |---|---|
-| libs/hd/tt_025C_1v80/tt_025C_1v80.lib | aae6bb020baf5439 |
+| libs/hd/tt_025C_1v80/tt_025C_1v80.lib | 8c888b8e896d48e6 |
 
 signoff's notes on the reference check:
 
@@ -45,12 +45,12 @@ Constraints:
 
 ## hdll
 
-Read from build/signoff/hdll, written by signoff 1.6c with the configuration signoff/hdll.toml at commit da43d3e (verdict PARTIAL).
+Read from build/signoff/hdll, written by signoff 1.6c with the configuration signoff/hdll.toml at commit 621bb5a (verdict PARTIAL).
 
 | library | sha256 |
 |---|---|
 | build/kit/hdll/sky130_fd_sc_hdll__dfrtp_4.spice | 2015ee81ee192005 |
-| libs/hdll/tt_025C_1v80/tt_025C_1v80.lib | 314c385978306e4e |
+| libs/hdll/tt_025C_1v80/tt_025C_1v80.lib | 427598d2804c8c50 |
 
 signoff's notes on the reference check:
 

@@ -1,0 +1,166 @@
+# Findings against the shipped tables
+
+Written by `slipwindow report` (slipwindow/report.py) from the figure records under libs/ and the kits' shipped Liberty, with no simulation. The full table is findings.csv, the twin table twins.csv.
+
+| kit | corner | cell | figure record | measured by |
+|---|---|---|---|---|
+| hd | tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_4 | libs/hd/tt_025C_1v80/sky130_fd_sc_hd__dfrtp_4.figures.json | slipwindow run --scope full at commit 06f1e90e5dd1 |
+| hd | tt_025C_1v80 | sky130_fd_sc_hd__dfxtp_1 | libs/hd/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.figures.json | slipwindow run --scope full at commit 06f1e90e5dd1 |
+| hdll | tt_025C_1v80 | sky130_fd_sc_hdll__dfrtp_4 | libs/hdll/tt_025C_1v80/sky130_fd_sc_hdll__dfrtp_4.figures.json | slipwindow run --scope full at commit 06f1e90e5dd1 |
+
+A row of findings.csv is one measured curve side (a setup or hold, rise or fall constraint) at one slew pair of the kit's index. The shipped value is the kit's table entry there, or the table interpolated bilinearly at a pair that the grid refinement added (marked interpolated, where only the Weste-Harris figure is measured). A shipped setup or hold below the measured one is optimistic under that criterion, and its margin (shipped minus measured) is negative. A missed or failed figure is never counted or drawn.
+
+## Optimistic entries
+
+| kit | corner | criterion | side | at the kit's index: optimistic / compared | interpolated: optimistic / compared | missed or failed |
+|---|---|---|---|---|---|---|
+| hd | tt_025C_1v80 | Weste-Harris | setup | 20 / 36 | 83 / 190 | 0 |
+| hd | tt_025C_1v80 | Weste-Harris | hold | 20 / 33 | 124 / 180 | 13 |
+| hd | tt_025C_1v80 | push-out | setup | 18 / 36 | 4 / 4 | 0 |
+| hd | tt_025C_1v80 | push-out | hold | 14 / 36 | 0 / 4 | 0 |
+| hd | tt_025C_1v80 | pass-fail | setup | 18 / 36 | 4 / 4 | 0 |
+| hd | tt_025C_1v80 | pass-fail | hold | 9 / 36 | 0 / 4 | 0 |
+| hdll | tt_025C_1v80 | Weste-Harris | setup | 9 / 18 | 27 / 66 | 0 |
+| hdll | tt_025C_1v80 | Weste-Harris | hold | 11 / 17 | 46 / 63 | 4 |
+| hdll | tt_025C_1v80 | push-out | setup | 8 / 18 | 0 / 0 | 0 |
+| hdll | tt_025C_1v80 | push-out | hold | 6 / 18 | 0 / 0 | 0 |
+| hdll | tt_025C_1v80 | pass-fail | setup | 6 / 18 | 0 / 0 | 0 |
+| hdll | tt_025C_1v80 | pass-fail | hold | 4 / 18 | 0 / 0 | 0 |
+
+## The 5 worst entries
+
+| kit | corner | criterion | cell | arc | CLK (ns) | D (ns) | shipped (ps) | measured (ps) | margin (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| hd | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hd__dfxtp_1 | hold fall | 1.5 | 1 | -197.38 (interpolated) | -6.50 | -190.88 |
+| hd | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hd__dfxtp_1 | hold fall | 1.5 | 1.5 | -334.91 | -167.00 | -167.91 |
+| hd | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hd__dfrtp_4 | setup rise | 1.5 | 0.07125 | -34.49 (interpolated) | 77.50 | -111.99 |
+| hd | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hd__dfxtp_1 | setup fall | 1.5 | 0.255 | 6.17 (interpolated) | 118.00 | -111.83 |
+| hd | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hd__dfrtp_4 | setup fall | 1.5 | 0.255 | 11.06 (interpolated) | 122.50 | -111.44 |
+| hd | tt_025C_1v80 | push-out | sky130_fd_sc_hd__dfxtp_1 | setup fall | 1.5 | 0.01 | -96.67 | 5.50 | -102.17 |
+| hd | tt_025C_1v80 | push-out | sky130_fd_sc_hd__dfxtp_1 | hold rise | 0.01 | 1.5 | -185.78 | -88.50 | -97.28 |
+| hd | tt_025C_1v80 | push-out | sky130_fd_sc_hd__dfrtp_4 | setup fall | 1.5 | 0.01 | -90.56 | 5.50 | -96.06 |
+| hd | tt_025C_1v80 | push-out | sky130_fd_sc_hd__dfrtp_4 | setup rise | 1.5 | 0.1325 | -22.36 (interpolated) | 73.50 | -95.86 |
+| hd | tt_025C_1v80 | push-out | sky130_fd_sc_hd__dfrtp_4 | setup rise | 1.5 | 0.07125 | -34.49 (interpolated) | 61.00 | -95.49 |
+| hd | tt_025C_1v80 | pass-fail | sky130_fd_sc_hd__dfrtp_4 | setup rise | 1.5 | 0.07125 | -34.49 (interpolated) | 59.00 | -93.49 |
+| hd | tt_025C_1v80 | pass-fail | sky130_fd_sc_hd__dfrtp_4 | setup rise | 1.5 | 0.1325 | -22.36 (interpolated) | 71.00 | -93.36 |
+| hd | tt_025C_1v80 | pass-fail | sky130_fd_sc_hd__dfxtp_1 | setup rise | 1.5 | 0.1325 | -21.44 (interpolated) | 71.00 | -92.44 |
+| hd | tt_025C_1v80 | pass-fail | sky130_fd_sc_hd__dfxtp_1 | setup rise | 1.5 | 0.07125 | -33.42 (interpolated) | 59.00 | -92.42 |
+| hd | tt_025C_1v80 | pass-fail | sky130_fd_sc_hd__dfxtp_1 | setup fall | 1.5 | 0.01 | -96.67 | -5.00 | -91.67 |
+| hdll | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hdll__dfrtp_4 | hold fall | 1.5 | 0.5 | -32.18 | 100.50 | -132.68 |
+| hdll | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hdll__dfrtp_4 | hold fall | 1 | 0.1325 | 50.18 (interpolated) | 140.00 | -89.83 |
+| hdll | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hdll__dfrtp_4 | hold rise | 0.1325 | 1.5 | -169.62 (interpolated) | -81.00 | -88.62 |
+| hdll | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hdll__dfrtp_4 | setup rise | 1.5 | 0.1325 | -7.27 (interpolated) | 79.50 | -86.77 |
+| hdll | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hdll__dfrtp_4 | hold rise | 0.01 | 1.5 | -186.13 | -101.00 | -85.14 |
+| hdll | tt_025C_1v80 | push-out | sky130_fd_sc_hdll__dfrtp_4 | hold rise | 0.01 | 1.5 | -186.13 | -115.50 | -70.64 |
+| hdll | tt_025C_1v80 | push-out | sky130_fd_sc_hdll__dfrtp_4 | setup rise | 1.5 | 0.01 | -28.66 | 36.00 | -64.66 |
+| hdll | tt_025C_1v80 | push-out | sky130_fd_sc_hdll__dfrtp_4 | setup fall | 1.5 | 0.5 | 110.64 | 174.00 | -63.36 |
+| hdll | tt_025C_1v80 | push-out | sky130_fd_sc_hdll__dfrtp_4 | setup fall | 1.5 | 0.01 | -55.52 | 7.00 | -62.52 |
+| hdll | tt_025C_1v80 | push-out | sky130_fd_sc_hdll__dfrtp_4 | setup rise | 1.5 | 0.5 | 56.93 | 95.50 | -38.57 |
+| hdll | tt_025C_1v80 | pass-fail | sky130_fd_sc_hdll__dfrtp_4 | hold rise | 0.01 | 1.5 | -186.13 | -122.50 | -63.63 |
+| hdll | tt_025C_1v80 | pass-fail | sky130_fd_sc_hdll__dfrtp_4 | setup rise | 1.5 | 0.01 | -28.66 | 32.50 | -61.16 |
+| hdll | tt_025C_1v80 | pass-fail | sky130_fd_sc_hdll__dfrtp_4 | setup fall | 1.5 | 0.5 | 110.64 | 167.00 | -56.36 |
+| hdll | tt_025C_1v80 | pass-fail | sky130_fd_sc_hdll__dfrtp_4 | setup fall | 1.5 | 0.01 | -55.52 | 0.50 | -56.02 |
+| hdll | tt_025C_1v80 | pass-fail | sky130_fd_sc_hdll__dfrtp_4 | setup rise | 1.5 | 0.5 | 56.93 | 91.00 | -34.07 |
+
+## Histograms
+
+Shipped minus measured at the kit's own index, in 25 ps bins [low, high); the pictures draw the same bins.
+
+### hd at tt_025C_1v80
+
+Pictures: histogram_hd_tt_025C_1v80_weste_harris.png, histogram_hd_tt_025C_1v80_pushout.png, histogram_hd_tt_025C_1v80_pass_fail.png.
+
+| bin (ps) | Weste-Harris setup | Weste-Harris hold | push-out setup | push-out hold | pass-fail setup | pass-fail hold |
+|---|---|---|---|---|---|---|
+| -175 to -150 | 0 | 1 | 0 | 0 | 0 | 0 |
+| -150 to -125 | 0 | 0 | 0 | 0 | 0 | 0 |
+| -125 to -100 | 4 | 2 | 1 | 0 | 0 | 0 |
+| -100 to -75 | 2 | 0 | 5 | 2 | 6 | 2 |
+| -75 to -50 | 4 | 4 | 4 | 1 | 4 | 0 |
+| -50 to -25 | 4 | 7 | 2 | 5 | 1 | 4 |
+| -25 to 0 | 6 | 6 | 6 | 6 | 7 | 3 |
+| 0 to 25 | 6 | 5 | 7 | 5 | 3 | 9 |
+| 25 to 50 | 3 | 4 | 4 | 6 | 7 | 4 |
+| 50 to 75 | 5 | 2 | 4 | 4 | 4 | 6 |
+| 75 to 100 | 0 | 1 | 2 | 2 | 2 | 1 |
+| 100 to 125 | 2 | 1 | 1 | 5 | 1 | 4 |
+| 125 to 150 | 0 | 0 | 0 | 0 | 1 | 3 |
+
+### hdll at tt_025C_1v80
+
+Pictures: histogram_hdll_tt_025C_1v80_weste_harris.png, histogram_hdll_tt_025C_1v80_pushout.png, histogram_hdll_tt_025C_1v80_pass_fail.png.
+
+| bin (ps) | Weste-Harris setup | Weste-Harris hold | push-out setup | push-out hold | pass-fail setup | pass-fail hold |
+|---|---|---|---|---|---|---|
+| -150 to -125 | 0 | 1 | 0 | 0 | 0 | 0 |
+| -125 to -100 | 0 | 0 | 0 | 0 | 0 | 0 |
+| -100 to -75 | 1 | 1 | 0 | 0 | 0 | 0 |
+| -75 to -50 | 3 | 0 | 3 | 1 | 3 | 1 |
+| -50 to -25 | 1 | 2 | 2 | 3 | 2 | 2 |
+| -25 to 0 | 4 | 7 | 3 | 2 | 1 | 1 |
+| 0 to 25 | 5 | 4 | 3 | 4 | 4 | 3 |
+| 25 to 50 | 2 | 0 | 4 | 3 | 4 | 3 |
+| 50 to 75 | 1 | 1 | 2 | 2 | 3 | 4 |
+| 75 to 100 | 1 | 1 | 1 | 3 | 0 | 1 |
+| 100 to 125 | 0 | 0 | 0 | 0 | 1 | 3 |
+
+## Delay medians against the kits
+
+Each cell's own median error of its delays and slews against its kit's tables, beside signoff's pooled median of the library and its recorded constraint median, from reports/medians.json (slipwindow medians --signoff build/signoff/hd --signoff build/signoff/hdll --out reports/medians.md --commit 621bb5a).
+
+| kit | corner | cell | cell's median (%) | entries | signoff's pooled median (%) | signoff's constraint median (%) | signoff's run |
+|---|---|---|---|---|---|---|---|
+| hd | tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_4 | 19.82 | 324 | 20.27 | 34.36 | signoff/hd.toml at commit 621bb5a, verdict PARTIAL |
+| hd | tt_025C_1v80 | sky130_fd_sc_hd__dfxtp_1 | 24.73 | 196 | 20.27 | 34.36 | signoff/hd.toml at commit 621bb5a, verdict PARTIAL |
+| hdll | tt_025C_1v80 | sky130_fd_sc_hdll__dfrtp_4 | 19.43 | 836 | 19.43 | 30.34 | signoff/hdll.toml at commit 621bb5a, verdict PARTIAL |
+
+## hd against hdll
+
+Each twin is compared at equal physical slews (index times slew_derate_from_library, 1.0 in hd and 0.75 in hdll) at every pair of hd's own constraint index. hd is measured on its own index; hdll is measured at the same physical slews by extra jobs of the full scope that are not written into its Liberty grid. hdll's shipped value is its table interpolated at that pair, and is compared only where its index covers it, and a physical slew past the end of hdll's index is outside its table. The hdll tables were made with a pre-driver waveform (driver_model snps_predriver), while the project drives straight ramps in both kits, so part of a shipped difference is one of definition. Differences are hdll minus hd.
+
+At tt_025C_1v80, Q of sky130_fd_sc_hd__dfrtp_4 carries 0.5 fF and Q of sky130_fd_sc_hdll__dfrtp_4 0.5 fF while their constraints are measured, the first load of each kit's CLK to Q table.
+
+The 5 largest disagreements of the shipped tables and of each criterion:
+
+| compared | hd cell | arc | CLK (ns, physical) | D (ns, physical) | hd (ps) | hdll (ps) | hdll minus hd (ps) |
+|---|---|---|---|---|---|---|---|
+| shipped | sky130_fd_sc_hd__dfrtp_4 | setup fall | 0.5 | 0.5 | 203.42 | 223.83 | 20.41 |
+| shipped | sky130_fd_sc_hd__dfrtp_4 | setup fall | 0.5 | 0.01 | -4.71 | 11.74 | 16.45 |
+| shipped | sky130_fd_sc_hd__dfrtp_4 | hold fall | 0.5 | 0.5 | -122.51 | -137.80 | -15.29 |
+| shipped | sky130_fd_sc_hd__dfrtp_4 | setup fall | 0.01 | 0.5 | 321.21 | 334.53 | 13.32 |
+| shipped | sky130_fd_sc_hd__dfrtp_4 | hold fall | 0.5 | 0.01 | 75.84 | 63.91 | -11.94 |
+| Weste-Harris | sky130_fd_sc_hd__dfrtp_4 | setup fall | 0.01 | 1.5 | 560.00 | 617.50 | 57.50 |
+| Weste-Harris | sky130_fd_sc_hd__dfrtp_4 | hold fall | 0.5 | 0.01 | 137.50 | 82.00 | -55.50 |
+| Weste-Harris | sky130_fd_sc_hd__dfrtp_4 | setup fall | 0.5 | 1.5 | 496.50 | 549.50 | 53.00 |
+| Weste-Harris | sky130_fd_sc_hd__dfrtp_4 | hold fall | 0.01 | 1.5 | -458.00 | -507.50 | -49.50 |
+| Weste-Harris | sky130_fd_sc_hd__dfrtp_4 | hold fall | 0.5 | 1.5 | -383.00 | -421.00 | -38.00 |
+| push-out | sky130_fd_sc_hd__dfrtp_4 | setup fall | 0.01 | 1.5 | 550.00 | 606.50 | 56.50 |
+| push-out | sky130_fd_sc_hd__dfrtp_4 | setup fall | 0.5 | 1.5 | 484.50 | 536.00 | 51.50 |
+| push-out | sky130_fd_sc_hd__dfrtp_4 | hold fall | 0.01 | 1.5 | -449.50 | -495.50 | -46.00 |
+| push-out | sky130_fd_sc_hd__dfrtp_4 | hold fall | 0.5 | 1.5 | -409.00 | -453.50 | -44.50 |
+| push-out | sky130_fd_sc_hd__dfrtp_4 | setup fall | 0.01 | 0.5 | 286.50 | 306.00 | 19.50 |
+| pass-fail | sky130_fd_sc_hd__dfrtp_4 | setup fall | 0.01 | 1.5 | 540.50 | 596.00 | 55.50 |
+| pass-fail | sky130_fd_sc_hd__dfrtp_4 | hold fall | 0.01 | 1.5 | -505.50 | -560.50 | -55.00 |
+| pass-fail | sky130_fd_sc_hd__dfrtp_4 | setup fall | 0.5 | 1.5 | 475.50 | 526.50 | 51.00 |
+| pass-fail | sky130_fd_sc_hd__dfrtp_4 | hold fall | 0.5 | 1.5 | -442.00 | -492.50 | -50.50 |
+| pass-fail | sky130_fd_sc_hd__dfrtp_4 | hold fall | 0.01 | 0.5 | -256.50 | -277.50 | -21.00 |
+
+Twin figures that were not measured, by physical slew pair:
+
+| hd cell | kit | CLK (ns, physical) | D (ns, physical) | figures | reason |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfrtp_4 | hd | 1.5 | 0.01 | 1 | missed: not met up to 308.0 ps, where tCQ is 340.60 ps |
+| sky130_fd_sc_hd__dfrtp_4 | hdll | 1.5 | 0.01 | 6 | failed: tCQ still moves 0.136 ps with D far from the clock |
+| sky130_fd_sc_hd__dfrtp_4 | hdll | 1.5 | 0.01 | 6 | failed: tCQ still moves 0.291 ps with D far from the clock |
+| sky130_fd_sc_hd__dfrtp_4 | hdll | 1.5 | 0.5 | 6 | failed: tCQ still moves 0.136 ps with D far from the clock |
+| sky130_fd_sc_hd__dfrtp_4 | hdll | 1.5 | 0.5 | 6 | failed: tCQ still moves 0.291 ps with D far from the clock |
+| sky130_fd_sc_hd__dfrtp_4 | hdll | 1.5 | 1.5 | 6 | failed: tCQ still moves 0.136 ps with D far from the clock |
+| sky130_fd_sc_hd__dfrtp_4 | hdll | 1.5 | 1.5 | 6 | failed: tCQ still moves 0.291 ps with D far from the clock |
+
+| hd cell | hdll twin |
+|---|---|
+| sky130_fd_sc_hd__dfxtp_1 | none: the hdll kit ships no dfxtp cell |
+| sky130_fd_sc_hd__dfrtp_4 | sky130_fd_sc_hdll__dfrtp_4, compared above |
+| sky130_fd_sc_hd__sdfrtp_1 | sky130_fd_sc_hdll__sdfrtp_1, not characterised yet |
+| sky130_fd_sc_hd__edfxtp_1 | none: the hdll kit ships no edfxtp cell |
+| sky130_fd_sc_hd__dlxtp_1 | none: the hdll kit ships no dlxtp cell: its dlxtn latch is open while GATE_N is low, and its dlrtp latch has a reset pin |
