@@ -1,52 +1,5 @@
-from .flop import TABLES
-from .kit import cell_group
-from .table import bilinear
-
-CRITERIA = ("weste_harris", "pushout", "pass_fail")
-
-
-def shipped_tables(kit, corner, cell, pin, liberty=None):
-    """The kit's setup and hold tables of one pin, by (timing type, table name), in ns."""
-    group = cell_group(kit, corner, cell, liberty)
-    found = {}
-    for pin_group in group.get_groups("pin"):
-        if str(pin_group.args[0]).strip('"') != pin:
-            continue
-        for timing in pin_group.get_groups("timing"):
-            kind = str(timing["timing_type"]).strip('"')
-            for name in ("rise_constraint", "fall_constraint"):
-                table = timing.get_groups(name)
-                if table:
-                    found[(kind, name)] = (list(table[0].get_array("index_1")[0]),
-                                           list(table[0].get_array("index_2")[0]),
-                                           table[0].get_array("values").tolist())
-    return found
-
-
-def criteria_rows(kit, corner, measured):
-    """Every measured criterion of every curve beside the kit's shipped value at the same index,
-    which is the same physical slew; a criterion under which the shipped value is below the
-    measured one is optimistic."""
-    rows = []
-    for constraint in measured["constraints"]:
-        shipped = shipped_tables(kit, corner, measured["cell"], constraint["pin"])
-        for curve in constraint["curves"]:
-            for side in ("setup", "hold"):
-                figures = curve[side]
-                table = TABLES[figures["case"]]
-                index_1, index_2, values = shipped[table]
-                kit_value = bilinear(index_1, index_2, values, curve["related_slew"], curve["constrained_slew"])
-                on_grid = curve["related_slew"] in index_1 and curve["constrained_slew"] in index_2
-                measured_values = {name: figures.get(name) for name in CRITERIA}
-                only = curve.get("criteria") == "weste_harris"
-                optimistic = [name for name, value in measured_values.items()
-                              if value is not None and kit_value * 1e-9 < value]
-                rows.append({"pin": constraint["pin"], "case": figures["case"], "table": table,
-                             "related_slew": curve["related_slew"], "constrained_slew": curve["constrained_slew"],
-                             "shipped": kit_value * 1e-9, "shipped_on_grid": on_grid,
-                             **measured_values, "optimistic": optimistic, "only": only})
-    order = ["setup_rise", "setup_fall", "hold_rise", "hold_fall"]
-    return sorted(rows, key=lambda row: (row["pin"], order.index(row["case"]), row["related_slew"], row["constrained_slew"]))
+from . import figures
+from .report import CRITERIA, Shipped, finding_rows
 
 
 def numbers(values):
@@ -94,10 +47,10 @@ def grid_lines(constraint):
 
 
 def report(kit, corner, measured, command):
-    def ps(value, only=False):
-        if value is None:
-            return "-" if only else "missed"
-        return f"{value * 1e12:.1f}"
+    def ps(row, key):
+        if row[key] is not None:
+            return f"{row[key]:.1f}"
+        return "-" if row[f"{key}_state"] == "not measured" else row[f"{key}_state"]
 
     lines = [f"# {measured['cell']} at {corner}: criteria against the shipped tables", "",
              f"Written by `{command}` from the measure output and the kit's Liberty. Each row is one curve "
@@ -108,11 +61,10 @@ def report(kit, corner, measured, command):
              "added, where only the Weste-Harris figures feed the tables.", "",
              "| pin | case | CLK (ns) | D (ns) | shipped (ps) | Weste-Harris (ps) | push-out (ps) | pass-fail (ps) | shipped optimistic under |",
              "|---|---|---|---|---|---|---|---|---|"]
-    for row in criteria_rows(kit, corner, measured):
-        mark = "" if row["shipped_on_grid"] else "*"
+    for row in finding_rows(figures.record(measured, command, ""), Shipped()):
+        mark = "" if row["at"] == "kit index" else "*"
         lines.append(f"| {row['pin']} | {row['case'].replace('_', ' ')} | {row['related_slew']:g} | {row['constrained_slew']:g} | "
-                     f"{ps(row['shipped'])}{mark} | {ps(row['weste_harris'])} | {ps(row['pushout'], row['only'])} | "
-                     f"{ps(row['pass_fail'], row['only'])} | "
+                     f"{row['shipped']:.1f}{mark} | " + " | ".join(ps(row, key) for key in CRITERIA) + " | "
                      f"{', '.join(name.replace('_', '-') for name in row['optimistic']) or 'none'} |")
     for constraint in measured["constraints"]:
         lines += grid_lines(constraint)

@@ -7,9 +7,8 @@ from pathlib import Path
 
 from . import figures, twins
 from .files import read_json
-from .compare import shipped_tables
 from .flop import CASES, TABLES
-from .kit import KITS, KitError, read_cell, read_header
+from .kit import KITS, KitError, cell_group, read_cell, read_header
 from .table import bilinear
 
 CRITERIA = figures.CRITERIA
@@ -41,6 +40,24 @@ def ps_text(value):
 
 
 # records and shipped tables
+
+def shipped_tables(kit, corner, cell, pin, liberty=None):
+    """The kit's setup and hold tables of one pin, by (timing type, table name), in ns."""
+    group = cell_group(kit, corner, cell, liberty)
+    found = {}
+    for pin_group in group.get_groups("pin"):
+        if str(pin_group.args[0]).strip('"') != pin:
+            continue
+        for timing in pin_group.get_groups("timing"):
+            kind = str(timing["timing_type"]).strip('"')
+            for name in ("rise_constraint", "fall_constraint"):
+                table = timing.get_groups(name)
+                if table:
+                    found[(kind, name)] = (list(table[0].get_array("index_1")[0]),
+                                           list(table[0].get_array("index_2")[0]),
+                                           table[0].get_array("values").tolist())
+    return found
+
 
 def load_records(root):
     paths = sorted(Path(root).glob("*/*/*.figures.json"))
