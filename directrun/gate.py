@@ -1,5 +1,6 @@
 import hashlib
 import json
+import math
 import shlex
 from dataclasses import dataclass
 from pathlib import Path
@@ -75,24 +76,62 @@ def figure(point, curve, name):
     return float(value)
 
 
-def time_unit(root, document):
-    if root.group_name == "library":
-        if root["time_unit"] is None:
-            return 1e-9
-        return library.seconds(root["time_unit"])
-    if not isinstance(document.get("time_unit"), (int, float)):
-        raise GateError("a bare cell group needs the results' time_unit, and there is none")
-    return float(document["time_unit"])
+def number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def close(first, second):
+    return abs(first - second) <= 1e-9 * max(abs(first), abs(second))
 
 
 @dataclass
 class Item:
-    """One judged point or problem of one table; key is (pin, related_pin, timing_type, constraint)."""
+    """One judged point or problem of one table; key is (pin, related_pin, timing_type, constraint),
+    or None for the library header."""
     key: tuple
     text: str
     good: bool
     error: float = None
     bound: float = None
+
+
+def judged_header(root, document, liberty):
+    """The header of the judged library, and how a line names it; a bare cell group has none of its
+    own, so the header that the run recorded of the library it read stands in."""
+    if root.group_name == "library":
+        return library.judged_header(root, liberty), "judged library"
+    recorded = document.get("judged_header")
+    if not isinstance(recorded, dict):
+        return None, None
+    return recorded, "judged library (as the run recorded it; the fragment has no header)"
+
+
+def header_items(document, judged, whose):
+    missing = [name for name, kind in (("kit_header", dict), ("kit_liberty", str))
+               if not isinstance(document.get(name), kind)]
+    if missing:
+        return [Item(None, f"header: the results record no {' and no '.join(missing)}, so the judged header "
+                           f"cannot be held to the kit's", False)]
+    kit = document["kit_header"]
+    garbled = [name for name in library.header_keys if not number(kit.get(name))]
+    if garbled:
+        return [Item(None, f"header: the results' kit_header has no valid {', '.join(garbled)}", False)]
+    if judged is None:
+        return [Item(None, "header: the judged file is a bare cell group, and the results record no judged_header "
+                           "to stand in for its header", False)]
+
+    found = []
+    for name in library.header_keys:
+        unit = " s" if name == "time_unit" else ""
+        value = judged.get(name)
+        if not number(value):
+            found.append(Item(None, f"header {name}: {whose} has none, kit {kit[name]:g}{unit}", False))
+        elif not close(float(value), float(kit[name])):
+            found.append(Item(None, f"header {name}: {whose} {value:g}{unit}, kit {kit[name]:g}{unit}", False))
+    if not found:
+        found.append(Item(None, f"header: time_unit, slew_derate_from_library and the thresholds of the {whose} "
+                                f"match the kit's ({document['kit_liberty']})", True))
+    return found
 
 
 def reasons(point, curve):
@@ -107,12 +146,17 @@ def items(liberty, results, cell=None, accuracy=None, centres=False):
         raise GateError(f"the results are for {document['cell']}, not {cell}")
     cell = document["cell"]
     root = library.parse(liberty)
-    unit = time_unit(root, document)
     tables = library.constraint_tables(root, cell)
     if not tables:
         raise GateError(f"{liberty}: cell {cell} has no setup or hold table")
 
-    found = []
+    judged, whose = judged_header(root, document, liberty)
+    found = header_items(document, judged, whose)
+    unit = judged.get("time_unit") if judged else None
+    if not number(unit) or unit <= 0:
+        found.append(Item(None, "the judged library's time_unit is not known, so no table value can be read", False))
+        return found
+
     present = {(table.pin, table.related_pin, table.timing_type, table.constraint) for table in tables}
     for point in document["points"]:
         for tag in point["tables"]:
@@ -173,7 +217,11 @@ def table_verdicts(liberty, results, cell=None, accuracy=None, centres=False):
     """Per table, whether every point passed, the error and bound (seconds) of its worst compared
     point, and how many points failed without a figure to compare (a window's edge among them)."""
     tables = {}
+    header = []
     for item in items(liberty, results, cell, accuracy, centres):
+        if item.key is None:
+            header.append(item)
+            continue
         table = tables.setdefault(item.key, {"passed": True, "error": None, "bound": None, "unresolved": 0,
                                              "lines": []})
         table["passed"] = table["passed"] and item.good
@@ -182,6 +230,14 @@ def table_verdicts(liberty, results, cell=None, accuracy=None, centres=False):
         if item.error is not None and (table["error"] is None
                                        or item.error / item.bound > table["error"] / table["bound"]):
             table["error"], table["bound"] = item.error, item.bound
+
+    # a header that differs from the kit's fails the whole library, not one table, so no table is
+    # handed back to be left out
+    failed = [item.text for item in header if not item.good]
+    if failed:
+        raise GateError("; ".join(failed))
+    for table in tables.values():
+        table["lines"] = [f"{item.text}: pass" for item in header] + table["lines"]
     return tables
 
 

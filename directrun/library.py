@@ -1,5 +1,8 @@
 import gzip
+import math
+import os
 import re
+import zlib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -73,6 +76,19 @@ def farads(unit):
     return float(unit[0]) * scale[name]
 
 
+header_groups = ("input_threshold_pct", "output_threshold_pct", "slew_lower_threshold_pct", "slew_upper_threshold_pct")
+header_keys = ("time_unit", "slew_derate_from_library",
+               *(f"{name}_{edge}" for name in header_groups for edge in ("rise", "fall")))
+
+# liberty's documented defaults, which a timer reads where the attribute is absent
+liberty_defaults = {"time_unit": 1e-9, "slew_derate_from_library": 1.0}
+
+kit_files = {
+    "hd": "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib",
+    "hdll": "sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__{corner}.lib.gz",
+}
+
+
 @dataclass
 class Header:
     time_unit: float
@@ -85,26 +101,117 @@ class Header:
     def ramp(self, slew, edge):
         return slew * self.time_unit * self.derate * 100.0 / (self.slew_upper[edge] - self.slew_lower[edge])
 
+    def values(self):
+        found = {"time_unit": self.time_unit, "slew_derate_from_library": self.derate}
+        for name, field in zip(header_groups, (self.input_threshold, self.output_threshold, self.slew_lower,
+                                               self.slew_upper)):
+            for edge in ("rise", "fall"):
+                found[f"{name}_{edge}"] = field[edge]
+        return found
 
-def header(library):
+    @classmethod
+    def of(cls, values, where):
+        missing = [name for name in header_keys if values.get(name) is None]
+        if missing:
+            raise LibertyError(f"{where}: the library header has no {', '.join(missing)}")
+        if values["time_unit"] <= 0:
+            raise LibertyError(f"{where}: time_unit {values['time_unit']:g} s is not above zero")
+        if values["slew_derate_from_library"] <= 0:
+            raise LibertyError(f"{where}: slew_derate_from_library {values['slew_derate_from_library']:g} "
+                               f"is not above zero")
+        for name in header_keys[2:]:
+            if not 0 <= values[name] <= 100:
+                raise LibertyError(f"{where}: {name} {values[name]:g} is not a percentage")
+        for edge in ("rise", "fall"):
+            lower, upper = values[f"slew_lower_threshold_pct_{edge}"], values[f"slew_upper_threshold_pct_{edge}"]
+            if lower >= upper:
+                raise LibertyError(f"{where}: slew_lower_threshold_pct_{edge} {lower:g} is not below "
+                                   f"slew_upper_threshold_pct_{edge} {upper:g}")
+        return cls(
+            time_unit=values["time_unit"],
+            derate=values["slew_derate_from_library"],
+            input_threshold={edge: values[f"input_threshold_pct_{edge}"] for edge in ("rise", "fall")},
+            output_threshold={edge: values[f"output_threshold_pct_{edge}"] for edge in ("rise", "fall")},
+            slew_lower={edge: values[f"slew_lower_threshold_pct_{edge}"] for edge in ("rise", "fall")},
+            slew_upper={edge: values[f"slew_upper_threshold_pct_{edge}"] for edge in ("rise", "fall")},
+        )
+
+
+def header_values(library, where):
+    """Each header attribute in seconds or as a plain number, None where the header lacks it."""
     if library.group_name != "library":
-        raise LibertyError("no library group, so no header")
+        raise LibertyError(f"{where}: no library group, so no header")
+    values = {}
+    for name in header_keys:
+        given = [attribute.value for attribute in library.attributes if attribute.name == name]
+        if len(given) > 1:
+            raise LibertyError(f"{where}: {name} is given {len(given)} times in the library header")
+        if not given:
+            values[name] = None
+        elif name == "time_unit":
+            try:
+                values[name] = seconds(given[0])
+            except LibertyError:
+                raise LibertyError(f"{where}: time_unit {text(given[0])!r} is not a time unit") from None
+        elif type(given[0]) in (int, float) and math.isfinite(given[0]):
+            values[name] = float(given[0])
+        else:
+            raise LibertyError(f"{where}: {name} {str(given[0])!r} is not a number")
+    return values
 
-    def number(name):
-        value = library[name]
-        if value is None:
-            raise LibertyError(f"library attribute {name} is missing")
-        return float(value)
 
-    derate = library["slew_derate_from_library"]
-    return Header(
-        time_unit=seconds(library["time_unit"]) if library["time_unit"] is not None else 1e-9,
-        derate=1.0 if derate is None else float(derate),
-        input_threshold={edge: number(f"input_threshold_pct_{edge}") for edge in ("rise", "fall")},
-        output_threshold={edge: number(f"output_threshold_pct_{edge}") for edge in ("rise", "fall")},
-        slew_lower={edge: number(f"slew_lower_threshold_pct_{edge}") for edge in ("rise", "fall")},
-        slew_upper={edge: number(f"slew_upper_threshold_pct_{edge}") for edge in ("rise", "fall")},
-    )
+def judged_header(library, where="the library"):
+    values = header_values(library, where)
+    return {name: liberty_defaults.get(name) if value is None else value for name, value in values.items()}
+
+
+def header(library, where="the library"):
+    return Header.of(judged_header(library, where), where)
+
+
+def kit_liberty(kit, corner):
+    """The kit's own Liberty of one corner, and its path as a results file names it."""
+    if kit not in kit_files:
+        raise LibertyError(f"kit {kit!r} is not hd or hdll, so it has no kit Liberty")
+    if not re.fullmatch(r"\w+", corner):
+        raise LibertyError(f"corner {corner!r} is not a corner name")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise LibertyError(f"PDK_ROOT is not set, so the {kit} kit Liberty cannot be found")
+    name = kit_files[kit].format(corner=corner)
+    return Path(root) / name, f"$PDK_ROOT/{name}"
+
+
+def header_text(path):
+    """The text before the first cell group, with the library group closed."""
+    if not path.is_file():
+        raise LibertyError(f"{path}: no such kit Liberty")
+    lines = []
+    try:
+        with (gzip.open(path, "rt") if path.suffix == ".gz" else path.open()) as source:
+            for line in source:
+                if re.match(r"\s*cell\s*\(", line):
+                    return "".join(lines) + "}\n"
+                lines.append(line)
+    except (OSError, UnicodeDecodeError, EOFError, zlib.error) as error:
+        raise LibertyError(f"{path}: cannot read ({error})") from error
+    raise LibertyError(f"{path}: no cell group, so the library header has no end")
+
+
+def kit_header(kit, corner):
+    path, shown = kit_liberty(kit, corner)
+    source = header_text(path)
+    try:
+        root = parse_liberty(source)
+    except Exception as error:
+        number = getattr(error, "line_num", None)
+        lines = source.splitlines()
+        where = f" at {lines[number].strip()!r}" if isinstance(number, int) and 0 <= number < len(lines) else ""
+        raise LibertyError(f"{path}: the library header is not valid Liberty{where}") from error
+
+    # every shipped hd and hdll corner states slew_derate_from_library (hd 1.0, hdll 0.75), so an
+    # absent one is refused like any other attribute instead of taking Liberty's default of 1.0
+    return path, shown, Header.of(header_values(root, path), path)
 
 
 @dataclass

@@ -135,8 +135,12 @@ def run(liberty, cell, netlist, kit, corner, jobs=None, out="build/direct", poin
     if kit not in ("hd", "hdll"):
         raise RunError(f"kit {kit!r} is not hd or hdll")
     bounds = grid.bounds(accuracy) if accuracy else grid.bounds()
+
+    # the ramps and thresholds come from the kit's own header, never from the library being judged,
+    # so that a header the characteriser got wrong cannot steer the runs that judge it
+    _, kit_liberty, head = library.kit_header(kit, corner)
     root = library.parse(liberty)
-    head = library.header(root)
+    judged = library.judged_header(root, liberty)
     tables = library.constraint_tables(root, cell)
     if not tables:
         raise RunError(f"{liberty}: cell {cell} has no setup or hold table")
@@ -150,7 +154,7 @@ def run(liberty, cell, netlist, kit, corner, jobs=None, out="build/direct", poin
     models = models_path(models)
     section = corner.split("_")[0]
 
-    entries = plan(tables, bounds.points, points, centres, head.time_unit)
+    entries = plan(tables, bounds.points, points, centres, judged["time_unit"])
     folder = Path(out) / kit / corner / cell
 
     def job_of(entry, setup_sweep="window"):
@@ -216,6 +220,9 @@ def run(liberty, cell, netlist, kit, corner, jobs=None, out="build/direct", poin
         "netlist": str(netlist),
         "models": str(models),
         "section": section,
+        "kit_liberty": kit_liberty,
+        "kit_header": head.values(),
+        "judged_header": judged,
         "time_unit": head.time_unit,
         "slew_derate_from_library": head.derate,
         "input_threshold_pct": head.input_threshold,

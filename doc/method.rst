@@ -234,7 +234,9 @@ At the kit's slew pairs a job measures all three criteria, which the criteria re
 the kit's tables. At the pairs that refinement adds it measures the Weste-Harris figures alone,
 growing each bracket from the seed's figure: the Weste-Harris conditions are false wherever the
 curve does not capture, so they need no pass-fail edge, and the figure is the same least lattice
-point.
+point. Both kinds of job read one definition of each condition in ``slipwindow/flop.py``: the
+slope −1 point (``SLOPE``), tpcq as tCQ there, the bound tCQ ≤ tpcq of the hold and the 10 %
+push-out bound, so a change to one of them moves every job of a grid.
 
 The last round measures the final grid exactly as the sample scope does, so the written tables
 are the ones that CI reproduces. The sample scope never refines: it measures on the grids of the
@@ -254,6 +256,19 @@ plus three steps to either side, with a step of at most an eighth of the bound (
 fails the point: it lies further than the bound from the Liberty value, so no value is given for
 it. A point asked for by name (``--point``) sweeps the whole curve from its pass-fail edge, and
 there the direct runs check every criterion of the measure output.
+
+The direct runs never take their stimulus from the library they judge. ``directrun run`` reads
+time_unit, ``slew_derate_from_library`` and the input, output and slew thresholds from the kit's
+shipped Liberty at the corner (``sky130_fd_sc_hd__CORNER.lib`` under ``libs.ref`` for hd, the
+gzipped ``nldm`` file for hdll), reading only the header before the first cell group with its own
+reader. A missing, unreadable or incomplete kit header stops the run, and no default is assumed,
+because every shipped corner states its derate (1.0 in hd, 0.75 in hdll). The results record the
+kit's header, the kit file's path under ``$PDK_ROOT`` and the judged library's own header. The gate
+holds the judged header to the kit's key by key, and for a bare cell fragment it takes the header
+that the run recorded of the library it read. A difference, or results with no kit header, fails
+the gate, and the full scope's direct stage stops instead of leaving tables out. A characteriser
+that misreads the kit's derate therefore drives other ramps than the direct runs, and its library
+fails the gate by its header even before its tables are compared.
 
 CI's gate judges the slew pairs that the rule in ``signoff/accuracy.toml`` makes from each
 table's own grid: the centre of the last interval in both axes, and the centre of the first

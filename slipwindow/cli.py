@@ -26,6 +26,10 @@ SCOPES = {
 }
 
 
+# stages in the order a run takes them
+STAGES = ("kit", "measure", "model", "direct", "compare")
+
+
 def commit():
     try:
         head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, capture_output=True,
@@ -40,7 +44,13 @@ def commit():
 def run(arguments):
     scope = SCOPES[arguments.scope]
     workers = arguments.jobs or len(os.sched_getaffinity(0))
-    stages = set((arguments.stages or scope["stages"]).split(","))
+    named = (arguments.stages or scope["stages"]).split(",")
+    unknown = [stage for stage in named if stage not in STAGES]
+    if unknown:
+        print(f"slipwindow: unknown stage {', '.join(map(repr, unknown))}; the stages are {', '.join(STAGES)}",
+              file=sys.stderr)
+        return 2
+    stages = set(named)
     arguments.commit = commit()
     status = 0
     runs = [run for run in scope["runs"] if not arguments.kits or run[0] in arguments.kits.split(",")]
@@ -48,15 +58,20 @@ def run(arguments):
         print(f"slipwindow: the {arguments.scope} scope has no kit {arguments.kits}", file=sys.stderr)
         return 2
     for kit_name, corner, cells in runs:
+        for path, stage in inputs(scope, stages, kit_name, corner, cells):
+            if not path.is_file():
+                print(f"slipwindow: {path.relative_to(ROOT)} is missing; run the {stage} stage first", file=sys.stderr)
+                return 2
         kit_file = ROOT / "build" / "kit" / kit_name / f"{corner}.json"
-        started = time.time()
         if "kit" in stages:
-            kit_stage.run(kit_name, corner, cells, out_root=str(ROOT / "build" / "kit"))
+            started = time.time()
+            try:
+                kit_stage.run(kit_name, corner, cells, out_root=str(ROOT / "build" / "kit"))
+            except kit_stage.KitError as error:
+                print(f"slipwindow: {error}", file=sys.stderr)
+                return 2
             print(f"kit {kit_name} {corner}: {time.time() - started:.1f} s", flush=True)
-        if not kit_file.is_file():
-            print(f"slipwindow: {kit_file.relative_to(ROOT)} is missing; run the kit stage first", file=sys.stderr)
-            return 2
-        kit = json.loads(kit_file.read_text())
+        kit = json.loads(kit_file.read_text()) if stages & {"measure", "model", "direct"} else None
         results = {}
         for cell in cells:
             measured = ROOT / scope["measure"] / kit_name / corner / f"{cell}.json"
@@ -76,17 +91,10 @@ def run(arguments):
                 except (measure.MeasureError, kit_stage.KitError, twins.TwinError) as error:
                     print(f"slipwindow: {error}", file=sys.stderr)
                     return 2
-                jobs = result["jobs"]
-                print(f"measure {kit_name} {corner} {cell}: {result['seconds']:.1f} s, "
-                      f"{result['transients']} transients of which {result['simulated']} simulated; "
-                      f"{jobs['count']} constraint jobs, {jobs['transients'] / max(jobs['count'], 1):.1f} transients "
-                      f"and {jobs['simulated'] / max(jobs['count'], 1):.1f} simulated per job; "
-                      f"CPU {result['cpu_seconds']['constraints']:.0f} s for the constraints and "
-                      f"{result['cpu_seconds']['delays']:.0f} s for the delays, {len(result['failed'])} failed", flush=True)
-            if not measured.is_file():
-                print(f"slipwindow: {measured.relative_to(ROOT)} is missing; run the measure stage first", file=sys.stderr)
-                return 2
-            results[cell] = json.loads(measured.read_text())
+                for line in measure.summary(result):
+                    print(line, flush=True)
+            if stages & {"model", "direct", "compare"}:
+                results[cell] = json.loads(measured.read_text())
         folder = ROOT / scope["out"] / kit_name / corner
         if "model" in stages:
             write_library(kit, results, folder, arguments)
@@ -113,6 +121,21 @@ def run(arguments):
                 out.write_text(compare.report(kit_name, corner, measured, f"slipwindow run --scope {arguments.scope}"))
                 print(f"compare {kit_name} {corner} {cell}: {out.relative_to(ROOT)}", flush=True)
     return status
+
+
+def inputs(scope, stages, kit_name, corner, cells):
+    """The files that the named stages read and none of them writes, each with the stage that
+    writes it: the kit output, the measure output of every cell, and the library and fragments
+    that the direct stage judges."""
+    found = []
+    if stages & {"measure", "model", "direct"} and "kit" not in stages:
+        found.append((ROOT / "build" / "kit" / kit_name / f"{corner}.json", "kit"))
+    if stages & {"model", "direct", "compare"} and "measure" not in stages:
+        found += [(ROOT / scope["measure"] / kit_name / corner / f"{cell}.json", "measure") for cell in cells]
+    if "direct" in stages and "model" not in stages:
+        folder = ROOT / scope["out"] / kit_name / corner
+        found += [(folder / f"{name}.lib", "model") for name in (*cells, corner)]
+    return found
 
 
 def twin_pairs(kit, cell):
@@ -184,6 +207,8 @@ def write_library(kit, results, folder, arguments):
     left_out = []
     for cell, measured in results.items():
         if measured.get("failed"):
+            # a fragment from an earlier run must not stand beside a library that leaves the cell out
+            (folder / f"{cell}.lib").unlink(missing_ok=True)
             left_out.append(f"{cell}: {len(measured['failed'])} failed measurements")
             continue
         text = liberty.fragment(kit, cell, measured)

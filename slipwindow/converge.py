@@ -23,7 +23,7 @@ def positions(result):
     if before is None or after == before:
         setup_at = k * pitch
     else:
-        setup_at = (k - 0.5) * pitch + pitch * (-1 - before) / (after - before)
+        setup_at = (k - 0.5) * pitch + pitch * (flop.SLOPE - before) / (after - before)
     tpcq = result["setup"]["tpcq"]
     k = round(result["hold"]["weste_harris"] / pitch)
     if k - 1 in hold and hold[k - 1] != hold[k]:

@@ -259,44 +259,87 @@ def far_delay(bench, clock_slew, q_edge, budget):
     return delays[0]
 
 
-def curve_criteria(curve, edge, ceiling, targets, slope, floor, seed):
-    """Least lattice points past the pass-fail edge where the delay meets each target, and the
-    slope -1 point where asked. seed holds the neighbours' offset of each figure from their edge,
-    used only to place the first sample of a search. A figure whose condition does not hold even at
-    the ceiling is missed, with the reason, and gets no value."""
-    conditions = {}
+# the Weste-Harris setup lies where the slope dtCQ/dtDC of the setup curve reaches this value
+SLOPE = -1.0
+
+
+def weste_harris_setup(curve):
+    """The Weste-Harris setup condition at lattice point k, with its estimate: k and the next point
+    both capture, and tCQ falls by no more than -SLOPE times the pitch over that step. The setup
+    is its least lattice point, and tpcq is tCQ there."""
+    drop = -SLOPE * PITCH
+
+    def steep(k):
+        return curve.captured(k) and curve.captured(k + 1) and curve.delay(k) - curve.delay(k + 1) <= drop
+
+    return steep, lambda lo, hi: search.slope_estimate(curve.known(), drop)
+
+
+def tpcq_of(curve, setup):
+    """tCQ of the setup curve at its Weste-Harris setup."""
+    return curve.delay(setup)
+
+
+def targets(tcq_far, tpcq):
+    """Bounds on tCQ: the 10 % push-out of either curve, and the Weste-Harris hold condition
+    tCQ <= tpcq where the setup curve gave tpcq."""
+    found = {"pushout": PUSHOUT * tcq_far}
+    if tpcq is not None:
+        found["weste_harris"] = tpcq
+    return found
+
+
+def within(curve, target, floor):
+    """The condition that a lattice point captures with tCQ no later than target, with its estimate."""
+    def condition(k):
+        return curve.captured(k) and curve.delay(k) <= target
+
+    return condition, lambda lo, hi: search.exponential_estimate(curve.known(), target, floor)
+
+
+def far_end_only(target, floor):
+    """A bound at or under the settled delay is met at the far end of the window or nowhere."""
+    return target <= floor
+
+
+def missed_reason(curve, ceiling):
+    delay = curve.delay(ceiling)
+    if delay is None:
+        return "not met in the window"
+    return f"not met up to {ceiling * PITCH * 1e12:.1f} ps, where tCQ is {delay * 1e12:.2f} ps"
+
+
+def conditions_of(curve, floor, bounds, slope=False):
+    """Each figure's condition on one curve, with its estimate and its bound on tCQ (None for the
+    Weste-Harris setup)."""
+    found = {}
     if slope:
-        def steep(k):
-            return curve.captured(k) and curve.captured(k + 1) and curve.delay(k) - curve.delay(k + 1) <= PITCH
+        found["weste_harris"] = (*weste_harris_setup(curve), None)
+    for name, target in bounds.items():
+        found[name] = (*within(curve, target, floor), target)
+    return found
 
-        conditions["weste_harris"] = (steep, lambda lo, hi: search.slope_estimate(curve.known()))
-    for name, target in targets.items():
-        def within(k, target=target):
-            return curve.captured(k) and curve.delay(k) <= target
 
-        def estimate(lo, hi, target=target):
-            return search.exponential_estimate(curve.known(), target, floor)
-
-        conditions[name] = (within, estimate)
-
+def curve_criteria(curve, edge, ceiling, conditions, floor, seed):
+    """Least lattice points past the pass-fail edge where each condition holds. seed holds the
+    neighbours' offset of each figure from their edge, used only to place the first sample of a
+    search. A figure whose condition does not hold even at the ceiling is missed, with the reason,
+    and gets no value."""
     found, missed = {}, {}
     anchor = (edge, 0.0)
-    for name, (condition, estimate) in conditions.items():
+    for name, (condition, estimate, target) in conditions.items():
         # bracket from the samples already taken
-        known = [k for k in sorted(curve.samples) if k >= edge - 1 and (name in targets or k + 1 in curve.samples)]
+        known = [k for k in sorted(curve.samples) if k >= edge - 1 and (target is not None or k + 1 in curve.samples)]
         met = [k for k in known if condition(k)]
         hi = met[0] if met else ceiling
         lo = max(k for k in known if k < hi and not condition(k))
         # the neighbours' spacing from the figure found before this one
         first = anchor[0] + to_lattice(seed[name] - anchor[1]) if name in seed and not met else None
-        # a target under the settled delay is met at the ceiling or nowhere
-        if name in targets and targets[name] <= floor:
+        if target is not None and far_end_only(target, floor):
             first = ceiling
         figure = least_true(condition, lo, hi, estimate=estimate, first=first, held=bool(met))
         if figure is None:
-            delay = curve.delay(ceiling)
-            missed[name] = (f"not met up to {ceiling * PITCH * 1e12:.1f} ps, where tCQ is "
-                            f"{delay * 1e12:.2f} ps" if delay is not None else "not met in the window")
+            missed[name] = missed_reason(curve, ceiling)
         else:
             found[name] = figure
             if name in seed:
@@ -354,55 +397,44 @@ def setup_hold_job(bench, clock_slew, data_slew, q_edge, seed, limit, every=True
     hold_far = inside(hold_stimulus["lag"])
     tcq_far = far_delay(bench, clock_slew, q_edge, budget)
     width = to_lattice(seed.get("spread", LOOSE_SEED))
-    pushout_target = PUSHOUT * tcq_far
     every = every or "setup_weste_harris" not in seed or "hold_weste_harris" not in seed
 
     if not every:
-        def steep(k):
-            return setup.captured(k) and setup.captured(k + 1) and setup.delay(k) - setup.delay(k + 1) <= PITCH
-
+        steep, estimate = weste_harris_setup(setup)
         found, missed = {}, {}
-        found["weste_harris"] = weste_harris_only(setup, steep, lambda lo, hi: search.slope_estimate(setup.known()),
-                                                  to_lattice(seed["setup_weste_harris"]), -inside(setup_stimulus["lag"]),
-                                                  near_far - 1, width)
-        tpcq = setup.delay(found["weste_harris"])
-        setup_edge = None
-
-        def within(k):
-            return hold.captured(k) and hold.delay(k) <= tpcq
+        found["weste_harris"] = weste_harris_only(setup, steep, estimate, to_lattice(seed["setup_weste_harris"]),
+                                                  -inside(setup_stimulus["lag"]), near_far - 1, width)
+        tpcq = tpcq_of(setup, found["weste_harris"])
+        bound = targets(tcq_far, tpcq)["weste_harris"]
+        condition, estimate = within(hold, bound, tcq_far)
+        setup_edge = hold_edge = None
 
         held, hold_missed = {}, {}
         try:
-            if tpcq <= tcq_far and not within(hold_far):
-                raise SearchError("a tpcq under the settled delay is met at the far end or nowhere")
-            held["weste_harris"] = weste_harris_only(
-                hold, within, lambda lo, hi: search.exponential_estimate(hold.known(), tpcq, tcq_far),
-                to_lattice(seed["hold_weste_harris"]), -inside(hold_stimulus["lead"]), hold_far, width)
+            if far_end_only(bound, tcq_far) and not condition(hold_far):
+                raise SearchError("a bound under the settled delay is met at the far end or nowhere")
+            held["weste_harris"] = weste_harris_only(hold, condition, estimate, to_lattice(seed["hold_weste_harris"]),
+                                                     -inside(hold_stimulus["lead"]), hold_far, width)
         except SearchError:
-            if within(hold_far):
+            if condition(hold_far):
                 raise
-            delay = hold.delay(hold_far)
-            hold_missed["weste_harris"] = (f"not met up to {hold_far * PITCH * 1e12:.1f} ps, where tCQ is "
-                                           f"{delay * 1e12:.2f} ps" if delay is not None else "not met in the window")
-        hold_edge = None
+            hold_missed["weste_harris"] = missed_reason(hold, hold_far)
     else:
         # setup curve; a seed with no pass-fail edge starts from its Weste-Harris figure
         guess = seed.get("setup_pass_fail", seed.get("setup_weste_harris", 0.0))
         lo, hi = bracket(setup.captured, to_lattice(guess), -inside(setup_stimulus["lag"]), near_far, width=width)
         setup_edge = pass_fail_edge(setup, lo, hi, tcq_far)
-        found, missed = curve_criteria(setup, setup_edge, near_far, {"pushout": pushout_target}, True, tcq_far,
-                                       offsets(seed, "setup"))
-        tpcq = setup.delay(found["weste_harris"]) if "weste_harris" in found else None
+        bounds = targets(tcq_far, None)
+        found, missed = curve_criteria(setup, setup_edge, near_far, conditions_of(setup, tcq_far, bounds, slope=True),
+                                       tcq_far, offsets(seed, "setup"))
+        tpcq = tpcq_of(setup, found["weste_harris"]) if "weste_harris" in found else None
 
         # hold partner
         guess = seed.get("hold_pass_fail", seed.get("hold_weste_harris", -setup_edge * PITCH))
         lo, hi = bracket(hold.captured, to_lattice(guess), -inside(hold_stimulus["lead"]), hold_far, width=width)
         hold_edge = pass_fail_edge(hold, lo, hi, tcq_far)
-        targets = {"pushout": pushout_target}
-        if tpcq is not None:
-            targets["weste_harris"] = tpcq
-        held, hold_missed = curve_criteria(hold, hold_edge, hold_far, targets, False, tcq_far,
-                                           offsets(seed, "hold"))
+        held, hold_missed = curve_criteria(hold, hold_edge, hold_far, conditions_of(hold, tcq_far, targets(tcq_far, tpcq)),
+                                           tcq_far, offsets(seed, "hold"))
         if tpcq is None:
             hold_missed["weste_harris"] = "the setup curve has no tpcq"
 

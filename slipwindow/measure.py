@@ -7,12 +7,20 @@ from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, ThreadPoolE
 from itertools import product
 from pathlib import Path
 
-from . import flop, refine
+from . import flop, liberty, refine
 from .kit import KitError, arc_key, holds, ramp_time
+from .model import ModelError
 from .search import SearchError
 from .spice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# CPU-seconds allowed for one constraint job, per process corner; a pin is allowed its job count
+# times this
+JOB_BUDGET = {"tt": 25}
+
+# lines listed below a cell's summary before the rest are only counted
+LISTED = 10
 
 
 class MeasureError(RuntimeError):
@@ -279,18 +287,20 @@ def run(kit_file, cell, out_root, workers, largest_step, grids=None, rounds=refi
                 found = pool.run_points(q_edge, list(twins), grid, axes_of["index_1"], axes_of["index_2"], limit,
                                         report, every=True)
                 twin_curves += [found[pair] for pair in twins]
-        delays, failed = [], []
+        delays, failed_delays = [], []
         for arc in arcs:
             tables, arc_failed = delay_tables(pool, arc, *axes[arc_key(arc)], delay_rounds)
             delays.append(tables)
-            failed += arc_failed
+            failed_delays += arc_failed
         capacitance = pool.map(_capacitance, [(constraint["index_2"][0],)])[0]
     finally:
         pool.close()
 
+    failed_capacitance = []
     if "failed" in capacitance:
-        failed.append(f"capacitance: {capacitance['failed']}")
+        failed_capacitance.append(capacitance["failed"])
         capacitance = {}
+    failed = failed_delays + [f"capacitance: {reason}" for reason in failed_capacitance]
     for tables in delays:
         counts["transients"] += tables.pop("transients")
         counts["simulated"] += tables.pop("simulated")
@@ -298,7 +308,8 @@ def run(kit_file, cell, out_root, workers, largest_step, grids=None, rounds=refi
            "delays": round(sum(tables.pop("cpu_seconds") for tables in delays), 1)}
     jobs = [curve for curve in curves + twin_curves if "transients" in curve]
     result = {
-        "kit": kit["kit"], "corner": kit["corner"], "cell": cell, "run": run_name, "largest_step": largest_step,
+        "kit": kit["kit"], "corner": kit["corner"], "process": kit["process"], "cell": cell, "run": run_name,
+        "largest_step": largest_step,
         "constraints": [{
             "pin": constraint["pin"], "related_pin": constraint["related_pin"], "mode": "",
             "grids": edge_grids, "curves": curves, "refinement": refinement, "left_out": left_out,
@@ -307,6 +318,7 @@ def run(kit_file, cell, out_root, workers, largest_step, grids=None, rounds=refi
         "delays": delays,
         "capacitance": capacitance,
         "failed": failed,
+        "failed_points": {"delays": failed_delays, "capacitance": failed_capacitance},
         "transients": counts["transients"],
         "simulated": counts["simulated"],
         "jobs": {"count": len(jobs), "transients": sum(c["transients"] for c in jobs),
@@ -318,6 +330,72 @@ def run(kit_file, cell, out_root, workers, largest_step, grids=None, rounds=refi
     out.mkdir(parents=True, exist_ok=True)
     (out / f"{cell}.json").write_text(json.dumps(result, indent=1, default=float) + "\n")
     return result
+
+
+def summary(result):
+    """The line printed for a measured cell, then what it lost, one a line: each constraint table
+    left out, failed constraint job and failed delay or capacitance point."""
+    jobs = [(kind, curve) for constraint in result["constraints"]
+            for kind, curves in (("job", constraint["curves"]), ("twin job", constraint.get("twin_curves", [])))
+            for curve in curves]
+    failed_jobs = [(kind, curve) for kind, curve in jobs if "failed" in curve]
+    failed_delays = result["failed_points"]["delays"]
+    failed_capacitance = result["failed_points"]["capacitance"]
+    listed = []
+
+    # tables the written fragment leaves out
+    try:
+        left_out = liberty.left_out(result)
+    except ModelError as error:
+        tables = "undecided"
+        listed.append(f"  left out undecided: {error}")
+    else:
+        tables = str(len(left_out))
+        for table, reasons in left_out.items():
+            more = f"; {len(reasons) - 1} more reasons" if len(reasons) > 1 else ""
+            listed.append(f"  left out {table}: {reasons[0] if reasons else 'no reason recorded'}{more}")
+
+    # failures
+    for kind, curve in failed_jobs:
+        listed.append(f"  failed {kind} Q {curve['q_edge']} CLK {curve['related_slew']} D {curve['constrained_slew']}: "
+                      f"{curve['failed']}")
+    listed += [f"  failed delay point {point}" for point in failed_delays]
+    listed += [f"  failed capacitance point: {reason}" for reason in failed_capacitance]
+
+    counts = result["jobs"]
+    line = (f"measure {result['kit']} {result['corner']} {result['cell']}: {result['seconds']:.1f} s, "
+            f"{result['transients']} transients of which {result['simulated']} simulated; "
+            f"{counts['count']} constraint jobs, {counts['transients'] / max(counts['count'], 1):.1f} transients "
+            f"and {counts['simulated'] / max(counts['count'], 1):.1f} simulated per job; "
+            f"CPU {result['cpu_seconds']['constraints']:.0f} s for the constraints and "
+            f"{result['cpu_seconds']['delays']:.0f} s for the delays; "
+            f"{job_cpu([curve for _, curve in jobs], result.get('process'))}; "
+            f"failed: constraint jobs {len(failed_jobs)}, delay points {len(failed_delays)}, "
+            f"capacitance points {len(failed_capacitance)}; constraint tables left out {tables}")
+    if result["failed"]:
+        line += "; the model stage leaves the cell out"
+    if len(listed) > LISTED:
+        listed = listed[:LISTED] + [f"  and {len(listed) - LISTED} more"]
+    return [line] + listed
+
+
+def job_cpu(jobs, process):
+    """Mean and largest CPU-seconds of the constraint jobs, and how many exceed the process corner's
+    budget."""
+    timed = [job["cpu_seconds"] for job in jobs if "cpu_seconds" in job]
+    parts = []
+    if timed:
+        parts.append(f"CPU per job {sum(timed) / len(timed):.2f} s mean, {max(timed):.2f} s largest")
+    if len(timed) < len(jobs):
+        parts.append(f"no CPU figure for {len(jobs) - len(timed)} of {len(jobs)} jobs")
+    if not jobs:
+        parts.append("no constraint job to time")
+    budget = JOB_BUDGET.get(process)
+    if budget is None:
+        parts.append(f"no CPU budget per job for process corner {process}")
+    else:
+        parts.append(f"{sum(seconds > budget for seconds in timed)} over the {budget:g} s budget at {process}")
+    return ", ".join(parts)
 
 
 # rounds of points added to the delay grid by the full scope

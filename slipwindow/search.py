@@ -171,32 +171,32 @@ def exponential_estimate(points, target, floor):
 SPAN = 40
 
 
-def slope_estimate(points):
-    """Lattice position where the forward difference of the delay over one step falls to one pitch.
+def slope_estimate(points, drop):
+    """Lattice position where the forward difference of the delay over one step falls to drop.
 
     The difference of each two neighbouring samples, per step, stands for the forward difference
     at their centre, scaled as on an exponential. Its log is interpolated linearly between the two
-    positions nearest to where it crosses one pitch, or extrapolated from the two nearest where none
+    positions nearest to where it crosses drop, or extrapolated from the two nearest where none
     does."""
     drops = []
     for (k1, d1), (k2, d2) in zip(points, points[1:]):
         if k2 - k1 <= SPAN:
             drops.append(((k1 + k2) / 2 - 0.5, (d1 - d2) / (k2 - k1), k2 - k1))
-    steep = [drop for drop in drops if drop[1] > PITCH]
-    flat = [drop for drop in drops if drop[1] <= PITCH]
+    steep = [found for found in drops if found[1] > drop]
+    flat = [found for found in drops if found[1] <= drop]
     if steep and flat:
-        return _crossing(steep[-1], flat[0]) if flat[0][0] > steep[-1][0] else None
+        return _crossing(steep[-1], flat[0], drop) if flat[0][0] > steep[-1][0] else None
     if len(steep) >= 2:
-        return _crossing(*steep[-2:])
+        return _crossing(*steep[-2:], drop)
     if len(flat) >= 2:
-        return _crossing(*flat[:2])
+        return _crossing(*flat[:2], drop)
     return None
 
 
-def _crossing(first, second):
+def _crossing(first, second, drop):
     (k1, d1, h1), (k2, d2, h2) = first, second
     if d2 <= 0:
-        return k1 + (k2 - k1) * (d1 - PITCH) / (d1 - d2) if d1 > PITCH else None
+        return k1 + (k2 - k1) * (d1 - drop) / (d1 - d2) if d1 > drop else None
     rate = math.log(d1 / d2) / (k2 - k1)
     for _ in range(20):
         if rate <= 0 or rate * max(h1, h2) > 50:
@@ -208,7 +208,7 @@ def _crossing(first, second):
         rate = math.log(c1 / c2) / (k2 - k1)
     if rate <= 0:
         return None
-    return k1 + math.log(c1 / PITCH) / rate
+    return k1 + math.log(c1 / drop) / rate
 
 
 def edge_estimate(points, floor):

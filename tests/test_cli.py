@@ -1,8 +1,10 @@
 import json
 from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
 
 from slipwindow import cli
-
 
 
 def test_model_stage_without_kit_output_fails(tmp_path, monkeypatch, capsys):
@@ -15,6 +17,40 @@ def test_model_stage_without_measure_output_fails(kit_root, capsys):
     assert cli.main(["run", "--stages", "model"]) == 2
     assert "run the measure stage first" in capsys.readouterr().err
     assert not (kit_root / "build" / "sample" / "hd").exists()
+
+
+def test_kit_stage_alone_runs_for_every_kit_of_the_full_scope(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    ran = []
+
+    def kit_stage(kit, corner, cells, out_root):
+        ran.append(kit)
+        out = Path(out_root) / kit / f"{corner}.json"
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(json.dumps({"kit": kit, "corner": corner, "process": "tt", "cells": {}}))
+
+    monkeypatch.setattr(cli.kit_stage, "run", kit_stage)
+    assert cli.main(["run", "--scope", "full", "--stages", "kit"]) == 0
+    assert ran == ["hd", "hdll"]
+    assert not (tmp_path / "build" / "measure").exists()
+    assert capsys.readouterr().err == ""
+
+
+def test_unknown_stage_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    monkeypatch.setattr(cli.kit_stage, "run", lambda *arguments, **options: pytest.fail("the kit stage ran"))
+    assert cli.main(["run", "--stages", "kit,fit"]) == 2
+    assert "unknown stage 'fit'" in capsys.readouterr().err
+
+
+def test_direct_stage_without_a_fragment_names_the_model_stage(kit_root, capsys):
+    cell = "sky130_fd_sc_hd__dfxtp_1"
+    measured = kit_root / "build" / "sample" / "measure" / "hd" / "tt_025C_1v80" / f"{cell}.json"
+    measured.parent.mkdir(parents=True)
+    measured.write_text("{}")
+    assert cli.main(["run", "--stages", "direct", "--kits", "hd"]) == 2
+    error = capsys.readouterr().err
+    assert f"build/sample/hd/tt_025C_1v80/{cell}.lib is missing; run the model stage first" in error
 
 
 def write_results(arguments, cell):
@@ -139,3 +175,26 @@ def test_twin_pairs_at_hd_physical_slews(monkeypatch):
     assert [tuple(round(value, 6) for value in pair) for pair in pairs] == [(0.013333, 2.0), (0.666667, 2.0)]
     assert cli.twin_pairs({**kit, "kit": "hd"}, "sky130_fd_sc_hd__dfrtp_4") == ()
     assert cli.twin_pairs(kit, "sky130_fd_sc_hdll__sdfxtp_1") == ()
+
+
+def test_kit_stage_error_fails_with_its_message(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+
+    def no_kit(kit, corner, cells, out_root):
+        raise cli.kit_stage.KitError("PDK_ROOT is not set")
+
+    monkeypatch.setattr(cli.kit_stage, "run", no_kit)
+    assert cli.main(["run", "--stages", "kit"]) == 2
+    assert "PDK_ROOT is not set" in capsys.readouterr().err
+
+
+def test_a_cell_left_out_loses_its_earlier_fragment(kit_root):
+    cell = "sky130_fd_sc_hd__dfxtp_1"
+    kit = json.loads((kit_root / "build" / "kit" / "hd" / "tt_025C_1v80.json").read_text())
+    folder = kit_root / "build" / "sample" / "hd" / "tt_025C_1v80"
+    folder.mkdir(parents=True)
+    (folder / f"{cell}.lib").write_text("cell from an earlier run")
+    arguments = SimpleNamespace(scope="sample", commit="0" * 12)
+    cli.write_library(kit, {cell: {"failed": ["capacitance: no samples"]}}, folder, arguments)
+    assert not (folder / f"{cell}.lib").exists()
+    assert cell not in (folder / "tt_025C_1v80.lib").read_text()

@@ -1,7 +1,10 @@
+import gzip
 import json
 import math
 import os
+import re
 import shutil
+import time
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +17,15 @@ small = cases / "small.lib"
 cell = "sky130_fd_sc_hd__dfxtp_1"
 dfrtp_hdll = cases / "dfrtp_hdll.lib"
 dfrtp = "sky130_fd_sc_hdll__dfrtp_4"
+kit_case = cases / "kit.lib"
 ps = 1e-12
+tt = "tt_025C_1v80"
+
+# the kits' own Liberty files under PDK_ROOT
+layout = {
+    "hd": "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib",
+    "hdll": "sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__{corner}.lib.gz",
+}
 
 
 def table_text(timing_type, related_index, constrained_index, rise, fall):
@@ -41,9 +52,60 @@ def flat(value, related_index=(0.01, 0.5, 1.5), constrained_index=(0.01, 0.5, 1.
     return [[value] * len(constrained_index) for _ in related_index]
 
 
-def results(path, points, time_unit=1e-9):
-    path.write_text(json.dumps({"cell": cell, "time_unit": time_unit, "points": points}))
+small_header = library.header(library.parse(small)).values()
+
+
+def results(path, points):
+    path.write_text(json.dumps({
+        "cell": cell, "kit_liberty": "$PDK_ROOT/" + layout["hd"].format(corner=tt), "kit_header": small_header,
+        "judged_header": small_header, "points": points,
+    }))
     return path
+
+
+def edit(path, field, **values):
+    """The results with some values of a recorded header changed, or with the whole header dropped."""
+    document = json.loads(path.read_text())
+    if values:
+        document[field].update(values)
+    else:
+        del document[field]
+    path.write_text(json.dumps(document))
+    return path
+
+
+def kit_text(derate=1.0, drop=None):
+    text = kit_case.read_text().replace("slew_derate_from_library : 1.0000000000;",
+                                        f"slew_derate_from_library : {derate:.10f};")
+    if drop:
+        text = "".join(line for line in text.splitlines(keepends=True) if not line.strip().startswith(f"{drop} :"))
+    return text
+
+
+def kit_file(root, kit, text, corner=tt):
+    path = root / layout[kit].format(corner=corner)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    if path.suffix == ".gz":
+        path.write_bytes(gzip.compress(text.encode()))
+    else:
+        path.write_text(text)
+    return path
+
+
+def installed_kit():
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set, so the sky130 kit cannot be found"
+    return Path(root)
+
+
+@pytest.fixture
+def pdk(tmp_path, monkeypatch):
+    """A made-up PDK_ROOT with hd's and hdll's tt Liberty, each with its kit's derate."""
+    root = tmp_path / "pdk"
+    kit_file(root, "hd", kit_text(1.0))
+    kit_file(root, "hdll", kit_text(0.75))
+    monkeypatch.setenv("PDK_ROOT", str(root))
+    return root
 
 
 def point(related, constrained, q_edge, setup=None, hold=None, tables=(), failed=()):
@@ -139,7 +201,7 @@ def test_gate_passes_a_library_that_matches(tmp_path):
     found = full_results(tmp_path / "results.json", 200 * ps, 300 * ps, -100 * ps, -200 * ps)
     passed, lines = gate.judge(lib, found)
     assert passed, lines
-    assert len(lines) == 8
+    assert len(lines) == 9
 
 
 def test_gate_fails_when_rise_and_fall_are_exchanged(tmp_path):
@@ -236,6 +298,179 @@ def test_gate_reads_a_bare_cell_fragment(tmp_path):
     found = full_results(tmp_path / "results.json", 200 * ps, 300 * ps, -100 * ps, -200 * ps)
     passed, lines = gate.judge(fragment, found)
     assert passed, lines
+
+
+# the kit header
+
+def matched(tmp_path):
+    lib = liberty(tmp_path / "lib.lib", [0.01, 0.5, 1.5], [0.01, 0.5, 1.5], four(0.2, 0.3, -0.1, -0.2))
+    return lib, full_results(tmp_path / "results.json", 200 * ps, 300 * ps, -100 * ps, -200 * ps)
+
+
+def failing(lines):
+    return [line for line in lines if line.endswith("FAIL")]
+
+
+def test_gate_shows_a_matching_header(tmp_path):
+    passed, lines = gate.judge(*matched(tmp_path))
+    assert passed, lines
+    assert [line for line in lines if line.startswith("header")] == [
+        "header: time_unit, slew_derate_from_library and the thresholds of the judged library match the kit's "
+        "($PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib): pass"]
+
+
+def test_gate_fails_a_derate_that_differs_from_the_kit(tmp_path):
+    lib, found = matched(tmp_path)
+    passed, lines = gate.judge(lib, edit(found, "kit_header", slew_derate_from_library=0.75))
+    assert not passed
+    assert failing(lines) == ["header slew_derate_from_library: judged library 1, kit 0.75: FAIL"]
+
+
+def test_gate_fails_a_threshold_that_differs_from_the_kit(tmp_path):
+    lib, found = matched(tmp_path)
+    passed, lines = gate.judge(lib, edit(found, "kit_header", slew_upper_threshold_pct_fall=70.0))
+    assert not passed
+    assert failing(lines) == ["header slew_upper_threshold_pct_fall: judged library 80, kit 70: FAIL"]
+
+
+def test_gate_holds_a_time_unit_in_seconds(tmp_path):
+    lib, found = matched(tmp_path)
+    assert gate.judge(lib, edit(found, "kit_header", time_unit=1e-9 * (1 + 1e-12)))[0]
+    passed, lines = gate.judge(lib, edit(found, "kit_header", time_unit=1e-12))
+    assert not passed
+    assert failing(lines) == ["header time_unit: judged library 1e-09 s, kit 1e-12 s: FAIL"]
+
+
+def test_gate_fails_results_without_a_kit_header(tmp_path):
+    lib, found = matched(tmp_path)
+    passed, lines = gate.judge(lib, edit(found, "kit_header"))
+    assert not passed
+    assert failing(lines) == ["header: the results record no kit_header, so the judged header cannot be held to "
+                              "the kit's: FAIL"]
+
+
+def test_gate_fails_a_garbled_kit_header(tmp_path):
+    lib, found = matched(tmp_path)
+    passed, lines = gate.judge(lib, edit(found, "kit_header", input_threshold_pct_rise="50"))
+    assert not passed
+    assert failing(lines) == ["header: the results' kit_header has no valid input_threshold_pct_rise: FAIL"]
+
+
+def fragment_of(tmp_path):
+    lib, found = matched(tmp_path)
+    text = lib.read_text()
+    fragment = tmp_path / "cell.lib"
+    fragment.write_text(text[text.index("    cell ("): text.rindex("}")])
+    return fragment, found
+
+
+def test_gate_holds_a_fragment_to_the_header_the_run_recorded(tmp_path):
+    fragment, found = fragment_of(tmp_path)
+    passed, lines = gate.judge(fragment, edit(found, "kit_header", slew_derate_from_library=0.75))
+    assert not passed
+    assert failing(lines) == ["header slew_derate_from_library: judged library (as the run recorded it; the "
+                              "fragment has no header) 1, kit 0.75: FAIL"]
+
+
+def test_gate_fails_a_fragment_without_a_recorded_header(tmp_path):
+    fragment, found = fragment_of(tmp_path)
+    passed, lines = gate.judge(fragment, edit(found, "judged_header"))
+    assert not passed
+    assert "the results record no judged_header" in failing(lines)[0]
+
+
+def test_verdicts_refuse_a_header_that_differs(tmp_path, capsys):
+    lib, found = matched(tmp_path)
+    edit(found, "kit_header", slew_derate_from_library=0.75)
+    out = tmp_path / "verdicts.json"
+    assert cli.main(["verdicts", "--liberty", str(lib), "--results", str(found), "--out", str(out)]) == 2
+    assert "header slew_derate_from_library: judged library 1, kit 0.75" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_kit_header_of_the_gzipped_hdll(pdk):
+    text = kit_text(0.75)
+    path = kit_file(pdk, "hdll", text[: text.index('        pin ("A")')])
+    found, shown, head = library.kit_header("hdll", tt)
+    assert found == path
+    assert shown == "$PDK_ROOT/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz"
+    assert head.values() == {"time_unit": 1e-9, "slew_derate_from_library": 0.75,
+                             **{f"{name}_{edge}": value for name, value in (
+                                 ("input_threshold_pct", 50.0), ("output_threshold_pct", 50.0),
+                                 ("slew_lower_threshold_pct", 20.0), ("slew_upper_threshold_pct", 80.0))
+                                for edge in ("rise", "fall")}}
+
+
+def test_kit_header_of_a_missing_file(pdk):
+    with pytest.raises(library.LibertyError, match=r"sky130_fd_sc_hd__ss_n40C_1v60\.lib: no such kit Liberty"):
+        library.kit_header("hd", "ss_n40C_1v60")
+
+
+def test_kit_header_of_an_unknown_kit(pdk):
+    with pytest.raises(library.LibertyError, match="kit 'nokit' is not hd or hdll"):
+        library.kit_header("nokit", tt)
+
+
+def test_kit_header_without_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(library.LibertyError, match="PDK_ROOT is not set"):
+        library.kit_header("hd", tt)
+
+
+@pytest.mark.parametrize("name", ["slew_derate_from_library", "time_unit", "output_threshold_pct_fall"])
+def test_kit_header_without_an_attribute(pdk, name):
+    path = kit_file(pdk, "hd", kit_text(drop=name))
+    with pytest.raises(library.LibertyError, match=f"{path}: the library header has no {name}$"):
+        library.kit_header("hd", tt)
+
+
+@pytest.mark.parametrize("value", ["abc", "0.75x", '"0.75"', "nan", "0.75 0.5"])
+def test_kit_header_with_a_garbled_value(pdk, value):
+    path = kit_file(pdk, "hdll", kit_text(0.75).replace("0.7500000000;", f"{value};"))
+    with pytest.raises(library.LibertyError) as error:
+        library.kit_header("hdll", tt)
+    assert str(error.value).startswith(f"{path}: ") and "slew_derate_from_library" in str(error.value)
+    assert value in str(error.value)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('time_unit : "1ns";', 'time_unit : "1 fortnight";', "time_unit '1 fortnight' is not a time unit"),
+    ("slew_derate_from_library : 1.0000000000;", "slew_derate_from_library : 0;", "is not above zero"),
+    ("slew_lower_threshold_pct_rise : 20.000000000;", "slew_lower_threshold_pct_rise : 90.0;", "is not below"),
+    ("input_threshold_pct_rise : 50.000000000;", "input_threshold_pct_rise : 150.0;", "is not a percentage"),
+])
+def test_kit_header_with_a_value_out_of_range(pdk, old, new, message):
+    kit_file(pdk, "hd", kit_text().replace(old, new))
+    with pytest.raises(library.LibertyError, match=message):
+        library.kit_header("hd", tt)
+
+
+def test_kit_header_of_a_broken_gzip(pdk):
+    path = pdk / layout["hdll"].format(corner=tt)
+    path.write_bytes(gzip.compress(kit_text(0.75).encode())[:60])
+    with pytest.raises(library.LibertyError, match=f"{path}: cannot read"):
+        library.kit_header("hdll", tt)
+
+
+def test_run_stops_on_a_kit_header_without_derate(tmp_path, capsys, pdk):
+    path = kit_file(pdk, "hdll", kit_text(drop="slew_derate_from_library"))
+    netlist = dfrtp_netlist(tmp_path / "dfrtp.spice")
+    assert cli.main(["run", "--liberty", str(dfrtp_hdll), "--netlist", str(netlist), "--cell", dfrtp, "--kit", "hdll",
+                     "--corner", tt, "--out", str(tmp_path / "out"), "--models", str(small)]) == 2
+    assert f"{path}: the library header has no slew_derate_from_library" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
+def test_real_kit_headers():
+    """The shipped hd and hdll tt headers, read in well under a second each."""
+    root = installed_kit()
+    for kit, derate in (("hd", 1.0), ("hdll", 0.75)):
+        assert (root / layout[kit].format(corner=tt)).is_file(), f"the sky130 {kit} kit is not installed"
+        start = time.perf_counter()
+        _, _, head = library.kit_header(kit, tt)
+        assert time.perf_counter() - start < 1.0
+        assert head.derate == derate
+        assert head.ramp(0.5, "rise") == pytest.approx(0.5e-9 * derate / 0.6, abs=1e-16)
 
 
 # criteria against the measure output
@@ -643,7 +878,7 @@ def fake_run(work):
     return result
 
 
-def test_second_runs_after_a_coarse_step_or_a_failed_setup_window(tmp_path, monkeypatch):
+def test_second_runs_after_a_coarse_step_or_a_failed_setup_window(tmp_path, monkeypatch, pdk):
     lib = liberty(tmp_path / "lib.lib", [0.01, 0.5, 1.5], [0.01, 0.5, 1.5], four(0.35, 0.35, -0.1, -0.1))
     netlist = tmp_path / "cell.spice"
     netlist.write_text(f".subckt {cell} CLK D VGND VNB VPB VPWR Q\n.ends\n")
@@ -719,7 +954,7 @@ def test_gate_with_centres(tmp_path):
     found = centre_results(tmp_path / "centres.json", 200 * ps, 300 * ps, -100 * ps, -200 * ps)
     passed, lines = gate.judge(lib, found, centres=True)
     assert passed, lines
-    assert len(lines) == 16
+    assert len(lines) == 17
     rules = full_results(tmp_path / "rules.json", 200 * ps, 300 * ps, -100 * ps, -200 * ps)
     passed, lines = gate.judge(lib, rules, centres=True)
     assert not passed
@@ -987,7 +1222,7 @@ def test_window_log_of_a_setup_edge_fails_its_hold():
     assert "no tpcq from the setup curve, so no Weste-Harris hold" in result["hold"]["failed"]
 
 
-def test_run_with_a_garbled_or_missing_input_fails(tmp_path, capsys):
+def test_run_with_a_garbled_or_missing_input_fails(tmp_path, capsys, pdk):
     text = small.read_text()
     (tmp_path / "cut.lib").write_text(text[: len(text) // 2])
     netlist = tmp_path / "cell.spice"
@@ -1044,7 +1279,7 @@ def test_unreadable_clear_or_preset_fails(tmp_path, lines, message):
         library.held(library.parse(lib), dfrtp)
 
 
-def test_run_with_an_unreadable_clear_fails(tmp_path, capsys):
+def test_run_with_an_unreadable_clear_fails(tmp_path, capsys, pdk):
     lib = state_liberty(tmp_path / "bad.lib", ['clear : "!A & !B";'], ("A", "B"))
     netlist = dfrtp_netlist(tmp_path / "dfrtp.spice", "CLK D A B VGND VNB VPB VPWR Q")
     assert cli.main(["run", "--liberty", str(lib), "--netlist", str(netlist), "--cell", dfrtp, "--kit", "hdll",
@@ -1053,8 +1288,8 @@ def test_run_with_an_unreadable_clear_fails(tmp_path, capsys):
     assert not (tmp_path / "out").exists()
 
 
-def test_run_holds_the_clear_and_derates_every_ramp(tmp_path, monkeypatch):
-    netlist = dfrtp_netlist(tmp_path / "dfrtp.spice")
+def recorded_jobs(monkeypatch):
+    """The jobs a run hands to its workers, each answered with an empty pass."""
     works = []
 
     def execute(work, jobs):
@@ -1063,6 +1298,12 @@ def test_run_holds_the_clear_and_derates_every_ramp(tmp_path, monkeypatch):
                 for _ in work]
 
     monkeypatch.setattr(run, "execute", execute)
+    return works
+
+
+def test_run_holds_the_clear_and_derates_every_ramp(tmp_path, monkeypatch, pdk):
+    netlist = dfrtp_netlist(tmp_path / "dfrtp.spice")
+    works = recorded_jobs(monkeypatch)
     _, document = run.run(dfrtp_hdll, dfrtp, netlist, "hdll", "tt_025C_1v80", 1, tmp_path / "out", [(0.5, 0.5)],
                           models=small)
     assert document["held"] == {"RESET_B": {"attribute": "clear", "expression": "!RESET_B", "level": "high",
@@ -1085,16 +1326,55 @@ def test_run_holds_the_clear_and_derates_every_ramp(tmp_path, monkeypatch):
     assert times[-1] - times[-2] == pytest.approx(0.625e-9, abs=1e-16)
 
 
+def kit_run(tmp_path, monkeypatch, kit, derate):
+    """The jobs and results of a run at (0.5, 0.5) on a judged library that states its own derate."""
+    judged, name, ports = {"hd": (small, cell, "CLK D VGND VNB VPB VPWR Q"),
+                           "hdll": (dfrtp_hdll, dfrtp, "CLK D RESET_B VGND VNB VPB VPWR Q")}[kit]
+    lib = tmp_path / "judged.lib"
+    lib.write_text(re.sub(r"slew_derate_from_library : [0-9.]+;", f"slew_derate_from_library : {derate};",
+                          judged.read_text()))
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(f".subckt {name} {ports}\n.ends\n")
+    works = recorded_jobs(monkeypatch)
+    _, document = run.run(lib, name, netlist, kit, tt, 1, tmp_path / "out", [(0.5, 0.5)], models=small)
+    return [work for work in works if (work.related_slew, work.constrained_slew) == (0.5, 0.5)], document
+
+
+@pytest.mark.parametrize("kit, derate, ramp", [("hdll", 1.0, 0.625e-9), ("hd", 0.75, 0.5e-9 / 0.6)])
+def test_ramps_come_from_the_kit_header(tmp_path, monkeypatch, pdk, kit, derate, ramp):
+    """0.5 ns times the kit's derate (hdll 0.75, hd 1) over the 20-80 % span, whatever the judged library says."""
+    works, _ = kit_run(tmp_path, monkeypatch, kit, derate)
+    assert len(works) == 2
+    for work in works:
+        assert work.clock_ramp == pytest.approx(ramp, abs=1e-16)
+        assert work.data_ramps == pytest.approx({"rise": ramp, "fall": ramp}, abs=1e-16)
+        assert work.input_threshold == work.output_threshold == {"rise": 50.0, "fall": 50.0}
+
+
+def test_results_record_the_kit_and_the_judged_header(tmp_path, monkeypatch, pdk):
+    _, document = kit_run(tmp_path, monkeypatch, "hdll", 1.0)
+    assert document["kit_liberty"] == "$PDK_ROOT/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz"
+    assert document["kit_header"]["slew_derate_from_library"] == document["slew_derate_from_library"] == 0.75
+    assert document["judged_header"]["slew_derate_from_library"] == 1.0
+    assert document["kit_header"]["time_unit"] == document["judged_header"]["time_unit"] == 1e-9
+    assert str(pdk) not in json.dumps({key: document[key] for key in ("kit_liberty", "kit_header", "judged_header")})
+
+
 # a real sweep
 
-netlists = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+def kit_spice():
+    """The hd netlists and the sky130 models of the installed kit."""
+    root = installed_kit()
+    netlists = root / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    models = root / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    assert netlists.is_file() and models.is_file(), "the sky130 kit is not installed"
+    return netlists, models
 
 
 @pytest.mark.slow
 def test_real_setup_rise_at_the_fast_clock(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not installed"
-    assert netlists.is_file() and models.is_file(), "the sky130 kit is not installed"
+    netlists, models = kit_spice()
     work = job(tmp_path, "rise", 0.01, 0.5, netlist=netlists)
     work.models = str(models)
     work.runs = (True, False)
@@ -1119,7 +1399,7 @@ def test_real_setup_rise_at_the_fast_clock(tmp_path):
 @pytest.mark.slow
 def test_real_dfrtp_with_its_clear_held(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not installed"
-    assert netlists.is_file() and models.is_file(), "the sky130 kit is not installed"
+    netlists, models = kit_spice()
     work = job(tmp_path, "fall", 0.5, 0.5, netlist=netlists, name="sky130_fd_sc_hd__dfrtp_4", held={"RESET_B": 1.8})
     work.models = str(models)
     result = sweep.run(work)

@@ -225,11 +225,11 @@ def lattice_least(condition, start=-400):
     return k
 
 
-def truths(hold):
+def truths(hold, drop=PITCH):
     delay = lambda curve, k: curve(k * PITCH)[0] if curve(k * PITCH)[1] else None
     setup_edge = lattice_least(lambda k: setup_curve(k * PITCH)[1])
     weste_harris = lattice_least(lambda k: delay(setup_curve, k) is not None and delay(setup_curve, k + 1) is not None
-                                 and delay(setup_curve, k) - delay(setup_curve, k + 1) <= PITCH)
+                                 and delay(setup_curve, k) - delay(setup_curve, k + 1) <= drop)
     tcq_inf = setup_curve(flop.FAR_LEAD)[0]
     target = 1.1 * tcq_inf
     tpcq = delay(setup_curve, weste_harris)
@@ -378,3 +378,63 @@ def test_weste_harris_only_hold_that_settles_above_tpcq_is_missed(monkeypatch):
     result = flop.setup_hold_job(FakeBench(), 0.5, 0.5, "rise", seed, 60, every=False)
     assert result["hold"]["weste_harris"] is None
     assert "not met up to" in result["hold"]["missed"]["weste_harris"]
+
+
+def exponential_setup(x):
+    # 200 ps settled delay, 60 ps excess at tDC 0 decaying with 9 ps; no capture before 0
+    if x < 0:
+        return None, False
+    return FLOOR + 60e-12 * np.exp(-x / 9e-12), True
+
+
+def past_the_edge(simulate):
+    """A curve as the job leaves it once its pass-fail edge at lattice point 0 is found."""
+    curve = flop.Curve(simulate, flop.Budget(60))
+    assert not curve.captured(-1) and curve.captured(0)
+    return curve
+
+
+def test_slope_point_between_lattice_points_by_hand():
+    # the forward difference 60 ps e^(-k p / 9 ps) (1 - e^(-p / 9 ps)) falls to p = 0.5 ps at
+    # k = 18 ln(6.4849) = 33.65, so the least lattice point that meets it is 34
+    curve = flop.Curve(exponential_setup, flop.Budget(60))
+    steep, _ = flop.weste_harris_setup(curve)
+    assert not steep(33) and steep(34)
+    curve = past_the_edge(exponential_setup)
+    found, missed = flop.curve_criteria(curve, 0, 200, flop.conditions_of(curve, FLOOR, {}, slope=True), FLOOR, {})
+    assert found == {"weste_harris": 34} and not missed
+    assert flop.tpcq_of(curve, 34) == pytest.approx(FLOOR + 60e-12 * np.exp(-17e-12 / 9e-12))
+
+
+def steep_everywhere(x):
+    # tCQ falls 2 ps per ps of tDC across the whole window: the slope never reaches -1
+    if x < 0:
+        return None, False
+    return FLOOR + 2 * (100e-12 - x), True
+
+
+def test_slope_never_reaching_minus_one_gives_no_figure():
+    curve = past_the_edge(steep_everywhere)
+    found, missed = flop.curve_criteria(curve, 0, 150, flop.conditions_of(curve, FLOOR, {}, slope=True), FLOOR, {})
+    assert "weste_harris" not in found
+    assert missed["weste_harris"].startswith("not met up to 75.0 ps")
+    curve = flop.Curve(steep_everywhere, flop.Budget(60))
+    steep, estimate = flop.weste_harris_setup(curve)
+    with pytest.raises(flop.SearchError, match="no change of outcome"):
+        flop.weste_harris_only(curve, steep, estimate, 40, -10, 150, 4)
+
+
+def test_one_slope_definition_moves_both_paths(monkeypatch):
+    hold = hold_curve(FLOOR)
+    monkeypatch.setattr(flop, "outcome", fake_outcome(hold))
+    monkeypatch.setattr(flop, "SLOPE", -0.5)
+    truth = truths(hold, drop=PITCH / 2)
+    assert truth["setup"][1] != truths(hold)["setup"][1]
+    seed = {"setup_weste_harris": truth["setup"][1] * PITCH, "hold_weste_harris": truth["hold"][1] * PITCH,
+            "spread": flop.CLOSE_SEED}
+    every = flop.setup_hold_job(FakeBench(), 0.5, 0.5, "rise", seed, 60)
+    only = flop.setup_hold_job(FakeBench(), 0.5, 0.5, "rise", seed, 60, every=False)
+    for result in (every, only):
+        assert round(result["setup"]["weste_harris"] / PITCH) == truth["setup"][1]
+        assert round(result["hold"]["weste_harris"] / PITCH) == truth["hold"][1]
+    assert only["setup"]["tpcq"] == every["setup"]["tpcq"]

@@ -169,3 +169,77 @@ def test_sample_measures_the_grid_alone():
     tables, _ = measure.delay_tables(pool, ARC, SLEWS, LOADS, rounds=0)
     assert pool.calls == len(SLEWS) * len(LOADS)
     assert (tables["index_1"], tables["index_2"]) == (SLEWS, LOADS) and "refinement" not in tables
+
+
+# summary of a measured cell
+
+def grid_curve(q_edge, clock, data, cpu):
+    cases = {"rise": ("setup_rise", "hold_fall"), "fall": ("setup_fall", "hold_rise")}[q_edge]
+    return {"related_slew": clock, "constrained_slew": data, "q_edge": q_edge, "cpu_seconds": cpu,
+            "setup": {"case": cases[0], "weste_harris": 100e-12}, "hold": {"case": cases[1], "weste_harris": -50e-12}}
+
+
+def measured(cpu=(10.0,) * 8, process="tt"):
+    index = [0.01, 0.5]
+    points = [(q_edge, clock, data) for q_edge in ("fall", "rise") for clock in index for data in index]
+    curves = [grid_curve(*point, seconds) for point, seconds in zip(points, cpu)]
+    return {"kit": "hd", "corner": "tt_025C_1v80", "process": process, "cell": "sky130_fd_sc_hd__dfxtp_1",
+            "constraints": [{"pin": "D", "related_pin": "CLK", "curves": curves, "left_out": {}, "twin_curves": [],
+                             "grids": {q_edge: {"index_1": index, "index_2": index} for q_edge in ("fall", "rise")}}],
+            "failed": [], "failed_points": {"delays": [], "capacitance": []},
+            "transients": 130, "simulated": 110, "jobs": {"count": len(curves), "transients": 120, "simulated": 100},
+            "cpu_seconds": {"constraints": sum(cpu), "delays": 12.0}, "seconds": 40.0}
+
+
+def test_summary_counts_each_loss_apart():
+    result = measured()
+    constraint = result["constraints"][0]
+    constraint["curves"][0] = {"related_slew": 0.01, "constrained_slew": 0.01, "q_edge": "fall",
+                               "failed": "no bracket", "cpu_seconds": 3.0}
+    constraint["twin_curves"] = [{"related_slew": 0.0133, "constrained_slew": 2.0, "q_edge": "rise",
+                                  "failed": "Q never settles", "cpu_seconds": 4.0}]
+    result["failed_points"] = {"delays": ["Q CLK rising_edge (0.01, 0.001): no transition"], "capacitance": ["no charge"]}
+    result["failed"] = ["Q CLK rising_edge (0.01, 0.001): no transition", "capacitance: no charge"]
+    lines = measure.summary(result)
+    assert lines[0].endswith("failed: constraint jobs 2, delay points 1, capacitance points 1; "
+                             "constraint tables left out 2; the model stage leaves the cell out")
+    assert lines[1:] == ["  left out D setup_rising fall_constraint: CLK 0.01 ns, D 0.01 ns: no bracket",
+                         "  left out D hold_rising rise_constraint: CLK 0.01 ns, D 0.01 ns: no bracket",
+                         "  failed job Q fall CLK 0.01 D 0.01: no bracket",
+                         "  failed twin job Q rise CLK 0.0133 D 2.0: Q never settles",
+                         "  failed delay point Q CLK rising_edge (0.01, 0.001): no transition",
+                         "  failed capacitance point: no charge"]
+
+
+def test_summary_of_a_clean_cell_counts_zeros():
+    lines = measure.summary(measured())
+    assert lines == [lines[0]]
+    assert lines[0].startswith("measure hd tt_025C_1v80 sky130_fd_sc_hd__dfxtp_1: 40.0 s, ")
+    assert lines[0].endswith("failed: constraint jobs 0, delay points 0, capacitance points 0; "
+                             "constraint tables left out 0")
+
+
+def test_summary_listing_is_capped():
+    result = measured()
+    for curve in result["constraints"][0]["curves"]:
+        curve["failed"] = "no bracket"
+    lines = measure.summary(result)
+    assert "constraint jobs 8" in lines[0] and "constraint tables left out 4" in lines[0]
+    assert len(lines) == 1 + measure.LISTED + 1 and lines[-1] == "  and 2 more"
+
+
+def test_cpu_per_job_against_the_budget():
+    # 25.00 s is within the budget, 25.01 s past it
+    lines = measure.summary(measured(cpu=(25.0, 25.01, 10.0, 10.0, 10.0, 10.0, 9.99, 20.0)))
+    assert "; CPU per job 15.00 s mean, 25.01 s largest, 1 over the 25 s budget at tt;" in lines[0]
+
+
+def test_cpu_per_job_at_a_corner_with_no_budget():
+    line = measure.summary(measured(process="ss"))[0]
+    assert "; CPU per job 10.00 s mean, 10.00 s largest, no CPU budget per job for process corner ss;" in line
+
+
+def test_job_with_no_cpu_figure_is_never_a_zero():
+    result = measured(cpu=(30.0,) * 8)
+    del result["constraints"][0]["curves"][0]["cpu_seconds"]
+    assert "CPU per job 30.00 s mean, 30.00 s largest, no CPU figure for 1 of 8 jobs, 7 over" in measure.summary(result)[0]

@@ -69,7 +69,7 @@ def test_slope_point_on_hyperbola():
     def steep(k):
         return curve.captured(k) and curve.captured(k + 1) and curve.delay(k) - curve.delay(k + 1) <= PITCH
 
-    estimate = lambda lo, hi: search.slope_estimate(curve.known())
+    estimate = lambda lo, hi: search.slope_estimate(curve.known(), PITCH)
     found = least_true(steep, to_lattice(edge), 2000, estimate=estimate) * PITCH
     assert abs(found - truth) <= 0.5e-12
 
@@ -112,7 +112,7 @@ def test_bracket_grows_in_both_directions():
 
 def test_estimates_need_two_usable_samples():
     assert search.exponential_estimate([(10, 200e-12)], 160e-12, 150e-12) is None
-    assert search.slope_estimate([(10, 150.1e-12), (20, 150.05e-12)]) is None
+    assert search.slope_estimate([(10, 150.1e-12), (20, 150.05e-12)], PITCH) is None
 
 
 def steep_on(curve):
@@ -141,7 +141,7 @@ def test_slope_point_with_open_top_and_a_seed_either_side(simulate, offset):
     curve.at(lo)
     curve.at(lo + 1)
     steep = steep_on(curve)
-    estimate = lambda lo, hi: search.slope_estimate(curve.known())
+    estimate = lambda lo, hi: search.slope_estimate(curve.known(), PITCH)
     found = least_true(steep, lo, 3000, estimate=estimate, first=truth + offset, held=False)
     assert found == truth
     assert curve.budget.used <= 10
@@ -156,13 +156,13 @@ def test_slope_estimate_is_exact_on_exponential(spans):
     before, after = int(crossing) - 20, int(crossing) + 20
     lattice = [before, before + spans[0], after, after + spans[1]]
     points = [(k, simulate(k * PITCH)[0]) for k in lattice]
-    assert search.slope_estimate(points) == pytest.approx(crossing, abs=1e-6)
+    assert search.slope_estimate(points, PITCH) == pytest.approx(crossing, abs=1e-6)
 
 
 def test_slope_estimate_needs_no_settled_delay():
     # the delay dips below its settled value before it settles
     points = [(100, 150.9e-12), (101, 150.1e-12), (110, 149.6e-12), (111, 149.55e-12)]
-    position = search.slope_estimate(points)
+    position = search.slope_estimate(points, PITCH)
     assert 100 < position < 104.5
 
 
