@@ -33,9 +33,9 @@ First review
        ``OMP_NUM_THREADS=1``, and ``signoff run`` 203 s. With hdll dfrtp_4 in the sample, at
        commit da43d3e, it took 1936 s (32.3 minutes): tests 141 s, sample 1251 s (hd dfxtp_1
        552 s, hdll dfrtp_4 697 s with 84 jobs of 16.6 transients, 14.9 simulated), direct runs
-       291 s, ``signoff run`` 235 s for hd (222 s of them its faults) and 8 s for hdll. The per-pin
-       CPU budget, set for the kit's 3 × 3 grid, and the sample's 15 minutes are missed and listed
-       in ``signoff/pending``.
+       291 s, ``signoff run`` 235 s for hd (222 s of them its faults) and 8 s for hdll. The CPU
+       budget of a constraint job (W6) and the sample's 15 minutes are missed and listed in
+       ``signoff/pending``.
    * - R2
      - hdll's ``slew_derate_from_library`` is 0.75 and its driver is a pre-driver; ramps built as
        slew / 0.6 made hdll edges 33 % slow, and twins compared at equal index disagreed by
@@ -67,9 +67,9 @@ First review
        named check and the clean copy passes. hold_sign_flipped and constrained_edge_swapped fail
        the direct-run gate. setup_slope_half is caught by the criteria check at CLK 0.5 ns,
        D 0.5 ns: its setup rise came out at 94.0 ps against the direct 85.05 ps (bound 4.25 ps),
-       and its hold fall lost its figure. On the refined grids it passes the gate, whose largest
-       error under the patch is 2.48 ps against 6.63 ps (setup rise at CLK 0.040625 ns,
-       D 1.25 ns).
+       and its hold fall lost its figure. Until commit 88ff172 the patch reached only the jobs
+       that take every criterion, and the gate passed under it; since then it fails the gate too
+       (W1).
    * - R5
      - Locked unseen points could not follow grids that differ by corner or gain points: a pair
        at 1.0 ns becomes a grid point when 0.5 to 1.5 ns is bisected.
@@ -339,3 +339,81 @@ concrete cases. Its twelve findings are F1 to F12.
        names signoff's configuration and commit, and a missing one fails the report.
      - ``tests/test_medians.py``: ``test_record_for_the_report``; ``tests/test_report.py``:
        ``test_garbled_inputs`` (a missing record).
+
+Fifth review: the dfrtp_4 pair and the findings
+-----------------------------------------------
+
+The landed dfrtp_4 pair and findings report were read again, with planted faults drawn at random
+and a clean-clone run of ``.ci/run``. Its findings are W1 to W6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - W1
+     - The slope −1 test stood twice in ``slipwindow/flop.py``, once for the jobs that take every
+       criterion and once for the Weste-Harris jobs of the refined pairs. setup_slope_half edited
+       the first copy only, so 95 of the sample's 113 jobs kept the right definition; tpcq, the
+       hold bound and the missed reason were written twice as well.
+     - high
+     - ``SLOPE``, ``weste_harris_setup``, ``tpcq_of``, ``targets`` and ``within`` define the
+       conditions once for both kinds of job and the convergence test. setup_slope_half edits
+       ``SLOPE``.
+     - ``tests/test_flop.py``: ``test_one_slope_definition_moves_both_paths``,
+       ``test_slope_point_between_lattice_points_by_hand`` and
+       ``test_slope_never_reaching_minus_one_gives_no_figure``. Under the patch, the sample of
+       hd dfxtp_1 measured again in a clean clone at commit f57173b passed the gate, with its
+       largest error 2.48 ps against 6.63 ps. In signoff's faults check of ``.ci/run`` at commit
+       88ff172 the gate fails at three of its six points (setup rise at CLK 0.040625 ns,
+       D 1.25 ns: 143.25 ps against a direct 132.52 ps, bound 6.63 ps). The criteria check fails
+       alike at both commits (setup rise at CLK 0.5 ns, D 0.5 ns: 94.00 ps against 85.05 ps,
+       bound 4.25 ps, and the hold rise has no figure). Without the patch, the sample measured
+       with commit 88ff172's ``flop.py`` and ``search.py`` from the transient cache of commit
+       f57173b read the same 1821 transients, simulated none of them and wrote the same curves.
+   * - W2
+     - A Q load taken from the last index of the CLK→Q table made 111 of 113 jobs fail, and the
+       run still printed "0 failed", because that count was of delay points only.
+     - high
+     - The summary of every measured cell counts failed constraint jobs, failed delay points,
+       failed capacitance points and left-out tables apart, and lists each below the line.
+     - ``tests/test_measure.py``: ``test_summary_counts_each_loss_apart`` and
+       ``test_summary_of_a_clean_cell_counts_zeros``.
+   * - W3
+     - hdll's ``slew_derate_from_library`` misread as 1.0 went into the written header, and the
+       direct runs, which read that header, drove the same wrong ramps, so the criteria check
+       passed (1.73 ps against 5.89 ps).
+     - high
+     - The direct runs read the thresholds and the derate from the kit's shipped Liberty by their
+       own reader, and the gate fails a judged header that differs, naming the key.
+     - ``tests/test_directrun.py``: ``test_gate_fails_a_derate_that_differs_from_the_kit``,
+       ``test_ramps_come_from_the_kit_header`` and
+       ``test_gate_holds_a_fragment_to_the_header_the_run_recorded``.
+   * - W4
+     - ``slipwindow run --scope full --stages kit`` stopped after hd, asking for a measure
+       output that no named stage reads.
+     - medium
+     - A stage's input is read only where a named stage needs it, and a missing input names the
+       stage to run first.
+     - ``tests/test_cli.py``: ``test_kit_stage_alone_runs_for_every_kit_of_the_full_scope`` and
+       ``test_unknown_stage_fails``.
+   * - W5
+     - ``tests/cases/liberty/kit.json`` named its netlist by a path of the machine that wrote it.
+     - low
+     - The case names the netlist relative to the project's root.
+     - ``tests/test_paths.py``: every file that git lists under ``tests/``, ``libs/`` and
+       ``reports/``, and planted files that must fail.
+   * - W6
+     - The CPU budget of a pin (8 CPU-minutes) was set for the kit's 3 × 3 grid, and the refined
+       grids hold 84 to 113 jobs.
+     - low
+     - The budget is per constraint job, 25 CPU-seconds at tt. The summary of every measured cell
+       gives the mean and largest CPU of a job and how many jobs exceed it.
+     - ``tests/test_measure.py``: ``test_cpu_per_job_against_the_budget``. ``.ci/run`` at commit
+       88ff172 under ``taskset -c 0,1``: 8 of hd dfxtp_1's 113 jobs and 9 of hdll dfrtp_4's 84
+       exceed it, every one taking all three criteria, so the budget stands missed in
+       ``signoff/pending`` (``miss:budget_cpu_per_job``).
