@@ -165,10 +165,6 @@ def judged_header(library, where="the library"):
     return {name: liberty_defaults.get(name) if value is None else value for name, value in values.items()}
 
 
-def header(library, where="the library"):
-    return Header.of(judged_header(library, where), where)
-
-
 def kit_liberty(kit, corner):
     """The kit's own Liberty of one corner, and its path as a results file names it."""
     if kit not in kit_files:

@@ -52,7 +52,11 @@ def flat(value, related_index=(0.01, 0.5, 1.5), constrained_index=(0.01, 0.5, 1.
     return [[value] * len(constrained_index) for _ in related_index]
 
 
-small_header = library.header(library.parse(small)).values()
+def header_of(root):
+    return library.Header.of(library.judged_header(root), "the library")
+
+
+small_header = header_of(library.parse(small)).values()
 
 
 def results(path, points):
@@ -181,14 +185,14 @@ def test_distance_to_either_neighbour():
 
 
 def test_ramp_follows_thresholds_and_derate():
-    head = library.header(library.parse(small))
+    head = header_of(library.parse(small))
     assert head.ramp(0.5, "rise") == pytest.approx(0.8333e-9, rel=1e-3)
     head.derate = 0.75
     assert head.ramp(0.5, "fall") == pytest.approx(0.625e-9, abs=1e-16)
 
 
 def test_ramp_of_the_hdll_header():
-    head = library.header(library.parse(dfrtp_hdll))
+    head = header_of(library.parse(dfrtp_hdll))
     assert head.derate == 0.75
     for edge in ("rise", "fall"):
         assert head.ramp(0.5, edge) == pytest.approx(0.625e-9, abs=1e-16)
@@ -1012,7 +1016,7 @@ def test_plan_shares_curves_between_tables():
 
 
 def job(tmp_path, q_edge="rise", related=0.5, constrained=1.0, netlist=None, name=cell, held=None):
-    head = library.header(library.parse(small))
+    head = header_of(library.parse(small))
     if netlist is None:
         netlist = tmp_path / "cell.spice"
         netlist.write_text(f".subckt {cell} CLK D VGND VNB VPB VPWR Q\n+ \nX0 Q D VGND VNB nfet w=1 l=1\n.ends\n")
