@@ -343,8 +343,10 @@ concrete cases. Its twelve findings are F1 to F12.
 Fifth review: the dfrtp_4 pair and the findings
 -----------------------------------------------
 
-The landed dfrtp_4 pair and findings report were read again, with planted faults drawn at random
-and a clean-clone run of ``.ci/run``. Its findings are W1 to W6.
+The landed dfrtp_4 pair and findings report were read again at commit f57173b, with planted
+faults drawn at random and a clean-clone run of ``.ci/run``. Its findings are W1 to W6. The
+figures of each failing case come from the review's own runs of the sample at that commit, each
+with one planted fault; the figures of the covering runs name their commit.
 
 .. list-table::
    :header-rows: 1
