@@ -208,9 +208,14 @@ was told to break it with made-up tables. Its five findings are V1 to V5.
      - Not taken as stated: the specification leaves a missing table out with its error rather
        than the cell. Every table left out is a row of ``signoff/pending`` with its measured
        error, so the library cannot be released, and signoff's liberty check notes the missing
-       check.
+       check. The README names each table that a committed library leaves out and the check that
+       a timing tool then does not make.
      - ``tests/test_liberty.py``: a table left out by the measure stage is absent from the
        fragment and its partner is written; the rows of ``signoff/pending``.
+       ``tests/test_left_out.py``: the README's tables left out are exactly those of the figure
+       records and of the ``miss:`` rows, each committed library lacks the table and keeps its
+       partner, and OpenSTA 3.1.0, on two of the cell in a register-to-register path, answers
+       "No paths found" for the left-out edge and reports the check of the kept one.
    * - V3
      - The 0.8 share is close to the resolution of a centre error built from five figures each
        resolved to 0.5 ps, and a centre that passes the share can still fail the direct runs,

@@ -16,3 +16,23 @@ def kit_root(tmp_path, monkeypatch):
     kit.mkdir(parents=True)
     shutil.copy(CASES / "liberty" / "kit.json", kit / "tt_025C_1v80.json")
     return tmp_path
+
+
+# a skipped test is a failure, because the suite runs only where every tool and file it needs is
+# installed; pytest itself would exit 0 on a skip
+skipped = []
+
+
+def pytest_runtest_logreport(report):
+    if report.skipped:
+        skipped.append(report.nodeid)
+
+
+def pytest_terminal_summary(terminalreporter):
+    for nodeid in skipped:
+        terminalreporter.write_line(f"skipped, which fails the suite: {nodeid}")
+
+
+def pytest_sessionfinish(session):
+    if skipped and session.exitstatus == pytest.ExitCode.OK:
+        session.exitstatus = pytest.ExitCode.TESTS_FAILED

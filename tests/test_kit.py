@@ -225,8 +225,8 @@ def test_hdll_conversion_keeps_every_device(tmp_path):
         assert converted[name] == (nodes, "special_nfet_01v8", width, length, multiplier)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_hdll_model_bins(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not installed"
     cells = {}
     sizes = set()
     for cell in (DFRTP, SDFRTP):

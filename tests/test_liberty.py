@@ -1,6 +1,5 @@
 import copy
 import json
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -151,18 +150,6 @@ def test_table_left_out_by_the_measure_stage():
     assert "rise_constraint" not in tables["setup_rising"] and "fall_constraint" in tables["setup_rising"]
     assert reasons[("setup_rising", "rise_constraint")] == ["still missed after round 3"]
     assert "rise_constraint" in tables["hold_rising"]
-
-
-def test_opensta_reads_without_warning(tmp_path):
-    path = tmp_path / "test.lib"
-    path.write_text(liberty.library(KIT, [liberty.fragment(KIT, CELL, two_grids())], ["test library"]))
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {path}\nputs [get_name [get_lib_cells */{CELL}]]\nexit\n")
-    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True, timeout=60)
-    output = run.stdout + run.stderr
-    assert run.returncode == 0, output
-    assert "Warning" not in output and "Error" not in output, output
-    assert CELL in output
 
 
 def hdll_groups():

@@ -35,6 +35,28 @@ the libraries that are committed under `libs/` with their records under `reports
 Transients are cached in `build/run/`, keyed by the deck, the files it reads and every parameter,
 so a run after a change simulates only what the change touches.
 
+## Tables left out
+
+A constraint table whose figures miss their rule is left out of the written library, and its
+reason is a `miss:` row of `signoff/pending`. A timing tool that reads the library then has no
+constraint for that edge of the pin and checks nothing there, without a warning. Each committed
+library leaves out these tables:
+
+| library | cell | pin | table left out | what a timing tool does not check |
+|---|---|---|---|---|
+| `libs/hd/tt_025C_1v80` | sky130_fd_sc_hd__dfxtp_1 | D | hold_rising fall_constraint | the hold of a falling D at the rising edge of CLK |
+| `libs/hd/tt_025C_1v80` | sky130_fd_sc_hd__dfrtp_4 | D | hold_rising fall_constraint | the hold of a falling D at the rising edge of CLK |
+| `libs/hdll/tt_025C_1v80` | sky130_fd_sc_hdll__dfrtp_4 | D | hold_rising fall_constraint | the hold of a falling D at the rising edge of CLK |
+
+In all three the Weste-Harris hold of a rising Q has no figure at the slowest clock slews,
+because the setup curve dips below its settled delay there (Measurement method, Criteria). With two of the
+cell in a register-to-register path, OpenSTA 3.1.0 reports the hold check of a rising D at the
+capturing flip-flop, and for a falling D `report_checks -path_delay min -fall_to` answers
+"No paths found". A hold path that ends in a falling D at one of these cells must therefore be
+checked by other means before sign-off, for instance against the kit's own table or with a
+transient of the path. `tests/test_left_out.py` holds this table to the committed figure records
+and to the `miss:` rows, and runs OpenSTA on each library to confirm both answers.
+
 ## Tools
 
 The project needs ngspice 45 with libngspice, the sky130A kit and sky130_fd_sc_hdll in
