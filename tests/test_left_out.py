@@ -1,11 +1,11 @@
-import json
 import re
 import shutil
 import subprocess
 from pathlib import Path
 
-import pytest
 from liberty.parser import parse_liberty
+
+from slipwindow import report
 
 ROOT = Path(__file__).resolve().parent.parent
 HEADING = "## Tables left out"
@@ -33,14 +33,9 @@ def readme_rows():
 
 
 def recorded_rows():
-    rows = set()
-    for path in sorted(ROOT.glob("libs/*/*/*.figures.json")):
-        record = json.loads(path.read_text())
-        for constraint in record["constraints"]:
-            for table in constraint["left_out"]:
-                timing_type, name = table.split()
-                rows.add((path.parent.relative_to(ROOT).as_posix(), record["cell"], constraint["pin"], timing_type, name))
-    return rows
+    return {(f"libs/{record['kit']}/{record['corner']}", record["cell"], constraint["pin"], *table.split())
+            for record in report.load_records(ROOT / "libs")
+            for constraint in record["constraints"] for table in constraint["left_out"]}
 
 
 def pending_rows():
@@ -66,15 +61,14 @@ def library_cell(library, cell):
     return parse_liberty(path.read_text()).get_group("cell", cell)
 
 
-@pytest.mark.parametrize("row", sorted(readme_rows()), ids=lambda row: f"{row[0]}-{row[1]}-{row[3]}-{row[4]}")
-def test_the_library_leaves_the_table_out(row):
-    library, cell, pin, timing_type, constraint = row
-    groups = [timing for timing in library_cell(library, cell).get_group("pin", pin).get_groups("timing")
-              if unquoted(timing["timing_type"]) == timing_type]
-    assert groups, f"{cell} {pin} has no {timing_type} group at all"
-    names = {group.group_name for timing in groups for group in timing.groups}
-    assert constraint not in names
-    assert names, f"{cell} {pin} {timing_type} holds no table"
+def test_each_library_leaves_the_table_out():
+    for library, cell, pin, timing_type, constraint in sorted(readme_rows()):
+        groups = [timing for timing in library_cell(library, cell).get_group("pin", pin).get_groups("timing")
+                  if unquoted(timing["timing_type"]) == timing_type]
+        assert groups, f"{cell} {pin} has no {timing_type} group at all"
+        names = {group.group_name for timing in groups for group in timing.groups}
+        assert constraint not in names, f"{library} writes {cell} {pin} {timing_type} {constraint}"
+        assert names, f"{cell} {pin} {timing_type} holds no table"
 
 
 def netlist(cell, pin):
@@ -98,24 +92,29 @@ def netlist(cell, pin):
                       f"  {name} capture ({', '.join(capture)});", "endmodule", ""])
 
 
-@pytest.mark.parametrize("row", sorted(readme_rows()), ids=lambda row: f"{row[0]}-{row[1]}-{row[3]}-{row[4]}")
-def test_opensta_checks_only_the_kept_edge(tmp_path, row):
-    assert shutil.which("sta"), "OpenSTA (sta) is not installed"
+def opensta_answers(folder, row):
     library, cell, pin, timing_type, constraint = row
-    (tmp_path / "reg2reg.v").write_text(netlist(library_cell(library, cell), pin))
+    folder.mkdir()
+    (folder / "reg2reg.v").write_text(netlist(library_cell(library, cell), pin))
     delay = {"hold_rising": "min", "setup_rising": "max"}[timing_type]
     left_out, kept = ("-fall_to", "-rise_to") if constraint == "fall_constraint" else ("-rise_to", "-fall_to")
     script = [f"read_liberty {ROOT / library / (Path(library).name + '.lib')}", "read_verilog reg2reg.v",
               "link_design reg2reg", "create_clock -name clk -period 10 [get_ports clk]",
               f'puts "== {left_out}"', f"report_checks -path_delay {delay} {left_out} [get_pins capture/{pin}]",
               f'puts "== {kept}"', f"report_checks -path_delay {delay} {kept} [get_pins capture/{pin}]", "exit"]
-    (tmp_path / "check.tcl").write_text("\n".join(script) + "\n")
-    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "check.tcl"], cwd=tmp_path,
+    (folder / "check.tcl").write_text("\n".join(script) + "\n")
+    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "check.tcl"], cwd=folder,
                          capture_output=True, text=True, timeout=120)
     output = run.stdout + run.stderr
     assert run.returncode == 0, output
     assert f"== {left_out}" in output and f"== {kept}" in output, output
     missing, present = output.split(f"== {kept}")
-    check = {"min": "library hold time", "max": "library setup time"}[delay]
-    assert "No paths found" in missing and check not in missing, output
-    assert check in present and "Endpoint: capture" in present, output
+    return {"min": "library hold time", "max": "library setup time"}[delay], missing, present, output
+
+
+def test_opensta_checks_only_the_kept_edge(tmp_path):
+    assert shutil.which("sta"), "OpenSTA (sta) is not installed"
+    for number, row in enumerate(sorted(readme_rows())):
+        check, missing, present, output = opensta_answers(tmp_path / str(number), row)
+        assert "No paths found" in missing and check not in missing, output
+        assert check in present and "Endpoint: capture" in present, output
