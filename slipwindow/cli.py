@@ -21,7 +21,8 @@ SCOPES = {
                         ("hdll", "tt_025C_1v80", ["sky130_fd_sc_hdll__dfrtp_4"])]},
     "full": {"out": "libs", "measure": "build/measure", "direct": "build/direct-full",
              "reports": "reports", "stages": "kit,measure,model,compare,direct",
-             "runs": [("hd", "tt_025C_1v80", ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4"]),
+             "runs": [("hd", "tt_025C_1v80", ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4",
+                                               "sky130_fd_sc_hd__sdfrtp_1"]),
                       ("hdll", "tt_025C_1v80", ["sky130_fd_sc_hdll__dfrtp_4"])]},
 }
 
@@ -57,7 +58,11 @@ def run(arguments):
     if not runs:
         print(f"slipwindow: the {arguments.scope} scope has no kit {arguments.kits}", file=sys.stderr)
         return 2
-    for kit_name, corner, cells in runs:
+    for kit_name, corner, scope_cells in runs:
+        cells = [cell for cell in scope_cells if not arguments.cells or cell in arguments.cells.split(",")]
+        if not cells:
+            continue
+        arguments.scope_cells = scope_cells
         for path, stage in inputs(scope, stages, kit_name, corner, cells):
             if not path.is_file():
                 print(f"slipwindow: {path.relative_to(ROOT)} is missing; run the {stage} stage first", file=sys.stderr)
@@ -97,7 +102,7 @@ def run(arguments):
                 results[cell] = json.loads(measured.read_text())
         folder = ROOT / scope["out"] / kit_name / corner
         if "model" in stages:
-            write_library(kit, results, folder, arguments)
+            write_library(kit, results, folder, arguments, scope_cells)
         if "direct" in stages:
             for cell in cells:
                 measured = ROOT / scope["measure"] / kit_name / corner / f"{cell}.json"
@@ -196,16 +201,25 @@ def direct_stage(kit, cell, folder, out, workers, measured, results, arguments):
             print(f"direct {cell} {table['timing_type']} {table['constraint']}: left out, {why}", flush=True)
         measured.write_text(json.dumps(document, indent=1) + "\n")
         results[cell] = document
-        write_library(kit, results, folder, arguments)
+        write_library(kit, results, folder, arguments, getattr(arguments, "scope_cells", None))
     print(f"direct {cell}: tables still failing after {DIRECT_PASSES} passes", flush=True)
     return 1
 
 
-def write_library(kit, results, folder, arguments):
+def write_library(kit, results, folder, arguments, cells=None):
+    """Each measured cell's fragment, and the library of the kit and corner from the fragments of
+    every cell of the scope: a cell not measured in this run keeps the fragment already written."""
     folder.mkdir(parents=True, exist_ok=True)
     fragments = []
     left_out = []
-    for cell, measured in results.items():
+    for cell in cells or list(results):
+        if cell not in results:
+            kept = folder / f"{cell}.lib"
+            if not kept.is_file():
+                raise SystemExit(f"slipwindow: {kept.relative_to(ROOT)} is missing; measure {cell} first")
+            fragments.append(kept.read_text())
+            continue
+        measured = results[cell]
         if measured.get("failed"):
             # a fragment from an earlier run must not stand beside a library that leaves the cell out
             (folder / f"{cell}.lib").unlink(missing_ok=True)
@@ -253,6 +267,8 @@ def main(argv=None):
     runner.add_argument("--stages", help="default: kit,measure,model,compare, and direct for the full scope")
     runner.add_argument("--jobs", type=int, default=0, help="worker processes (default: the core count)")
     runner.add_argument("--kits", help="only these kits of the scope, comma-separated (default: all)")
+    runner.add_argument("--cells", help="only these cells of the scope, comma-separated; the library keeps the "
+                                        "fragments already written of the others (default: all)")
     commands.add_parser("medians", help="each cell's median error against its kit, from signoff's reference check")
     commands.add_parser("report", help="findings, twin table and histograms from the figure records, with no simulation")
     converger = commands.add_parser("converge", help="the largest time step's convergence test")

@@ -3,8 +3,9 @@ from pathlib import Path
 from .flop import CASES, TABLES
 from .kit import KitError, _index, _parse, _plain, arc_key
 
-# Q edge of the job that measures each constraint table
-Q_EDGES = {TABLES[case[0]]: q_edge for q_edge, pair in CASES.items() for case in pair.values()}
+# the edge of the constrained pin's setup move in the jobs that measure each constraint table; a
+# setup table and the hold table of the opposite move share one grid
+SETUP_EDGES = {TABLES[case[0]]: edge for edge, pair in CASES.items() for case in pair.values()}
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -42,13 +43,13 @@ def grids(path, cell):
                 where = f"{path} pin {name} {kind}"
                 for table_name in ("rise_constraint", "fall_constraint"):
                     for table in timing.get_groups(table_name):
-                        if (kind, table_name) not in Q_EDGES:
+                        if (kind, table_name) not in SETUP_EDGES:
                             raise CommittedError(f"{where}: {table_name} is not a table the project writes")
                         index = (_index(table, "index_1", where), _index(table, "index_2", where))
                         edges = constraints.setdefault(name, {})
-                        q_edge = Q_EDGES[(kind, table_name)]
-                        if edges.setdefault(q_edge, index) != index:
-                            raise CommittedError(f"{where}: the setup and hold tables of Q {q_edge} have different grids")
+                        edge = SETUP_EDGES[(kind, table_name)]
+                        if edges.setdefault(edge, index) != index:
+                            raise CommittedError(f"{where}: the tables of the {edge} setup move have different grids")
                 related = _text(timing["related_pin"]) if timing["related_pin"] is not None else ""
                 for table_name in DELAY_TABLES:
                     for table in timing.get_groups(table_name):
@@ -59,9 +60,9 @@ def grids(path, cell):
     except KitError as error:
         raise CommittedError(f"{path}: {error}") from error
     for name, edges in constraints.items():
-        for q_edge in CASES:
-            if q_edge not in edges:
-                raise CommittedError(f"{path}: pin {name} has no table of Q {q_edge}, so its grid is unknown")
+        for edge in CASES:
+            if edge not in edges:
+                raise CommittedError(f"{path}: pin {name} has no table of the {edge} setup move, so its grid is unknown")
     if not constraints:
         raise CommittedError(f"{path}: the committed fragment holds no setup or hold table")
     if not delays:

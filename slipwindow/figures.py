@@ -6,12 +6,15 @@ import math
 from pathlib import Path
 
 from .files import read_json
-from .flop import CASES
+from .flop import CASES, other
+from .model import ModelError, constraint_tables
 
 CRITERIA = ("weste_harris", "pushout", "pass_fail")
 # the figures of one side of a curve that the record keeps; the samples stay in the measure output
 SIDE_KEYS = ("case", "tcq_inf", "tpcq", *CRITERIA, "missed")
-CURVE_KEYS = ("related_slew", "constrained_slew", "q_edge", "criteria", "failed")
+CURVE_KEYS = ("related_slew", "constrained_slew", "q_edge", "edge", "mode", "levels", "state", "criteria", "failed")
+# what a record keeps of a constrained pin beside its curves
+PIN_KEYS = ("modes", "screening")
 
 
 class FiguresError(ValueError):
@@ -31,7 +34,7 @@ def record(measured, command, commit):
     back with the same checks as the report's."""
     try:
         return _record(measured, command, commit)
-    except (KeyError, TypeError, AttributeError) as error:
+    except (KeyError, TypeError, AttributeError, ValueError, ModelError) as error:
         raise FiguresError(f"the measure output is incomplete or garbled ({type(error).__name__}: {error})") from None
 
 
@@ -42,11 +45,20 @@ def _record(measured, command, commit):
         "kit": measured["kit"], "corner": measured["corner"], "cell": measured["cell"],
         "constraints": [{
             "pin": constraint["pin"], "related_pin": constraint["related_pin"], "mode": constraint["mode"],
+            **{key: constraint[key] for key in PIN_KEYS if key in constraint},
             "grids": constraint["grids"], "left_out": constraint.get("left_out") or {},
+            "written": written(constraint),
             "curves": [curve_record(curve) for curve in constraint["curves"]],
             "twin_curves": [curve_record(curve) for curve in constraint.get("twin_curves") or []],
         } for constraint in measured["constraints"]],
     }
+
+
+def written(constraint):
+    """Each written table's entries with the curves that set them."""
+    tables, _ = constraint_tables(constraint)
+    return {f"{group} {name}": {key: table[key] for key in ("index_1", "index_2", "set_by")}
+            for group, named in sorted(tables.items()) for name, table in sorted(named.items())}
 
 
 def write(path, document):
@@ -81,6 +93,9 @@ def _check_curve(curve, where):
     q_edge = _need(curve, "q_edge", str, where)
     if q_edge not in CASES:
         raise FiguresError(f"{where}: q_edge is {q_edge!r}")
+    edge = curve.get("edge", q_edge)
+    if edge not in CASES:
+        raise FiguresError(f"{where}: edge is {edge!r}")
     if "failed" in curve:
         _need(curve, "failed", str, where)
         return
@@ -90,8 +105,9 @@ def _check_curve(curve, where):
     for side in ("setup", "hold"):
         figures = _need(curve, side, dict, where)
         case = _need(figures, "case", str, f"{where} {side}")
-        if case != CASES[q_edge][side][0]:
-            raise FiguresError(f"{where} {side}: case {case!r} is not the {side} case of Q {q_edge}")
+        wanted = f"setup_{edge}" if side == "setup" else f"hold_{other(edge)}"
+        if case != wanted:
+            raise FiguresError(f"{where} {side}: case {case!r} is not the {side} case of the {edge} setup move")
         for key in CRITERIA:
             if key not in figures:
                 raise FiguresError(f"{where} {side}: no {key} (null where it was missed or not measured)")

@@ -5,7 +5,9 @@ from string import Template
 import numpy as np
 
 from . import search
-from .kit import ramp_time, measured_slew
+from itertools import product
+
+from .kit import holds, measured_slew, ramp_time, side_states
 from .search import PITCH, Budget, Curve, SearchError, bracket, least_true, to_lattice
 from .spice import Session, SpiceError
 
@@ -17,7 +19,7 @@ CASES = {
     "fall": {"setup": ("setup_fall", 1, 1, 0), "hold": ("hold_rise", 1, 0, 1)},
 }
 
-# Liberty table of each case
+# Liberty table of each case, named by the constrained pin's own move
 TABLES = {
     "setup_rise": ("setup_rising", "rise_constraint"),
     "setup_fall": ("setup_rising", "fall_constraint"),
@@ -36,10 +38,12 @@ WINDOWS = {
 JOB_LIMIT = {"tt": 60}
 
 # tCQ with D far from the clock: a fast D edge FAR_LEAD before the capturing edge, checked against
-# one FAR_MOVE nearer. The far stimulus is the same for every data slew at one clock slew, so the
-# transient cache serves it after the first.
+# one FAR_MOVE nearer; where tCQ still moves, the edge steps FAR_MOVE further out, up to FAR_STEPS
+# times. The far stimulus is the same for every data slew at one clock slew, so the transient
+# cache serves it after the first.
 FAR_LEAD = 0.8e-9
 FAR_MOVE = 0.2e-9
+FAR_STEPS = 4
 FAR_AGREEMENT = 0.1e-12
 
 # time for Q to reach the end of its transition in the delay tables, per pF of load, beyond settle
@@ -57,6 +61,80 @@ STORING_RAMP = 20e-12
 
 # time that Q is given to reach the stored level, per pF of load, before D moves
 STORED_SETTLE = 15e-9
+
+
+# one side state of a constrained pin: the levels at which the bench holds the other pins of the
+# next state, and whether the pin rising makes the next state rise (+1) or fall (-1)
+PLAIN = {"pin": "D", "mode": "", "levels": {}, "polarity": 1, "state": "", "free": []}
+
+
+def other(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
+def q_edge_of(edge, polarity):
+    """The Q edge of a job whose constrained pin makes its setup move on edge."""
+    return edge if polarity > 0 else other(edge)
+
+
+def case_name(q_edge, kind, polarity):
+    """The setup or hold case of one Q edge, named by the constrained pin's move."""
+    edge = q_edge_of(q_edge, polarity)
+    return f"setup_{edge}" if kind == "setup" else f"hold_{other(edge)}"
+
+
+def state_label(levels):
+    return " ".join(f"{pin}={level}" for pin, level in levels.items())
+
+
+def sides(info, pin):
+    """Every side state of one constrained pin, from the modes of the ff group's next state."""
+    storage = info.get("storage", {})
+    found = []
+    for mode in storage.get("modes", {}).get(pin, []):
+        if storage.get("state") in mode["fixed"]:
+            raise SpiceError(f"{pin} changes the next state only for one stored value (mode {mode['name']}), "
+                             "which the bench does not measure yet")
+        for levels in side_states(mode):
+            found.append({"pin": pin, "mode": mode["name"], "levels": levels, "polarity": mode["polarity"],
+                          "state": state_label(levels), "free": list(mode["free"])})
+    if not found:
+        raise SpiceError(f"{pin} has no mode in the ff group's next state")
+    return found
+
+
+def inputs(info):
+    return info.get("storage", {}).get("inputs", ["D"])
+
+
+def data_sources(info):
+    """A source per pin of the next state as (pin, node, parameter prefix). D keeps the deck's own
+    source with da, db and dc; the others get sources of the same shape."""
+    pins = inputs(info)
+    if "D" not in pins:
+        raise SpiceError(f"the next state has no pin D, which the deck drives with its own source: {pins}")
+    found = [("D", "d", "d")]
+    found += [(pin, pin.lower(), f"s{number}") for number, pin in enumerate([p for p in pins if p != "D"], 1)]
+    return found
+
+
+def data_lines(info):
+    lines = []
+    for _, node, prefix in data_sources(info)[1:]:
+        level = [f"{{{prefix}{stage}*vdd}}" for stage in "abc"]
+        lines += [f".param {prefix}a=0 {prefix}b=0 {prefix}c=0",
+                  f"v{node} {node} 0 pwl(0 {level[0]} tpre {level[0]} {{tpre+rs}} {level[1]} "
+                  f"{{tcap-tdc-xd*rd}} {level[1]} {{tcap-tdc+(1-xd)*rd}} {level[2]} 1 {level[2]})"]
+    return "".join("\n" + line for line in lines)
+
+
+def data_vectors(info):
+    """Vectors of the pins of the next state, saved only where there is more than one, so that a
+    held pin can be checked; a cell with D alone keeps the deck of the cells before it."""
+    sources = data_sources(info)
+    if len(sources) == 1:
+        return []
+    return [name for _, node, _ in sources for name in (f"v({node})", f"i(v{node})") if name != "i(vd)"]
 
 
 def controls(info):
@@ -82,11 +160,12 @@ def render(kit, cell, load):
     nodes = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
     ports = " ".join(nodes.get(port, port.lower()) for port in info["ports"])
     saves = "".join(f" v({node}) i(v{node})" for _, node, _, _ in controls(info))
+    saves += "".join(f" {name}" for name in data_vectors(info))
     text = Template((DECKS / "flop.sp").read_text()).substitute(
         cell=cell, clock="CLK", data="D", corner=kit["corner"], models=kit["models"],
         section=kit["process"], netlist=str(Path(info["netlist"]).resolve()), temp=kit["temp"],
-        vdd=kit["vdd"], load=f"{load * 1e-12:.6e}", supplies="vsupply vpwr 0 {vdd}" + control_lines(info),
-        ports=ports, saves=saves)
+        vdd=kit["vdd"], load=f"{load * 1e-12:.6e}",
+        supplies="vsupply vpwr 0 {vdd}" + control_lines(info) + data_lines(info), ports=ports, saves=saves)
     return text
 
 
@@ -100,10 +179,13 @@ class Bench:
         self.window = WINDOWS[kit["process"]]
         self.largest_step = largest_step
         self.delay_load = kit["cells"][cell]["delays"][0]["index_2"][0]
-        self.storage = kit["cells"][cell].get("storage", {})
-        self.controls = controls(kit["cells"][cell])
+        self.info = kit["cells"][cell]
+        self.storage = self.info.get("storage", {})
+        self.controls = controls(self.info)
+        self.sources = data_sources(self.info)
         self.vectors = ["v(clk)", "v(q)", "i(vd)", "i(vclk)"]
         self.vectors += [name for _, node, _, _ in self.controls for name in (f"v({node})", f"i(v{node})")]
+        self.vectors += data_vectors(self.info)
         self.session = Session(folder, cache=cache)
         self.session.load(render(kit, cell, self.delay_load))
 
@@ -111,8 +193,12 @@ class Bench:
     def transients(self):
         return self.session.transients
 
-    def stimulus(self, clock_slew, data_slew, case, load, data_ramp=None):
-        _, stored, at_edge, after = case
+    def stimulus(self, clock_slew, data_slew, case, load, data_ramp=None, side=None):
+        """One case's stimulus: case gives Q's levels (stored, captured at the edge, after), and the
+        side state the constrained pin and the levels of the others."""
+        side = side or PLAIN
+        _, q_stored, q_at_edge, q_after = case
+        stored, at_edge, after = (level if side["polarity"] > 0 else 1 - level for level in (q_stored, q_at_edge, q_after))
         data_edge = "rise" if after > at_edge else "fall"
         if after == at_edge:
             data_edge = "rise" if at_edge > stored else "fall"
@@ -129,11 +215,27 @@ class Bench:
         earliest = tpre + STORING_RAMP + max(rest, QUIET + xc * rc)
         return {
             "rc": rc, "rd": rd, "rs": STORING_RAMP, "high": window["high"], "t1": t1, "tpre": tpre,
-            "da": float(stored), "db": float(at_edge), "dc": float(after), "xc": xc, "xd": xd,
+            "data": self.data_levels(side, (stored, at_edge, after)), "xc": xc, "xd": xd,
             "cl": load * 1e-12, "earliest": earliest, "start": tpre + STORING_RAMP + QUIET,
-            "lead": window["lead"] + rd / 2, "lag": window["lag"] + rd / 2,
-            "controls": self.idle_controls(),
+            "lead": window["lead"] + rd / 2, "lag": window["lag"] + rd / 2, "stored": float(q_stored),
+            "held": self.held_levels(side), "controls": self.idle_controls(),
         }
+
+    def data_levels(self, side, moves):
+        """Parameters of every pin of the next state: the constrained pin's three levels, and each
+        other pin at its side level throughout."""
+        if side["pin"] not in [pin for pin, _, _ in self.sources]:
+            raise SpiceError(f"{side['pin']} is not a pin of the next state")
+        found = {}
+        for pin, _, prefix in self.sources:
+            levels = moves if pin == side["pin"] else (side["levels"].get(pin, 0),) * 3
+            if pin != side["pin"] and pin not in side["levels"] and len(self.sources) > 1:
+                raise SpiceError(f"the side state {side['state']!r} of {side['pin']} gives no level of {pin}")
+            found.update({f"{prefix}{stage}": float(level) for stage, level in zip("abc", levels)})
+        return found
+
+    def held_levels(self, side):
+        return {node: side["levels"][pin] for pin, node, _ in self.sources if pin != side["pin"] and pin in side["levels"]}
 
     def idle_controls(self):
         """Every asynchronous pin inactive; each transient sets them, because alterparam persists."""
@@ -153,7 +255,9 @@ class Bench:
     def run(self, stimulus, tdc, settle):
         if not -stimulus["lag"] <= tdc <= stimulus["lead"]:
             raise SearchError(f"tDC {tdc:.4e} s lies outside the window")
-        parameters = {key: stimulus[key] for key in ("rc", "rd", "rs", "high", "t1", "tpre", "da", "db", "dc", "xc", "xd", "cl")}
+        parameters = {key: stimulus[key] for key in ("rc", "rd", "rs", "high", "t1", "tpre")}
+        parameters.update(stimulus["data"])
+        parameters.update({key: stimulus[key] for key in ("xc", "xd", "cl")})
         tcap = self.capture_time(stimulus, tdc)
         parameters["tcap"] = tcap
         parameters["tdc"] = tdc
@@ -194,9 +298,9 @@ def outcome(bench, stimulus, wave, rising, hold):
     pct = bench.header["output_threshold_pct_rise" if rising else "output_threshold_pct_fall"]
     q = wave["v(q)"]
     before = np.interp(wave["tcap"] - stimulus["xc"] * stimulus["rc"], wave["time"], q)
-    if abs(before - stimulus["da"] * bench.vdd) > 0.1 * bench.vdd:
+    if abs(before - stimulus["stored"] * bench.vdd) > 0.1 * bench.vdd:
         raise SpiceError(f"the storing pulse left Q at {before:.3f} V")
-    held(bench, wave)
+    held(bench, wave, stimulus.get("held", {}))
     moves = [(t, up) for t, up in crossings(wave["time"], q, pct / 100 * bench.vdd) if t > tclk]
     rail = bench.vdd if rising else 0.0
     settled = abs(q[-1] - rail) <= 0.1 * bench.vdd
@@ -207,12 +311,17 @@ def outcome(bench, stimulus, wave, rising, hold):
     return moves[0][0] - tclk, settled
 
 
-def held(bench, wave):
-    """Every asynchronous pin stays within 10 % of its inactive level through the transient."""
+def held(bench, wave, levels=None):
+    """Every asynchronous pin stays within 10 % of its inactive level through the transient, and
+    every held pin of the next state within 10 % of its side level."""
     for pin, node, _, level in bench.controls:
         worst = np.max(np.abs(wave[f"v({node})"] - level * bench.vdd))
         if worst > 0.1 * bench.vdd:
             raise SpiceError(f"{pin} left its inactive level by {worst:.3f} V during the transient")
+    for node, level in (levels or {}).items():
+        worst = np.max(np.abs(wave[f"v({node})"] - level * bench.vdd))
+        if worst > 0.1 * bench.vdd:
+            raise SpiceError(f"{node.upper()} left its side level {level} by {worst:.3f} V during the transient")
 
 
 def transition(bench, wave, rising, after):
@@ -235,28 +344,39 @@ def inside(span):
     return int(span // PITCH)
 
 
-def far_stimulus(bench, clock_slew, q_edge, load):
-    return bench.stimulus(clock_slew, None, CASES[q_edge]["setup"], load, data_ramp=STORING_RAMP)
+def far_stimulus(bench, clock_slew, q_edge, load, side=None):
+    stimulus = bench.stimulus(clock_slew, None, CASES[q_edge]["setup"], load, data_ramp=STORING_RAMP, side=side)
+    stimulus["lead"] = max(stimulus["lead"], FAR_LEAD + FAR_STEPS * FAR_MOVE)
+    return stimulus
 
 
 def far_settle(bench, load):
     return bench.window["settle"] + DELAY_SETTLE * load
 
 
-def far_delay(bench, clock_slew, q_edge, budget):
-    """tCQ with D far from the clock, from the far stimulus at FAR_LEAD and FAR_MOVE nearer."""
-    stimulus = far_stimulus(bench, clock_slew, q_edge, bench.delay_load)
-    delays = []
-    for tdc in (FAR_LEAD, FAR_LEAD - FAR_MOVE):
+def far_delay(bench, clock_slew, q_edge, budget, side=None):
+    """tCQ with D far from the clock: at the least lead from FAR_LEAD outwards, in steps of
+    FAR_MOVE, where tCQ differs from the lead FAR_MOVE nearer by less than FAR_AGREEMENT."""
+    stimulus = far_stimulus(bench, clock_slew, q_edge, bench.delay_load, side)
+
+    def delay(tdc):
         budget.spend()
         wave = bench.run(stimulus, tdc, far_settle(bench, bench.delay_load))
         tcq, captured = outcome(bench, stimulus, wave, q_edge == "rise", hold=False)
         if not captured:
             raise SearchError("D far from the clock is not captured")
-        delays.append(tcq)
-    if abs(delays[0] - delays[1]) >= FAR_AGREEMENT:
-        raise SearchError(f"tCQ still moves {abs(delays[0] - delays[1]) * 1e12:.3f} ps with D far from the clock")
-    return delays[0]
+        return tcq
+
+    nearer = None
+    for step in range(FAR_STEPS + 1):
+        lead = FAR_LEAD + step * FAR_MOVE
+        found = delay(lead)
+        nearer = delay(lead - FAR_MOVE) if nearer is None else nearer
+        moved = abs(found - nearer)
+        if moved < FAR_AGREEMENT:
+            return found
+        nearer = found
+    raise SearchError(f"tCQ still moves {moved * 1e12:.3f} ps with D {lead * 1e9:.1f} ns from the clock")
 
 
 # the Weste-Harris setup lies where the slope dtCQ/dtDC of the setup curve reaches this value
@@ -371,17 +491,19 @@ def weste_harris_only(curve, condition, estimate, guess, floor, ceiling, width):
     return least_true(condition, lo, hi, estimate=estimate)
 
 
-def setup_hold_job(bench, clock_slew, data_slew, q_edge, seed, limit, every=True):
-    """The criteria of one setup curve and its hold partner at one slew pair: all three, or with
-    every false, where the seed gives both, the Weste-Harris figures alone. seed holds the figures
-    of neighbouring slew pairs, used only to place the first samples."""
+def setup_hold_job(bench, clock_slew, data_slew, q_edge, seed, limit, every=True, side=None):
+    """The criteria of one setup curve and its hold partner at one slew pair, in one side state of
+    the constrained pin: all three, or with every false, where the seed gives both, the
+    Weste-Harris figures alone. seed holds the figures of neighbouring slew pairs, used only to
+    place the first samples."""
+    side = side or PLAIN
     budget = Budget(limit)
     rising = q_edge == "rise"
     cases = CASES[q_edge]
     settle = bench.window["settle"]
 
-    setup_stimulus = bench.stimulus(clock_slew, data_slew, cases["setup"], bench.delay_load)
-    hold_stimulus = bench.stimulus(clock_slew, data_slew, cases["hold"], bench.delay_load)
+    setup_stimulus = bench.stimulus(clock_slew, data_slew, cases["setup"], bench.delay_load, side=side)
+    hold_stimulus = bench.stimulus(clock_slew, data_slew, cases["hold"], bench.delay_load, side=side)
 
     def setup_point(x):
         wave = bench.run(setup_stimulus, x, settle)
@@ -395,7 +517,7 @@ def setup_hold_job(bench, clock_slew, data_slew, q_edge, seed, limit, every=True
     hold = Curve(hold_point, budget)
     near_far = inside(setup_stimulus["lead"]) - to_lattice(FAR_MOVE)
     hold_far = inside(hold_stimulus["lag"])
-    tcq_far = far_delay(bench, clock_slew, q_edge, budget)
+    tcq_far = far_delay(bench, clock_slew, q_edge, budget, side)
     width = to_lattice(seed.get("spread", LOOSE_SEED))
     every = every or "setup_weste_harris" not in seed or "hold_weste_harris" not in seed
 
@@ -446,18 +568,26 @@ def setup_hold_job(bench, clock_slew, data_slew, q_edge, seed, limit, every=True
 
     return {
         "related_slew": clock_slew, "constrained_slew": data_slew, "q_edge": q_edge,
+        **side_keys(side, q_edge),
         "transients": budget.used, "criteria": "all" if every else "weste_harris",
         "setup": {
-            "case": cases["setup"][0], "tcq_inf": tcq_far, "tpcq": tpcq,
+            "case": case_name(q_edge, "setup", side["polarity"]), "tcq_inf": tcq_far, "tpcq": tpcq,
             "pass_fail": None if setup_edge is None else setup_edge * PITCH,
             **figures(found, missed, ("weste_harris", "pushout")), "samples": setup.table(),
         },
         "hold": {
-            "case": cases["hold"][0], "tcq_inf": hold.delay(hold_far) if hold_far in hold.samples else None,
+            "case": case_name(q_edge, "hold", side["polarity"]),
+            "tcq_inf": hold.delay(hold_far) if hold_far in hold.samples else None,
             "pass_fail": None if hold_edge is None else hold_edge * PITCH,
             **figures(held, hold_missed, ("weste_harris", "pushout")), "samples": hold.table(),
         },
     }
+
+
+def side_keys(side, q_edge):
+    """What a job's result records of its side state."""
+    return {"edge": q_edge_of(q_edge, side["polarity"]), "mode": side["mode"], "levels": dict(side["levels"]),
+            "state": side["state"]}
 
 
 # how far a seeded pass-fail edge is expected to lie from the figure: the first brackets of the
@@ -501,23 +631,62 @@ def seed_from(neighbours, data_ramp):
     return seed
 
 
+def next_state(storage, levels):
+    return int(holds(storage.get("next_state", "D"), levels))
+
+
+def assignments(storage):
+    """Every assignment of the pins of the next state, in their order in the ff group."""
+    pins = storage.get("inputs", ["D"])
+    return [dict(zip(pins, bits)) for bits in product((0, 1), repeat=len(pins))]
+
+
+def capturing(storage, level):
+    """The side states of the CLK to Q arc of one Q level: every assignment of the pins of the next
+    state that captures it, each with the side state of the first pin whose move makes that edge
+    (the pin that the far stimulus moves)."""
+    found = []
+    for levels in assignments(storage):
+        if next_state(storage, levels) != level:
+            continue
+        for pin in levels:
+            flipped = {**levels, pin: 1 - levels[pin]}
+            if next_state(storage, flipped) != level:
+                others = {name: value for name, value in levels.items() if name != pin}
+                found.append((levels, {"pin": pin, "mode": "", "levels": others, "free": [],
+                                       "polarity": 1 if levels[pin] == level else -1, "state": state_label(others)}))
+                break
+        else:
+            raise SpiceError(f"no single pin of {state_label(levels)} moves the next state away from {level}")
+    return found
+
+
 def delay_point(bench, clock_slew, load):
     """CLK to Q delay and transition of both Q edges at one input slew and load, in ns, from the
-    far stimulus, as side states: D at the level captured, every asynchronous pin inactive."""
+    far stimulus, in every side state that captures the edge, every asynchronous pin inactive."""
     found = []
     for q_edge in ("rise", "fall"):
-        stimulus = far_stimulus(bench, clock_slew, q_edge, load)
-        wave = bench.run(stimulus, FAR_LEAD, far_settle(bench, load))
         rising = q_edge == "rise"
-        tcq, captured = outcome(bench, stimulus, wave, rising, hold=False)
-        if not captured:
-            raise SpiceError(f"Q does not {q_edge} at slew {clock_slew} ns, load {load} pF")
-        tclk = clock_crossing(bench, stimulus, wave)
-        levels = {bench.storage.get("next_state", "D"): int(rising)}
-        levels.update({pin: level for pin, _, _, level in bench.controls})
-        found.append({"levels": levels, "q_edge": q_edge, "delay": tcq * 1e9,
-                      "transition": transition(bench, wave, rising, tclk) * 1e9})
+        for levels, side in capturing(bench.storage, int(rising)):
+            stimulus = far_stimulus(bench, clock_slew, q_edge, load, side)
+            wave = bench.run(stimulus, FAR_LEAD, far_settle(bench, load))
+            tcq, captured = outcome(bench, stimulus, wave, rising, hold=False)
+            if not captured:
+                raise SpiceError(f"Q does not {q_edge} at slew {clock_slew} ns, load {load} pF ({state_label(levels)})")
+            tclk = clock_crossing(bench, stimulus, wave)
+            levels = dict(levels)
+            levels.update({pin: level for pin, _, _, level in bench.controls})
+            found.append({"levels": levels, "q_edge": q_edge, "delay": tcq * 1e9,
+                          "transition": transition(bench, wave, rising, tclk) * 1e9})
     return found
+
+
+def storing(storage, levels):
+    """The assignment nearest to levels, fewest pins moved, whose next state is 1."""
+    ones = [found for found in assignments(storage) if next_state(storage, found) == 1]
+    if not ones:
+        raise SpiceError("no assignment of the next state's pins stores 1")
+    return min(ones, key=lambda found: sum(found[pin] != levels[pin] for pin in found))
 
 
 def clear_stimulus(bench, pin, slew, load, levels, back=None):
@@ -529,20 +698,25 @@ def clear_stimulus(bench, pin, slew, load, levels, back=None):
         raise SpiceError(f"{pin} is not an asynchronous pin of the bench")
     _, node, prefix, level = found[0]
     storage = bench.storage
-    clock, data = levels[storage["clocked_on"]], levels[storage["next_state"]]
+    clock = levels[storage["clocked_on"]]
+    data = {name: levels[name] for name in storage.get("inputs", ["D"])}
+    stored = storing(storage, data)
     edge = "fall" if level else "rise"
     rs = STORING_RAMP
     xc = bench.header["input_threshold_pct_rise"] / 100
     t1 = 50e-12
     tpre = t1 + 2 * rs + bench.window["high"] + 0.1e-9 + STORED_SETTLE * load
-    parameters = {"rc": rs, "rd": rs, "rs": rs, "high": bench.window["high"], "t1": t1, "tpre": tpre,
-                  "da": 1.0, "xc": xc, "xd": 0.5, "cl": load * 1e-12}
+    parameters = {"rc": rs, "rd": rs, "rs": rs, "high": bench.window["high"], "t1": t1, "tpre": tpre}
+    for pin, _, source in bench.sources:
+        parameters.update({f"{source}a": float(stored[pin]), f"{source}b": float(stored[pin] if clock else data[pin]),
+                           f"{source}c": float(data[pin])})
+    parameters.update({"xc": xc, "xd": 0.5, "cl": load * 1e-12})
     if clock:
         tcap = tpre + rs + QUIET + xc * rs + 1.0371e-12
-        parameters.update(db=1.0, dc=float(data), tcap=tcap, tdc=-QUIET)
+        parameters.update(tcap=tcap, tdc=-QUIET)
         last = tcap + QUIET + rs
     else:
-        parameters.update(db=float(data), dc=float(data), tcap=0.5, tdc=0.0)
+        parameters.update(tcap=0.5, tdc=0.0)
         last = tpre + rs
     ramp = ramp_time(bench.header, slew, edge) * 1e-9 if back is None else rs
     share = bench.header[f"input_threshold_pct_{edge}"] / 100
@@ -597,19 +771,24 @@ def charge(time, current, start, stop):
 
 
 def capacitance_point(bench, slew):
-    """Input capacitance of D and CLK, rise and fall, as charge over swing in pF, from the short
-    storing pulse and D's early move."""
+    """Input capacitance of CLK and of every pin of the next state, rise and fall, as charge over
+    swing in pF, from the short storing pulse and each pin's early move in its first side state."""
     settle = 0.3e-9
     result = {}
-    for q_edge in ("rise", "fall"):
-        case = CASES[q_edge]["hold"]
-        stimulus = bench.stimulus(slew, slew, case, bench.delay_load)
-        wave = bench.run(stimulus, -stimulus["lag"], bench.window["settle"])
-        time = wave["time"]
-        data_edge = "rise" if case[2] > case[1] else "fall"
-        start, ramp = stimulus["tpre"], stimulus["rs"]
-        result.setdefault("D", {})[data_edge] = abs(charge(time, wave["i(vd)"], start - 1e-12, start + ramp + settle)) / bench.vdd * 1e12
-        if q_edge == "rise":
+    several = len(bench.sources) > 1
+    for pin, node, source in bench.sources:
+        side = sides(bench.info, pin)[0] if several else None
+        for q_edge in ("rise", "fall"):
+            stimulus = bench.stimulus(slew, slew, CASES[q_edge]["hold"], bench.delay_load, side=side)
+            wave = bench.run(stimulus, -stimulus["lag"], bench.window["settle"])
+            time = wave["time"]
+            first, early = (stimulus["data"][f"{source}{stage}"] for stage in "ab")
+            data_edge = "rise" if early > first else "fall"
+            start, ramp = stimulus["tpre"], stimulus["rs"]
+            current = wave[f"i(v{node})"]
+            result.setdefault(pin, {})[data_edge] = abs(charge(time, current, start - 1e-12, start + ramp + settle)) / bench.vdd * 1e12
+            if pin != "D" or q_edge != "rise":
+                continue
             t1, high = stimulus["t1"], stimulus["high"]
             clock = result.setdefault("CLK", {})
             clock["rise"] = abs(charge(time, wave["i(vclk)"], t1 - 1e-12, t1 + ramp + settle)) / bench.vdd * 1e12
@@ -619,16 +798,18 @@ def capacitance_point(bench, slew):
     # each asynchronous pin asserted and released with the storing ramp, Q stored at 1
     storage = bench.storage
     for pin, node, prefix, level in bench.controls:
-        levels = {storage["clocked_on"]: 0, storage["next_state"]: 1}
+        ones = [found for found in assignments(storage) if next_state(storage, found) == 1]
+        if not ones:
+            raise SpiceError("no assignment of the next state's pins stores 1")
+        levels = {storage["clocked_on"]: 0, **ones[0]}
         stimulus = clear_stimulus(bench, pin, slew, bench.delay_load, levels, back=1e-9)
         back = stimulus["parameters"][f"{prefix}b"]
         wave = bench.session.transient(stimulus["parameters"], bench.largest_step, back + STORING_RAMP + settle + 0.1e-9,
                                        bench.largest_step, bench.vectors)
         time, current, start = wave["time"], wave[f"i(v{node})"], stimulus["start"]
-        other = "rise" if stimulus["edge"] == "fall" else "fall"
         result[pin] = {
             stimulus["edge"]: abs(charge(time, current, start - 1e-12, start + STORING_RAMP + settle)) / bench.vdd * 1e12,
-            other: abs(charge(time, current, back - 1e-12, back + STORING_RAMP + settle)) / bench.vdd * 1e12,
+            other(stimulus["edge"]): abs(charge(time, current, back - 1e-12, back + STORING_RAMP + settle)) / bench.vdd * 1e12,
         }
     return result
 

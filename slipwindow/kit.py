@@ -4,6 +4,7 @@ import math
 import os
 import re
 from functools import lru_cache
+from itertools import product
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -361,12 +362,12 @@ def _load_cell(path, cell):
 
 def _storage(group, pins, where):
     """The ff or latch group's clock, data and asynchronous pins, each asynchronous pin with the
-    level at which it lets the clock act."""
+    level at which it lets the clock act, and the modes of each pin of the next state."""
     found = group.get_groups("ff") + group.get_groups("latch")
     if len(found) != 1:
         raise KitError(f"{where}: {len(found)} ff or latch groups, expected one")
     storage = found[0]
-    values = {"kind": storage.group_name}
+    values = {"kind": storage.group_name, "state": _plain(storage.args[0]) if storage.args else None}
     for key in ("clocked_on", "next_state", "enable", "data_in"):
         if storage.get_attributes(key):
             values[key] = _word(storage, key, f"{where} {storage.group_name}")
@@ -377,6 +378,13 @@ def _storage(group, pins, where):
             if pins.get(pin, {}).get("direction") != "input":
                 raise KitError(f"{where}: {key} names {pin}, which is not an input pin")
             values["inactive"][pin] = level
+    if "next_state" in values:
+        try:
+            values["inputs"] = next_state_inputs(values["next_state"], pins, values["state"])
+            values["modes"] = {pin: modes(values["next_state"], pin, values["inputs"], values["state"])
+                               for pin in values["inputs"]}
+        except KitError as error:
+            raise KitError(f"{where}: {error}") from None
     return values
 
 
@@ -461,6 +469,69 @@ def holds(expression, levels):
     if position != len(tokens):
         raise KitError(f"{expression!r}: unexpected {tokens[position][1]!r}")
     return value
+
+
+def names_in(expression):
+    """The pin and state names of a Liberty expression, in order of first appearance."""
+    found = []
+    for match in _WHEN_TOKEN.finditer(expression.strip()):
+        if match.group(1) and match.group(1) not in found:
+            found.append(match.group(1))
+    return found
+
+
+def next_state_inputs(expression, pins, state=None):
+    """The input pins of a next_state expression in order of appearance; the ff's own state may
+    appear too, and anything else is an error."""
+    names = names_in(expression)
+    for name in names:
+        if name != state and pins.get(name, {}).get("direction") != "input":
+            raise KitError(f"next_state {expression!r} names {name}, which is neither an input pin nor the state")
+    inputs = [name for name in names if name != state]
+    if not inputs:
+        raise KitError(f"next_state {expression!r} names no input pin")
+    return inputs
+
+
+def expression_of(levels):
+    """A Liberty expression that is true for exactly these levels, pins in the given order."""
+    return "&".join(pin if level else f"!{pin}" for pin, level in levels.items())
+
+
+def modes(expression, pin, inputs, state=None):
+    """The modes in which pin can change the next state: each is the levels of the other names of
+    the expression that it fixes, the pins that it leaves free and its polarity, +1 where the pin
+    rising makes the next state rise. A side state is an assignment of the other names in which
+    the two levels of pin give different next states; a name is free where flipping it in every
+    side state gives a side state of the same polarity. A free state drops out, because the stored
+    value is the case's and not a level that the bench holds."""
+    others = [name for name in (*inputs, *([state] if state and state in names_in(expression) else [])) if name != pin]
+    sides = {}
+    for bits in product((0, 1), repeat=len(others)):
+        levels = dict(zip(others, bits))
+        low, high = holds(expression, {**levels, pin: 0}), holds(expression, {**levels, pin: 1})
+        if low != high:
+            sides[bits] = 1 if high else -1
+    if not sides:
+        raise KitError(f"{pin} never changes next_state {expression!r}")
+
+    def flipped(bits, k):
+        return bits[:k] + (1 - bits[k],) + bits[k + 1:]
+
+    free = [k for k in range(len(others))
+            if all(sides.get(flipped(bits, k)) == polarity for bits, polarity in sides.items())]
+    found = {}
+    for bits, polarity in sides.items():
+        fixed = {name: bits[k] for k, name in enumerate(others) if k not in free}
+        found.setdefault(tuple(fixed.items()), {"name": expression_of(fixed), "fixed": fixed,
+                                                "free": [others[k] for k in free if others[k] != state],
+                                                "polarity": polarity})
+    return list(found.values())
+
+
+def side_states(mode):
+    """Every assignment of a mode's free pins, each with the mode's fixed levels."""
+    return [{**mode["fixed"], **dict(zip(mode["free"], bits))} for bits in product((0, 1), repeat=len(mode["free"]))]
 
 
 def cell_group(kit, corner, cell, liberty=None):

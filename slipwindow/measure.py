@@ -37,17 +37,19 @@ def _start_worker(kit, cell, folder, largest_step):
     _bench = flop.Bench(kit, cell, Path(folder) / f"worker-{os.getpid()}", largest_step, cache=Path(folder) / "transients")
 
 
-def _constraint(clock_slew, data_slew, q_edge, seed, limit, every):
+def _constraint(clock_slew, data_slew, edge, side, seed, limit, every):
     start, clock = _bench.transients, time.process_time()
     hits = _bench.session.hits
+    q_edge = flop.q_edge_of(edge, side["polarity"])
     try:
-        result = flop.setup_hold_job(_bench, clock_slew, data_slew, q_edge, seed, limit, every)
+        result = flop.setup_hold_job(_bench, clock_slew, data_slew, q_edge, seed, limit, every, side)
     except (SearchError, SpiceError) as error:
-        result = {"related_slew": clock_slew, "constrained_slew": data_slew, "q_edge": q_edge, "failed": str(error),
+        result = {"related_slew": clock_slew, "constrained_slew": data_slew, "q_edge": q_edge,
+                  **flop.side_keys(side, q_edge), "failed": str(error),
                   "transients": _bench.transients - start + _bench.session.hits - hits}
     result["simulated"] = _bench.transients - start
     result["cached"] = _bench.session.hits - hits
-    result["ramp"] = ramp_time(_bench.header, data_slew, "rise" if q_edge == "rise" else "fall") * 1e-9
+    result["ramp"] = ramp_time(_bench.header, data_slew, edge) * 1e-9
     result["cpu_seconds"] = round(time.process_time() - clock, 2)
     return result
 
@@ -89,22 +91,35 @@ class Pool:
         # tables; the Weste-Harris figures alone at the pairs that refinement adds
         constraint = kit["cells"][cell]["constraints"][0]
         self.kit_pairs = {(x, y) for x in constraint["index_1"] for y in constraint["index_2"]}
+        self.sides = {}
+        self.modes = kit["cells"][cell].get("storage", {}).get("modes", {})
         self.executor = ProcessPoolExecutor(max_workers=workers, initializer=_start_worker,
                                             initargs=(kit, cell, str(folder), largest_step))
 
+    def track(self, edge, side):
+        """A job's track: the edge of the constrained pin's setup move and its side state. The jobs
+        of one track along a grid seed each other."""
+        key = (edge, side["pin"], side["state"])
+        self.sides[key] = side
+        return key
+
+    def submit(self, key, x, y, seed, limit, every):
+        edge = key[0]
+        return self.executor.submit(_constraint, x, y, edge, self.sides[key], seed, limit, every)
+
     def run_constraints(self, grids, limit, report):
-        """Every grid point of each Q edge's grid, {q_edge: (index_1, index_2)}, keyed by
-        (q_edge, related slew, constrained slew). A job is seeded from its finished neighbours
-        along the grid."""
+        """Every grid point of each track's grid, {track: (index_1, index_2)}, keyed by (track,
+        related slew, constrained slew). A job is seeded from its finished neighbours along the
+        grid."""
         done = {}
         pending = {}
-        order = [(q_edge, i, j) for q_edge, (index_1, index_2) in sorted(grids.items())
+        order = [(track, i, j) for track, (index_1, index_2) in sorted(grids.items())
                  for i in range(len(index_1)) for j in range(len(index_2))]
 
         def neighbours(key):
-            q_edge, i, j = key
-            found = {"left": (q_edge, i, j - 1), "left2": (q_edge, i, j - 2),
-                     "up": (q_edge, i - 1, j), "diagonal": (q_edge, i - 1, j - 1)}
+            track, i, j = key
+            found = {"left": (track, i, j - 1), "left2": (track, i, j - 2),
+                     "up": (track, i - 1, j), "diagonal": (track, i - 1, j - 1)}
             return {name: other for name, other in found.items() if other[1] >= 0 and other[2] >= 0}
 
         def seed(key):
@@ -113,18 +128,18 @@ class Pool:
                 result = done[other]
                 if "failed" not in result:
                     found[name] = (result["ramp"], result)
-            q_edge, _, j = key
-            ramp = ramp_time(self.header, grids[q_edge][1][j], "rise" if q_edge == "rise" else "fall") * 1e-9
+            track, _, j = key
+            ramp = ramp_time(self.header, grids[track][1][j], track[0]) * 1e-9
             return flop.seed_from(found, ramp)
 
         waiting = list(order)
         while waiting or pending:
             for key in list(waiting):
                 if all(other in done for other in neighbours(key).values()):
-                    q_edge, i, j = key
-                    index_1, index_2 = grids[q_edge]
-                    future = self.executor.submit(_constraint, index_1[i], index_2[j], q_edge, seed(key), limit,
-                                                  (index_1[i], index_2[j]) in self.kit_pairs)
+                    track, i, j = key
+                    index_1, index_2 = grids[track]
+                    future = self.submit(track, index_1[i], index_2[j], seed(key), limit,
+                                         (index_1[i], index_2[j]) in self.kit_pairs)
                     pending[future] = key
                     waiting.remove(key)
             if not pending:
@@ -134,18 +149,19 @@ class Pool:
                 key = pending.pop(future)
                 done[key] = future.result()
                 report(key[0], done[key])
-        return {(q_edge, grids[q_edge][0][i], grids[q_edge][1][j]): result for (q_edge, i, j), result in done.items()}
+        return {(track, grids[track][0][i], grids[track][1][j]): result for (track, i, j), result in done.items()}
 
-    def run_points(self, q_edge, points, grid, index_1, index_2, limit, report, every=None):
-        """Jobs between grid points, each seeded from the grid results around it; every criterion
-        at the kit's pairs, or at all of them with every=True."""
-        futures = [self.executor.submit(_constraint, x, y, q_edge, seed_between(grid, index_1, index_2, x, y, q_edge),
-                                        limit, every or (x, y) in self.kit_pairs)
-                   for x, y in points]
+    def run_points(self, tracks, points, grid, index_1, index_2, limit, report, every=None):
+        """Jobs of each track between grid points, each seeded from the grid results around it,
+        keyed by (track, related slew, constrained slew); every criterion at the kit's pairs, or
+        at all of them with every=True."""
+        futures = {(track, x, y): self.submit(track, x, y, seed_between(grid, index_1, index_2, x, y, track), limit,
+                                               every or (x, y) in self.kit_pairs)
+                   for track in tracks for x, y in points}
         results = {}
-        for (x, y), future in zip(points, futures):
-            results[(x, y)] = future.result()
-            report(q_edge, results[(x, y)])
+        for key, future in futures.items():
+            results[key] = future.result()
+            report(key[0], results[key])
         return results
 
     def map(self, function, arguments):
@@ -156,7 +172,7 @@ class Pool:
         self.executor.shutdown()
 
 
-def seed_between(grid, index_1, index_2, x, y, q_edge):
+def seed_between(grid, index_1, index_2, x, y, track):
     """Seed figures at (x, y) taken bilinearly from the grid results of the cell around it; a
     failed corner is left out and the others weighted again. A point outside the grid takes the
     seed of the nearest point on its edge."""
@@ -169,8 +185,8 @@ def seed_between(grid, index_1, index_2, x, y, q_edge):
     corners = [((index_1[i], index_2[j]), (1 - u) * (1 - v)), ((index_1[i + 1], index_2[j]), u * (1 - v)),
                ((index_1[i], index_2[j + 1]), (1 - u) * v), ((index_1[i + 1], index_2[j + 1]), u * v)]
     weighted = [(point, weight) for point, weight in corners if weight > 0]
-    usable = [(grid[(q_edge, *point)], weight) for point, weight in weighted
-              if "failed" not in grid.get((q_edge, *point), {"failed": "absent"})]
+    usable = [(grid[(track, *point)], weight) for point, weight in weighted
+              if "failed" not in grid.get((track, *point), {"failed": "absent"})]
     if not usable:
         return {}
     seed = {"spread": flop.CLOSE_SEED if len(usable) == len(weighted) else flop.LOOSE_SEED}
@@ -182,40 +198,118 @@ def seed_between(grid, index_1, index_2, x, y, q_edge):
     return seed
 
 
-def figures_of(result):
-    """The Weste-Harris figures of one job by table, as the refinement reads them."""
-    if "failed" in result:
-        return {"failed": result["failed"]}
+def figures_of(results):
+    """The Weste-Harris figures at one point by table, as the refinement reads them: each table the
+    largest over the jobs of its side states, and no figure where any of them has none."""
     found = {}
-    for side in ("setup", "hold"):
-        table = " ".join(flop.TABLES[result[side]["case"]])
-        found[table] = result[side]["weste_harris"]
-        if found[table] is None:
-            found[f"{table}_missed"] = result[side].get("missed", {}).get("weste_harris", "no figure")
+    for result in results:
+        if "failed" in result:
+            return {"failed": f"{result.get('state') or 'the job'}: {result['failed']}"}
+        for side in ("setup", "hold"):
+            table = " ".join(flop.TABLES[result[side]["case"]])
+            figure = result[side]["weste_harris"]
+            if figure is None:
+                why = result[side].get("missed", {}).get("weste_harris", "no figure")
+                found.setdefault(f"{table}_missed", f"{result.get('state') or 'the job'}: {why}")
+            if found.get(table, 0.0) is None or figure is None:
+                found[table] = None
+            else:
+                found[table] = max(found.get(table, figure), figure)
     return found
 
 
-def refine_edge(pool, q_edge, index_1, index_2, limit, report, bound, rounds):
-    """The refinement rounds of one Q edge, with the final grid's job results."""
-    tables = [" ".join(flop.TABLES[flop.CASES[q_edge][side][0]]) for side in ("setup", "hold")]
+def tables_of(edge):
+    """The setup and hold tables that the jobs of one edge of the pin's setup move feed."""
+    return [f"setup_rising {edge}_constraint", f"hold_rising {flop.other(edge)}_constraint"]
+
+
+def by_point(results, extra=()):
+    """Job results keyed by (track, related, constrained), with extra curves, gathered by point."""
+    found = {}
+    for (_, x, y), result in results.items():
+        found.setdefault((x, y), []).append(result)
+    for result in extra:
+        found.setdefault((result["related_slew"], result["constrained_slew"]), []).append(result)
+    return found
+
+
+def refine_edge(pool, tracks, edge, index_1, index_2, limit, report, bound, rounds, extra=()):
+    """The refinement rounds of one edge of the pin's setup move over the tracks of its side
+    states, with the final grid's job results. extra holds curves of other side states at the
+    kit's pairs, which the figures there take too."""
     last = {}
-    extra = {}
+    between = {}
 
     def measure_grid(axis_1, axis_2):
         last.clear()
-        last.update(pool.run_constraints({q_edge: (axis_1, axis_2)}, limit, report))
-        return {(x, y): figures_of(result) for (_, x, y), result in last.items()}
+        last.update(pool.run_constraints({track: (axis_1, axis_2) for track in tracks}, limit, report))
+        return {point: figures_of(found) for point, found in by_point(last, extra).items()}
 
     def measure_points(points, axis_1, axis_2):
-        found = pool.run_points(q_edge, points, last, axis_1, axis_2, limit, report)
-        extra.update(found)
-        return {point: figures_of(result) for point, result in found.items()}
+        found = pool.run_points(tracks, points, last, axis_1, axis_2, limit, report)
+        between.update(found)
+        return {point: figures_of(results) for point, results in by_point(found).items()}
 
-    outcome = refine.refine(index_1, index_2, tables, measure_grid, measure_points, bound, rounds)
-    outcome["between"] = [dict(related=x, constrained=y, transients=result.get("transients", 0),
-                               simulated=result.get("simulated", 0), **figures_of(result))
-                          for (x, y), result in sorted(extra.items())]
+    outcome = refine.refine(index_1, index_2, tables_of(edge), measure_grid, measure_points, bound, rounds)
+    outcome["between"] = [dict(related=x, constrained=y, state=result.get("state", ""),
+                               transients=result.get("transients", 0), simulated=result.get("simulated", 0),
+                               **figures_of([result]))
+                          for (_, x, y), result in sorted(between.items())]
     return outcome, [last[key] for key in sorted(last)]
+
+
+# two levels of a free pin agree where every figure of the kit's pairs differs by no more than this
+SCREEN_TOLERANCE = 0.5e-12
+
+
+def screen(results, sides, pairs):
+    """Whether the levels of a mode's free pins agree at the kit's pairs: every figure of every
+    criterion of both sides and both edges within SCREEN_TOLERANCE of the other level's, or missed
+    at both. A failed job, or a figure at one level only, is a disagreement. results are the jobs
+    of every side state at the pairs, keyed by (track, related, constrained)."""
+    groups = {}
+    for (track, x, y), result in results.items():
+        side = next(found for found in sides if found["state"] == track[2])
+        fixed = tuple(sorted((pin, level) for pin, level in side["levels"].items() if pin not in side["free"]))
+        groups.setdefault((side["mode"], fixed, track[0], x, y), []).append(result)
+    differences, reasons = [], []
+    for (mode, _, edge, x, y), found in sorted(groups.items()):
+        where = f"{mode} {edge} CLK {x:g} ns, D {y:g} ns"
+        if len(found) < 2:
+            continue
+        failed = [result for result in found if "failed" in result]
+        if failed:
+            reasons.append(f"{where}: {failed[0]['state']} failed: {failed[0]['failed']}")
+            continue
+        for side in ("setup", "hold"):
+            for name in ("weste_harris", "pushout", "pass_fail"):
+                values = [result[side][name] for result in found]
+                if all(value is None for value in values):
+                    continue
+                if any(value is None for value in values):
+                    reasons.append(f"{where}: {side} {name} is measured at one level only")
+                    continue
+                differences.append({"related": x, "constrained": y, "edge": edge, "mode": mode,
+                                    "figure": f"{side} {name}", "ps": round((max(values) - min(values)) * 1e12, 3)})
+    counted = {(entry["related"], entry["constrained"]) for entry in differences}
+    missing = [pair for pair in pairs if pair not in counted]
+    if missing and not reasons:
+        reasons.append(f"no figure compared at {len(missing)} of the kit's pairs")
+    largest = max((entry["ps"] for entry in differences), default=None)
+    if largest is not None and largest > SCREEN_TOLERANCE * 1e12 + 1e-9:
+        worst = max(differences, key=lambda entry: entry["ps"])
+        reasons.append(f"{worst['figure']} differs by {worst['ps']:.3f} ps at {worst['mode']} {worst['edge']} "
+                       f"CLK {worst['related']:g} ns, D {worst['constrained']:g} ns")
+    return {"pairs": [list(pair) for pair in pairs], "tolerance_ps": SCREEN_TOLERANCE * 1e12, "largest_ps": largest,
+            "agree": not reasons, "differences": differences, "reason": "; ".join(reasons) or "every figure agrees"}
+
+
+def chosen(sides, agree):
+    """The side states run off the kit's pairs: with agreeing levels each mode's free pins low,
+    otherwise every side state."""
+    if not agree:
+        return list(sides)
+    return [side for side in sides if all(side["levels"][pin] == 0 for pin in side["free"])]
 
 
 def run(kit_file, cell, out_root, workers, largest_step, grids=None, rounds=refine.ROUNDS, twins=(), log=sys.stderr,
@@ -234,43 +328,39 @@ def run(kit_file, cell, out_root, workers, largest_step, grids=None, rounds=refi
     counts = {"transients": 0, "simulated": 0}
     lock = threading.Lock()
 
-    def report(q_edge, result):
+    def report(track, result):
         with lock:
             counts["transients"] += result.get("transients", 0)
             counts["simulated"] += result.get("simulated", 0)
         state = result.get("failed") or f"{result['transients']} transients, {result.get('simulated', 0)} simulated"
-        print(f"  {cell} {q_edge} CLK {result['related_slew']} D {result['constrained_slew']}: {state}", file=log, flush=True)
+        print(f"  {cell} {track[1]} {track[0]} {track[2] or '-'} CLK {result['related_slew']} D {result['constrained_slew']}: "
+              f"{state}", file=log, flush=True)
 
     try:
         constraint = info["constraints"][0]
         limit = flop.JOB_LIMIT[kit["process"]]
         arcs = arcs_of(info)
+        pins = constrained_pins(info)
+        try:
+            sides = {pin: flop.sides(info, pin) for pin in pins}
+        except SpiceError as error:
+            raise MeasureError(str(error)) from None
         if grids is None:
             bound = refine.bound_of()
-            with ThreadPoolExecutor(max_workers=2) as edges:
-                futures = {q_edge: edges.submit(refine_edge, pool, q_edge, list(constraint["index_1"]),
-                                                list(constraint["index_2"]), limit, report, bound, rounds)
-                           for q_edge in flop.CASES}
-                refined = {q_edge: future.result() for q_edge, future in futures.items()}
-            edge_grids = {q_edge: {"index_1": outcome["index_1"], "index_2": outcome["index_2"]}
-                          for q_edge, (outcome, _) in refined.items()}
-            curves = [curve for q_edge in sorted(refined) for curve in refined[q_edge][1]]
-            refinement = {q_edge: {"rounds": outcome["rounds"], "between": outcome["between"]}
-                          for q_edge, (outcome, _) in refined.items()}
-            left_out = {table: reasons for outcome, _ in refined.values() for table, reasons in outcome["left_out"].items()}
+            with ThreadPoolExecutor(max_workers=len(pins)) as threads:
+                futures = {pin: threads.submit(refine_pin, pool, pins[pin], sides[pin], limit, report, bound, rounds)
+                           for pin in pins}
+                entries = {pin: future.result() for pin, future in futures.items()}
             axes = {arc_key(arc): (list(arc["index_1"]), list(arc["index_2"])) for arc in arcs}
             delay_rounds = DELAY_ROUNDS
         else:
-            pins = grids["constraints"]
-            if constraint["pin"] not in pins:
-                raise MeasureError(f"the committed fragment has no setup or hold table of pin {constraint['pin']}")
-            edge_grids = {q_edge: {"index_1": list(axes[0]), "index_2": list(axes[1])}
-                          for q_edge, axes in pins[constraint["pin"]].items()}
-            done = pool.run_constraints({q_edge: (axes["index_1"], axes["index_2"]) for q_edge, axes in edge_grids.items()},
-                                        limit, report)
-            curves = [done[key] for key in sorted(done)]
-            refinement = {"from": "the committed fragment's grids"}
-            left_out = {}
+            missing = [pin for pin in pins if pin not in grids["constraints"]]
+            if missing:
+                raise MeasureError(f"the committed fragment has no setup or hold table of pin {', '.join(missing)}")
+            with ThreadPoolExecutor(max_workers=len(pins)) as threads:
+                futures = {pin: threads.submit(measure_pin, pool, pins[pin], sides[pin], grids["constraints"][pin], limit,
+                                               report) for pin in pins}
+                entries = {pin: future.result() for pin, future in futures.items()}
             axes = {}
             for arc in arcs:
                 if arc_key(arc) not in grids["delays"]:
@@ -278,15 +368,9 @@ def run(kit_file, cell, out_root, workers, largest_step, grids=None, rounds=refi
                                        f"from {arc['related_pin']}")
                 axes[arc_key(arc)] = tuple(list(axis) for axis in grids["delays"][arc_key(arc)])
             delay_rounds = 0
-        twin_curves = []
         if twins:
-            for q_edge in sorted(edge_grids):
-                axes_of = edge_grids[q_edge]
-                grid = {(curve["q_edge"], curve["related_slew"], curve["constrained_slew"]): curve
-                        for curve in curves if curve["q_edge"] == q_edge}
-                found = pool.run_points(q_edge, list(twins), grid, axes_of["index_1"], axes_of["index_2"], limit,
-                                        report, every=True)
-                twin_curves += [found[pair] for pair in twins]
+            for pin, entry in entries.items():
+                entry["twin_curves"] = twin_jobs(pool, entry, sides[pin], twins, limit, report)
         delays, failed_delays = [], []
         for arc in arcs:
             tables, arc_failed = delay_tables(pool, arc, *axes[arc_key(arc)], delay_rounds)
@@ -304,17 +388,14 @@ def run(kit_file, cell, out_root, workers, largest_step, grids=None, rounds=refi
     for tables in delays:
         counts["transients"] += tables.pop("transients")
         counts["simulated"] += tables.pop("simulated")
-    cpu = {"constraints": round(sum(c.get("cpu_seconds", 0) for c in curves + twin_curves), 1),
+    every_job = [curve for entry in entries.values() for curve in entry["curves"] + entry["twin_curves"]]
+    cpu = {"constraints": round(sum(c.get("cpu_seconds", 0) for c in every_job), 1),
            "delays": round(sum(tables.pop("cpu_seconds") for tables in delays), 1)}
-    jobs = [curve for curve in curves + twin_curves if "transients" in curve]
+    jobs = [curve for curve in every_job if "transients" in curve]
     result = {
         "kit": kit["kit"], "corner": kit["corner"], "process": kit["process"], "cell": cell, "run": run_name,
         "largest_step": largest_step,
-        "constraints": [{
-            "pin": constraint["pin"], "related_pin": constraint["related_pin"], "mode": "",
-            "grids": edge_grids, "curves": curves, "refinement": refinement, "left_out": left_out,
-            "twin_curves": twin_curves,
-        }],
+        "constraints": list(entries.values()),
         "delays": delays,
         "capacitance": capacitance,
         "failed": failed,
@@ -332,10 +413,98 @@ def run(kit_file, cell, out_root, workers, largest_step, grids=None, rounds=refi
     return result
 
 
+def constrained_pins(info):
+    """Each pin with setup or hold tables, with the kit's entry that gives its grid; each must be a
+    pin of the ff group's next state."""
+    found = {}
+    for entry in info["constraints"]:
+        found.setdefault(entry["pin"], entry)
+    modes = info.get("storage", {}).get("modes", {})
+    strangers = [pin for pin in found if pin not in modes]
+    if strangers:
+        raise MeasureError(f"{', '.join(strangers)} have setup or hold tables but are not pins of the next state")
+    return found
+
+
+def pin_entry(constraint, sides, modes, grids, curves, refinement, left_out, screening):
+    entry = {"pin": constraint["pin"], "related_pin": constraint["related_pin"],
+             "mode": " | ".join(mode["name"] for mode in modes), "modes": modes, "grids": grids, "curves": curves,
+             "refinement": refinement, "left_out": left_out, "twin_curves": []}
+    if screening is not None:
+        entry["screening"] = screening
+    return entry
+
+
+def screen_pin(pool, sides, kit_grid, limit, report):
+    """Both levels of each free pin at the kit's pairs with every criterion, and the side states
+    that the rest of the grid takes. Returns the screening (None without free pins), the curves of
+    the side states left off the rest of the grid, and the side states used."""
+    if not any(side["free"] for side in sides):
+        return None, [], list(sides)
+    results = pool.run_constraints({pool.track(edge, side): kit_grid for edge in EDGES for side in sides}, limit, report)
+    screening = screen(results, sides, [(x, y) for x in kit_grid[0] for y in kit_grid[1]])
+    used = chosen(sides, screening["agree"])
+    screening["free"] = sorted({pin for side in sides for pin in side["free"]})
+    screening["levels"] = [side["state"] for side in used]
+    states = {side["state"] for side in used}
+    extra = [result for (track, _, _), result in sorted(results.items()) if track[2] not in states]
+    return screening, extra, used
+
+
+EDGES = ("rise", "fall")
+
+
+def refine_pin(pool, constraint, sides, limit, report, bound, rounds):
+    """Every table of one constrained pin on grids refined by rule."""
+    kit_grid = (list(constraint["index_1"]), list(constraint["index_2"]))
+    screening, extra, used = screen_pin(pool, sides, kit_grid, limit, report)
+    with ThreadPoolExecutor(max_workers=len(EDGES)) as edges:
+        futures = {edge: edges.submit(refine_edge, pool, [pool.track(edge, side) for side in used], edge, *kit_grid, limit,
+                                      report, bound, rounds, [curve for curve in extra if curve["edge"] == edge])
+                   for edge in EDGES}
+        refined = {edge: future.result() for edge, future in futures.items()}
+    grids = {edge: {"index_1": outcome["index_1"], "index_2": outcome["index_2"]} for edge, (outcome, _) in refined.items()}
+    curves = [curve for edge in sorted(refined) for curve in refined[edge][1]] + extra
+    refinement = {edge: {"rounds": outcome["rounds"], "between": outcome["between"]} for edge, (outcome, _) in refined.items()}
+    left_out = {table: reasons for outcome, _ in refined.values() for table, reasons in outcome["left_out"].items()}
+    return pin_entry(constraint, sides, modes_of(pool, constraint["pin"]), grids, curves, refinement, left_out, screening)
+
+
+def measure_pin(pool, constraint, sides, pin_grids, limit, report):
+    """Every table of one constrained pin on given grids, {edge: (index_1, index_2)}."""
+    kit_grid = (list(constraint["index_1"]), list(constraint["index_2"]))
+    screening, extra, used = screen_pin(pool, sides, kit_grid, limit, report)
+    grids = {edge: {"index_1": list(axes[0]), "index_2": list(axes[1])} for edge, axes in pin_grids.items()}
+    done = pool.run_constraints({pool.track(edge, side): (axes["index_1"], axes["index_2"])
+                                 for edge, axes in grids.items() for side in used}, limit, report)
+    curves = [done[key] for key in sorted(done)] + extra
+    return pin_entry(constraint, sides, modes_of(pool, constraint["pin"]), grids, curves,
+                     {"from": "the committed fragment's grids"}, {}, screening)
+
+
+def modes_of(pool, pin):
+    return pool.modes[pin]
+
+
+def twin_jobs(pool, entry, sides, twins, limit, report):
+    """Every criterion at the twin pairs, seeded from the pin's grid results, kept apart from its curves."""
+    found = []
+    by_state = {side["state"]: side for side in sides}
+    used = set(entry["screening"]["levels"]) if "screening" in entry else set(by_state)
+    for edge in sorted(entry["grids"]):
+        axes = entry["grids"][edge]
+        grid = {(pool.track(edge, by_state[curve["state"]]), curve["related_slew"], curve["constrained_slew"]): curve
+                for curve in entry["curves"] if curve["edge"] == edge and curve["state"] in used}
+        tracks = sorted({key[0] for key in grid})
+        results = pool.run_points(tracks, list(twins), grid, axes["index_1"], axes["index_2"], limit, report, every=True)
+        found += [results[(track, *pair)] for track in tracks for pair in twins]
+    return found
+
+
 def summary(result):
     """The line printed for a measured cell, then what it lost, one a line: each constraint table
     left out, failed constraint job and failed delay or capacitance point."""
-    jobs = [(kind, curve) for constraint in result["constraints"]
+    jobs = [(f"{kind} {constraint['pin']}", curve) for constraint in result["constraints"]
             for kind, curves in (("job", constraint["curves"]), ("twin job", constraint.get("twin_curves", [])))
             for curve in curves]
     failed_jobs = [(kind, curve) for kind, curve in jobs if "failed" in curve]
@@ -357,7 +526,8 @@ def summary(result):
 
     # failures
     for kind, curve in failed_jobs:
-        listed.append(f"  failed {kind} Q {curve['q_edge']} CLK {curve['related_slew']} D {curve['constrained_slew']}: "
+        state = f" {curve['state']}" if curve.get("state") else ""
+        listed.append(f"  failed {kind}{state} Q {curve['q_edge']} CLK {curve['related_slew']} D {curve['constrained_slew']}: "
                       f"{curve['failed']}")
     listed += [f"  failed delay point {point}" for point in failed_delays]
     listed += [f"  failed capacitance point: {reason}" for reason in failed_capacitance]
@@ -423,8 +593,9 @@ def arcs_of(info):
             arc["measure"] = "clock"
         elif arc["timing_type"] == "clear" and arc["related_pin"] in storage.get("inactive", {}):
             arc["measure"] = "clear"
-            side = (storage["clocked_on"], storage["next_state"])
-            arc["states"] = [{side[0]: clock, side[1]: data} for clock in (0, 1) for data in (0, 1)]
+            pins = storage.get("inputs", [storage["next_state"]])
+            arc["states"] = [{storage["clocked_on"]: clock, **dict(zip(pins, levels))}
+                             for clock in (0, 1) for levels in product((0, 1), repeat=len(pins))]
         else:
             raise MeasureError(f"{arc['timing_type']} arcs from {arc['related_pin']} are not measured")
     return list(arcs.values())

@@ -90,7 +90,7 @@ def test_direct_stage_leaves_a_failing_table_out_and_records_the_rest(tmp_path, 
 
     written = []
     monkeypatch.setattr(cli, "directrun", directrun)
-    monkeypatch.setattr(cli, "write_library", lambda kit, results, folder, arguments: written.append(results))
+    monkeypatch.setattr(cli, "write_library", lambda kit, results, folder, arguments, cells=None: written.append(results))
     results = {}
     assert cli.direct_stage(kit, cell, folder, tmp_path / "build" / "direct-full", 2, measured, results, None) == 0
     left = json.loads(measured.read_text())["constraints"][0]["left_out"]
@@ -151,7 +151,7 @@ def test_a_kit_that_the_scope_lacks_fails(capsys):
 def test_scopes_hold_the_twin_pair():
     assert ("hdll", "tt_025C_1v80", ["sky130_fd_sc_hdll__dfrtp_4"]) in cli.SCOPES["sample"]["runs"]
     full = {kit: cells for kit, _, cells in cli.SCOPES["full"]["runs"]}
-    assert full == {"hd": ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4"],
+    assert full == {"hd": ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__sdfrtp_1"],
                     "hdll": ["sky130_fd_sc_hdll__dfrtp_4"]}
 
 

@@ -55,7 +55,7 @@ def test_a_left_out_table_takes_its_partners_grid(tmp_path):
 
 def test_both_tables_of_a_q_edge_left_out_fails(tmp_path):
     path = write(tmp_path, fragment(drop=[("hold_rising", "fall_constraint"), ("setup_rising", "rise_constraint")]))
-    with pytest.raises(committed.CommittedError, match="no table of Q rise"):
+    with pytest.raises(committed.CommittedError, match="no table of the rise setup move"):
         committed.grids(path, CELL)
 
 

@@ -15,8 +15,8 @@ HEADER = {
 }
 VDD = 1.8
 TCAP = 3e-9
-STIMULUS = {"rc": 100e-12, "xc": 0.5, "da": 0.0}
-STORED_ONE = dict(STIMULUS, da=1.0)
+STIMULUS = {"rc": 100e-12, "xc": 0.5, "stored": 0.0}
+STORED_ONE = dict(STIMULUS, stored=1.0)
 
 
 def bench(derate=1.0):
@@ -204,7 +204,7 @@ class FakeBench:
     window = flop.WINDOWS["tt"]
     delay_load = 0.0017
 
-    def stimulus(self, clock_slew, data_slew, case, load, data_ramp=None):
+    def stimulus(self, clock_slew, data_slew, case, load, data_ramp=None, side=None):
         return {"case": case[0], "lead": self.window["lead"] + 50e-12, "lag": self.window["lag"] + 50e-12}
 
     def run(self, stimulus, tdc, settle):
@@ -276,10 +276,13 @@ def test_job_limit_just_past(monkeypatch):
 
 
 def fake_bench(transient=None):
-    return SimpleNamespace(header=HEADER, vdd=VDD, window=flop.WINDOWS["tt"], delay_load=0.0005, largest_step=2e-12,
-                           session=SimpleNamespace(transient=transient), controls=[], storage={}, idle_controls=dict,
-                           vectors=["v(clk)", "v(q)", "i(vd)", "i(vclk)"],
-                           capture_time=lambda stimulus, tdc: flop.Bench.capture_time(None, stimulus, tdc))
+    bench = SimpleNamespace(header=HEADER, vdd=VDD, window=flop.WINDOWS["tt"], delay_load=0.0005, largest_step=2e-12,
+                            session=SimpleNamespace(transient=transient), controls=[], storage={}, idle_controls=dict,
+                            vectors=["v(clk)", "v(q)", "i(vd)", "i(vclk)"], sources=[("D", "d", "d")],
+                            capture_time=lambda stimulus, tdc: flop.Bench.capture_time(None, stimulus, tdc))
+    bench.data_levels = lambda side, moves: flop.Bench.data_levels(bench, side, moves)
+    bench.held_levels = lambda side: flop.Bench.held_levels(bench, side)
+    return bench
 
 
 def stimulus(case, clock_slew=0.5, data_slew=0.5):

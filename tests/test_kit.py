@@ -103,7 +103,8 @@ def test_hdll_groups_by_state():
         ("RESET_B", "clear", "positive_unate", "(CLK&!D)", ["cell_fall", "fall_transition"]),
         ("RESET_B", "clear", "positive_unate", "(CLK&D)", ["cell_fall", "fall_transition"])]
     assert [entry["timing_type"] for entry in cell["constraints"]] == ["setup_rising", "hold_rising"]
-    assert cell["storage"] == {"kind": "ff", "clocked_on": "CLK", "next_state": "D", "inactive": {"RESET_B": 1}}
+    assert cell["storage"] == {"kind": "ff", "state": "IQ", "clocked_on": "CLK", "next_state": "D", "inactive": {"RESET_B": 1},
+                               "inputs": ["D"], "modes": {"D": [{"name": "", "fixed": {}, "free": [], "polarity": 1}]}}
 
 
 def test_hd_dfrtp_groups():

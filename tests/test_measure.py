@@ -205,8 +205,8 @@ def test_summary_counts_each_loss_apart():
                              "constraint tables left out 2; the model stage leaves the cell out")
     assert lines[1:] == ["  left out D setup_rising fall_constraint: CLK 0.01 ns, D 0.01 ns: no bracket",
                          "  left out D hold_rising rise_constraint: CLK 0.01 ns, D 0.01 ns: no bracket",
-                         "  failed job Q fall CLK 0.01 D 0.01: no bracket",
-                         "  failed twin job Q rise CLK 0.0133 D 2.0: Q never settles",
+                         "  failed job D Q fall CLK 0.01 D 0.01: no bracket",
+                         "  failed twin job D Q rise CLK 0.0133 D 2.0: Q never settles",
                          "  failed delay point Q CLK rising_edge (0.01, 0.001): no transition",
                          "  failed capacitance point: no charge"]
 

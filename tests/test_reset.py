@@ -67,7 +67,7 @@ def test_reset_low_during_capture_fails_the_point(bench, monkeypatch):
 
     monkeypatch.setattr(flop.Bench, "stimulus", reset_low)
     monkeypatch.setattr(measure, "_bench", b)
-    result = measure._constraint(0.5, 0.5, "rise", {}, 60, True)
+    result = measure._constraint(0.5, 0.5, "rise", flop.PLAIN, {}, 60, True)
     assert "RESET_B left its inactive level" in result["failed"]
 
 
