@@ -103,6 +103,7 @@ let three = 0
 let slope = 0
 let slopeback = 0
 let slopegood = 0
+@heldstate
 
 while curve < 2
   let value = firsts[curve]
@@ -194,6 +195,7 @@ while curve < 2
     meas tran second when v(@output)=$&qthreshold cross=2 from=$&tcs
     meas tran qstore find v(@output) at=$&tcs
     let qend = v(@output)[length(v(@output))-1]
+@heldreads
     let clockcross = tclk
     let datacross = tdat
     let outcross = tout
@@ -211,13 +213,14 @@ while curve < 2
     end
     let tcq = outcross - clockcross
     echo "sample"
-    print curve phase x clockcross datacross outcross secondcross stored qend tlast tstop ok
+    print curve phase x clockcross datacross outcross secondcross stored qend tlast tstop ok@heldnames
     destroy all
 
     if tlast < tstop - 1e-12
       echo "abort the transient stopped at $&tlast"
       break
     end
+@heldchecks
     if (clockcross < 0) | (datacross < 0)
       echo "abort the clock or data crossing was not measured"
       break

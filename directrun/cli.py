@@ -73,6 +73,9 @@ def parser():
     return top
 
 
+placed = {"below": "below the window", "above": "above the window", "undecided": "outside the window, side unknown"}
+
+
 def report(lines, passed, name):
     for line in lines:
         print(line)
@@ -105,14 +108,19 @@ def main(argv=None):
                 shape = point["windows"][curve]
                 sweep_text = ("full sweep" if shape is None else
                               f"window {shape['low'] * 1e12:.1f} to {shape['high'] * 1e12:.1f} ps by {shape['step'] * 1e12:g} ps")
+                state = f" {point['state']}" if point.get("levels") else ""
                 print(f"{point['pin']}/{point['related_pin']} ({point['related_slew']:g}, {point['constrained_slew']:g}) "
-                      f"{figures.get('case')}: {shown or 'no figures'}; {sweep_text}, {figures.get('samples', 0)} samples, "
+                      f"{figures.get('case')}{state}: {shown or 'no figures'}; {sweep_text}, "
+                      f"{figures.get('samples', 0)} samples, "
                       f"{figures.get('transients', 0)} transients"
+                      + (f"; {placed[figures['outside']]}" if figures.get("outside") in placed else "")
                       + (f"; failed: {'; '.join(figures['failed'])}" if figures.get("failed") else ""))
             if point.get("first_run"):
                 first = point["first_run"]
                 how = "the finest setup step" if first["setup_sweep"] == "finest" else "a full setup sweep"
-                print(f"  measured again with {how}, after: "
+                sides = "".join(f" ({curve} {placed[side]})" for curve, side in first.get("outside", {}).items()
+                                if side in placed)
+                print(f"  measured again with {how}{sides}, after: "
                       f"{'; '.join(first['failed']['setup'] + first['failed']['hold'])}")
         print(f"wrote {target}: {len(document['points'])} points, {len(document['failed'])} failed, "
               f"{document['transients']} transients, {document['cpu_seconds']:.1f} CPU seconds")

@@ -5,7 +5,12 @@ slope = -1.0
 
 
 class Unresolved(Exception):
-    pass
+    """A figure that cannot be given; side tells where a window's figure lies when the window does
+    not bracket it (below, above or undecided), and is None for every other reason."""
+
+    def __init__(self, message, side=None):
+        super().__init__(message)
+        self.side = side
 
 
 def pass_fail(x, captured):
@@ -79,7 +84,8 @@ def inside(x, value, step, name):
     spare = step * (1 - 1e-3)
     if value - x[0] < spare or x[-1] - value < spare:
         raise Unresolved(f"the Weste-Harris {name} {value * 1e12:.2f} ps lies at the window's edge "
-                         f"({x[0] * 1e12:.2f} to {x[-1] * 1e12:.2f} ps)")
+                         f"({x[0] * 1e12:.2f} to {x[-1] * 1e12:.2f} ps)",
+                         "below" if value - x[0] < spare else "above")
     return float(value)
 
 
@@ -92,13 +98,41 @@ def capturing_slope_point(x, tcq, captured):
     return point, float(np.interp(point, x[first:], values[first:]))
 
 
+def last_fails(failing, x):
+    """A window whose last sample fails lies wholly before the pass-fail edge only if no sample
+    captures; a capture before the last failure is no setup or hold curve, so its side is left open."""
+    return "above" if len(failing) == len(x) else "undecided"
+
+
+def setup_side(x, tcq, captured):
+    """Where the slope -1 point lies against a setup window without it: above when no sample
+    captures or the curve is steeper than -1 through the window's end, below when every sample
+    captures and the curve is nowhere steeper than -1, and otherwise undecided."""
+    x = np.asarray(x, dtype=float)
+    failing = [index for index, good in enumerate(captured) if not good]
+    if failing and failing[-1] == len(x) - 1:
+        return last_fails(failing, x)
+    first = failing[-1] + 1 if failing else 0
+    values = [value if good else np.nan for value, good in zip(tcq, captured)]
+    slopes = [(values[index + 1] - values[index - 1]) / (x[index + 1] - x[index - 1])
+              for index in range(first + 1, len(x) - 1)]
+    if len(slopes) < 2:
+        return "undecided"
+    if all(value < slope for value in slopes):
+        return "above"
+    if not failing and all(value >= slope for value in slopes):
+        return "below"
+    return "undecided"
+
+
 def window_setup(x, tcq, captured, step):
     x = np.asarray(x, dtype=float)
     try:
         point, tpcq = capturing_slope_point(x, tcq, captured)
     except Unresolved as reason:
         raise Unresolved(f"the Weste-Harris setup lies at the window's edge "
-                         f"({x[0] * 1e12:.2f} to {x[-1] * 1e12:.2f} ps): {reason}") from None
+                         f"({x[0] * 1e12:.2f} to {x[-1] * 1e12:.2f} ps): {reason}",
+                         setup_side(x, tcq, captured)) from None
     inside(x, point, step, "setup")
     return {"weste_harris": float(point), "tpcq": tpcq}
 
@@ -124,16 +158,17 @@ def window_hold(x, tcq, captured, tpcq, step):
     span = f"({x[0] * 1e12:.2f} to {x[-1] * 1e12:.2f} ps)"
     failing = [index for index, good in enumerate(captured) if not good]
     if failing and failing[-1] == len(x) - 1:
-        raise Unresolved(f"the Weste-Harris hold lies at the window's edge {span}: the last sample fails")
+        raise Unresolved(f"the Weste-Harris hold lies at the window's edge {span}: the last sample fails",
+                         last_fails(failing, x))
     first = failing[-1] + 1 if failing else 0
     values = [value if good else np.nan for value, good in zip(tcq, captured)]
     try:
         late = settled_crossing(x, values, tpcq, first)
     except Unresolved as reason:
-        raise Unresolved(f"the Weste-Harris hold lies at the window's edge {span}: {reason}") from None
+        raise Unresolved(f"the Weste-Harris hold lies at the window's edge {span}: {reason}", "above") from None
     if late is None:
         if not failing:
             raise Unresolved(f"the Weste-Harris hold lies at the window's edge {span}: every sample "
-                             f"captures at or below tpcq")
+                             f"captures at or below tpcq", "below")
         late = (x[first - 1] + x[first]) / 2
     return {"weste_harris": inside(x, late, step, "hold")}

@@ -58,12 +58,27 @@ def load_results(path):
                 raise GateError(f"{path}: point {number} lacks a valid {key}")
         if point["q_edge"] not in ("rise", "fall"):
             raise GateError(f"{path}: point {number} has q_edge {point['q_edge']!r}")
+        if point.get("edge", "rise") not in ("rise", "fall"):
+            raise GateError(f"{path}: point {number} has edge {point['edge']!r}")
+        if not valid_levels(point.get("levels", {})):
+            raise GateError(f"{path}: point {number} has levels {point['levels']!r}, not pins at 0 or 1")
     return document
 
 
-def find_point(document, pin, related_pin, q_edge, related, constrained):
+def valid_levels(levels):
+    return isinstance(levels, dict) and all(
+        isinstance(pin, str) and type(level) is int and level in (0, 1) for pin, level in levels.items())
+
+
+def point_edge(point):
+    """The edge of the pin's setup move; results of cells without side pins name only the Q edge."""
+    return point.get("edge", point["q_edge"])
+
+
+def find_point(document, pin, related_pin, edge, levels, related, constrained):
     for point in document["points"]:
-        if (point["pin"] == pin and point["related_pin"] == related_pin and point["q_edge"] == q_edge
+        if (point["pin"] == pin and point["related_pin"] == related_pin and point_edge(point) == edge
+                and point.get("levels", {}) == levels
                 and same(point["related_slew"], related) and same(point["constrained_slew"], constrained)):
             return point
     return None
@@ -93,6 +108,8 @@ class Item:
     good: bool
     error: float = None
     bound: float = None
+    state: str = None
+    outside: str = None
 
 
 def judged_header(root, document, liberty):
@@ -157,6 +174,7 @@ def items(liberty, results, cell=None, accuracy=None, centres=False):
         found.append(Item(None, "the judged library's time_unit is not known, so no table value can be read", False))
         return found
 
+    written, states = library.next_state(root, cell)
     present = {(table.pin, table.related_pin, table.timing_type, table.constraint) for table in tables}
     for point in document["points"]:
         for tag in point["tables"]:
@@ -168,42 +186,129 @@ def items(liberty, results, cell=None, accuracy=None, centres=False):
     for table in tables:
         key = (table.pin, table.related_pin, table.timing_type, table.constraint)
         try:
-            q_edge, curve = library.reading(table.timing_type, table.constraint)
+            edge, curve = library.reading(table.timing_type, table.constraint)
+            side = library.pin_states(states, table.pin, written)
             planned = grid.table_points(bounds.points, table.related_index, table.constrained_index, centres)
         except (library.LibertyError, grid.RuleError) as error:
             found.append(Item(key, f"{table.label}: {error}", False))
             continue
 
+        absorbed = []
         for point in document["points"]:
             tags = [tag for tag in point["tables"]
                     if tag.get("timing_type") == table.timing_type and tag.get("constraint") == table.constraint]
             if point["pin"] != table.pin or point["related_pin"] != table.related_pin or not tags:
                 continue
             pair = (float(point["related_slew"]), float(point["constrained_slew"]))
+            if pair in absorbed:
+                continue
+            absorbed.append(pair)
             if grid.absorbed(pair, table.related_index, table.constrained_index, bounds.least_distance):
                 found.append(Item(key, f"{table.label} ({pair[0]:g}, {pair[1]:g}): the grid absorbs this direct point "
                                        f"(within {bounds.least_distance:g} of an interval from an index)", False))
 
         for name, (related, constrained) in planned:
             label = f"{table.label} {name} ({related:g}, {constrained:g})"
-            point = find_point(document, table.pin, table.related_pin, q_edge, related, constrained)
-            if point is None:
-                found.append(Item(key, f"{label}: no direct result", False))
-                continue
-            failed = reasons(point, curve)
-            if failed:
-                found.append(Item(key, f"{label}: the direct point failed ({'; '.join(failed)})", False))
-                continue
-            direct = figure(point, curve, "weste_harris")
-            if direct is None:
-                found.append(Item(key, f"{label}: the direct point has no Weste-Harris {curve} figure", False))
-                continue
             value = grid.bilinear(related, constrained, table.related_index, table.constrained_index, table.values) * unit
-            error = abs(value - direct)
-            bound = bounds.limit(direct)
-            found.append(Item(key, f"{label}: liberty {ps(value)}, direct {ps(direct)}, error {ps(error)}, "
-                                   f"bound {ps(bound)}", error <= bound, error, bound))
+            sides = side_figures(document, table, edge, curve, side, related, constrained)
+            found.append(entry_item(key, label, curve, value, sides, bounds))
     return found
+
+
+@dataclass
+class Sides:
+    """What the side states of one entry show: each figure with its side state, the side states
+    whose figure lies below or above its window with that edge of the window (seconds), and why any
+    other side state has none."""
+    figures: list
+    below: list
+    above: list
+    missing: list
+
+
+def window_edges(point, curve):
+    """The least and greatest figures that a window of the point could have given, a step inside
+    its first and last samples, or None where the results record no such window."""
+    shape = (point.get("windows") or {}).get(curve)
+    if not isinstance(shape, dict) or not all(number(shape.get(name)) for name in ("low", "high", "step")):
+        return None
+    return shape["low"] + shape["step"], shape["high"] - shape["step"]
+
+
+def side_figures(document, table, edge, curve, side, related, constrained):
+    """A side state without a figure leaves the entry unresolved, unless its window shows the figure
+    below or above it; that is read only where the pin has more than one side state."""
+    found = Sides([], [], [], [])
+    for state in side:
+        where = state.label(edge)
+        prefix = f"{where}: " if state.levels else ""
+        point = find_point(document, table.pin, table.related_pin, edge, state.levels, related, constrained)
+        if point is None:
+            found.missing.append(f"{prefix}no direct result")
+            continue
+        if point["q_edge"] != state.q_edge(edge):
+            found.missing.append(f"{prefix}the direct point made Q {point['q_edge']}, and the judged next_state "
+                                 f"makes it {state.q_edge(edge)}")
+            continue
+        failed = reasons(point, curve)
+        outside = point[curve].get("outside")
+        if len(side) > 1 and outside in ("below", "above") and len(failed) == 1:
+            edges = window_edges(point, curve)
+            if edges is None:
+                found.missing.append(f"{prefix}the figure lies {outside} a window that the results do not record")
+            else:
+                getattr(found, outside).append((edges[0] if outside == "below" else edges[1], where))
+            continue
+        if failed:
+            found.missing.append(f"{prefix}the direct point failed ({'; '.join(failed)})")
+            continue
+        direct = figure(point, curve, "weste_harris")
+        if direct is None:
+            found.missing.append(f"{prefix}the direct point has no Weste-Harris {curve} figure")
+            continue
+        found.figures.append((direct, where))
+    return found
+
+
+def entry_item(key, label, curve, value, sides, bounds):
+    """A side state below its window cannot be the worse one while another figure lies above the
+    window's edge, so it is passed over; one above its window fails the entry. Both rest on the
+    window that was swept, not on the judged value, because a library other than the one that
+    planned the run may be judged."""
+    highest = max((figure for figure, _ in sides.figures), default=None)
+    missing = list(sides.missing)
+    above = [where for edge, where in sides.above if edge - value > bounds.limit(edge)]
+    missing += [f"{where}: the figure lies above a window that reaches less than the bound above the Liberty value"
+                for edge, where in sides.above if edge - value <= bounds.limit(edge)]
+    if sides.figures:
+        below = [where for edge, where in sides.below if edge <= highest]
+        missing += [f"{where}: the figure lies below a window whose edge lies above the largest figure of the others"
+                    for edge, where in sides.below if edge > highest]
+    else:
+        below = [where for edge, where in sides.below if value - edge > bounds.limit(edge)]
+        missing += [f"{where}: the figure lies below a window that reaches less than the bound under the Liberty value"
+                    for edge, where in sides.below if value - edge <= bounds.limit(edge)]
+    listed = "".join(f"; {where} below its window" for where in below)
+
+    if above:
+        return Item(key, f"{label}: liberty {ps(value)}, and the Weste-Harris {curve} of {', '.join(above)} lies "
+                         f"above its window, so the Liberty value is optimistic by more than the bound"
+                         + "".join(f"; {reason}" for reason in missing) + listed, False, outside="above")
+    if missing:
+        return Item(key, f"{label}: {'; '.join(missing)}{listed}", False)
+    if not sides.figures:
+        return Item(key, f"{label}: liberty {ps(value)}, and the Weste-Harris {curve} of every side state "
+                         f"({', '.join(below)}) lies below its window, so the Liberty value lies more than "
+                         f"the bound above every side state", False, outside="below")
+
+    direct, worst = max(sides.figures, key=lambda pair: pair[0])
+    error = abs(value - direct)
+    bound = bounds.limit(direct)
+    each = ""
+    if len(sides.figures) + len(below) > 1:
+        each = f" from {worst} (of {', '.join(f'{where} {ps(figure)}' for figure, where in sides.figures)}{listed})"
+    return Item(key, f"{label}: liberty {ps(value)}, direct {ps(direct)}{each}, error {ps(error)}, "
+                     f"bound {ps(bound)}", error <= bound, error, bound, worst)
 
 
 def judge(liberty, results, cell=None, accuracy=None, centres=False):
@@ -215,7 +320,9 @@ def judge(liberty, results, cell=None, accuracy=None, centres=False):
 
 def table_verdicts(liberty, results, cell=None, accuracy=None, centres=False):
     """Per table, whether every point passed, the error and bound (seconds) of its worst compared
-    point, and how many points failed without a figure to compare (a window's edge among them)."""
+    point with the side state whose figure set it, how many points failed without a figure to
+    compare (a window's edge or a side state without a figure among them), and how many failed
+    because a side state's figure lies above its window or every side state's lies below."""
     tables = {}
     header = []
     for item in items(liberty, results, cell, accuracy, centres):
@@ -223,13 +330,14 @@ def table_verdicts(liberty, results, cell=None, accuracy=None, centres=False):
             header.append(item)
             continue
         table = tables.setdefault(item.key, {"passed": True, "error": None, "bound": None, "unresolved": 0,
-                                             "lines": []})
+                                             "outside": 0, "state": None, "lines": []})
         table["passed"] = table["passed"] and item.good
-        table["unresolved"] += not item.good and item.error is None
+        table["unresolved"] += not item.good and item.error is None and item.outside is None
+        table["outside"] += not item.good and item.outside is not None
         table["lines"].append(f"{item.text}: {'pass' if item.good else 'FAIL'}")
         if item.error is not None and (table["error"] is None
                                        or item.error / item.bound > table["error"] / table["bound"]):
-            table["error"], table["bound"] = item.error, item.bound
+            table["error"], table["bound"], table["state"] = item.error, item.bound, item.state
 
     # a header that differs from the kit's fails the whole library, not one table, so no table is
     # handed back to be left out
@@ -267,7 +375,9 @@ def compare(results, measure, pair, accuracy=None):
         raise GateError(f"no direct point at ({related:g}, {constrained:g}) in {results}")
 
     for point in direct_points:
-        label = f"{point['pin']}/{point['related_pin']} ({related:g}, {constrained:g}) q {point['q_edge']}"
+        levels = point.get("levels", {})
+        label = (f"{point['pin']}/{point['related_pin']} ({related:g}, {constrained:g}) q {point['q_edge']}"
+                 + "".join(f" {pin}={level}" for pin, level in levels.items()))
         entries = [entry for entry in measured["constraints"]
                    if isinstance(entry, dict) and entry.get("pin") == point["pin"]
                    and entry.get("related_pin") == point["related_pin"]]
@@ -278,6 +388,7 @@ def compare(results, measure, pair, accuracy=None):
             mode = entry.get("mode") or ""
             curves = [curve for curve in entry.get("curves") or []
                       if isinstance(curve, dict) and curve.get("q_edge") == point["q_edge"]
+                      and (curve.get("levels") or {}) == levels
                       and isinstance(curve.get("related_slew"), (int, float))
                       and isinstance(curve.get("constrained_slew"), (int, float))
                       and same(curve["related_slew"], related) and same(curve["constrained_slew"], constrained)]

@@ -1,4 +1,5 @@
 import gzip
+import itertools
 import math
 import os
 import re
@@ -418,3 +419,184 @@ def electrical(root, cell_name, related_pin, corner):
         load=load * farads(unit if unit is not None else [1.0, "pf"]),
         temperature=temperature,
     )
+
+
+tokens = re.compile(r"(\s*)([A-Za-z_]\w*|[01]|[!'&*|+^()])")
+
+
+class Expression:
+    """A Liberty boolean expression: ! and ' invert, then ^, then & * or space, then | +."""
+
+    def __init__(self, source, what="expression"):
+        self.source = source
+        self.what = what
+        self.words = []
+        position = 0
+        while position < len(source):
+            match = tokens.match(source, position)
+            if not match:
+                if not source[position:].strip():
+                    break
+                self.refuse(f"{source[position:].strip()[0]!r} is not a Liberty operator")
+
+            # a space between two operands is an and, so each word remembers whether one came before it
+            self.words.append((match.group(2), bool(match.group(1))))
+            position = match.end()
+        if not self.words:
+            self.refuse("it is empty")
+        self.place = 0
+        self.tree = self.disjunction()
+        if self.place != len(self.words):
+            self.refuse(f"{self.words[self.place][0]!r} follows a whole expression")
+
+    def refuse(self, reason):
+        raise LibertyError(f"{self.what} {self.source!r} is not a Liberty expression ({reason})")
+
+    def peek(self):
+        return self.words[self.place][0] if self.place < len(self.words) else None
+
+    def take(self):
+        word = self.peek()
+        if word is None:
+            self.refuse("it ends early")
+        self.place += 1
+        return word
+
+    def starts_operand(self):
+        word = self.peek()
+        return word is not None and word not in ("'", "&", "*", "|", "+", "^", ")")
+
+    def disjunction(self):
+        tree = self.conjunction()
+        while self.peek() in ("|", "+"):
+            self.take()
+            tree = ("or", tree, self.conjunction())
+        return tree
+
+    def conjunction(self):
+        tree = self.exclusive()
+        while True:
+            if self.peek() in ("&", "*"):
+                self.take()
+            elif not (self.starts_operand() and self.words[self.place][1]):
+                return tree
+            tree = ("and", tree, self.exclusive())
+
+    def exclusive(self):
+        tree = self.operand()
+        while self.peek() == "^":
+            self.take()
+            tree = ("xor", tree, self.operand())
+        return tree
+
+    def operand(self):
+        if self.peek() == "!":
+            self.take()
+            return ("not", self.operand())
+        word = self.take()
+        if word == "(":
+            tree = self.disjunction()
+            if self.take() != ")":
+                self.refuse("a parenthesis is not closed")
+        elif word in ("0", "1"):
+            tree = ("constant", int(word))
+        elif re.fullmatch(r"[A-Za-z_]\w*", word):
+            tree = ("name", word)
+        else:
+            self.refuse(f"{word!r} stands where an operand belongs")
+        while self.peek() == "'":
+            self.take()
+            tree = ("not", tree)
+        return tree
+
+    def names(self, tree=None):
+        tree = self.tree if tree is None else tree
+        if tree[0] == "name":
+            return [tree[1]]
+        if tree[0] == "constant":
+            return []
+        found = []
+        for branch in tree[1:]:
+            found += [name for name in self.names(branch) if name not in found]
+        return found
+
+    def value(self, levels, tree=None):
+        tree = self.tree if tree is None else tree
+        kind = tree[0]
+        if kind == "name":
+            return levels[tree[1]]
+        if kind == "constant":
+            return tree[1]
+        if kind == "not":
+            return 1 - self.value(levels, tree[1])
+        first, second = self.value(levels, tree[1]), self.value(levels, tree[2])
+        return {"and": first & second, "or": first | second, "xor": first ^ second}[kind]
+
+
+@dataclass
+class SideState:
+    levels: dict
+    polarity: int
+
+    def q_edge(self, edge):
+        return edge if self.polarity > 0 else {"rise": "fall", "fall": "rise"}[edge]
+
+    def label(self, edge):
+        return " ".join([f"{pin}={level}" for pin, level in self.levels.items()] + [f"Q {self.q_edge(edge)}"])
+
+
+def side_states(next_state, inputs, state=()):
+    """Per pin of next_state, each level of the other pins in which the pin changes the next state."""
+    expression = Expression(next_state, "next_state")
+    names = expression.names()
+    for name in names:
+        if name in state:
+            raise LibertyError(f"next_state {next_state!r} names {name}, the ff's own state, so Q can keep its "
+                               f"value; such a cell has no direct run yet")
+        if name not in inputs:
+            raise LibertyError(f"next_state {next_state!r} names {name}, which is not an input pin of the cell")
+    if not names:
+        raise LibertyError(f"next_state {next_state!r} names no input pin")
+
+    found = {}
+    for pin in names:
+        others = [name for name in names if name != pin]
+        states = []
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, levels))
+            change = expression.value({**side, pin: 1}) - expression.value({**side, pin: 0})
+            if change:
+                states.append(SideState(side, change))
+
+        # pins at one level in every side state are named first, as a mode is written
+        fixed = [name for name in others if len({state.levels[name] for state in states}) == 1]
+        order = fixed + [name for name in others if name not in fixed]
+        states = [SideState({name: state.levels[name] for name in order}, state.polarity) for state in states]
+        found[pin] = sorted(states, key=lambda state: list(state.levels.values()))
+    return found
+
+
+def next_state(root, cell_name):
+    """The side states of every pin of the cell's one ff group, and its next_state as written."""
+    cell = find_cell(root, cell_name)
+    groups = cell.get_groups("ff")
+    if len(groups) != 1:
+        raise LibertyError(f"cell {cell_name} has {len(groups)} ff groups, not one, so no next_state to read")
+    if groups[0]["next_state"] is None:
+        raise LibertyError(f"cell {cell_name}: the ff group has no next_state")
+    written = text(groups[0]["next_state"]).strip()
+    inputs = {text(pin.args[0]) for pin in cell.get_groups("pin")
+              if pin["direction"] is not None and text(pin["direction"]) == "input"}
+    states = side_states(written, inputs, {text(name) for name in groups[0].args})
+    clears = {pin.pin for pin in held(root, cell_name)}
+    both = sorted(clears.intersection(states))
+    if both:
+        raise LibertyError(f"cell {cell_name}: {', '.join(both)} is both a clear or preset and an input of "
+                           f"next_state {written!r}")
+    return written, states
+
+
+def pin_states(states, pin, written):
+    if not states.get(pin):
+        raise LibertyError(f"pin {pin} has setup or hold tables, and next_state {written!r} never changes with it")
+    return states[pin]

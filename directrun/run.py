@@ -23,30 +23,36 @@ def slew_key(value):
     return round(float(value), 9)
 
 
-def plan(tables, rules, points, centres=False, unit=1e-9):
+def plan(tables, rules, points, centres=False, unit=1e-9, states=None):
+    """One job per slew pair, setup edge of the pin and side state; every side state of a pin runs,
+    because a table takes the worse of them."""
     jobs = {}
+    single = [library.SideState({}, 1)]
 
-    def entry(pin, related_pin, related, constrained, q_edge):
-        key = (pin, related_pin, slew_key(related), slew_key(constrained), q_edge)
-        return jobs.setdefault(key, {
-            "pin": pin, "related_pin": related_pin,
-            "related_slew": slew_key(related), "constrained_slew": slew_key(constrained),
-            "q_edge": q_edge, "tables": [], "requested": False,
-        })
+    def entry(pin, related_pin, related, constrained, edge):
+        for state in (states or {}).get(pin, single):
+            key = (pin, related_pin, slew_key(related), slew_key(constrained), edge, tuple(state.levels.items()))
+            yield jobs.setdefault(key, {
+                "pin": pin, "related_pin": related_pin,
+                "related_slew": slew_key(related), "constrained_slew": slew_key(constrained),
+                "edge": edge, "q_edge": state.q_edge(edge), "levels": dict(state.levels),
+                "polarity": state.polarity, "state": state.label(edge), "tables": [], "requested": False,
+            })
 
     for table in tables:
-        q_edge, curve = library.reading(table.timing_type, table.constraint)
+        edge, curve = library.reading(table.timing_type, table.constraint)
         for name, (related, constrained) in grid.table_points(rules, table.related_index, table.constrained_index,
                                                               centres):
             value = grid.bilinear(related, constrained, table.related_index, table.constrained_index, table.values)
-            entry(table.pin, table.related_pin, related, constrained, q_edge)["tables"].append(
-                {"timing_type": table.timing_type, "constraint": table.constraint, "point": name,
-                 "curve": curve, "value": value * unit})
+            for found in entry(table.pin, table.related_pin, related, constrained, edge):
+                found["tables"].append({"timing_type": table.timing_type, "constraint": table.constraint,
+                                        "point": name, "curve": curve, "value": value * unit})
     pins = sorted({(table.pin, table.related_pin) for table in tables})
     for related, constrained in points:
         for pin, related_pin in pins:
-            for q_edge in ("rise", "fall"):
-                entry(pin, related_pin, related, constrained, q_edge)["requested"] = True
+            for edge in ("rise", "fall"):
+                for found in entry(pin, related_pin, related, constrained, edge):
+                    found["requested"] = True
     return list(jobs.values())
 
 
@@ -97,8 +103,9 @@ def schedule(work):
 
 
 def job_name(entry):
+    levels = "".join(f"_{pin}{level}" for pin, level in entry.get("levels", {}).items())
     return (f"{entry['pin']}_{entry['related_pin']}_{entry['related_slew']:g}_"
-            f"{entry['constrained_slew']:g}_{entry['q_edge']}")
+            f"{entry['constrained_slew']:g}_{entry.get('edge', entry['q_edge'])}{levels}")
 
 
 def attempt(job):
@@ -144,8 +151,10 @@ def run(liberty, cell, netlist, kit, corner, jobs=None, out="build/direct", poin
     tables = library.constraint_tables(root, cell)
     if not tables:
         raise RunError(f"{liberty}: cell {cell} has no setup or hold table")
+    written, states = library.next_state(root, cell)
     for table in tables:
         library.reading(table.timing_type, table.constraint)
+        library.pin_states(states, table.pin, written)
     held = library.held(root, cell)
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
@@ -154,7 +163,7 @@ def run(liberty, cell, netlist, kit, corner, jobs=None, out="build/direct", poin
     models = models_path(models)
     section = corner.split("_")[0]
 
-    entries = plan(tables, bounds.points, points, centres, judged["time_unit"])
+    entries = plan(tables, bounds.points, points, centres, judged["time_unit"], states)
     folder = Path(out) / kit / corner / cell
 
     def job_of(entry, setup_sweep="window"):
@@ -174,16 +183,26 @@ def run(liberty, cell, netlist, kit, corner, jobs=None, out="build/direct", poin
             power=electrical.power, ground=electrical.ground,
             related_pin=entry["related_pin"], pin=entry["pin"], output=electrical.output, load=electrical.load,
             related_slew=entry["related_slew"], constrained_slew=entry["constrained_slew"], q_edge=entry["q_edge"],
+            edge=entry["edge"], levels=entry["levels"],
             clock_ramp=head.ramp(entry["related_slew"], "rise"),
             data_ramps={edge: head.ramp(entry["constrained_slew"], edge) for edge in ("rise", "fall")},
             input_threshold=head.input_threshold, output_threshold=head.output_threshold,
             runs=runs, windows=windows,
-            held={pin.pin: electrical.voltage(pin.level) for pin in held},
+            held={**{pin.pin: electrical.voltage(pin.level) for pin in held},
+                  **{pin: electrical.voltage("high" if level else "low") for pin, level in entry["levels"].items()}},
         )
 
     outcomes = execute([job_of(entry) for entry in entries], jobs)
     for entry, outcome in zip(entries, outcomes):
         entry["transients"] = sum(outcome[curve].get("transients", 0) for curve in ("setup", "hold"))
+
+    # the windows of every side state are centred on the table's value, which is the worse side
+    # state's figure, so a side state far from it fails its setup window; a full setup sweep gives
+    # its own figure and tpcq, even where it has no hold window whose tpcq would ask for one
+    for entry, outcome in zip(entries, outcomes):
+        several = len(states.get(entry["pin"], ())) > 1
+        if several and entry["windows"]["setup"] and outcome["setup"].get("failed"):
+            outcome["again"] = "full"
 
     # a hold that a coarse setup step may have moved is measured again with the finest setup step;
     # a failed setup window leaves its hold without tpcq, so a full setup sweep gives tpcq, and the
@@ -195,6 +214,8 @@ def run(liberty, cell, netlist, kit, corner, jobs=None, out="build/direct", poin
             entries[number]["first_run"] = {
                 "setup_sweep": outcomes[number]["again"],
                 "failed": {curve: outcomes[number][curve].get("failed", []) for curve in ("setup", "hold")},
+                "outside": {curve: outcomes[number][curve]["outside"] for curve in ("setup", "hold")
+                            if "outside" in outcomes[number][curve]},
             }
             entries[number]["transients"] += sum(outcome[curve].get("transients", 0) for curve in ("setup", "hold"))
             outcome["cpu_seconds"] += outcomes[number]["cpu_seconds"]
@@ -234,6 +255,9 @@ def run(liberty, cell, netlist, kit, corner, jobs=None, out="build/direct", poin
         "load": electrical.load if electrical else None,
         "held": {pin.pin: {"attribute": pin.attribute, "expression": pin.expression, "level": pin.level,
                            "voltage": electrical.voltage(pin.level) if electrical else None} for pin in held},
+        "next_state": written,
+        "side_states": {pin: [{"levels": state.levels, "polarity": state.polarity} for state in found]
+                        for pin, found in states.items()},
         "method": {
             "steps": sweep.steps,
             "largest_step": sweep.largest,

@@ -40,6 +40,9 @@ flat = 0.1
 largest = 2.01e-12
 fallback = 1.97e-12
 
+# a held pin may stray from its level by this share of the swing, as the capture test allows Q
+stray = 0.1
+
 fatal = re.compile(r"timestep too small|singular matrix|error on line|could not find|unknown subckt"
                    r"|fatal|no such vector|cannot open|not found|aborted", re.IGNORECASE)
 
@@ -144,6 +147,20 @@ class Job:
     runs: tuple = (True, True)
     windows: tuple = (None, None)
     held: dict = field(default_factory=dict)
+    levels: dict = field(default_factory=dict)
+    edge: str = None
+
+    @property
+    def setup_edge(self):
+        return self.edge or self.q_edge
+
+    def expected(self):
+        """The voltage each held pin must keep: its side level, or for a clear or preset its own source."""
+        missing = [pin for pin in self.levels if pin not in self.held]
+        if missing:
+            raise NetlistError(f"{', '.join(missing)} of {self.cell} has a side level and no source to hold it")
+        return {pin: (self.power if self.levels[pin] else self.ground) if pin in self.levels else voltage
+                for pin, voltage in self.held.items()}
 
     def step(self, index):
         window = self.windows[index]
@@ -181,7 +198,8 @@ def render(job):
     _, ports = subcircuit(job.netlist, job.cell)
     swing = job.power - job.ground
     level = {"low": job.ground, "high": job.power}
-    pair = cases[job.q_edge]
+    pair = cases[job.setup_edge]
+    expected = job.expected()
     ramps = [job.data_ramps[case.data_edge] for case in pair]
     fractions = [fraction(case.data_edge, job.input_threshold[case.data_edge]) for case in pair]
 
@@ -218,7 +236,8 @@ def render(job):
     values = {
         "cell": job.cell,
         "corner": job.corner,
-        "pair": f"{job.related_pin} {number(job.related_slew)}, {job.pin} {number(job.constrained_slew)}, q {job.q_edge}",
+        "pair": f"{job.related_pin} {number(job.related_slew)}, {job.pin} {number(job.constrained_slew)} "
+                f"{job.setup_edge}, q {job.q_edge}" + "".join(f", {pin} {level}" for pin, level in job.levels.items()),
         "models": job.models,
         "section": job.section,
         "netlist": "cell.spice",
@@ -263,12 +282,25 @@ def render(job):
         "pushout": number(figures.pushout),
         "largest": number(largest),
         "fallback": number(fallback),
+        "heldstate": "\n".join(f"let held{side}{index} = -1" for index in range(len(expected))
+                                for side in ("low", "high")),
+        "heldreads": "\n".join(f"    let held{side}{index} = vec{extreme}(v({pin}))"
+                                for index, pin in enumerate(expected)
+                                for side, extreme in (("low", "min"), ("high", "max"))),
+        "heldnames": "".join(f" heldlow{index} heldhigh{index}" for index in range(len(expected))),
+        "heldchecks": "".join(
+            f"\n    * held pin {pin}\n"
+            f"    if (abs(heldlow{index} - {number(voltage)}) > {number(stray)}*swing) | "
+            f"(abs(heldhigh{index} - {number(voltage)}) > {number(stray)}*swing)\n"
+            f"      echo \"abort the held pin {pin} left its level of {number(voltage)} V\"\n"
+            f"      break\n"
+            f"    end\n" for index, (pin, voltage) in enumerate(expected.items())),
     }
     return DeckTemplate(deck_file.read_text()).substitute(values)
 
 
-def parse(log, q_edge):
-    curves = [Curve(case.name) for case in cases[q_edge]]
+def parse(log, edge):
+    curves = [Curve(case.name) for case in cases[edge]]
     errors = []
     pending = []
     current = None
@@ -403,7 +435,24 @@ def coarse(result, setup_samples, hold_samples, tpcq, windows):
         result["again"] = "finest"
 
 
-def evaluate(curves, errors, swing, target, windows=(None, None), runs=(True, True)):
+def strays(curve, expected, swing):
+    """Why a held pin fails the curve: a sample without its level, or one that left it."""
+    found = []
+    for index, (pin, voltage) in enumerate(expected.items()):
+        for sample in curve.samples:
+            low, high = sample.get(f"heldlow{index}"), sample.get(f"heldhigh{index}")
+            if low is None or high is None:
+                found.append(f"a sample has no level of the held pin {pin}")
+                break
+            worst = max(abs(low - voltage), abs(high - voltage))
+            if worst > stray * swing:
+                found.append(f"the held pin {pin} strayed {worst:.3g} V from its level of {voltage:g} V "
+                             f"at x = {sample.get('x', math.nan) * 1e12:.2f} ps")
+                break
+    return found
+
+
+def evaluate(curves, errors, swing, target, windows=(None, None), runs=(True, True), expected=None):
     setup_curve, hold_curve = curves
     result = {}
     for key, curve, running in zip(("setup", "hold"), curves, runs):
@@ -415,6 +464,7 @@ def evaluate(curves, errors, swing, target, windows=(None, None), runs=(True, Tr
         result[key]["retries"] = curve.retries
         if errors:
             result[key]["failed"].extend(errors)
+        result[key]["failed"].extend(strays(curve, expected or {}, swing))
         if curve.abort:
             result[key]["failed"].append(curve.abort)
         elif not curve.ended:
@@ -440,6 +490,8 @@ def evaluate(curves, errors, swing, target, windows=(None, None), runs=(True, Tr
             tpcq = setup["tpcq"]
     except figures.Unresolved as reason:
         setup["failed"].append(str(reason))
+        if reason.side:
+            setup["outside"] = reason.side
 
     hold = result["hold"]
     if not runs[1]:
@@ -466,6 +518,8 @@ def evaluate(curves, errors, swing, target, windows=(None, None), runs=(True, Tr
                 hold.update(figures.hold_figures(x, tcq, good, tpcq, tcq_inf))
     except figures.Unresolved as reason:
         hold["failed"].append(str(reason))
+        if reason.side:
+            hold["outside"] = reason.side
 
     # tpcq from a coarse setup step may have put the hold at its window's edge
     coarse_step = windows[0] and windows[0].step > steps["setup"] * (1 + 1e-6)
@@ -492,9 +546,9 @@ def run(job):
 
     swing = job.power - job.ground
     target = job.power if job.q_edge == "rise" else job.ground
-    curves, errors = parse(log, job.q_edge)
+    curves, errors = parse(log, job.setup_edge)
     if process.returncode != 0:
         errors.insert(0, f"ngspice exited with {process.returncode}")
-    result = evaluate(curves, errors, swing, target, job.windows, job.runs)
+    result = evaluate(curves, errors, swing, target, job.windows, job.runs, job.expected())
     result["cpu_seconds"] = usage.ru_utime + usage.ru_stime
     return result

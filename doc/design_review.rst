@@ -424,3 +424,115 @@ with one planted fault; the figures of the covering runs name their commit.
        88ff172 under ``taskset -c 0,1``: 8 of hd dfxtp_1's 113 jobs and 9 of hdll dfrtp_4's 84
        exceed it, every one taking all three criteria, so the budget stands missed in
        ``signoff/pending`` (``miss:budget_cpu_per_job``).
+
+Sixth review: modes of the scan flip-flop
+-----------------------------------------
+
+The rules for cells with modes (Measurement method, Modes and side states) were given to a reviewer
+who read only the specification of sdfrtp_1, the plan and the rules, and worked cases through the
+ff function of sdfrtp_1 by hand. Its findings are M1 to M10. It simulated nothing; the figures of
+the covering runs name their commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - M1
+     - Read from the plan alone, the hold partner's early move at a fixed 1.2 ns before CLK seemed
+       to take the table's slew, so at D 1.5 ns (a 2.5 ns ramp) the early move and the timed move
+       would overlap and the pin would never cross its threshold.
+     - none
+     - No change: the early move is a 20 ps ramp (Measurement method, The bench), only the timed
+       move takes the table's slew, and the rest is measured from the early move's end.
+     - ``tests/test_flop.py``: ``test_capture_time_by_hand`` (a hold case waits 1.2 ns after the
+       20 ps early move) and ``test_window_ends_a_settling_time_after_the_last_input_move``.
+   * - M2
+     - The plan keys tpcq by pin, mode, Q edge and slews, and D's two SCD levels share the mode
+       ``!SCE``, so a hold partner could take the other level's tpcq and come out optimistic by
+       more than 3 ps.
+     - high
+     - tpcq is taken inside the job from its own setup curve, and a job is one side state, so no
+       key is shared between levels.
+     - ``slipwindow/flop.py`` ``setup_hold_job`` takes tpcq with ``tpcq_of`` on the setup curve
+       of the same call; ``tests/test_modes.py``: ``test_held_pins_of_each_side_state`` gives
+       each level its own side state.
+   * - M3
+     - The held-pin check of the specification was missing from the rules, and RESET_B's level was
+       not derived from the clear expression.
+     - medium
+     - Every other pin of the next state is held at its side level and checked over the whole
+       transient like the asynchronous pins, whose inactive level comes from ``clear`` or
+       ``preset`` (``kit.inactive_level``).
+     - ``tests/test_modes.py``: ``test_held_pin_just_inside_and_past_ten_percent`` and
+       ``test_select_pin_at_the_wrong_level_fails_the_point`` (SCE held high while D is measured
+       with SCE low fails in ngspice); ``tests/test_reset.py`` for RESET_B.
+   * - M4
+     - The CLK→Q and clear states did not say how the stored opposite value is set, so a late
+       move of a side pin could push tCQ out and "largest over the states" would write it.
+     - medium
+     - In each CLK→Q state only the pin whose move makes the edge moves, with the far stimulus;
+       the other pins hold their levels from the start. The clear stores 1 with the nearest
+       assignment that stores 1 and moves the other pins at least 0.5 ns before RESET_B falls.
+     - ``tests/test_modes.py``: ``test_clock_arc_states_capture_the_edge_by_the_first_sensitive_pin``
+       and ``test_clear_arc_states_and_the_storing_levels``. At CLK 0.5 ns and 9.57 fF, single
+       points at commit 781b6de gave CLK→Q delays within 0.15 ps over the four states of each Q
+       edge, and clear delays within 0.01 ps over the eight states of each CLK level.
+   * - M5
+     - The direct runs take the largest figure over the side states and compare it with the
+       Liberty value within the bound, so a production fault that drops a side state whose
+       figure lies within the bound of the other passes: 150 ps written where the side states
+       give 150 and 156 ps is 6 ps optimistic and inside 7.8 ps.
+     - medium
+     - The direct runs derive the side states from the judged Liberty with their own evaluator
+       (``directrun/library.py``). No structural comparison of the production's side states with
+       the direct runs' is built, so a dropped side state is caught only where its figure lies
+       past the bound.
+     - Open: ``miss:direct_gate_passes_a_dropped_side_state`` in ``signoff/pending``.
+   * - M6
+     - After the levels agree, the refined pairs run one level while the direct runs compare with
+       the larger of both, so up to 0.5 ps of the screening's tolerance adds to a centre's
+       refinement error of up to 2.4 ps.
+     - medium
+     - No change: the direct runs at every final interval centre run every side state and leave
+       out any table that misses, so the margin is measured rather than assumed.
+     - The full-scope direct runs of sdfrtp_1 (figures in the closing note of the run).
+   * - M7
+     - The rules did not say which of the two tables of a grid decides a split, or what a failed
+       centre does.
+     - medium-low
+     - Each written table of the grid is judged at each centre on its own larger value, and a
+       centre with no figure leaves the table out with its reason (as for dfxtp_1).
+     - ``tests/test_refine.py``: ``test_the_hold_table_alone_splits_the_shared_grid`` and
+       ``test_failed_centre_leaves_the_table_out``.
+   * - M8
+     - "A missing figure leaves the table out" could be read to include push-out and pass-fail
+       figures, which Liberty never carries.
+     - low-medium
+     - Only a missing Weste-Harris figure leaves a table out; the others are recorded.
+     - ``tests/test_modes.py``: ``test_a_missed_push_out_leaves_no_table_out`` and
+       ``test_a_side_state_with_no_figure_leaves_the_table_out``.
+   * - M9
+     - The screening's 0.5 ps and "equal" figures might sit below the figures' repeatability, and
+       the nine pairs were written as tt's slews.
+     - low
+     - No change to the tolerance: every figure is the least lattice point of a condition that
+       rests on two transients, so a rerun gives the same figure whatever seeds the search, and
+       equal figures are exact multiples of 0.5 ps. The pairs are each pin's own kit index.
+     - ``tests/test_modes.py``: ``test_levels_just_inside_agree`` and
+       ``test_levels_just_past_disagree``; the seed independence by ``tests/test_flop.py``
+       ``test_job_figures_are_the_least_lattice_points``.
+   * - M10
+     - The rules do not carry over to edfxtp_1, whose ``next_state`` names its state IQ, grouping
+       several free pins was ambiguous, and no side state was given for capacitance.
+     - low
+     - A mode that fixes the stored state is refused with a clear error; a pin is free only where
+       flipping it keeps every side state with its polarity, so an L-shaped set of side states
+       leaves no pin free; capacitance takes each pin's first side state.
+     - ``tests/test_modes.py``: ``test_enable_flop_modes_hold_the_stored_state_only_for_the_enable``
+       and ``test_three_side_states_of_two_pins_leave_no_pin_free``. The capacitance's dependence
+       on the side state is not measured.

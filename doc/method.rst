@@ -19,7 +19,10 @@ and output thresholds (50 % in both kits).
 The bench
 ---------
 
-One deck (``decks/flop.sp``) serves every figure of a flip-flop. A short clock pulse (0.5 ns high,
+One deck (``decks/flop.sp``) serves every figure of a flip-flop. Every pin of the ``next_state``
+has a source. The constrained pin makes the moves below, and every other pin stays at its side
+level throughout, checked like an asynchronous pin (below): a transient in which one strays more
+than 10 % of the swing from its level is a failed point. A short clock pulse (0.5 ns high,
 20 ps edges) first stores a known state, so every internal node starts from a real state and no
 ``.ic`` is used, and Q is given 15 ns per pF of load to reach the stored level (``tpre``). A
 transient whose Q is not within 10 % of the stored level when the capturing edge starts is a
@@ -43,8 +46,17 @@ lattice of the other source corners, because ngspice stops with "timestep too sm
 source corner falls within a rounding error of a time step.
 
 tCQ with D far from the clock (tCQ∞) comes from a far stimulus: a 20 ps D edge 0.8 ns before the
-capturing edge, checked against one 200 ps nearer. It does not depend on the table's data slew,
-so the jobs at one clock slew share its transients. The CLK→Q delay tables use the same stimulus.
+capturing edge, checked against one 200 ps nearer. Where tCQ still moves by 0.1 ps or more, the edge
+steps 200 ps further out and is checked against the lead before, up to 1.6 ns. It does not depend on
+the table's data slew, so the jobs at one clock slew share its transients. The CLK→Q delay tables
+use the same stimulus at 0.8 ns.
+
+In sdfrtp_1 a lead of 0.8 ns is not enough at a 1.5 ns clock slew: single far transients at commit
+781b6de moved tCQ of a falling Q by 0.44 ps (D), 1.08 ps (SCD) and 0.72 ps (SCE) between leads of
+0.6 and 0.8 ns, and by at most 0.2 ps between 0.8 and 1.0 ns and 0.03 ps between 1.0 and 1.2 ns.
+The CLK→Q tables of that cell are therefore up to about 1 ps slower than tCQ∞ at that slew, well
+inside the 5 % bound of the delays. In dfxtp_1 and dfrtp_4 every job of the committed runs met the
+check at 0.8 ns, so stepping out changes none of their figures.
 
 Every transient is kept in a cache in the run folder (``build/run/KIT/CORNER/transients``), keyed
 by the deck as loaded with the content of every file it reads (the netlist, and the model
@@ -78,6 +90,62 @@ A capture is correct when Q ends within 10 % of the expected rail at the end of 
 in the hold cases, crosses half the swing only once. A setup curve and the hold curve with the
 same Q edge and the same slews form one job (setup rise with hold fall, setup fall with hold
 rise).
+
+A case is named by the constrained pin's own move, so a setup case whose pin rises feeds
+``setup_rising`` ``rise_constraint`` whichever way Q moves. For D, and for any pin whose rise makes
+the next state rise, the Q edge is the pin's. Where the pin's rise makes the next state fall (SCE with
+D high and SCD low), the stored and captured levels of Q are the table's with Q's edge reversed.
+
+Modes and side states
+---------------------
+
+A constrained pin is measured in every side state in which it can change the next state. A side
+state is an assignment of the other pins of the ``ff`` group's ``next_state`` in which the two levels
+of the pin give different next states. Its polarity is +1 where the pin rising makes the next state
+rise and −1 where it makes it fall. A pin is free where flipping it in every side state gives a side
+state of the same polarity. The mode is the levels that the side states fix, written as a Liberty
+expression. The kit stage derives them from the function, so no cell is named in the code.
+
+===== =================== ========== ======== ===============================================
+pin   mode                free pins  polarity side states run
+===== =================== ========== ======== ===============================================
+D     ``!SCE``            SCD        +1       SCE low, SCD low and high
+SCD   ``SCE``             D          +1       SCE high, D low and high
+SCE   ``!D&SCD``          none       +1       D low, SCD high: Q follows SCE
+SCE   ``D&!SCD``          none       −1       D high, SCD low: Q opposes SCE
+===== =================== ========== ======== ===============================================
+
+A job is one setup curve with its hold partner in one side state, for one edge of the pin's setup
+move. Each hold partner takes tpcq from its own job's setup curve, so tpcq comes from the same Q edge
+and the same side levels. Each Liberty table entry takes the largest Weste-Harris figure over the
+side states that feed it, and the figure record names the curves that set each entry (``set_by``).
+A side state with no Weste-Harris figure at a point leaves the table out with its reason, because
+the larger value is then unknown. Missed push-out or pass-fail figures stay in the measure output
+and leave nothing out. SCE's four tables each take the worse of its two Q edges:
+
+================================== =============================== ===============================
+table of SCE                       D low, SCD high                 D high, SCD low
+================================== =============================== ===============================
+``setup_rising rise_constraint``   setup, Q rise                   setup, Q fall
+``hold_rising fall_constraint``    hold partner, Q rise            hold partner, Q fall
+``setup_rising fall_constraint``   setup, Q fall                   setup, Q rise
+``hold_rising rise_constraint``    hold partner, Q fall            hold partner, Q rise
+================================== =============================== ===============================
+
+The setup table and the hold table fed by one edge of the pin's setup move share a grid, refined on
+the larger value at each centre.
+
+The free pin's levels are screened at the kit's own slew pairs of the pin (nine in tt). Both levels
+run there with all three criteria for both edges. They agree where every figure of setup and hold,
+each criterion at each pair and edge, differs by no more than 0.5 ps between the levels, or is missed
+at both. A failed job, or a figure at one level only, is a disagreement. Where they agree, the
+refinement and every pair off the kit's pairs run the free pins low alone, and the kit's pairs keep
+the larger of both levels. Where they disagree, every point runs both levels and takes the larger.
+The measure output and the figure record give the screening (``screening``): the largest difference,
+every difference, the outcome with its reason and the levels used off the kit's pairs.
+
+A pin whose mode fixes the stored state (DE of edfxtp_1, whose ``next_state`` names IQ) is refused
+until the rule for cases with no Q edge is built.
 
 Criteria
 --------
@@ -169,7 +237,8 @@ cell whose simulated centre lies further than 0.8 of that from the bilinear valu
 the arc is split at its centre, in the axis or axes that its side midpoints show to need it, in up
 to two splitting rounds, so that the table holds 5 % between points.
 Input capacitance is the charge that the input's source delivers over one edge divided by the
-swing, for both edges of every input.
+swing, for both edges of every input. Each pin of the next state is taken from its early move in its
+first side state, and CLK from the storing pulse.
 
 The written library keeps the kit's timing groups of each arc. hd gives dfrtp_4 one CLK→Q group
 with four tables and one RESET_B→Q group, neither with a ``when``. hdll splits CLK→Q by D (a
@@ -181,12 +250,19 @@ and the largest transition. The slowest state's own transition jumps where the s
 changes. In hd's clear arc that left a centre 8.2 ps from the bilinear value, against a 2 ps
 bound, after two splitting rounds (full scope at commit 1d19d66, stopped there).
 
-=============== =========================================== =========================================
-arc             side states simulated                       group without ``when`` takes
-=============== =========================================== =========================================
-CLK→Q           D at the level captured, RESET_B high       the one state of each Q edge
-RESET_B→Q clear CLK low or high, D low or high (four)       the largest of the four
-=============== =========================================== =========================================
+=============== ================================================== ======================================
+arc             side states simulated                              group without ``when`` takes
+=============== ================================================== ======================================
+CLK→Q           every assignment of the next state's pins that     the largest of those of each Q edge
+                captures the edge, RESET_B high (one in dfrtp_4,
+                four in sdfrtp_1)
+RESET_B→Q clear CLK low or high with every assignment of the next  the largest of them all
+                state's pins (four in dfrtp_4, 16 in sdfrtp_1)
+=============== ================================================== ======================================
+
+In each CLK→Q state the far stimulus moves the first pin, in the order of the ``next_state``
+expression, whose move makes the edge, and the other pins hold their levels. The clear stores 1 with
+the assignment nearest to the state that stores 1 and then moves the pins that differ.
 
 Asynchronous pins
 -----------------
@@ -257,6 +333,17 @@ fails the point: it lies further than the bound from the Liberty value, so no va
 it. A point asked for by name (``--point``) sweeps the whole curve from its pass-fail edge, and
 there the direct runs check every criterion of the measure output.
 
+For a cell whose ``next_state`` has several pins, the direct runs derive each constrained pin's
+side states from the judged library's ``ff`` group with their own evaluator, hold the other pins at
+their levels with DC sources (a transient in which one strays more than 10 % of the swing fails the
+point), and run every side state, without screening. Each entry is compared with the largest
+figure over the side states that feed its table. A side state whose figure lies below its window
+cannot be the largest and is passed over where another side state has a figure; one above its
+window fails the entry, as does an entry whose side states all lie below. Because the windows are
+centred on the written value, which is the larger side state's, the smaller side state's setup
+often lies outside its window, and its tpcq is then unknown; such a job runs again with its setup
+curve swept in full from its pass-fail edge, keeping its hold window.
+
 The direct runs never take their stimulus from the library they judge. ``directrun run`` reads
 time_unit, ``slew_derate_from_library`` and the input, output and slew thresholds from the kit's
 shipped Liberty at the corner (``sky130_fd_sc_hd__CORNER.lib`` under ``libs.ref`` for hd, the
@@ -290,7 +377,9 @@ Liberty and nothing else that the runs made, so it simulates nothing, and CI wri
 again and compares it with the committed one.
 
 A finding is one side of one curve, a setup or hold with its rise or fall constraint, at one slew
-pair of the kit's own index. At the kit's index pairs the shipped value is the table entry itself.
+pair of the kit's own index. A pin measured in several side states has a row for each, whose mode
+column names the side state and Q edge, and whose ``sets_entry`` column says whether that curve's
+Weste-Harris figure is the written entry. At the kit's index pairs the shipped value is the table entry itself.
 At a pair that the grid refinement added it is the shipped table interpolated bilinearly, and the
 row is marked interpolated; only the Weste-Harris figure is measured there. A shipped setup or
 hold below the measured one is optimistic under that criterion, and the margin (shipped minus
@@ -316,15 +405,14 @@ one of definition.
 signoff's arcs check, run on the kits' shipped Liberty (``signoff/shipped_hd.toml`` and
 ``signoff/shipped_hdll.toml``, arcs alone), tries each setup and hold table at one grid point and
 reports the shipped entries at which the netlist fails. ``slipwindow report --signoff`` reads its
-``report.json`` and fails unless each such entry is a row of ``reports/findings.csv`` that is
+``report.json`` and fails unless each such entry has a row of ``reports/findings.csv`` that is
 optimistic under pass-fail and under every criterion whose figure there is no looser than
-pass-fail's, and unless every cell of the findings was judged.
+pass-fail's, and unless every cell of the findings was judged. A pin measured in several side states
+has one row per side state at each entry, and one optimistic row is enough, because the netlist
+fails the shipped value in that side state.
 
 Rules for cells still to come
 -----------------------------
-
-Modes come from each cell's ``ff`` function: a pin is measured in every mode in which it can
-change the next state, and each table takes the worse mode.
 
 Some cases of an enable or select pin keep the stored value, so Q has no edge (DE falling before
 CLK with D unlike Q, DE rising after CLK). For these the criterion is the least tDC or tCD at which

@@ -7,8 +7,9 @@ from pathlib import Path
 
 from . import figures, twins
 from .files import read_json
-from .flop import CASES, TABLES
-from .kit import KITS, KitError, cell_group, read_cell, read_header
+from .flop import TABLES, other, q_edge_of, state_label
+from .kit import KITS, KitError, cell_group, read_cell, read_header, side_states
+from .model import curve_label
 from .table import bilinear
 
 CRITERIA = figures.CRITERIA
@@ -16,15 +17,16 @@ NAMES = {"weste_harris": "Weste-Harris", "pushout": "push-out", "pass_fail": "pa
 ORDER = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
 BIN_PS = 25
 WORST = 5
-COLUMNS = ("kit", "corner", "cell", "pin", "mode", "related_pin", "timing_type", "table", "related_slew_ns",
-           "constrained_slew_ns", "shipped_ps", "shipped_at", *(f"{key}_ps" for key in CRITERIA), "optimistic_under",
-           "note")
+COLUMNS = ("kit", "corner", "cell", "pin", "mode", "sets_entry", "related_pin", "timing_type", "table",
+           "related_slew_ns", "constrained_slew_ns", "shipped_ps", "shipped_at", *(f"{key}_ps" for key in CRITERIA),
+           "optimistic_under", "note")
 TWIN_COLUMNS = ("corner", "hd_cell", "hdll_cell", "pin", "timing_type", "table", "related_physical_ns",
                 "constrained_physical_ns", "hd_related_index", "hd_constrained_index", "hdll_related_index",
                 "hdll_constrained_index", "hd_shipped_ps", "hdll_shipped_ps", "hdll_shipped_at", "shipped_difference_ps",
                 *(f"{side}_{key}_ps" for key in CRITERIA for side in ("hd", "hdll", "difference")))
 # a twin's measured slews are matched to hd's physical slews to this many ns
 SLEW_MATCH = 1e-9
+PLAIN_MODES = [{"name": "", "fixed": {}, "free": [], "polarity": 1}]
 
 
 class ReportError(RuntimeError):
@@ -52,6 +54,8 @@ def shipped_tables(kit, corner, cell, pin, liberty=None):
             kind = str(timing["timing_type"]).strip('"')
             for name in ("rise_constraint", "fall_constraint"):
                 table = timing.get_groups(name)
+                if table and (kind, name) in found:
+                    raise ValueError(f"more than one {kind} {name} table")
                 if table:
                     found[(kind, name)] = (list(table[0].get_array("index_1")[0]),
                                            list(table[0].get_array("index_2")[0]),
@@ -149,20 +153,204 @@ def measured(curve, side, key):
     return None, "not measured", ""
 
 
+# side states
+
+def curve_case(curve, side):
+    """The case of one side of a curve, named by the constrained pin's own move; a failed curve
+    keeps no sides, so its cases follow from the edge of the pin's setup move."""
+    if "failed" in curve:
+        edge = curve.get("edge", curve["q_edge"])
+        return f"setup_{edge}" if side == "setup" else f"hold_{other(edge)}"
+    return curve[side]["case"]
+
+
+def mode_of(curve):
+    return f"{curve['state']}, Q {curve['q_edge']}" if curve.get("state") else "-"
+
+
+def has_sides(constraint):
+    return any(curve.get("state") for curve in constraint["curves"])
+
+
+def check_modes(constraint, where):
+    """The pin's modes, checked; a record written before modes existed has one plain mode."""
+    if "modes" not in constraint:
+        return PLAIN_MODES
+    modes = constraint["modes"]
+    if not isinstance(modes, list) or not modes:
+        raise ReportError(f"{where}: modes is {modes!r}, not a list of modes")
+    for mode in modes:
+        if not isinstance(mode, dict) or not (
+                isinstance(mode.get("name"), str)
+                and isinstance(mode.get("fixed"), dict) and all(level in (0, 1) for level in mode["fixed"].values())
+                and isinstance(mode.get("free"), list) and all(isinstance(pin, str) for pin in mode["free"])
+                and mode.get("polarity") in (1, -1) and not isinstance(mode["polarity"], bool)):
+            raise ReportError(f"{where}: the mode {mode!r} is garbled")
+    if not isinstance(constraint.get("mode"), str) or constraint["mode"] != " | ".join(mode["name"] for mode in modes):
+        raise ReportError(f"{where}: mode {constraint.get('mode')!r} does not join the names of its modes")
+    return modes
+
+
+def check_curve(curve, modes, where):
+    state, levels, name = curve.get("state", ""), curve.get("levels", {}), curve.get("mode", "")
+    if not isinstance(state, str) or not isinstance(name, str) or not isinstance(levels, dict):
+        raise ReportError(f"{where}: state {state!r}, levels {levels!r} or mode {name!r} is garbled")
+    mode = next((mode for mode in modes if mode["name"] == name), None)
+    if mode is None:
+        raise ReportError(f"{where}: mode {name!r} is not a mode of the pin")
+    if levels not in side_states(mode) or state != state_label(levels):
+        raise ReportError(f"{where}: state {state!r} and levels {levels} are not a side state of mode {name!r}")
+    edge = curve.get("edge", curve["q_edge"])
+    if curve["q_edge"] != q_edge_of(edge, mode["polarity"]):
+        raise ReportError(f"{where}: Q {curve['q_edge']} does not follow from the edge {edge} of mode {name!r}")
+
+
+def check_screening(constraint, modes, where):
+    free = sorted({pin for mode in modes for pin in mode["free"]})
+    screening = constraint.get("screening")
+    if screening is None:
+        if free:
+            raise ReportError(f"{where}: free pins {', '.join(free)} and no screening of their levels")
+        return
+    if not isinstance(screening, dict):
+        raise ReportError(f"{where}: screening is {screening!r}")
+    largest = screening.get("largest_ps", "absent")
+    levels = screening.get("levels")
+    if (screening.get("free") != free or not isinstance(screening.get("agree"), bool)
+            or not (largest is None or isinstance(largest, (int, float)) and not isinstance(largest, bool)
+                    and math.isfinite(largest))
+            or not isinstance(levels, list) or not levels
+            or not all(isinstance(level, str) or isinstance(level, dict) and level for level in levels)):
+        raise ReportError(f"{where}: the screening of {', '.join(free) or 'no free pin'} is garbled or incomplete "
+                          f"(free {screening.get('free')!r}, agree {screening.get('agree')!r}, largest_ps "
+                          f"{largest!r}, levels {levels!r})")
+
+    # the levels run off the kit's pairs, as side states or as free levels alone
+    for level in levels:
+        if isinstance(level, str):
+            known = any(curve.get("state") == level for curve in constraint["curves"])
+        else:
+            known = any(level.items() <= curve.get("levels", {}).items() for curve in constraint["curves"])
+        if not known:
+            raise ReportError(f"{where}: the screening ran {level_text(level)!r} off the kit's pairs, which is not "
+                              "a side state of any curve")
+
+
+def level_text(level):
+    return level if isinstance(level, str) else state_label(level)
+
+
+def feeding(constraint):
+    """The Weste-Harris figure of each curve by table and point, None where it has none."""
+    found = {}
+    for curve in constraint["curves"]:
+        for side in ("setup", "hold"):
+            name = " ".join(TABLES[curve_case(curve, side)])
+            figure = None if "failed" in curve else curve[side]["weste_harris"]
+            found.setdefault(name, {}).setdefault((curve["related_slew"], curve["constrained_slew"]), {})[
+                curve_label(curve)] = figure
+    return found
+
+
+def written_entries(constraint, where):
+    """The labels of the curves that set each written entry, by table and point, from the record's
+    written tables, checked against its curves."""
+    written = constraint["written"]
+    if not isinstance(written, dict):
+        raise ReportError(f"{where}: written is {written!r}")
+    names = {" ".join(pair) for pair in TABLES.values()}
+    curves = feeding(constraint)
+    entries = {}
+    for name, table in written.items():
+        place = f"{where} written {name}"
+        if name not in names:
+            raise ReportError(f"{place}: not a setup or hold table")
+        if name in constraint["left_out"]:
+            raise ReportError(f"{place}: the table is also left out")
+        index_1, index_2, set_by = (table.get(key) for key in ("index_1", "index_2", "set_by")) if isinstance(
+            table, dict) else (None, None, None)
+        if (not isinstance(index_1, list) or not isinstance(index_2, list) or not isinstance(set_by, list)
+                or len(set_by) != len(index_1)
+                or any(not isinstance(row, list) or len(row) != len(index_2) for row in set_by)):
+            raise ReportError(f"{place}: index_1, index_2 and set_by are missing or of unlike sizes")
+        entries[name] = {}
+        for x, row in zip(index_1, set_by):
+            for y, labels in zip(index_2, row):
+                at = f"{place} at CLK {x} ns, {constraint['pin']} {y} ns"
+                there = curves.get(name, {}).get((x, y), {})
+                if not isinstance(labels, list) or not labels or not all(isinstance(label, str) for label in labels):
+                    raise ReportError(f"{at}: set_by is {labels!r}, not a list of curve labels")
+                if stray := [label for label in labels if label not in there]:
+                    raise ReportError(f"{at}: set_by names {', '.join(stray)}, which has no curve there")
+                if lost := [label for label, figure in there.items() if figure is None]:
+                    raise ReportError(f"{at}: {', '.join(lost)} has no Weste-Harris figure, so the table can't "
+                                      "be written")
+                if any(there[label] * 1e9 < figure * 1e9 for label in labels for figure in there.values()):
+                    raise ReportError(f"{at}: set_by names {', '.join(labels)}, and a larger figure is there")
+                entries[name][x, y] = labels
+    for name, points in curves.items():
+        if name not in written and name not in constraint["left_out"] and all(
+                None not in there.values() for there in points.values()):
+            raise ReportError(f"{where}: {name} has a figure at every point and is neither written nor left out")
+    return entries
+
+
+def plain_entries(constraint):
+    """The entries of a record written before side states: a table is written unless it is left out
+    or one of its curves has no Weste-Harris figure, and each entry is set by the one curve there."""
+    entries = {}
+    for name, points in feeding(constraint).items():
+        if name in constraint["left_out"] or any(None in there.values() for there in points.values()):
+            continue
+        entries[name] = {point: list(there) if len(there) == 1 else [] for point, there in points.items()}
+    return entries
+
+
+def sets_entry(entries, curve, case):
+    labels = entries.get(" ".join(TABLES[case]), {}).get((curve["related_slew"], curve["constrained_slew"]))
+    if labels is None:
+        return "-"
+    return "yes" if curve_label(curve) in labels else "no"
+
+
+def checked_pin(record, constraint):
+    """The written entries of one constrained pin, once its side-state fields are checked."""
+    source = record.get("path") or " ".join(record[key] for key in ("kit", "corner", "cell"))
+    where = f"{source} pin {constraint['pin']}"
+    modes = check_modes(constraint, where)
+    seen = set()
+    for number, curve in enumerate(constraint["curves"]):
+        check_curve(curve, modes, f"{where} curves[{number}]")
+        for side in ("setup", "hold"):
+            if curve_case(curve, side) not in TABLES:
+                raise ReportError(f"{where} curves[{number}] {side}: case {curve_case(curve, side)!r}")
+        key = (curve_label(curve), curve.get("edge", curve["q_edge"]), curve["related_slew"], curve["constrained_slew"])
+        if key in seen:
+            raise ReportError(f"{where}: two curves of {key[0]} at CLK {key[2]} ns, {constraint['pin']} {key[3]} ns")
+        seen.add(key)
+    check_screening(constraint, modes, where)
+    if "written" in constraint:
+        return written_entries(constraint, where)
+    if has_sides(constraint):
+        raise ReportError(f"{where}: curves in side states and no written tables")
+    return plain_entries(constraint)
+
+
 # findings
 
 def finding_rows(record, shipped):
     rows = []
     kit, corner, cell = record["kit"], record["corner"], record["cell"]
     for constraint in record["constraints"]:
+        entries = checked_pin(record, constraint)
         for curve in constraint["curves"]:
             for side in ("setup", "hold"):
-                case = CASES[curve["q_edge"]][side][0]
+                case = curve_case(curve, side)
                 x, y = curve["related_slew"], curve["constrained_slew"]
                 value, at = shipped_at(shipped.table(kit, corner, cell, constraint["pin"], case), x, y)
-                row = {"kit": kit, "corner": corner, "cell": cell, "pin": constraint["pin"],
-                       "mode": constraint["mode"] or "-", "related_pin": constraint["related_pin"], "case": case,
-                       "timing_type": TABLES[case][0], "table": TABLES[case][1], "related_slew": x,
+                row = {"kit": kit, "corner": corner, "cell": cell, "pin": constraint["pin"], "mode": mode_of(curve),
+                       "sets_entry": sets_entry(entries, curve, case), "related_pin": constraint["related_pin"],
+                       "case": case, "timing_type": TABLES[case][0], "table": TABLES[case][1], "related_slew": x,
                        "constrained_slew": y, "shipped": value, "at": at, "run": record["run"], "notes": []}
                 if " ".join(TABLES[case]) in constraint["left_out"]:
                     row["notes"].append(f"{' '.join(TABLES[case])} is left out of the written library")
@@ -175,8 +363,8 @@ def finding_rows(record, shipped):
                 row["optimistic"] = [key for key in CRITERIA
                                      if row[key] is not None and value is not None and value < row[key]]
                 rows.append(row)
-    return sorted(rows, key=lambda row: (row["kit"], row["corner"], row["cell"], row["pin"], ORDER.index(row["case"]),
-                                         row["related_slew"], row["constrained_slew"]))
+    return sorted(rows, key=lambda row: (row["kit"], row["corner"], row["cell"], row["pin"], row["mode"],
+                                         ORDER.index(row["case"]), row["related_slew"], row["constrained_slew"]))
 
 
 def margin(row, key):
@@ -198,7 +386,8 @@ def write_findings_csv(rows, path):
         writer.writerow(COLUMNS)
         for row in rows:
             compared = any(row[key] is not None for key in CRITERIA) and row["shipped"] is not None
-            writer.writerow([row["kit"], row["corner"], row["cell"], row["pin"], row["mode"], row["related_pin"],
+            writer.writerow([row["kit"], row["corner"], row["cell"], row["pin"], row["mode"], row["sets_entry"],
+                             row["related_pin"],
                              row["timing_type"], row["table"], f"{row['related_slew']:g}", f"{row['constrained_slew']:g}",
                              ps_text(row["shipped"]) or row["at"], row["at"], *(csv_cell(row, key) for key in CRITERIA),
                              " ".join(row["optimistic"]) or ("none" if compared else "not compared"),
@@ -208,7 +397,7 @@ def write_findings_csv(rows, path):
 def worst(rows, key, count=WORST):
     """The optimistic rows with the most negative margin under one criterion, worst first."""
     found = [row for row in rows if key in row["optimistic"]]
-    found.sort(key=lambda row: (margin(row, key), row["cell"], row["pin"], ORDER.index(row["case"]),
+    found.sort(key=lambda row: (margin(row, key), row["cell"], row["pin"], row["mode"], ORDER.index(row["case"]),
                                 row["related_slew"], row["constrained_slew"]))
     return found[:count]
 
@@ -273,6 +462,8 @@ def twin_rows(records, shipped):
         hdll_record = by_key.get(("hdll", corner, hdll_cell)) if hdll_cell else None
         if hdll_record is None:
             continue
+        if any(has_sides(constraint) for record in (hd_record, hdll_record) for constraint in record["constraints"]):
+            raise ReportError(f"{hd_cell} and {hdll_cell}: twin rows of cells with side states are not built yet")
         hd_header, hdll_header = shipped.header("hd", corner), shipped.header("hdll", corner)
         loads = (shipped.load("hd", corner, hd_cell), shipped.load("hdll", corner, hdll_cell))
         for constraint in hd_record["constraints"]:
@@ -302,11 +493,11 @@ def twin_rows(records, shipped):
 
 
 def curve_at(curves, case, x, y, where):
-    q_edge = next(edge for edge, sides in CASES.items() if case in (sides["setup"][0], sides["hold"][0]))
-    found = [curve for curve in curves if curve["q_edge"] == q_edge and abs(curve["related_slew"] - x) < SLEW_MATCH
-             and abs(curve["constrained_slew"] - y) < SLEW_MATCH]
+    side = case.split("_")[0]
+    found = [curve for curve in curves if curve_case(curve, side) == case
+             and abs(curve["related_slew"] - x) < SLEW_MATCH and abs(curve["constrained_slew"] - y) < SLEW_MATCH]
     if len(found) != 1:
-        raise ReportError(f"{where}: {len(found)} curves of Q {q_edge} at CLK {x:g} ns, D {y:g} ns, not one")
+        raise ReportError(f"{where}: {len(found)} curves of {label(case)} at CLK {x:g} ns, D {y:g} ns, not one")
     return found[0]
 
 
@@ -391,7 +582,9 @@ def findings_md(records, rows, twin, medians, histograms, command):
               "interpolated bilinearly at a pair that the grid refinement added (marked interpolated, where only "
               "the Weste-Harris figure is measured). A shipped setup or hold below the measured one is optimistic "
               "under that criterion, and its margin (shipped minus measured) is negative. A missed or failed figure "
-              "is never counted or drawn.", "",
+              "is never counted or drawn. A pin measured in several side states has one row per side state, named "
+              "with its Q edge in the mode column, and sets_entry tells whether that row's Weste-Harris figure is "
+              "the entry of the written library.", "",
               "## Optimistic entries", "",
               "| kit | corner | criterion | side | at the kit's index: optimistic / compared | interpolated: "
               "optimistic / compared | missed or failed |", "|---|---|---|---|---|---|---|"]
@@ -409,8 +602,8 @@ def findings_md(records, rows, twin, medians, histograms, command):
                 lines.append(f"| {kit} | {corner} | {NAMES[key]} | {side} | {cells[0]} | {cells[1]} | {lost} |")
 
     lines += ["", f"## The {WORST} worst entries", "",
-              "| kit | corner | criterion | cell | arc | CLK (ns) | D (ns) | shipped (ps) | measured (ps) | "
-              "margin (ps) |", "|---|---|---|---|---|---|---|---|---|---|"]
+              "| kit | corner | criterion | cell | arc | CLK (ns) | constrained pin (ns) | shipped (ps) | "
+              "measured (ps) | margin (ps) |", "|---|---|---|---|---|---|---|---|---|---|"]
     for kit, corner in groups:
         own = [row for row in rows if (row["kit"], row["corner"]) == (kit, corner)]
         for key in CRITERIA:
@@ -419,9 +612,12 @@ def findings_md(records, rows, twin, medians, histograms, command):
                 lines.append(f"| {kit} | {corner} | {NAMES[key]} | none optimistic | | | | | | |")
             for row in found:
                 mark = "" if row["at"] == "kit index" else " (interpolated)"
-                lines.append(f"| {kit} | {corner} | {NAMES[key]} | {row['cell']} | {label(row['case'])} | "
+                arc = f"{row['pin']} {label(row['case'])}" + ("" if row["mode"] == "-" else f", {row['mode']}")
+                lines.append(f"| {kit} | {corner} | {NAMES[key]} | {row['cell']} | {arc} | "
                              f"{row['related_slew']:g} | {row['constrained_slew']:g} | {row['shipped']:.2f}{mark} | "
                              f"{row[key]:.2f} | {margin(row, key):.2f} |")
+
+    lines += side_state_lines(records)
 
     lines += ["", "## Histograms", "",
               f"Shipped minus measured at the kit's own index, in {BIN_PS} ps bins [low, high); the pictures draw "
@@ -437,6 +633,48 @@ def findings_md(records, rows, twin, medians, histograms, command):
     lines += [""] + medians_lines(records, medians)
     lines += [""] + twin_lines(records, twin)
     return "\n".join(lines) + "\n"
+
+
+def side_state_lines(records):
+    lines = []
+    for record in records:
+        pins = [constraint for constraint in record["constraints"] if has_sides(constraint)]
+        if not pins:
+            continue
+        lines += ["", f"### Side states of {record['cell']}, {record['kit']} at {record['corner']}", "",
+                  "| pin | table | side state | written entries it set | written entries |", "|---|---|---|---|---|"]
+        screened = []
+        for constraint in pins:
+            pin, entries = constraint["pin"], checked_pin(record, constraint)
+            for case in ORDER:
+                name = " ".join(TABLES[case])
+                states = sorted({curve_label(curve) for curve in constraint["curves"] for side in ("setup", "hold")
+                                 if curve_case(curve, side) == case})
+                if not states:
+                    continue
+                if name not in entries:
+                    lines.append(f"| {pin} | {name} | none, the table is left out | | |")
+                    continue
+                for state in states:
+                    lines.append(f"| {pin} | {name} | {state} | "
+                                 f"{sum(state in labels for labels in entries[name].values())} | "
+                                 f"{len(entries[name])} |")
+            if screening := constraint.get("screening"):
+                largest = screening["largest_ps"]
+                levels = [level_text(level) for level in screening["levels"]]
+                screened.append(
+                    f"The levels of {', '.join(screening['free'])} under {pin} "
+                    f"{'agreed' if screening['agree'] else 'disagreed'} at the kit's pairs, with "
+                    + ("no figure compared" if largest is None else f"a largest difference of {largest:.2f} ps")
+                    + f", and {', '.join(levels)} {'was' if len(levels) == 1 else 'were'} run off them.")
+        if screened:
+            lines += [""] + screened
+    if not lines:
+        return []
+    return ["", "## Side states", "",
+            "Where several side states feed one entry, the written library takes the largest Weste-Harris figure. "
+            "Each table below counts the written entries that each side state set, and an entry that two side "
+            "states set with equal figures counts for both."] + lines
 
 
 def twin_lines(records, rows):
@@ -561,10 +799,27 @@ def printed_tolerance(value):
     return unit / 2 + 0.005 + 1e-9
 
 
+def optimistic_there(row, where):
+    """None where the row is optimistic under pass-fail and under every criterion whose figure is no
+    looser than pass-fail's, else what it lacks."""
+    try:
+        values = {key: float(row[f"{key}_ps"]) for key in CRITERIA
+                  if row[f"{key}_ps"] not in ("missed", "not measured", "failed")}
+    except ValueError:
+        raise ReportError(f"{where}: findings.csv has a criterion that is neither a number nor a reason") from None
+    if "pass_fail" not in values:
+        return f"findings.csv has no pass-fail figure there ({row['pass_fail_ps']})"
+    needed = [key for key, value in values.items() if value >= values["pass_fail"]]
+    flagged = row["optimistic_under"].split()
+    if lacking := [key for key in needed if key not in flagged]:
+        return f"findings.csv flags {row['optimistic_under']}, not {' '.join(lacking)}"
+    return None
+
+
 def agree(folder, findings):
     """Each setup or hold of the shipped tables that signoff's arcs check finds the netlist failing
-    must be a row of findings.csv, optimistic under pass-fail and under every criterion whose figure
-    is no looser than pass-fail's there. Returns the lines to print and the count of disagreements."""
+    must have a row of findings.csv, one per side state, and at least one of them optimistic there.
+    Returns the lines to print and the count of disagreements."""
     path = Path(folder) / "report.json"
     report = read_json(path, ReportError, "; run signoff first")
     arcs = ((report.get("checks") or {}) if isinstance(report, dict) else {}).get("arcs")
@@ -591,32 +846,29 @@ def agree(folder, findings):
                  and row["timing_type"].startswith(match["kind"] + "_") and row["shipped_at"] == "kit index"
                  and math.isclose(float(row["related_slew_ns"]), float(text["related"]) / 1e3, abs_tol=1e-9)
                  and math.isclose(float(row["constrained_slew_ns"]), float(text["constrained"]) / 1e3, abs_tol=1e-9)]
-        where = f"{name} at CLK {text['related']} ps, D {text['constrained']} ps (shipped {text['value']} ps)"
-        if len(found) != 1:
-            lines.append(f"FAIL {where}: {len(found)} rows of findings.csv, not one")
+        where = (f"{name} at CLK {text['related']} ps, {match['pin']} {text['constrained']} ps "
+                 f"(shipped {text['value']} ps)")
+        modes = [row["mode"] for row in found]
+        if not found or len(set(modes)) != len(modes) or len(found) > 1 and "-" in modes:
+            lines.append(f"FAIL {where}: {len(found)} rows of findings.csv, not one per side state")
             misses += 1
             continue
-        row = found[0]
-        if abs(float(row["shipped_ps"]) - float(text["value"])) > printed_tolerance(float(text["value"])):
-            lines.append(f"FAIL {where}: findings.csv gives shipped {row['shipped_ps']} ps")
+        if off := [row for row in found
+                   if abs(float(row["shipped_ps"]) - float(text["value"])) > printed_tolerance(float(text["value"]))]:
+            lines.append(f"FAIL {where}: findings.csv gives shipped {off[0]['shipped_ps']} ps")
             misses += 1
             continue
-        try:
-            values = {key: float(row[f"{key}_ps"]) for key in CRITERIA if row[f"{key}_ps"] not in ("missed", "not measured", "failed")}
-        except ValueError:
-            raise ReportError(f"{where}: findings.csv has a criterion that is neither a number nor a reason") from None
-        if "pass_fail" not in values:
-            lines.append(f"FAIL {where}: findings.csv has no pass-fail figure there ({row['pass_fail_ps']})")
-            misses += 1
-            continue
-        needed = [key for key, value in values.items() if value >= values["pass_fail"]]
-        flagged = row["optimistic_under"].split()
-        lacking = [key for key in needed if key not in flagged]
-        if lacking:
-            lines.append(f"FAIL {where}: findings.csv flags {row['optimistic_under']}, not {' '.join(lacking)}")
-            misses += 1
+        verdicts = [optimistic_there(row, where) for row in found]
+        passed = [row for row, verdict in zip(found, verdicts) if verdict is None]
+        if passed:
+            row = passed[0]
+            state = "" if row["mode"] == "-" else f" in {row['mode']}"
+            lines.append(f"pass {where}: optimistic under {row['optimistic_under']}{state}")
         else:
-            lines.append(f"pass {where}: optimistic under {row['optimistic_under']}")
+            shortfalls = [verdict if row["mode"] == "-" else f"{row['mode']}: {verdict}"
+                          for row, verdict in zip(found, verdicts)]
+            lines.append(f"FAIL {where}: " + "; ".join(shortfalls))
+            misses += 1
     if not judged:
         raise ReportError(f"{path}: the arcs check judged no setup or hold")
     return lines, misses, judged

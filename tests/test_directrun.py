@@ -59,9 +59,9 @@ def header_of(root):
 small_header = header_of(library.parse(small)).values()
 
 
-def results(path, points):
+def results(path, points, name=cell):
     path.write_text(json.dumps({
-        "cell": cell, "kit_liberty": "$PDK_ROOT/" + layout["hd"].format(corner=tt), "kit_header": small_header,
+        "cell": name, "kit_liberty": "$PDK_ROOT/" + layout["hd"].format(corner=tt), "kit_header": small_header,
         "judged_header": small_header, "points": points,
     }))
     return path
@@ -746,20 +746,39 @@ def setup_window(start, stop):
     return figures.window_setup(x, [hyperbola(value) if value > 62 * ps else None for value in x], x > 62 * ps, 1 * ps)
 
 
-@pytest.mark.parametrize("start, stop, good", [
-    (88.9, 110, True), (89.2, 110, False), (70.1, 91.2, True), (69.8, 90.9, False),
+@pytest.mark.parametrize("start, stop, side", [
+    (88.9, 110, None), (89.2, 110, "below"), (70.1, 91.2, None), (69.8, 90.9, "above"),
 ])
-def test_setup_window_needs_a_step_to_spare_at_either_end(start, stop, good):
-    if good:
+def test_setup_window_needs_a_step_to_spare_at_either_end(start, stop, side):
+    if side is None:
         assert setup_window(start, stop)["weste_harris"] == pytest.approx(90 * ps, abs=0.1 * ps)
     else:
-        with pytest.raises(figures.Unresolved, match="at the window's edge"):
+        with pytest.raises(figures.Unresolved, match="at the window's edge") as caught:
             setup_window(start, stop)
+        assert caught.value.side == side
 
 
 def test_setup_window_that_never_captures_is_at_its_edge():
-    with pytest.raises(figures.Unresolved, match="at the window's edge"):
+    with pytest.raises(figures.Unresolved, match="at the window's edge") as caught:
         setup_window(40, 61)
+    assert caught.value.side == "above"
+
+
+@pytest.mark.parametrize("start, stop, side", [(120, 140, "below"), (64, 80, "above")])
+def test_side_of_a_setup_window_far_from_its_figure(start, stop, side):
+    with pytest.raises(figures.Unresolved) as caught:
+        setup_window(start, stop)
+    assert caught.value.side == side
+
+
+@pytest.mark.parametrize("pattern", ["FFFCCCCCCC", "CCCCCCCCCF"])
+def test_side_of_a_setup_window_left_undecided(pattern):
+    """A flat curve past a failure in the window, or a capture before a failing last sample."""
+    x = np.arange(len(pattern)) * ps
+    captured = [mark == "C" for mark in pattern]
+    with pytest.raises(figures.Unresolved) as caught:
+        figures.window_setup(x, [250 * ps if good else None for good in captured], captured, 1 * ps)
+    assert caught.value.side == "undecided"
 
 
 tau, start, base, rise, level = 40 * ps, -180 * ps, 250 * ps, 60 * ps, 262 * ps
@@ -773,16 +792,35 @@ def hold_window(first, last, threshold=level):
     return figures.window_hold(x, tcq, captured, threshold, 2 * ps)
 
 
-@pytest.mark.parametrize("first, last, good", [
-    (crossing - 2.2 * ps, crossing + 20 * ps, True), (crossing - 1.8 * ps, crossing + 20 * ps, False),
-    (crossing - 20 * ps, crossing + 2.2 * ps, True), (crossing - 20 * ps, crossing + 1.8 * ps, False),
+@pytest.mark.parametrize("first, last, side", [
+    (crossing - 2.2 * ps, crossing + 20 * ps, None), (crossing - 1.8 * ps, crossing + 20 * ps, "below"),
+    (crossing - 20 * ps, crossing + 2.2 * ps, None), (crossing - 20 * ps, crossing + 1.8 * ps, "above"),
 ])
-def test_hold_window_needs_a_step_to_spare_at_either_end(first, last, good):
-    if good:
+def test_hold_window_needs_a_step_to_spare_at_either_end(first, last, side):
+    if side is None:
         assert hold_window(first, last)["weste_harris"] == pytest.approx(crossing, abs=0.5 * ps)
     else:
-        with pytest.raises(figures.Unresolved, match="at the window's edge"):
+        with pytest.raises(figures.Unresolved, match="at the window's edge") as caught:
             hold_window(first, last)
+        assert caught.value.side == side
+
+
+@pytest.mark.parametrize("first, last, side", [
+    (-100 * ps, -60 * ps, "below"), (-170 * ps, -130 * ps, "above"), (-200 * ps, -181 * ps, "above"),
+])
+def test_side_of_a_hold_window_far_from_its_figure(first, last, side):
+    with pytest.raises(figures.Unresolved) as caught:
+        hold_window(first, last)
+    assert caught.value.side == side
+
+
+def test_side_of_a_hold_window_left_undecided():
+    """Captures before a failing last sample make no hold curve."""
+    x = np.arange(10) * 2 * ps
+    captured = [True] * 9 + [False]
+    with pytest.raises(figures.Unresolved, match="the last sample fails") as caught:
+        figures.window_hold(x, [255 * ps] * 9 + [None], captured, level, 2 * ps)
+    assert caught.value.side == "undecided"
 
 
 @pytest.mark.parametrize("first, good", [(-190.3 * ps, True), (-181.3 * ps, False)])
@@ -1015,7 +1053,7 @@ def test_plan_shares_curves_between_tables():
     assert sum(entry["requested"] for entry in entries) == 4
 
 
-def job(tmp_path, q_edge="rise", related=0.5, constrained=1.0, netlist=None, name=cell, held=None):
+def job(tmp_path, q_edge="rise", related=0.5, constrained=1.0, netlist=None, name=cell, held=None, levels=None):
     head = header_of(library.parse(small))
     if netlist is None:
         netlist = tmp_path / "cell.spice"
@@ -1027,7 +1065,8 @@ def job(tmp_path, q_edge="rise", related=0.5, constrained=1.0, netlist=None, nam
         related_pin="CLK", pin="D", output="Q", load=5e-16, related_slew=related, constrained_slew=constrained,
         q_edge=q_edge, clock_ramp=head.ramp(related, "rise"),
         data_ramps={edge: head.ramp(constrained, edge) for edge in ("rise", "fall")},
-        input_threshold=head.input_threshold, output_threshold=head.output_threshold, held=held or {})
+        input_threshold=head.input_threshold, output_threshold=head.output_threshold, held=held or {},
+        levels=levels or {})
 
 
 def test_deck_is_filled(tmp_path):
@@ -1151,8 +1190,8 @@ def hold_samples(shape):
     return [(value, base + rise * math.exp(-(value - start) / tau) if value > start else None) for value in x]
 
 
-@pytest.mark.parametrize("centre, good", [(-150 * ps, True), (-128 * ps, False), (-176 * ps, False)])
-def test_window_log_to_figures(centre, good):
+@pytest.mark.parametrize("centre, side", [(-150 * ps, None), (-128 * ps, "below"), (-176 * ps, "above")])
+def test_window_log_to_figures(centre, side):
     setup = sweep.Window(centre=92 * ps, half=12 * ps, step=1 * ps)
     hold = sweep.Window(centre=centre, half=12 * ps, step=2 * ps)
     setups = [(value, hyperbola(value)) for value in setup.low + np.arange(setup.count) * ps]
@@ -1163,12 +1202,13 @@ def test_window_log_to_figures(centre, good):
     assert result["setup"]["failed"] == []
     assert result["setup"]["weste_harris"] == pytest.approx(90 * ps, abs=0.1 * ps)
     assert result["setup"]["transients"] == setup.count
-    if good:
+    if side is None:
         assert result["hold"]["failed"] == []
         assert result["hold"]["weste_harris"] == pytest.approx(start + tau * math.log(rise / (tpcq - base)), abs=0.5 * ps)
     else:
         assert "weste_harris" not in result["hold"]
         assert any("at the window's edge" in reason for reason in result["hold"]["failed"])
+        assert result["hold"]["outside"] == side
 
 
 @pytest.mark.parametrize("tau, again", [(400 * ps, "finest"), (10 * ps, None)])
@@ -1223,7 +1263,9 @@ def test_window_log_of_a_setup_edge_fails_its_hold():
     curves, errors = sweep.parse(window_log([setups, hold_samples(hold)]), "rise")
     result = sweep.evaluate(curves, errors, 1.8, 1.8, (setup, hold))
     assert any("at the window's edge" in reason for reason in result["setup"]["failed"])
+    assert result["setup"]["outside"] == "below"
     assert "no tpcq from the setup curve, so no Weste-Harris hold" in result["hold"]["failed"]
+    assert "outside" not in result["hold"]
 
 
 def test_run_with_a_garbled_or_missing_input_fails(tmp_path, capsys, pdk):
@@ -1412,3 +1454,318 @@ def test_real_dfrtp_with_its_clear_held(tmp_path):
     assert setup["tcq_inf"] < setup["tpcq"] < 1.2 * setup["tcq_inf"]
     assert setup["pass_fail"] < setup["pushout"] < setup["weste_harris"]
     assert hold["pass_fail"] < hold["pushout"] < hold["weste_harris"] < setup["weste_harris"]
+
+
+# cells with side pins
+
+scan = cases / "sdfrtp.lib"
+sdfrtp = "sky130_fd_sc_hd__sdfrtp_1"
+scan_ports = "CLK D RESET_B SCD SCE VGND VNB VPB VPWR Q"
+
+
+def states_of(next_state, inputs, state=("IQ", "IQ_N")):
+    return {pin: [(found.levels, found.polarity) for found in side]
+            for pin, side in library.side_states(next_state, set(inputs), set(state)).items()}
+
+
+def test_side_states_of_a_scan_flop():
+    assert states_of("(D&!SCE) | (SCD&SCE)", ("CLK", "D", "RESET_B", "SCD", "SCE")) == {
+        "D": [({"SCE": 0, "SCD": 0}, 1), ({"SCE": 0, "SCD": 1}, 1)],
+        "SCD": [({"SCE": 1, "D": 0}, 1), ({"SCE": 1, "D": 1}, 1)],
+        "SCE": [({"D": 0, "SCD": 1}, 1), ({"D": 1, "SCD": 0}, -1)],
+    }
+    assert states_of("D", ("CLK", "D")) == {"D": [({}, 1)]}
+
+    # the same function in the other spellings of Liberty
+    assert states_of("D SCE' + SCD*SCE", ("D", "SCD", "SCE")) == states_of("(D&!SCE) | (SCD&SCE)", ("D", "SCD", "SCE"))
+    assert states_of("D ^ SCE", ("D", "SCE")) == {"D": [({"SCE": 0}, 1), ({"SCE": 1}, -1)],
+                                                  "SCE": [({"D": 0}, 1), ({"D": 1}, -1)]}
+
+
+def test_side_states_refuse_the_state_variable():
+    with pytest.raises(library.LibertyError, match="names IQ, the ff's own state"):
+        library.side_states("(D&DE) | (IQ&!DE)", {"CLK", "D", "DE"}, {"IQ", "IQ_N"})
+
+
+def scan_liberty(path, next_state):
+    path.write_text(scan.read_text().replace('next_state : "(D&!SCE) | (SCD&SCE)";', f'next_state : "{next_state}";'))
+    return path
+
+
+@pytest.mark.parametrize("next_state, message", [
+    ("(D&!SCE) | (SCD&", r"next_state '\(D&!SCE\) \| \(SCD&' is not a Liberty expression \(it ends early\)"),
+    ("D # SCE", "is not a Liberty expression"),
+    ("1", "next_state '1' names no input pin"),
+    ("(D&!SE) | (SCD&SE)", "names SE, which is not an input pin of the cell"),
+])
+def test_run_refuses_an_unreadable_next_state(tmp_path, capsys, pdk, next_state, message):
+    lib = scan_liberty(tmp_path / "scan.lib", next_state)
+    netlist = tmp_path / "scan.spice"
+    netlist.write_text(f".subckt {sdfrtp} {scan_ports}\n.ends\n")
+    assert cli.main(["run", "--liberty", str(lib), "--netlist", str(netlist), "--cell", sdfrtp, "--kit", "hd",
+                     "--corner", tt, "--out", str(tmp_path / "out"), "--models", str(small)]) == 2
+    assert re.search(message, capsys.readouterr().err)
+    assert not (tmp_path / "out").exists()
+
+
+def test_run_plans_every_side_state(tmp_path, monkeypatch, pdk):
+    netlist = tmp_path / "scan.spice"
+    netlist.write_text(f".subckt {sdfrtp} {scan_ports}\n.ends\n")
+    works = recorded_jobs(monkeypatch)
+    _, document = run.run(scan, sdfrtp, netlist, "hd", tt, 1, tmp_path / "out", models=small)
+    assert len(works) == 24
+    sce = sorted((work.edge, work.q_edge, tuple(work.levels.items()), tuple(work.held.items()))
+                 for work in works if work.pin == "SCE" and work.related_slew == 1.0)
+    assert sce == [
+        ("fall", "fall", (("D", 0), ("SCD", 1)), (("RESET_B", 1.8), ("D", 0.0), ("SCD", 1.8))),
+        ("fall", "rise", (("D", 1), ("SCD", 0)), (("RESET_B", 1.8), ("D", 1.8), ("SCD", 0.0))),
+        ("rise", "fall", (("D", 1), ("SCD", 0)), (("RESET_B", 1.8), ("D", 1.8), ("SCD", 0.0))),
+        ("rise", "rise", (("D", 0), ("SCD", 1)), (("RESET_B", 1.8), ("D", 0.0), ("SCD", 1.8))),
+    ]
+    point = next(entry for entry in document["points"]
+                 if entry["pin"] == "SCE" and entry["edge"] == "rise" and entry["levels"] == {"D": 1, "SCD": 0})
+    assert point["q_edge"] == "fall" and point["state"] == "D=1 SCD=0 Q fall"
+    assert {(tag["timing_type"], tag["constraint"]) for tag in point["tables"]} == {
+        ("setup_rising", "rise_constraint"), ("hold_rising", "fall_constraint")}
+
+    deck = sweep.render(next(work for work in works if work.pin == "SCE" and work.levels == {"D": 1, "SCD": 0}
+                             and work.edge == "rise"))
+    assert "\nvheld1 D 0 1.8\nvheld2 SCD 0 0\n" in deck
+    assert "compose qtargets values (0) (0)" in deck and "compose befores values (0) (1.8)" in deck
+
+
+def scan_results(path, figures_of=None, failed_of=None, outside_of=None):
+    """Direct points of every side state at the rule's pairs, each figure the Liberty value unless
+    changed, failed or placed outside its window."""
+    root = library.parse(scan)
+    _, states = library.next_state(root, sdfrtp)
+    entries = run.plan(library.constraint_tables(root, sdfrtp), grid.bounds().points, [], states=states)
+    for entry in entries:
+        entry.update(setup={"failed": []}, hold={"failed": []}, failed=[])
+        for tag in entry["tables"]:
+            entry[tag["curve"]]["weste_harris"] = tag["value"]
+            if tag["point"] == "last,last" and tag["timing_type"] == "setup_rising" and entry["edge"] == "rise":
+                levels = tuple(entry["levels"].items())
+                if figures_of and levels in figures_of.get(entry["pin"], {}):
+                    entry["setup"]["weste_harris"] = tag["value"] + figures_of[entry["pin"]][levels]
+                if failed_of and levels in failed_of.get(entry["pin"], ()):
+                    entry["failed"] = ["setup: the far sample does not capture"]
+                if outside_of and levels in outside_of.get(entry["pin"], {}):
+                    reason = "the Weste-Harris setup lies at the window's edge"
+                    entry["setup"] = {"failed": [reason], "outside": outside_of[entry["pin"]][levels]}
+                    entry["failed"] = [f"setup: {reason}"]
+                    shape = run.window([tag["value"]], grid.bounds(), 1 * ps)
+                    entry["windows"] = {"setup": {"low": shape.low, "high": shape.high, "step": shape.step}}
+    return results(path, entries, sdfrtp)
+
+
+def test_scan_results_at_the_liberty_values_pass(tmp_path):
+    verdicts = gate.table_verdicts(scan, scan_results(tmp_path / "results.json"))
+    assert len(verdicts) == 12 and all(verdict["passed"] for verdict in verdicts.values())
+
+
+@pytest.mark.parametrize("pin, low, high", [
+    ("D", (("SCE", 0), ("SCD", 0)), (("SCE", 0), ("SCD", 1))),
+    ("D", (("SCE", 0), ("SCD", 1)), (("SCE", 0), ("SCD", 0))),
+    ("SCE", (("D", 0), ("SCD", 1)), (("D", 1), ("SCD", 0))),
+    ("SCE", (("D", 1), ("SCD", 0)), (("D", 0), ("SCD", 1))),
+])
+def test_a_table_takes_the_worse_side_state(tmp_path, pin, low, high):
+    """One side state 20 ps under the Liberty value would fail alone; the worse lies 2 ps over it."""
+    found = scan_results(tmp_path / "results.json", {pin: {low: -20 * ps, high: 2 * ps}})
+    verdict = gate.table_verdicts(scan, found)[(pin, "CLK", "setup_rising", "rise_constraint")]
+    assert verdict["passed"], verdict["lines"]
+    assert verdict["error"] == pytest.approx(2 * ps, abs=1e-15)
+    worse = " ".join(f"{name}={level}" for name, level in high)
+    assert verdict["state"].startswith(worse + " Q ")
+    assert any(f"from {worse} Q " in line and "last,last" in line for line in verdict["lines"])
+
+    found = scan_results(tmp_path / "results.json", {pin: {low: 0.0, high: 20 * ps}})
+    verdict = gate.table_verdicts(scan, found)[(pin, "CLK", "setup_rising", "rise_constraint")]
+    assert not verdict["passed"] and verdict["error"] == pytest.approx(20 * ps, abs=1e-15)
+
+
+def test_a_dropped_side_state_inside_the_bound_passes(tmp_path):
+    # a listed miss (miss:direct_gate_passes_a_dropped_side_state): the written value is the smaller
+    # side state's figure, as if the larger side state had been dropped, and the larger lies 2.9 ps
+    # over it, inside the bound's 3 ps floor, so the gate passes an entry 2.9 ps optimistic
+    sides = {(("D", 1), ("SCD", 0)): 0.0, (("D", 0), ("SCD", 1)): 2.9 * ps}
+    verdict = gate.table_verdicts(scan, scan_results(tmp_path / "results.json", {"SCE": sides}))
+    verdict = verdict[("SCE", "CLK", "setup_rising", "rise_constraint")]
+    assert verdict["passed"] and verdict["error"] == pytest.approx(2.9 * ps, abs=1e-15)
+
+
+@pytest.mark.parametrize("missing", [0, 1])
+def test_a_side_state_without_a_figure_leaves_the_entry_unresolved(tmp_path, missing):
+    sides = ((("SCE", 0), ("SCD", 0)), (("SCE", 0), ("SCD", 1)))
+    found = scan_results(tmp_path / "results.json", failed_of={"D": [sides[missing]]})
+    verdict = gate.table_verdicts(scan, found)[("D", "CLK", "setup_rising", "rise_constraint")]
+    assert not verdict["passed"] and verdict["unresolved"] == 1
+    named = " ".join(f"{name}={level}" for name, level in sides[missing])
+    assert any(f"{named} Q rise: the direct point failed" in line and line.endswith("FAIL")
+               for line in verdict["lines"])
+
+
+enables = ((("D", 0), ("SCD", 1)), (("D", 1), ("SCD", 0)))
+
+
+def enable_setup(found):
+    return gate.table_verdicts(scan, found)[("SCE", "CLK", "setup_rising", "rise_constraint")]
+
+
+@pytest.mark.parametrize("below", [0, 1])
+def test_a_side_state_below_its_window_is_passed_over(tmp_path, below):
+    found = scan_results(tmp_path / "results.json", {"SCE": {enables[1 - below]: 2 * ps}},
+                         outside_of={"SCE": {enables[below]: "below"}})
+    verdict = enable_setup(found)
+    assert verdict["passed"], verdict["lines"]
+    assert verdict["error"] == pytest.approx(2 * ps, abs=1e-15) and verdict["unresolved"] == 0
+    named = " ".join(f"{name}={level}" for name, level in enables[below])
+    assert any("last,last" in line and f"; {named} Q " in line and "below its window" in line
+               for line in verdict["lines"])
+
+    # a window that lies over the other figure, as one planned from another library may, proves nothing
+    document = json.loads(found.read_text())
+    for entry in document["points"]:
+        if "windows" in entry:
+            entry["windows"]["setup"]["low"] += 40 * ps
+    found.write_text(json.dumps(document))
+    verdict = enable_setup(found)
+    assert not verdict["passed"] and verdict["unresolved"] == 1
+
+
+@pytest.mark.parametrize("first, second, message", [
+    ("above", 2 * ps, "D=0 SCD=1 Q rise lies above its window"),
+    ("below", "below", "lies more than the bound above every side state"),
+    ("below", "undecided", "D=1 SCD=0 Q fall: the direct point failed"),
+])
+def test_a_side_state_above_its_window_or_every_one_below_fails(tmp_path, first, second, message):
+    placed = {levels: side for levels, side in zip(enables, (first, second)) if isinstance(side, str)}
+    shifted = {levels: side for levels, side in zip(enables, (first, second)) if not isinstance(side, str)}
+    verdict = enable_setup(scan_results(tmp_path / "results.json", {"SCE": shifted}, outside_of={"SCE": placed}))
+    assert not verdict["passed"]
+    assert (verdict["outside"], verdict["unresolved"]) == ((0, 1) if "undecided" in placed.values() else (1, 0))
+    assert any(message in line and line.endswith("FAIL") for line in verdict["lines"])
+
+
+def test_a_single_side_state_out_of_its_window_still_fails(tmp_path):
+    lib = liberty(tmp_path / "lib.lib", [0.01, 0.5, 1.5], [0.01, 0.5, 1.5], four(0.2, 0.3, -0.1, -0.2))
+    found = full_results(tmp_path / "results.json", 200 * ps, 300 * ps, -100 * ps, -200 * ps,
+                         failed=["setup: the Weste-Harris setup lies at the window's edge"])
+    document = json.loads(found.read_text())
+    document["points"][0]["setup"].update(weste_harris=None, outside="below")
+    found.write_text(json.dumps(document))
+    verdict = gate.table_verdicts(lib, found)[("D", "CLK", "setup_rising", "rise_constraint")]
+    assert not verdict["passed"] and verdict["unresolved"] == 1 and verdict["outside"] == 0
+    assert any("the direct point failed (setup: the Weste-Harris setup lies at the window's edge)" in line
+               for line in verdict["lines"])
+
+
+def side_run(work):
+    """Stands in for ngspice, and asks for no second run: the setup window of SCE with D=1 and SCD=0,
+    and of every Q rise of a cell without side pins, misses its figure below."""
+    result = {"setup": {"case": "setup", "failed": [], "transients": 10},
+              "hold": {"case": "hold", "failed": [], "transients": 5}, "cpu_seconds": 1.0}
+    if work.windows[0] and (work.levels == {"D": 1, "SCD": 0} or (not work.levels and work.q_edge == "rise")):
+        result["setup"].update(failed=["the Weste-Harris setup lies at the window's edge"], outside="below")
+        result["hold"]["failed"].append("no tpcq from the setup curve, so no Weste-Harris hold")
+    else:
+        result["setup"].update(weste_harris=300 * ps, tpcq=250 * ps)
+        result["hold"].update(weste_harris=-100 * ps)
+    return result
+
+
+def test_side_states_out_of_their_setup_window_are_swept_in_full(tmp_path, monkeypatch, pdk):
+    monkeypatch.setattr(sweep, "run", side_run)
+    netlist = tmp_path / "scan.spice"
+    netlist.write_text(f".subckt {sdfrtp} {scan_ports}\n.ends\n")
+    _, document = run.run(scan, sdfrtp, netlist, "hd", tt, 2, tmp_path / "scan", models=small)
+    again = [entry for entry in document["points"] if "first_run" in entry]
+    assert len(again) == 4 and {entry["pin"] for entry in again} == {"SCE"}
+    for entry in again:
+        assert entry["levels"] == {"D": 1, "SCD": 0} and entry["failed"] == []
+        assert entry["first_run"]["setup_sweep"] == "full" and entry["first_run"]["outside"] == {"setup": "below"}
+        assert entry["windows"]["setup"] is None and entry["windows"]["hold"]["step"] == pytest.approx(2 * ps)
+        assert entry["transients"] == 30
+    assert document["transients"] == 24 * 15 + 4 * 15
+
+    # a cell without side pins is swept again only where its own run asks for it
+    lib = liberty(tmp_path / "lib.lib", [0.01, 0.5, 1.5], [0.01, 0.5, 1.5], four(0.35, 0.35, -0.1, -0.1))
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(f".subckt {cell} CLK D VGND VNB VPB VPWR Q\n.ends\n")
+    _, document = run.run(lib, cell, netlist, "hd", tt, 2, tmp_path / "single", models=small)
+    assert not any("first_run" in entry for entry in document["points"])
+    assert len(document["failed"]) == 2
+
+
+def test_verdicts_of_a_scan_flop(tmp_path):
+    found = scan_results(tmp_path / "results.json", {"SCE": {(("D", 1), ("SCD", 0)): 30 * ps}})
+    out = tmp_path / "verdicts.json"
+    assert cli.main(["verdicts", "--liberty", str(scan), "--results", str(found), "--out", str(out)]) == 0
+    tables = {(table["pin"], table["timing_type"], table["constraint"]): table for table in json.loads(out.read_text())}
+    assert len(tables) == 12
+    failed = tables[("SCE", "setup_rising", "rise_constraint")]
+    assert not failed["passed"] and failed["unresolved"] == 0 and failed["state"] == "D=1 SCD=0 Q fall"
+    assert failed["bound"] > 0 and failed["error"] > failed["bound"]
+
+
+def test_criteria_match_the_side_state(tmp_path):
+    points, curves = [], []
+    for levels, setup in (({"SCE": 0, "SCD": 0}, 100 * ps), ({"SCE": 0, "SCD": 1}, 140 * ps)):
+        entry = point(0.5, 1.0, "rise")
+        entry.update(edge="rise", levels=levels)
+        entry["setup"] = {"weste_harris": setup, "tpcq": 260 * ps, "pushout": 90 * ps, "pass_fail": 70 * ps,
+                          "tcq_inf": 250 * ps, "failed": []}
+        entry["hold"] = {"weste_harris": -100 * ps, "pushout": -160 * ps, "pass_fail": -180 * ps, "failed": []}
+        points.append(entry)
+        curves.append({"related_slew": 0.5, "constrained_slew": 1.0, "q_edge": "rise", "edge": "rise",
+                       "levels": dict(reversed(levels.items())), "setup": dict(entry["setup"]),
+                       "hold": dict(entry["hold"])})
+    direct = results(tmp_path / "d.json", points, sdfrtp)
+    measure = tmp_path / "m.json"
+    measure.write_text(json.dumps({"constraints": [{"pin": "D", "related_pin": "CLK", "mode": "!SCE",
+                                                    "curves": curves}]}))
+    passed, lines = gate.compare(direct, measure, (0.5, 1.0))
+    assert passed, lines
+    assert len(lines) == 16
+    curves[0]["levels"], curves[1]["levels"] = curves[1]["levels"], curves[0]["levels"]
+    measure.write_text(json.dumps({"constraints": [{"pin": "D", "related_pin": "CLK", "mode": "!SCE",
+                                                    "curves": curves}]}))
+    passed, lines = gate.compare(direct, measure, (0.5, 1.0))
+    assert not passed
+    assert [line for line in lines if line.endswith("FAIL")] == [
+        line for line in lines if "setup weste_harris" in line]
+
+
+def test_a_held_pin_off_its_level_fails_the_point(tmp_path):
+    """One transient of a made-up cell: SCD is held at 0 V where its side level is 1."""
+    assert shutil.which("ngspice"), "ngspice is not installed"
+    models = tmp_path / "models.spice"
+    models.write_text(".lib tt\n.endl tt\n")
+    netlist = tmp_path / "scan.spice"
+    netlist.write_text(f".subckt {sdfrtp} {scan_ports}\nR0 Q VGND 1k\n.ends\n")
+    failed = {}
+    for name, voltage in (("right", 1.8), ("wrong", 0.0)):
+        work = job(tmp_path / name, netlist=netlist, name=sdfrtp, held={"RESET_B": 1.8, "SCE": 0.0, "SCD": voltage},
+                   levels={"SCE": 0, "SCD": 1})
+        work.models, work.runs = str(models), (True, False)
+        failed[name] = sweep.run(work)["setup"]["failed"]
+    assert "the far sample does not capture" in failed["right"]
+    assert not any("held pin" in reason for reason in failed["right"])
+    assert "the held pin SCD left its level of 1.8 V" in failed["wrong"]
+    assert any(reason.startswith("the held pin SCD strayed 1.8 V from its level of 1.8 V") for reason in failed["wrong"])
+
+
+@pytest.mark.slow
+def test_real_scan_enable_that_makes_q_fall(tmp_path):
+    """SCE rising with D=1 and SCD=0 stores a 1 at the first clock and captures a 0 at the second."""
+    assert shutil.which("ngspice"), "ngspice is not installed"
+    netlists, models = kit_spice()
+    work = job(tmp_path, "fall", 0.5, 0.5, netlist=netlists, name=sdfrtp,
+               held={"RESET_B": 1.8, "D": 1.8, "SCD": 0.0}, levels={"D": 1, "SCD": 0})
+    work.pin, work.edge, work.models, work.runs = "SCE", "rise", str(models), (True, False)
+    work.windows = (sweep.Window(centre=213 * ps, half=8 * ps, step=1 * ps), None)
+    setup = sweep.run(work)["setup"]
+    assert setup["case"] == "setup_rise" and setup["failed"] == [], setup
+    assert setup["transients"] == 17
+    assert 205 * ps < setup["weste_harris"] < 221 * ps

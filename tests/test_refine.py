@@ -80,6 +80,15 @@ def test_only_the_intervals_that_need_it_split():
     assert outcome["rounds"][1]["index_1"] == [0.01, 0.255, 0.5, 1.5] and outcome["rounds"][1]["index_2"] == KIT
 
 
+def test_the_hold_table_alone_splits_the_shared_grid():
+    # the setup table is a plane; the hold table bends in CLK only, so its centres miss
+    outcome = run(Table(plane, hold=lambda x, y: -curved(x, 0.5)))
+    first = outcome["rounds"][0]
+    assert not any(entry["tables"][SETUP]["miss"] for entry in first["centres"])
+    assert any(entry["tables"][HOLD]["miss"] for entry in first["centres"])
+    assert first["splits"]["index_1"] and outcome["index_1"] != KIT
+
+
 def test_the_other_axis_order_splits_the_other_axis():
     outcome = run(Table(lambda x, y: curved(y, x)))
     assert outcome["rounds"][0]["splits"] == {"index_1": [], "index_2": [0.255]}

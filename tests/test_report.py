@@ -4,10 +4,11 @@ from pathlib import Path
 
 import pytest
 
-from slipwindow import figures, report, twins
+from slipwindow import figures, flop, report, twins
 from slipwindow.flop import CASES
 from slipwindow.report import ReportError
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES_DIR = Path(__file__).parent / "cases" / "report"
 CORNER = "tt_025C_1v80"
 HD = "sky130_fd_sc_hd__dfrtp_4"
@@ -154,7 +155,8 @@ def test_histogram_leaves_out_missed_and_failed(written):
 
 def finding(margin, optimistic, number):
     return {"shipped": 100.0, "weste_harris": 100.0 - margin, "optimistic": ["weste_harris"] * optimistic,
-            "cell": HD, "pin": "D", "case": "setup_rise", "related_slew": 0.01 * number, "constrained_slew": 0.5}
+            "cell": HD, "pin": "D", "mode": "-", "case": "setup_rise", "related_slew": 0.01 * number,
+            "constrained_slew": 0.5}
 
 
 def test_worst_entries():
@@ -315,3 +317,204 @@ def test_write_is_reproducible(written):
     assert names == sorted(path.name for path in (root / "second").iterdir())
     for name in names:
         assert (root / "first" / name).read_bytes() == (root / "second" / name).read_bytes(), name
+
+
+# records written before side states
+
+def test_committed_records_keep_their_rows(tmp_path):
+    def without_entry(path):
+        with open(path, newline="") as stream:
+            rows = list(csv.DictReader(stream))
+        return [{key: value for key, value in row.items() if key != "sets_entry"} for row in rows], rows
+
+    report.write(ROOT / "libs", ROOT / "reports" / "medians.json", tmp_path, "slipwindow report")
+    committed, _ = without_entry(ROOT / "reports" / "findings.csv")
+    cells = {row["cell"] for row in committed}
+    assert len(cells) == 3
+    again, rows = without_entry(tmp_path / "findings.csv")
+    assert [row for row in again if row["cell"] in cells] == committed
+    for row in (row for row in rows if row["cell"] in cells):
+        assert row["mode"] == "-"
+        left_out = "is left out of the written library" in row["note"]
+        assert row["sets_entry"] == ("-" if left_out else "yes"), row
+
+
+# a cell with side states
+
+SCAN = "sky130_fd_sc_hd__sdfrtp_1"
+SCAN_LIBERTY = {("hd", CORNER): CASES_DIR / "scan_hd.lib"}
+SCAN_INDEX = [0.01, 0.5]
+# SCE's two side states, (state, levels, mode, polarity)
+SELECT = (("D=0 SCD=1", {"D": 0, "SCD": 1}, "!D&SCD", 1), ("D=1 SCD=0", {"D": 1, "SCD": 0}, "D&!SCD", -1))
+DATA = tuple((f"SCE=0 SCD={level}", {"SCE": 0, "SCD": level}, "!SCE", 1) for level in (0, 1))
+
+
+def scan_curve(side_state, edge, x, y, setup, hold):
+    state, levels, mode, polarity = side_state
+    return {"related_slew": x, "constrained_slew": y, "q_edge": flop.q_edge_of(edge, polarity), "edge": edge,
+            "mode": mode, "levels": dict(levels), "state": state, "criteria": "all",
+            "setup": side(f"setup_{edge}", (setup, setup - 4, setup - 8)),
+            "hold": side(f"hold_{flop.other(edge)}", (hold, hold - 4, hold - 8))}
+
+
+def scan_pin(pin, sides, figures_at):
+    modes = []
+    for _, levels, name, polarity in sides:
+        if name not in [mode["name"] for mode in modes]:
+            free = ["SCD"] if pin == "D" else []
+            modes.append({"name": name, "fixed": {key: value for key, value in levels.items() if key not in free},
+                          "free": free, "polarity": polarity})
+    grid = {"index_1": SCAN_INDEX, "index_2": SCAN_INDEX}
+    constraint = {"pin": pin, "related_pin": "CLK", "mode": " | ".join(mode["name"] for mode in modes), "modes": modes,
+                  "grids": {"rise": grid, "fall": grid}, "left_out": {}, "twin_curves": [],
+                  "curves": [scan_curve(side_state, edge, x, y, *figures_at(side_state, edge, x, y))
+                             for side_state in sides for edge in ("rise", "fall")
+                             for x in SCAN_INDEX for y in SCAN_INDEX]}
+    constraint["written"] = figures.written(constraint)
+    return constraint
+
+
+def scan_record(first=100, second=120):
+    """SCE's setup rise at CLK 0.5 ns, SCE 0.5 ns is fed by D=0 SCD=1 (first, ps) and D=1 SCD=0
+    (second); elsewhere D=0 SCD=1 sets every setup and D=1 SCD=0 every hold."""
+    def select(side_state, edge, x, y):
+        if edge == "rise" and (x, y) == (0.5, 0.5):
+            return (first if side_state is SELECT[0] else second), -50
+        return (100, -50) if side_state is SELECT[0] else (90, -40)
+
+    data = scan_pin("D", DATA, lambda side_state, edge, x, y: (60 + 2 * side_state[1]["SCD"], -60))
+    data["screening"] = {"free": ["SCD"], "pairs": [[x, y] for x in SCAN_INDEX for y in SCAN_INDEX],
+                         "tolerance_ps": 0.5, "largest_ps": 2.0, "agree": False, "differences": [],
+                         "levels": [state for state, *_ in DATA], "reason": "setup weste_harris differs by 2.000 ps"}
+    return {"run": "slipwindow run --scope full at commit 0123456", "kit": "hd", "corner": CORNER, "cell": SCAN,
+            "constraints": [data, scan_pin("SCE", SELECT, select)]}
+
+
+def scan_rows(record):
+    return report.finding_rows(record, report.Shipped(SCAN_LIBERTY))
+
+
+def scan_row(rows, pin, mode, case, x, y):
+    found = [row for row in rows if (row["pin"], row["mode"], row["case"], row["related_slew"], row["constrained_slew"])
+             == (pin, mode, case, x, y)]
+    assert len(found) == 1
+    return found[0]
+
+
+@pytest.mark.parametrize("first, second", [(100, 120), (120, 100)])
+def test_larger_side_state_sets_the_entry(first, second):
+    rows = scan_rows(scan_record(first, second))
+    select = scan_row(rows, "SCE", "D=0 SCD=1, Q rise", "setup_rise", 0.5, 0.5)
+    deselect = scan_row(rows, "SCE", "D=1 SCD=0, Q fall", "setup_rise", 0.5, 0.5)
+    assert (select["weste_harris"], deselect["weste_harris"]) == (first, second)
+    assert (select["sets_entry"], deselect["sets_entry"]) == (("yes", "no") if first > second else ("no", "yes"))
+    # equal figures set an entry together
+    for mode in ("SCE=0 SCD=0, Q rise", "SCE=0 SCD=1, Q rise"):
+        assert scan_row(rows, "D", mode, "hold_fall", 0.01, 0.01)["sets_entry"] == "yes"
+    assert scan_row(rows, "D", "SCE=0 SCD=0, Q rise", "setup_rise", 0.01, 0.01)["sets_entry"] == "no"
+
+
+def test_select_pin_of_falling_polarity_lands_in_its_own_tables():
+    # SCE rising before CLK with D=1 SCD=0 makes Q fall: setup rise and hold fall of SCE's own move
+    rows = scan_rows(scan_record())
+    setup = scan_row(rows, "SCE", "D=1 SCD=0, Q fall", "setup_rise", 0.5, 0.01)
+    hold = scan_row(rows, "SCE", "D=1 SCD=0, Q fall", "hold_fall", 0.5, 0.01)
+    assert (setup["timing_type"], setup["table"], setup["shipped"]) == ("setup_rising", "rise_constraint", 220.0)
+    assert (hold["timing_type"], hold["table"], hold["shipped"]) == ("hold_rising", "fall_constraint", -120.0)
+    assert not [row for row in rows if row["mode"] == "D=1 SCD=0, Q fall" and row["case"] in ("setup_fall", "hold_rise")]
+
+
+@pytest.fixture
+def scan_written(tmp_path):
+    figures.write(tmp_path / "libs" / "hd" / CORNER / f"{SCAN}.figures.json", scan_record())
+    (tmp_path / "medians.json").write_text(json.dumps({"command": "slipwindow medians", "runs": []}))
+    report.write(tmp_path / "libs", tmp_path / "medians.json", tmp_path / "out", "slipwindow report",
+                 report.Shipped(SCAN_LIBERTY))
+    return tmp_path / "out"
+
+
+def test_side_state_tables_in_findings(scan_written):
+    with open(scan_written / "findings.csv", newline="") as stream:
+        rows = list(csv.DictReader(stream))
+    assert list(rows[0])[4:7] == ["mode", "sets_entry", "related_pin"]
+    assert {row["mode"] for row in rows if row["pin"] == "SCE"} == {
+        "D=0 SCD=1, Q rise", "D=0 SCD=1, Q fall", "D=1 SCD=0, Q rise", "D=1 SCD=0, Q fall"}
+    text = (scan_written / "findings.md").read_text()
+    assert "| SCE | setup_rising rise_constraint | D=0 SCD=1 Q rise | 3 | 4 |" in text
+    assert "| SCE | setup_rising rise_constraint | D=1 SCD=0 Q fall | 1 | 4 |" in text
+    assert "| SCE | hold_rising fall_constraint | D=1 SCD=0 Q fall | 4 | 4 |" in text
+    assert "| D | hold_rising fall_constraint | SCE=0 SCD=0 Q rise | 4 | 4 |" in text
+    assert ("The levels of SCD under D disagreed at the kit's pairs, with a largest difference of 2.00 ps, and "
+            "SCE=0 SCD=0, SCE=0 SCD=1 were run off them.") in text
+
+
+def test_twins_of_side_states():
+    hd = {**scan_record(), "path": Path("hd.figures.json")}
+    assert report.twin_rows([hd], report.Shipped(SCAN_LIBERTY)) == []
+    hdll = {**scan_record(), "kit": "hdll", "cell": twins.twin_of(SCAN), "path": Path("hdll.figures.json")}
+    with pytest.raises(ReportError, match="twin rows of cells with side states are not built yet"):
+        report.twin_rows([hd, hdll], report.Shipped(SCAN_LIBERTY))
+
+
+def test_signoff_takes_any_side_state(tmp_path, scan_written):
+    findings = scan_written / "findings.csv"
+    rows = report.read_findings(findings)
+
+    # at CLK 500 ps, SCE 500 ps the shipped 110 ps is below D=1 SCD=0's 120 ps and above D=0 SCD=1's 100 ps
+    name = f"{SCAN}/{CORNER}/setup/CLK-SCE/rise"
+    one = (name, "fail", fails("the table gives 110 ps at slews CLK 500 ps, SCE 500 ps"))
+    lines, misses, _ = report.agree(signoff(tmp_path / "one", one), rows)
+    assert misses == 0 and lines[0].startswith("pass") and "in D=1 SCD=0, Q fall" in lines[0]
+    assert report.check_signoff([tmp_path / "one"], findings) == 0
+
+    # at CLK 10 ps, SCE 10 ps the shipped 200 ps is above both side states' figures
+    none = (name, "fail", fails("the table gives 200 ps at slews CLK 10 ps, SCE 10 ps"))
+    lines, misses, _ = report.agree(signoff(tmp_path / "none", none), rows)
+    assert misses == 1 and "D=0 SCD=1, Q rise: findings.csv flags none" in lines[0]
+    assert report.check_signoff([tmp_path / "none"], findings) == 1
+
+
+def set_by(entry):
+    def change(record):
+        record["constraints"][1]["written"]["setup_rising rise_constraint"]["set_by"][1][1] = entry
+    return change
+
+
+def curve_field(key, value):
+    def change(record):
+        record["constraints"][1]["curves"][0][key] = value
+    return change
+
+
+def pop(where, key):
+    def change(record):
+        where(record).pop(key)
+    return change
+
+
+@pytest.mark.parametrize("change, message", [
+    (set_by(["D=0 SCD=1 Q rise"]), "and a larger figure is there"),
+    (set_by(["D=1 SCD=1 Q fall"]), "which has no curve there"),
+    (set_by([]), "not a list of curve labels"),
+    (pop(lambda record: record["constraints"][1]["written"], "setup_rising rise_constraint"),
+     "neither written nor left out"),
+    (pop(lambda record: record["constraints"][1], "written"), "no written tables"),
+    (pop(lambda record: record["constraints"][0], "screening"), "no screening"),
+    (pop(lambda record: record["constraints"][0]["screening"], "agree"), "screening of SCD is garbled"),
+    (pop(lambda record: record["constraints"][1]["curves"][0], "mode"), "mode '' is not a mode of the pin"),
+    (curve_field("state", "D=1 SCD=1"), "not a side state of mode"),
+    (curve_field("levels", {"D": 0, "SCD": 0}), "not a side state of mode"),
+    (curve_field("q_edge", "fall"), "does not follow from the edge"),
+    (curve_field("state", 7), "is garbled"),
+    (lambda record: record["constraints"][1]["modes"][1].update(polarity=2), "is garbled"),
+    (lambda record: record["constraints"][1].update(mode="!D&SCD"), "does not join the names of its modes"),
+    (lambda record: record["constraints"][0]["screening"].update(levels=["SCE=1 SCD=0"]), "not a side state of any"),
+])
+def test_garbled_side_state_fields(tmp_path, change, message):
+    record = scan_record()
+    change(record)
+    path = tmp_path / "hd" / CORNER / f"{SCAN}.figures.json"
+    figures.write(path, record)
+    with pytest.raises(ReportError, match=message):
+        for found in report.load_records(tmp_path):
+            scan_rows(found)
