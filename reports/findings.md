@@ -8,7 +8,7 @@ Written by `slipwindow report` (slipwindow/report.py) from the figure records un
 | hd | tt_025C_1v80 | sky130_fd_sc_hd__dfxtp_1 | libs/hd/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.figures.json | slipwindow run --scope full at commit 06f1e90e5dd1 |
 | hdll | tt_025C_1v80 | sky130_fd_sc_hdll__dfrtp_4 | libs/hdll/tt_025C_1v80/sky130_fd_sc_hdll__dfrtp_4.figures.json | slipwindow run --scope full at commit 06f1e90e5dd1 |
 
-A row of findings.csv is one measured curve side (a setup or hold, rise or fall constraint) at one slew pair of the kit's index. The shipped value is the kit's table entry there, or the table interpolated bilinearly at a pair that the grid refinement added (marked interpolated, where only the Weste-Harris figure is measured). A shipped setup or hold below the measured one is optimistic under that criterion, and its margin (shipped minus measured) is negative. A missed or failed figure is never counted or drawn.
+A row of findings.csv is one measured curve side (a setup or hold, rise or fall constraint) at one slew pair of the kit's index. The shipped value is the kit's table entry there, or the table interpolated bilinearly at a pair that the grid refinement added (marked interpolated, where only the Weste-Harris figure is measured). A shipped setup or hold below the measured one is optimistic under that criterion, and its margin (shipped minus measured) is negative. A missed or failed figure is never counted or drawn. A pin measured in several side states has one row per side state, named with its Q edge in the mode column, and sets_entry tells whether that row's Weste-Harris figure is the entry of the written library.
 
 ## Optimistic entries
 
@@ -29,38 +29,38 @@ A row of findings.csv is one measured curve side (a setup or hold, rise or fall 
 
 ## The 5 worst entries
 
-| kit | corner | criterion | cell | arc | CLK (ns) | D (ns) | shipped (ps) | measured (ps) | margin (ps) |
+| kit | corner | criterion | cell | arc | CLK (ns) | constrained pin (ns) | shipped (ps) | measured (ps) | margin (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| hd | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hd__dfxtp_1 | hold fall | 1.5 | 1 | -197.38 (interpolated) | -6.50 | -190.88 |
-| hd | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hd__dfxtp_1 | hold fall | 1.5 | 1.5 | -334.91 | -167.00 | -167.91 |
-| hd | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hd__dfrtp_4 | setup rise | 1.5 | 0.07125 | -34.49 (interpolated) | 77.50 | -111.99 |
-| hd | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hd__dfxtp_1 | setup fall | 1.5 | 0.255 | 6.17 (interpolated) | 118.00 | -111.83 |
-| hd | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hd__dfrtp_4 | setup fall | 1.5 | 0.255 | 11.06 (interpolated) | 122.50 | -111.44 |
-| hd | tt_025C_1v80 | push-out | sky130_fd_sc_hd__dfxtp_1 | setup fall | 1.5 | 0.01 | -96.67 | 5.50 | -102.17 |
-| hd | tt_025C_1v80 | push-out | sky130_fd_sc_hd__dfxtp_1 | hold rise | 0.01 | 1.5 | -185.78 | -88.50 | -97.28 |
-| hd | tt_025C_1v80 | push-out | sky130_fd_sc_hd__dfrtp_4 | setup fall | 1.5 | 0.01 | -90.56 | 5.50 | -96.06 |
-| hd | tt_025C_1v80 | push-out | sky130_fd_sc_hd__dfrtp_4 | setup rise | 1.5 | 0.1325 | -22.36 (interpolated) | 73.50 | -95.86 |
-| hd | tt_025C_1v80 | push-out | sky130_fd_sc_hd__dfrtp_4 | setup rise | 1.5 | 0.07125 | -34.49 (interpolated) | 61.00 | -95.49 |
-| hd | tt_025C_1v80 | pass-fail | sky130_fd_sc_hd__dfrtp_4 | setup rise | 1.5 | 0.07125 | -34.49 (interpolated) | 59.00 | -93.49 |
-| hd | tt_025C_1v80 | pass-fail | sky130_fd_sc_hd__dfrtp_4 | setup rise | 1.5 | 0.1325 | -22.36 (interpolated) | 71.00 | -93.36 |
-| hd | tt_025C_1v80 | pass-fail | sky130_fd_sc_hd__dfxtp_1 | setup rise | 1.5 | 0.1325 | -21.44 (interpolated) | 71.00 | -92.44 |
-| hd | tt_025C_1v80 | pass-fail | sky130_fd_sc_hd__dfxtp_1 | setup rise | 1.5 | 0.07125 | -33.42 (interpolated) | 59.00 | -92.42 |
-| hd | tt_025C_1v80 | pass-fail | sky130_fd_sc_hd__dfxtp_1 | setup fall | 1.5 | 0.01 | -96.67 | -5.00 | -91.67 |
-| hdll | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hdll__dfrtp_4 | hold fall | 1.5 | 0.5 | -32.18 | 100.50 | -132.68 |
-| hdll | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hdll__dfrtp_4 | hold fall | 1 | 0.1325 | 50.18 (interpolated) | 140.00 | -89.83 |
-| hdll | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hdll__dfrtp_4 | hold rise | 0.1325 | 1.5 | -169.62 (interpolated) | -81.00 | -88.62 |
-| hdll | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hdll__dfrtp_4 | setup rise | 1.5 | 0.1325 | -7.27 (interpolated) | 79.50 | -86.77 |
-| hdll | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hdll__dfrtp_4 | hold rise | 0.01 | 1.5 | -186.13 | -101.00 | -85.14 |
-| hdll | tt_025C_1v80 | push-out | sky130_fd_sc_hdll__dfrtp_4 | hold rise | 0.01 | 1.5 | -186.13 | -115.50 | -70.64 |
-| hdll | tt_025C_1v80 | push-out | sky130_fd_sc_hdll__dfrtp_4 | setup rise | 1.5 | 0.01 | -28.66 | 36.00 | -64.66 |
-| hdll | tt_025C_1v80 | push-out | sky130_fd_sc_hdll__dfrtp_4 | setup fall | 1.5 | 0.5 | 110.64 | 174.00 | -63.36 |
-| hdll | tt_025C_1v80 | push-out | sky130_fd_sc_hdll__dfrtp_4 | setup fall | 1.5 | 0.01 | -55.52 | 7.00 | -62.52 |
-| hdll | tt_025C_1v80 | push-out | sky130_fd_sc_hdll__dfrtp_4 | setup rise | 1.5 | 0.5 | 56.93 | 95.50 | -38.57 |
-| hdll | tt_025C_1v80 | pass-fail | sky130_fd_sc_hdll__dfrtp_4 | hold rise | 0.01 | 1.5 | -186.13 | -122.50 | -63.63 |
-| hdll | tt_025C_1v80 | pass-fail | sky130_fd_sc_hdll__dfrtp_4 | setup rise | 1.5 | 0.01 | -28.66 | 32.50 | -61.16 |
-| hdll | tt_025C_1v80 | pass-fail | sky130_fd_sc_hdll__dfrtp_4 | setup fall | 1.5 | 0.5 | 110.64 | 167.00 | -56.36 |
-| hdll | tt_025C_1v80 | pass-fail | sky130_fd_sc_hdll__dfrtp_4 | setup fall | 1.5 | 0.01 | -55.52 | 0.50 | -56.02 |
-| hdll | tt_025C_1v80 | pass-fail | sky130_fd_sc_hdll__dfrtp_4 | setup rise | 1.5 | 0.5 | 56.93 | 91.00 | -34.07 |
+| hd | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hd__dfxtp_1 | D hold fall | 1.5 | 1 | -197.38 (interpolated) | -6.50 | -190.88 |
+| hd | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hd__dfxtp_1 | D hold fall | 1.5 | 1.5 | -334.91 | -167.00 | -167.91 |
+| hd | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hd__dfrtp_4 | D setup rise | 1.5 | 0.07125 | -34.49 (interpolated) | 77.50 | -111.99 |
+| hd | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hd__dfxtp_1 | D setup fall | 1.5 | 0.255 | 6.17 (interpolated) | 118.00 | -111.83 |
+| hd | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hd__dfrtp_4 | D setup fall | 1.5 | 0.255 | 11.06 (interpolated) | 122.50 | -111.44 |
+| hd | tt_025C_1v80 | push-out | sky130_fd_sc_hd__dfxtp_1 | D setup fall | 1.5 | 0.01 | -96.67 | 5.50 | -102.17 |
+| hd | tt_025C_1v80 | push-out | sky130_fd_sc_hd__dfxtp_1 | D hold rise | 0.01 | 1.5 | -185.78 | -88.50 | -97.28 |
+| hd | tt_025C_1v80 | push-out | sky130_fd_sc_hd__dfrtp_4 | D setup fall | 1.5 | 0.01 | -90.56 | 5.50 | -96.06 |
+| hd | tt_025C_1v80 | push-out | sky130_fd_sc_hd__dfrtp_4 | D setup rise | 1.5 | 0.1325 | -22.36 (interpolated) | 73.50 | -95.86 |
+| hd | tt_025C_1v80 | push-out | sky130_fd_sc_hd__dfrtp_4 | D setup rise | 1.5 | 0.07125 | -34.49 (interpolated) | 61.00 | -95.49 |
+| hd | tt_025C_1v80 | pass-fail | sky130_fd_sc_hd__dfrtp_4 | D setup rise | 1.5 | 0.07125 | -34.49 (interpolated) | 59.00 | -93.49 |
+| hd | tt_025C_1v80 | pass-fail | sky130_fd_sc_hd__dfrtp_4 | D setup rise | 1.5 | 0.1325 | -22.36 (interpolated) | 71.00 | -93.36 |
+| hd | tt_025C_1v80 | pass-fail | sky130_fd_sc_hd__dfxtp_1 | D setup rise | 1.5 | 0.1325 | -21.44 (interpolated) | 71.00 | -92.44 |
+| hd | tt_025C_1v80 | pass-fail | sky130_fd_sc_hd__dfxtp_1 | D setup rise | 1.5 | 0.07125 | -33.42 (interpolated) | 59.00 | -92.42 |
+| hd | tt_025C_1v80 | pass-fail | sky130_fd_sc_hd__dfxtp_1 | D setup fall | 1.5 | 0.01 | -96.67 | -5.00 | -91.67 |
+| hdll | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hdll__dfrtp_4 | D hold fall | 1.5 | 0.5 | -32.18 | 100.50 | -132.68 |
+| hdll | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hdll__dfrtp_4 | D hold fall | 1 | 0.1325 | 50.18 (interpolated) | 140.00 | -89.83 |
+| hdll | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hdll__dfrtp_4 | D hold rise | 0.1325 | 1.5 | -169.62 (interpolated) | -81.00 | -88.62 |
+| hdll | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hdll__dfrtp_4 | D setup rise | 1.5 | 0.1325 | -7.27 (interpolated) | 79.50 | -86.77 |
+| hdll | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hdll__dfrtp_4 | D hold rise | 0.01 | 1.5 | -186.13 | -101.00 | -85.14 |
+| hdll | tt_025C_1v80 | push-out | sky130_fd_sc_hdll__dfrtp_4 | D hold rise | 0.01 | 1.5 | -186.13 | -115.50 | -70.64 |
+| hdll | tt_025C_1v80 | push-out | sky130_fd_sc_hdll__dfrtp_4 | D setup rise | 1.5 | 0.01 | -28.66 | 36.00 | -64.66 |
+| hdll | tt_025C_1v80 | push-out | sky130_fd_sc_hdll__dfrtp_4 | D setup fall | 1.5 | 0.5 | 110.64 | 174.00 | -63.36 |
+| hdll | tt_025C_1v80 | push-out | sky130_fd_sc_hdll__dfrtp_4 | D setup fall | 1.5 | 0.01 | -55.52 | 7.00 | -62.52 |
+| hdll | tt_025C_1v80 | push-out | sky130_fd_sc_hdll__dfrtp_4 | D setup rise | 1.5 | 0.5 | 56.93 | 95.50 | -38.57 |
+| hdll | tt_025C_1v80 | pass-fail | sky130_fd_sc_hdll__dfrtp_4 | D hold rise | 0.01 | 1.5 | -186.13 | -122.50 | -63.63 |
+| hdll | tt_025C_1v80 | pass-fail | sky130_fd_sc_hdll__dfrtp_4 | D setup rise | 1.5 | 0.01 | -28.66 | 32.50 | -61.16 |
+| hdll | tt_025C_1v80 | pass-fail | sky130_fd_sc_hdll__dfrtp_4 | D setup fall | 1.5 | 0.5 | 110.64 | 167.00 | -56.36 |
+| hdll | tt_025C_1v80 | pass-fail | sky130_fd_sc_hdll__dfrtp_4 | D setup fall | 1.5 | 0.01 | -55.52 | 0.50 | -56.02 |
+| hdll | tt_025C_1v80 | pass-fail | sky130_fd_sc_hdll__dfrtp_4 | D setup rise | 1.5 | 0.5 | 56.93 | 91.00 | -34.07 |
 
 ## Histograms
 
