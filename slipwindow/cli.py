@@ -7,7 +7,7 @@ import time
 from pathlib import Path
 
 from . import kit as kit_stage
-from . import committed, compare, figures, liberty, measure, twins
+from . import committed, compare, figures, liberty, measure, model, twins
 from .flop import LARGEST_STEP
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -157,6 +157,26 @@ def twin_pairs(kit, cell):
 # the fragment written without it
 DIRECT_PASSES = 2
 
+# interval centres of one table that the direct stage judges; a table refined past this is left out
+DIRECT_CENTRES = 200
+
+
+def too_fine(document):
+    """Leave out each written table whose grid has more interval centres than the direct runs judge,
+    with the reason; returns the tables left out."""
+    found = []
+    for constraint in document["constraints"]:
+        written, _ = model.constraint_tables(constraint)
+        for group, named in sorted(written.items()):
+            for name, table in sorted(named.items()):
+                centres = (len(table["index_1"]) - 1) * (len(table["index_2"]) - 1)
+                if centres > DIRECT_CENTRES:
+                    why = (f"its grid has {centres} interval centres, over the {DIRECT_CENTRES} that the direct runs "
+                           "judge for one table")
+                    constraint.setdefault("left_out", {}).setdefault(f"{group} {name}", []).append(why)
+                    found.append(f"{constraint['pin']} {group} {name}: {why}")
+    return found
+
 
 def directrun(*arguments):
     return subprocess.run([sys.executable, "-m", "directrun", *map(str, arguments)], cwd=ROOT).returncode
@@ -171,6 +191,20 @@ def direct_stage(kit, cell, folder, out, workers, measured, results, arguments):
     name = f"{kit['kit']}_{kit['corner']}_{cell}"
     direct = out / kit["kit"] / kit["corner"] / f"{cell}.json"
     verdicts = out / kit["kit"] / kit["corner"] / f"{cell}.verdicts.json"
+    if not fragment.exists():
+        print(f"direct {cell}: no fragment was written", flush=True)
+        return 1
+    if not measured.is_file():
+        print(f"direct {cell}: no measure output at {measured}", flush=True)
+        return 1
+    document = json.loads(measured.read_text())
+    fine = too_fine(document)
+    if fine:
+        for line in fine:
+            print(f"direct {cell} {line}: left out", flush=True)
+        measured.write_text(json.dumps(document, indent=1) + "\n")
+        results[cell] = document
+        write_library(kit, results, folder, arguments, getattr(arguments, "scope_cells", None))
     for _ in range(DIRECT_PASSES):
         if not fragment.exists():
             print(f"direct {cell}: no fragment was written", flush=True)

@@ -69,7 +69,7 @@ def test_direct_stage_leaves_a_failing_table_out_and_records_the_rest(tmp_path, 
     (folder / f"{cell}.lib").write_text("cell")
     measured = tmp_path / "build" / "measure.json"
     measured.parent.mkdir(parents=True)
-    measured.write_text(json.dumps({"constraints": [{"pin": "D", "left_out": {}}]}))
+    measured.write_text(json.dumps({"constraints": [{"pin": "D", "left_out": {}, "curves": [], "grids": {}}]}))
     calls = []
     verdicts = [[{"pin": "D", "related_pin": "CLK", "timing_type": "hold_rising", "constraint": "rise_constraint",
                   "passed": False, "error": 4.1e-12, "bound": 3e-12, "unresolved": 1},
@@ -118,6 +118,7 @@ def test_direct_stage_that_cannot_judge_fails(tmp_path, monkeypatch):
         return 2 if arguments[0] == "verdicts" else 0
 
     monkeypatch.setattr(cli, "directrun", judged_nothing)
+    (tmp_path / "m.json").write_text(json.dumps({"constraints": []}))
     assert cli.direct_stage(kit, cell, folder, tmp_path / "out", 2, tmp_path / "m.json", {}, None) == 1
 
 
@@ -139,6 +140,7 @@ def test_direct_stage_never_judges_a_stale_results_file(tmp_path, monkeypatch):
         return 2 if arguments[0] == "run" else 0
 
     monkeypatch.setattr(cli, "directrun", crashed)
+    (tmp_path / "m.json").write_text(json.dumps({"constraints": []}))
     assert cli.direct_stage(kit, cell, folder, out, 2, tmp_path / "m.json", {}, None) == 1
     assert calls == ["run"] and not stale.exists()
 
@@ -198,3 +200,29 @@ def test_a_cell_left_out_loses_its_earlier_fragment(kit_root):
     cli.write_library(kit, {cell: {"failed": ["capacitance: no samples"]}}, folder, arguments)
     assert not (folder / f"{cell}.lib").exists()
     assert cell not in (folder / "tt_025C_1v80.lib").read_text()
+
+
+def grid_curves(index_1, index_2):
+    return [{"related_slew": x, "constrained_slew": y, "q_edge": edge, "edge": edge,
+             "setup": {"case": f"setup_{edge}", "weste_harris": 100e-12},
+             "hold": {"case": f"hold_{'fall' if edge == 'rise' else 'rise'}", "weste_harris": -50e-12}}
+            for edge in ("rise", "fall") for x in index_1 for y in index_2]
+
+
+@pytest.mark.parametrize("limit, left", [(4, False), (3, True)])
+def test_a_table_with_more_centres_than_the_direct_runs_judge_is_left_out(monkeypatch, limit, left):
+    # the rise edge's grid has 2 x 2 = 4 interval centres, the fall edge's 1
+    rise, fall = ([0.01, 0.5, 1.5], [0.01, 0.5, 1.5]), ([0.01, 1.5], [0.01, 1.5])
+    curves = [curve for curve in grid_curves(*rise) if curve["edge"] == "rise"]
+    curves += [curve for curve in grid_curves(*fall) if curve["edge"] == "fall"]
+    document = {"constraints": [{"pin": "D", "left_out": {}, "curves": curves,
+                                 "grids": {"rise": dict(zip(("index_1", "index_2"), rise)),
+                                           "fall": dict(zip(("index_1", "index_2"), fall))}}]}
+    monkeypatch.setattr(cli, "DIRECT_CENTRES", limit)
+    found = cli.too_fine(document)
+    left_out = document["constraints"][0]["left_out"]
+    if left:
+        assert sorted(left_out) == ["hold_rising fall_constraint", "setup_rising rise_constraint"]
+        assert "4 interval centres, over the 3" in found[0]
+    else:
+        assert not found and not left_out
