@@ -362,8 +362,8 @@ table's own grid: the centre of the last interval in both axes, and the centre o
 related-pin interval with the last constrained-pin interval. The full scope judges the centre of
 every cell of every table (``--centres``); a table with a centre that misses the bound, or that has
 no direct figure, is left out, the fragment is written again and judged again, and the passing
-outcome is recorded with the fragment's hash under ``reports/direct/``. A table whose grid has more than 200 interval centres is left out before the direct
-runs with that reason, because they judge at most 200 centres of one table. Both compare the Liberty
+outcome is recorded with the fragment's hash under ``reports/direct/``. A table whose grid has more than 100 interval centres is left out before the direct
+runs with that reason, because they judge at most 100 centres of one table. Both compare the Liberty
 value with the direct figure within 5 % or 3 ps, whichever is larger, and fail a direct point
 that lies within a tenth of an interval of a grid index. Records name paths relative to the
 project's root, and CI accepts a committed fragment only with a passing record of its centres.

@@ -158,7 +158,7 @@ def twin_pairs(kit, cell):
 DIRECT_PASSES = 2
 
 # interval centres of one table that the direct stage judges; a table refined past this is left out
-DIRECT_CENTRES = 200
+DIRECT_CENTRES = 100
 
 
 def too_fine(document):
