@@ -500,7 +500,11 @@ the covering runs name their commit.
      - medium
      - No change: the direct runs at every final interval centre run every side state and leave
        out any table that misses, so the margin is measured rather than assumed.
-     - The full-scope direct runs of sdfrtp_1 (figures in the closing note of the run).
+     - The direct stage of the full scope at commit 4d5b740 ran both levels at every centre of
+       D's fall-edge grid (7 x 6), the one that the screening let run SCD low alone: the worst
+       errors were 1.70 ps against 3.00 ps (hold_rising rise_constraint) and 4.67 ps against
+       6.84 ps (setup_rising fall_constraint). Both tables are still left out, because ngspice
+       stopped the direct deck at one centre (``miss:hd_tt_sdfrtp_1_D_hold_rise_direct``).
    * - M7
      - The rules did not say which of the two tables of a grid decides a split, or what a failed
        centre does.

@@ -144,6 +144,11 @@ the larger of both levels. Where they disagree, every point runs both levels and
 The measure output and the figure record give the screening (``screening``): the largest difference,
 every difference, the outcome with its reason and the levels used off the kit's pairs.
 
+In the full scope of sdfrtp_1 at commit 781b6de, D's two SCD levels gave the same lattice point in all
+108 figures (nine pairs, two edges, setup and hold, three criteria), so D's refinement ran SCD low.
+SCD's two D levels differed by more than 0.5 ps in 102 of the 108, the most by 41.5 ps (the
+Weste-Harris hold of a rising SCD at CLK 0.01 ns, SCD 1.5 ns), so every point of SCD ran both levels.
+
 A pin whose mode fixes the stored state (DE of edfxtp_1, whose ``next_state`` names IQ) is refused
 until the rule for cases with no Q edge is built.
 

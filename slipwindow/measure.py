@@ -273,8 +273,9 @@ def screen(results, sides, pairs):
         fixed = tuple(sorted((pin, level) for pin, level in side["levels"].items() if pin not in side["free"]))
         groups.setdefault((side["mode"], fixed, track[0], x, y), []).append(result)
     differences, reasons = [], []
+    pin = sides[0]["pin"] if sides else "D"
     for (mode, _, edge, x, y), found in sorted(groups.items()):
-        where = f"{mode} {edge} CLK {x:g} ns, D {y:g} ns"
+        where = f"{mode} {edge} CLK {x:g} ns, {pin} {y:g} ns"
         if len(found) < 2:
             continue
         failed = [result for result in found if "failed" in result]
@@ -299,7 +300,7 @@ def screen(results, sides, pairs):
     if largest is not None and largest > SCREEN_TOLERANCE * 1e12 + 1e-9:
         worst = max(differences, key=lambda entry: entry["ps"])
         reasons.append(f"{worst['figure']} differs by {worst['ps']:.3f} ps at {worst['mode']} {worst['edge']} "
-                       f"CLK {worst['related']:g} ns, D {worst['constrained']:g} ns")
+                       f"CLK {worst['related']:g} ns, {pin} {worst['constrained']:g} ns")
     return {"pairs": [list(pair) for pair in pairs], "tolerance_ps": SCREEN_TOLERANCE * 1e12, "largest_ps": largest,
             "agree": not reasons, "differences": differences, "reason": "; ".join(reasons) or "every figure agrees"}
 

@@ -9,7 +9,7 @@ from slipwindow import report
 
 ROOT = Path(__file__).resolve().parent.parent
 HEADING = "## Tables left out"
-MISS = re.compile(r"^miss:\S+\s+(\w+) (\w+_constraint) of (\S+) is left out of (libs/[^\s:]+):")
+MISS = re.compile(r"^miss:\S+\s+(\w+) (\w+_constraint) of (\w+) of (\S+) is left out of (libs/[^\s:]+):")
 
 
 def unquoted(value):
@@ -44,16 +44,16 @@ def pending_rows():
         if not line.startswith("miss:") or "is left out of" not in line:
             continue
         found = MISS.match(line)
-        assert found, f"a miss: row that leaves a table out does not name it as 'TYPE CONSTRAINT of CELL': {line}"
-        timing_type, constraint, cell, library = found.groups()
-        rows.add((library, cell, timing_type, constraint))
+        assert found, f"a miss: row that leaves a table out does not name it as 'TYPE CONSTRAINT of PIN of CELL': {line}"
+        timing_type, constraint, pin, cell, library = found.groups()
+        rows.add((library, cell, pin, timing_type, constraint))
     return rows
 
 
 def test_the_readme_names_every_left_out_table():
     named = readme_rows()
     assert named == recorded_rows()
-    assert {(library, cell, timing_type, constraint) for library, cell, _, timing_type, constraint in named} == pending_rows()
+    assert named == pending_rows()
 
 
 def library_cell(library, cell):
@@ -61,14 +61,26 @@ def library_cell(library, cell):
     return parse_liberty(path.read_text()).get_group("cell", cell)
 
 
+def partner(row):
+    library, cell, pin, timing_type, constraint = row
+    other = "rise_constraint" if constraint == "fall_constraint" else "fall_constraint"
+    return library, cell, pin, timing_type, other
+
+
 def test_each_library_leaves_the_table_out():
-    for library, cell, pin, timing_type, constraint in sorted(readme_rows()):
+    rows = readme_rows()
+    for row in sorted(rows):
+        library, cell, pin, timing_type, constraint = row
         groups = [timing for timing in library_cell(library, cell).get_group("pin", pin).get_groups("timing")
                   if unquoted(timing["timing_type"]) == timing_type]
-        assert groups, f"{cell} {pin} has no {timing_type} group at all"
         names = {group.group_name for timing in groups for group in timing.groups}
         assert constraint not in names, f"{library} writes {cell} {pin} {timing_type} {constraint}"
-        assert names, f"{cell} {pin} {timing_type} holds no table"
+        # the partner table is kept unless it is left out too
+        if partner(row) in rows:
+            assert not names & {"rise_constraint", "fall_constraint"}, f"{library} writes {cell} {pin} {timing_type}"
+        else:
+            assert groups, f"{cell} {pin} has no {timing_type} group at all"
+            assert names, f"{cell} {pin} {timing_type} holds no table"
 
 
 def netlist(cell, pin):
@@ -114,7 +126,11 @@ def opensta_answers(folder, row):
 
 def test_opensta_checks_only_the_kept_edge(tmp_path):
     assert shutil.which("sta"), "OpenSTA (sta) is not installed"
-    for number, row in enumerate(sorted(readme_rows())):
+    rows = readme_rows()
+    for number, row in enumerate(sorted(rows)):
         check, missing, present, output = opensta_answers(tmp_path / str(number), row)
         assert "No paths found" in missing and check not in missing, output
-        assert check in present and "Endpoint: capture" in present, output
+        if partner(row) in rows:
+            assert "No paths found" in present and check not in present, output
+        else:
+            assert check in present and "Endpoint: capture" in present, output

@@ -47,15 +47,28 @@ library leaves out these tables:
 | `libs/hd/tt_025C_1v80` | sky130_fd_sc_hd__dfxtp_1 | D | hold_rising fall_constraint | the hold of a falling D at the rising edge of CLK |
 | `libs/hd/tt_025C_1v80` | sky130_fd_sc_hd__dfrtp_4 | D | hold_rising fall_constraint | the hold of a falling D at the rising edge of CLK |
 | `libs/hdll/tt_025C_1v80` | sky130_fd_sc_hdll__dfrtp_4 | D | hold_rising fall_constraint | the hold of a falling D at the rising edge of CLK |
+| `libs/hd/tt_025C_1v80` | sky130_fd_sc_hd__sdfrtp_1 | D | hold_rising fall_constraint | the hold of a falling D at the rising edge of CLK |
+| `libs/hd/tt_025C_1v80` | sky130_fd_sc_hd__sdfrtp_1 | D | setup_rising rise_constraint | the setup of a rising D before the rising edge of CLK |
+| `libs/hd/tt_025C_1v80` | sky130_fd_sc_hd__sdfrtp_1 | D | hold_rising rise_constraint | the hold of a rising D at the rising edge of CLK |
+| `libs/hd/tt_025C_1v80` | sky130_fd_sc_hd__sdfrtp_1 | D | setup_rising fall_constraint | the setup of a falling D before the rising edge of CLK |
+| `libs/hd/tt_025C_1v80` | sky130_fd_sc_hd__sdfrtp_1 | SCE | hold_rising rise_constraint | the hold of a rising SCE at the rising edge of CLK |
+| `libs/hd/tt_025C_1v80` | sky130_fd_sc_hd__sdfrtp_1 | SCE | setup_rising fall_constraint | the setup of a falling SCE before the rising edge of CLK |
 
-In all three the Weste-Harris hold of a rising Q has no figure at the slowest clock slews,
-because the setup curve dips below its settled delay there (Measurement method, Criteria). With two of the
-cell in a register-to-register path, OpenSTA 3.1.0 reports the hold check of a rising D at the
-capturing flip-flop, and for a falling D `report_checks -path_delay min -fall_to` answers
-"No paths found". A hold path that ends in a falling D at one of these cells must therefore be
-checked by other means before sign-off, for instance against the kit's own table or with a
-transient of the path. `tests/test_left_out.py` holds this table to the committed figure records
-and to the `miss:` rows, and runs OpenSTA on each library to confirm both answers.
+In dfxtp_1 and both dfrtp_4 the Weste-Harris hold of a rising Q has no figure at the slowest clock
+slews, because the setup curve dips below its settled delay there (Measurement method, Criteria).
+In sdfrtp_1, D's hold_rising fall_constraint and SCE's hold_rising rise_constraint still missed the
+refinement rule after five rounds, and D's setup_rising rise_constraint and SCE's setup_rising
+fall_constraint were refined past the 100 interval centres that the direct runs judge for one table
+(Measurement method, The direct-run reference). D's other two tables have no direct figure at one
+centre, where ngspice stopped the direct deck with "timestep too small", so sdfrtp_1 is written
+with no constraint on D. A timing tool then checks neither the setup nor the hold of D, and the
+kit's tables or a transient of the path must stand in. With two of the cell in a register-to-register
+path, OpenSTA 3.1.0 reports the check of the kept edge of the pin at the capturing flip-flop, and
+for the left-out edge `report_checks` with `-rise_to` or `-fall_to` answers "No paths found". A path
+that ends in a left-out edge at one of these cells must therefore be checked by other means before
+sign-off, for instance against the kit's own table or with a transient of the path.
+`tests/test_left_out.py` holds this table to the committed figure records and to the `miss:` rows,
+and runs OpenSTA on each library to confirm both answers.
 
 ## Tools
 
