@@ -6,6 +6,7 @@ Written by `slipwindow report` (slipwindow/report.py) from the figure records un
 |---|---|---|---|---|
 | hd | tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_4 | libs/hd/tt_025C_1v80/sky130_fd_sc_hd__dfrtp_4.figures.json | slipwindow run --scope full at commit 06f1e90e5dd1 |
 | hd | tt_025C_1v80 | sky130_fd_sc_hd__dfxtp_1 | libs/hd/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.figures.json | slipwindow run --scope full at commit 06f1e90e5dd1 |
+| hd | tt_025C_1v80 | sky130_fd_sc_hd__sdfrtp_1 | libs/hd/tt_025C_1v80/sky130_fd_sc_hd__sdfrtp_1.figures.json | slipwindow run --scope full at commit 781b6de59d43 |
 | hdll | tt_025C_1v80 | sky130_fd_sc_hdll__dfrtp_4 | libs/hdll/tt_025C_1v80/sky130_fd_sc_hdll__dfrtp_4.figures.json | slipwindow run --scope full at commit 06f1e90e5dd1 |
 
 A row of findings.csv is one measured curve side (a setup or hold, rise or fall constraint) at one slew pair of the kit's index. The shipped value is the kit's table entry there, or the table interpolated bilinearly at a pair that the grid refinement added (marked interpolated, where only the Weste-Harris figure is measured). A shipped setup or hold below the measured one is optimistic under that criterion, and its margin (shipped minus measured) is negative. A missed or failed figure is never counted or drawn. A pin measured in several side states has one row per side state, named with its Q edge in the mode column, and sets_entry tells whether that row's Weste-Harris figure is the entry of the written library.
@@ -14,12 +15,12 @@ A row of findings.csv is one measured curve side (a setup or hold, rise or fall 
 
 | kit | corner | criterion | side | at the kit's index: optimistic / compared | interpolated: optimistic / compared | missed or failed |
 |---|---|---|---|---|---|---|
-| hd | tt_025C_1v80 | Weste-Harris | setup | 20 / 36 | 83 / 190 | 0 |
-| hd | tt_025C_1v80 | Weste-Harris | hold | 20 / 33 | 124 / 180 | 13 |
-| hd | tt_025C_1v80 | push-out | setup | 18 / 36 | 4 / 4 | 0 |
-| hd | tt_025C_1v80 | push-out | hold | 14 / 36 | 0 / 4 | 0 |
-| hd | tt_025C_1v80 | pass-fail | setup | 18 / 36 | 4 / 4 | 0 |
-| hd | tt_025C_1v80 | pass-fail | hold | 9 / 36 | 0 / 4 | 0 |
+| hd | tt_025C_1v80 | Weste-Harris | setup | 23 / 144 | 114 / 1598 | 0 |
+| hd | tt_025C_1v80 | Weste-Harris | hold | 121 / 141 | 1384 / 1588 | 13 |
+| hd | tt_025C_1v80 | push-out | setup | 21 / 144 | 4 / 4 | 0 |
+| hd | tt_025C_1v80 | push-out | hold | 113 / 144 | 0 / 4 | 0 |
+| hd | tt_025C_1v80 | pass-fail | setup | 21 / 144 | 4 / 4 | 0 |
+| hd | tt_025C_1v80 | pass-fail | hold | 99 / 144 | 0 / 4 | 0 |
 | hdll | tt_025C_1v80 | Weste-Harris | setup | 9 / 18 | 27 / 66 | 0 |
 | hdll | tt_025C_1v80 | Weste-Harris | hold | 11 / 17 | 46 / 63 | 4 |
 | hdll | tt_025C_1v80 | push-out | setup | 8 / 18 | 0 / 0 | 0 |
@@ -31,21 +32,21 @@ A row of findings.csv is one measured curve side (a setup or hold, rise or fall 
 
 | kit | corner | criterion | cell | arc | CLK (ns) | constrained pin (ns) | shipped (ps) | measured (ps) | margin (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| hd | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hd__dfxtp_1 | D hold fall | 1.5 | 1 | -197.38 (interpolated) | -6.50 | -190.88 |
-| hd | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hd__dfxtp_1 | D hold fall | 1.5 | 1.5 | -334.91 | -167.00 | -167.91 |
-| hd | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hd__dfrtp_4 | D setup rise | 1.5 | 0.07125 | -34.49 (interpolated) | 77.50 | -111.99 |
-| hd | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hd__dfxtp_1 | D setup fall | 1.5 | 0.255 | 6.17 (interpolated) | 118.00 | -111.83 |
-| hd | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hd__dfrtp_4 | D setup fall | 1.5 | 0.255 | 11.06 (interpolated) | 122.50 | -111.44 |
-| hd | tt_025C_1v80 | push-out | sky130_fd_sc_hd__dfxtp_1 | D setup fall | 1.5 | 0.01 | -96.67 | 5.50 | -102.17 |
-| hd | tt_025C_1v80 | push-out | sky130_fd_sc_hd__dfxtp_1 | D hold rise | 0.01 | 1.5 | -185.78 | -88.50 | -97.28 |
-| hd | tt_025C_1v80 | push-out | sky130_fd_sc_hd__dfrtp_4 | D setup fall | 1.5 | 0.01 | -90.56 | 5.50 | -96.06 |
-| hd | tt_025C_1v80 | push-out | sky130_fd_sc_hd__dfrtp_4 | D setup rise | 1.5 | 0.1325 | -22.36 (interpolated) | 73.50 | -95.86 |
-| hd | tt_025C_1v80 | push-out | sky130_fd_sc_hd__dfrtp_4 | D setup rise | 1.5 | 0.07125 | -34.49 (interpolated) | 61.00 | -95.49 |
-| hd | tt_025C_1v80 | pass-fail | sky130_fd_sc_hd__dfrtp_4 | D setup rise | 1.5 | 0.07125 | -34.49 (interpolated) | 59.00 | -93.49 |
-| hd | tt_025C_1v80 | pass-fail | sky130_fd_sc_hd__dfrtp_4 | D setup rise | 1.5 | 0.1325 | -22.36 (interpolated) | 71.00 | -93.36 |
-| hd | tt_025C_1v80 | pass-fail | sky130_fd_sc_hd__dfxtp_1 | D setup rise | 1.5 | 0.1325 | -21.44 (interpolated) | 71.00 | -92.44 |
-| hd | tt_025C_1v80 | pass-fail | sky130_fd_sc_hd__dfxtp_1 | D setup rise | 1.5 | 0.07125 | -33.42 (interpolated) | 59.00 | -92.42 |
-| hd | tt_025C_1v80 | pass-fail | sky130_fd_sc_hd__dfxtp_1 | D setup fall | 1.5 | 0.01 | -96.67 | -5.00 | -91.67 |
+| hd | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hd__sdfrtp_1 | SCE hold rise, D=1 SCD=0, Q rise | 0.255 | 1.5 | -374.68 (interpolated) | -101.00 | -273.69 |
+| hd | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hd__sdfrtp_1 | SCE hold rise, D=1 SCD=0, Q rise | 0.3775 | 1.5 | -358.05 (interpolated) | -84.50 | -273.56 |
+| hd | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hd__sdfrtp_1 | SCE hold rise, D=1 SCD=0, Q rise | 0.31625 | 1.5 | -366.37 (interpolated) | -93.50 | -272.87 |
+| hd | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hd__sdfrtp_1 | SCE hold rise, D=1 SCD=0, Q rise | 0.285625 | 1.5 | -370.53 (interpolated) | -98.00 | -272.53 |
+| hd | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hd__sdfrtp_1 | SCE hold rise, D=1 SCD=0, Q rise | 0.5 | 1.5 | -341.42 | -73.50 | -267.92 |
+| hd | tt_025C_1v80 | push-out | sky130_fd_sc_hd__sdfrtp_1 | SCE hold rise, D=1 SCD=0, Q rise | 0.01 | 1.5 | -407.94 | -156.00 | -251.94 |
+| hd | tt_025C_1v80 | push-out | sky130_fd_sc_hd__sdfrtp_1 | SCE hold fall, D=1 SCD=0, Q fall | 0.01 | 1.5 | -661.85 | -413.00 | -248.85 |
+| hd | tt_025C_1v80 | push-out | sky130_fd_sc_hd__sdfrtp_1 | SCE hold rise, D=1 SCD=0, Q rise | 0.5 | 1.5 | -341.42 | -126.00 | -215.43 |
+| hd | tt_025C_1v80 | push-out | sky130_fd_sc_hd__sdfrtp_1 | SCE hold fall, D=1 SCD=0, Q fall | 0.5 | 1.5 | -611.20 | -408.00 | -203.20 |
+| hd | tt_025C_1v80 | push-out | sky130_fd_sc_hd__sdfrtp_1 | D hold fall, SCE=0 SCD=0, Q rise | 0.01 | 1.5 | -680.16 | -482.00 | -198.16 |
+| hd | tt_025C_1v80 | pass-fail | sky130_fd_sc_hd__sdfrtp_1 | SCE hold fall, D=1 SCD=0, Q fall | 0.01 | 1.5 | -661.85 | -420.00 | -241.85 |
+| hd | tt_025C_1v80 | pass-fail | sky130_fd_sc_hd__sdfrtp_1 | SCE hold rise, D=1 SCD=0, Q rise | 0.01 | 1.5 | -407.94 | -195.00 | -212.94 |
+| hd | tt_025C_1v80 | pass-fail | sky130_fd_sc_hd__sdfrtp_1 | SCE hold fall, D=1 SCD=0, Q fall | 0.5 | 1.5 | -611.20 | -412.00 | -199.20 |
+| hd | tt_025C_1v80 | pass-fail | sky130_fd_sc_hd__sdfrtp_1 | SCE hold rise, D=1 SCD=0, Q rise | 0.5 | 1.5 | -341.42 | -150.00 | -191.43 |
+| hd | tt_025C_1v80 | pass-fail | sky130_fd_sc_hd__sdfrtp_1 | SCE hold rise, D=1 SCD=0, Q rise | 1.5 | 1.5 | -308.06 | -162.50 | -145.56 |
 | hdll | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hdll__dfrtp_4 | D hold fall | 1.5 | 0.5 | -32.18 | 100.50 | -132.68 |
 | hdll | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hdll__dfrtp_4 | D hold fall | 1 | 0.1325 | 50.18 (interpolated) | 140.00 | -89.83 |
 | hdll | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hdll__dfrtp_4 | D hold rise | 0.1325 | 1.5 | -169.62 (interpolated) | -81.00 | -88.62 |
@@ -62,6 +63,36 @@ A row of findings.csv is one measured curve side (a setup or hold, rise or fall 
 | hdll | tt_025C_1v80 | pass-fail | sky130_fd_sc_hdll__dfrtp_4 | D setup fall | 1.5 | 0.01 | -55.52 | 0.50 | -56.02 |
 | hdll | tt_025C_1v80 | pass-fail | sky130_fd_sc_hdll__dfrtp_4 | D setup rise | 1.5 | 0.5 | 56.93 | 91.00 | -34.07 |
 
+## Side states
+
+Where several side states feed one entry, the written library takes the largest Weste-Harris figure. Each table below counts the written entries that each side state set, and an entry that two side states set with equal figures counts for both.
+
+### Side states of sky130_fd_sc_hd__sdfrtp_1, hd at tt_025C_1v80
+
+| pin | table | side state | written entries it set | written entries |
+|---|---|---|---|---|
+| D | setup_rising rise_constraint | none, the table is left out | | |
+| D | setup_rising fall_constraint | none, the table is left out | | |
+| D | hold_rising rise_constraint | none, the table is left out | | |
+| D | hold_rising fall_constraint | none, the table is left out | | |
+| SCD | setup_rising rise_constraint | SCE=1 D=0 Q rise | 8 | 9 |
+| SCD | setup_rising rise_constraint | SCE=1 D=1 Q rise | 1 | 9 |
+| SCD | setup_rising fall_constraint | SCE=1 D=0 Q fall | 0 | 25 |
+| SCD | setup_rising fall_constraint | SCE=1 D=1 Q fall | 25 | 25 |
+| SCD | hold_rising rise_constraint | SCE=1 D=0 Q fall | 0 | 25 |
+| SCD | hold_rising rise_constraint | SCE=1 D=1 Q fall | 25 | 25 |
+| SCD | hold_rising fall_constraint | SCE=1 D=0 Q rise | 9 | 9 |
+| SCD | hold_rising fall_constraint | SCE=1 D=1 Q rise | 0 | 9 |
+| SCE | setup_rising rise_constraint | D=0 SCD=1 Q rise | 42 | 72 |
+| SCE | setup_rising rise_constraint | D=1 SCD=0 Q fall | 31 | 72 |
+| SCE | setup_rising fall_constraint | none, the table is left out | | |
+| SCE | hold_rising rise_constraint | none, the table is left out | | |
+| SCE | hold_rising fall_constraint | D=0 SCD=1 Q rise | 32 | 72 |
+| SCE | hold_rising fall_constraint | D=1 SCD=0 Q fall | 40 | 72 |
+
+The levels of SCD under D agreed at the kit's pairs, with a largest difference of 0.00 ps, and SCE=0 SCD=0 was run off them.
+The levels of D under SCD disagreed at the kit's pairs, with a largest difference of 41.50 ps, and SCE=1 D=0, SCE=1 D=1 were run off them.
+
 ## Histograms
 
 Shipped minus measured at the kit's own index, in 25 ps bins [low, high); the pictures draw the same bins.
@@ -72,19 +103,33 @@ Pictures: histogram_hd_tt_025C_1v80_weste_harris.png, histogram_hd_tt_025C_1v80_
 
 | bin (ps) | Weste-Harris setup | Weste-Harris hold | push-out setup | push-out hold | pass-fail setup | pass-fail hold |
 |---|---|---|---|---|---|---|
-| -175 to -150 | 0 | 1 | 0 | 0 | 0 | 0 |
-| -150 to -125 | 0 | 0 | 0 | 0 | 0 | 0 |
-| -125 to -100 | 4 | 2 | 1 | 0 | 0 | 0 |
-| -100 to -75 | 2 | 0 | 5 | 2 | 6 | 2 |
-| -75 to -50 | 4 | 4 | 4 | 1 | 4 | 0 |
-| -50 to -25 | 4 | 7 | 2 | 5 | 1 | 4 |
-| -25 to 0 | 6 | 6 | 6 | 6 | 7 | 3 |
-| 0 to 25 | 6 | 5 | 7 | 5 | 3 | 9 |
-| 25 to 50 | 3 | 4 | 4 | 6 | 7 | 4 |
-| 50 to 75 | 5 | 2 | 4 | 4 | 4 | 6 |
-| 75 to 100 | 0 | 1 | 2 | 2 | 2 | 1 |
-| 100 to 125 | 2 | 1 | 1 | 5 | 1 | 4 |
-| 125 to 150 | 0 | 0 | 0 | 0 | 1 | 3 |
+| -275 to -250 | 0 | 3 | 0 | 1 | 0 | 0 |
+| -250 to -225 | 0 | 1 | 0 | 1 | 0 | 1 |
+| -225 to -200 | 0 | 1 | 0 | 2 | 0 | 1 |
+| -200 to -175 | 0 | 3 | 0 | 4 | 0 | 2 |
+| -175 to -150 | 0 | 14 | 0 | 4 | 0 | 0 |
+| -150 to -125 | 0 | 8 | 0 | 14 | 0 | 9 |
+| -125 to -100 | 4 | 15 | 1 | 8 | 0 | 13 |
+| -100 to -75 | 2 | 30 | 5 | 24 | 6 | 11 |
+| -75 to -50 | 4 | 21 | 4 | 18 | 4 | 23 |
+| -50 to -25 | 6 | 13 | 2 | 16 | 1 | 18 |
+| -25 to 0 | 7 | 12 | 9 | 21 | 10 | 21 |
+| 0 to 25 | 17 | 8 | 15 | 10 | 3 | 20 |
+| 25 to 50 | 14 | 7 | 19 | 9 | 23 | 10 |
+| 50 to 75 | 17 | 3 | 13 | 5 | 19 | 7 |
+| 75 to 100 | 18 | 1 | 22 | 2 | 11 | 1 |
+| 100 to 125 | 14 | 1 | 12 | 5 | 15 | 4 |
+| 125 to 150 | 15 | 0 | 16 | 0 | 16 | 3 |
+| 150 to 175 | 11 | 0 | 10 | 0 | 12 | 0 |
+| 175 to 200 | 4 | 0 | 4 | 0 | 9 | 0 |
+| 200 to 225 | 5 | 0 | 4 | 0 | 4 | 0 |
+| 225 to 250 | 3 | 0 | 5 | 0 | 6 | 0 |
+| 250 to 275 | 0 | 0 | 0 | 0 | 2 | 0 |
+| 275 to 300 | 2 | 0 | 2 | 0 | 0 | 0 |
+| 300 to 325 | 0 | 0 | 0 | 0 | 2 | 0 |
+| 325 to 350 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 350 to 375 | 1 | 0 | 1 | 0 | 0 | 0 |
+| 375 to 400 | 0 | 0 | 0 | 0 | 1 | 0 |
 
 ### hdll at tt_025C_1v80
 
@@ -112,6 +157,7 @@ Each cell's own median error of its delays and slews against its kit's tables, b
 |---|---|---|---|---|---|---|---|
 | hd | tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_4 | 19.82 | 324 | 20.27 | 34.36 | signoff/hd.toml at commit 621bb5a, verdict PARTIAL |
 | hd | tt_025C_1v80 | sky130_fd_sc_hd__dfxtp_1 | 24.73 | 196 | 20.27 | 34.36 | signoff/hd.toml at commit 621bb5a, verdict PARTIAL |
+| hd | tt_025C_1v80 | sky130_fd_sc_hd__sdfrtp_1 | no figure: the cell is not in signoff's reference rows | | | | |
 | hdll | tt_025C_1v80 | sky130_fd_sc_hdll__dfrtp_4 | 19.43 | 836 | 19.43 | 30.34 | signoff/hdll.toml at commit 621bb5a, verdict PARTIAL |
 
 ## hd against hdll
