@@ -329,10 +329,11 @@ def test_committed_records_keep_their_rows(tmp_path):
 
     report.write(ROOT / "libs", ROOT / "reports" / "medians.json", tmp_path, "slipwindow report")
     committed, _ = without_entry(ROOT / "reports" / "findings.csv")
-    cells = {row["cell"] for row in committed}
-    assert len(cells) == 3
+    # the cells whose records hold no side state
+    cells = {row["cell"] for row in committed if row["mode"] == "-"}
+    assert cells == {"sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hdll__dfrtp_4"}
     again, rows = without_entry(tmp_path / "findings.csv")
-    assert [row for row in again if row["cell"] in cells] == committed
+    assert [row for row in again if row["cell"] in cells] == [row for row in committed if row["cell"] in cells]
     for row in (row for row in rows if row["cell"] in cells):
         assert row["mode"] == "-"
         left_out = "is left out of the written library" in row["note"]
