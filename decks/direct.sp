@@ -4,14 +4,14 @@ direct-run reference, @cell at @corner, @pair
 .temp @temperature
 .options method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-17
 
-.param x=0 first=0 before=0 after=0 sign=-1 ramp=1n fraction=0.5
+.param x=0 remainder=0 first=0 before=0 after=0 sign=-1 ramp=1n fraction=0.5
 .param tc=@tc tearly=@tearly quick=@quick
 
 @supplies
 @held
 vclock @clock 0 pwl(@clockwave)
 vdata @data 0 pwl(0 {first} {tearly} {first} {tearly+quick} {before}
-+ {tc+sign*x-fraction*ramp} {before} {tc+sign*x-fraction*ramp+ramp} {after})
++ {tc+sign*(x+remainder)-fraction*ramp} {before} {tc+sign*(x+remainder)-fraction*ramp+ramp} {after})
 xcell @ports @cell
 cload @output 0 @load
 
@@ -55,6 +55,7 @@ let curve = 0
 let phase = 0
 let count = 0
 let x = 0
+let rest = 0
 let lo = 0
 let hi = 0
 let far = 0
@@ -80,6 +81,7 @@ let second = -1
 let qstore = -1
 let qend = -1
 let tlast = -1
+let missing = 0
 let clockcross = -1
 let datacross = -1
 let outcross = -1
@@ -162,10 +164,19 @@ while curve < 2
       let tstop = tc
     end
     let tstop = tstop + settle
+
+    * round the stop up to a whole picosecond and read it back from its own text, because $& writes
+    * six digits and the completion test below must see the stop that tran got; x goes over in two
+    * parts, the digits $& keeps and the rest
+    let tstop = ceil(tstop*1e12)*1e-12
+    let tstop = $&tstop
+    let rest = x - ($&x)
     alterparam x = $&x
+    alterparam remainder = $&rest
     reset
 
-    * a transient that stops with "timestep too small" is run once more at the second step limit
+    * a transient that ends short of its stop, as one that stops with "timestep too small" does, is run
+    * once more at the second step limit
     let attempt = 0
     while attempt < 2
       if attempt = 0
@@ -176,7 +187,7 @@ while curve < 2
       end
       let tlast = -1
       let tlast = time[length(time)-1]
-      if tlast >= tstop - 1e-12
+      if tlast >= tstop - @shortfall
         break
       end
       let attempt = attempt + 1
@@ -216,8 +227,9 @@ while curve < 2
     print curve phase x clockcross datacross outcross secondcross stored qend tlast tstop ok@heldnames
     destroy all
 
-    if tlast < tstop - 1e-12
-      echo "abort the transient stopped at $&tlast"
+    if tlast < tstop - @shortfall
+      let missing = tstop - tlast
+      echo "abort the transient stopped $&missing s before its stop"
       break
     end
 @heldchecks

@@ -108,6 +108,8 @@ def main(argv=None):
                 shape = point["windows"][curve]
                 sweep_text = ("full sweep" if shape is None else
                               f"window {shape['low'] * 1e12:.1f} to {shape['high'] * 1e12:.1f} ps by {shape['step'] * 1e12:g} ps")
+                if curve == "setup" and shape and point.get("tpcq_table"):
+                    sweep_text += " for tpcq alone"
                 state = f" {point['state']}" if point.get("levels") else ""
                 print(f"{point['pin']}/{point['related_pin']} ({point['related_slew']:g}, {point['constrained_slew']:g}) "
                       f"{figures.get('case')}{state}: {shown or 'no figures'}; {sweep_text}, "
@@ -123,7 +125,8 @@ def main(argv=None):
                 print(f"  measured again with {how}{sides}, after: "
                       f"{'; '.join(first['failed']['setup'] + first['failed']['hold'])}")
         print(f"wrote {target}: {len(document['points'])} points, {len(document['failed'])} failed, "
-              f"{document['transients']} transients, {document['cpu_seconds']:.1f} CPU seconds")
+              f"{document['transients']} transients, {document['reused_points']} points read from the logs of an "
+              f"earlier run with the same decks, {document['cpu_seconds']:.1f} CPU seconds")
         return 1 if document["failed"] else 0
 
     if arguments.command == "gate":

@@ -23,15 +23,34 @@ def pass_fail(x, captured):
     return (x[last] + x[last + 1]) / 2, last + 1
 
 
-def settled_crossing(x, y, level, first):
-    """Least x from which every sample from index first on is at or below level, or None if all are."""
+def last_above(x, y, level, first):
+    """The last sample from index first on that lies above level, or None if none does."""
     above = [index for index in range(first, len(x)) if y[index] > level]
     if not above:
         return None
-    last = above[-1]
-    if last == len(x) - 1:
+    if above[-1] == len(x) - 1:
         raise Unresolved(f"the curve never falls to {level * 1e12:.3f} ps")
+    return above[-1]
+
+
+def settled_crossing(x, y, level, first):
+    """Least x from which every sample from index first on is at or below level, or None if all are."""
+    last = last_above(x, y, level, first)
+    if last is None:
+        return None
     return x[last] + (level - y[last]) * (x[last + 1] - x[last]) / (y[last + 1] - y[last])
+
+
+at_edge = "the hold lies at the pass-fail edge, with no captured sample above tpcq, so no pair of samples brackets it"
+
+
+def hold_crossing(x, y, tpcq, first):
+    """The hold curve's slope dtCQ/dtCD between the sample before its crossing of tpcq and the one
+    after; a hold at the pass-fail edge has no such pair, and says so."""
+    last = last_above(x, y, tpcq, first)
+    if last is None:
+        return {"crossing_slope": None, "crossing": at_edge}
+    return {"crossing_slope": float((y[last + 1] - y[last]) / (x[last + 1] - x[last]))}
 
 
 def slope_point(x, y, first, target=slope):
@@ -76,6 +95,7 @@ def hold_figures(x, tcq, captured, tpcq, tcq_inf):
     if tpcq is not None:
         late = settled_crossing(x, values, tpcq, first)
         figures["weste_harris"] = float(edge if late is None else late)
+        figures.update(hold_crossing(x, values, tpcq, first))
     return figures
 
 
@@ -171,4 +191,4 @@ def window_hold(x, tcq, captured, tpcq, step):
             raise Unresolved(f"the Weste-Harris hold lies at the window's edge {span}: every sample "
                              f"captures at or below tpcq", "below")
         late = (x[first - 1] + x[first]) / 2
-    return {"weste_harris": inside(x, late, step, "hold")}
+    return {"weste_harris": inside(x, late, step, "hold"), **hold_crossing(x, values, tpcq, first)}

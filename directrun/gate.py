@@ -2,7 +2,7 @@ import hashlib
 import json
 import math
 import shlex
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from directrun import grid, library
@@ -218,12 +218,13 @@ def items(liberty, results, cell=None, accuracy=None, centres=False):
 @dataclass
 class Sides:
     """What the side states of one entry show: each figure with its side state, the side states
-    whose figure lies below or above its window with that edge of the window (seconds), and why any
-    other side state has none."""
+    whose figure lies below or above its window with that edge of the window (seconds), why any
+    other side state has none, and the hold curve's slope at its crossing by side state."""
     figures: list
     below: list
     above: list
     missing: list
+    slopes: dict = field(default_factory=dict)
 
 
 def window_edges(point, curve):
@@ -267,7 +268,18 @@ def side_figures(document, table, edge, curve, side, related, constrained):
             found.missing.append(f"{prefix}the direct point has no Weste-Harris {curve} figure")
             continue
         found.figures.append((direct, where))
+        if curve == "hold":
+            found.slopes[where] = slope_text(point[curve])
     return found
+
+
+def slope_text(hold):
+    """The hold curve's slope dtCQ/dtCD at its crossing as a gate line shows it."""
+    if "crossing_slope" not in hold:
+        return "no slope recorded"
+    if number(hold["crossing_slope"]):
+        return f"slope {hold['crossing_slope']:.3f}"
+    return f"no slope ({hold.get('crossing') or 'no reason recorded'})"
 
 
 def entry_item(key, label, curve, value, sides, bounds):
@@ -307,7 +319,8 @@ def entry_item(key, label, curve, value, sides, bounds):
     each = ""
     if len(sides.figures) + len(below) > 1:
         each = f" from {worst} (of {', '.join(f'{where} {ps(figure)}' for figure, where in sides.figures)}{listed})"
-    return Item(key, f"{label}: liberty {ps(value)}, direct {ps(direct)}{each}, error {ps(error)}, "
+    slope = f", {sides.slopes[worst]}" if worst in sides.slopes else ""
+    return Item(key, f"{label}: liberty {ps(value)}, direct {ps(direct)}{each}, error {ps(error)}{slope}, "
                      f"bound {ps(bound)}", error <= bound, error, bound, worst)
 
 

@@ -47,6 +47,22 @@ def plan(tables, rules, points, centres=False, unit=1e-9, states=None):
             for found in entry(table.pin, table.related_pin, related, constrained, edge):
                 found["tables"].append({"timing_type": table.timing_type, "constraint": table.constraint,
                                         "point": name, "curve": curve, "value": value * unit})
+
+    # a hold point that no setup table of its edge shares still needs tpcq, which a setup window
+    # centred on that table's value there gives, and that window is not judged
+    setups = {}
+    for table in tables:
+        edge, curve = library.reading(table.timing_type, table.constraint)
+        if curve == "setup":
+            setups[(table.pin, table.related_pin, edge)] = table
+    for found in jobs.values():
+        table = setups.get((found["pin"], found["related_pin"], found["edge"]))
+        if table is None or {tag["curve"] for tag in found["tables"]} != {"hold"}:
+            continue
+        value = grid.bilinear(found["related_slew"], found["constrained_slew"], table.related_index,
+                              table.constrained_index, table.values)
+        found["tpcq_table"] = {"timing_type": table.timing_type, "constraint": table.constraint, "value": value * unit}
+
     pins = sorted({(table.pin, table.related_pin) for table in tables})
     for related, constrained in points:
         for pin, related_pin in pins:
@@ -69,12 +85,15 @@ def window(values, bounds, step):
 
 def sweeps(entry, bounds, setup_sweep="window"):
     """Setup and hold windows of one job (None for a full sweep), and whether each curve runs. The
-    setup curve takes a window with its scaled step, or with the finest step, or a full sweep."""
+    setup curve takes a window with its scaled step, or with the finest step, or a full sweep; a
+    hold without a setup table at its point takes its setup window from tpcq_table, or a full sweep."""
     if entry["requested"]:
         return (None, None), (True, True)
     values = {"setup": [], "hold": []}
     for tag in entry["tables"]:
         values[tag["curve"]].append(tag["value"])
+    if values["hold"] and not values["setup"] and entry.get("tpcq_table"):
+        values["setup"].append(entry["tpcq_table"]["value"])
 
     shapes = {}
     for curve, values_of_curve in values.items():
@@ -195,6 +214,7 @@ def run(liberty, cell, netlist, kit, corner, jobs=None, out="build/direct", poin
     outcomes = execute([job_of(entry) for entry in entries], jobs)
     for entry, outcome in zip(entries, outcomes):
         entry["transients"] = sum(outcome[curve].get("transients", 0) for curve in ("setup", "hold"))
+        entry["reused"] = outcome.get("reused", False)
 
     # the windows of every side state are centred on the table's value, which is the worse side
     # state's figure, so a side state far from it fails its setup window; a full setup sweep gives
@@ -218,6 +238,7 @@ def run(liberty, cell, netlist, kit, corner, jobs=None, out="build/direct", poin
                             if "outside" in outcomes[number][curve]},
             }
             entries[number]["transients"] += sum(outcome[curve].get("transients", 0) for curve in ("setup", "hold"))
+            entries[number]["reused"] = entries[number]["reused"] and outcome.get("reused", False)
             outcome["cpu_seconds"] += outcomes[number]["cpu_seconds"]
             outcomes[number] = outcome
 
@@ -262,6 +283,7 @@ def run(liberty, cell, netlist, kit, corner, jobs=None, out="build/direct", poin
             "steps": sweep.steps,
             "largest_step": sweep.largest,
             "fallback_step": sweep.fallback,
+            "shortfall": sweep.shortfall,
             "relax": sweep.relax,
             "flat": sweep.flat,
             "pushout": figures.pushout,
@@ -272,6 +294,7 @@ def run(liberty, cell, netlist, kit, corner, jobs=None, out="build/direct", poin
         },
         "cpu_seconds": round(sum(entry["cpu_seconds"] for entry in entries), 3),
         "transients": sum(entry["transients"] for entry in entries),
+        "reused_points": sum(entry["reused"] for entry in entries),
         "points": entries,
         "failed": failed,
     }

@@ -1,3 +1,6 @@
+import functools
+import hashlib
+import json
 import math
 import os
 import re
@@ -39,6 +42,10 @@ flat = 0.1
 # 1.01 ps), so such a transient is run once more at the fallback limit
 largest = 2.01e-12
 fallback = 1.97e-12
+
+# a completed ngspice-45 transient ends within 2e-24 s of its stop, and one that stopped with "timestep
+# too small" has been seen to end 6e-18 s short of it, so only a run that ends this close is complete
+shortfall = 1e-21
 
 # a held pin may stray from its level by this share of the swing, as the capture test allows Q
 stray = 0.1
@@ -282,6 +289,7 @@ def render(job):
         "pushout": number(figures.pushout),
         "largest": number(largest),
         "fallback": number(fallback),
+        "shortfall": number(shortfall),
         "heldstate": "\n".join(f"let held{side}{index} = -1" for index in range(len(expected))
                                 for side in ("low", "high")),
         "heldreads": "\n".join(f"    let held{side}{index} = vec{extreme}(v({pin}))"
@@ -528,27 +536,60 @@ def evaluate(curves, errors, swing, target, windows=(None, None), runs=(True, Tr
     return result
 
 
+spiceinit = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+
+
+@functools.lru_cache(maxsize=8)
+def file_digest(path, size, modified):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def simulation_key(deck, netlist, models):
+    """What a job's ngspice log depends on: the deck, the cell's subcircuit, the model library and
+    the settings file."""
+    stat = Path(models).stat()
+    parts = [deck, netlist, file_digest(str(models), stat.st_size, stat.st_mtime_ns), spiceinit]
+    return hashlib.sha256("\0".join(parts).encode()).hexdigest()
+
+
 def run(job):
     folder = Path(job.folder)
     folder.mkdir(parents=True, exist_ok=True)
     text, _ = subcircuit(job.netlist, job.cell)
-    (folder / "cell.spice").write_text(text)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / "deck.sp").write_text(render(job))
+    deck = render(job)
+    key = simulation_key(deck, text, job.models)
 
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(folder / "ngspice.out", "w") as output:
-        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=output,
-                                   stderr=subprocess.STDOUT, env=environment)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
+    # a job whose deck, netlist and models are those of the log already in its folder reads that log
+    # again instead of simulating: the second pass of the full scope's direct stage repeats every job
+    # of the tables that stayed written
+    stored = folder / "ngspice.key"
+    try:
+        kept = json.loads(stored.read_text()) if stored.is_file() else {}
+    except (OSError, json.JSONDecodeError):
+        kept = {}
+    reused = kept.get("key") == key and (folder / "ngspice.out").is_file()
+    if reused:
+        returncode, seconds = kept["returncode"], 0.0
+    else:
+        stored.unlink(missing_ok=True)
+        (folder / "cell.spice").write_text(text)
+        (folder / ".spiceinit").write_text(spiceinit)
+        (folder / "deck.sp").write_text(deck)
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        with open(folder / "ngspice.out", "w") as output:
+            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=output,
+                                       stderr=subprocess.STDOUT, env=environment)
+            _, status, usage = os.wait4(process.pid, 0)
+        returncode, seconds = os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
+        stored.write_text(json.dumps({"key": key, "returncode": returncode}))
     log = (folder / "ngspice.out").read_text(errors="replace")
 
     swing = job.power - job.ground
     target = job.power if job.q_edge == "rise" else job.ground
     curves, errors = parse(log, job.setup_edge)
-    if process.returncode != 0:
-        errors.insert(0, f"ngspice exited with {process.returncode}")
+    if returncode != 0:
+        errors.insert(0, f"ngspice exited with {returncode}")
     result = evaluate(curves, errors, swing, target, job.windows, job.runs, job.expected())
-    result["cpu_seconds"] = usage.ru_utime + usage.ru_stime
+    result["cpu_seconds"] = seconds
+    result["reused"] = reused
     return result

@@ -132,8 +132,8 @@ table of SCE                       D low, SCD high                 D high, SCD l
 ``hold_rising rise_constraint``    hold partner, Q fall            hold partner, Q rise
 ================================== =============================== ===============================
 
-The setup table and the hold table fed by one edge of the pin's setup move share a grid, refined on
-the larger value at each centre.
+Each table is refined on its own grid (Constraint grids), on the larger value at each centre where
+several side states or Q edges feed it.
 
 The free pin's levels are screened at the kit's own slew pairs of the pin (nine in tt). Both levels
 run there with all three criteria for both edges. They agree where every figure of setup and hold,
@@ -174,6 +174,25 @@ tCQ∞ is tCQ with D far from the clock, from the far stimulus: where moving D a
 earlier changes tCQ by less than 0.1 ps, or the curve fails. The hold curves take tpcq and tCQ∞
 from the setup curve of their Q edge, so each hold figure comes from exactly one setup curve.
 
+tpcq is tCQ at the slope −1 point itself, taken between the lattice samples around the setup. The
+forward differences of the setup's lattice point k, from k − 1 to k and from k to k + 1, stand for the
+slope at their centres and bracket −1 by the definition of k; the slope is interpolated linearly
+between them to −1, and tCQ is read there from the parabola through the three samples, whose slope
+is exactly that line (``slope_point`` in ``slipwindow/flop.py``). No extra transient is run. Where
+k − 1 does not capture, the samples do not bracket −1 and the job fails with that reason.
+
+The full scope at commit 781b6de took tpcq as tCQ at the lattice point k. tCQ moves by up to half a
+picosecond per step there, so tpcq lay up to a quarter of a picosecond from tCQ at the slope −1
+point, and where the hold curve crosses tpcq at a shallow slope the hold moves many times as far. In
+that run D's hold of a falling D in sdfrtp_1 at D 0.040625 ns read −1.5, 1.5, 4.5 and 0.5 ps at CLK
+1.25, 1.375, 1.4375 and 1.5 ns, and its refinement chased this scatter until it gave up.
+The direct runs take tpcq between their own samples by their own estimator (below).
+
+Each Weste-Harris hold records the hold curve's slope at its crossing (``crossing_slope``), dtCQ/dtCD
+between the lattice point of the figure and the one before it. An error in tpcq moves the hold by that
+error divided by this slope, so a slope near zero marks a hold that rests on tpcq's last digits. A
+hold at the pass-fail edge, where the point before does not capture, has no such slope.
+
 With a slow clock edge the setup curve of a rising Q can dip below its settled delay before it
 settles: D that arrives just before the clock gives a slightly faster Q than D that arrived long
 before. tpcq then lies below tCQ∞, while the hold curve settles from above to about tCQ∞, so no
@@ -189,7 +208,8 @@ point that meets its condition: capture for pass-fail, tCQ under its bound for p
 Weste-Harris hold, and a forward difference of tCQ over one lattice step no steeper than −1 for
 the Weste-Harris setup. Each condition is monotonic along the curve, so the figure is the same
 whichever bracket the search starts from, and every figure rests on two fresh transients 0.5 ps
-apart. No crossing is interpolated between samples.
+apart. No crossing is interpolated between samples; tpcq, a delay rather than a time of the
+constrained pin, is the one value taken between them.
 
 The figures of neighbouring slew pairs only place the first samples of each search. The pass-fail
 edge is bracketed around the neighbours' edge, 2 ps wide where three neighbours give the seed and
@@ -211,9 +231,9 @@ four samples do not halve is bisected. A bound under tCQ∞ is checked first at 
 window, where it is either met or missed.
 
 A job may spend at most 60 transients at tt; a job that runs out, a curve that never changes outcome
-inside its window, or any ngspice error makes the job fail, and nothing is written for it: the two
-tables that its curves feed are left out of the library and listed with the reason. A failed delay
-or capacitance point leaves the whole cell out.
+inside its window, or any ngspice error makes the job fail, and nothing is written for it: each
+table whose grid holds the job's point is left out of the library and listed with the reason. A
+failed delay or capacitance point leaves the whole cell out.
 
 Each worker keeps one ngspice session through libngspice, with one thread and its own run folder,
 and changes the deck's parameters with ``alterparam`` and ``reset`` between transients. Jobs wait
@@ -290,10 +310,15 @@ apart in the state CLK low, D high.
 Constraint grids
 ----------------
 
-The full scope refines each constraint grid by rule. The setup and the hold table of one Q edge
-share a grid, because one job measures both; the two Q edges can end with different grids, and
-each Liberty table carries its own index. The grid starts as the kit's, and each round, at most
-five:
+The full scope refines each constraint table's grid by rule, each table on its own figures, so
+the four tables of a pin can end with four grids, and each Liberty table carries its own index_1
+and index_2. A job measures a setup curve with its hold partner, so a point of either table's grid
+runs the whole job, and a job that the other table's grid already holds is run once. The hold figure
+of a job at a point of the setup table's grid alone (or the reverse) feeds no table; the report and
+the figure record keep each side only where its own table has the point. In the full scope at commit
+781b6de the setup and hold tables of one edge shared one grid, and a hold that needed a fine grid made its setup
+partner as fine: D's setup rise table of sdfrtp_1 was refined to 14 × 10 and SCE's setup fall to
+23 × 24 by their holds. Each table's grid starts as the kit's, and each round, at most five:
 
 1. runs the production job at every grid point, seeded from its grid neighbours;
 2. runs it at the centre of every cell (one related-pin interval with one constrained-pin
@@ -319,9 +344,11 @@ point. Both kinds of job read one definition of each condition in ``slipwindow/f
 slope −1 point (``SLOPE``), tpcq as tCQ there, the bound tCQ ≤ tpcq of the hold and the 10 %
 push-out bound, so a change to one of them moves every job of a grid.
 
-The last round measures the final grid exactly as the sample scope does, so the written tables
-are the ones that CI reproduces. The sample scope never refines: it measures on the grids of the
-committed fragment, both constraint and delay, and a missing or unreadable fragment stops it.
+Every job of a table's final grid is measured as the sample scope measures it, and its figures do
+not depend on which round, table or neighbour first asked for it, so the written tables are the
+ones that CI reproduces. The sample scope never refines: it measures on the grids of the committed
+fragment, constraint and delay, table by table, and a missing or unreadable fragment stops it. A
+table that the committed fragment leaves out has no grid there, so the sample leaves it out too.
 The measure output and the criteria report record each round, the centres tried, the side
 midpoints and the splits.
 
@@ -332,11 +359,41 @@ The direct runs are a second, independent measurement: their own deck, one batch
 per job, a uniform sweep of tDC, and the criteria taken by plain finite differences from their own
 definitions, with no code or constant shared with the production search. A point planned from a
 table sweeps a window centred on the table's bilinear value there, reaching 1.5 times the bound
-plus three steps to either side, with a step of at most an eighth of the bound (1 ps for setup and
-2 ps for hold at the finest). A figure that is not bracketed at least one step inside its window
+plus three steps to either side. Its step is the finest step (1 ps for setup, 2 ps for hold) times
+the largest whole number that keeps it within an eighth of the bound, and never less than the
+finest, so at the 3 ps bound the steps are the finest ones. A figure that is not bracketed at least one step inside its window
 fails the point: it lies further than the bound from the Liberty value, so no value is given for
 it. A point asked for by name (``--point``) sweeps the whole curve from its pass-fail edge, and
 there the direct runs check every criterion of the measure output.
+
+The direct runs take the slope of the setup curve at each sample as the central difference of its two
+neighbours, interpolate it linearly to −1 between the two samples around the first crossing, and read
+tpcq there by linear interpolation of tCQ between the samples. The hold is where the hold curve last
+falls to tpcq, interpolated linearly between the samples on either side, and its slope there
+(``crossing_slope``, dtCQ/dtCD between those two samples) is recorded and printed by the gate beside
+the hold's error. Both slopes are signed: a hold curve falls towards tCQ∞ as tCD grows, so its slope
+is negative, and "flatter than 0.1" compares its magnitude. Where a setup window is coarser than the
+finest step, the shift of the hold that tpcq's error can cause is estimated by dropping every other
+setup sample, and a hold that it could move by a tenth of its bound is measured again with the
+finest setup step.
+
+A hold point that no setup table of its edge shares still needs tpcq. Its setup curve sweeps a window
+centred on that setup table's bilinear value there, which is not judged; where the window gives no
+tpcq, or the setup table is left out, the setup curve is swept in full from its pass-fail edge.
+
+ngspice's control language hands a vector to a command (``$&``) with six significant digits, so a stop
+time of 2.780708333 ns reached ``tran`` as 2.78071 ns. The deck rounds each stop up to a whole
+picosecond and reads it back, so that ``tran`` and the completion test see the same stop, and passes
+x to ``alterparam`` in two parts (the six digits and the rest). A transient is complete where its last
+time point lies within 1e-21 s of the stop; completed ngspice-45 runs ended within 2e-24 s of it. At
+CLK 0.3775 ns, D 0.19375 ns (sdfrtp_1, SCE=0 SCD=0) the last regular step of one hold sample ended
+6.3e-18 s short of the rounded stop, the sliver that was left stopped ngspice with "timestep too
+small", and the old test (within 1 ps of the unrounded stop) passed it, so the retry at the second
+step limit never ran. ``tests/test_direct_deck.py`` runs that sample and gets its figure.
+
+Each direct job keeps its ngspice log with a key of its deck, the cell's subcircuit and the model
+library; a job whose key is unchanged reads its log again instead of simulating, which spares the
+second pass of the direct stage every job of the tables that stayed written.
 
 For a cell whose ``next_state`` has several pins, the direct runs derive each constrained pin's
 side states from the judged library's ``ff`` group with their own evaluator, hold the other pins at
@@ -367,8 +424,8 @@ table's own grid: the centre of the last interval in both axes, and the centre o
 related-pin interval with the last constrained-pin interval. The full scope judges the centre of
 every cell of every table (``--centres``); a table with a centre that misses the bound, or that has
 no direct figure, is left out, the fragment is written again and judged again, and the passing
-outcome is recorded with the fragment's hash under ``reports/direct/``. A table whose grid has more than 100 interval centres is left out before the direct
-runs with that reason, because they judge at most 100 centres of one table. Both compare the Liberty
+outcome is recorded with the fragment's hash under ``reports/direct/``. Every centre of every
+table is judged, whatever the size of its grid. Both compare the Liberty
 value with the direct figure within 5 % or 3 ps, whichever is larger, and fail a direct point
 that lies within a tenth of an interval of a grid index. Records name paths relative to the
 project's root, and CI accepts a committed fragment only with a passing record of its centres.

@@ -31,15 +31,32 @@ SCOPES = {
 STAGES = ("kit", "measure", "model", "direct", "compare")
 
 
-def commit():
+# the folders whose code makes every figure and record; a record names the commit they come from
+CODE = ("slipwindow", "directrun", "decks")
+
+
+def changed_code(root=ROOT):
+    """Files of the code folders that differ from HEAD or are not committed, or None where git
+    cannot tell."""
     try:
-        head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, capture_output=True,
+        lines = subprocess.run(["git", "status", "--porcelain", "--untracked-files=all", "--", *CODE], cwd=root,
+                               capture_output=True, text=True, check=True).stdout.splitlines()
+    except (OSError, subprocess.CalledProcessError):
+        return None
+    return [line[3:] for line in lines if not line[3:].endswith(".pyc") and "__pycache__" not in line]
+
+
+def commit(root=ROOT):
+    """HEAD, with "+changes" where the code folders differ from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=root, capture_output=True,
                               text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "unknown"
-    return head + ("+changes" if dirty else "")
+    changed = changed_code(root)
+    if changed is None:
+        return "unknown"
+    return head + ("+changes" if changed else "")
 
 
 def run(arguments):
@@ -53,6 +70,14 @@ def run(arguments):
         return 2
     stages = set(named)
     arguments.commit = commit()
+    clean = arguments.commit != "unknown" and not arguments.commit.endswith("+changes")
+    if arguments.scope == "full" and stages - {"kit"} and not clean:
+        changed = changed_code() or []
+        print(f"slipwindow: the full scope writes committed records, and they must name the commit of the code that "
+              f"made them; {', '.join(CODE)} differ from commit {arguments.commit.split('+')[0]} "
+              f"({', '.join(changed[:5]) or 'git cannot tell'}{' and more' if len(changed) > 5 else ''})",
+              file=sys.stderr)
+        return 2
     status = 0
     runs = [run for run in scope["runs"] if not arguments.kits or run[0] in arguments.kits.split(",")]
     if not runs:
@@ -157,27 +182,6 @@ def twin_pairs(kit, cell):
 # the fragment written without it
 DIRECT_PASSES = 2
 
-# interval centres of one table that the direct stage judges; a table refined past this is left out
-DIRECT_CENTRES = 100
-
-
-def too_fine(document):
-    """Leave out each written table whose grid has more interval centres than the direct runs judge,
-    with the reason; returns the tables left out."""
-    found = []
-    for constraint in document["constraints"]:
-        written, _ = model.constraint_tables(constraint)
-        for group, named in sorted(written.items()):
-            for name, table in sorted(named.items()):
-                centres = (len(table["index_1"]) - 1) * (len(table["index_2"]) - 1)
-                if centres > DIRECT_CENTRES:
-                    why = (f"its grid has {centres} interval centres, over the {DIRECT_CENTRES} that the direct runs "
-                           "judge for one table")
-                    constraint.setdefault("left_out", {}).setdefault(f"{group} {name}", []).append(why)
-                    found.append(f"{constraint['pin']} {group} {name}: {why}")
-    return found
-
-
 def directrun(*arguments):
     return subprocess.run([sys.executable, "-m", "directrun", *map(str, arguments)], cwd=ROOT).returncode
 
@@ -197,14 +201,6 @@ def direct_stage(kit, cell, folder, out, workers, measured, results, arguments):
     if not measured.is_file():
         print(f"direct {cell}: no measure output at {measured}", flush=True)
         return 1
-    document = json.loads(measured.read_text())
-    fine = too_fine(document)
-    if fine:
-        for line in fine:
-            print(f"direct {cell} {line}: left out", flush=True)
-        measured.write_text(json.dumps(document, indent=1) + "\n")
-        results[cell] = document
-        write_library(kit, results, folder, arguments, getattr(arguments, "scope_cells", None))
     for _ in range(DIRECT_PASSES):
         if not fragment.exists():
             print(f"direct {cell}: no fragment was written", flush=True)

@@ -1,11 +1,7 @@
 from pathlib import Path
 
-from .flop import CASES, TABLES
+from .flop import TABLES
 from .kit import KitError, _index, _parse, _plain, arc_key
-
-# the edge of the constrained pin's setup move in the jobs that measure each constraint table; a
-# setup table and the hold table of the opposite move share one grid
-SETUP_EDGES = {TABLES[case[0]]: edge for edge, pair in CASES.items() for case in pair.values()}
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -19,10 +15,10 @@ def _text(value):
 
 
 def grids(path, cell):
-    """The grids of a committed fragment: per constrained pin and Q edge the index of its setup
-    and hold tables, and per delay arc the index of its tables. The sample measures on
-    these, because refining a grid is the full scope's decision. Delay grids are keyed by pin,
-    related pin and timing type."""
+    """The grids of a committed fragment: per constrained pin the index of each setup and hold
+    table, keyed "GROUP NAME", and per delay arc the index of its tables. The sample measures on
+    these, because refining a grid is the full scope's decision. A table that the fragment leaves
+    out has no grid here. Delay grids are keyed by pin, related pin and timing type."""
     path = Path(path)
     if not path.is_file():
         raise CommittedError(f"{path}: no committed fragment of {cell}; the sample measures on its grids, "
@@ -43,13 +39,12 @@ def grids(path, cell):
                 where = f"{path} pin {name} {kind}"
                 for table_name in ("rise_constraint", "fall_constraint"):
                     for table in timing.get_groups(table_name):
-                        if (kind, table_name) not in SETUP_EDGES:
+                        if (kind, table_name) not in TABLES.values():
                             raise CommittedError(f"{where}: {table_name} is not a table the project writes")
-                        index = (_index(table, "index_1", where), _index(table, "index_2", where))
-                        edges = constraints.setdefault(name, {})
-                        edge = SETUP_EDGES[(kind, table_name)]
-                        if edges.setdefault(edge, index) != index:
-                            raise CommittedError(f"{where}: the tables of the {edge} setup move have different grids")
+                        tables = constraints.setdefault(name, {})
+                        if f"{kind} {table_name}" in tables:
+                            raise CommittedError(f"{where}: {table_name} is written twice")
+                        tables[f"{kind} {table_name}"] = (_index(table, "index_1", where), _index(table, "index_2", where))
                 related = _text(timing["related_pin"]) if timing["related_pin"] is not None else ""
                 for table_name in DELAY_TABLES:
                     for table in timing.get_groups(table_name):
@@ -59,10 +54,6 @@ def grids(path, cell):
                             raise CommittedError(f"{where}: the delay tables from {related} have different grids")
     except KitError as error:
         raise CommittedError(f"{path}: {error}") from error
-    for name, edges in constraints.items():
-        for edge in CASES:
-            if edge not in edges:
-                raise CommittedError(f"{path}: pin {name} has no table of the {edge} setup move, so its grid is unknown")
     if not constraints:
         raise CommittedError(f"{path}: the committed fragment holds no setup or hold table")
     if not delays:

@@ -1,6 +1,7 @@
 import json
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
+from types import SimpleNamespace
 
 from . import flop
 from .search import PITCH
@@ -18,12 +19,7 @@ def positions(result):
     setup = {round(x / pitch): tcq for x, tcq, ok in result["setup"]["samples"] if ok}
     hold = {round(x / pitch): tcq for x, tcq, ok in result["hold"]["samples"] if ok}
     k = round(result["setup"]["weste_harris"] / pitch)
-    before = (setup[k] - setup[k - 1]) / pitch if k - 1 in setup else None
-    after = (setup[k + 1] - setup[k]) / pitch
-    if before is None or after == before:
-        setup_at = k * pitch
-    else:
-        setup_at = (k - 0.5) * pitch + pitch * (flop.SLOPE - before) / (after - before)
+    setup_at, _ = flop.slope_point(SimpleNamespace(delay=setup.get), k)
     tpcq = result["setup"]["tpcq"]
     k = round(result["hold"]["weste_harris"] / pitch)
     if k - 1 in hold and hold[k - 1] != hold[k]:

@@ -11,7 +11,7 @@ from .model import ModelError, constraint_tables
 
 CRITERIA = ("weste_harris", "pushout", "pass_fail")
 # the figures of one side of a curve that the record keeps; the samples stay in the measure output
-SIDE_KEYS = ("case", "tcq_inf", "tpcq", *CRITERIA, "missed")
+SIDE_KEYS = ("case", "tcq_inf", "tpcq", "slope_point", *CRITERIA, "crossing_slope", "missed")
 CURVE_KEYS = ("related_slew", "constrained_slew", "q_edge", "edge", "mode", "levels", "state", "criteria", "failed")
 # what a record keeps of a constrained pin beside its curves
 PIN_KEYS = ("modes", "screening")
@@ -21,11 +21,18 @@ class FiguresError(ValueError):
     pass
 
 
+# delays between lattice points are kept to 0.01 fs and slopes to six digits, far below what any
+# figure resolves
+ROUNDED = {"tcq_inf": lambda value: round(value, 17), "tpcq": lambda value: round(value, 17),
+           "slope_point": lambda value: round(value, 17), "crossing_slope": lambda value: float(f"{value:.6g}")}
+
+
 def curve_record(curve):
     kept = {key: curve[key] for key in CURVE_KEYS if key in curve}
     for side in ("setup", "hold"):
         if side in curve:
-            kept[side] = {key: curve[side][key] for key in SIDE_KEYS if key in curve[side]}
+            kept[side] = {key: ROUNDED[key](curve[side][key]) if key in ROUNDED and curve[side][key] is not None
+                          else curve[side][key] for key in SIDE_KEYS if key in curve[side]}
     return kept
 
 
@@ -62,9 +69,23 @@ def written(constraint):
 
 
 def write(path, document):
+    """The record with one curve a line, which keeps it short and its changes readable."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(document, indent=1) + "\n")
+    path.write_text(dumps(document) + "\n")
+
+
+def dumps(value, depth=0):
+    nested = isinstance(value, dict) and any(isinstance(item, (dict, list)) for item in value.values())
+    if isinstance(value, dict) and ("related_slew" in value or not nested):
+        return json.dumps(value, separators=(",", ":"))
+    pad = " " * (depth + 1)
+    if isinstance(value, dict) and value:
+        items = [f"{pad}{json.dumps(key)}: {dumps(item, depth + 1)}" for key, item in value.items()]
+        return "{\n" + ",\n".join(items) + "\n" + " " * depth + "}"
+    if isinstance(value, list) and value and all(isinstance(item, dict) for item in value):
+        return "[\n" + ",\n".join(pad + dumps(item, depth + 1) for item in value) + "\n" + " " * depth + "]"
+    return json.dumps(value, separators=(",", ":"))
 
 
 def _need(mapping, key, kind, where):
@@ -115,6 +136,15 @@ def _check_curve(curve, where):
         for key in CRITERIA if criteria == "all" else ("weste_harris",):
             if figures[key] is None and key not in (figures.get("missed") or {}):
                 raise FiguresError(f"{where} {side}: {key} is null and no reason is given")
+    for key in ("tpcq", "slope_point"):
+        _figure(curve["setup"], key, f"{where} setup")
+    if curve["hold"]["weste_harris"] is not None:
+        if "crossing_slope" not in curve["hold"]:
+            raise FiguresError(f"{where} hold: a Weste-Harris hold without the slope at its crossing")
+        slope = curve["hold"]["crossing_slope"]
+        if slope is not None and (isinstance(slope, bool) or not isinstance(slope, (int, float))
+                                  or not math.isfinite(slope)):
+            raise FiguresError(f"{where} hold: crossing_slope is {slope!r}, not a number")
 
 
 def read(path):

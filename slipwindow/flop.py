@@ -386,7 +386,7 @@ SLOPE = -1.0
 def weste_harris_setup(curve):
     """The Weste-Harris setup condition at lattice point k, with its estimate: k and the next point
     both capture, and tCQ falls by no more than -SLOPE times the pitch over that step. The setup
-    is its least lattice point, and tpcq is tCQ there."""
+    is its least lattice point."""
     drop = -SLOPE * PITCH
 
     def steep(k):
@@ -395,9 +395,35 @@ def weste_harris_setup(curve):
     return steep, lambda lo, hi: search.slope_estimate(curve.known(), drop)
 
 
-def tpcq_of(curve, setup):
-    """tCQ of the setup curve at its Weste-Harris setup."""
-    return curve.delay(setup)
+def slope_point(curve, setup):
+    """Where the setup curve's slope is SLOPE, between the lattice samples around the setup, as
+    (tDC, tCQ) in seconds; that tCQ is tpcq. The forward differences on either side of the setup are taken at their
+    centres and interpolated linearly to SLOPE; tCQ there is read from the parabola through the
+    three samples, whose slope is exactly that line. A point a quarter step off the lattice would
+    move a lattice tCQ by up to a quarter picosecond, and a hold that crosses tpcq at a slope of
+    0.08 by ten times that."""
+    samples = [curve.delay(k) for k in (setup - 1, setup, setup + 1)]
+    where = f"tDC {setup * PITCH * 1e12:.1f} ps"
+    if any(delay is None for delay in samples):
+        raise SearchError(f"the setup curve does not capture on both sides of its setup at {where}, so the "
+                          f"samples there do not bracket slope {SLOPE:g}")
+    before, at, after = samples
+    first, second = (at - before) / PITCH, (after - at) / PITCH
+    if not first < SLOPE <= second:
+        raise SearchError(f"the slopes {first:.3f} and {second:.3f} around the setup at {where} do not bracket "
+                          f"slope {SLOPE:g}")
+    offset = (SLOPE - first) / (second - first) - 0.5
+    tcq = at + offset * (after - before) / 2 + offset ** 2 * (after - 2 * at + before) / 2
+    return (setup + offset) * PITCH, tcq
+
+
+def crossing_slope(curve, figure):
+    """dtCQ/dtCD of a hold curve between the lattice point of its figure and the one before, or
+    None where the one before does not capture (a figure at the pass-fail edge)."""
+    before, at = curve.delay(figure - 1), curve.delay(figure)
+    if before is None or at is None:
+        return None
+    return (at - before) / PITCH
 
 
 def targets(tcq_far, tpcq):
@@ -526,7 +552,7 @@ def setup_hold_job(bench, clock_slew, data_slew, q_edge, seed, limit, every=True
         found, missed = {}, {}
         found["weste_harris"] = weste_harris_only(setup, steep, estimate, to_lattice(seed["setup_weste_harris"]),
                                                   -inside(setup_stimulus["lag"]), near_far - 1, width)
-        tpcq = tpcq_of(setup, found["weste_harris"])
+        point, tpcq = slope_point(setup, found["weste_harris"])
         bound = targets(tcq_far, tpcq)["weste_harris"]
         condition, estimate = within(hold, bound, tcq_far)
         setup_edge = hold_edge = None
@@ -549,7 +575,7 @@ def setup_hold_job(bench, clock_slew, data_slew, q_edge, seed, limit, every=True
         bounds = targets(tcq_far, None)
         found, missed = curve_criteria(setup, setup_edge, near_far, conditions_of(setup, tcq_far, bounds, slope=True),
                                        tcq_far, offsets(seed, "setup"))
-        tpcq = tpcq_of(setup, found["weste_harris"]) if "weste_harris" in found else None
+        point, tpcq = slope_point(setup, found["weste_harris"]) if "weste_harris" in found else (None, None)
 
         # hold partner
         guess = seed.get("hold_pass_fail", seed.get("hold_weste_harris", -setup_edge * PITCH))
@@ -566,12 +592,14 @@ def setup_hold_job(bench, clock_slew, data_slew, q_edge, seed, limit, every=True
             result["missed"] = missed
         return result
 
+    slope = crossing_slope(hold, held["weste_harris"]) if "weste_harris" in held else None
+
     return {
         "related_slew": clock_slew, "constrained_slew": data_slew, "q_edge": q_edge,
         **side_keys(side, q_edge),
         "transients": budget.used, "criteria": "all" if every else "weste_harris",
         "setup": {
-            "case": case_name(q_edge, "setup", side["polarity"]), "tcq_inf": tcq_far, "tpcq": tpcq,
+            "case": case_name(q_edge, "setup", side["polarity"]), "tcq_inf": tcq_far, "tpcq": tpcq, "slope_point": point,
             "pass_fail": None if setup_edge is None else setup_edge * PITCH,
             **figures(found, missed, ("weste_harris", "pushout")), "samples": setup.table(),
         },
@@ -579,7 +607,8 @@ def setup_hold_job(bench, clock_slew, data_slew, q_edge, seed, limit, every=True
             "case": case_name(q_edge, "hold", side["polarity"]),
             "tcq_inf": hold.delay(hold_far) if hold_far in hold.samples else None,
             "pass_fail": None if hold_edge is None else hold_edge * PITCH,
-            **figures(held, hold_missed, ("weste_harris", "pushout")), "samples": hold.table(),
+            **figures(held, hold_missed, ("weste_harris", "pushout")), "crossing_slope": slope,
+            "samples": hold.table(),
         },
     }
 

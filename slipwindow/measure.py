@@ -95,6 +95,11 @@ class Pool:
         self.modes = kit["cells"][cell].get("storage", {}).get("modes", {})
         self.executor = ProcessPoolExecutor(max_workers=workers, initializer=_start_worker,
                                             initargs=(kit, cell, str(folder), largest_step))
+        # the tables of one edge are refined apart on grids that share many points, so a job
+        # asked for twice runs once, and is reported once
+        self.jobs = {}
+        self.reported = set()
+        self.lock = threading.Lock()
 
     def track(self, edge, side):
         """A job's track: the edge of the constrained pin's setup move and its side state. The jobs
@@ -104,8 +109,20 @@ class Pool:
         return key
 
     def submit(self, key, x, y, seed, limit, every):
-        edge = key[0]
-        return self.executor.submit(_constraint, x, y, edge, self.sides[key], seed, limit, every)
+        with self.lock:
+            wanted = (key, x, y, every)
+            if wanted not in self.jobs:
+                self.jobs[wanted] = self.executor.submit(_constraint, x, y, key[0], self.sides[key], seed, limit, every)
+            return self.jobs[wanted]
+
+    def collect(self, key, future, report):
+        result = future.result()
+        with self.lock:
+            fresh = id(future) not in self.reported
+            self.reported.add(id(future))
+        if fresh:
+            report(key, result)
+        return result
 
     def run_constraints(self, grids, limit, report):
         """Every grid point of each track's grid, {track: (index_1, index_2)}, keyed by (track,
@@ -147,8 +164,7 @@ class Pool:
             finished, _ = wait(list(pending), return_when=FIRST_COMPLETED)
             for future in finished:
                 key = pending.pop(future)
-                done[key] = future.result()
-                report(key[0], done[key])
+                done[key] = self.collect(key[0], future, report)
         return {(track, grids[track][0][i], grids[track][1][j]): result for (track, i, j), result in done.items()}
 
     def run_points(self, tracks, points, grid, index_1, index_2, limit, report, every=None):
@@ -158,11 +174,7 @@ class Pool:
         futures = {(track, x, y): self.submit(track, x, y, seed_between(grid, index_1, index_2, x, y, track), limit,
                                                every or (x, y) in self.kit_pairs)
                    for track in tracks for x, y in points}
-        results = {}
-        for key, future in futures.items():
-            results[key] = future.result()
-            report(key[0], results[key])
-        return results
+        return {key: self.collect(key[0], future, report) for key, future in futures.items()}
 
     def map(self, function, arguments):
         futures = [self.executor.submit(function, *args) for args in arguments]
@@ -233,10 +245,11 @@ def by_point(results, extra=()):
     return found
 
 
-def refine_edge(pool, tracks, edge, index_1, index_2, limit, report, bound, rounds, extra=()):
-    """The refinement rounds of one edge of the pin's setup move over the tracks of its side
-    states, with the final grid's job results. extra holds curves of other side states at the
-    kit's pairs, which the figures there take too."""
+def refine_table(pool, tracks, table, index_1, index_2, limit, report, bound, rounds, extra=()):
+    """The refinement rounds of one table over the tracks of the side states that feed it, with the
+    job results of its final grid. Each table of an edge is refined on its own figures, so a hold
+    that needs a fine grid does not refine its setup partner. extra holds curves of other side
+    states at the kit's pairs, which the figures there take too."""
     last = {}
     between = {}
 
@@ -250,12 +263,14 @@ def refine_edge(pool, tracks, edge, index_1, index_2, limit, report, bound, roun
         between.update(found)
         return {point: figures_of(results) for point, results in by_point(found).items()}
 
-    outcome = refine.refine(index_1, index_2, tables_of(edge), measure_grid, measure_points, bound, rounds)
+    outcome = refine.refine(index_1, index_2, [table], measure_grid, measure_points, bound, rounds)
     outcome["between"] = [dict(related=x, constrained=y, state=result.get("state", ""),
                                transients=result.get("transients", 0), simulated=result.get("simulated", 0),
-                               **figures_of([result]))
+                               crossing_slope=result.get("hold", {}).get("crossing_slope"),
+                               **{key: value for key, value in figures_of([result]).items()
+                                  if key in ("failed", table, f"{table}_missed")})
                           for (_, x, y), result in sorted(between.items())]
-    return outcome, [last[key] for key in sorted(last)]
+    return outcome, dict(last)
 
 
 # two levels of a free pin agree where every figure of the kit's pairs differs by no more than this
@@ -316,7 +331,7 @@ def chosen(sides, agree):
 def run(kit_file, cell, out_root, workers, largest_step, grids=None, rounds=refine.ROUNDS, twins=(), log=sys.stderr,
         run_name=None):
     """Every figure of one cell. With grids (the committed fragment's, {"constraints": {pin:
-    {q_edge: (index_1, index_2)}}, "delays": {pin: (index_1, index_2)}}) the cell is measured on
+    {table: (index_1, index_2)}}, "delays": {arc: (index_1, index_2)}}) the cell is measured on
     them; without, the constraint grids are refined by rule from the kit's and the delay grid
     gains the points that 5 % between points needs. twins are (related, constrained) slews, in
     this kit's index, at which every criterion is measured for the twin table alone: they are kept
@@ -456,31 +471,43 @@ EDGES = ("rise", "fall")
 
 
 def refine_pin(pool, constraint, sides, limit, report, bound, rounds):
-    """Every table of one constrained pin on grids refined by rule."""
+    """Every table of one constrained pin, each on its own grid refined by rule."""
     kit_grid = (list(constraint["index_1"]), list(constraint["index_2"]))
     screening, extra, used = screen_pin(pool, sides, kit_grid, limit, report)
-    with ThreadPoolExecutor(max_workers=len(EDGES)) as edges:
-        futures = {edge: edges.submit(refine_edge, pool, [pool.track(edge, side) for side in used], edge, *kit_grid, limit,
-                                      report, bound, rounds, [curve for curve in extra if curve["edge"] == edge])
-                   for edge in EDGES}
-        refined = {edge: future.result() for edge, future in futures.items()}
-    grids = {edge: {"index_1": outcome["index_1"], "index_2": outcome["index_2"]} for edge, (outcome, _) in refined.items()}
-    curves = [curve for edge in sorted(refined) for curve in refined[edge][1]] + extra
-    refinement = {edge: {"rounds": outcome["rounds"], "between": outcome["between"]} for edge, (outcome, _) in refined.items()}
+    work = {table: edge for edge in EDGES for table in tables_of(edge)}
+    with ThreadPoolExecutor(max_workers=len(work)) as threads:
+        futures = {table: threads.submit(refine_table, pool, [pool.track(edge, side) for side in used], table, *kit_grid,
+                                         limit, report, bound, rounds, [curve for curve in extra if curve["edge"] == edge])
+                   for table, edge in work.items()}
+        refined = {table: future.result() for table, future in futures.items()}
+    grids = {table: {"index_1": outcome["index_1"], "index_2": outcome["index_2"]}
+             for table, (outcome, _) in sorted(refined.items())}
+    final = {key: result for _, last in refined.values() for key, result in last.items()}
+    curves = [final[key] for key in sorted(final)] + extra
+    refinement = {table: {"rounds": outcome["rounds"], "between": outcome["between"]}
+                  for table, (outcome, _) in sorted(refined.items())}
     left_out = {table: reasons for outcome, _ in refined.values() for table, reasons in outcome["left_out"].items()}
     return pin_entry(constraint, sides, modes_of(pool, constraint["pin"]), grids, curves, refinement, left_out, screening)
 
 
 def measure_pin(pool, constraint, sides, pin_grids, limit, report):
-    """Every table of one constrained pin on given grids, {edge: (index_1, index_2)}."""
+    """Every table of one constrained pin on given grids, {table: (index_1, index_2)}. A table that
+    has no grid (left out of the committed fragment) is not measured and is left out again."""
     kit_grid = (list(constraint["index_1"]), list(constraint["index_2"]))
     screening, extra, used = screen_pin(pool, sides, kit_grid, limit, report)
-    grids = {edge: {"index_1": list(axes[0]), "index_2": list(axes[1])} for edge, axes in pin_grids.items()}
-    done = pool.run_constraints({pool.track(edge, side): (axes["index_1"], axes["index_2"])
-                                 for edge, axes in grids.items() for side in used}, limit, report)
+    grids = {table: {"index_1": list(axes[0]), "index_2": list(axes[1])} for table, axes in sorted(pin_grids.items())}
+    work = {table: edge for edge in EDGES for table in tables_of(edge) if table in grids}
+    with ThreadPoolExecutor(max_workers=max(len(work), 1)) as threads:
+        futures = [threads.submit(pool.run_constraints, {pool.track(edge, side): (grids[table]["index_1"],
+                                                                                  grids[table]["index_2"])
+                                                         for side in used}, limit, report)
+                   for table, edge in work.items()]
+        done = {key: result for future in futures for key, result in future.result().items()}
     curves = [done[key] for key in sorted(done)] + extra
+    left_out = {table: ["the committed fragment leaves it out, so its grid is not known to the sample"]
+                for edge in EDGES for table in tables_of(edge) if table not in grids}
     return pin_entry(constraint, sides, modes_of(pool, constraint["pin"]), grids, curves,
-                     {"from": "the committed fragment's grids"}, {}, screening)
+                     {"from": "the committed fragment's grids"}, left_out, screening)
 
 
 def modes_of(pool, pin):
@@ -492,8 +519,11 @@ def twin_jobs(pool, entry, sides, twins, limit, report):
     found = []
     by_state = {side["state"]: side for side in sides}
     used = set(entry["screening"]["levels"]) if "screening" in entry else set(by_state)
-    for edge in sorted(entry["grids"]):
-        axes = entry["grids"][edge]
+    for edge in EDGES:
+        # the setup table's grid has a job at every point, so its results seed the twin pairs
+        axes = entry["grids"].get(tables_of(edge)[0])
+        if axes is None:
+            raise MeasureError(f"pin {entry['pin']} has no grid of {tables_of(edge)[0]} to seed its twin jobs")
         grid = {(pool.track(edge, by_state[curve["state"]]), curve["related_slew"], curve["constrained_slew"]): curve
                 for curve in entry["curves"] if curve["edge"] == edge and curve["state"] in used}
         tracks = sorted({key[0] for key in grid})

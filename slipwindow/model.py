@@ -28,25 +28,34 @@ def expected_states(constraint, point):
     return found
 
 
+def on_grid(constraint, table, point):
+    """Whether a point is on the grid of one table, named "GROUP NAME"; a table with no grid has none."""
+    grid = constraint["grids"].get(table)
+    return grid is not None and point[0] in grid["index_1"] and point[1] in grid["index_2"]
+
+
 def constraint_tables(constraint):
     """Weste-Harris figures of every curve, placed in the Liberty table of its case (ns), each
-    table on the grid of the edge of the pin's setup move. Where several side states feed one
-    entry it takes the largest, and set_by names the curves that gave it. A table with a grid
-    point that has no figure, missed or from a failed job in any side state, or that the measure
-    stage left out, is left out with the reasons and never filled."""
+    table on its own grid: a curve's setup figure feeds its setup table only where the point is on
+    that table's grid, and its hold figure likewise. Where several side states feed one entry it
+    takes the largest, and set_by names the curves that gave it. A table with a grid point that has
+    no figure, missed or from a failed job in any side state, or that the measure stage left out,
+    is left out with the reasons and never filled."""
     tables, reasons, found = {}, {}, {}
     for curve in constraint["curves"]:
         edge = curve.get("edge", curve["q_edge"])
-        grid = constraint["grids"][edge]
-        index_1, index_2 = grid["index_1"], grid["index_2"]
-        i = index_1.index(curve["related_slew"])
-        j = index_2.index(curve["constrained_slew"])
+        point = (curve["related_slew"], curve["constrained_slew"])
         for side in ("setup", "hold"):
             case = f"setup_{edge}" if side == "setup" else f"hold_{other(edge)}"
             if "failed" not in curve and curve[side]["case"] != case:
                 raise ModelError(f"the {side} case {curve[side]['case']} of a curve of {constraint['pin']} does not "
                                  f"follow from its setup edge {edge}")
             group, name = TABLES[case]
+            if not on_grid(constraint, f"{group} {name}", point):
+                continue
+            grid = constraint["grids"][f"{group} {name}"]
+            index_1, index_2 = grid["index_1"], grid["index_2"]
+            i, j = index_1.index(point[0]), index_2.index(point[1])
             table = tables.setdefault(group, {}).setdefault(
                 name, {"index_1": index_1, "index_2": index_2, "values": [[None] * len(index_2) for _ in index_1],
                        "set_by": [[[] for _ in index_2] for _ in index_1]})
@@ -68,6 +77,13 @@ def constraint_tables(constraint):
     for key, why in constraint.get("left_out", {}).items():
         group, name = key.split()
         reasons.setdefault((group, name), []).extend(why)
+    for group, name in TABLES.values():
+        if (group, name) in reasons:
+            continue
+        if f"{group} {name}" not in constraint["grids"]:
+            raise ModelError(f"{group} {name} of {constraint['pin']} has no grid and no reason to leave it out")
+        if name not in tables.get(group, {}):
+            raise ModelError(f"{group} {name} of {constraint['pin']} has a grid and no curve on it")
     for group, named in tables.items():
         for name, table in named.items():
             if (group, name) in reasons:

@@ -9,7 +9,7 @@ from . import figures, twins
 from .files import read_json
 from .flop import TABLES, other, q_edge_of, state_label
 from .kit import KITS, KitError, cell_group, read_cell, read_header, side_states
-from .model import curve_label
+from .model import curve_label, on_grid
 from .table import bilinear
 
 CRITERIA = figures.CRITERIA
@@ -347,6 +347,9 @@ def finding_rows(record, shipped):
             for side in ("setup", "hold"):
                 case = curve_case(curve, side)
                 x, y = curve["related_slew"], curve["constrained_slew"]
+                # a job at a point of one table's grid measures its partner there too, off the partner's grid
+                if "grids" in constraint and not on_grid(constraint, " ".join(TABLES[case]), (x, y)):
+                    continue
                 value, at = shipped_at(shipped.table(kit, corner, cell, constraint["pin"], case), x, y)
                 row = {"kit": kit, "corner": corner, "cell": cell, "pin": constraint["pin"], "mode": mode_of(curve),
                        "sets_entry": sets_entry(entries, curve, case), "related_pin": constraint["related_pin"],
@@ -618,6 +621,7 @@ def findings_md(records, rows, twin, medians, histograms, command):
                              f"{row[key]:.2f} | {margin(row, key):.2f} |")
 
     lines += side_state_lines(records)
+    lines += [""] + conditioning_lines(records)
 
     lines += ["", "## Histograms", "",
               f"Shipped minus measured at the kit's own index, in {BIN_PS} ps bins [low, high); the pictures draw "
@@ -633,6 +637,42 @@ def findings_md(records, rows, twin, medians, histograms, command):
     lines += [""] + medians_lines(records, medians)
     lines += [""] + twin_lines(records, twin)
     return "\n".join(lines) + "\n"
+
+
+# a Weste-Harris hold whose curve crosses tpcq flatter than this moves ten times as far as tpcq
+FLAT = 0.1
+
+
+def conditioning_lines(records):
+    """Per kit, the written hold entries whose curve crosses tpcq at a slope flatter than FLAT."""
+    counts = {}
+    for record in records:
+        tally = counts.setdefault((record["kit"], record["corner"]), {"entries": 0, "flat": 0, "edge": 0})
+        for constraint in record["constraints"]:
+            entries = checked_pin(record, constraint)
+            for case in ("hold_rise", "hold_fall"):
+                name = " ".join(TABLES[case])
+                for (x, y), labels in entries.get(name, {}).items():
+                    slopes = [curve["hold"].get("crossing_slope") for curve in constraint["curves"]
+                              if "failed" not in curve and curve_label(curve) in labels
+                              and (curve["related_slew"], curve["constrained_slew"]) == (x, y)
+                              and curve_case(curve, "hold") == case]
+                    tally["entries"] += 1
+                    known = [abs(slope) for slope in slopes if slope is not None]
+                    if not known:
+                        tally["edge"] += 1
+                    elif min(known) < FLAT:
+                        tally["flat"] += 1
+    lines = ["## Conditioning of the holds", "",
+             "A Weste-Harris hold is where the hold curve falls to tpcq, so an error in tpcq moves it by that error "
+             "divided by the curve's slope there (dtCQ/dtCD between the two lattice samples around the crossing). "
+             f"The table counts the written hold entries whose setting curve crosses flatter than {FLAT:g}; a hold at "
+             "the pass-fail edge has no crossing.", "",
+             f"| kit | corner | written hold entries | crossing flatter than {FLAT:g} | at the pass-fail edge |",
+             "|---|---|---|---|---|"]
+    lines += [f"| {kit} | {corner} | {tally['entries']} | {tally['flat']} | {tally['edge']} |"
+              for (kit, corner), tally in sorted(counts.items())]
+    return lines
 
 
 def side_state_lines(records):

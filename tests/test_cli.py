@@ -1,4 +1,6 @@
 import json
+import os
+import subprocess
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -202,27 +204,71 @@ def test_a_cell_left_out_loses_its_earlier_fragment(kit_root):
     assert cell not in (folder / "tt_025C_1v80.lib").read_text()
 
 
-def grid_curves(index_1, index_2):
-    return [{"related_slew": x, "constrained_slew": y, "q_edge": edge, "edge": edge,
-             "setup": {"case": f"setup_{edge}", "weste_harris": 100e-12},
-             "hold": {"case": f"hold_{'fall' if edge == 'rise' else 'rise'}", "weste_harris": -50e-12}}
-            for edge in ("rise", "fall") for x in index_1 for y in index_2]
+def test_direct_stage_judges_a_table_of_any_size(tmp_path, monkeypatch):
+    # 12 x 12 points, 121 interval centres: every table goes to the direct runs and none is left out
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    cell = "sky130_fd_sc_hd__dfxtp_1"
+    kit = {"kit": "hd", "corner": "tt_025C_1v80", "cells": {cell: {"netlist": "cell.spice"}}}
+    folder = tmp_path / "libs"
+    folder.mkdir()
+    (folder / f"{cell}.lib").write_text("cell")
+    index = [0.01 * (n + 1) for n in range(12)]
+    grids = {name: {"index_1": index, "index_2": index} for name in ("setup_rising rise_constraint",
+                                                                    "hold_rising fall_constraint")}
+    measured = tmp_path / "m.json"
+    measured.write_text(json.dumps({"constraints": [{"pin": "D", "left_out": {}, "curves": [], "grids": grids}]}))
+    calls = []
+
+    def directrun(*arguments):
+        calls.append(arguments[0])
+        if arguments[0] == "run":
+            write_results(arguments, cell)
+        if arguments[0] == "verdicts":
+            out = Path(arguments[arguments.index("--out") + 1])
+            out.write_text(json.dumps([{"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising",
+                                        "constraint": "rise_constraint", "passed": True, "error": 1e-12,
+                                        "bound": 3e-12, "unresolved": 0}]))
+        return 0
+
+    monkeypatch.setattr(cli, "directrun", directrun)
+    monkeypatch.setattr(cli, "write_library", lambda *arguments, **options: pytest.fail("a table was left out"))
+    assert cli.direct_stage(kit, cell, folder, tmp_path / "out", 2, measured, {}, None) == 0
+    assert calls == ["run", "verdicts", "record"]
+    assert json.loads(measured.read_text())["constraints"][0]["left_out"] == {}
 
 
-@pytest.mark.parametrize("limit, left", [(4, False), (3, True)])
-def test_a_table_with_more_centres_than_the_direct_runs_judge_is_left_out(monkeypatch, limit, left):
-    # the rise edge's grid has 2 x 2 = 4 interval centres, the fall edge's 1
-    rise, fall = ([0.01, 0.5, 1.5], [0.01, 0.5, 1.5]), ([0.01, 1.5], [0.01, 1.5])
-    curves = [curve for curve in grid_curves(*rise) if curve["edge"] == "rise"]
-    curves += [curve for curve in grid_curves(*fall) if curve["edge"] == "fall"]
-    document = {"constraints": [{"pin": "D", "left_out": {}, "curves": curves,
-                                 "grids": {"rise": dict(zip(("index_1", "index_2"), rise)),
-                                           "fall": dict(zip(("index_1", "index_2"), fall))}}]}
-    monkeypatch.setattr(cli, "DIRECT_CENTRES", limit)
-    found = cli.too_fine(document)
-    left_out = document["constraints"][0]["left_out"]
-    if left:
-        assert sorted(left_out) == ["hold_rising fall_constraint", "setup_rising rise_constraint"]
-        assert "4 interval centres, over the 3" in found[0]
-    else:
-        assert not found and not left_out
+def test_full_scope_refuses_code_that_differs_from_its_commit(monkeypatch, capsys):
+    monkeypatch.setattr(cli, "commit", lambda: "0123456789ab+changes")
+    monkeypatch.setattr(cli, "changed_code", lambda: ["slipwindow/flop.py", "decks/direct.sp"])
+    monkeypatch.setattr(cli.kit_stage, "run", lambda *arguments, **options: pytest.fail("the kit stage ran"))
+    assert cli.main(["run", "--scope", "full", "--stages", "kit,measure"]) == 2
+    error = capsys.readouterr().err
+    assert "differ from commit 0123456789ab" in error and "slipwindow/flop.py, decks/direct.sp" in error
+    monkeypatch.setattr(cli, "commit", lambda: "unknown")
+    assert cli.main(["run", "--scope", "full", "--stages", "compare"]) == 2
+
+
+def git(root, *words):
+    subprocess.run(["git", *words], cwd=root, check=True, capture_output=True,
+                   env={"GIT_AUTHOR_NAME": "t", "GIT_AUTHOR_EMAIL": "t@t", "GIT_COMMITTER_NAME": "t",
+                        "GIT_COMMITTER_EMAIL": "t@t", "HOME": str(root), "PATH": os.environ["PATH"]})
+
+
+def test_changes_outside_the_code_keep_the_commit_clean(tmp_path):
+    for name in ("slipwindow/flop.py", "directrun/gate.py", "doc/method.rst", "libs/hd/cell.lib"):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text("a\n")
+    git(tmp_path, "init", "-q")
+    git(tmp_path, "add", ".")
+    git(tmp_path, "commit", "-q", "-m", "first")
+    assert not cli.commit(tmp_path).endswith("+changes") and cli.changed_code(tmp_path) == []
+    (tmp_path / "doc/method.rst").write_text("b\n")
+    (tmp_path / "libs/hd/cell.lib").write_text("b\n")
+    assert not cli.commit(tmp_path).endswith("+changes")
+    (tmp_path / "directrun/gate.py").write_text("b\n")
+    assert cli.commit(tmp_path).endswith("+changes") and cli.changed_code(tmp_path) == ["directrun/gate.py"]
+    git(tmp_path, "checkout", "directrun/gate.py")
+    (tmp_path / "decks").mkdir()
+    (tmp_path / "decks/new.sp").write_text("* deck\n")
+    assert cli.commit(tmp_path).endswith("+changes") and cli.changed_code(tmp_path) == ["decks/new.sp"]
+    assert cli.commit(tmp_path / "nowhere") == "unknown"

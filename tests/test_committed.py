@@ -41,27 +41,27 @@ def write(tmp_path, text):
     return path
 
 
-def test_grids_of_each_q_edge(tmp_path):
-    grids = committed.grids(write(tmp_path, fragment()), CELL)
-    assert grids["constraints"]["D"]["rise"] == ([0.01, 0.255, 0.5], [0.01, 0.5])
-    assert grids["constraints"]["D"]["fall"] == ([0.01, 0.5], [0.01, 0.5])
+SETUP_RISE, HOLD_FALL = "setup_rising rise_constraint", "hold_rising fall_constraint"
+
+
+def test_grids_of_each_table(tmp_path):
+    grids = committed.grids(write(tmp_path, fragment(hold_fall=([0.01, 0.5], [0.01, 0.1325, 0.5]))), CELL)
+    assert grids["constraints"]["D"][SETUP_RISE] == ([0.01, 0.255, 0.5], [0.01, 0.5])
+    assert grids["constraints"]["D"][HOLD_FALL] == ([0.01, 0.5], [0.01, 0.1325, 0.5])
+    assert grids["constraints"]["D"]["setup_rising fall_constraint"] == ([0.01, 0.5], [0.01, 0.5])
     assert grids["delays"]["Q CLK rising_edge"] == ([0.01, 0.1], [0.0005, 0.005])
 
 
-def test_a_left_out_table_takes_its_partners_grid(tmp_path):
+def test_a_left_out_table_has_no_grid(tmp_path):
     grids = committed.grids(write(tmp_path, fragment(drop=[("hold_rising", "fall_constraint")])), CELL)
-    assert grids["constraints"]["D"]["rise"] == ([0.01, 0.255, 0.5], [0.01, 0.5])
+    assert HOLD_FALL not in grids["constraints"]["D"]
+    assert grids["constraints"]["D"][SETUP_RISE] == ([0.01, 0.255, 0.5], [0.01, 0.5])
 
 
-def test_both_tables_of_a_q_edge_left_out_fails(tmp_path):
-    path = write(tmp_path, fragment(drop=[("hold_rising", "fall_constraint"), ("setup_rising", "rise_constraint")]))
-    with pytest.raises(committed.CommittedError, match="no table of the rise setup move"):
-        committed.grids(path, CELL)
-
-
-def test_setup_and_hold_of_one_q_edge_on_other_grids_fails(tmp_path):
-    with pytest.raises(committed.CommittedError, match="different grids"):
-        committed.grids(write(tmp_path, fragment(hold_fall=([0.01, 0.5], [0.01, 0.5]))), CELL)
+def test_a_table_written_twice_fails(tmp_path):
+    text = fragment().replace('timing_type : "hold_rising";', 'timing_type : "setup_rising";')
+    with pytest.raises(committed.CommittedError, match="written twice"):
+        committed.grids(write(tmp_path, text), CELL)
 
 
 def test_missing_fragment_fails(tmp_path):
@@ -78,7 +78,9 @@ def test_garbled_fragment_fails(tmp_path, text):
 
 def test_committed_fragment_of_the_project_reads():
     grids = committed.grids(ROOT / "libs" / "hd" / "tt_025C_1v80" / f"{CELL}.lib", CELL)
-    assert set(grids["constraints"]["D"]) == {"rise", "fall"}
+    assert set(grids["constraints"]["D"]) <= {SETUP_RISE, HOLD_FALL, "setup_rising fall_constraint",
+                                              "hold_rising rise_constraint"}
+    assert SETUP_RISE in grids["constraints"]["D"]
 
 
 def test_sample_without_a_committed_fragment_fails_clearly(kit_root, capsys):

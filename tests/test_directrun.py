@@ -837,6 +837,30 @@ def test_hold_window_whose_last_sample_fails_is_at_its_edge():
         hold_window(-200 * ps, -181 * ps)
 
 
+def test_slope_of_the_hold_at_its_crossing():
+    x = -100 * ps + np.arange(6) * 2 * ps
+    captured = [False, True, True, True, True, True]
+    tcq = [None, 263.0 * ps, 262.3 * ps, 261.8 * ps, 261.7 * ps, 261.6 * ps]
+
+    # tpcq of 262 ps lies between the samples at -96 and -94 ps: (261.8 - 262.3) / 2
+    for found in (figures.hold_figures(x, tcq, captured, 262 * ps, 250 * ps),
+                  figures.window_hold(x, tcq, captured, 262 * ps, 2 * ps)):
+        assert found["weste_harris"] == pytest.approx(-94.8 * ps, abs=1e-16)
+        assert found["crossing_slope"] == pytest.approx(-0.25)
+        assert "crossing" not in found
+
+
+def test_hold_at_the_pass_fail_edge_has_no_slope():
+    x = -100 * ps + np.arange(6) * 2 * ps
+    captured = [False, False, True, True, True, True]
+    tcq = [None, None, 261.9 * ps, 261.8 * ps, 261.7 * ps, 261.6 * ps]
+    for found in (figures.hold_figures(x, tcq, captured, 262 * ps, 250 * ps),
+                  figures.window_hold(x, tcq, captured, 262 * ps, 2 * ps)):
+        assert found["weste_harris"] == pytest.approx(-97 * ps, abs=1e-16)
+        assert found["crossing_slope"] is None
+        assert found["crossing"].startswith("the hold lies at the pass-fail edge")
+
+
 @pytest.mark.parametrize("value", [100 * ps, -100 * ps, 20 * ps, -20 * ps, 350 * ps])
 def test_a_figure_outside_the_window_misses_the_bound(value):
     bounds = grid.bounds()
@@ -890,6 +914,55 @@ def test_two_values_of_one_curve_share_a_window():
     shape = run.window([100 * ps, 110 * ps], bounds, 1 * ps)
     assert shape.low <= 100 * ps - 1.5 * bounds.limit(100 * ps) - 3 * ps
     assert shape.high >= 110 * ps + 1.5 * bounds.limit(110 * ps) + 3 * ps
+
+
+def constraint_table(timing_type, constraint, related_index, constrained_index, values):
+    return library.Table("D", "CLK", timing_type, constraint, np.array(related_index), np.array(constrained_index),
+                         np.array(values))
+
+
+def test_hold_centres_off_the_setup_grid_take_a_setup_window():
+    bounds = grid.bounds()
+    setup = constraint_table("setup_rising", "rise_constraint", [0.01, 0.5, 1.5], [0.01, 0.5, 1.5],
+                             [[0.1, 0.2, 0.3], [0.15, 0.25, 0.35], [0.2, 0.3, 0.45]])
+    hold = constraint_table("hold_rising", "fall_constraint", [0.01, 0.25, 1.5], [0.01, 0.75, 1.5], flat(-0.1))
+    other = constraint_table("setup_rising", "fall_constraint", [0.01, 0.25, 1.5], [0.01, 0.75, 1.5], flat(0.2))
+    entries = run.plan([setup, hold, other], bounds.points, [], centres=True)
+    assert len(entries) == 12
+
+    # each hold centre of Q rise lies off the setup grid of Q rise, and Q fall has no hold table
+    hold_only = [entry for entry in entries if {tag["curve"] for tag in entry["tables"]} == {"hold"}]
+    assert len(hold_only) == 4 and {entry["edge"] for entry in hold_only} == {"rise"}
+    for entry in hold_only:
+        value = grid.bilinear(entry["related_slew"], entry["constrained_slew"], setup.related_index,
+                              setup.constrained_index, setup.values) * 1e-9
+        assert entry["tpcq_table"] == {"timing_type": "setup_rising", "constraint": "rise_constraint",
+                                       "value": pytest.approx(value, abs=1e-18)}
+        (setup_window, hold_window), runs = run.sweeps(entry, bounds)
+        assert runs == (True, True) and hold_window.centre == pytest.approx(-100 * ps)
+        step = run.scale(bounds.limit(value), 1 * ps) * ps
+        assert setup_window == run.window([value], bounds, step)
+    assert not any("tpcq_table" in entry for entry in entries if entry not in hold_only)
+
+    # a setup window that gives no tpcq asks for a full setup sweep
+    (setup_window, hold_window), _ = run.sweeps(hold_only[0], bounds)
+    setups = [(x, None) for x in setup_window.low + np.arange(setup_window.count) * setup_window.step]
+    holds = [(x, 255 * ps) for x in hold_window.low + np.arange(hold_window.count) * hold_window.step]
+    curves, errors = sweep.parse(window_log([setups, holds]), "rise")
+    result = sweep.evaluate(curves, errors, 1.8, 1.8, (setup_window, hold_window))
+    assert result["again"] == "full" and "no tpcq from the setup curve, so no Weste-Harris hold" in result["hold"]["failed"]
+
+
+def test_hold_centre_without_its_setup_table_keeps_the_full_sweep():
+    bounds = grid.bounds()
+    hold = constraint_table("hold_rising", "fall_constraint", [0.01, 0.25, 1.5], [0.01, 0.75, 1.5], flat(-0.1))
+    other = constraint_table("setup_rising", "fall_constraint", [0.01, 0.5, 1.5], [0.01, 0.5, 1.5], flat(0.2))
+    entries = run.plan([hold, other], bounds.points, [], centres=True)
+    for entry in entries:
+        assert "tpcq_table" not in entry
+        if entry["edge"] == "rise":
+            (setup_window, hold_window), runs = run.sweeps(entry, bounds)
+            assert setup_window is None and hold_window is not None and runs == (True, True)
 
 
 def test_full_sweeps_are_scheduled_first(tmp_path):
@@ -1583,6 +1656,28 @@ def test_a_table_takes_the_worse_side_state(tmp_path, pin, low, high):
     found = scan_results(tmp_path / "results.json", {pin: {low: 0.0, high: 20 * ps}})
     verdict = gate.table_verdicts(scan, found)[(pin, "CLK", "setup_rising", "rise_constraint")]
     assert not verdict["passed"] and verdict["error"] == pytest.approx(20 * ps, abs=1e-15)
+
+
+def test_gate_shows_the_slope_of_the_side_state_that_set_a_hold(tmp_path, capsys):
+    found = scan_results(tmp_path / "results.json")
+    document = json.loads(found.read_text())
+    for entry in document["points"]:
+        entry["hold"]["crossing_slope"] = -0.5
+        if entry["pin"] == "D" and entry["levels"] == {"SCE": 0, "SCD": 1} and "weste_harris" in entry["hold"]:
+            entry["hold"]["weste_harris"] += 2 * ps
+            entry["hold"]["crossing_slope"] = -0.0834
+            if entry["edge"] == "fall":
+                entry["hold"].update(crossing_slope=None, crossing=figures.at_edge)
+    found.write_text(json.dumps(document))
+    assert cli.main(["gate", "--liberty", str(scan), "--results", str(found)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+
+    shown = [line for line in lines if line.startswith("D/CLK/hold_rising/fall_constraint ")]
+    assert len(shown) == 2 and all(
+        re.search(r"from SCE=0 SCD=1 Q rise .*, error 2\.00 ps, slope -0\.083, bound .*: pass$", line) for line in shown)
+    edge = [line for line in lines if line.startswith("D/CLK/hold_rising/rise_constraint ")]
+    assert len(edge) == 2 and all(f"error 2.00 ps, no slope ({figures.at_edge}), bound" in line for line in edge)
+    assert not any("slope" in line for line in lines if "setup_rising" in line)
 
 
 def test_a_dropped_side_state_inside_the_bound_passes(tmp_path):

@@ -225,6 +225,15 @@ def lattice_least(condition, start=-400):
     return k
 
 
+def parabola_tpcq(samples, slope):
+    """tCQ where the parabola through three samples one pitch apart has the given slope."""
+    before, at, after = samples
+    a = (after - 2 * at + before) / (2 * PITCH ** 2)
+    b = (after - before) / (2 * PITCH)
+    u = (slope - b) / (2 * a)
+    return at + b * u + a * u ** 2
+
+
 def truths(hold, drop=PITCH):
     delay = lambda curve, k: curve(k * PITCH)[0] if curve(k * PITCH)[1] else None
     setup_edge = lattice_least(lambda k: setup_curve(k * PITCH)[1])
@@ -232,7 +241,7 @@ def truths(hold, drop=PITCH):
                                  and delay(setup_curve, k) - delay(setup_curve, k + 1) <= drop)
     tcq_inf = setup_curve(flop.FAR_LEAD)[0]
     target = 1.1 * tcq_inf
-    tpcq = delay(setup_curve, weste_harris)
+    tpcq = parabola_tpcq([delay(setup_curve, weste_harris + k) for k in (-1, 0, 1)], -drop / PITCH)
     return {
         "setup": (setup_edge, weste_harris, lattice_least(lambda k: (delay(setup_curve, k) or 1) <= target)),
         "hold": (lattice_least(lambda k: hold(k * PITCH)[1]), lattice_least(lambda k: (delay(hold, k) or 1) <= tpcq),
@@ -406,7 +415,79 @@ def test_slope_point_between_lattice_points_by_hand():
     curve = past_the_edge(exponential_setup)
     found, missed = flop.curve_criteria(curve, 0, 200, flop.conditions_of(curve, FLOOR, {}, slope=True), FLOOR, {})
     assert found == {"weste_harris": 34} and not missed
-    assert flop.tpcq_of(curve, 34) == pytest.approx(FLOOR + 60e-12 * np.exp(-17e-12 / 9e-12))
+    # the slope is -1 at tDC = 9 ps ln(60 / 9) = 17.07 ps, where tCQ = 200 ps + 9 ps
+    point, tpcq = flop.slope_point(curve, 34)
+    assert point == pytest.approx(9e-12 * np.log(60 / 9), abs=0.02e-12)
+    assert tpcq == pytest.approx(FLOOR + 9e-12, abs=0.02e-12)
+
+
+TAU = 9e-12
+
+
+def offset_setup(offset):
+    """The exponential setup curve sampled a fraction of a pitch off the lattice."""
+    return lambda x: exponential_setup(x + offset)
+
+
+def lattice_setup(curve):
+    steep, _ = flop.weste_harris_setup(curve)
+    return lattice_least(steep, start=1)
+
+
+@pytest.mark.parametrize("offset", [0.0, PITCH / 4])
+def test_tpcq_off_the_lattice_against_the_closed_form(offset):
+    curve = flop.Curve(offset_setup(offset), flop.Budget(80))
+    setup = lattice_setup(curve)
+    point, tpcq = flop.slope_point(curve, setup)
+    assert point + offset == pytest.approx(TAU * np.log(60e-12 / TAU), abs=0.02e-12)
+    assert tpcq == pytest.approx(FLOOR + TAU, abs=0.02e-12)
+
+
+def shallow_hold(x):
+    # settles 1 ps under tpcq and crosses it where its slope is -0.07: 50 ps e^(-x / tau) = 1 ps
+    tau = 1e-12 / 0.07
+    if x < -40e-12:
+        return None, False
+    return FLOOR + TAU - 1e-12 + 50e-12 * np.exp(-x / tau), True
+
+
+def hold_against(tpcq):
+    hold = flop.Curve(shallow_hold, flop.Budget(400))
+    condition, _ = flop.within(hold, tpcq, FLOOR)
+    return hold, lattice_least(condition, start=-40)
+
+
+def test_a_shallow_hold_moves_with_the_lattice_tpcq_and_not_with_the_interpolated_one():
+    interpolated, lattice = [], []
+    for offset in (0.0, PITCH / 4):
+        curve = flop.Curve(offset_setup(offset), flop.Budget(80))
+        setup = lattice_setup(curve)
+        interpolated.append(flop.slope_point(curve, setup)[1])
+        lattice.append(curve.delay(setup))
+    assert abs(interpolated[0] - interpolated[1]) < 0.02e-12
+    holds = [hold_against(tpcq)[1] for tpcq in interpolated]
+    assert abs(holds[0] - holds[1]) <= 1
+    moved = [hold_against(tpcq)[1] for tpcq in lattice]
+    assert abs(moved[0] - moved[1]) >= 3
+    hold, figure = hold_against(interpolated[0])
+    assert flop.crossing_slope(hold, figure) == pytest.approx(-0.07, abs=0.005)
+
+
+def test_crossing_slope_at_the_edge_is_none():
+    hold = flop.Curve(shallow_hold, flop.Budget(10))
+    # -40 ps is the first lattice point that captures
+    assert flop.crossing_slope(hold, -80) is None
+    assert flop.crossing_slope(hold, -79) < 0
+
+
+def test_samples_that_do_not_bracket_the_slope_fail():
+    curve = flop.Curve(exponential_setup, flop.Budget(60))
+    with pytest.raises(flop.SearchError, match="does not capture on both sides"):
+        flop.slope_point(curve, 0)
+    with pytest.raises(flop.SearchError, match="do not bracket slope -1"):
+        flop.slope_point(curve, 20)
+    with pytest.raises(flop.SearchError, match="do not bracket slope -1"):
+        flop.slope_point(curve, 60)
 
 
 def steep_everywhere(x):
@@ -441,3 +522,44 @@ def test_one_slope_definition_moves_both_paths(monkeypatch):
         assert round(result["setup"]["weste_harris"] / PITCH) == truth["setup"][1]
         assert round(result["hold"]["weste_harris"] / PITCH) == truth["hold"][1]
     assert only["setup"]["tpcq"] == every["setup"]["tpcq"]
+
+
+def test_tpcq_under_femtosecond_noise():
+    # tCQ carries about 1 fs of noise at reltol 1e-5; on the 9 ps curve tpcq must scatter far less
+    # than the tenth of a picosecond that moves a hold crossing at 0.075 by a lattice step
+    generator = np.random.default_rng(7)
+    found = []
+    for _ in range(400):
+        noise = {}
+
+        def noisy(x):
+            delay, captured = exponential_setup(x)
+            key = round(x / PITCH)
+            noise.setdefault(key, generator.normal(0, 1e-15))
+            return (delay + noise[key] if captured else None), captured
+
+        curve = flop.Curve(noisy, flop.Budget(80))
+        found.append(flop.slope_point(curve, lattice_setup(curve))[1])
+    assert np.std(found) < 15e-15
+    assert abs(np.mean(found) - (FLOOR + TAU)) < 20e-15
+
+
+def hump_hold(x):
+    # meets tpcq = 200.1 ps from 48 to 57 ps, leaves it until 138 ps, then stays under it
+    if x < 0:
+        return None, False
+    excess = 10e-12 * np.exp(-x / 30e-12) - 2e-12 * np.exp(-((x - 50e-12) / 12e-12) ** 2)
+    return FLOOR + excess, True
+
+
+def test_a_hold_curve_that_meets_tpcq_twice_gives_a_figure_that_depends_on_the_seed():
+    # a listed miss (miss:hold_condition_assumed_monotonic): the search takes the condition as
+    # monotonic, so the least lattice point it finds depends on where it starts
+    found = []
+    for guess in (100, 400):
+        hold = flop.Curve(hump_hold, flop.Budget(60))
+        condition, estimate = flop.within(hold, FLOOR + 0.1e-12, FLOOR)
+        lo, hi = flop.bracket(condition, guess, 0, 600, width=4)
+        found.append(flop.least_true(condition, lo, hi, estimate=estimate) * PITCH)
+    assert found[0] == pytest.approx(48e-12, abs=0.6e-12)
+    assert found[1] == pytest.approx(138.5e-12, abs=0.6e-12)

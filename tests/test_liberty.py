@@ -11,6 +11,8 @@ from slipwindow.model import ModelError, constraint_tables
 CASES = Path(__file__).parent / "cases"
 KIT = json.loads((CASES / "liberty" / "kit.json").read_text())
 CELL = "sky130_fd_sc_hd__dfxtp_1"
+TABLES = ("setup_rising rise_constraint", "setup_rising fall_constraint", "hold_rising rise_constraint",
+          "hold_rising fall_constraint")
 
 
 def curve(clock, data, q_edge, setup, hold):
@@ -33,7 +35,7 @@ def measured():
     delay = {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge",
              "index_1": [0.01, 0.1], "index_2": [0.0005, 0.005],
              "groups": [{"timing_sense": "non_unate", "tables": tables}]}
-    grids = {q_edge: {"index_1": index, "index_2": index} for q_edge in ("rise", "fall")}
+    grids = {name: {"index_1": index, "index_2": index} for name in TABLES}
     return {"constraints": [{"pin": "D", "related_pin": "CLK", "grids": grids, "curves": curves}],
             "delays": [delay],
             "capacitance": {"CLK": {"rise": 0.0013, "fall": 0.0012}, "D": {"rise": 0.0011, "fall": 0.0010}},
@@ -117,30 +119,55 @@ def test_library_reads_back(tmp_path):
 
 
 def two_grids():
-    """Q rise on a 3 x 2 grid, Q fall on the 2 x 2 grid of measured()."""
+    """The setup rise table on a 3 x 2 grid and its hold partner (hold fall) on a 2 x 3 grid; the jobs
+    of the rise edge run at every point of either, and each figure differs."""
     data = measured()
     constraint = data["constraints"][0]
-    constraint["grids"]["rise"] = {"index_1": [0.01, 0.255, 0.5], "index_2": [0.01, 0.5]}
+    constraint["grids"]["setup_rising rise_constraint"] = {"index_1": [0.01, 0.255, 0.5], "index_2": [0.01, 0.5]}
+    constraint["grids"]["hold_rising fall_constraint"] = {"index_1": [0.01, 0.5], "index_2": [0.01, 0.1325, 0.5]}
     constraint["curves"] = [c for c in constraint["curves"] if c["q_edge"] == "fall"]
-    for i, clock in enumerate(constraint["grids"]["rise"]["index_1"]):
-        for j, data_slew in enumerate(constraint["grids"]["rise"]["index_2"]):
-            constraint["curves"].append(curve(clock, data_slew, "rise", (500 + 10 * i + j) * 1e-12, -(600 + 10 * i + j) * 1e-12))
+    points = sorted({(x, y) for name in ("setup_rising rise_constraint", "hold_rising fall_constraint")
+                     for x in constraint["grids"][name]["index_1"] for y in constraint["grids"][name]["index_2"]})
+    for clock, data_slew in points:
+        constraint["curves"].append(curve(clock, data_slew, "rise", (500 + 100 * clock + data_slew) * 1e-12,
+                                          -(600 + 100 * clock + data_slew) * 1e-12))
     return data
 
 
-def test_each_q_edge_keeps_its_own_grid():
+def test_setup_and_hold_of_one_edge_keep_their_own_grids():
     tables, reasons = constraint_tables(two_grids()["constraints"][0])
     assert not reasons
-    rise, fall = tables["setup_rising"]["rise_constraint"], tables["setup_rising"]["fall_constraint"]
-    assert rise["index_1"] == [0.01, 0.255, 0.5] and fall["index_1"] == [0.01, 0.5]
-    assert tables["hold_rising"]["fall_constraint"]["index_1"] == rise["index_1"]
-    assert rise["values"][2][1] == pytest.approx(0.521)
-    assert tables["hold_rising"]["rise_constraint"]["values"][1][0] == pytest.approx(-0.410)
+    setup, hold = tables["setup_rising"]["rise_constraint"], tables["hold_rising"]["fall_constraint"]
+    assert (setup["index_1"], setup["index_2"]) == ([0.01, 0.255, 0.5], [0.01, 0.5])
+    assert (hold["index_1"], hold["index_2"]) == ([0.01, 0.5], [0.01, 0.1325, 0.5])
+    assert setup["values"][1][1] == pytest.approx(0.5260)
+    assert hold["values"][1][1] == pytest.approx(-0.6501325)
+    assert tables["setup_rising"]["fall_constraint"]["index_1"] == [0.01, 0.5]
     library = parse_liberty(liberty.library(KIT, [liberty.fragment(KIT, CELL, two_grids())], ["test library"]))
     pin = library.get_group("cell", CELL).get_group("pin", "D")
-    setup = [t for t in pin.get_groups("timing") if t["timing_type"] == "setup_rising"][0]
-    assert list(setup.get_group("rise_constraint").get_array("index_1")[0]) == [0.01, 0.255, 0.5]
-    assert list(setup.get_group("fall_constraint").get_array("index_1")[0]) == [0.01, 0.5]
+    timing = {str(t["timing_type"]).strip('"'): t for t in pin.get_groups("timing")}
+    read = {name: timing[name.split()[0]].get_group(name.split()[1]) for name in TABLES}
+    assert list(read["setup_rising rise_constraint"].get_array("index_1")[0]) == [0.01, 0.255, 0.5]
+    assert list(read["setup_rising rise_constraint"].get_array("index_2")[0]) == [0.01, 0.5]
+    assert list(read["hold_rising fall_constraint"].get_array("index_1")[0]) == [0.01, 0.5]
+    assert list(read["hold_rising fall_constraint"].get_array("index_2")[0]) == [0.01, 0.1325, 0.5]
+    assert read["hold_rising fall_constraint"].get_array("values")[0][1] == pytest.approx(-0.6011325)
+    assert list(read["setup_rising fall_constraint"].get_array("index_1")[0]) == [0.01, 0.5]
+
+
+def test_a_figure_off_its_table_grid_is_not_written():
+    data = two_grids()
+    # the hold fall figure at CLK 0.255 ns exists only because the setup table has that point
+    constraint = data["constraints"][0]
+    tables, _ = constraint_tables(constraint)
+    assert 0.255 not in tables["hold_rising"]["fall_constraint"]["index_1"]
+    del constraint["grids"]["hold_rising fall_constraint"]
+    with pytest.raises(ModelError, match="hold_rising fall_constraint of D has no grid and no reason"):
+        constraint_tables(constraint)
+    constraint["left_out"] = {"hold_rising fall_constraint": ["not measured"]}
+    tables, reasons = constraint_tables(constraint)
+    assert "fall_constraint" not in tables["hold_rising"]
+    assert reasons[("hold_rising", "fall_constraint")] == ["not measured"]
 
 
 def test_table_left_out_by_the_measure_stage():
@@ -193,3 +220,15 @@ def test_group_with_no_tables_stops_the_fragment():
     del arc["groups"][2]["tables"]
     with pytest.raises(liberty.LibertyError, match="clear group of Q from RESET_B has no tables"):
         liberty.delay_groups(arc)
+
+
+def test_a_failed_job_leaves_out_only_the_tables_that_hold_its_point():
+    # CLK 0.255 ns lies on the setup rise grid alone, so its failed job leaves the hold fall table written
+    data = two_grids()
+    constraint = data["constraints"][0]
+    failed = next(c for c in constraint["curves"] if c["q_edge"] == "rise" and c["related_slew"] == 0.255)
+    failed.clear()
+    failed.update({"related_slew": 0.255, "constrained_slew": 0.01, "q_edge": "rise", "failed": "limit of 60 transients"})
+    tables, reasons = constraint_tables(constraint)
+    assert list(reasons) == [("setup_rising", "rise_constraint")]
+    assert "fall_constraint" in tables["hold_rising"]

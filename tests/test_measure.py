@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from slipwindow import measure
+from slipwindow import flop, measure, model, refine
 
 SLEWS = [0.01, 0.1, 1.0]
 LOADS = [0.001, 0.01, 0.1]
@@ -173,6 +173,9 @@ def test_sample_measures_the_grid_alone():
 
 # summary of a measured cell
 
+TABLES = ("setup_rising rise_constraint", "setup_rising fall_constraint", "hold_rising rise_constraint",
+          "hold_rising fall_constraint")
+
 def grid_curve(q_edge, clock, data, cpu):
     cases = {"rise": ("setup_rise", "hold_fall"), "fall": ("setup_fall", "hold_rise")}[q_edge]
     return {"related_slew": clock, "constrained_slew": data, "q_edge": q_edge, "cpu_seconds": cpu,
@@ -185,7 +188,7 @@ def measured(cpu=(10.0,) * 8, process="tt"):
     curves = [grid_curve(*point, seconds) for point, seconds in zip(points, cpu)]
     return {"kit": "hd", "corner": "tt_025C_1v80", "process": process, "cell": "sky130_fd_sc_hd__dfxtp_1",
             "constraints": [{"pin": "D", "related_pin": "CLK", "curves": curves, "left_out": {}, "twin_curves": [],
-                             "grids": {q_edge: {"index_1": index, "index_2": index} for q_edge in ("fall", "rise")}}],
+                             "grids": {table: {"index_1": index, "index_2": index} for table in TABLES}}],
             "failed": [], "failed_points": {"delays": [], "capacitance": []},
             "transients": 130, "simulated": 110, "jobs": {"count": len(curves), "transients": 120, "simulated": 100},
             "cpu_seconds": {"constraints": sum(cpu), "delays": 12.0}, "seconds": 40.0}
@@ -243,3 +246,79 @@ def test_job_with_no_cpu_figure_is_never_a_zero():
     result = measured(cpu=(30.0,) * 8)
     del result["constraints"][0]["curves"][0]["cpu_seconds"]
     assert "CPU per job 30.00 s mean, 30.00 s largest, no CPU figure for 1 of 8 jobs, 7 over" in measure.summary(result)[0]
+
+
+# constraint grids refined table by table
+
+class JobPool:
+    """Stands in for the worker pool's constraint jobs: the setup figure of each point is a plane, the
+    hold figure bends along the clock slew, so only the hold tables need points."""
+
+    def __init__(self):
+        self.jobs = []
+        self.sides = {}
+
+    def track(self, edge, side):
+        key = (edge, side["pin"], side["state"])
+        self.sides[key] = side
+        return key
+
+    def job(self, track, x, y):
+        self.jobs.append((track, x, y))
+        edge = track[0]
+        return {"related_slew": x, "constrained_slew": y, "q_edge": edge, "edge": edge, "state": "", "ramp": y,
+                "setup": {"case": f"setup_{edge}", "weste_harris": (100 + 20 * x + 30 * y) * 1e-12},
+                "hold": {"case": f"hold_{'fall' if edge == 'rise' else 'rise'}",
+                         "weste_harris": (-50 + 40 * (x - 0.75) ** 2) * 1e-12}}
+
+    def run_constraints(self, grids, limit, report):
+        return {(track, x, y): self.job(track, x, y) for track, (index_1, index_2) in grids.items()
+                for x in index_1 for y in index_2}
+
+    def run_points(self, tracks, points, grid, index_1, index_2, limit, report, every=None):
+        return {(track, x, y): self.job(track, x, y) for track in tracks for x, y in points}
+
+
+def test_setup_and_hold_tables_are_refined_apart():
+    pool = JobPool()
+    side = dict(flop.PLAIN, pin="D")
+    pool.modes = {"D": [{"name": "", "fixed": {}, "free": [], "polarity": 1}]}
+    kit = {"pin": "D", "related_pin": "CLK", "index_1": [0.01, 0.5, 1.5], "index_2": [0.01, 0.5, 1.5]}
+    entry = measure.refine_pin(pool, kit, [side], 60, lambda *arguments: None, refine.bound_of(), 5)
+    grids = entry["grids"]
+    for table in ("setup_rising rise_constraint", "setup_rising fall_constraint"):
+        assert grids[table] == {"index_1": kit["index_1"], "index_2": kit["index_2"]}
+    for table in ("hold_rising rise_constraint", "hold_rising fall_constraint"):
+        assert len(grids[table]["index_1"]) > 3 and grids[table]["index_2"] == kit["index_2"]
+    assert not entry["left_out"]
+    tables, reasons = model.constraint_tables(entry)
+    assert not reasons
+    assert tables["hold_rising"]["fall_constraint"]["index_1"] == grids["hold_rising fall_constraint"]["index_1"]
+    assert tables["setup_rising"]["rise_constraint"]["index_1"] == kit["index_1"]
+    assert len(entry["curves"]) == len({(curve["edge"], curve["related_slew"], curve["constrained_slew"])
+                                        for curve in entry["curves"]})
+
+
+def test_a_job_asked_for_twice_runs_and_is_reported_once():
+    from concurrent.futures import Future
+    import threading
+
+    submitted, reported = [], []
+
+    def submit(function, *arguments):
+        submitted.append(arguments)
+        future = Future()
+        future.set_result({"transients": 3})
+        return future
+
+    pool = object.__new__(measure.Pool)
+    pool.executor = type("Executor", (), {"submit": staticmethod(submit)})()
+    pool.jobs, pool.reported, pool.lock, pool.sides = {}, set(), threading.Lock(), {}
+    key = pool.track("rise", dict(flop.PLAIN))
+    first = pool.submit(key, 0.5, 0.5, {}, 60, False)
+    assert pool.submit(key, 0.5, 0.5, {"spread": 2e-12}, 60, False) is first
+    assert pool.submit(key, 0.5, 0.5, {}, 60, True) is not first
+    assert len(submitted) == 2
+    for _ in range(2):
+        pool.collect(key, first, lambda track, result: reported.append(result))
+    assert reported == [{"transients": 3}]

@@ -135,7 +135,9 @@ def curve(state, q_edge, edge, setup, hold, x=0.5, y=0.5):
 
 def select_constraint(curves):
     grid = {"index_1": [0.5], "index_2": [0.5]}
-    return {"pin": "SCE", "curves": curves, "grids": {"rise": grid, "fall": grid}, "left_out": {},
+    tables = ("setup_rising rise_constraint", "setup_rising fall_constraint", "hold_rising rise_constraint",
+              "hold_rising fall_constraint")
+    return {"pin": "SCE", "curves": curves, "grids": {table: grid for table in tables}, "left_out": {},
             "modes": [{"name": "!D&SCD", "fixed": {"D": 0, "SCD": 1}, "free": [], "polarity": 1},
                       {"name": "D&!SCD", "fixed": {"D": 1, "SCD": 0}, "free": [], "polarity": -1}]}
 

@@ -29,6 +29,8 @@ HAND = {
 def side(case, values, missed=None):
     found = {"case": case, **{key: None if value is None else value * 1e-12
                               for key, value in zip(figures.CRITERIA, values)}}
+    if case.startswith("hold") and values[0] is not None:
+        found["crossing_slope"] = -0.5
     if missed:
         found["missed"] = missed
     return found
@@ -347,6 +349,8 @@ SCAN_LIBERTY = {("hd", CORNER): CASES_DIR / "scan_hd.lib"}
 SCAN_INDEX = [0.01, 0.5]
 # SCE's two side states, (state, levels, mode, polarity)
 SELECT = (("D=0 SCD=1", {"D": 0, "SCD": 1}, "!D&SCD", 1), ("D=1 SCD=0", {"D": 1, "SCD": 0}, "D&!SCD", -1))
+TABLE_NAMES = ("setup_rising rise_constraint", "setup_rising fall_constraint", "hold_rising rise_constraint",
+               "hold_rising fall_constraint")
 DATA = tuple((f"SCE=0 SCD={level}", {"SCE": 0, "SCD": level}, "!SCE", 1) for level in (0, 1))
 
 
@@ -367,7 +371,7 @@ def scan_pin(pin, sides, figures_at):
                           "free": free, "polarity": polarity})
     grid = {"index_1": SCAN_INDEX, "index_2": SCAN_INDEX}
     constraint = {"pin": pin, "related_pin": "CLK", "mode": " | ".join(mode["name"] for mode in modes), "modes": modes,
-                  "grids": {"rise": grid, "fall": grid}, "left_out": {}, "twin_curves": [],
+                  "grids": {table: grid for table in TABLE_NAMES}, "left_out": {}, "twin_curves": [],
                   "curves": [scan_curve(side_state, edge, x, y, *figures_at(side_state, edge, x, y))
                              for side_state in sides for edge in ("rise", "fall")
                              for x in SCAN_INDEX for y in SCAN_INDEX]}
@@ -519,3 +523,31 @@ def test_garbled_side_state_fields(tmp_path, change, message):
     with pytest.raises(ReportError, match=message):
         for found in report.load_records(tmp_path):
             scan_rows(found)
+
+
+@pytest.mark.parametrize("slopes, flat, edge", [((-0.0999, -0.1), 1, 0), ((-0.1, -0.0999), 1, 0),
+                                                ((None, None), 0, 1), ((-0.5, None), 0, 0), ((0.05, -0.3), 1, 0)])
+def test_flat_crossings_of_written_holds_are_counted(slopes, flat, edge):
+    # D's hold fall entries at CLK 0.01 ns are set by both SCD levels with equal figures: the
+    # flatter of the two setting curves counts; every other entry crosses at -0.5
+    record = scan_record()
+    constraint = record["constraints"][0]
+    for curve in constraint["curves"]:
+        if curve["hold"]["case"] == "hold_fall" and curve["related_slew"] == SCAN_INDEX[0]:
+            curve["hold"]["crossing_slope"] = slopes[curve["levels"]["SCD"]]
+    lines = report.conditioning_lines([record])
+    entries = sum(len(SCAN_INDEX) ** 2 for _ in range(2)) * 2
+    row = f"| hd | {CORNER} | {entries} | {flat * len(SCAN_INDEX)} | {edge * len(SCAN_INDEX)} |"
+    assert row in lines
+
+
+def test_a_side_off_its_tables_grid_makes_no_row():
+    record = scan_record()
+    grids = record["constraints"][0]["grids"]
+    grids["hold_rising fall_constraint"] = {"index_1": list(SCAN_INDEX[:-1]), "index_2": list(SCAN_INDEX)}
+    record["constraints"][0]["written"] = figures.written(record["constraints"][0])
+    rows = scan_rows(record)
+    assert not [row for row in rows if row["pin"] == "D" and row["case"] == "hold_fall"
+                and row["related_slew"] == SCAN_INDEX[-1]]
+    assert [row for row in rows if row["pin"] == "D" and row["case"] == "setup_rise"
+            and row["related_slew"] == SCAN_INDEX[-1]]
