@@ -458,8 +458,8 @@ the covering runs name their commit.
      - high
      - tpcq is taken inside the job from its own setup curve, and a job is one side state, so no
        key is shared between levels.
-     - ``slipwindow/flop.py`` ``setup_hold_job`` takes tpcq with ``tpcq_of`` on the setup curve
-       of the same call; ``tests/test_modes.py``: ``test_held_pins_of_each_side_state`` gives
+     - ``slipwindow/flop.py`` ``setup_hold_job`` takes tpcq with ``slope_point`` on the setup
+       curve of the same call; ``tests/test_modes.py``: ``test_held_pins_of_each_side_state`` gives
        each level its own side state.
    * - M3
      - The held-pin check of the specification was missing from the rules, and RESET_B's level was
@@ -510,9 +510,11 @@ the covering runs name their commit.
        centre does.
      - medium-low
      - Each written table of the grid is judged at each centre on its own larger value, and a
-       centre with no figure leaves the table out with its reason (as for dfxtp_1).
+       centre with no figure leaves the table out with its reason (as for dfxtp_1). Since the
+       seventh review each table has a grid of its own, so a table splits only its own grid.
      - ``tests/test_refine.py``: ``test_the_hold_table_alone_splits_the_shared_grid`` and
-       ``test_failed_centre_leaves_the_table_out``.
+       ``test_failed_centre_leaves_the_table_out``; ``tests/test_measure.py``:
+       ``test_setup_and_hold_tables_are_refined_apart``.
    * - M8
      - "A missing figure leaves the table out" could be read to include push-out and pass-fail
        figures, which Liberty never carries.

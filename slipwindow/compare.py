@@ -11,10 +11,10 @@ def grid_lines(constraint):
     centres tried and missed with the worst of them, and the splits made. Every centre's figures
     stay in the measure output."""
     pin = constraint["pin"]
-    lines = ["", f"## Grids of pin {pin}", ""]
+    lines = ["", f"## Grids of pin {pin}"]
     refinement = constraint.get("refinement") or {}
     if "from" in refinement:
-        lines.append(f"Measured on {refinement['from']}; refining a grid is the full scope's decision.")
+        lines += ["", f"Measured on {refinement['from']}; refining a grid is the full scope's decision."]
     lines += ["", f"| table | CLK index (ns) | {pin} index (ns) |", "|---|---|---|"]
     for table, grid in sorted(constraint["grids"].items()):
         lines.append(f"| {table} | {numbers(grid['index_1'])} | {numbers(grid['index_2'])} |")
