@@ -318,7 +318,7 @@ of a job at a point of the setup table's grid alone (or the reverse) feeds no ta
 the figure record keep each side only where its own table has the point. In the full scope at commit
 781b6de the setup and hold tables of one edge shared one grid, and a hold that needed a fine grid made its setup
 partner as fine: D's setup rise table of sdfrtp_1 was refined to 14 × 10 and SCE's setup fall to
-23 × 24 by their holds. Each table's grid starts as the kit's, and each round, at most five:
+23 × 24 by their holds. Each table's grid starts as the kit's, and each round, at most eight:
 
 1. runs the production job at every grid point, seeded from its grid neighbours;
 2. runs it at the centre of every cell (one related-pin interval with one constrained-pin
@@ -334,7 +334,10 @@ with the larger side error is split, and both where the two differ by less than 
 bound, which is under the 0.5 ps resolution of the figures at the 3 ps bound. A split inserts the
 interval's midpoint (6 significant digits) into the axis. A table that still misses in the last
 round, or whose grid point or centre has no figure, is left out of the library and listed with its
-error.
+error. With five rounds, the full scope at commit b1f4e4a left SCE's two hold tables of sdfrtp_1 out
+with one cell each still missing in round 5 (4.00 ps against the 3.32 ps that 0.8 of its 4.15 ps
+bound allows at CLK 0.07125 ns, SCE 0.040625 ns, where the table bends along the clock slew), while
+every other table of the four cells had stopped by round 5; the limit is eight rounds since.
 
 At the kit's slew pairs a job measures all three criteria, which the criteria report compares with
 the kit's tables. At the pairs that refinement adds it measures the Weste-Harris figures alone,

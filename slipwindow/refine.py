@@ -11,7 +11,7 @@ ACCURACY = ROOT / "signoff" / "accuracy.toml"
 SHARE = 0.8
 
 # refinement rounds of the full scope
-ROUNDS = 5
+ROUNDS = 8
 
 # side errors closer than this share of the bound cannot tell the axes apart (0.3 ps at the 3 ps
 # bound, under the 0.5 ps resolution of the figures), so both axes are split
