@@ -437,10 +437,19 @@ Findings against the shipped tables
 -----------------------------------
 
 The full scope writes a figure record beside each fragment (``libs/KIT/CORNER/CELL.figures.json``):
-every curve of the measure output with its criteria and tpcq, without the samples, and the tables
-left out with their reasons. ``slipwindow report`` reads these records and the kits' shipped
+every curve of the final grids with its criteria, tpcq and the hold's crossing slope, without the
+samples, and the tables left out with their reasons. Each pin's curves are a table, its columns
+once and a row of values a curve. ``slipwindow report`` reads these records and the kits' shipped
 Liberty and nothing else that the runs made, so it simulates nothing, and CI writes the report
-again and compares it with the committed one.
+again and compares it with the committed one. The criteria report beside it
+(``reports/criteria_KIT_CORNER_CELL.md``) gives every criterion at the kit's own pairs and each
+table's grid and refinement rounds in brief. A figure record may hold at most 250 kB and a criteria
+report 100 kB, and every other committed file under ``libs/`` and ``reports/`` 250 kB
+(``slipwindow/files.py``); the record of sdfrtp_1 at commit 781b6de held 1516 curves in 1.0 MB.
+
+A record names the commit of the code that made it. The full scope refuses every stage but the kit
+stage while ``slipwindow/``, ``directrun/`` or ``decks/`` differ from that commit or hold a file
+that it lacks, so no committed record comes from code that was never committed.
 
 A finding is one side of one curve, a setup or hold with its rise or fall constraint, at one slew
 pair of the kit's own index. A pin measured in several side states has a row for each, whose mode

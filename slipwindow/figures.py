@@ -10,9 +10,13 @@ from .flop import CASES, other
 from .model import ModelError, constraint_tables
 
 CRITERIA = ("weste_harris", "pushout", "pass_fail")
-# the figures of one side of a curve that the record keeps; the samples stay in the measure output
-SIDE_KEYS = ("case", "tcq_inf", "tpcq", "slope_point", *CRITERIA, "crossing_slope", "missed")
+# the figures of each side of a curve that the record keeps; the samples stay in the measure output
+SIDE_KEYS = {"setup": ("case", "tcq_inf", "tpcq", "slope_point", *CRITERIA, "missed"),
+             "hold": ("case", "tcq_inf", *CRITERIA, "crossing_slope", "missed")}
 CURVE_KEYS = ("related_slew", "constrained_slew", "q_edge", "edge", "mode", "levels", "state", "criteria", "failed")
+# a record file holds each pin's curves as a table, the columns once and a row of values a curve; a
+# curve has its own keys, "missed", and for a failed curve its sides, only where they have a value
+COLUMNS = (*CURVE_KEYS, *(f"{side}.{key}" for side, keys in SIDE_KEYS.items() for key in keys))
 # what a record keeps of a constrained pin beside its curves
 PIN_KEYS = ("modes", "screening")
 
@@ -29,11 +33,43 @@ ROUNDED = {"tcq_inf": lambda value: round(value, 17), "tpcq": lambda value: roun
 
 def curve_record(curve):
     kept = {key: curve[key] for key in CURVE_KEYS if key in curve}
-    for side in ("setup", "hold"):
+    for side, keys in SIDE_KEYS.items():
         if side in curve:
             kept[side] = {key: ROUNDED[key](curve[side][key]) if key in ROUNDED and curve[side][key] is not None
-                          else curve[side][key] for key in SIDE_KEYS if key in curve[side]}
+                          else curve[side][key] for key in keys if key in curve[side]}
     return kept
+
+
+def table_of(curves):
+    rows = []
+    for curve in curves:
+        row = []
+        for column in COLUMNS:
+            side, _, key = column.rpartition(".")
+            row.append((curve.get(side) or {} if side else curve).get(key))
+        rows.append(row)
+    return {"columns": list(COLUMNS), "rows": rows}
+
+
+def curves_of(table, where):
+    """The curves of a record's table, each as the measure output has it."""
+    columns = _need(table, "columns", list, where)
+    rows = _need(table, "rows", list, where)
+    if stray := [column for column in columns if column not in COLUMNS]:
+        raise FiguresError(f"{where}: unknown columns {', '.join(map(str, stray))}")
+    curves = []
+    for number, row in enumerate(rows):
+        if not isinstance(row, list) or len(row) != len(columns):
+            raise FiguresError(f"{where} row {number}: not a list of {len(columns)} values")
+        curve = {}
+        failed = row[columns.index("failed")] is not None if "failed" in columns else False
+        for column, value in zip(columns, row):
+            side, _, key = column.rpartition(".")
+            if value is None and (not side or key == "missed" or failed):
+                continue
+            (curve.setdefault(side, {}) if side else curve)[key] = value
+        curves.append(curve)
+    return curves
 
 
 def record(measured, command, commit):
@@ -69,7 +105,11 @@ def written(constraint):
 
 
 def write(path, document):
-    """The record with one curve a line, which keeps it short and its changes readable."""
+    """The record with its curves as tables, a curve a line, which keeps it short and its changes
+    readable."""
+    document = dict(document, constraints=[
+        dict(constraint, **{key: table_of(constraint[key]) for key in ("curves", "twin_curves") if key in constraint})
+        for constraint in document["constraints"]])
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(dumps(document) + "\n")
@@ -77,13 +117,13 @@ def write(path, document):
 
 def dumps(value, depth=0):
     nested = isinstance(value, dict) and any(isinstance(item, (dict, list)) for item in value.values())
-    if isinstance(value, dict) and ("related_slew" in value or not nested):
+    if isinstance(value, dict) and not nested:
         return json.dumps(value, separators=(",", ":"))
     pad = " " * (depth + 1)
     if isinstance(value, dict) and value:
         items = [f"{pad}{json.dumps(key)}: {dumps(item, depth + 1)}" for key, item in value.items()]
         return "{\n" + ",\n".join(items) + "\n" + " " * depth + "}"
-    if isinstance(value, list) and value and all(isinstance(item, dict) for item in value):
+    if isinstance(value, list) and value and all(isinstance(item, (dict, list)) for item in value):
         return "[\n" + ",\n".join(pad + dumps(item, depth + 1) for item in value) + "\n" + " " * depth + "]"
     return json.dumps(value, separators=(",", ":"))
 
@@ -159,7 +199,8 @@ def read(path):
     for constraint in constraints:
         pin = _need(constraint, "pin", str, where)
         for key in ("curves", "twin_curves"):
-            for number, curve in enumerate(_need(constraint, key, list, f"{where} pin {pin}")):
+            constraint[key] = curves_of(_need(constraint, key, dict, f"{where} pin {pin}"), f"{where} pin {pin} {key}")
+            for number, curve in enumerate(constraint[key]):
                 _check_curve(curve, f"{where} pin {pin} {key}[{number}]")
         if not constraint["curves"]:
             raise FiguresError(f"{where} pin {pin}: no curve")

@@ -189,12 +189,24 @@ def test_largest_disagreements():
         7, 6, 5, 4, 3]
 
 
-def broken_record(tmp_path, change):
+def broken_record(tmp_path, change=None, table=None):
     record = document("hd", HD, grid(INDEX))
-    change(record["constraints"][0]["curves"][0]["setup"])
+    if change:
+        change(record["constraints"][0]["curves"][0]["setup"])
     path = tmp_path / "record.figures.json"
-    path.write_text(json.dumps(record))
+    figures.write(path, record)
+    if table:
+        written = json.loads(path.read_text())
+        table(written["constraints"][0]["curves"])
+        path.write_text(json.dumps(written))
     return path
+
+
+def drop_column(table, name):
+    index = table["columns"].index(name)
+    del table["columns"][index]
+    for row in table["rows"]:
+        del row[index]
 
 
 def test_garbled_inputs(tmp_path):
@@ -204,9 +216,34 @@ def test_garbled_inputs(tmp_path):
     with pytest.raises(figures.FiguresError, match="not JSON"):
         figures.read(tmp_path / "garbled.figures.json")
     with pytest.raises(figures.FiguresError, match="no pushout"):
-        figures.read(broken_record(tmp_path, lambda found: found.pop("pushout")))
+        figures.read(broken_record(tmp_path, table=lambda table: drop_column(table, "setup.pushout")))
     with pytest.raises(figures.FiguresError, match="no reason"):
         figures.read(broken_record(tmp_path, lambda found: found.update(pass_fail=None)))
+    with pytest.raises(figures.FiguresError, match="unknown columns setup.slope"):
+        figures.read(broken_record(tmp_path, table=lambda table: table["columns"].__setitem__(-1, "setup.slope")))
+    with pytest.raises(figures.FiguresError, match="row 3: not a list of"):
+        figures.read(broken_record(tmp_path, table=lambda table: table["rows"][3].pop()))
+    with pytest.raises(figures.FiguresError, match="curves: no columns"):
+        figures.read(broken_record(tmp_path, table=lambda table: table.pop("columns")))
+
+
+def test_a_record_reads_back_the_curves_it_was_given(tmp_path):
+    record = document("hd", HD, grid(INDEX) + [{"related_slew": 0.25, "constrained_slew": 0.25, "q_edge": "rise",
+                                                 "failed": "ngspice did not converge"}])
+    record["constraints"][0]["curves"][0]["hold"]["missed"] = {"weste_harris": MISSED}
+    path = broken_record(tmp_path)
+    figures.write(path, record)
+    text = path.read_text()
+    found = figures.read(path)
+    curves = found["constraints"][0]["curves"]
+    assert curves[0]["hold"]["missed"] == {"weste_harris": MISSED} and "missed" not in curves[1]["hold"]
+    assert curves[-1] == record["constraints"][0]["curves"][-1]
+    for given, back in zip(record["constraints"][0]["curves"], curves):
+        for side in ("setup", "hold"):
+            assert {key: value for key, value in back.get(side, {}).items() if value is not None} == {
+                key: value for key, value in given.get(side, {}).items() if value is not None}
+    figures.write(path, found)
+    assert path.read_text() == text
 
     (tmp_path / "empty").mkdir()
     with pytest.raises(ReportError, match="no figure record"):
