@@ -380,6 +380,26 @@ finest step, the shift of the hold that tpcq's error can cause is estimated by d
 setup sample, and a hold that it could move by a tenth of its bound is measured again with the
 finest setup step.
 
+The reference's own precision was measured where a hold rests most on tpcq. Of the last round's
+centres of sdfrtp_1's hold tables in the full scope at commit a46d2e4, the curve that sets the value
+crosses tpcq flattest at CLK 1.375 ns, SCE 0.43875 ns of SCE's ``hold_rising rise_constraint`` (side
+state D=1 SCD=0, slope −0.048). The direct deck of commit b1f4e4a swept that curve in full
+(``--point``) with its relative tolerance and largest step replaced:
+
+=============== ================== ================= ========== ==============
+reltol          largest step       Weste-Harris hold tpcq       crossing slope
+=============== ================== ================= ========== ==============
+1e-4 (the deck) 2.01 ps (the deck) −59.23 ps         250.543 ps −0.0485
+1e-5            2.01 ps            −58.82 ps         250.502 ps −0.0485
+1e-4            1.01 ps            −59.15 ps         250.518 ps −0.0480
+1e-5            1.01 ps            −59.10 ps         250.511 ps −0.0480
+=============== ================== ================= ========== ==============
+
+The holds lie within 0.41 ps of each other, and the deck's own setting lies 0.14 ps from the finest,
+so the deck keeps reltol 1e-4 and the 2.01 ps step. The same four settings at D's hold of a falling D
+at CLK 1.4375 ns, D 0.040625 ns (side state SCE=0 SCD=0, slope −0.079) gave 2.25, 2.59, 2.30 and
+2.36 ps.
+
 A hold point that no setup table of its edge shares still needs tpcq. Its setup curve sweeps a window
 centred on that setup table's bilinear value there, which is not judged; where the window gives no
 tpcq, or the setup table is left out, the setup curve is swept in full from its pass-fail edge.
