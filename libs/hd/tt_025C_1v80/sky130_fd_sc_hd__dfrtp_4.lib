@@ -47,15 +47,14 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
         timing () {
             related_pin : "CLK";
             timing_type : "hold_rising";
-            rise_constraint ("constraint_8x8") {
-                index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
+            rise_constraint ("constraint_7x8") {
+                index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
                 index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
-                values ("-0.02, -0.0395, -0.0525, -0.0695, -0.086, -0.092, -0.0925, -0.084", \
-                        "-0.009, -0.028, -0.04, -0.0555, -0.0715, -0.078, -0.0785, -0.07", \
-                        "-0.0045, -0.0235, -0.0355, -0.0505, -0.0665, -0.072, -0.073, -0.0645", \
+                values ("-0.0195, -0.0395, -0.0525, -0.0695, -0.086, -0.092, -0.093, -0.084", \
+                        "-0.009, -0.028, -0.04, -0.0555, -0.0715, -0.0775, -0.0785, -0.07", \
+                        "-0.0045, -0.0235, -0.0355, -0.0505, -0.066, -0.0725, -0.073, -0.0645", \
                         "-0.0015, -0.0195, -0.0315, -0.0465, -0.062, -0.0685, -0.069, -0.061", \
                         "-0.003, -0.0205, -0.0325, -0.0475, -0.063, -0.0695, -0.0705, -0.063", \
-                        "-0.01, -0.027, -0.039, -0.054, -0.0695, -0.076, -0.077, -0.0705", \
                         "-0.0195, -0.0365, -0.0485, -0.063, -0.0785, -0.0855, -0.087, -0.0805", \
                         "-0.044, -0.0605, -0.072, -0.087, -0.1025, -0.109, -0.111, -0.105");
             }
@@ -74,17 +73,12 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
                         "0.0395, 0.057, 0.0695, 0.0855, 0.1005, 0.112, 0.1095", \
                         "0.061, 0.0775, 0.086, 0.1, 0.117, 0.129, 0.126");
             }
-            fall_constraint ("constraint_8x8") {
-                index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
-                index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
-                values ("0.0905, 0.118, 0.1465, 0.202, 0.296, 0.3745, 0.4425, 0.56", \
-                        "0.0705, 0.0975, 0.1265, 0.1825, 0.2755, 0.3535, 0.4215, 0.5395", \
-                        "0.0585, 0.0855, 0.1145, 0.17, 0.263, 0.3415, 0.4095, 0.5285", \
-                        "0.042, 0.0695, 0.0985, 0.1535, 0.2465, 0.325, 0.394, 0.514", \
-                        "0.024, 0.0515, 0.0805, 0.135, 0.227, 0.3055, 0.375, 0.4965", \
-                        "0.015, 0.043, 0.0715, 0.1255, 0.217, 0.2955, 0.365, 0.487", \
-                        "0.011, 0.039, 0.0675, 0.121, 0.2125, 0.2905, 0.36, 0.4825", \
-                        "0.0125, 0.0405, 0.0695, 0.1225, 0.213, 0.291, 0.3605, 0.483");
+            fall_constraint ("constraint_3x3") {
+                index_1 ("0.01, 0.5, 1.5");
+                index_2 ("0.01, 0.5, 1.5");
+                values ("0.0905, 0.296, 0.56", \
+                        "0.024, 0.227, 0.4965", \
+                        "0.0125, 0.213, 0.483");
             }
         }
     }

@@ -46,17 +46,16 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
         timing () {
             related_pin : "CLK";
             timing_type : "hold_rising";
-            rise_constraint ("constraint_8x8") {
-                index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
-                index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
-                values ("-0.019, -0.0385, -0.0515, -0.0675, -0.0835, -0.0885, -0.089, -0.0795", \
-                        "-0.008, -0.0265, -0.039, -0.054, -0.069, -0.0745, -0.075, -0.066", \
-                        "-0.0035, -0.022, -0.034, -0.049, -0.064, -0.069, -0.0695, -0.061", \
-                        "0, -0.0185, -0.0305, -0.045, -0.0595, -0.0655, -0.066, -0.057", \
-                        "-0.0015, -0.019, -0.031, -0.0455, -0.0605, -0.0665, -0.0675, -0.0595", \
-                        "-0.0085, -0.0255, -0.0375, -0.052, -0.067, -0.073, -0.0745, -0.067", \
-                        "-0.018, -0.035, -0.0465, -0.0615, -0.0765, -0.0825, -0.084, -0.077", \
-                        "-0.042, -0.0585, -0.0705, -0.085, -0.1, -0.1065, -0.108, -0.102");
+            rise_constraint ("constraint_7x7") {
+                index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
+                index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
+                values ("-0.019, -0.0385, -0.0515, -0.0675, -0.0835, -0.089, -0.0795", \
+                        "-0.008, -0.0265, -0.0385, -0.054, -0.069, -0.0745, -0.066", \
+                        "-0.0035, -0.022, -0.034, -0.049, -0.064, -0.0695, -0.0605", \
+                        "0, -0.0185, -0.03, -0.045, -0.06, -0.066, -0.057", \
+                        "-0.0015, -0.019, -0.031, -0.0455, -0.0605, -0.0675, -0.0595", \
+                        "-0.018, -0.035, -0.0465, -0.0615, -0.0765, -0.084, -0.077", \
+                        "-0.042, -0.0585, -0.0705, -0.085, -0.1, -0.108, -0.1015");
             }
         }
         timing () {
@@ -73,17 +72,12 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
                         "0.03, 0.047, 0.0595, 0.076, 0.094, 0.1065, 0.104", \
                         "0.05, 0.067, 0.0795, 0.0955, 0.1125, 0.1245, 0.1215");
             }
-            fall_constraint ("constraint_8x8") {
-                index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
-                index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
-                values ("0.088, 0.115, 0.1435, 0.199, 0.292, 0.3695, 0.436, 0.552", \
-                        "0.0675, 0.095, 0.1235, 0.1795, 0.2715, 0.3485, 0.4155, 0.5315", \
-                        "0.0555, 0.0825, 0.1115, 0.167, 0.259, 0.3365, 0.404, 0.5205", \
-                        "0.039, 0.066, 0.095, 0.1505, 0.2425, 0.32, 0.388, 0.5065", \
-                        "0.0205, 0.0485, 0.077, 0.131, 0.2225, 0.3005, 0.369, 0.489", \
-                        "0.011, 0.039, 0.068, 0.1215, 0.212, 0.29, 0.3585, 0.4795", \
-                        "0.0065, 0.035, 0.064, 0.117, 0.2075, 0.285, 0.3535, 0.4745", \
-                        "0.0085, 0.0365, 0.065, 0.118, 0.208, 0.285, 0.354, 0.475");
+            fall_constraint ("constraint_3x3") {
+                index_1 ("0.01, 0.5, 1.5");
+                index_2 ("0.01, 0.5, 1.5");
+                values ("0.088, 0.292, 0.552", \
+                        "0.0205, 0.2225, 0.489", \
+                        "0.0085, 0.208, 0.475");
             }
         }
     }

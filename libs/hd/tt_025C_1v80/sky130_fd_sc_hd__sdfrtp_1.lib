@@ -44,6 +44,57 @@ cell ("sky130_fd_sc_hd__sdfrtp_1") {
         capacitance : 0.001192248887;
         rise_capacitance : 0.001215876928;
         fall_capacitance : 0.001168620846;
+        timing () {
+            related_pin : "CLK";
+            timing_type : "hold_rising";
+            rise_constraint ("constraint_6x6") {
+                index_1 ("0.01, 0.1325, 0.255, 0.5, 1, 1.5");
+                index_2 ("0.01, 0.1325, 0.255, 0.5, 1, 1.5");
+                values ("-0.0385, -0.0765, -0.099, -0.1235, -0.1415, -0.1435", \
+                        "-0.027, -0.0635, -0.0845, -0.109, -0.1295, -0.1335", \
+                        "-0.0265, -0.0625, -0.083, -0.1075, -0.1285, -0.132", \
+                        "-0.0335, -0.0695, -0.0895, -0.1135, -0.1345, -0.139", \
+                        "-0.0595, -0.0945, -0.115, -0.138, -0.159, -0.164", \
+                        "-0.0915, -0.126, -0.147, -0.17, -0.191, -0.196");
+            }
+            fall_constraint ("constraint_10x8") {
+                index_1 ("0.01, 0.1325, 0.19375, 0.255, 0.3775, 0.5, 0.625, 0.75, 1, 1.5");
+                index_2 ("0.01, 0.040625, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
+                values ("-0.0935, -0.1025, -0.1135, -0.138, -0.1895, -0.273, -0.4035, -0.5115", \
+                        "-0.0585, -0.067, -0.0785, -0.1045, -0.1595, -0.2485, -0.386, -0.4985", \
+                        "-0.045, -0.0535, -0.0655, -0.092, -0.1485, -0.2385, -0.378, -0.492", \
+                        "-0.0345, -0.043, -0.055, -0.0815, -0.139, -0.23, -0.3715, -0.4865", \
+                        "-0.019, -0.0275, -0.0395, -0.0665, -0.1245, -0.2185, -0.362, -0.478", \
+                        "-0.008, -0.0175, -0.0295, -0.0575, -0.1165, -0.211, -0.3565, -0.4725", \
+                        "-0.0015, -0.0115, -0.0235, -0.0515, -0.111, -0.206, -0.353, -0.4695", \
+                        "0.002, -0.0075, -0.0205, -0.048, -0.1075, -0.202, -0.35, -0.468", \
+                        "0.006, -0.004, -0.0165, -0.0435, -0.1015, -0.1965, -0.347, -0.4675", \
+                        "0.0125, 0.003, -0.0085, -0.0325, -0.0865, -0.184, -0.345, -0.4725");
+            }
+        }
+        timing () {
+            related_pin : "CLK";
+            timing_type : "setup_rising";
+            rise_constraint ("constraint_7x6") {
+                index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
+                index_2 ("0.01, 0.1325, 0.255, 0.5, 1, 1.5");
+                values ("0.0715, 0.111, 0.1385, 0.1745, 0.2095, 0.222", \
+                        "0.0565, 0.0955, 0.123, 0.157, 0.1915, 0.2035", \
+                        "0.0525, 0.091, 0.1165, 0.1495, 0.183, 0.1945", \
+                        "0.052, 0.0895, 0.114, 0.1445, 0.176, 0.187", \
+                        "0.0575, 0.0945, 0.1175, 0.146, 0.1755, 0.186", \
+                        "0.079, 0.1145, 0.137, 0.164, 0.1915, 0.201", \
+                        "0.108, 0.143, 0.1655, 0.191, 0.217, 0.226");
+            }
+            fall_constraint ("constraint_4x3") {
+                index_1 ("0.01, 0.255, 0.5, 1.5");
+                index_2 ("0.01, 0.5, 1.5");
+                values ("0.1725, 0.363, 0.627", \
+                        "0.131, 0.3225, 0.591", \
+                        "0.1195, 0.3115, 0.5825", \
+                        "0.1305, 0.322, 0.5945");
+            }
+        }
     }
     pin ("Q") {
         direction : "output";
@@ -151,21 +202,19 @@ cell ("sky130_fd_sc_hd__sdfrtp_1") {
         timing () {
             related_pin : "CLK";
             timing_type : "hold_rising";
-            rise_constraint ("constraint_5x5") {
-                index_1 ("0.01, 0.1325, 0.255, 0.5, 1.5");
-                index_2 ("0.01, 0.255, 0.5, 1, 1.5");
-                values ("-0.0925, -0.144, -0.1745, -0.209, -0.2265", \
-                        "-0.0865, -0.139, -0.1705, -0.207, -0.2255", \
-                        "-0.0905, -0.1425, -0.1755, -0.214, -0.234", \
-                        "-0.102, -0.1545, -0.1885, -0.2285, -0.2515", \
-                        "-0.1675, -0.221, -0.2565, -0.2995, -0.325");
+            rise_constraint ("constraint_3x3") {
+                index_1 ("0.01, 0.5, 1.5");
+                index_2 ("0.01, 0.5, 1.5");
+                values ("-0.0925, -0.1745, -0.2265", \
+                        "-0.1015, -0.188, -0.2515", \
+                        "-0.1675, -0.2565, -0.325");
             }
             fall_constraint ("constraint_3x3") {
                 index_1 ("0.01, 0.5, 1.5");
                 index_2 ("0.01, 0.5, 1.5");
-                values ("-0.1615, -0.336, -0.596", \
-                        "-0.0925, -0.2785, -0.563", \
-                        "-0.0805, -0.2605, -0.571");
+                values ("-0.162, -0.336, -0.5965", \
+                        "-0.0945, -0.28, -0.5635", \
+                        "-0.077, -0.2625, -0.5725");
             }
         }
         timing () {
@@ -178,14 +227,13 @@ cell ("sky130_fd_sc_hd__sdfrtp_1") {
                         "0.134, 0.227, 0.3055", \
                         "0.189, 0.2825, 0.361");
             }
-            fall_constraint ("constraint_5x5") {
-                index_1 ("0.01, 0.1325, 0.255, 0.5, 1.5");
-                index_2 ("0.01, 0.255, 0.5, 1, 1.5");
-                values ("0.273, 0.364, 0.452, 0.61, 0.743", \
-                        "0.2435, 0.334, 0.4225, 0.581, 0.7145", \
-                        "0.233, 0.324, 0.412, 0.5715, 0.706", \
-                        "0.2235, 0.314, 0.4025, 0.563, 0.6985", \
-                        "0.236, 0.3275, 0.4165, 0.5785, 0.715");
+            fall_constraint ("constraint_4x3") {
+                index_1 ("0.01, 0.255, 0.5, 1.5");
+                index_2 ("0.01, 0.5, 1.5");
+                values ("0.273, 0.452, 0.743", \
+                        "0.233, 0.412, 0.706", \
+                        "0.2235, 0.4025, 0.6985", \
+                        "0.236, 0.4165, 0.715");
             }
         }
     }
@@ -201,33 +249,55 @@ cell ("sky130_fd_sc_hd__sdfrtp_1") {
         timing () {
             related_pin : "CLK";
             timing_type : "hold_rising";
-            fall_constraint ("constraint_8x9") {
+            rise_constraint ("constraint_12x11") {
+                index_1 ("0.01, 0.07125, 0.1325, 0.163125, 0.19375, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
+                index_2 ("0.01, 0.040625, 0.07125, 0.1325, 0.19375, 0.255, 0.3775, 0.5, 0.75, 1, 1.5");
+                values ("-0.0805, -0.0905, -0.1015, -0.1245, -0.1455, -0.159, -0.168, -0.172, -0.174, -0.1715, -0.159", \
+                        "-0.0735, -0.0835, -0.0945, -0.117, -0.133, -0.142, -0.1505, -0.1545, -0.1565, -0.154, -0.1415", \
+                        "-0.0725, -0.0825, -0.0935, -0.1055, -0.1175, -0.1255, -0.1345, -0.1385, -0.1405, -0.1385, -0.1265", \
+                        "-0.0685, -0.08, -0.087, -0.097, -0.11, -0.118, -0.127, -0.131, -0.1335, -0.1315, -0.1195", \
+                        "-0.06, -0.0715, -0.0785, -0.0895, -0.103, -0.1115, -0.12, -0.1245, -0.127, -0.125, -0.1135", \
+                        "-0.044, -0.0555, -0.0625, -0.077, -0.09, -0.099, -0.108, -0.1125, -0.1155, -0.1135, -0.1025", \
+                        "-0.02, -0.0325, -0.041, -0.0585, -0.0715, -0.08, -0.0895, -0.0945, -0.098, -0.0965, -0.085", \
+                        "-0.0085, -0.02, -0.0305, -0.0485, -0.061, -0.069, -0.078, -0.0835, -0.0875, -0.086, -0.075", \
+                        "-0.0015, -0.0135, -0.0245, -0.043, -0.0535, -0.061, -0.07, -0.075, -0.079, -0.0775, -0.066", \
+                        "0, -0.0135, -0.0245, -0.041, -0.051, -0.058, -0.067, -0.072, -0.0755, -0.075, -0.0635", \
+                        "0.003, -0.011, -0.0225, -0.0365, -0.047, -0.0535, -0.0625, -0.067, -0.0705, -0.07, -0.059", \
+                        "0.01, -0.0045, -0.015, -0.029, -0.038, -0.0445, -0.053, -0.0575, -0.061, -0.06, -0.049");
+            }
+            fall_constraint ("constraint_8x8") {
                 index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
-                index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.5");
-                values ("-0.0795, -0.107, -0.1325, -0.1725, -0.2055, -0.234, -0.2845, -0.329, -0.409", \
-                        "-0.07, -0.0975, -0.123, -0.1635, -0.196, -0.2245, -0.275, -0.32, -0.4", \
-                        "-0.067, -0.0945, -0.1205, -0.1605, -0.1935, -0.222, -0.272, -0.317, -0.3975", \
-                        "-0.067, -0.0935, -0.113, -0.156, -0.193, -0.2215, -0.272, -0.317, -0.397", \
-                        "-0.055, -0.0715, -0.09, -0.1335, -0.1795, -0.2185, -0.279, -0.3235, -0.4045", \
-                        "-0.046, -0.0625, -0.0805, -0.1255, -0.171, -0.2095, -0.2825, -0.335, -0.416", \
-                        "-0.0425, -0.0565, -0.077, -0.121, -0.1675, -0.207, -0.28, -0.3455, -0.43", \
-                        "-0.035, -0.0535, -0.069, -0.1115, -0.1615, -0.2035, -0.2825, -0.3485, -0.462");
+                index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
+                values ("-0.0795, -0.107, -0.1325, -0.173, -0.234, -0.2845, -0.329, -0.4095", \
+                        "-0.07, -0.0975, -0.1235, -0.1635, -0.2245, -0.275, -0.3195, -0.4", \
+                        "-0.067, -0.0945, -0.1205, -0.1605, -0.2215, -0.2725, -0.317, -0.3975", \
+                        "-0.0665, -0.094, -0.1135, -0.1565, -0.2215, -0.272, -0.3165, -0.397", \
+                        "-0.055, -0.0705, -0.0895, -0.1335, -0.2185, -0.279, -0.3235, -0.4045", \
+                        "-0.0465, -0.0615, -0.0805, -0.1245, -0.2105, -0.2825, -0.335, -0.416", \
+                        "-0.0415, -0.0575, -0.0765, -0.12, -0.207, -0.28, -0.345, -0.43", \
+                        "-0.036, -0.052, -0.071, -0.113, -0.204, -0.2805, -0.3495, -0.462");
             }
         }
         timing () {
             related_pin : "CLK";
             timing_type : "setup_rising";
-            rise_constraint ("constraint_8x9") {
-                index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
-                index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.5");
-                values ("0.216, 0.235, 0.2445, 0.256, 0.261, 0.2805, 0.3225, 0.354, 0.3975", \
-                        "0.1955, 0.2145, 0.224, 0.235, 0.24, 0.264, 0.306, 0.337, 0.3795", \
-                        "0.1865, 0.2055, 0.2145, 0.226, 0.231, 0.257, 0.2985, 0.329, 0.371", \
-                        "0.176, 0.195, 0.2045, 0.2155, 0.2275, 0.253, 0.2935, 0.3235, 0.3645", \
-                        "0.1665, 0.1855, 0.1945, 0.2055, 0.233, 0.2575, 0.296, 0.325, 0.365", \
-                        "0.164, 0.183, 0.192, 0.2125, 0.2435, 0.2675, 0.305, 0.333, 0.3725", \
-                        "0.1655, 0.185, 0.194, 0.2255, 0.2565, 0.28, 0.317, 0.3445, 0.383", \
-                        "0.178, 0.197, 0.2155, 0.2565, 0.2875, 0.3105, 0.346, 0.373, 0.41");
+            rise_constraint ("constraint_4x4") {
+                index_1 ("0.01, 0.255, 0.5, 1.5");
+                index_2 ("0.01, 0.5, 1, 1.5");
+                values ("0.216, 0.2805, 0.354, 0.3975", \
+                        "0.176, 0.253, 0.3235, 0.3645", \
+                        "0.1665, 0.2575, 0.325, 0.365", \
+                        "0.178, 0.3105, 0.373, 0.41");
+            }
+            fall_constraint ("constraint_6x3") {
+                index_1 ("0.01, 0.1325, 0.255, 0.5, 1, 1.5");
+                index_2 ("0.01, 0.5, 1.5");
+                values ("0.2045, 0.3605, 0.6035", \
+                        "0.174, 0.3305, 0.5755", \
+                        "0.163, 0.32, 0.5665", \
+                        "0.1515, 0.3095, 0.559", \
+                        "0.15, 0.3085, 0.5595", \
+                        "0.163, 0.321, 0.5725");
             }
         }
     }

@@ -1,4 +1,4 @@
-/* slipwindow_hd_tt_025C_1v80: written by 'slipwindow run --scope full' at commit 4d5b740eb6c3 */
+/* slipwindow_hd_tt_025C_1v80: written by 'slipwindow run --scope full' at commit a46d2e4e8c17 */
 /* from the project's own ngspice runs; no table is taken from the kit's Liberty */
 library ("slipwindow_hd_tt_025C_1v80") {
     technology ("cmos");
@@ -35,17 +35,53 @@ library ("slipwindow_hd_tt_025C_1v80") {
     voltage_map ("VPB", 1.8);
     voltage_map ("VPWR", 1.8);
     voltage_map ("VPWRIN", 1.8);
+    lu_table_template ("constraint_10x8") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
+        index_2 ("1, 2, 3, 4, 5, 6, 7, 8");
+    }
+    lu_table_template ("constraint_12x11") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12");
+        index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+    }
     lu_table_template ("constraint_3x3") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
         index_1 ("1, 2, 3");
         index_2 ("1, 2, 3");
     }
-    lu_table_template ("constraint_5x5") {
+    lu_table_template ("constraint_4x3") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
-        index_1 ("1, 2, 3, 4, 5");
-        index_2 ("1, 2, 3, 4, 5");
+        index_1 ("1, 2, 3, 4");
+        index_2 ("1, 2, 3");
+    }
+    lu_table_template ("constraint_4x4") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1 ("1, 2, 3, 4");
+        index_2 ("1, 2, 3, 4");
+    }
+    lu_table_template ("constraint_6x3") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1 ("1, 2, 3, 4, 5, 6");
+        index_2 ("1, 2, 3");
+    }
+    lu_table_template ("constraint_6x6") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1 ("1, 2, 3, 4, 5, 6");
+        index_2 ("1, 2, 3, 4, 5, 6");
+    }
+    lu_table_template ("constraint_7x6") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1 ("1, 2, 3, 4, 5, 6, 7");
+        index_2 ("1, 2, 3, 4, 5, 6");
     }
     lu_table_template ("constraint_7x7") {
         variable_1 : "related_pin_transition";
@@ -53,17 +89,17 @@ library ("slipwindow_hd_tt_025C_1v80") {
         index_1 ("1, 2, 3, 4, 5, 6, 7");
         index_2 ("1, 2, 3, 4, 5, 6, 7");
     }
+    lu_table_template ("constraint_7x8") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1 ("1, 2, 3, 4, 5, 6, 7");
+        index_2 ("1, 2, 3, 4, 5, 6, 7, 8");
+    }
     lu_table_template ("constraint_8x8") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
         index_1 ("1, 2, 3, 4, 5, 6, 7, 8");
         index_2 ("1, 2, 3, 4, 5, 6, 7, 8");
-    }
-    lu_table_template ("constraint_8x9") {
-        variable_1 : "related_pin_transition";
-        variable_2 : "constrained_pin_transition";
-        index_1 ("1, 2, 3, 4, 5, 6, 7, 8");
-        index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
     }
     lu_table_template ("delay_7x7") {
         variable_1 : "input_net_transition";
@@ -125,17 +161,16 @@ library ("slipwindow_hd_tt_025C_1v80") {
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
-                rise_constraint ("constraint_8x8") {
-                    index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
-                    index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
-                    values ("-0.019, -0.0385, -0.0515, -0.0675, -0.0835, -0.0885, -0.089, -0.0795", \
-                            "-0.008, -0.0265, -0.039, -0.054, -0.069, -0.0745, -0.075, -0.066", \
-                            "-0.0035, -0.022, -0.034, -0.049, -0.064, -0.069, -0.0695, -0.061", \
-                            "0, -0.0185, -0.0305, -0.045, -0.0595, -0.0655, -0.066, -0.057", \
-                            "-0.0015, -0.019, -0.031, -0.0455, -0.0605, -0.0665, -0.0675, -0.0595", \
-                            "-0.0085, -0.0255, -0.0375, -0.052, -0.067, -0.073, -0.0745, -0.067", \
-                            "-0.018, -0.035, -0.0465, -0.0615, -0.0765, -0.0825, -0.084, -0.077", \
-                            "-0.042, -0.0585, -0.0705, -0.085, -0.1, -0.1065, -0.108, -0.102");
+                rise_constraint ("constraint_7x7") {
+                    index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
+                    index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
+                    values ("-0.019, -0.0385, -0.0515, -0.0675, -0.0835, -0.089, -0.0795", \
+                            "-0.008, -0.0265, -0.0385, -0.054, -0.069, -0.0745, -0.066", \
+                            "-0.0035, -0.022, -0.034, -0.049, -0.064, -0.0695, -0.0605", \
+                            "0, -0.0185, -0.03, -0.045, -0.06, -0.066, -0.057", \
+                            "-0.0015, -0.019, -0.031, -0.0455, -0.0605, -0.0675, -0.0595", \
+                            "-0.018, -0.035, -0.0465, -0.0615, -0.0765, -0.084, -0.077", \
+                            "-0.042, -0.0585, -0.0705, -0.085, -0.1, -0.108, -0.1015");
                 }
             }
             timing () {
@@ -152,17 +187,12 @@ library ("slipwindow_hd_tt_025C_1v80") {
                             "0.03, 0.047, 0.0595, 0.076, 0.094, 0.1065, 0.104", \
                             "0.05, 0.067, 0.0795, 0.0955, 0.1125, 0.1245, 0.1215");
                 }
-                fall_constraint ("constraint_8x8") {
-                    index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
-                    index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
-                    values ("0.088, 0.115, 0.1435, 0.199, 0.292, 0.3695, 0.436, 0.552", \
-                            "0.0675, 0.095, 0.1235, 0.1795, 0.2715, 0.3485, 0.4155, 0.5315", \
-                            "0.0555, 0.0825, 0.1115, 0.167, 0.259, 0.3365, 0.404, 0.5205", \
-                            "0.039, 0.066, 0.095, 0.1505, 0.2425, 0.32, 0.388, 0.5065", \
-                            "0.0205, 0.0485, 0.077, 0.131, 0.2225, 0.3005, 0.369, 0.489", \
-                            "0.011, 0.039, 0.068, 0.1215, 0.212, 0.29, 0.3585, 0.4795", \
-                            "0.0065, 0.035, 0.064, 0.117, 0.2075, 0.285, 0.3535, 0.4745", \
-                            "0.0085, 0.0365, 0.065, 0.118, 0.208, 0.285, 0.354, 0.475");
+                fall_constraint ("constraint_3x3") {
+                    index_1 ("0.01, 0.5, 1.5");
+                    index_2 ("0.01, 0.5, 1.5");
+                    values ("0.088, 0.292, 0.552", \
+                            "0.0205, 0.2225, 0.489", \
+                            "0.0085, 0.208, 0.475");
                 }
             }
         }
@@ -273,15 +303,14 @@ library ("slipwindow_hd_tt_025C_1v80") {
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
-                rise_constraint ("constraint_8x8") {
-                    index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
+                rise_constraint ("constraint_7x8") {
+                    index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
                     index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
-                    values ("-0.02, -0.0395, -0.0525, -0.0695, -0.086, -0.092, -0.0925, -0.084", \
-                            "-0.009, -0.028, -0.04, -0.0555, -0.0715, -0.078, -0.0785, -0.07", \
-                            "-0.0045, -0.0235, -0.0355, -0.0505, -0.0665, -0.072, -0.073, -0.0645", \
+                    values ("-0.0195, -0.0395, -0.0525, -0.0695, -0.086, -0.092, -0.093, -0.084", \
+                            "-0.009, -0.028, -0.04, -0.0555, -0.0715, -0.0775, -0.0785, -0.07", \
+                            "-0.0045, -0.0235, -0.0355, -0.0505, -0.066, -0.0725, -0.073, -0.0645", \
                             "-0.0015, -0.0195, -0.0315, -0.0465, -0.062, -0.0685, -0.069, -0.061", \
                             "-0.003, -0.0205, -0.0325, -0.0475, -0.063, -0.0695, -0.0705, -0.063", \
-                            "-0.01, -0.027, -0.039, -0.054, -0.0695, -0.076, -0.077, -0.0705", \
                             "-0.0195, -0.0365, -0.0485, -0.063, -0.0785, -0.0855, -0.087, -0.0805", \
                             "-0.044, -0.0605, -0.072, -0.087, -0.1025, -0.109, -0.111, -0.105");
                 }
@@ -300,17 +329,12 @@ library ("slipwindow_hd_tt_025C_1v80") {
                             "0.0395, 0.057, 0.0695, 0.0855, 0.1005, 0.112, 0.1095", \
                             "0.061, 0.0775, 0.086, 0.1, 0.117, 0.129, 0.126");
                 }
-                fall_constraint ("constraint_8x8") {
-                    index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
-                    index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
-                    values ("0.0905, 0.118, 0.1465, 0.202, 0.296, 0.3745, 0.4425, 0.56", \
-                            "0.0705, 0.0975, 0.1265, 0.1825, 0.2755, 0.3535, 0.4215, 0.5395", \
-                            "0.0585, 0.0855, 0.1145, 0.17, 0.263, 0.3415, 0.4095, 0.5285", \
-                            "0.042, 0.0695, 0.0985, 0.1535, 0.2465, 0.325, 0.394, 0.514", \
-                            "0.024, 0.0515, 0.0805, 0.135, 0.227, 0.3055, 0.375, 0.4965", \
-                            "0.015, 0.043, 0.0715, 0.1255, 0.217, 0.2955, 0.365, 0.487", \
-                            "0.011, 0.039, 0.0675, 0.121, 0.2125, 0.2905, 0.36, 0.4825", \
-                            "0.0125, 0.0405, 0.0695, 0.1225, 0.213, 0.291, 0.3605, 0.483");
+                fall_constraint ("constraint_3x3") {
+                    index_1 ("0.01, 0.5, 1.5");
+                    index_2 ("0.01, 0.5, 1.5");
+                    values ("0.0905, 0.296, 0.56", \
+                            "0.024, 0.227, 0.4965", \
+                            "0.0125, 0.213, 0.483");
                 }
             }
         }
@@ -457,6 +481,57 @@ library ("slipwindow_hd_tt_025C_1v80") {
             capacitance : 0.001192248887;
             rise_capacitance : 0.001215876928;
             fall_capacitance : 0.001168620846;
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                rise_constraint ("constraint_6x6") {
+                    index_1 ("0.01, 0.1325, 0.255, 0.5, 1, 1.5");
+                    index_2 ("0.01, 0.1325, 0.255, 0.5, 1, 1.5");
+                    values ("-0.0385, -0.0765, -0.099, -0.1235, -0.1415, -0.1435", \
+                            "-0.027, -0.0635, -0.0845, -0.109, -0.1295, -0.1335", \
+                            "-0.0265, -0.0625, -0.083, -0.1075, -0.1285, -0.132", \
+                            "-0.0335, -0.0695, -0.0895, -0.1135, -0.1345, -0.139", \
+                            "-0.0595, -0.0945, -0.115, -0.138, -0.159, -0.164", \
+                            "-0.0915, -0.126, -0.147, -0.17, -0.191, -0.196");
+                }
+                fall_constraint ("constraint_10x8") {
+                    index_1 ("0.01, 0.1325, 0.19375, 0.255, 0.3775, 0.5, 0.625, 0.75, 1, 1.5");
+                    index_2 ("0.01, 0.040625, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
+                    values ("-0.0935, -0.1025, -0.1135, -0.138, -0.1895, -0.273, -0.4035, -0.5115", \
+                            "-0.0585, -0.067, -0.0785, -0.1045, -0.1595, -0.2485, -0.386, -0.4985", \
+                            "-0.045, -0.0535, -0.0655, -0.092, -0.1485, -0.2385, -0.378, -0.492", \
+                            "-0.0345, -0.043, -0.055, -0.0815, -0.139, -0.23, -0.3715, -0.4865", \
+                            "-0.019, -0.0275, -0.0395, -0.0665, -0.1245, -0.2185, -0.362, -0.478", \
+                            "-0.008, -0.0175, -0.0295, -0.0575, -0.1165, -0.211, -0.3565, -0.4725", \
+                            "-0.0015, -0.0115, -0.0235, -0.0515, -0.111, -0.206, -0.353, -0.4695", \
+                            "0.002, -0.0075, -0.0205, -0.048, -0.1075, -0.202, -0.35, -0.468", \
+                            "0.006, -0.004, -0.0165, -0.0435, -0.1015, -0.1965, -0.347, -0.4675", \
+                            "0.0125, 0.003, -0.0085, -0.0325, -0.0865, -0.184, -0.345, -0.4725");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                rise_constraint ("constraint_7x6") {
+                    index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
+                    index_2 ("0.01, 0.1325, 0.255, 0.5, 1, 1.5");
+                    values ("0.0715, 0.111, 0.1385, 0.1745, 0.2095, 0.222", \
+                            "0.0565, 0.0955, 0.123, 0.157, 0.1915, 0.2035", \
+                            "0.0525, 0.091, 0.1165, 0.1495, 0.183, 0.1945", \
+                            "0.052, 0.0895, 0.114, 0.1445, 0.176, 0.187", \
+                            "0.0575, 0.0945, 0.1175, 0.146, 0.1755, 0.186", \
+                            "0.079, 0.1145, 0.137, 0.164, 0.1915, 0.201", \
+                            "0.108, 0.143, 0.1655, 0.191, 0.217, 0.226");
+                }
+                fall_constraint ("constraint_4x3") {
+                    index_1 ("0.01, 0.255, 0.5, 1.5");
+                    index_2 ("0.01, 0.5, 1.5");
+                    values ("0.1725, 0.363, 0.627", \
+                            "0.131, 0.3225, 0.591", \
+                            "0.1195, 0.3115, 0.5825", \
+                            "0.1305, 0.322, 0.5945");
+                }
+            }
         }
         pin ("Q") {
             direction : "output";
@@ -564,21 +639,19 @@ library ("slipwindow_hd_tt_025C_1v80") {
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
-                rise_constraint ("constraint_5x5") {
-                    index_1 ("0.01, 0.1325, 0.255, 0.5, 1.5");
-                    index_2 ("0.01, 0.255, 0.5, 1, 1.5");
-                    values ("-0.0925, -0.144, -0.1745, -0.209, -0.2265", \
-                            "-0.0865, -0.139, -0.1705, -0.207, -0.2255", \
-                            "-0.0905, -0.1425, -0.1755, -0.214, -0.234", \
-                            "-0.102, -0.1545, -0.1885, -0.2285, -0.2515", \
-                            "-0.1675, -0.221, -0.2565, -0.2995, -0.325");
+                rise_constraint ("constraint_3x3") {
+                    index_1 ("0.01, 0.5, 1.5");
+                    index_2 ("0.01, 0.5, 1.5");
+                    values ("-0.0925, -0.1745, -0.2265", \
+                            "-0.1015, -0.188, -0.2515", \
+                            "-0.1675, -0.2565, -0.325");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("-0.1615, -0.336, -0.596", \
-                            "-0.0925, -0.2785, -0.563", \
-                            "-0.0805, -0.2605, -0.571");
+                    values ("-0.162, -0.336, -0.5965", \
+                            "-0.0945, -0.28, -0.5635", \
+                            "-0.077, -0.2625, -0.5725");
                 }
             }
             timing () {
@@ -591,14 +664,13 @@ library ("slipwindow_hd_tt_025C_1v80") {
                             "0.134, 0.227, 0.3055", \
                             "0.189, 0.2825, 0.361");
                 }
-                fall_constraint ("constraint_5x5") {
-                    index_1 ("0.01, 0.1325, 0.255, 0.5, 1.5");
-                    index_2 ("0.01, 0.255, 0.5, 1, 1.5");
-                    values ("0.273, 0.364, 0.452, 0.61, 0.743", \
-                            "0.2435, 0.334, 0.4225, 0.581, 0.7145", \
-                            "0.233, 0.324, 0.412, 0.5715, 0.706", \
-                            "0.2235, 0.314, 0.4025, 0.563, 0.6985", \
-                            "0.236, 0.3275, 0.4165, 0.5785, 0.715");
+                fall_constraint ("constraint_4x3") {
+                    index_1 ("0.01, 0.255, 0.5, 1.5");
+                    index_2 ("0.01, 0.5, 1.5");
+                    values ("0.273, 0.452, 0.743", \
+                            "0.233, 0.412, 0.706", \
+                            "0.2235, 0.4025, 0.6985", \
+                            "0.236, 0.4165, 0.715");
                 }
             }
         }
@@ -614,33 +686,55 @@ library ("slipwindow_hd_tt_025C_1v80") {
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
-                fall_constraint ("constraint_8x9") {
+                rise_constraint ("constraint_12x11") {
+                    index_1 ("0.01, 0.07125, 0.1325, 0.163125, 0.19375, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
+                    index_2 ("0.01, 0.040625, 0.07125, 0.1325, 0.19375, 0.255, 0.3775, 0.5, 0.75, 1, 1.5");
+                    values ("-0.0805, -0.0905, -0.1015, -0.1245, -0.1455, -0.159, -0.168, -0.172, -0.174, -0.1715, -0.159", \
+                            "-0.0735, -0.0835, -0.0945, -0.117, -0.133, -0.142, -0.1505, -0.1545, -0.1565, -0.154, -0.1415", \
+                            "-0.0725, -0.0825, -0.0935, -0.1055, -0.1175, -0.1255, -0.1345, -0.1385, -0.1405, -0.1385, -0.1265", \
+                            "-0.0685, -0.08, -0.087, -0.097, -0.11, -0.118, -0.127, -0.131, -0.1335, -0.1315, -0.1195", \
+                            "-0.06, -0.0715, -0.0785, -0.0895, -0.103, -0.1115, -0.12, -0.1245, -0.127, -0.125, -0.1135", \
+                            "-0.044, -0.0555, -0.0625, -0.077, -0.09, -0.099, -0.108, -0.1125, -0.1155, -0.1135, -0.1025", \
+                            "-0.02, -0.0325, -0.041, -0.0585, -0.0715, -0.08, -0.0895, -0.0945, -0.098, -0.0965, -0.085", \
+                            "-0.0085, -0.02, -0.0305, -0.0485, -0.061, -0.069, -0.078, -0.0835, -0.0875, -0.086, -0.075", \
+                            "-0.0015, -0.0135, -0.0245, -0.043, -0.0535, -0.061, -0.07, -0.075, -0.079, -0.0775, -0.066", \
+                            "0, -0.0135, -0.0245, -0.041, -0.051, -0.058, -0.067, -0.072, -0.0755, -0.075, -0.0635", \
+                            "0.003, -0.011, -0.0225, -0.0365, -0.047, -0.0535, -0.0625, -0.067, -0.0705, -0.07, -0.059", \
+                            "0.01, -0.0045, -0.015, -0.029, -0.038, -0.0445, -0.053, -0.0575, -0.061, -0.06, -0.049");
+                }
+                fall_constraint ("constraint_8x8") {
                     index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
-                    index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.5");
-                    values ("-0.0795, -0.107, -0.1325, -0.1725, -0.2055, -0.234, -0.2845, -0.329, -0.409", \
-                            "-0.07, -0.0975, -0.123, -0.1635, -0.196, -0.2245, -0.275, -0.32, -0.4", \
-                            "-0.067, -0.0945, -0.1205, -0.1605, -0.1935, -0.222, -0.272, -0.317, -0.3975", \
-                            "-0.067, -0.0935, -0.113, -0.156, -0.193, -0.2215, -0.272, -0.317, -0.397", \
-                            "-0.055, -0.0715, -0.09, -0.1335, -0.1795, -0.2185, -0.279, -0.3235, -0.4045", \
-                            "-0.046, -0.0625, -0.0805, -0.1255, -0.171, -0.2095, -0.2825, -0.335, -0.416", \
-                            "-0.0425, -0.0565, -0.077, -0.121, -0.1675, -0.207, -0.28, -0.3455, -0.43", \
-                            "-0.035, -0.0535, -0.069, -0.1115, -0.1615, -0.2035, -0.2825, -0.3485, -0.462");
+                    index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
+                    values ("-0.0795, -0.107, -0.1325, -0.173, -0.234, -0.2845, -0.329, -0.4095", \
+                            "-0.07, -0.0975, -0.1235, -0.1635, -0.2245, -0.275, -0.3195, -0.4", \
+                            "-0.067, -0.0945, -0.1205, -0.1605, -0.2215, -0.2725, -0.317, -0.3975", \
+                            "-0.0665, -0.094, -0.1135, -0.1565, -0.2215, -0.272, -0.3165, -0.397", \
+                            "-0.055, -0.0705, -0.0895, -0.1335, -0.2185, -0.279, -0.3235, -0.4045", \
+                            "-0.0465, -0.0615, -0.0805, -0.1245, -0.2105, -0.2825, -0.335, -0.416", \
+                            "-0.0415, -0.0575, -0.0765, -0.12, -0.207, -0.28, -0.345, -0.43", \
+                            "-0.036, -0.052, -0.071, -0.113, -0.204, -0.2805, -0.3495, -0.462");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
-                rise_constraint ("constraint_8x9") {
-                    index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
-                    index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.5");
-                    values ("0.216, 0.235, 0.2445, 0.256, 0.261, 0.2805, 0.3225, 0.354, 0.3975", \
-                            "0.1955, 0.2145, 0.224, 0.235, 0.24, 0.264, 0.306, 0.337, 0.3795", \
-                            "0.1865, 0.2055, 0.2145, 0.226, 0.231, 0.257, 0.2985, 0.329, 0.371", \
-                            "0.176, 0.195, 0.2045, 0.2155, 0.2275, 0.253, 0.2935, 0.3235, 0.3645", \
-                            "0.1665, 0.1855, 0.1945, 0.2055, 0.233, 0.2575, 0.296, 0.325, 0.365", \
-                            "0.164, 0.183, 0.192, 0.2125, 0.2435, 0.2675, 0.305, 0.333, 0.3725", \
-                            "0.1655, 0.185, 0.194, 0.2255, 0.2565, 0.28, 0.317, 0.3445, 0.383", \
-                            "0.178, 0.197, 0.2155, 0.2565, 0.2875, 0.3105, 0.346, 0.373, 0.41");
+                rise_constraint ("constraint_4x4") {
+                    index_1 ("0.01, 0.255, 0.5, 1.5");
+                    index_2 ("0.01, 0.5, 1, 1.5");
+                    values ("0.216, 0.2805, 0.354, 0.3975", \
+                            "0.176, 0.253, 0.3235, 0.3645", \
+                            "0.1665, 0.2575, 0.325, 0.365", \
+                            "0.178, 0.3105, 0.373, 0.41");
+                }
+                fall_constraint ("constraint_6x3") {
+                    index_1 ("0.01, 0.1325, 0.255, 0.5, 1, 1.5");
+                    index_2 ("0.01, 0.5, 1.5");
+                    values ("0.2045, 0.3605, 0.6035", \
+                            "0.174, 0.3305, 0.5755", \
+                            "0.163, 0.32, 0.5665", \
+                            "0.1515, 0.3095, 0.559", \
+                            "0.15, 0.3085, 0.5595", \
+                            "0.163, 0.321, 0.5725");
                 }
             }
         }

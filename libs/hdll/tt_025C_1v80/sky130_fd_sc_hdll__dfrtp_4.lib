@@ -47,14 +47,13 @@ cell ("sky130_fd_sc_hdll__dfrtp_4") {
         timing () {
             related_pin : "CLK";
             timing_type : "hold_rising";
-            rise_constraint ("constraint_7x6") {
-                index_1 ("0.01, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
+            rise_constraint ("constraint_6x6") {
+                index_1 ("0.01, 0.1325, 0.255, 0.5, 1, 1.5");
                 index_2 ("0.01, 0.1325, 0.255, 0.5, 1, 1.5");
                 values ("-0.022, -0.05, -0.0665, -0.086, -0.101, -0.101", \
-                        "-0.007, -0.034, -0.049, -0.0665, -0.0815, -0.081", \
-                        "-0.003, -0.0295, -0.044, -0.0615, -0.076, -0.076", \
-                        "-0.002, -0.0275, -0.0425, -0.0595, -0.0735, -0.0745", \
-                        "-0.006, -0.031, -0.046, -0.063, -0.077, -0.078", \
+                        "-0.007, -0.034, -0.049, -0.067, -0.081, -0.081", \
+                        "-0.003, -0.0295, -0.044, -0.0615, -0.0755, -0.076", \
+                        "-0.002, -0.0275, -0.0425, -0.0595, -0.074, -0.0745", \
                         "-0.013, -0.0375, -0.052, -0.069, -0.0835, -0.0845", \
                         "-0.031, -0.055, -0.07, -0.087, -0.101, -0.1025");
             }
@@ -73,16 +72,13 @@ cell ("sky130_fd_sc_hdll__dfrtp_4") {
                         "0.036, 0.062, 0.079, 0.0995, 0.1195, 0.124", \
                         "0.054, 0.0795, 0.0955, 0.1155, 0.134, 0.134");
             }
-            fall_constraint ("constraint_7x6") {
-                index_1 ("0.01, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
-                index_2 ("0.01, 0.1325, 0.255, 0.5, 1, 1.5");
-                values ("0.097, 0.1395, 0.1845, 0.268, 0.406, 0.5195", \
-                        "0.0695, 0.112, 0.1575, 0.241, 0.3775, 0.491", \
-                        "0.055, 0.0975, 0.1425, 0.2255, 0.362, 0.476", \
-                        "0.037, 0.0795, 0.1245, 0.206, 0.3425, 0.4565", \
-                        "0.0265, 0.0695, 0.114, 0.1945, 0.3305, 0.4445", \
-                        "0.02, 0.064, 0.108, 0.188, 0.323, 0.437", \
-                        "0.016, 0.0605, 0.1045, 0.1835, 0.318, 0.4315");
+            fall_constraint ("constraint_4x3") {
+                index_1 ("0.01, 0.255, 0.5, 1.5");
+                index_2 ("0.01, 0.5, 1.5");
+                values ("0.097, 0.268, 0.5195", \
+                        "0.055, 0.2255, 0.476", \
+                        "0.037, 0.206, 0.4565", \
+                        "0.016, 0.1835, 0.4315");
             }
         }
     }
