@@ -542,3 +542,106 @@ the covering runs name their commit.
      - ``tests/test_modes.py``: ``test_enable_flop_modes_hold_the_stored_state_only_for_the_enable``
        and ``test_three_side_states_of_two_pins_leave_no_pin_free``. The capacitance's dependence
        on the side state is not measured.
+
+Seventh review: tpcq between lattice points and a grid per table
+----------------------------------------------------------------
+
+The two rules that replaced tpcq at a lattice point and the shared grid of a setup table and its
+hold partner (Measurement method, Criteria and Constraint grids) were given, with the plan and the
+specification's files and nothing else, to one reviewer who had no part in them and was told to
+break them with concrete cases. It worked made-up curves with its own scripts and simulated no cell.
+Its findings are N1 to N8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - N1
+     - The three samples turn 1 fs of tCQ noise into a scatter of tpcq that grows with the
+       curvature radius τ of the setup curve (tpcq − tCQ∞ on an exponential): 16 fs at τ = 10 ps,
+       94 fs at τ = 50 ps, so a hold crossing at 0.075 would scatter by 1.3 ps at τ = 50 ps.
+     - high as stated; low as measured
+     - No change. tpcq − tCQ∞, the τ of the case, reaches 27.2 ps in the committed records (hdll
+       dfrtp_4, D rise at CLK 0.01 ns, D 1.5 ns). On that curve at commit 3578368 four lattices
+       shifted by quarter steps gave tpcq within 30 fs of each other, where tCQ at the lattice
+       point spread over 374 fs, so the noise of a real curve is below the finding's model.
+     - ``tests/test_flop.py``: ``test_tpcq_under_femtosecond_noise`` (400 draws of 1 fs noise at
+       τ = 9 ps: standard deviation under 15 fs, mean within 20 fs of the closed form) and
+       ``test_tpcq_off_the_lattice_against_the_closed_form``.
+   * - N2
+     - The hold condition is taken as monotonic. A hold curve that meets tpcq from 48 to 57 ps,
+       leaves it until 138 ps and stays under it after (tCQ∞ + 10 e^(−tCD/30 ps) − 2 e^(−((tCD −
+       50 ps)/12 ps)²) ps against tpcq = tCQ∞ + 0.1 ps) gives 48 ps from one seed and 138.5 ps
+       from another, and the direct window centred on the written value cannot tell.
+     - medium
+     - Not changed: no measured hold curve of the committed cells has shown such a hump. The direct runs take the last fall to tpcq in their window, which differs from the
+       production's least lattice point only on such a curve. The case is kept and listed.
+     - ``tests/test_flop.py``: ``test_a_hold_curve_that_meets_tpcq_twice_gives_a_figure_that_depends_on_the_seed``;
+       open as ``miss:hold_condition_assumed_monotonic`` in ``signoff/pending``.
+   * - N3
+     - The rules named the direct runs' tpcq estimator without defining it, and gave the window's
+       step as at most an eighth of the bound and also as 1 and 2 ps, which is more than 0.375 ps
+       at the 3 ps bound.
+     - medium
+     - The method now states the direct estimator (central differences interpolated to −1, tCQ
+       interpolated linearly, the hold at the last fall to tpcq), the slope on record and the step
+       rule (the finest step times the largest whole number within an eighth of the bound, never
+       under the finest).
+     - ``doc/method.rst``, The direct-run reference: at the worst-conditioned hold centre of
+       sdfrtp_1 the four settings of relative tolerance and largest step gave holds within 0.41 ps
+       of each other, and the deck's own setting lay 0.14 ps from the finest.
+   * - N4
+     - The slope at the crossing drives no decision, its one-step secant is biased where the hold
+       curve is flattest, and its sign was stated two ways.
+     - low
+     - The slope is dtCQ/dtCD between the two samples around the crossing, signed (negative on a
+       hold curve that settles from above), and the findings count the written holds whose slope
+       is flatter than 0.1 in magnitude. No table is left out on its slope.
+     - ``tests/test_report.py``: ``test_flat_crossings_of_written_holds_are_counted``;
+       ``reports/findings.md``, Conditioning of the holds: 74 of hd's 435 written hold entries
+       and none of hdll's 36 cross flatter than 0.1 (records of commits b1f4e4a and a46d2e4).
+   * - N5
+     - With each table on its own grid the sample scope, which measures the committed fragment's
+       grids, seeds a job from other neighbours than the full scope did, and a table left out of
+       the fragment has no grid to measure.
+     - medium
+     - Every figure is the least lattice point of its condition, so a seed places samples and
+       moves no figure; the sample measures each written table's own grid and leaves out a table
+       that the fragment leaves out. The direct runs give a hold point without a setup table a
+       setup window from the setup table of its edge, or a full setup sweep where that table is
+       left out.
+     - ``tests/test_flop.py``: ``test_job_figures_are_the_least_lattice_points`` (seeds 9 ps off
+       either way give the same figures); ``tests/test_directrun.py``: the windows at hold-only
+       centres; the ``[[rebuilt]]`` items of ``signoff run signoff/hd.toml`` in CI.
+   * - N6
+     - The rules said a failed job leaves out the two tables that its curves feed, although its
+       point may lie on one table's grid only.
+     - medium
+     - A failed job leaves out each table whose grid holds its point; the model already placed a
+       side only on its own table's grid.
+     - ``tests/test_liberty.py``: ``test_a_failed_job_leaves_out_only_the_tables_that_hold_its_point``.
+   * - N7
+     - Direct runs at every centre of four separately refined tables have no cap: SCE's 23 × 24
+       grid of commit 781b6de would need about 59 CPU-hours at tt, and a second pass repeats the
+       first.
+     - medium
+     - Each table's grid is refined on its own figures, so a setup table no longer takes its hold
+       partner's grid; a direct job whose deck is unchanged reads its log again, so the second pass
+       simulates only the jobs whose tables changed. The stage's time is reported.
+     - ``tests/test_direct_deck.py``: ``test_a_job_with_the_same_deck_reads_its_log_again``. The
+       direct stage of sdfrtp_1 at commit ca16ddc judged all 12 tables at 618 points with 45389
+       transients and 40006 CPU-seconds, 86 minutes on 8 cores after a first attempt on 6 cores was
+       stopped and its 90 finished points were read again; every centre passed, so no second pass
+       ran. SCE's largest grid has 110 centres.
+   * - N8
+     - A setup at the pass-fail edge fails its job, although tCQ there is a usable bound.
+     - low
+     - Not taken: samples that do not bracket −1 fail the job by the method's rule, and the setup
+       curve steepens without bound at its edge, so no committed job met the case.
+     - ``tests/test_flop.py``: ``test_samples_that_do_not_bracket_the_slope_fail``; the full scope
+       at commits b1f4e4a and a46d2e4 failed no constraint job in any of the four cells.

@@ -15,9 +15,11 @@ and runs the main job, the sample scope; the second runs the tests.
 
 The sample scope characterises sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hdll__dfrtp_4 at
 tt_025C_1v80 afresh into `build/sample/`, on the grids of the committed fragments under `libs/`. `python3 -m slipwindow run
---scope full` characterises every cell and corner that is built so far, refines each constraint
-grid by rule, runs the direct runs at the centre of every cell of each written table, and writes
-the libraries that are committed under `libs/` with their records under `reports/direct/`.
+--scope full` characterises every cell and corner that is built so far, refines the grid of each
+constraint table by rule, runs the direct runs at the centre of every cell of each written table,
+and writes the libraries that are committed under `libs/` with their records under
+`reports/direct/`. It refuses every stage but the kit stage while `slipwindow/`, `directrun/` or
+`decks/` differ from the commit, because each record names the commit of the code that made it.
 
 | command | what it does |
 |---|---|
@@ -47,25 +49,13 @@ library leaves out these tables:
 | `libs/hd/tt_025C_1v80` | sky130_fd_sc_hd__dfxtp_1 | D | hold_rising fall_constraint | the hold of a falling D at the rising edge of CLK |
 | `libs/hd/tt_025C_1v80` | sky130_fd_sc_hd__dfrtp_4 | D | hold_rising fall_constraint | the hold of a falling D at the rising edge of CLK |
 | `libs/hdll/tt_025C_1v80` | sky130_fd_sc_hdll__dfrtp_4 | D | hold_rising fall_constraint | the hold of a falling D at the rising edge of CLK |
-| `libs/hd/tt_025C_1v80` | sky130_fd_sc_hd__sdfrtp_1 | D | hold_rising fall_constraint | the hold of a falling D at the rising edge of CLK |
-| `libs/hd/tt_025C_1v80` | sky130_fd_sc_hd__sdfrtp_1 | D | setup_rising rise_constraint | the setup of a rising D before the rising edge of CLK |
-| `libs/hd/tt_025C_1v80` | sky130_fd_sc_hd__sdfrtp_1 | D | hold_rising rise_constraint | the hold of a rising D at the rising edge of CLK |
-| `libs/hd/tt_025C_1v80` | sky130_fd_sc_hd__sdfrtp_1 | D | setup_rising fall_constraint | the setup of a falling D before the rising edge of CLK |
-| `libs/hd/tt_025C_1v80` | sky130_fd_sc_hd__sdfrtp_1 | SCE | hold_rising rise_constraint | the hold of a rising SCE at the rising edge of CLK |
-| `libs/hd/tt_025C_1v80` | sky130_fd_sc_hd__sdfrtp_1 | SCE | setup_rising fall_constraint | the setup of a falling SCE before the rising edge of CLK |
 
 In dfxtp_1 and both dfrtp_4 the Weste-Harris hold of a rising Q has no figure at the slowest clock
 slews, because the setup curve dips below its settled delay there (Measurement method, Criteria).
-In sdfrtp_1, D's hold_rising fall_constraint and SCE's hold_rising rise_constraint still missed the
-refinement rule after five rounds, and D's setup_rising rise_constraint and SCE's setup_rising
-fall_constraint were refined past the 100 interval centres that the direct runs judge for one table
-(Measurement method, The direct-run reference). D's other two tables have no direct figure at one
-centre, where ngspice stopped the direct deck with "timestep too small", so sdfrtp_1 is written
-with no constraint on D. A timing tool then checks neither the setup nor the hold of D, and the
-kit's tables or a transient of the path must stand in. With two of the cell in a register-to-register
-path, OpenSTA 3.1.0 reports the check of the kept edge of the pin at the capturing flip-flop, and
-for the left-out edge `report_checks` with `-rise_to` or `-fall_to` answers "No paths found". A path
-that ends in a left-out edge at one of these cells must therefore be checked by other means before
+Every table of sdfrtp_1 is written. With two of the cell in a register-to-register path, OpenSTA
+3.1.0 reports the check of the kept edge of the pin at the capturing flip-flop, and for the
+left-out edge `report_checks` with `-rise_to` or `-fall_to` answers "No paths found". A path that
+ends in a left-out edge at one of these cells must therefore be checked by other means before
 sign-off, for instance against the kit's own table or with a transient of the path.
 `tests/test_left_out.py` holds this table to the committed figure records and to the `miss:` rows,
 and runs OpenSTA on each library to confirm both answers.

@@ -4,10 +4,10 @@ Written by `slipwindow report` (slipwindow/report.py) from the figure records un
 
 | kit | corner | cell | figure record | measured by |
 |---|---|---|---|---|
-| hd | tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_4 | libs/hd/tt_025C_1v80/sky130_fd_sc_hd__dfrtp_4.figures.json | slipwindow run --scope full at commit 06f1e90e5dd1 |
-| hd | tt_025C_1v80 | sky130_fd_sc_hd__dfxtp_1 | libs/hd/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.figures.json | slipwindow run --scope full at commit 06f1e90e5dd1 |
-| hd | tt_025C_1v80 | sky130_fd_sc_hd__sdfrtp_1 | libs/hd/tt_025C_1v80/sky130_fd_sc_hd__sdfrtp_1.figures.json | slipwindow run --scope full at commit 781b6de59d43 |
-| hdll | tt_025C_1v80 | sky130_fd_sc_hdll__dfrtp_4 | libs/hdll/tt_025C_1v80/sky130_fd_sc_hdll__dfrtp_4.figures.json | slipwindow run --scope full at commit 06f1e90e5dd1 |
+| hd | tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_4 | libs/hd/tt_025C_1v80/sky130_fd_sc_hd__dfrtp_4.figures.json | slipwindow run --scope full at commit b1f4e4a4f7dd |
+| hd | tt_025C_1v80 | sky130_fd_sc_hd__dfxtp_1 | libs/hd/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.figures.json | slipwindow run --scope full at commit b1f4e4a4f7dd |
+| hd | tt_025C_1v80 | sky130_fd_sc_hd__sdfrtp_1 | libs/hd/tt_025C_1v80/sky130_fd_sc_hd__sdfrtp_1.figures.json | slipwindow run --scope full at commit a46d2e4e8c17 |
+| hdll | tt_025C_1v80 | sky130_fd_sc_hdll__dfrtp_4 | libs/hdll/tt_025C_1v80/sky130_fd_sc_hdll__dfrtp_4.figures.json | slipwindow run --scope full at commit b1f4e4a4f7dd |
 
 A row of findings.csv is one measured curve side (a setup or hold, rise or fall constraint) at one slew pair of the kit's index. The shipped value is the kit's table entry there, or the table interpolated bilinearly at a pair that the grid refinement added (marked interpolated, where only the Weste-Harris figure is measured). A shipped setup or hold below the measured one is optimistic under that criterion, and its margin (shipped minus measured) is negative. A missed or failed figure is never counted or drawn. A pin measured in several side states has one row per side state, named with its Q edge in the mode column, and sets_entry tells whether that row's Weste-Harris figure is the entry of the written library.
 
@@ -15,28 +15,28 @@ A row of findings.csv is one measured curve side (a setup or hold, rise or fall 
 
 | kit | corner | criterion | side | at the kit's index: optimistic / compared | interpolated: optimistic / compared | missed or failed |
 |---|---|---|---|---|---|---|
-| hd | tt_025C_1v80 | Weste-Harris | setup | 23 / 144 | 114 / 1598 | 0 |
-| hd | tt_025C_1v80 | Weste-Harris | hold | 121 / 141 | 1384 / 1588 | 13 |
+| hd | tt_025C_1v80 | Weste-Harris | setup | 23 / 144 | 36 / 154 | 0 |
+| hd | tt_025C_1v80 | Weste-Harris | hold | 121 / 141 | 483 / 541 | 3 |
 | hd | tt_025C_1v80 | push-out | setup | 21 / 144 | 4 / 4 | 0 |
-| hd | tt_025C_1v80 | push-out | hold | 113 / 144 | 0 / 4 | 0 |
+| hd | tt_025C_1v80 | push-out | hold | 113 / 144 | 0 / 0 | 0 |
 | hd | tt_025C_1v80 | pass-fail | setup | 21 / 144 | 4 / 4 | 0 |
-| hd | tt_025C_1v80 | pass-fail | hold | 99 / 144 | 0 / 4 | 0 |
-| hdll | tt_025C_1v80 | Weste-Harris | setup | 9 / 18 | 27 / 66 | 0 |
-| hdll | tt_025C_1v80 | Weste-Harris | hold | 11 / 17 | 46 / 63 | 4 |
-| hdll | tt_025C_1v80 | push-out | setup | 8 / 18 | 0 / 0 | 0 |
+| hd | tt_025C_1v80 | pass-fail | hold | 99 / 144 | 0 / 0 | 0 |
+| hdll | tt_025C_1v80 | Weste-Harris | setup | 9 / 18 | 10 / 36 | 0 |
+| hdll | tt_025C_1v80 | Weste-Harris | hold | 11 / 17 | 16 / 27 | 1 |
+| hdll | tt_025C_1v80 | push-out | setup | 8 / 18 | 1 / 1 | 0 |
 | hdll | tt_025C_1v80 | push-out | hold | 6 / 18 | 0 / 0 | 0 |
-| hdll | tt_025C_1v80 | pass-fail | setup | 6 / 18 | 0 / 0 | 0 |
+| hdll | tt_025C_1v80 | pass-fail | setup | 6 / 18 | 1 / 1 | 0 |
 | hdll | tt_025C_1v80 | pass-fail | hold | 4 / 18 | 0 / 0 | 0 |
 
 ## The 5 worst entries
 
 | kit | corner | criterion | cell | arc | CLK (ns) | constrained pin (ns) | shipped (ps) | measured (ps) | margin (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| hd | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hd__sdfrtp_1 | SCE hold rise, D=1 SCD=0, Q rise | 0.255 | 1.5 | -374.68 (interpolated) | -101.00 | -273.69 |
-| hd | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hd__sdfrtp_1 | SCE hold rise, D=1 SCD=0, Q rise | 0.3775 | 1.5 | -358.05 (interpolated) | -84.50 | -273.56 |
-| hd | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hd__sdfrtp_1 | SCE hold rise, D=1 SCD=0, Q rise | 0.31625 | 1.5 | -366.37 (interpolated) | -93.50 | -272.87 |
-| hd | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hd__sdfrtp_1 | SCE hold rise, D=1 SCD=0, Q rise | 0.285625 | 1.5 | -370.53 (interpolated) | -98.00 | -272.53 |
-| hd | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hd__sdfrtp_1 | SCE hold rise, D=1 SCD=0, Q rise | 0.5 | 1.5 | -341.42 | -73.50 | -267.92 |
+| hd | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hd__sdfrtp_1 | SCE hold rise, D=1 SCD=0, Q rise | 0.3775 | 1.5 | -358.05 (interpolated) | -85.00 | -273.06 |
+| hd | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hd__sdfrtp_1 | SCE hold rise, D=1 SCD=0, Q rise | 0.255 | 1.5 | -374.68 (interpolated) | -102.50 | -272.19 |
+| hd | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hd__sdfrtp_1 | SCE hold rise, D=1 SCD=0, Q rise | 0.19375 | 1.5 | -383.00 (interpolated) | -113.50 | -269.50 |
+| hd | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hd__sdfrtp_1 | SCE hold rise, D=1 SCD=0, Q rise | 0.163125 | 1.5 | -387.16 (interpolated) | -119.50 | -267.66 |
+| hd | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hd__sdfrtp_1 | SCE hold rise, D=1 SCD=0, Q rise | 0.75 | 1.5 | -333.08 (interpolated) | -66.00 | -267.08 |
 | hd | tt_025C_1v80 | push-out | sky130_fd_sc_hd__sdfrtp_1 | SCE hold rise, D=1 SCD=0, Q rise | 0.01 | 1.5 | -407.94 | -156.00 | -251.94 |
 | hd | tt_025C_1v80 | push-out | sky130_fd_sc_hd__sdfrtp_1 | SCE hold fall, D=1 SCD=0, Q fall | 0.01 | 1.5 | -661.85 | -413.00 | -248.85 |
 | hd | tt_025C_1v80 | push-out | sky130_fd_sc_hd__sdfrtp_1 | SCE hold rise, D=1 SCD=0, Q rise | 0.5 | 1.5 | -341.42 | -126.00 | -215.43 |
@@ -47,21 +47,21 @@ A row of findings.csv is one measured curve side (a setup or hold, rise or fall 
 | hd | tt_025C_1v80 | pass-fail | sky130_fd_sc_hd__sdfrtp_1 | SCE hold fall, D=1 SCD=0, Q fall | 0.5 | 1.5 | -611.20 | -412.00 | -199.20 |
 | hd | tt_025C_1v80 | pass-fail | sky130_fd_sc_hd__sdfrtp_1 | SCE hold rise, D=1 SCD=0, Q rise | 0.5 | 1.5 | -341.42 | -150.00 | -191.43 |
 | hd | tt_025C_1v80 | pass-fail | sky130_fd_sc_hd__sdfrtp_1 | SCE hold rise, D=1 SCD=0, Q rise | 1.5 | 1.5 | -308.06 | -162.50 | -145.56 |
-| hdll | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hdll__dfrtp_4 | D hold fall | 1.5 | 0.5 | -32.18 | 100.50 | -132.68 |
-| hdll | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hdll__dfrtp_4 | D hold fall | 1 | 0.1325 | 50.18 (interpolated) | 140.00 | -89.83 |
+| hdll | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hdll__dfrtp_4 | D hold fall | 1.5 | 0.5 | -32.18 | 94.00 | -126.18 |
 | hdll | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hdll__dfrtp_4 | D hold rise | 0.1325 | 1.5 | -169.62 (interpolated) | -81.00 | -88.62 |
 | hdll | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hdll__dfrtp_4 | D setup rise | 1.5 | 0.1325 | -7.27 (interpolated) | 79.50 | -86.77 |
 | hdll | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hdll__dfrtp_4 | D hold rise | 0.01 | 1.5 | -186.13 | -101.00 | -85.14 |
+| hdll | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hdll__dfrtp_4 | D setup rise | 1.5 | 0.01 | -28.66 | 54.00 | -82.66 |
 | hdll | tt_025C_1v80 | push-out | sky130_fd_sc_hdll__dfrtp_4 | D hold rise | 0.01 | 1.5 | -186.13 | -115.50 | -70.64 |
+| hdll | tt_025C_1v80 | push-out | sky130_fd_sc_hdll__dfrtp_4 | D setup rise | 1.5 | 0.1325 | -7.27 (interpolated) | 60.50 | -67.77 |
 | hdll | tt_025C_1v80 | push-out | sky130_fd_sc_hdll__dfrtp_4 | D setup rise | 1.5 | 0.01 | -28.66 | 36.00 | -64.66 |
 | hdll | tt_025C_1v80 | push-out | sky130_fd_sc_hdll__dfrtp_4 | D setup fall | 1.5 | 0.5 | 110.64 | 174.00 | -63.36 |
 | hdll | tt_025C_1v80 | push-out | sky130_fd_sc_hdll__dfrtp_4 | D setup fall | 1.5 | 0.01 | -55.52 | 7.00 | -62.52 |
-| hdll | tt_025C_1v80 | push-out | sky130_fd_sc_hdll__dfrtp_4 | D setup rise | 1.5 | 0.5 | 56.93 | 95.50 | -38.57 |
+| hdll | tt_025C_1v80 | pass-fail | sky130_fd_sc_hdll__dfrtp_4 | D setup rise | 1.5 | 0.1325 | -7.27 (interpolated) | 57.00 | -64.27 |
 | hdll | tt_025C_1v80 | pass-fail | sky130_fd_sc_hdll__dfrtp_4 | D hold rise | 0.01 | 1.5 | -186.13 | -122.50 | -63.63 |
 | hdll | tt_025C_1v80 | pass-fail | sky130_fd_sc_hdll__dfrtp_4 | D setup rise | 1.5 | 0.01 | -28.66 | 32.50 | -61.16 |
 | hdll | tt_025C_1v80 | pass-fail | sky130_fd_sc_hdll__dfrtp_4 | D setup fall | 1.5 | 0.5 | 110.64 | 167.00 | -56.36 |
 | hdll | tt_025C_1v80 | pass-fail | sky130_fd_sc_hdll__dfrtp_4 | D setup fall | 1.5 | 0.01 | -55.52 | 0.50 | -56.02 |
-| hdll | tt_025C_1v80 | pass-fail | sky130_fd_sc_hdll__dfrtp_4 | D setup rise | 1.5 | 0.5 | 56.93 | 91.00 | -34.07 |
 
 ## Side states
 
@@ -71,27 +71,42 @@ Where several side states feed one entry, the written library takes the largest 
 
 | pin | table | side state | written entries it set | written entries |
 |---|---|---|---|---|
-| D | setup_rising rise_constraint | none, the table is left out | | |
-| D | setup_rising fall_constraint | none, the table is left out | | |
-| D | hold_rising rise_constraint | none, the table is left out | | |
-| D | hold_rising fall_constraint | none, the table is left out | | |
+| D | setup_rising rise_constraint | SCE=0 SCD=0 Q rise | 42 | 42 |
+| D | setup_rising rise_constraint | SCE=0 SCD=1 Q rise | 9 | 42 |
+| D | setup_rising fall_constraint | SCE=0 SCD=0 Q fall | 12 | 12 |
+| D | setup_rising fall_constraint | SCE=0 SCD=1 Q fall | 9 | 12 |
+| D | hold_rising rise_constraint | SCE=0 SCD=0 Q fall | 35 | 36 |
+| D | hold_rising rise_constraint | SCE=0 SCD=1 Q fall | 9 | 36 |
+| D | hold_rising fall_constraint | SCE=0 SCD=0 Q rise | 79 | 80 |
+| D | hold_rising fall_constraint | SCE=0 SCD=1 Q rise | 8 | 80 |
 | SCD | setup_rising rise_constraint | SCE=1 D=0 Q rise | 8 | 9 |
 | SCD | setup_rising rise_constraint | SCE=1 D=1 Q rise | 1 | 9 |
-| SCD | setup_rising fall_constraint | SCE=1 D=0 Q fall | 0 | 25 |
-| SCD | setup_rising fall_constraint | SCE=1 D=1 Q fall | 25 | 25 |
-| SCD | hold_rising rise_constraint | SCE=1 D=0 Q fall | 0 | 25 |
-| SCD | hold_rising rise_constraint | SCE=1 D=1 Q fall | 25 | 25 |
+| SCD | setup_rising fall_constraint | SCE=1 D=0 Q fall | 0 | 12 |
+| SCD | setup_rising fall_constraint | SCE=1 D=1 Q fall | 12 | 12 |
+| SCD | hold_rising rise_constraint | SCE=1 D=0 Q fall | 0 | 9 |
+| SCD | hold_rising rise_constraint | SCE=1 D=1 Q fall | 9 | 9 |
 | SCD | hold_rising fall_constraint | SCE=1 D=0 Q rise | 9 | 9 |
 | SCD | hold_rising fall_constraint | SCE=1 D=1 Q rise | 0 | 9 |
-| SCE | setup_rising rise_constraint | D=0 SCD=1 Q rise | 42 | 72 |
-| SCE | setup_rising rise_constraint | D=1 SCD=0 Q fall | 31 | 72 |
-| SCE | setup_rising fall_constraint | none, the table is left out | | |
-| SCE | hold_rising rise_constraint | none, the table is left out | | |
-| SCE | hold_rising fall_constraint | D=0 SCD=1 Q rise | 32 | 72 |
-| SCE | hold_rising fall_constraint | D=1 SCD=0 Q fall | 40 | 72 |
+| SCE | setup_rising rise_constraint | D=0 SCD=1 Q rise | 12 | 16 |
+| SCE | setup_rising rise_constraint | D=1 SCD=0 Q fall | 4 | 16 |
+| SCE | setup_rising fall_constraint | D=0 SCD=1 Q fall | 18 | 18 |
+| SCE | setup_rising fall_constraint | D=1 SCD=0 Q rise | 0 | 18 |
+| SCE | hold_rising rise_constraint | D=0 SCD=1 Q fall | 12 | 132 |
+| SCE | hold_rising rise_constraint | D=1 SCD=0 Q rise | 120 | 132 |
+| SCE | hold_rising fall_constraint | D=0 SCD=1 Q rise | 28 | 64 |
+| SCE | hold_rising fall_constraint | D=1 SCD=0 Q fall | 37 | 64 |
 
-The levels of SCD under D agreed at the kit's pairs, with a largest difference of 0.00 ps, and SCE=0 SCD=0 was run off them.
-The levels of D under SCD disagreed at the kit's pairs, with a largest difference of 41.50 ps, and SCE=1 D=0, SCE=1 D=1 were run off them.
+The levels of SCD under D agreed at the kit's pairs, with a largest difference of 0.50 ps, and SCE=0 SCD=0 was run off them.
+The levels of D under SCD disagreed at the kit's pairs, with a largest difference of 40.50 ps, and SCE=1 D=0, SCE=1 D=1 were run off them.
+
+## Conditioning of the holds
+
+A Weste-Harris hold is where the hold curve falls to tpcq, so an error in tpcq moves it by that error divided by the curve's slope there (dtCQ/dtCD between the two lattice samples around the crossing). The table counts the written hold entries whose setting curve crosses flatter than 0.1; a hold at the pass-fail edge has no crossing.
+
+| kit | corner | written hold entries | crossing flatter than 0.1 | at the pass-fail edge |
+|---|---|---|---|---|
+| hd | tt_025C_1v80 | 435 | 74 | 0 |
+| hdll | tt_025C_1v80 | 36 | 0 | 0 |
 
 ## Histograms
 
@@ -109,8 +124,8 @@ Pictures: histogram_hd_tt_025C_1v80_weste_harris.png, histogram_hd_tt_025C_1v80_
 | -200 to -175 | 0 | 3 | 0 | 4 | 0 | 2 |
 | -175 to -150 | 0 | 14 | 0 | 4 | 0 | 0 |
 | -150 to -125 | 0 | 8 | 0 | 14 | 0 | 9 |
-| -125 to -100 | 4 | 15 | 1 | 8 | 0 | 13 |
-| -100 to -75 | 2 | 30 | 5 | 24 | 6 | 11 |
+| -125 to -100 | 4 | 14 | 1 | 8 | 0 | 13 |
+| -100 to -75 | 2 | 31 | 5 | 24 | 6 | 11 |
 | -75 to -50 | 4 | 21 | 4 | 18 | 4 | 23 |
 | -50 to -25 | 6 | 13 | 2 | 16 | 1 | 18 |
 | -25 to 0 | 7 | 12 | 9 | 21 | 10 | 21 |
@@ -151,14 +166,14 @@ Pictures: histogram_hdll_tt_025C_1v80_weste_harris.png, histogram_hdll_tt_025C_1
 
 ## Delay medians against the kits
 
-Each cell's own median error of its delays and slews against its kit's tables, beside signoff's pooled median of the library and its recorded constraint median, from reports/medians.json (slipwindow medians --signoff build/signoff/hd --signoff build/signoff/hdll --out reports/medians.md --commit 621bb5a).
+Each cell's own median error of its delays and slews against its kit's tables, beside signoff's pooled median of the library and its recorded constraint median, from reports/medians.json (slipwindow medians --signoff build/signoff/hd --signoff build/signoff/hdll --out reports/medians.md --commit 3d014ef).
 
 | kit | corner | cell | cell's median (%) | entries | signoff's pooled median (%) | signoff's constraint median (%) | signoff's run |
 |---|---|---|---|---|---|---|---|
-| hd | tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_4 | 19.82 | 324 | 20.27 | 34.36 | signoff/hd.toml at commit 621bb5a, verdict PARTIAL |
-| hd | tt_025C_1v80 | sky130_fd_sc_hd__dfxtp_1 | 24.73 | 196 | 20.27 | 34.36 | signoff/hd.toml at commit 621bb5a, verdict PARTIAL |
-| hd | tt_025C_1v80 | sky130_fd_sc_hd__sdfrtp_1 | no figure: the cell is not in signoff's reference rows | | | | |
-| hdll | tt_025C_1v80 | sky130_fd_sc_hdll__dfrtp_4 | 19.43 | 836 | 19.43 | 30.34 | signoff/hdll.toml at commit 621bb5a, verdict PARTIAL |
+| hd | tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_4 | 19.82 | 324 | 20.79 | 43.58 | signoff/hd.toml at commit 3d014ef, verdict PARTIAL |
+| hd | tt_025C_1v80 | sky130_fd_sc_hd__dfxtp_1 | 24.73 | 196 | 20.79 | 43.58 | signoff/hd.toml at commit 3d014ef, verdict PARTIAL |
+| hd | tt_025C_1v80 | sky130_fd_sc_hd__sdfrtp_1 | 22.15 | 294 | 20.79 | 43.58 | signoff/hd.toml at commit 3d014ef, verdict PARTIAL |
+| hdll | tt_025C_1v80 | sky130_fd_sc_hdll__dfrtp_4 | 19.43 | 836 | 19.43 | 33.92 | signoff/hdll.toml at commit 3d014ef, verdict PARTIAL |
 
 ## hd against hdll
 
@@ -175,33 +190,28 @@ The 5 largest disagreements of the shipped tables and of each criterion:
 | shipped | sky130_fd_sc_hd__dfrtp_4 | hold fall | 0.5 | 0.5 | -122.51 | -137.80 | -15.29 |
 | shipped | sky130_fd_sc_hd__dfrtp_4 | setup fall | 0.01 | 0.5 | 321.21 | 334.53 | 13.32 |
 | shipped | sky130_fd_sc_hd__dfrtp_4 | hold fall | 0.5 | 0.01 | 75.84 | 63.91 | -11.94 |
+| Weste-Harris | sky130_fd_sc_hd__dfrtp_4 | hold fall | 1.5 | 0.5 | -65.50 | 91.00 | 156.50 |
 | Weste-Harris | sky130_fd_sc_hd__dfrtp_4 | setup fall | 0.01 | 1.5 | 560.00 | 617.50 | 57.50 |
-| Weste-Harris | sky130_fd_sc_hd__dfrtp_4 | hold fall | 0.5 | 0.01 | 137.50 | 82.00 | -55.50 |
+| Weste-Harris | sky130_fd_sc_hd__dfrtp_4 | hold fall | 0.5 | 0.01 | 139.00 | 84.00 | -55.00 |
+| Weste-Harris | sky130_fd_sc_hd__dfrtp_4 | hold fall | 1.5 | 1.5 | -346.00 | -399.50 | -53.50 |
 | Weste-Harris | sky130_fd_sc_hd__dfrtp_4 | setup fall | 0.5 | 1.5 | 496.50 | 549.50 | 53.00 |
-| Weste-Harris | sky130_fd_sc_hd__dfrtp_4 | hold fall | 0.01 | 1.5 | -458.00 | -507.50 | -49.50 |
-| Weste-Harris | sky130_fd_sc_hd__dfrtp_4 | hold fall | 0.5 | 1.5 | -383.00 | -421.00 | -38.00 |
 | push-out | sky130_fd_sc_hd__dfrtp_4 | setup fall | 0.01 | 1.5 | 550.00 | 606.50 | 56.50 |
 | push-out | sky130_fd_sc_hd__dfrtp_4 | setup fall | 0.5 | 1.5 | 484.50 | 536.00 | 51.50 |
+| push-out | sky130_fd_sc_hd__dfrtp_4 | setup fall | 1.5 | 1.5 | 472.00 | 523.00 | 51.00 |
 | push-out | sky130_fd_sc_hd__dfrtp_4 | hold fall | 0.01 | 1.5 | -449.50 | -495.50 | -46.00 |
 | push-out | sky130_fd_sc_hd__dfrtp_4 | hold fall | 0.5 | 1.5 | -409.00 | -453.50 | -44.50 |
-| push-out | sky130_fd_sc_hd__dfrtp_4 | setup fall | 0.01 | 0.5 | 286.50 | 306.00 | 19.50 |
 | pass-fail | sky130_fd_sc_hd__dfrtp_4 | setup fall | 0.01 | 1.5 | 540.50 | 596.00 | 55.50 |
 | pass-fail | sky130_fd_sc_hd__dfrtp_4 | hold fall | 0.01 | 1.5 | -505.50 | -560.50 | -55.00 |
 | pass-fail | sky130_fd_sc_hd__dfrtp_4 | setup fall | 0.5 | 1.5 | 475.50 | 526.50 | 51.00 |
-| pass-fail | sky130_fd_sc_hd__dfrtp_4 | hold fall | 0.5 | 1.5 | -442.00 | -492.50 | -50.50 |
-| pass-fail | sky130_fd_sc_hd__dfrtp_4 | hold fall | 0.01 | 0.5 | -256.50 | -277.50 | -21.00 |
+| pass-fail | sky130_fd_sc_hd__dfrtp_4 | setup fall | 1.5 | 1.5 | 462.00 | 513.00 | 51.00 |
+| pass-fail | sky130_fd_sc_hd__dfrtp_4 | hold fall | 1.5 | 1.5 | -427.50 | -478.50 | -51.00 |
 
 Twin figures that were not measured, by physical slew pair:
 
 | hd cell | kit | CLK (ns, physical) | D (ns, physical) | figures | reason |
 |---|---|---|---|---|---|
 | sky130_fd_sc_hd__dfrtp_4 | hd | 1.5 | 0.01 | 1 | missed: not met up to 308.0 ps, where tCQ is 340.60 ps |
-| sky130_fd_sc_hd__dfrtp_4 | hdll | 1.5 | 0.01 | 6 | failed: tCQ still moves 0.136 ps with D far from the clock |
-| sky130_fd_sc_hd__dfrtp_4 | hdll | 1.5 | 0.01 | 6 | failed: tCQ still moves 0.291 ps with D far from the clock |
-| sky130_fd_sc_hd__dfrtp_4 | hdll | 1.5 | 0.5 | 6 | failed: tCQ still moves 0.136 ps with D far from the clock |
-| sky130_fd_sc_hd__dfrtp_4 | hdll | 1.5 | 0.5 | 6 | failed: tCQ still moves 0.291 ps with D far from the clock |
-| sky130_fd_sc_hd__dfrtp_4 | hdll | 1.5 | 1.5 | 6 | failed: tCQ still moves 0.136 ps with D far from the clock |
-| sky130_fd_sc_hd__dfrtp_4 | hdll | 1.5 | 1.5 | 6 | failed: tCQ still moves 0.291 ps with D far from the clock |
+| sky130_fd_sc_hd__dfrtp_4 | hdll | 1.5 | 0.01 | 1 | missed: not met up to 308.0 ps, where tCQ is 365.09 ps |
 
 | hd cell | hdll twin |
 |---|---|
