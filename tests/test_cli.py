@@ -124,13 +124,19 @@ def test_direct_stage_that_cannot_judge_fails(tmp_path, monkeypatch):
     assert cli.direct_stage(kit, cell, folder, tmp_path / "out", 2, tmp_path / "m.json", {}, None) == 1
 
 
-def test_direct_stage_never_judges_a_stale_results_file(tmp_path, monkeypatch):
+def stage_root(tmp_path, monkeypatch):
+    """A project root with one fragment of dfxtp_1, as the direct stage finds it."""
     monkeypatch.setattr(cli, "ROOT", tmp_path)
     cell = "sky130_fd_sc_hd__dfxtp_1"
     kit = {"kit": "hd", "corner": "tt_025C_1v80", "cells": {cell: {"netlist": "cell.spice"}}}
     folder = tmp_path / "libs"
     folder.mkdir()
     (folder / f"{cell}.lib").write_text("cell")
+    return cell, kit, folder
+
+
+def test_direct_stage_never_judges_a_stale_results_file(tmp_path, monkeypatch):
+    cell, kit, folder = stage_root(tmp_path, monkeypatch)
     out = tmp_path / "out"
     stale = out / "hd" / "tt_025C_1v80" / f"{cell}.json"
     stale.parent.mkdir(parents=True)
@@ -206,12 +212,7 @@ def test_a_cell_left_out_loses_its_earlier_fragment(kit_root):
 
 def test_direct_stage_judges_a_table_of_any_size(tmp_path, monkeypatch):
     # 12 x 12 points, 121 interval centres: every table goes to the direct runs and none is left out
-    monkeypatch.setattr(cli, "ROOT", tmp_path)
-    cell = "sky130_fd_sc_hd__dfxtp_1"
-    kit = {"kit": "hd", "corner": "tt_025C_1v80", "cells": {cell: {"netlist": "cell.spice"}}}
-    folder = tmp_path / "libs"
-    folder.mkdir()
-    (folder / f"{cell}.lib").write_text("cell")
+    cell, kit, folder = stage_root(tmp_path, monkeypatch)
     index = [0.01 * (n + 1) for n in range(12)]
     grids = {name: {"index_1": index, "index_2": index} for name in ("setup_rising rise_constraint",
                                                                     "hold_rising fall_constraint")}

@@ -49,9 +49,8 @@ def samples_of(folder, curve):
 
 # stop and x through $&
 
-def test_stop_and_x_reach_the_transient_whole(tmp_path):
-    """Five transients of a made-up cell at x near 1.2 ns, where $& keeps steps of 0.01 ps and would
-    move every sample by 0.0049 ps."""
+def resistor_job(tmp_path):
+    """A setup curve alone of a made-up cell whose Q is a resistor to ground, with its model library."""
     assert shutil.which("ngspice"), "ngspice is not installed"
     models = tmp_path / "models.spice"
     models.write_text(".lib tt\n.endl tt\n")
@@ -60,6 +59,13 @@ def test_stop_and_x_reach_the_transient_whole(tmp_path):
     head = library.Header.of(library.judged_header(library.parse(scan)), scan)
     work = scan_job(tmp_path / "run", netlist, models, head, 0.5, 1.0, "rise", {"SCE": 0, "SCD": 0})
     work.runs = (True, False)
+    return work, models
+
+
+def test_stop_and_x_reach_the_transient_whole(tmp_path):
+    """Five transients of a made-up cell at x near 1.2 ns, where $& keeps steps of 0.01 ps and would
+    move every sample by 0.0049 ps."""
+    work, models = resistor_job(tmp_path)
     window = sweep.Window(centre=1234.5649 * ps, half=2 * ps, step=1 * ps)
     work.windows = (window, None)
     sweep.run(work)
@@ -121,14 +127,7 @@ def test_hold_sample_that_stopped_short_gets_its_figure(tmp_path):
 
 
 def test_a_job_with_the_same_deck_reads_its_log_again(tmp_path, monkeypatch):
-    assert shutil.which("ngspice"), "ngspice is not installed"
-    models = tmp_path / "models.spice"
-    models.write_text(".lib tt\n.endl tt\n")
-    netlist = tmp_path / "scan.spice"
-    netlist.write_text(f".subckt {sdfrtp} CLK D RESET_B SCD SCE VGND VNB VPB VPWR Q\nR0 Q VGND 1k\n.ends\n")
-    head = library.Header.of(library.judged_header(library.parse(scan)), scan)
-    work = scan_job(tmp_path / "run", netlist, models, head, 0.5, 1.0, "rise", {"SCE": 0, "SCD": 0})
-    work.runs = (True, False)
+    work, models = resistor_job(tmp_path)
     work.windows = (sweep.Window(centre=100 * ps, half=1 * ps, step=1 * ps), None)
     first = sweep.run(work)
     assert not first["reused"] and first["cpu_seconds"] > 0
