@@ -34,8 +34,9 @@ First review
        commit da43d3e, it took 1936 s (32.3 minutes): tests 141 s, sample 1251 s (hd dfxtp_1
        552 s, hdll dfrtp_4 697 s with 84 jobs of 16.6 transients, 14.9 simulated), direct runs
        291 s, ``signoff run`` 235 s for hd (222 s of them its faults) and 8 s for hdll. The CPU
-       budget of a constraint job (W6) and the sample's 15 minutes are missed and listed in
-       ``signoff/pending``.
+       budget of a constraint job (W6) and the sample's 15 minutes were missed and listed in
+       ``signoff/pending``. At commit ec1d673 no job exceeds the budget (W6), and the sample
+       with its direct runs took 1013 s (16.9 minutes), still listed.
    * - R2
      - hdll's ``slew_derate_from_library`` is 0.75 and its driver is a pre-driver; ramps built as
        slew / 0.6 made hdll edges 33 % slow, and twins compared at equal index disagreed by
@@ -422,8 +423,10 @@ with one planted fault; the figures of the covering runs name their commit.
        gives the mean and largest CPU of a job and how many jobs exceed it.
      - ``tests/test_measure.py``: ``test_cpu_per_job_against_the_budget``. ``.ci/run`` at commit
        88ff172 under ``taskset -c 0,1``: 8 of hd dfxtp_1's 113 jobs and 9 of hdll dfrtp_4's 84
-       exceed it, every one taking all three criteria, so the budget stands missed in
-       ``signoff/pending`` (``miss:budget_cpu_per_job``).
+       exceed it, every one taking all three criteria, so the budget stood missed in
+       ``signoff/pending`` (``miss:budget_cpu_per_job``). ``.ci/run`` at commit ec1d673 under
+       ``taskset -c 0,1``: none of hd dfxtp_1's 98 jobs exceeds it (mean 6.29, largest 19.84) and
+       none of hdll dfrtp_4's 78 (mean 6.22, largest 19.82), so the row is gone.
 
 Sixth review: modes of the scan flip-flop
 -----------------------------------------
