@@ -35,8 +35,9 @@ First review
        552 s, hdll dfrtp_4 697 s with 84 jobs of 16.6 transients, 14.9 simulated), direct runs
        291 s, ``signoff run`` 235 s for hd (222 s of them its faults) and 8 s for hdll. The CPU
        budget of a constraint job (W6) and the sample's 15 minutes were missed and listed in
-       ``signoff/pending``. At commit ec1d673 no job exceeds the budget (W6), and the sample
-       with its direct runs took 1013 s (16.9 minutes), still listed.
+       ``signoff/pending``. At commits ec1d673 and 2dca6bd the sample with its direct runs took
+       1013 s and 1080 s, and the budget per job was met in the first and missed by one job in
+       the second (W6); both stay listed.
    * - R2
      - hdll's ``slew_derate_from_library`` is 0.75 and its driver is a pre-driver; ramps built as
        slew / 0.6 made hdll edges 33 % slow, and twins compared at equal index disagreed by
@@ -424,9 +425,10 @@ with one planted fault; the figures of the covering runs name their commit.
      - ``tests/test_measure.py``: ``test_cpu_per_job_against_the_budget``. ``.ci/run`` at commit
        88ff172 under ``taskset -c 0,1``: 8 of hd dfxtp_1's 113 jobs and 9 of hdll dfrtp_4's 84
        exceed it, every one taking all three criteria, so the budget stood missed in
-       ``signoff/pending`` (``miss:budget_cpu_per_job``). ``.ci/run`` at commit ec1d673 under
-       ``taskset -c 0,1``: none of hd dfxtp_1's 98 jobs exceeds it (mean 6.29, largest 19.84) and
-       none of hdll dfrtp_4's 78 (mean 6.22, largest 19.82), so the row is gone.
+       ``signoff/pending`` (``miss:budget_cpu_per_job``). With 98 and 78 jobs, ``.ci/run`` at
+       commit ec1d673 had none over it (largest 19.84 and 19.82), and at commit 2dca6bd one job of
+       hd dfxtp_1 took 26.22 CPU-seconds with the same simulated transients, so the budget stands
+       missed.
 
 Sixth review: modes of the scan flip-flop
 -----------------------------------------
