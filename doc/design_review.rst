@@ -584,8 +584,10 @@ Its findings are N1 to N8.
        50 ps)/12 ps)²) ps against tpcq = tCQ∞ + 0.1 ps) gives 48 ps from one seed and 138.5 ps
        from another, and the direct window centred on the written value cannot tell.
      - medium
-     - Not changed: no measured hold curve of the committed cells has shown such a hump. The direct runs take the last fall to tpcq in their window, which differs from the
-       production's least lattice point only on such a curve. The case is kept and listed.
+     - Not changed. The direct runs take the last fall to tpcq in their window, which differs
+       from the production's least lattice point only on such a curve. The figure records keep
+       figures and not samples, so the committed hold curves were not searched for such a hump.
+       The case is kept and listed.
      - ``tests/test_flop.py``: ``test_a_hold_curve_that_meets_tpcq_twice_gives_a_figure_that_depends_on_the_seed``;
        open as ``miss:hold_condition_assumed_monotonic`` in ``signoff/pending``.
    * - N3
