@@ -37,10 +37,10 @@ WINDOWS = {
 # transients allowed for one job: a setup curve and its hold partner, all criteria
 JOB_LIMIT = {"tt": 60}
 
-# tCQ with D far from the clock: a fast D edge FAR_LEAD before the capturing edge, checked against
-# one FAR_MOVE nearer; where tCQ still moves, the edge steps FAR_MOVE further out, up to FAR_STEPS
-# times. The far stimulus is the same for every data slew at one clock slew, so the transient
-# cache serves it after the first.
+# tCQ with D far from the clock: a fast D edge that crosses its threshold FAR_LEAD before the
+# capturing edge's ramp begins (far_lead), checked against one FAR_MOVE nearer; where tCQ still
+# moves, the edge steps FAR_MOVE further out, up to FAR_STEPS times. The far stimulus is the same
+# for every data slew at one clock slew, so the transient cache serves it after the first.
 FAR_LEAD = 0.8e-9
 FAR_MOVE = 0.2e-9
 FAR_STEPS = 4
@@ -344,9 +344,16 @@ def inside(span):
     return int(span // PITCH)
 
 
+def far_lead(header, clock_slew):
+    """tDC of the far stimulus, in seconds: D crosses its threshold FAR_LEAD before the capturing
+    edge's ramp begins, so the lead grows with the clock's ramp up to its threshold crossing."""
+    ramp = ramp_time(header, clock_slew, "rise") * 1e-9
+    return FAR_LEAD + header["input_threshold_pct_rise"] / 100 * ramp
+
+
 def far_stimulus(bench, clock_slew, q_edge, load, side=None):
     stimulus = bench.stimulus(clock_slew, None, CASES[q_edge]["setup"], load, data_ramp=STORING_RAMP, side=side)
-    stimulus["lead"] = max(stimulus["lead"], FAR_LEAD + FAR_STEPS * FAR_MOVE)
+    stimulus["lead"] = max(stimulus["lead"], far_lead(bench.header, clock_slew) + FAR_STEPS * FAR_MOVE)
     return stimulus
 
 
@@ -355,7 +362,7 @@ def far_settle(bench, load):
 
 
 def far_delay(bench, clock_slew, q_edge, budget, side=None):
-    """tCQ with D far from the clock: at the least lead from FAR_LEAD outwards, in steps of
+    """tCQ with D far from the clock: at the least lead from far_lead outwards, in steps of
     FAR_MOVE, where tCQ differs from the lead FAR_MOVE nearer by less than FAR_AGREEMENT."""
     stimulus = far_stimulus(bench, clock_slew, q_edge, bench.delay_load, side)
 
@@ -368,8 +375,9 @@ def far_delay(bench, clock_slew, q_edge, budget, side=None):
         return tcq
 
     nearer = None
+    first = far_lead(bench.header, clock_slew)
     for step in range(FAR_STEPS + 1):
-        lead = FAR_LEAD + step * FAR_MOVE
+        lead = first + step * FAR_MOVE
         found = delay(lead)
         nearer = delay(lead - FAR_MOVE) if nearer is None else nearer
         moved = abs(found - nearer)
@@ -698,7 +706,7 @@ def delay_point(bench, clock_slew, load):
         rising = q_edge == "rise"
         for levels, side in capturing(bench.storage, int(rising)):
             stimulus = far_stimulus(bench, clock_slew, q_edge, load, side)
-            wave = bench.run(stimulus, FAR_LEAD, far_settle(bench, load))
+            wave = bench.run(stimulus, far_lead(bench.header, clock_slew), far_settle(bench, load))
             tcq, captured = outcome(bench, stimulus, wave, rising, hold=False)
             if not captured:
                 raise SpiceError(f"Q does not {q_edge} at slew {clock_slew} ns, load {load} pF ({state_label(levels)})")

@@ -3,7 +3,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from slipwindow import flop
+from slipwindow import flop, kit
 from slipwindow.spice import SpiceError
 
 HEADER = {
@@ -239,7 +239,7 @@ def truths(hold, drop=PITCH):
     setup_edge = lattice_least(lambda k: setup_curve(k * PITCH)[1])
     weste_harris = lattice_least(lambda k: delay(setup_curve, k) is not None and delay(setup_curve, k + 1) is not None
                                  and delay(setup_curve, k) - delay(setup_curve, k + 1) <= drop)
-    tcq_inf = setup_curve(flop.FAR_LEAD)[0]
+    tcq_inf = setup_curve(flop.far_lead(HEADER, 0.5))[0]
     target = 1.1 * tcq_inf
     tpcq = parabola_tpcq([delay(setup_curve, weste_harris + k) for k in (-1, 0, 1)], -drop / PITCH)
     return {
@@ -563,3 +563,44 @@ def test_a_hold_curve_that_meets_tpcq_twice_gives_a_figure_that_depends_on_the_s
         found.append(flop.least_true(condition, lo, hi, estimate=estimate) * PITCH)
     assert found[0] == pytest.approx(48e-12, abs=0.6e-12)
     assert found[1] == pytest.approx(138.5e-12, abs=0.6e-12)
+
+
+# the far lead follows the clock's ramp: D crosses its threshold 0.8 ns before the capturing
+# edge's ramp begins. By hand, ramp = index x derate x 100 / (80 - 20) and the clock crosses its
+# 50 % threshold half a ramp after it begins: hd 0.01 ns is a 16.667 ps ramp and 1.5 ns a 2.5 ns
+# ramp (derate 1.0); hdll 0.01 ns is 12.5 ps, 1.5 ns is 1.875 ns and its twin index 2.0 ns is
+# 2.5 ns (derate 0.75).
+@pytest.mark.parametrize("kit_name, index, lead_ps", [
+    ("hd", 0.01, 808.3333), ("hd", 1.5, 2050.0),
+    ("hdll", 0.01, 806.25), ("hdll", 1.5, 1737.5), ("hdll", 2.0, 2050.0),
+])
+def test_far_lead_by_hand(kit_name, index, lead_ps):
+    header = kit.read_header(kit_name, "tt_025C_1v80")
+    assert flop.far_lead(header, index) == pytest.approx(lead_ps * 1e-12, abs=1e-16)
+
+
+def test_far_lead_ends_of_each_kit_index():
+    for kit_name, cell in (("hd", "sky130_fd_sc_hd__dfxtp_1"), ("hdll", "sky130_fd_sc_hdll__dfrtp_4")):
+        constraint = kit.read_cell(kit_name, "tt_025C_1v80", cell)["constraints"][0]
+        assert (constraint["index_1"][0], constraint["index_1"][-1]) == (0.01, 1.5)
+
+
+def test_far_lead_needs_the_clock_threshold():
+    header = {key: value for key, value in HEADER.items() if key != "input_threshold_pct_rise"}
+    with pytest.raises(KeyError):
+        flop.far_lead(header, 0.5)
+
+
+def test_far_stimulus_window_holds_every_far_step():
+    bench = fake_bench()
+    bench.stimulus = lambda *args, **kwargs: flop.Bench.stimulus(bench, *args, **kwargs)
+    for slew in (0.01, 1.5):
+        stimulus = flop.far_stimulus(bench, slew, "rise", 0.0005)
+        furthest = flop.far_lead(HEADER, slew) + flop.FAR_STEPS * flop.FAR_MOVE
+        assert stimulus["lead"] == pytest.approx(furthest)
+        capture = flop.Bench.capture_time(None, stimulus, flop.far_lead(HEADER, slew))
+        # the clock's ramp begins FAR_LEAD after D's threshold crossing, plus the 1.0371 ps that
+        # keeps the capturing edge off the lattice
+        ramp_start = capture - stimulus["xc"] * stimulus["rc"]
+        data_crossing = stimulus["start"] + stimulus["xd"] * stimulus["rd"]
+        assert ramp_start - data_crossing == pytest.approx(flop.FAR_LEAD + 1.0371e-12, abs=1e-16)
