@@ -23,7 +23,7 @@ SCOPES = {
              "reports": "reports", "stages": "kit,measure,model,compare,direct",
              "runs": [("hd", "tt_025C_1v80", ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4",
                                                "sky130_fd_sc_hd__sdfrtp_1"]),
-                      ("hdll", "tt_025C_1v80", ["sky130_fd_sc_hdll__dfrtp_4"])]},
+                      ("hdll", "tt_025C_1v80", ["sky130_fd_sc_hdll__dfrtp_4", "sky130_fd_sc_hdll__sdfrtp_1"])]},
 }
 
 
