@@ -45,18 +45,24 @@ follow it by up to 0.3 ns plus half its ramp. The capturing edge is placed 37.1 
 lattice of the other source corners, because ngspice stops with "timestep too small" where a
 source corner falls within a rounding error of a time step.
 
-tCQ with D far from the clock (tCQ∞) comes from a far stimulus: a 20 ps D edge 0.8 ns before the
-capturing edge, checked against one 200 ps nearer. Where tCQ still moves by 0.1 ps or more, the edge
-steps 200 ps further out and is checked against the lead before, up to 1.6 ns. It does not depend on
-the table's data slew, so the jobs at one clock slew share its transients. The CLK→Q delay tables
-use the same stimulus at 0.8 ns.
+tCQ with D far from the clock (tCQ∞) comes from a far stimulus: a 20 ps D edge whose threshold
+crossing comes 0.8 ns before the capturing edge's ramp begins. Its lead from the clock's threshold
+crossing therefore follows the clock's ramp: 0.808 ns at hd's 0.01 ns clock slew (a 16.7 ps ramp)
+and 2.05 ns at a 2.5 ns ramp (hd's 1.5 ns and hdll's 2.0 ns index). It is checked against the lead
+200 ps nearer. Where tCQ still moves by 0.1 ps or more, the edge steps 200 ps further out and is
+checked against the lead before, up to four steps. It does not depend on the table's data slew,
+so the jobs at one clock slew share its transients. The CLK→Q delay tables use the same stimulus
+at the far lead.
 
-In sdfrtp_1 a lead of 0.8 ns is not enough at a 1.5 ns clock slew: single far transients at commit
-781b6de moved tCQ of a falling Q by 0.44 ps (D), 1.08 ps (SCD) and 0.72 ps (SCE) between leads of
-0.6 and 0.8 ns, and by at most 0.2 ps between 0.8 and 1.0 ns and 0.03 ps between 1.0 and 1.2 ns.
-The CLK→Q tables of that cell are therefore up to about 1 ps slower than tCQ∞ at that slew, well
-inside the 5 % bound of the delays. In dfxtp_1 and dfrtp_4 every job of the committed runs met the
-check at 0.8 ns, so stepping out changes none of their figures.
+Until commit bac7a90 the lead was 0.8 ns from the clock's threshold crossing at every clock slew,
+so at a 2.5 ns ramp D moved 0.45 ns after the clock's ramp had begun. The twin jobs of hdll dfrtp_4
+at its 2.0 ns index failed the check at commit 06f1e90, and single far transients of hd sdfrtp_1 at
+commit 781b6de moved tCQ of a falling Q by up to 1.08 ps between leads of 0.6 and 0.8 ns.
+``reports/far_lead_tt_025C_1v80.md`` (``slipwindow converge --far``) gives tCQ at eight leads around
+the far lead, at each cell's slowest clock slew, in every side state and for both Q edges. From the
+far lead to 0.8 ns further out, tCQ creeps by at most 0.063 ps in every cell. At the fixed 0.8 ns
+lead, tCQ lay from 0.27 ps under (hd dfxtp_1, Q rise) to 0.54 ps over (hdll sdfrtp_1, SCD with
+SCE=1 D=0, Q fall) its value at the furthest lead.
 
 Every transient is kept in a cache in the run folder (``build/run/KIT/CORNER/transients``), keyed
 by the deck as loaded with the content of every file it reads (the netlist, and the model
@@ -496,6 +502,15 @@ marked "outside the shipped table" and given only its measured comparison, becau
 the end of a shipped table would be an extrapolation. The hdll tables were made with a pre-driver
 waveform and the project drives straight ramps in both kits, so part of a shipped difference is
 one of definition.
+
+A twin row is one table of one pin (setup or hold, rise or fall constraint) at one pair, as the
+Liberty tables are. Where a pin is measured in several side states (D with SCD at either level,
+SCE in its two modes, SCD with D at either level), each kit's figure of the row is the larger of
+its side states' figures at that pair, as the written tables take the worse side state, and
+``reports/twins.csv`` names the side states that set each kit's Weste-Harris figure. hd takes every
+side state measured at the pair, which at its own index pairs is every state; hdll takes the side
+states that its screening kept, since only those get twin jobs. A side state with no figure
+leaves the row's figure missed, with that state's reason.
 
 signoff's arcs check, run on the kits' shipped Liberty (``signoff/shipped_hd.toml`` and
 ``signoff/shipped_hdll.toml``, arcs alone), tries each setup and hold table at one grid point and

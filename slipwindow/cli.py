@@ -23,7 +23,7 @@ SCOPES = {
              "reports": "reports", "stages": "kit,measure,model,compare,direct",
              "runs": [("hd", "tt_025C_1v80", ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4",
                                                "sky130_fd_sc_hd__sdfrtp_1"]),
-                      ("hdll", "tt_025C_1v80", ["sky130_fd_sc_hdll__dfrtp_4", "sky130_fd_sc_hdll__sdfrtp_1"])]},
+                      ("hdll", "tt_025C_1v80", ["sky130_fd_sc_hdll__dfrtp_4"])]},
 }
 
 
@@ -272,12 +272,43 @@ def write_library(kit, results, folder, arguments, cells=None):
 
 def converge(arguments):
     from . import converge as test
+    if arguments.far:
+        return converge_far(arguments, test)
     steps = [float(step) for step in arguments.steps.split(",")]
     kit_file = ROOT / "build" / "kit" / arguments.kit / f"{arguments.corner}.json"
     result = test.run(kit_file, arguments.cell, steps, ROOT / "build" / "run" / "converge", len(steps))
     out = ROOT / "reports" / f"convergence_{arguments.kit}_{arguments.corner}.md"
     out.parent.mkdir(exist_ok=True)
     out.write_text(test.report(result))
+    print(out.read_text())
+    return 0
+
+
+def converge_far(arguments, test):
+    """tCQ far from the clock at the slowest clock ramp of every cell of the full scope at the
+    corner, from the kit stage's output."""
+    kits = []
+    for kit_name, corner, cells in SCOPES["full"]["runs"]:
+        if corner != arguments.corner:
+            continue
+        kit_file = ROOT / "build" / "kit" / kit_name / f"{corner}.json"
+        if not kit_file.is_file():
+            print(f"slipwindow: {kit_file.relative_to(ROOT)} is missing; run the kit stage first", file=sys.stderr)
+            return 2
+        kit = json.loads(kit_file.read_text())
+        missing = [cell for cell in cells if cell not in kit["cells"]]
+        if missing:
+            print(f"slipwindow: the kit stage's output has no {', '.join(missing)}; run the kit stage of the full "
+                  "scope first", file=sys.stderr)
+            return 2
+        kits.append((kit, cells, {cell: twin_pairs(kit, cell) for cell in cells}))
+    if not kits:
+        print(f"slipwindow: the full scope has no corner {arguments.corner}", file=sys.stderr)
+        return 2
+    results = test.far_run(kits, LARGEST_STEP, ROOT / "build" / "run", arguments.jobs or len(os.sched_getaffinity(0)))
+    out = ROOT / "reports" / f"far_lead_{arguments.corner}.md"
+    out.parent.mkdir(exist_ok=True)
+    out.write_text(test.far_report(results, arguments.corner, commit()))
     print(out.read_text())
     return 0
 
@@ -306,6 +337,9 @@ def main(argv=None):
     converger.add_argument("--corner", default="tt_025C_1v80")
     converger.add_argument("--cell", default="sky130_fd_sc_hd__dfxtp_1")
     converger.add_argument("--steps", default="4e-12,2e-12,1e-12,0.5e-12")
+    converger.add_argument("--far", action="store_true", help="tCQ far from the clock at the slowest clock ramp "
+                                                             "of every cell of the full scope, not the time step")
+    converger.add_argument("--jobs", type=int, default=0, help="worker processes for --far (default: the core count)")
     arguments = parser.parse_args(argv)
     if arguments.command == "run":
         return run(arguments)

@@ -361,6 +361,15 @@ def far_settle(bench, load):
     return bench.window["settle"] + DELAY_SETTLE * load
 
 
+def far_tcq(bench, stimulus, q_edge, tdc):
+    """tCQ of one far transient at the delay tables' first load."""
+    wave = bench.run(stimulus, tdc, far_settle(bench, bench.delay_load))
+    tcq, captured = outcome(bench, stimulus, wave, q_edge == "rise", hold=False)
+    if not captured:
+        raise SearchError("D far from the clock is not captured")
+    return tcq
+
+
 def far_delay(bench, clock_slew, q_edge, budget, side=None):
     """tCQ with D far from the clock: at the least lead from far_lead outwards, in steps of
     FAR_MOVE, where tCQ differs from the lead FAR_MOVE nearer by less than FAR_AGREEMENT."""
@@ -368,11 +377,7 @@ def far_delay(bench, clock_slew, q_edge, budget, side=None):
 
     def delay(tdc):
         budget.spend()
-        wave = bench.run(stimulus, tdc, far_settle(bench, bench.delay_load))
-        tcq, captured = outcome(bench, stimulus, wave, q_edge == "rise", hold=False)
-        if not captured:
-            raise SearchError("D far from the clock is not captured")
-        return tcq
+        return far_tcq(bench, stimulus, q_edge, tdc)
 
     nearer = None
     first = far_lead(bench.header, clock_slew)

@@ -23,7 +23,8 @@ COLUMNS = ("kit", "corner", "cell", "pin", "mode", "sets_entry", "related_pin", 
 TWIN_COLUMNS = ("corner", "hd_cell", "hdll_cell", "pin", "timing_type", "table", "related_physical_ns",
                 "constrained_physical_ns", "hd_related_index", "hd_constrained_index", "hdll_related_index",
                 "hdll_constrained_index", "hd_shipped_ps", "hdll_shipped_ps", "hdll_shipped_at", "shipped_difference_ps",
-                *(f"{side}_{key}_ps" for key in CRITERIA for side in ("hd", "hdll", "difference")))
+                *(f"{side}_{key}_ps" for key in CRITERIA for side in ("hd", "hdll", "difference")),
+                "hd_weste_harris_set_by", "hdll_weste_harris_set_by")
 # a twin's measured slews are matched to hd's physical slews to this many ns
 SLEW_MATCH = 1e-9
 PLAIN_MODES = [{"name": "", "fixed": {}, "free": [], "polarity": 1}]
@@ -465,8 +466,6 @@ def twin_rows(records, shipped):
         hdll_record = by_key.get(("hdll", corner, hdll_cell)) if hdll_cell else None
         if hdll_record is None:
             continue
-        if any(has_sides(constraint) for record in (hd_record, hdll_record) for constraint in record["constraints"]):
-            raise ReportError(f"{hd_cell} and {hdll_cell}: twin rows of cells with side states are not built yet")
         hd_header, hdll_header = shipped.header("hd", corner), shipped.header("hdll", corner)
         loads = (shipped.load("hd", corner, hd_cell), shipped.load("hdll", corner, hdll_cell))
         for constraint in hd_record["constraints"]:
@@ -481,27 +480,45 @@ def twin_rows(records, shipped):
                     for y in hd_table[1]:
                         physical = (twins.physical(x, hd_header), twins.physical(y, hd_header))
                         at = tuple(twins.index_at(value, hdll_header) for value in physical)
-                        hd_curve = curve_at(constraint["curves"], case, x, y, hd_record["path"])
-                        hdll_curve = curve_at(twin["twin_curves"], case, *at, hdll_record["path"])
+                        hd_curves = curves_at(constraint["curves"], case, x, y, f"{hd_record['path']} pin {pin}")
+                        hdll_curves = curves_at(twin["twin_curves"], case, *at, f"{hdll_record['path']} pin {pin}")
                         row = {"corner": corner, "hd_cell": hd_cell, "hdll_cell": hdll_cell, "pin": pin, "case": case,
                                "physical": physical, "hd_index": (x, y), "hdll_index": at, "loads": loads}
                         row["hd_shipped"], _ = shipped_at(hd_table, x, y)
                         row["hdll_shipped"], row["hdll_shipped_at"] = shipped_at(hdll_table, *at)
                         side = case.split("_")[0]
-                        for key in CRITERIA:
-                            row[f"hd_{key}"] = measured(hd_curve, side, key)
-                            row[f"hdll_{key}"] = measured(hdll_curve, side, key)
+                        for kit_name, curves in (("hd", hd_curves), ("hdll", hdll_curves)):
+                            for key in CRITERIA:
+                                row[f"{kit_name}_{key}"], setting = table_figure(curves, side, key)
+                                if key == "weste_harris":
+                                    row[f"{kit_name}_set_by"] = setting
                         rows.append(row)
     return rows
 
 
-def curve_at(curves, case, x, y, where):
+def curves_at(curves, case, x, y, where):
+    """Every curve of one case at one slew pair, one a side state and Q edge."""
     side = case.split("_")[0]
     found = [curve for curve in curves if curve_case(curve, side) == case
              and abs(curve["related_slew"] - x) < SLEW_MATCH and abs(curve["constrained_slew"] - y) < SLEW_MATCH]
-    if len(found) != 1:
-        raise ReportError(f"{where}: {len(found)} curves of {label(case)} at CLK {x:g} ns, D {y:g} ns, not one")
-    return found[0]
+    if not found:
+        raise ReportError(f"{where}: no curve of {label(case)} at CLK {x:g} ns and {y:g} ns")
+    labels = [curve_label(curve) for curve in found]
+    if len(set(labels)) != len(labels):
+        raise ReportError(f"{where}: two curves of one side state of {label(case)} at CLK {x:g} ns and {y:g} ns")
+    return found
+
+
+def table_figure(curves, side, key):
+    """One criterion of a table at one pair: the largest over the side states measured there, as the
+    written tables take the worse side state, with the labels of the curves that set it. A side state
+    with no figure leaves the table with none, with that curve's reason."""
+    found = [(curve_label(curve), measured(curve, side, key)) for curve in curves]
+    for name, (value, state, reason) in found:
+        if value is None:
+            return (None, state, f"{name}: {reason}" if len(found) > 1 else reason), []
+    largest = max(value for _, (value, _, _) in found)
+    return (largest, "", ""), [name for name, (value, _, _) in found if value == largest]
 
 
 def difference(first, second):
@@ -537,7 +554,8 @@ def write_twins_csv(rows, path):
                              *(f"{value:.6g}" for value in row["physical"] + row["hd_index"] + row["hdll_index"]),
                              ps_text(row["hd_shipped"]), ps_text(row["hdll_shipped"]) or row["hdll_shipped_at"],
                              row["hdll_shipped_at"],
-                             ps_text(differences["shipped"]) or "outside the shipped table", *measured_columns])
+                             ps_text(differences["shipped"]) or "outside the shipped table", *measured_columns,
+                             "; ".join(row["hd_set_by"]), "; ".join(row["hdll_set_by"])])
 
 
 def largest_disagreements(rows, key, count=WORST):
@@ -726,7 +744,10 @@ def twin_lines(records, rows):
              "its index covers it, and a physical slew past the end of hdll's index is outside its table. The hdll "
              "tables were made with a "
              "pre-driver waveform (driver_model snps_predriver), while the project drives straight ramps in both "
-             "kits, so part of a shipped difference is one of definition. Differences are hdll minus hd.", ""]
+             "kits, so part of a shipped difference is one of definition. Where a pin is measured in more than one "
+             "side state, each kit's figure is the larger over the side states measured at the pair, as the written "
+             "tables take the worse side state, and twins.csv names the side states that set each kit's "
+             "Weste-Harris figure. Differences are hdll minus hd.", ""]
     for row in {(row["corner"], row["hd_cell"], row["hdll_cell"]): row for row in rows}.values():
         lines += [f"At {row['corner']}, Q of {row['hd_cell']} carries {row['loads'][0] * 1e3:g} fF and Q of "
                   f"{row['hdll_cell']} {row['loads'][1] * 1e3:g} fF while their constraints are measured, the first "
@@ -740,8 +761,23 @@ def twin_lines(records, rows):
                 hd_value = row["hd_shipped"] if key == "shipped" else row[f"hd_{key}"][0]
                 hdll_value = row["hdll_shipped"] if key == "shipped" else row[f"hdll_{key}"][0]
                 lines.append(f"| {'shipped' if key == 'shipped' else NAMES[key]} | {row['hd_cell']} | "
-                             f"{label(row['case'])} | {row['physical'][0]:g} | {row['physical'][1]:g} | "
+                             f"{row['pin']} {label(row['case'])} | {row['physical'][0]:g} | {row['physical'][1]:g} | "
                              f"{hd_value:.2f} | {hdll_value:.2f} | {twin_figures(row)[key]:.2f} |")
+        lines += ["", "The largest disagreement of each pin, by size:", "",
+                  "| hd cell | pin | compared | arc | CLK (ns, physical) | D (ns, physical) | hdll minus hd (ps) |",
+                  "|---|---|---|---|---|---|---|"]
+        for cell, pin in dict.fromkeys((row["hd_cell"], row["pin"]) for row in rows):
+            own = [row for row in rows if (row["hd_cell"], row["pin"]) == (cell, pin)]
+            for key in ("shipped", *CRITERIA):
+                found = largest_disagreements(own, key, count=1)
+                if not found:
+                    lines.append(f"| {cell} | {pin} | {'shipped' if key == 'shipped' else NAMES[key]} | none compared "
+                                 "| | | |")
+                    continue
+                row = found[0]
+                lines.append(f"| {cell} | {pin} | {'shipped' if key == 'shipped' else NAMES[key]} | "
+                             f"{label(row['case'])} | {row['physical'][0]:g} | {row['physical'][1]:g} | "
+                             f"{twin_figures(row)[key]:.2f} |")
     lost = {}
     for row in rows:
         for kit in ("hd", "hdll"):

@@ -604,3 +604,34 @@ def test_far_stimulus_window_holds_every_far_step():
         ramp_start = capture - stimulus["xc"] * stimulus["rc"]
         data_crossing = stimulus["start"] + stimulus["xd"] * stimulus["rd"]
         assert ramp_start - data_crossing == pytest.approx(flop.FAR_LEAD + 1.0371e-12, abs=1e-16)
+
+
+def test_q_has_not_settled_from_the_storing_pulse_at_the_largest_load(tmp_path):
+    # a listed miss (miss:delay_tables_q_unsettled_at_large_load): at the largest load of
+    # sky130_fd_sc_hd__dfxtp_1's CLK to Q table, STORED_SETTLE leaves Q short of its rail when the
+    # capturing edge's ramp begins, so tCQ of a falling Q still grows when D leads by more than the
+    # far lead, because Q has longer to settle, not because D is nearer the clock
+    import json
+    import shutil
+    import numpy as np
+    assert shutil.which("ngspice"), "ngspice is not installed"
+    cell = "sky130_fd_sc_hd__dfxtp_1"
+    kit.run("hd", "tt_025C_1v80", [cell], out_root=str(tmp_path / "kit"))
+    info = json.loads((tmp_path / "kit" / "hd" / "tt_025C_1v80.json").read_text())
+    bench = flop.Bench(info, cell, tmp_path / "run", flop.LARGEST_STEP[info["process"]])
+    slew, load = 0.650743, info["cells"][cell]["delays"][0]["index_2"][-1]
+    assert load == pytest.approx(0.162058)
+    stimulus = flop.far_stimulus(bench, slew, "fall", load)
+    stimulus["lead"] = 5e-9
+    found = {}
+    for lead in (flop.far_lead(bench.header, slew), 4.5e-9):
+        wave = bench.run(stimulus, lead, flop.far_settle(bench, load))
+        tcq, captured = flop.outcome(bench, stimulus, wave, False, hold=False)
+        assert captured
+        ramp_start = wave["tcap"] - stimulus["xc"] * stimulus["rc"]
+        found[lead] = (tcq, float(np.interp(ramp_start, wave["time"], wave["v(q)"])))
+    (near_tcq, near_q), (far_tcq, far_q) = found.values()
+    # at the far lead Q is about 39 mV under the 1.8 V rail and tCQ about 7 ps under its value with D
+    # 4.5 ns ahead, where Q is within 1 mV of the rail
+    assert bench.vdd - near_q > 0.03 and bench.vdd - far_q < 0.002
+    assert far_tcq - near_tcq > 5e-12

@@ -107,6 +107,35 @@ def test_hdll_groups_by_state():
                                "inputs": ["D"], "modes": {"D": [{"name": "", "fixed": {}, "free": [], "polarity": 1}]}}
 
 
+def test_hdll_sdfrtp_groups_by_state():
+    cell = kit.read_cell("hdll", TT, SDFRTP)
+    clocked = [(entry["timing_sense"], entry["when"], entry["tables"]) for entry in cell["delays"]
+               if entry["related_pin"] == "CLK"]
+    assert clocked == [
+        ("positive_unate", "(!D&RESET_B&SCD&SCE)", ["cell_rise", "rise_transition"]),
+        ("positive_unate", "(D&RESET_B&!SCD&!SCE)", ["cell_rise", "rise_transition"]),
+        ("positive_unate", "(D&RESET_B&SCD&!SCE)", ["cell_rise", "rise_transition"]),
+        ("positive_unate", "(D&RESET_B&SCD&SCE)", ["cell_rise", "rise_transition"]),
+        ("negative_unate", "(!D&RESET_B&!SCD&!SCE)", ["cell_fall", "fall_transition"]),
+        ("negative_unate", "(!D&RESET_B&!SCD&SCE)", ["cell_fall", "fall_transition"]),
+        ("negative_unate", "(!D&RESET_B&SCD&!SCE)", ["cell_fall", "fall_transition"]),
+        ("negative_unate", "(D&RESET_B&!SCD&SCE)", ["cell_fall", "fall_transition"])]
+    # every state of D, SCD and SCE under each CLK level, one clear group each
+    clears = [entry["when"] for entry in cell["delays"] if entry["related_pin"] == "RESET_B"]
+    assert len(clears) == len(set(clears)) == 16
+    assert [(entry["pin"], entry["timing_type"]) for entry in cell["constraints"]] == [
+        (pin, kind) for pin in ("D", "SCD", "SCE") for kind in ("setup_rising", "hold_rising")]
+    assert all("when" not in entry for entry in cell["constraints"])
+    storage = cell["storage"]
+    assert storage["inactive"] == {"RESET_B": 1}
+    assert storage["next_state"] == "(D&!SCE) | (SCD&SCE)"
+    assert storage["modes"] == {
+        "D": [{"name": "!SCE", "fixed": {"SCE": 0}, "free": ["SCD"], "polarity": 1}],
+        "SCE": [{"name": "!D&SCD", "fixed": {"D": 0, "SCD": 1}, "free": [], "polarity": 1},
+                {"name": "D&!SCD", "fixed": {"D": 1, "SCD": 0}, "free": [], "polarity": -1}],
+        "SCD": [{"name": "SCE", "fixed": {"SCE": 1}, "free": ["D"], "polarity": 1}]}
+
+
 def test_hd_dfrtp_groups():
     cell = kit.read_cell("hd", TT, "sky130_fd_sc_hd__dfrtp_4")
     groups = [(entry["related_pin"], entry["timing_type"], entry["timing_sense"], entry.get("when"), entry["tables"])
@@ -204,10 +233,11 @@ def cdl_devices(block):
     return found
 
 
-def test_hdll_conversion_keeps_every_device(tmp_path):
-    out = tmp_path / f"{DFRTP}.spice"
-    kit.extract_netlist("hdll", DFRTP, out)
-    block = re.search(rf"^\.SUBCKT {DFRTP} .*?^\.ENDS", kit.netlist_path("hdll").read_text(), re.M | re.S).group()
+@pytest.mark.parametrize("cell", [DFRTP, SDFRTP])
+def test_hdll_conversion_keeps_every_device(tmp_path, cell):
+    out = tmp_path / f"{cell}.spice"
+    kit.extract_netlist("hdll", cell, out)
+    block = re.search(rf"^\.SUBCKT {cell} .*?^\.ENDS", kit.netlist_path("hdll").read_text(), re.M | re.S).group()
     expected = cdl_devices(block)
 
     converted = {}

@@ -490,12 +490,89 @@ def test_side_state_tables_in_findings(scan_written):
             "SCE=0 SCD=0, SCE=0 SCD=1 were run off them.") in text
 
 
-def test_twins_of_side_states():
+SCAN_TWINS = {("hd", CORNER): CASES_DIR / "scan_hd.lib", ("hdll", CORNER): CASES_DIR / "scan_hdll.lib"}
+
+
+def scan_twin(first, second, missing=False):
+    """The hdll twin of scan_record: every curve of hd's grid again as a twin curve at the same
+    physical slews (hdll's index is hd's over the derate 0.75), SCE's setup rise at the physical
+    0.5 ns, 0.5 ns fed by first (D=0 SCD=1) and second (D=1 SCD=0), in ps, and every other figure
+    5 ps over hd's. With missing, D=1 SCD=0 has no figure there."""
+    record = {**scan_record(), "kit": "hdll", "cell": twins.twin_of(SCAN), "path": Path("hdll.figures.json")}
+    for constraint in record["constraints"]:
+        constraint["twin_curves"] = []
+        for curve in constraint["curves"]:
+            twin = json.loads(json.dumps(curve))
+            twin["related_slew"], twin["constrained_slew"] = curve["related_slew"] / 0.75, curve["constrained_slew"] / 0.75
+            for side_name in ("setup", "hold"):
+                for key in ("weste_harris", "pushout", "pass_fail"):
+                    twin[side_name][key] += 5e-12
+            if (constraint["pin"], curve["edge"], curve["related_slew"], curve["constrained_slew"]) == ("SCE", "rise", 0.5, 0.5):
+                value = first if curve["state"] == SELECT[0][0] else second
+                twin["setup"]["weste_harris"] = value * 1e-12
+                if missing and curve["state"] == SELECT[1][0]:
+                    twin["setup"]["weste_harris"] = None
+                    twin["setup"]["missed"] = {"weste_harris": "not met in the window"}
+            constraint["twin_curves"].append(twin)
+        constraint["curves"] = []
+    return record
+
+
+def scan_twin_row(rows, pin, case, x, y):
+    found = [row for row in rows if (row["pin"], row["case"], row["hd_index"]) == (pin, case, (x, y))]
+    assert len(found) == 1
+    return found[0]
+
+
+# hd's SCE setup rise at 0.5 ns, 0.5 ns is the larger of 100 and 120 ps (scan_record); hdll's twin
+# the larger of its own two, in either order, each set by its own side state
+@pytest.mark.parametrize("hd_order, hdll_pair, hdll_value, hdll_state", [
+    ((100, 120), (107, 123), 123.0, "D=1 SCD=0 Q fall"),
+    ((100, 120), (127, 103), 127.0, "D=0 SCD=1 Q rise"),
+    ((120, 100), (107, 123), 123.0, "D=1 SCD=0 Q fall"),
+    ((120, 100), (127, 103), 127.0, "D=0 SCD=1 Q rise"),
+])
+def test_twins_of_side_states(hd_order, hdll_pair, hdll_value, hdll_state):
+    hd = {**scan_record(*hd_order), "path": Path("hd.figures.json")}
+    shipped = report.Shipped(SCAN_TWINS)
+    assert report.twin_rows([hd], shipped) == []
+    rows = report.twin_rows([hd, scan_twin(*hdll_pair)], shipped)
+    # every table of both pins at each of hd's four pairs
+    assert len(rows) == 2 * 4 * 4
+    row = scan_twin_row(rows, "SCE", "setup_rise", 0.5, 0.5)
+    assert row["hd_weste_harris"] == (120.0, "", "")
+    assert row["hd_set_by"] == ["D=1 SCD=0 Q fall" if hd_order[1] > hd_order[0] else "D=0 SCD=1 Q rise"]
+    assert row["hdll_weste_harris"] == (hdll_value, "", "")
+    assert row["hdll_set_by"] == [hdll_state]
+    assert report.twin_figures(row)["weste_harris"] == hdll_value - 120.0
+    assert row["hdll_index"] == pytest.approx((0.5 / 0.75, 0.5 / 0.75))
+    # shipped: hd's own 0.11 ns against hdll's table at 0.66667 ns in both axes, by hand
+    # 0.2 + 0.05 x 0.65667 / 0.99 + 0.1 x 0.65667 / 0.99 = 0.29949 ns
+    assert row["hd_shipped"] == pytest.approx(110.0)
+    assert row["hdll_shipped"] == pytest.approx(299.49, abs=0.01)
+    assert row["loads"] == (0.0005, 0.0009)
+    # D's tables: every figure of hdll is 5 ps over hd's, the larger SCD level on both sides
+    data = scan_twin_row(rows, "D", "setup_rise", 0.01, 0.01)
+    assert (data["hd_weste_harris"][0], data["hdll_weste_harris"][0]) == (62.0, 67.0)
+    assert data["hd_set_by"] == data["hdll_set_by"] == ["SCE=0 SCD=1 Q rise"]
+
+
+def test_twins_of_side_states_missing_state():
     hd = {**scan_record(), "path": Path("hd.figures.json")}
-    assert report.twin_rows([hd], report.Shipped(SCAN_LIBERTY)) == []
-    hdll = {**scan_record(), "kit": "hdll", "cell": twins.twin_of(SCAN), "path": Path("hdll.figures.json")}
-    with pytest.raises(ReportError, match="twin rows of cells with side states are not built yet"):
-        report.twin_rows([hd, hdll], report.Shipped(SCAN_LIBERTY))
+    rows = report.twin_rows([hd, scan_twin(130, 90, missing=True)], report.Shipped(SCAN_TWINS))
+    row = scan_twin_row(rows, "SCE", "setup_rise", 0.5, 0.5)
+    # one side state with no figure leaves the table with none, whatever the other gives
+    assert row["hdll_weste_harris"] == (None, "missed", "D=1 SCD=0 Q fall: not met in the window")
+    assert report.twin_figures(row)["weste_harris"] is None
+
+
+def test_twins_of_side_states_lost_state():
+    hd = {**scan_record(), "path": Path("hd.figures.json")}
+    hdll = scan_twin(100, 120)
+    hdll["constraints"][1]["twin_curves"] = [curve for curve in hdll["constraints"][1]["twin_curves"]
+                                             if not (curve["edge"] == "rise" and curve["related_slew"] > 0.6)]
+    with pytest.raises(ReportError, match="no curve of setup rise at CLK 0.666667 ns"):
+        report.twin_rows([hd, hdll], report.Shipped(SCAN_TWINS))
 
 
 def test_signoff_takes_any_side_state(tmp_path, scan_written):

@@ -122,6 +122,16 @@ library ("made_up_scan_hd_tt_025C_1v80") {
         pin ("Q") {
             direction : "output";
             function : "IQ";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "rising_edge";
+                timing_sense : "non_unate";
+                cell_rise ("del_1_2_2") {
+                    index_1("0.01, 1.5");
+                    index_2("0.0005, 0.05");
+                    values("0.31, 0.52", "0.43, 0.64");
+                }
+            }
         }
     }
 }
