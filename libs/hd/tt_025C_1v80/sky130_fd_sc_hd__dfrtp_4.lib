@@ -96,46 +96,46 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
             cell_rise ("delay_7x7") {
                 index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                 index_2 ("0.0005, 0.00160702, 0.00516502, 0.0166006, 0.0533548, 0.171484, 0.551157");
-                values ("0.2227896877, 0.2288724794, 0.2437242822, 0.2764680484, 0.3536266025, 0.5742238695, 1.273681202", \
-                        "0.2274296419, 0.2335128854, 0.2483668956, 0.2811115877, 0.3582674489, 0.5788642036, 1.278321912", \
-                        "0.2380335154, 0.2441176648, 0.2589695632, 0.2917155222, 0.368870842, 0.5894692299, 1.288926282", \
-                        "0.2585016148, 0.2645859913, 0.2794386447, 0.3121819601, 0.3893392576, 0.609938367, 1.309395197", \
-                        "0.286685593, 0.2927717265, 0.3076259414, 0.3403737217, 0.4175297332, 0.6381294232, 1.337587401", \
-                        "0.3190583053, 0.3251450831, 0.3399992334, 0.3727466554, 0.449903247, 0.6705028972, 1.369962258", \
-                        "0.3405259346, 0.3466147738, 0.3614752416, 0.394228267, 0.4713833847, 0.6919785288, 1.391444444");
+                values ("0.2227897966, 0.2288732895, 0.2437240849, 0.2764690809, 0.3536247087, 0.5742225017, 1.273679382", \
+                        "0.2274276174, 0.2335127874, 0.2483649716, 0.2811103122, 0.3582665057, 0.5788637112, 1.278320244", \
+                        "0.2380332538, 0.2441174505, 0.2589690264, 0.2917136753, 0.3688690397, 0.5894670842, 1.28892425", \
+                        "0.2584990356, 0.2645831419, 0.2794358894, 0.3121789147, 0.3893359718, 0.609935169, 1.309391856", \
+                        "0.2866874055, 0.2927726465, 0.3076263795, 0.3403736968, 0.4175319364, 0.638130415, 1.337587555", \
+                        "0.3190854866, 0.3251706624, 0.3400264019, 0.3727726589, 0.4499299853, 0.6705290147, 1.369988648", \
+                        "0.3406544779, 0.346743562, 0.361603469, 0.3943573549, 0.4715124581, 0.6921080923, 1.391573111");
             }
             cell_fall ("delay_7x7") {
                 index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                 index_2 ("0.0005, 0.00160702, 0.00516502, 0.0166006, 0.0533548, 0.171484, 0.551157");
-                values ("0.2873438075, 0.2935362109, 0.3083922879, 0.3384254929, 0.3947795942, 0.5122694266, 0.8243916705", \
-                        "0.2919618456, 0.2981518857, 0.3130082622, 0.3430394579, 0.3993915706, 0.51688288, 0.8290037661", \
-                        "0.3027244861, 0.3089147049, 0.3237694872, 0.3538021284, 0.4101542591, 0.5276451598, 0.8397642655", \
-                        "0.322416285, 0.3286076694, 0.343461095, 0.3734923484, 0.4298458925, 0.5473317325, 0.8594470174", \
-                        "0.3486058364, 0.3547982506, 0.3696521508, 0.3996821765, 0.4560334417, 0.5735171452, 0.8856280726", \
-                        "0.3772126159, 0.3834057163, 0.3982585494, 0.4282906424, 0.484642246, 0.6021185173, 0.9142258182", \
-                        "0.3902792515, 0.396471471, 0.4113288229, 0.4413643376, 0.4977120731, 0.6151824435, 0.9272801135");
+                values ("0.2873459435, 0.2935383654, 0.3083927029, 0.3384235635, 0.3947785642, 0.5122709521, 0.8243916028", \
+                        "0.2919621292, 0.2981539922, 0.3130056027, 0.3430397356, 0.3993926716, 0.5168844923, 0.8290049458", \
+                        "0.3027248514, 0.3089177519, 0.3237727278, 0.3538025427, 0.4101568934, 0.5276474245, 0.8397654454", \
+                        "0.3224193253, 0.3286115381, 0.3434675086, 0.3734983812, 0.4298498405, 0.5473352375, 0.8594501807", \
+                        "0.3486116555, 0.3548037514, 0.3696593411, 0.3996939401, 0.4560421237, 0.5735244324, 0.8856313763", \
+                        "0.3772287852, 0.383420164, 0.3982815161, 0.4283156955, 0.4846654147, 0.6021379207, 0.9142416552", \
+                        "0.3903259772, 0.3965184766, 0.4113827354, 0.4414216383, 0.4977695421, 0.6152364043, 0.9273306367");
             }
             rise_transition ("delay_7x7") {
                 index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                 index_2 ("0.0005, 0.00160702, 0.00516502, 0.0166006, 0.0533548, 0.171484, 0.551157");
-                values ("0.02666198984, 0.03081679782, 0.04175853667, 0.07071400543, 0.1600193393, 0.4632837183, 1.458010482", \
-                        "0.02666573017, 0.03081682803, 0.04176722727, 0.07071160673, 0.1600231148, 0.4632851526, 1.45801044", \
-                        "0.02666293419, 0.03081896954, 0.04177302902, 0.07071133266, 0.1600249011, 0.4632847351, 1.458010201", \
-                        "0.02666436908, 0.03082620465, 0.04177182364, 0.07071239082, 0.1600238137, 0.4632847704, 1.458010481", \
-                        "0.02667421699, 0.03083362978, 0.04178347626, 0.07072089463, 0.1600272187, 0.4632849308, 1.458010421", \
-                        "0.0266751873, 0.03083511931, 0.04176744568, 0.07071564269, 0.1600287825, 0.4632854268, 1.458010483", \
-                        "0.0267005453, 0.03085996824, 0.04180653154, 0.07073806806, 0.1600361151, 0.4632864622, 1.458010469");
+                values ("0.0266611258, 0.0308196447, 0.04177210335, 0.07071119352, 0.1600231541, 0.4632847046, 1.45801048", \
+                        "0.02666312162, 0.03082252944, 0.04177118343, 0.07071086105, 0.1600204188, 0.4632849913, 1.458010452", \
+                        "0.02666176899, 0.03081945662, 0.04177394258, 0.07071186664, 0.1600250497, 0.4632847344, 1.458010437", \
+                        "0.02666449889, 0.03082322399, 0.04176934617, 0.07071735997, 0.1600238481, 0.463283983, 1.458010217", \
+                        "0.0266730094, 0.03083347446, 0.04176595961, 0.07072056588, 0.1600269301, 0.4632842684, 1.458010089", \
+                        "0.02667427905, 0.03083065006, 0.04178290739, 0.07072293615, 0.1600271242, 0.4632854755, 1.458010498", \
+                        "0.02670229365, 0.03086316668, 0.041790825, 0.07074142363, 0.16003554, 0.4632854769, 1.458010389");
             }
             fall_transition ("delay_7x7") {
                 index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                 index_2 ("0.0005, 0.00160702, 0.00516502, 0.0166006, 0.0533548, 0.171484, 0.551157");
-                values ("0.0375025256, 0.04076264027, 0.04879961452, 0.06572944707, 0.1047632677, 0.2177543352, 0.6013144418", \
-                        "0.03749932138, 0.04076611579, 0.0487995398, 0.06573317292, 0.1047615994, 0.2177574612, 0.6013142129", \
-                        "0.03750135184, 0.04076905341, 0.04879970793, 0.06572957441, 0.1047620674, 0.2177581976, 0.6013143492", \
-                        "0.03749805617, 0.04076463962, 0.04879914046, 0.06572983461, 0.1047629755, 0.2177543955, 0.6013146834", \
-                        "0.03749943644, 0.04076329034, 0.04879768293, 0.06572949679, 0.1047612592, 0.2177587175, 0.6013148696", \
-                        "0.03749686598, 0.0407640362, 0.04879661668, 0.06573911591, 0.1047635409, 0.2177574076, 0.6013145486", \
-                        "0.03750988158, 0.04077217286, 0.04880870963, 0.06574327608, 0.1047661475, 0.2177597031, 0.6013139886");
+                values ("0.03749895705, 0.04076589147, 0.04879920093, 0.065730272, 0.1047625169, 0.2177584666, 0.6013140248", \
+                        "0.0375029166, 0.04076533459, 0.04880242274, 0.06573070206, 0.1047649954, 0.2177571591, 0.6013144443", \
+                        "0.03750330438, 0.04076492937, 0.04880115585, 0.06574004486, 0.1047616547, 0.2177570656, 0.6013144248", \
+                        "0.03750643861, 0.04076758497, 0.04880227445, 0.06573168412, 0.104763816, 0.2177546134, 0.6013145511", \
+                        "0.037508673, 0.04077092894, 0.04880600816, 0.06573639145, 0.1047668256, 0.2177588596, 0.6013143509", \
+                        "0.03751475421, 0.04078450647, 0.04881366278, 0.0657472803, 0.1047658348, 0.2177578207, 0.6013145309", \
+                        "0.03752098901, 0.04079358715, 0.04882519189, 0.0657485977, 0.1047708331, 0.2177589955, 0.6013144628");
             }
         }
         timing () {

@@ -95,46 +95,46 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
             cell_rise ("delay_7x7") {
                 index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                 index_2 ("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                values ("0.1680369401, 0.1754617961, 0.1925271065, 0.2347956183, 0.3432361958, 0.6251641799, 1.362885566", \
-                        "0.1726969604, 0.1801209976, 0.1971849157, 0.2394557397, 0.3478935227, 0.6298235692, 1.367544777", \
-                        "0.1834085102, 0.1908311658, 0.2078964869, 0.250165644, 0.3586046374, 0.6405327639, 1.378258177", \
-                        "0.2039434987, 0.2113663493, 0.2284305079, 0.2707009006, 0.3791385919, 0.6610712338, 1.398797139", \
-                        "0.2321308148, 0.2395542397, 0.2566178541, 0.2988864501, 0.4073267307, 0.6892620823, 1.426992826", \
-                        "0.2643258661, 0.2717522083, 0.2888121216, 0.3310772487, 0.4395119504, 0.7214567966, 1.459189845", \
-                        "0.2863066469, 0.2937372459, 0.3107935648, 0.3530382625, 0.4614711572, 0.7434252639, 1.481168804");
+                values ("0.1680372049, 0.1754628275, 0.1925261068, 0.2347971166, 0.343235803, 0.6251640435, 1.362884494", \
+                        "0.172696222, 0.18012029, 0.1971842074, 0.2394554037, 0.3478944956, 0.6298234014, 1.367543661", \
+                        "0.1834067096, 0.1908294709, 0.207895299, 0.2501651163, 0.3586037507, 0.6405331751, 1.378256694", \
+                        "0.2039441839, 0.2113677008, 0.2284314779, 0.2707004158, 0.3791380601, 0.661067455, 1.398795678", \
+                        "0.2321450239, 0.2395674139, 0.256630981, 0.2988999045, 0.4073360169, 0.6892706947, 1.42700009", \
+                        "0.2643913543, 0.2718171146, 0.2888781756, 0.3311418914, 0.4395753555, 0.7215128801, 1.459244211", \
+                        "0.2865162929, 0.2939470398, 0.3110068646, 0.353248652, 0.4616825978, 0.7436328159, 1.481370985");
             }
             cell_fall ("delay_7x7") {
                 index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                 index_2 ("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                values ("0.1500952682, 0.1555802498, 0.1661120658, 0.1871556186, 0.2352795123, 0.3580339311, 0.6620946438", \
-                        "0.1547101402, 0.160195653, 0.1707272598, 0.1917697249, 0.2398931896, 0.3626521622, 0.6668274736", \
-                        "0.165484194, 0.1709683371, 0.1815012684, 0.2025451924, 0.2506671136, 0.3734341188, 0.6778770597", \
-                        "0.1852427194, 0.1907254902, 0.2012591962, 0.2222993661, 0.2704216221, 0.3932016075, 0.6981256464", \
-                        "0.2115431179, 0.2170259861, 0.2275596722, 0.2485967625, 0.2967187778, 0.4195132482, 0.7250571814", \
-                        "0.2403761026, 0.2458591114, 0.2563881961, 0.2774308081, 0.3255500717, 0.4483604321, 0.7545541399", \
-                        "0.253985035, 0.2594699882, 0.2700032206, 0.2910452431, 0.339165748, 0.4620992591, 0.7758111794");
+                values ("0.1500961575, 0.1555794883, 0.1661117148, 0.1871570393, 0.2352795303, 0.3580424285, 0.6623095916", \
+                        "0.1547105206, 0.1601947557, 0.1707286678, 0.1917692649, 0.239893855, 0.3626676195, 0.6673186671", \
+                        "0.1654859404, 0.1709697926, 0.1815018281, 0.2025441933, 0.2506690991, 0.3734654777, 0.6789724053", \
+                        "0.1852417641, 0.1907277394, 0.2012597318, 0.2223022566, 0.2704248056, 0.393264318, 0.7004822618", \
+                        "0.211543176, 0.2170286803, 0.2275604871, 0.2486013224, 0.2967221857, 0.419617223, 0.729833614", \
+                        "0.240379058, 0.2458658602, 0.256395641, 0.2774393991, 0.3255604348, 0.4485026153, 0.7632051157", \
+                        "0.2540107096, 0.2594985051, 0.2700321876, 0.2910777097, 0.3391996871, 0.4621606361, 0.7815339149");
             }
             rise_transition ("delay_7x7") {
                 index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                 index_2 ("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                values ("0.01473257925, 0.02251117636, 0.04369889621, 0.1014173315, 0.2541949646, 0.6551471687, 1.706321642", \
-                        "0.01472961042, 0.02251161229, 0.04370034801, 0.1014197832, 0.2541967255, 0.655147264, 1.706321643", \
-                        "0.01472552201, 0.02250793853, 0.04369853554, 0.1014197026, 0.2541950684, 0.6551473134, 1.706321524", \
-                        "0.01472278798, 0.02251123685, 0.04370197443, 0.1014194046, 0.2541968921, 0.6551472281, 1.706321506", \
-                        "0.01473545659, 0.02251842585, 0.04368840343, 0.1014242518, 0.2541970511, 0.6551475249, 1.706321595", \
-                        "0.01474660152, 0.02251981484, 0.04370313816, 0.1014204012, 0.2541970577, 0.6551473945, 1.706321565", \
-                        "0.01478148787, 0.02255855517, 0.04371161007, 0.1014260321, 0.2541989875, 0.655147526, 1.706321417");
+                values ("0.01473375844, 0.0225042678, 0.04369872948, 0.1014172042, 0.2541953734, 0.655147222, 1.706321647", \
+                        "0.01472499201, 0.02250736594, 0.04370214329, 0.1014195167, 0.2541948503, 0.6551469819, 1.706321642", \
+                        "0.01472926792, 0.02251491011, 0.04369915051, 0.1014202059, 0.2541968857, 0.6551471322, 1.706321565", \
+                        "0.01472442674, 0.02251046114, 0.04370254311, 0.1014189646, 0.2541968897, 0.6551467383, 1.706321519", \
+                        "0.01473470256, 0.02252171079, 0.04370636756, 0.1014246558, 0.2541970937, 0.6551469821, 1.706321693", \
+                        "0.01474275652, 0.02252858559, 0.04369482019, 0.1014200151, 0.2541972299, 0.6551474555, 1.706321405", \
+                        "0.01478514131, 0.02255056785, 0.04372691614, 0.101429624, 0.2541992125, 0.6551476604, 1.706321742");
             }
             fall_transition ("delay_7x7") {
                 index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                 index_2 ("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                values ("0.01076667389, 0.01449166425, 0.02325339696, 0.04517713229, 0.1043731864, 0.2648926386, 0.6882064829", \
-                        "0.0107664717, 0.01449264151, 0.02325131568, 0.04517558014, 0.1043731406, 0.2648922446, 0.6882064407", \
-                        "0.01076633726, 0.01449555501, 0.02325111348, 0.04519047568, 0.1043737686, 0.2648924408, 0.6882062236", \
-                        "0.01076609348, 0.01449471619, 0.02325229716, 0.04519039262, 0.1043720702, 0.2648921533, 0.6882054391", \
-                        "0.01076639911, 0.01448996097, 0.02323294474, 0.04518378428, 0.1043738266, 0.2648921077, 0.6882059364", \
-                        "0.0107675554, 0.01449165598, 0.02324950003, 0.04518599792, 0.1043754516, 0.2648919282, 0.6882059977", \
-                        "0.0107780219, 0.01450539104, 0.02325852864, 0.04519498567, 0.1043796349, 0.2648899446, 0.6882061413");
+                values ("0.01076675399, 0.0144940087, 0.02325280297, 0.04518954059, 0.1043720397, 0.2648924832, 0.6882063837", \
+                        "0.01076693237, 0.01449608719, 0.02325401367, 0.04518921215, 0.104370326, 0.2648923212, 0.6882058994", \
+                        "0.0107668165, 0.01448962979, 0.02325321085, 0.04518613873, 0.1043698188, 0.2648899754, 0.6882062667", \
+                        "0.01076741931, 0.01449094601, 0.02325436, 0.04518611594, 0.1043739172, 0.2648915932, 0.6882054054", \
+                        "0.0107686279, 0.0144930943, 0.02324098476, 0.0451803939, 0.1043742163, 0.2648918686, 0.6882053635", \
+                        "0.01077251552, 0.01449845774, 0.02325351919, 0.04518695207, 0.104376639, 0.2648906943, 0.6882060472", \
+                        "0.01078436252, 0.01451007678, 0.023261411, 0.04519276649, 0.1043745197, 0.2648894797, 0.6882049516");
             }
         }
     }

@@ -110,46 +110,46 @@ cell ("sky130_fd_sc_hd__sdfrtp_1") {
             cell_rise ("delay_7x7") {
                 index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                 index_2 ("0.0005, 0.0013374, 0.0035773, 0.00956858, 0.0255941, 0.0684593, 0.183115");
-                values ("0.1569821849, 0.1665048802, 0.1868471404, 0.2335976114, 0.3528513796, 0.6688953172, 1.512860829", \
-                        "0.1615413094, 0.1710630172, 0.1914028002, 0.2381565632, 0.3574084237, 0.6734533719, 1.51741776", \
-                        "0.1717366226, 0.1812600106, 0.2016015518, 0.2483522144, 0.3676055949, 0.6836505055, 1.527615907", \
-                        "0.1898334358, 0.1993554653, 0.2196970302, 0.2664504493, 0.3857032202, 0.7017484411, 1.545713977", \
-                        "0.2134502456, 0.2229745215, 0.2433125557, 0.290066961, 0.4093216019, 0.7253715335, 1.5693372", \
-                        "0.2377686003, 0.2472954003, 0.2676363962, 0.3143845456, 0.4336403514, 0.749696158, 1.5936675", \
-                        "0.2439622972, 0.2534982932, 0.273843009, 0.3205844686, 0.4398446667, 0.7559246144, 1.599906848");
+                values ("0.156982983, 0.1665048681, 0.1868468306, 0.2335971173, 0.3528512779, 0.6688947035, 1.512860576", \
+                        "0.161540116, 0.1710632317, 0.1914039938, 0.2381565597, 0.3574079997, 0.6734528793, 1.517416434", \
+                        "0.1717358314, 0.1812585239, 0.2016000082, 0.2483509426, 0.3676043679, 0.6836489339, 1.527614894", \
+                        "0.1898309974, 0.1993529195, 0.2196940505, 0.2664479226, 0.3857011458, 0.7017469897, 1.545712548", \
+                        "0.2134485081, 0.2229727184, 0.2433116164, 0.290064287, 0.4093199666, 0.7253702013, 1.569335455", \
+                        "0.237780089, 0.247305728, 0.2676482758, 0.314395626, 0.4336506233, 0.749708437, 1.593678006", \
+                        "0.244032116, 0.2535679892, 0.2739139943, 0.3206539729, 0.4399131294, 0.7559940257, 1.599977799");
             }
             cell_fall ("delay_7x7") {
                 index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                 index_2 ("0.0005, 0.0013374, 0.0035773, 0.00956858, 0.0255941, 0.0684593, 0.183115");
-                values ("0.1676685798, 0.1759986145, 0.1911615092, 0.2189575628, 0.276136537, 0.4147388108, 0.7571791518", \
-                        "0.1722980722, 0.1806263837, 0.1957912743, 0.2235863417, 0.2807638756, 0.4193713422, 0.7619594825", \
-                        "0.182922252, 0.1912520098, 0.2064136947, 0.2342091743, 0.29138929, 0.4300099445, 0.772935663", \
-                        "0.200525552, 0.2088513906, 0.2240184817, 0.2518152886, 0.3089940567, 0.4476361432, 0.7911078538", \
-                        "0.2227030363, 0.2310318387, 0.2461917157, 0.2739905719, 0.3311691766, 0.4698391297, 0.8139843093", \
-                        "0.2434003503, 0.2517220565, 0.2668905038, 0.2946898239, 0.3518678868, 0.4905599997, 0.8353184288", \
-                        "0.2403780572, 0.248708819, 0.2638753155, 0.2916746726, 0.3488511775, 0.4877906309, 0.842533211");
+                values ("0.1676687825, 0.1759992825, 0.1911628898, 0.218958014, 0.2761370905, 0.4147496014, 0.7574552616", \
+                        "0.1722976119, 0.180626697, 0.1957901773, 0.2235869206, 0.2807648927, 0.4193974132, 0.7625915953", \
+                        "0.1829236757, 0.1912528953, 0.2064179949, 0.2342143844, 0.2913919693, 0.4300674969, 0.7743521521", \
+                        "0.2005260806, 0.2088569579, 0.2240220381, 0.2518189355, 0.3089959311, 0.447749493, 0.7941893926", \
+                        "0.2227008924, 0.2310286637, 0.2461989209, 0.2739957622, 0.331173575, 0.4700332081, 0.8203524746", \
+                        "0.2433763698, 0.2517075644, 0.2668800212, 0.2946782538, 0.3518550118, 0.4908164722, 0.8472668794", \
+                        "0.2401667394, 0.2484995101, 0.2636749491, 0.2914746717, 0.3486514383, 0.4876552395, 0.8511680682");
             }
             rise_transition ("delay_7x7") {
                 index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                 index_2 ("0.0005, 0.0013374, 0.0035773, 0.00956858, 0.0255941, 0.0684593, 0.183115");
-                values ("0.01904519464, 0.02783526762, 0.04977392818, 0.1098285089, 0.2764262679, 0.7258065047, 1.928354839", \
-                        "0.01904710141, 0.0278350092, 0.0497669309, 0.1098283965, 0.276426344, 0.7258065053, 1.928354702", \
-                        "0.01904331204, 0.02784440751, 0.04977487913, 0.1098289433, 0.2764263814, 0.7258065045, 1.928354953", \
-                        "0.01904533706, 0.02783992066, 0.04977488352, 0.1098299889, 0.2764269147, 0.7258065108, 1.928354949", \
-                        "0.01905072058, 0.02783598949, 0.04976853622, 0.1098300907, 0.276427951, 0.7258067407, 1.928355128", \
-                        "0.01906549392, 0.02786551221, 0.04978896219, 0.1098383684, 0.276428127, 0.7258065644, 1.92835518", \
-                        "0.01912716822, 0.02792064423, 0.04983600913, 0.1098605934, 0.2764327334, 0.7258073777, 1.92835571");
+                values ("0.01904246797, 0.02784771033, 0.04977280275, 0.1098285068, 0.2764262709, 0.725806504, 1.928354949", \
+                        "0.01904242937, 0.0278393974, 0.04976553034, 0.1098283671, 0.2764262746, 0.7258063781, 1.928354944", \
+                        "0.0190433075, 0.0278392417, 0.04976868755, 0.1098289939, 0.2764263789, 0.7258065098, 1.92835496", \
+                        "0.0190452499, 0.02783982425, 0.04977608947, 0.1098300079, 0.2764266165, 0.7258065179, 1.92835493", \
+                        "0.01905265494, 0.02783548496, 0.04977861297, 0.1098337075, 0.2764286514, 0.7258067408, 1.928355161", \
+                        "0.01906991703, 0.02785637928, 0.04979034297, 0.1098383155, 0.2764278024, 0.7258065597, 1.928355189", \
+                        "0.01912418644, 0.02792425376, 0.04983591421, 0.1098618382, 0.276433784, 0.7258074192, 1.928355726");
             }
             fall_transition ("delay_7x7") {
                 index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                 index_2 ("0.0005, 0.0013374, 0.0035773, 0.00956858, 0.0255941, 0.0684593, 0.183115");
-                values ("0.018511919, 0.0233163883, 0.03337301476, 0.05723361739, 0.1197056486, 0.2957907323, 0.7790828069", \
-                        "0.01851165418, 0.02331902889, 0.03337501066, 0.05723311739, 0.1197080877, 0.2957905548, 0.779083202", \
-                        "0.01851129862, 0.02331607445, 0.03337349097, 0.0572333465, 0.1197080417, 0.2957901794, 0.7790830003", \
-                        "0.01851063252, 0.0233157191, 0.03336618102, 0.0572287646, 0.1197080327, 0.2957888776, 0.7790824973", \
-                        "0.01851034702, 0.0233088965, 0.03336710944, 0.05723200821, 0.119707935, 0.2957885548, 0.7790816447", \
-                        "0.01850769244, 0.02331163172, 0.03337307062, 0.05723325886, 0.1197077458, 0.2957875481, 0.7790813264", \
-                        "0.01851915347, 0.02332378017, 0.03337622044, 0.05723827601, 0.1197074748, 0.2957799118, 0.7790740017");
+                values ("0.01851198908, 0.0233167088, 0.03337286027, 0.05723323427, 0.119706579, 0.2957903393, 0.7790832008", \
+                        "0.01851217639, 0.02331762506, 0.03337447577, 0.05723101743, 0.1197081453, 0.2957898018, 0.7790827443", \
+                        "0.01851271113, 0.02331788717, 0.03337497764, 0.05723308664, 0.1197079715, 0.295787889, 0.7790815675", \
+                        "0.01851354964, 0.02331863872, 0.03337415232, 0.05722961825, 0.1197082572, 0.2957859023, 0.7790798771", \
+                        "0.01851690927, 0.02331526397, 0.03337168752, 0.05723522577, 0.1197074679, 0.295781817, 0.7790769078", \
+                        "0.01852152421, 0.02332824249, 0.03337741463, 0.0572362764, 0.1197045561, 0.2957789586, 0.7790728998", \
+                        "0.01853400826, 0.02334070041, 0.03339015781, 0.05724294635, 0.1197122552, 0.2957783744, 0.7790691433");
             }
         }
         timing () {

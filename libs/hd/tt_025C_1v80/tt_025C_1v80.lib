@@ -1,4 +1,4 @@
-/* slipwindow_hd_tt_025C_1v80: written by 'slipwindow run --scope full' at commit a46d2e4e8c17 */
+/* slipwindow_hd_tt_025C_1v80: written by 'slipwindow run --scope full' at commit bac7a908aa7a */
 /* from the project's own ngspice runs; no table is taken from the kit's Liberty */
 library ("slipwindow_hd_tt_025C_1v80") {
     technology ("cmos");
@@ -210,46 +210,46 @@ library ("slipwindow_hd_tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values ("0.1680369401, 0.1754617961, 0.1925271065, 0.2347956183, 0.3432361958, 0.6251641799, 1.362885566", \
-                            "0.1726969604, 0.1801209976, 0.1971849157, 0.2394557397, 0.3478935227, 0.6298235692, 1.367544777", \
-                            "0.1834085102, 0.1908311658, 0.2078964869, 0.250165644, 0.3586046374, 0.6405327639, 1.378258177", \
-                            "0.2039434987, 0.2113663493, 0.2284305079, 0.2707009006, 0.3791385919, 0.6610712338, 1.398797139", \
-                            "0.2321308148, 0.2395542397, 0.2566178541, 0.2988864501, 0.4073267307, 0.6892620823, 1.426992826", \
-                            "0.2643258661, 0.2717522083, 0.2888121216, 0.3310772487, 0.4395119504, 0.7214567966, 1.459189845", \
-                            "0.2863066469, 0.2937372459, 0.3107935648, 0.3530382625, 0.4614711572, 0.7434252639, 1.481168804");
+                    values ("0.1680372049, 0.1754628275, 0.1925261068, 0.2347971166, 0.343235803, 0.6251640435, 1.362884494", \
+                            "0.172696222, 0.18012029, 0.1971842074, 0.2394554037, 0.3478944956, 0.6298234014, 1.367543661", \
+                            "0.1834067096, 0.1908294709, 0.207895299, 0.2501651163, 0.3586037507, 0.6405331751, 1.378256694", \
+                            "0.2039441839, 0.2113677008, 0.2284314779, 0.2707004158, 0.3791380601, 0.661067455, 1.398795678", \
+                            "0.2321450239, 0.2395674139, 0.256630981, 0.2988999045, 0.4073360169, 0.6892706947, 1.42700009", \
+                            "0.2643913543, 0.2718171146, 0.2888781756, 0.3311418914, 0.4395753555, 0.7215128801, 1.459244211", \
+                            "0.2865162929, 0.2939470398, 0.3110068646, 0.353248652, 0.4616825978, 0.7436328159, 1.481370985");
                 }
                 cell_fall ("delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values ("0.1500952682, 0.1555802498, 0.1661120658, 0.1871556186, 0.2352795123, 0.3580339311, 0.6620946438", \
-                            "0.1547101402, 0.160195653, 0.1707272598, 0.1917697249, 0.2398931896, 0.3626521622, 0.6668274736", \
-                            "0.165484194, 0.1709683371, 0.1815012684, 0.2025451924, 0.2506671136, 0.3734341188, 0.6778770597", \
-                            "0.1852427194, 0.1907254902, 0.2012591962, 0.2222993661, 0.2704216221, 0.3932016075, 0.6981256464", \
-                            "0.2115431179, 0.2170259861, 0.2275596722, 0.2485967625, 0.2967187778, 0.4195132482, 0.7250571814", \
-                            "0.2403761026, 0.2458591114, 0.2563881961, 0.2774308081, 0.3255500717, 0.4483604321, 0.7545541399", \
-                            "0.253985035, 0.2594699882, 0.2700032206, 0.2910452431, 0.339165748, 0.4620992591, 0.7758111794");
+                    values ("0.1500961575, 0.1555794883, 0.1661117148, 0.1871570393, 0.2352795303, 0.3580424285, 0.6623095916", \
+                            "0.1547105206, 0.1601947557, 0.1707286678, 0.1917692649, 0.239893855, 0.3626676195, 0.6673186671", \
+                            "0.1654859404, 0.1709697926, 0.1815018281, 0.2025441933, 0.2506690991, 0.3734654777, 0.6789724053", \
+                            "0.1852417641, 0.1907277394, 0.2012597318, 0.2223022566, 0.2704248056, 0.393264318, 0.7004822618", \
+                            "0.211543176, 0.2170286803, 0.2275604871, 0.2486013224, 0.2967221857, 0.419617223, 0.729833614", \
+                            "0.240379058, 0.2458658602, 0.256395641, 0.2774393991, 0.3255604348, 0.4485026153, 0.7632051157", \
+                            "0.2540107096, 0.2594985051, 0.2700321876, 0.2910777097, 0.3391996871, 0.4621606361, 0.7815339149");
                 }
                 rise_transition ("delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values ("0.01473257925, 0.02251117636, 0.04369889621, 0.1014173315, 0.2541949646, 0.6551471687, 1.706321642", \
-                            "0.01472961042, 0.02251161229, 0.04370034801, 0.1014197832, 0.2541967255, 0.655147264, 1.706321643", \
-                            "0.01472552201, 0.02250793853, 0.04369853554, 0.1014197026, 0.2541950684, 0.6551473134, 1.706321524", \
-                            "0.01472278798, 0.02251123685, 0.04370197443, 0.1014194046, 0.2541968921, 0.6551472281, 1.706321506", \
-                            "0.01473545659, 0.02251842585, 0.04368840343, 0.1014242518, 0.2541970511, 0.6551475249, 1.706321595", \
-                            "0.01474660152, 0.02251981484, 0.04370313816, 0.1014204012, 0.2541970577, 0.6551473945, 1.706321565", \
-                            "0.01478148787, 0.02255855517, 0.04371161007, 0.1014260321, 0.2541989875, 0.655147526, 1.706321417");
+                    values ("0.01473375844, 0.0225042678, 0.04369872948, 0.1014172042, 0.2541953734, 0.655147222, 1.706321647", \
+                            "0.01472499201, 0.02250736594, 0.04370214329, 0.1014195167, 0.2541948503, 0.6551469819, 1.706321642", \
+                            "0.01472926792, 0.02251491011, 0.04369915051, 0.1014202059, 0.2541968857, 0.6551471322, 1.706321565", \
+                            "0.01472442674, 0.02251046114, 0.04370254311, 0.1014189646, 0.2541968897, 0.6551467383, 1.706321519", \
+                            "0.01473470256, 0.02252171079, 0.04370636756, 0.1014246558, 0.2541970937, 0.6551469821, 1.706321693", \
+                            "0.01474275652, 0.02252858559, 0.04369482019, 0.1014200151, 0.2541972299, 0.6551474555, 1.706321405", \
+                            "0.01478514131, 0.02255056785, 0.04372691614, 0.101429624, 0.2541992125, 0.6551476604, 1.706321742");
                 }
                 fall_transition ("delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values ("0.01076667389, 0.01449166425, 0.02325339696, 0.04517713229, 0.1043731864, 0.2648926386, 0.6882064829", \
-                            "0.0107664717, 0.01449264151, 0.02325131568, 0.04517558014, 0.1043731406, 0.2648922446, 0.6882064407", \
-                            "0.01076633726, 0.01449555501, 0.02325111348, 0.04519047568, 0.1043737686, 0.2648924408, 0.6882062236", \
-                            "0.01076609348, 0.01449471619, 0.02325229716, 0.04519039262, 0.1043720702, 0.2648921533, 0.6882054391", \
-                            "0.01076639911, 0.01448996097, 0.02323294474, 0.04518378428, 0.1043738266, 0.2648921077, 0.6882059364", \
-                            "0.0107675554, 0.01449165598, 0.02324950003, 0.04518599792, 0.1043754516, 0.2648919282, 0.6882059977", \
-                            "0.0107780219, 0.01450539104, 0.02325852864, 0.04519498567, 0.1043796349, 0.2648899446, 0.6882061413");
+                    values ("0.01076675399, 0.0144940087, 0.02325280297, 0.04518954059, 0.1043720397, 0.2648924832, 0.6882063837", \
+                            "0.01076693237, 0.01449608719, 0.02325401367, 0.04518921215, 0.104370326, 0.2648923212, 0.6882058994", \
+                            "0.0107668165, 0.01448962979, 0.02325321085, 0.04518613873, 0.1043698188, 0.2648899754, 0.6882062667", \
+                            "0.01076741931, 0.01449094601, 0.02325436, 0.04518611594, 0.1043739172, 0.2648915932, 0.6882054054", \
+                            "0.0107686279, 0.0144930943, 0.02324098476, 0.0451803939, 0.1043742163, 0.2648918686, 0.6882053635", \
+                            "0.01077251552, 0.01449845774, 0.02325351919, 0.04518695207, 0.104376639, 0.2648906943, 0.6882060472", \
+                            "0.01078436252, 0.01451007678, 0.023261411, 0.04519276649, 0.1043745197, 0.2648894797, 0.6882049516");
                 }
             }
         }
@@ -352,46 +352,46 @@ library ("slipwindow_hd_tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00160702, 0.00516502, 0.0166006, 0.0533548, 0.171484, 0.551157");
-                    values ("0.2227896877, 0.2288724794, 0.2437242822, 0.2764680484, 0.3536266025, 0.5742238695, 1.273681202", \
-                            "0.2274296419, 0.2335128854, 0.2483668956, 0.2811115877, 0.3582674489, 0.5788642036, 1.278321912", \
-                            "0.2380335154, 0.2441176648, 0.2589695632, 0.2917155222, 0.368870842, 0.5894692299, 1.288926282", \
-                            "0.2585016148, 0.2645859913, 0.2794386447, 0.3121819601, 0.3893392576, 0.609938367, 1.309395197", \
-                            "0.286685593, 0.2927717265, 0.3076259414, 0.3403737217, 0.4175297332, 0.6381294232, 1.337587401", \
-                            "0.3190583053, 0.3251450831, 0.3399992334, 0.3727466554, 0.449903247, 0.6705028972, 1.369962258", \
-                            "0.3405259346, 0.3466147738, 0.3614752416, 0.394228267, 0.4713833847, 0.6919785288, 1.391444444");
+                    values ("0.2227897966, 0.2288732895, 0.2437240849, 0.2764690809, 0.3536247087, 0.5742225017, 1.273679382", \
+                            "0.2274276174, 0.2335127874, 0.2483649716, 0.2811103122, 0.3582665057, 0.5788637112, 1.278320244", \
+                            "0.2380332538, 0.2441174505, 0.2589690264, 0.2917136753, 0.3688690397, 0.5894670842, 1.28892425", \
+                            "0.2584990356, 0.2645831419, 0.2794358894, 0.3121789147, 0.3893359718, 0.609935169, 1.309391856", \
+                            "0.2866874055, 0.2927726465, 0.3076263795, 0.3403736968, 0.4175319364, 0.638130415, 1.337587555", \
+                            "0.3190854866, 0.3251706624, 0.3400264019, 0.3727726589, 0.4499299853, 0.6705290147, 1.369988648", \
+                            "0.3406544779, 0.346743562, 0.361603469, 0.3943573549, 0.4715124581, 0.6921080923, 1.391573111");
                 }
                 cell_fall ("delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00160702, 0.00516502, 0.0166006, 0.0533548, 0.171484, 0.551157");
-                    values ("0.2873438075, 0.2935362109, 0.3083922879, 0.3384254929, 0.3947795942, 0.5122694266, 0.8243916705", \
-                            "0.2919618456, 0.2981518857, 0.3130082622, 0.3430394579, 0.3993915706, 0.51688288, 0.8290037661", \
-                            "0.3027244861, 0.3089147049, 0.3237694872, 0.3538021284, 0.4101542591, 0.5276451598, 0.8397642655", \
-                            "0.322416285, 0.3286076694, 0.343461095, 0.3734923484, 0.4298458925, 0.5473317325, 0.8594470174", \
-                            "0.3486058364, 0.3547982506, 0.3696521508, 0.3996821765, 0.4560334417, 0.5735171452, 0.8856280726", \
-                            "0.3772126159, 0.3834057163, 0.3982585494, 0.4282906424, 0.484642246, 0.6021185173, 0.9142258182", \
-                            "0.3902792515, 0.396471471, 0.4113288229, 0.4413643376, 0.4977120731, 0.6151824435, 0.9272801135");
+                    values ("0.2873459435, 0.2935383654, 0.3083927029, 0.3384235635, 0.3947785642, 0.5122709521, 0.8243916028", \
+                            "0.2919621292, 0.2981539922, 0.3130056027, 0.3430397356, 0.3993926716, 0.5168844923, 0.8290049458", \
+                            "0.3027248514, 0.3089177519, 0.3237727278, 0.3538025427, 0.4101568934, 0.5276474245, 0.8397654454", \
+                            "0.3224193253, 0.3286115381, 0.3434675086, 0.3734983812, 0.4298498405, 0.5473352375, 0.8594501807", \
+                            "0.3486116555, 0.3548037514, 0.3696593411, 0.3996939401, 0.4560421237, 0.5735244324, 0.8856313763", \
+                            "0.3772287852, 0.383420164, 0.3982815161, 0.4283156955, 0.4846654147, 0.6021379207, 0.9142416552", \
+                            "0.3903259772, 0.3965184766, 0.4113827354, 0.4414216383, 0.4977695421, 0.6152364043, 0.9273306367");
                 }
                 rise_transition ("delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00160702, 0.00516502, 0.0166006, 0.0533548, 0.171484, 0.551157");
-                    values ("0.02666198984, 0.03081679782, 0.04175853667, 0.07071400543, 0.1600193393, 0.4632837183, 1.458010482", \
-                            "0.02666573017, 0.03081682803, 0.04176722727, 0.07071160673, 0.1600231148, 0.4632851526, 1.45801044", \
-                            "0.02666293419, 0.03081896954, 0.04177302902, 0.07071133266, 0.1600249011, 0.4632847351, 1.458010201", \
-                            "0.02666436908, 0.03082620465, 0.04177182364, 0.07071239082, 0.1600238137, 0.4632847704, 1.458010481", \
-                            "0.02667421699, 0.03083362978, 0.04178347626, 0.07072089463, 0.1600272187, 0.4632849308, 1.458010421", \
-                            "0.0266751873, 0.03083511931, 0.04176744568, 0.07071564269, 0.1600287825, 0.4632854268, 1.458010483", \
-                            "0.0267005453, 0.03085996824, 0.04180653154, 0.07073806806, 0.1600361151, 0.4632864622, 1.458010469");
+                    values ("0.0266611258, 0.0308196447, 0.04177210335, 0.07071119352, 0.1600231541, 0.4632847046, 1.45801048", \
+                            "0.02666312162, 0.03082252944, 0.04177118343, 0.07071086105, 0.1600204188, 0.4632849913, 1.458010452", \
+                            "0.02666176899, 0.03081945662, 0.04177394258, 0.07071186664, 0.1600250497, 0.4632847344, 1.458010437", \
+                            "0.02666449889, 0.03082322399, 0.04176934617, 0.07071735997, 0.1600238481, 0.463283983, 1.458010217", \
+                            "0.0266730094, 0.03083347446, 0.04176595961, 0.07072056588, 0.1600269301, 0.4632842684, 1.458010089", \
+                            "0.02667427905, 0.03083065006, 0.04178290739, 0.07072293615, 0.1600271242, 0.4632854755, 1.458010498", \
+                            "0.02670229365, 0.03086316668, 0.041790825, 0.07074142363, 0.16003554, 0.4632854769, 1.458010389");
                 }
                 fall_transition ("delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00160702, 0.00516502, 0.0166006, 0.0533548, 0.171484, 0.551157");
-                    values ("0.0375025256, 0.04076264027, 0.04879961452, 0.06572944707, 0.1047632677, 0.2177543352, 0.6013144418", \
-                            "0.03749932138, 0.04076611579, 0.0487995398, 0.06573317292, 0.1047615994, 0.2177574612, 0.6013142129", \
-                            "0.03750135184, 0.04076905341, 0.04879970793, 0.06572957441, 0.1047620674, 0.2177581976, 0.6013143492", \
-                            "0.03749805617, 0.04076463962, 0.04879914046, 0.06572983461, 0.1047629755, 0.2177543955, 0.6013146834", \
-                            "0.03749943644, 0.04076329034, 0.04879768293, 0.06572949679, 0.1047612592, 0.2177587175, 0.6013148696", \
-                            "0.03749686598, 0.0407640362, 0.04879661668, 0.06573911591, 0.1047635409, 0.2177574076, 0.6013145486", \
-                            "0.03750988158, 0.04077217286, 0.04880870963, 0.06574327608, 0.1047661475, 0.2177597031, 0.6013139886");
+                    values ("0.03749895705, 0.04076589147, 0.04879920093, 0.065730272, 0.1047625169, 0.2177584666, 0.6013140248", \
+                            "0.0375029166, 0.04076533459, 0.04880242274, 0.06573070206, 0.1047649954, 0.2177571591, 0.6013144443", \
+                            "0.03750330438, 0.04076492937, 0.04880115585, 0.06574004486, 0.1047616547, 0.2177570656, 0.6013144248", \
+                            "0.03750643861, 0.04076758497, 0.04880227445, 0.06573168412, 0.104763816, 0.2177546134, 0.6013145511", \
+                            "0.037508673, 0.04077092894, 0.04880600816, 0.06573639145, 0.1047668256, 0.2177588596, 0.6013143509", \
+                            "0.03751475421, 0.04078450647, 0.04881366278, 0.0657472803, 0.1047658348, 0.2177578207, 0.6013145309", \
+                            "0.03752098901, 0.04079358715, 0.04882519189, 0.0657485977, 0.1047708331, 0.2177589955, 0.6013144628");
                 }
             }
             timing () {
@@ -547,46 +547,46 @@ library ("slipwindow_hd_tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.0013374, 0.0035773, 0.00956858, 0.0255941, 0.0684593, 0.183115");
-                    values ("0.1569821849, 0.1665048802, 0.1868471404, 0.2335976114, 0.3528513796, 0.6688953172, 1.512860829", \
-                            "0.1615413094, 0.1710630172, 0.1914028002, 0.2381565632, 0.3574084237, 0.6734533719, 1.51741776", \
-                            "0.1717366226, 0.1812600106, 0.2016015518, 0.2483522144, 0.3676055949, 0.6836505055, 1.527615907", \
-                            "0.1898334358, 0.1993554653, 0.2196970302, 0.2664504493, 0.3857032202, 0.7017484411, 1.545713977", \
-                            "0.2134502456, 0.2229745215, 0.2433125557, 0.290066961, 0.4093216019, 0.7253715335, 1.5693372", \
-                            "0.2377686003, 0.2472954003, 0.2676363962, 0.3143845456, 0.4336403514, 0.749696158, 1.5936675", \
-                            "0.2439622972, 0.2534982932, 0.273843009, 0.3205844686, 0.4398446667, 0.7559246144, 1.599906848");
+                    values ("0.156982983, 0.1665048681, 0.1868468306, 0.2335971173, 0.3528512779, 0.6688947035, 1.512860576", \
+                            "0.161540116, 0.1710632317, 0.1914039938, 0.2381565597, 0.3574079997, 0.6734528793, 1.517416434", \
+                            "0.1717358314, 0.1812585239, 0.2016000082, 0.2483509426, 0.3676043679, 0.6836489339, 1.527614894", \
+                            "0.1898309974, 0.1993529195, 0.2196940505, 0.2664479226, 0.3857011458, 0.7017469897, 1.545712548", \
+                            "0.2134485081, 0.2229727184, 0.2433116164, 0.290064287, 0.4093199666, 0.7253702013, 1.569335455", \
+                            "0.237780089, 0.247305728, 0.2676482758, 0.314395626, 0.4336506233, 0.749708437, 1.593678006", \
+                            "0.244032116, 0.2535679892, 0.2739139943, 0.3206539729, 0.4399131294, 0.7559940257, 1.599977799");
                 }
                 cell_fall ("delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.0013374, 0.0035773, 0.00956858, 0.0255941, 0.0684593, 0.183115");
-                    values ("0.1676685798, 0.1759986145, 0.1911615092, 0.2189575628, 0.276136537, 0.4147388108, 0.7571791518", \
-                            "0.1722980722, 0.1806263837, 0.1957912743, 0.2235863417, 0.2807638756, 0.4193713422, 0.7619594825", \
-                            "0.182922252, 0.1912520098, 0.2064136947, 0.2342091743, 0.29138929, 0.4300099445, 0.772935663", \
-                            "0.200525552, 0.2088513906, 0.2240184817, 0.2518152886, 0.3089940567, 0.4476361432, 0.7911078538", \
-                            "0.2227030363, 0.2310318387, 0.2461917157, 0.2739905719, 0.3311691766, 0.4698391297, 0.8139843093", \
-                            "0.2434003503, 0.2517220565, 0.2668905038, 0.2946898239, 0.3518678868, 0.4905599997, 0.8353184288", \
-                            "0.2403780572, 0.248708819, 0.2638753155, 0.2916746726, 0.3488511775, 0.4877906309, 0.842533211");
+                    values ("0.1676687825, 0.1759992825, 0.1911628898, 0.218958014, 0.2761370905, 0.4147496014, 0.7574552616", \
+                            "0.1722976119, 0.180626697, 0.1957901773, 0.2235869206, 0.2807648927, 0.4193974132, 0.7625915953", \
+                            "0.1829236757, 0.1912528953, 0.2064179949, 0.2342143844, 0.2913919693, 0.4300674969, 0.7743521521", \
+                            "0.2005260806, 0.2088569579, 0.2240220381, 0.2518189355, 0.3089959311, 0.447749493, 0.7941893926", \
+                            "0.2227008924, 0.2310286637, 0.2461989209, 0.2739957622, 0.331173575, 0.4700332081, 0.8203524746", \
+                            "0.2433763698, 0.2517075644, 0.2668800212, 0.2946782538, 0.3518550118, 0.4908164722, 0.8472668794", \
+                            "0.2401667394, 0.2484995101, 0.2636749491, 0.2914746717, 0.3486514383, 0.4876552395, 0.8511680682");
                 }
                 rise_transition ("delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.0013374, 0.0035773, 0.00956858, 0.0255941, 0.0684593, 0.183115");
-                    values ("0.01904519464, 0.02783526762, 0.04977392818, 0.1098285089, 0.2764262679, 0.7258065047, 1.928354839", \
-                            "0.01904710141, 0.0278350092, 0.0497669309, 0.1098283965, 0.276426344, 0.7258065053, 1.928354702", \
-                            "0.01904331204, 0.02784440751, 0.04977487913, 0.1098289433, 0.2764263814, 0.7258065045, 1.928354953", \
-                            "0.01904533706, 0.02783992066, 0.04977488352, 0.1098299889, 0.2764269147, 0.7258065108, 1.928354949", \
-                            "0.01905072058, 0.02783598949, 0.04976853622, 0.1098300907, 0.276427951, 0.7258067407, 1.928355128", \
-                            "0.01906549392, 0.02786551221, 0.04978896219, 0.1098383684, 0.276428127, 0.7258065644, 1.92835518", \
-                            "0.01912716822, 0.02792064423, 0.04983600913, 0.1098605934, 0.2764327334, 0.7258073777, 1.92835571");
+                    values ("0.01904246797, 0.02784771033, 0.04977280275, 0.1098285068, 0.2764262709, 0.725806504, 1.928354949", \
+                            "0.01904242937, 0.0278393974, 0.04976553034, 0.1098283671, 0.2764262746, 0.7258063781, 1.928354944", \
+                            "0.0190433075, 0.0278392417, 0.04976868755, 0.1098289939, 0.2764263789, 0.7258065098, 1.92835496", \
+                            "0.0190452499, 0.02783982425, 0.04977608947, 0.1098300079, 0.2764266165, 0.7258065179, 1.92835493", \
+                            "0.01905265494, 0.02783548496, 0.04977861297, 0.1098337075, 0.2764286514, 0.7258067408, 1.928355161", \
+                            "0.01906991703, 0.02785637928, 0.04979034297, 0.1098383155, 0.2764278024, 0.7258065597, 1.928355189", \
+                            "0.01912418644, 0.02792425376, 0.04983591421, 0.1098618382, 0.276433784, 0.7258074192, 1.928355726");
                 }
                 fall_transition ("delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.0013374, 0.0035773, 0.00956858, 0.0255941, 0.0684593, 0.183115");
-                    values ("0.018511919, 0.0233163883, 0.03337301476, 0.05723361739, 0.1197056486, 0.2957907323, 0.7790828069", \
-                            "0.01851165418, 0.02331902889, 0.03337501066, 0.05723311739, 0.1197080877, 0.2957905548, 0.779083202", \
-                            "0.01851129862, 0.02331607445, 0.03337349097, 0.0572333465, 0.1197080417, 0.2957901794, 0.7790830003", \
-                            "0.01851063252, 0.0233157191, 0.03336618102, 0.0572287646, 0.1197080327, 0.2957888776, 0.7790824973", \
-                            "0.01851034702, 0.0233088965, 0.03336710944, 0.05723200821, 0.119707935, 0.2957885548, 0.7790816447", \
-                            "0.01850769244, 0.02331163172, 0.03337307062, 0.05723325886, 0.1197077458, 0.2957875481, 0.7790813264", \
-                            "0.01851915347, 0.02332378017, 0.03337622044, 0.05723827601, 0.1197074748, 0.2957799118, 0.7790740017");
+                    values ("0.01851198908, 0.0233167088, 0.03337286027, 0.05723323427, 0.119706579, 0.2957903393, 0.7790832008", \
+                            "0.01851217639, 0.02331762506, 0.03337447577, 0.05723101743, 0.1197081453, 0.2957898018, 0.7790827443", \
+                            "0.01851271113, 0.02331788717, 0.03337497764, 0.05723308664, 0.1197079715, 0.295787889, 0.7790815675", \
+                            "0.01851354964, 0.02331863872, 0.03337415232, 0.05722961825, 0.1197082572, 0.2957859023, 0.7790798771", \
+                            "0.01851690927, 0.02331526397, 0.03337168752, 0.05723522577, 0.1197074679, 0.295781817, 0.7790769078", \
+                            "0.01852152421, 0.02332824249, 0.03337741463, 0.0572362764, 0.1197045561, 0.2957789586, 0.7790728998", \
+                            "0.01853400826, 0.02334070041, 0.03339015781, 0.05724294635, 0.1197122552, 0.2957783744, 0.7790691433");
                 }
             }
             timing () {

@@ -1,4 +1,4 @@
-/* slipwindow_hdll_tt_025C_1v80: written by 'slipwindow run --scope full' at commit b1f4e4a4f7dd */
+/* slipwindow_hdll_tt_025C_1v80: written by 'slipwindow run --scope full' at commit 8fc22262e7a4 */
 /* from the project's own ngspice runs; no table is taken from the kit's Liberty */
 library ("slipwindow_hdll_tt_025C_1v80") {
     technology ("cmos");
@@ -161,24 +161,24 @@ library ("slipwindow_hdll_tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.0015084, 0.0045508, 0.0137291, 0.0414191, 0.124956, 0.376978");
-                    values ("0.2469243359, 0.2532072027, 0.2678415679, 0.2985966781, 0.3655212484, 0.5380869235, 1.044597663", \
-                            "0.2504050046, 0.2566871611, 0.2713212742, 0.3020768229, 0.3690016107, 0.5415664802, 1.048078439", \
-                            "0.2584116514, 0.2646949068, 0.2793279342, 0.3100829363, 0.3770095619, 0.5495735144, 1.056085214", \
-                            "0.2756564602, 0.2819388081, 0.2965723418, 0.3273286688, 0.3942544509, 0.5668198366, 1.073330863", \
-                            "0.3023249654, 0.3086072095, 0.3232401882, 0.3539996293, 0.4209243694, 0.5934888476, 1.10000069", \
-                            "0.3350068989, 0.341288928, 0.3559267333, 0.3866819763, 0.4536091564, 0.6261742983, 1.132688075", \
-                            "0.3625014129, 0.3687854974, 0.3834240048, 0.4141838181, 0.4811125297, 0.6536754109, 1.160192451");
+                    values ("0.2469248482, 0.2532061952, 0.2678405549, 0.2985960698, 0.3655204634, 0.5380861112, 1.044597832", \
+                            "0.2504039373, 0.2566857728, 0.2713199182, 0.3020744867, 0.3690009414, 0.5415662944, 1.048077249", \
+                            "0.258409545, 0.2646921098, 0.2793255008, 0.3100812684, 0.3770060175, 0.5495717763, 1.056082281", \
+                            "0.275651375, 0.2819344574, 0.296565742, 0.3273239071, 0.3942489912, 0.5668142787, 1.073325198", \
+                            "0.3023185545, 0.3086004348, 0.3232345425, 0.3539919154, 0.4209174651, 0.5934827569, 1.099993898", \
+                            "0.3350150714, 0.341300751, 0.3559348696, 0.3866933042, 0.4536181921, 0.6261839377, 1.132697167", \
+                            "0.3625968374, 0.3688810904, 0.3835191398, 0.414278021, 0.4812070354, 0.6537699392, 1.16028738");
                 }
                 rise_transition ("delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.0015084, 0.0045508, 0.0137291, 0.0414191, 0.124956, 0.376978");
-                    values ("0.03701355595, 0.04259726114, 0.0565351214, 0.09083586543, 0.1867806217, 0.4882489098, 1.425313077", \
-                            "0.03700928686, 0.04259424937, 0.05653189193, 0.09085921862, 0.1867818764, 0.4882493905, 1.425313131", \
-                            "0.03701044156, 0.04259838406, 0.05653215233, 0.09085254386, 0.186780731, 0.4882500203, 1.425313126", \
-                            "0.03700728144, 0.04259724096, 0.05653340972, 0.0908610017, 0.1867846823, 0.4882480135, 1.425313259", \
-                            "0.037014793, 0.04260330899, 0.05651877592, 0.09084842644, 0.1867859873, 0.4882503099, 1.425312288", \
-                            "0.03703189329, 0.04260941227, 0.05655106733, 0.09085632311, 0.1867852888, 0.4882522362, 1.425312456", \
-                            "0.03705081157, 0.04262295063, 0.05655678849, 0.0908803026, 0.1867961014, 0.4882514473, 1.425312704");
+                    values ("0.03700904792, 0.04259713522, 0.05653186109, 0.09085118234, 0.1867806324, 0.4882498185, 1.425313128", \
+                            "0.03701454389, 0.04259606464, 0.05653183435, 0.09085625561, 0.1867811346, 0.4882497169, 1.425312393", \
+                            "0.03700999667, 0.04259418984, 0.0565124073, 0.09085363073, 0.1867840038, 0.4882496095, 1.425313267", \
+                            "0.03701179373, 0.04260351757, 0.05653189528, 0.09086132779, 0.1867814168, 0.4882490365, 1.425313258", \
+                            "0.03702723417, 0.04260164585, 0.05653547763, 0.09086142915, 0.1867859398, 0.4882481279, 1.425313192", \
+                            "0.03702195585, 0.04260836551, 0.05654208651, 0.09085645018, 0.1867789525, 0.4882520746, 1.425313325", \
+                            "0.03704259176, 0.04262470523, 0.05655664943, 0.09088019345, 0.1867925635, 0.4882501692, 1.425312631");
                 }
             }
             timing () {
@@ -190,24 +190,24 @@ library ("slipwindow_hdll_tt_025C_1v80") {
                 cell_fall ("delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.0015084, 0.0045508, 0.0137291, 0.0414191, 0.124956, 0.376978");
-                    values ("0.3270256509, 0.3332643612, 0.3474735508, 0.3750228097, 0.424332575, 0.518182184, 0.7348144331", \
-                            "0.3304633665, 0.3367037152, 0.3509115231, 0.3784612418, 0.4277713722, 0.5216206444, 0.7382514413", \
-                            "0.3384966801, 0.3447349353, 0.3589465305, 0.3864961976, 0.4358038759, 0.5296517581, 0.7462824669", \
-                            "0.3557370105, 0.3619749019, 0.3761841129, 0.4037333007, 0.4530405348, 0.5468858007, 0.763514163", \
-                            "0.3813018553, 0.3875408935, 0.4017469605, 0.4292950887, 0.47860481, 0.5724455119, 0.7890703686", \
-                            "0.4120641089, 0.4183003509, 0.4325106353, 0.4600571271, 0.5093633505, 0.6032027792, 0.819820462", \
-                            "0.4354141081, 0.4416514379, 0.4558596776, 0.4834066585, 0.532713289, 0.6265463857, 0.8431576536");
+                    values ("0.3270253671, 0.3332635083, 0.3474735327, 0.3750233777, 0.4243332126, 0.5181824432, 0.7348126557", \
+                            "0.3304654622, 0.3367034602, 0.350912969, 0.3784628393, 0.4277712506, 0.5216210994, 0.7382521375", \
+                            "0.33849985, 0.344737143, 0.3589473307, 0.3864963614, 0.4358054614, 0.5296535496, 0.7462833924", \
+                            "0.3557398521, 0.3619782728, 0.3761879621, 0.4037389336, 0.4530470178, 0.5468902824, 0.7635158739", \
+                            "0.3813064973, 0.3875452683, 0.4017564694, 0.4293071024, 0.4786147171, 0.5724530072, 0.7890748716", \
+                            "0.4120749362, 0.4183126591, 0.4325280513, 0.4600770479, 0.5093829768, 0.6032184829, 0.8198323088", \
+                            "0.4354371479, 0.4416754845, 0.4558918227, 0.48344668, 0.532753725, 0.6265836504, 0.8431898345");
                 }
                 fall_transition ("delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.0015084, 0.0045508, 0.0137291, 0.0414191, 0.124956, 0.376978");
-                    values ("0.05323049722, 0.05769473016, 0.06773630355, 0.0874458699, 0.1292418839, 0.2373299869, 0.5672177622", \
-                            "0.05323217317, 0.05769481632, 0.06773312328, 0.08744620645, 0.1292418845, 0.2373291832, 0.5672181403", \
-                            "0.05323266284, 0.05769589364, 0.06773699209, 0.08744590428, 0.1292419859, 0.2373219943, 0.5672183484", \
-                            "0.05323218959, 0.05769570183, 0.06773631151, 0.08744573533, 0.1292404693, 0.2373300677, 0.5672179999", \
-                            "0.053231209, 0.0576935371, 0.06773165194, 0.08744170732, 0.1292408656, 0.2373215712, 0.5672173288", \
-                            "0.05322234244, 0.05769210429, 0.06773315614, 0.0874379345, 0.1292390129, 0.2373299009, 0.5672188604", \
-                            "0.05322172738, 0.05769060153, 0.06773569505, 0.08745031753, 0.1292415803, 0.2373251983, 0.5672182574");
+                    values ("0.05323243683, 0.05769191568, 0.06773254034, 0.08744594936, 0.1292421428, 0.2373300706, 0.5672178147", \
+                            "0.05323310398, 0.05769551891, 0.06773776567, 0.08744653131, 0.1292416727, 0.2373297949, 0.5672182943", \
+                            "0.05323379646, 0.05769602543, 0.06773377218, 0.08744694963, 0.1292381901, 0.2373210973, 0.5672175954", \
+                            "0.05323457682, 0.0576993878, 0.06773783663, 0.0874471136, 0.1292422696, 0.2373300911, 0.5672181148", \
+                            "0.05323792309, 0.05769893955, 0.06774049201, 0.08744846957, 0.1292433057, 0.23732965, 0.5672183067", \
+                            "0.05324446143, 0.05770993344, 0.06774935441, 0.08745476805, 0.1292445434, 0.2373311372, 0.5672192347", \
+                            "0.05325423544, 0.05771534414, 0.06775714844, 0.08746412559, 0.1292480212, 0.2373236961, 0.5672186833");
                 }
             }
             timing () {

@@ -38,7 +38,7 @@ Written by `slipwindow run --scope full` (slipwindow/compare.py) from the measur
 | D | - | hold fall | 0.5 | 0.5 | -122.5 | -101.0 | -165.5 | -186.5 | weste-harris |
 | D | - | hold fall | 0.5 | 1.5 | -384.1 | -382.5 | -409.0 | -442.0 | weste-harris |
 | D | - | hold fall | 1.5 | 0.01 | 154.4 | missed | 35.5 | 21.5 | none |
-| D | - | hold fall | 1.5 | 0.5 | -39.1 | -65.5 | -152.5 | -172.5 | none |
+| D | - | hold fall | 1.5 | 0.5 | -39.1 | -65.5 | -153.0 | -172.5 | none |
 | D | - | hold fall | 1.5 | 1.5 | -300.7 | -346.0 | -398.5 | -427.5 | none |
 
 ## Grids of pin D

@@ -38,7 +38,7 @@ Written by `slipwindow run --scope full` (slipwindow/compare.py) from the measur
 | D | SCE=0 SCD=0, Q rise | hold fall | 0.5 | 0.5 | -310.5 | -211.0 | -240.5 | -267.0 | weste-harris, pushout, pass-fail |
 | D | SCE=0 SCD=0, Q rise | hold fall | 0.5 | 1.5 | -638.1 | -473.0 | -489.0 | -527.5 | weste-harris, pushout, pass-fail |
 | D | SCE=0 SCD=0, Q rise | hold fall | 1.5 | 0.01 | -73.9 | 12.5 | -67.0 | -89.0 | weste-harris, pushout |
-| D | SCE=0 SCD=0, Q rise | hold fall | 1.5 | 0.5 | -275.9 | -184.0 | -253.0 | -277.0 | weste-harris, pushout |
+| D | SCE=0 SCD=0, Q rise | hold fall | 1.5 | 0.5 | -275.9 | -184.0 | -253.5 | -277.0 | weste-harris, pushout |
 | D | SCE=0 SCD=0, Q rise | hold fall | 1.5 | 1.5 | -609.6 | -472.5 | -507.5 | -538.0 | weste-harris, pushout, pass-fail |
 | D | SCE=0 SCD=1, Q fall | setup fall | 0.01 | 0.01 | 299.9 | 172.5 | 167.0 | 151.0 | none |
 | D | SCE=0 SCD=1, Q fall | setup fall | 0.01 | 0.5 | 498.2 | 363.0 | 357.5 | 341.5 | none |
@@ -74,7 +74,7 @@ Written by `slipwindow run --scope full` (slipwindow/compare.py) from the measur
 | D | SCE=0 SCD=1, Q rise | hold fall | 0.5 | 0.5 | -310.5 | -211.0 | -240.5 | -267.0 | weste-harris, pushout, pass-fail |
 | D | SCE=0 SCD=1, Q rise | hold fall | 0.5 | 1.5 | -638.1 | -472.5 | -489.0 | -527.5 | weste-harris, pushout, pass-fail |
 | D | SCE=0 SCD=1, Q rise | hold fall | 1.5 | 0.01 | -73.9 | 12.5 | -67.0 | -89.0 | weste-harris, pushout |
-| D | SCE=0 SCD=1, Q rise | hold fall | 1.5 | 0.5 | -275.9 | -184.0 | -253.0 | -277.0 | weste-harris, pushout |
+| D | SCE=0 SCD=1, Q rise | hold fall | 1.5 | 0.5 | -275.9 | -184.0 | -253.5 | -277.0 | weste-harris, pushout |
 | D | SCE=0 SCD=1, Q rise | hold fall | 1.5 | 1.5 | -609.6 | -472.5 | -507.5 | -538.0 | weste-harris, pushout, pass-fail |
 | SCD | SCE=1 D=0, Q fall | setup fall | 0.01 | 0.01 | 396.3 | 262.0 | 256.5 | 239.0 | none |
 | SCD | SCE=1 D=0, Q fall | setup fall | 0.01 | 0.5 | 570.2 | 439.5 | 434.5 | 417.0 | none |
@@ -183,7 +183,7 @@ Written by `slipwindow run --scope full` (slipwindow/compare.py) from the measur
 | SCE | D=0 SCD=1, Q rise | hold fall | 0.5 | 1.5 | -611.2 | -463.0 | -472.0 | -506.5 | weste-harris, pushout, pass-fail |
 | SCE | D=0 SCD=1, Q rise | hold fall | 1.5 | 0.01 | -109.3 | -36.0 | -99.0 | -121.0 | weste-harris, pushout |
 | SCE | D=0 SCD=1, Q rise | hold fall | 1.5 | 0.5 | -278.4 | -204.0 | -253.0 | -276.0 | weste-harris, pushout, pass-fail |
-| SCE | D=0 SCD=1, Q rise | hold fall | 1.5 | 1.5 | -580.3 | -467.5 | -491.5 | -519.5 | weste-harris, pushout, pass-fail |
+| SCE | D=0 SCD=1, Q rise | hold fall | 1.5 | 1.5 | -580.3 | -467.5 | -492.0 | -519.5 | weste-harris, pushout, pass-fail |
 | SCE | D=1 SCD=0, Q fall | setup rise | 0.01 | 0.01 | 370.7 | 216.0 | 210.5 | 194.5 | none |
 | SCE | D=1 SCD=0, Q fall | setup rise | 0.01 | 0.5 | 475.0 | 263.5 | 258.0 | 242.0 | none |
 | SCE | D=1 SCD=0, Q fall | setup rise | 0.01 | 1.5 | 529.1 | 245.5 | 240.0 | 223.5 | none |
@@ -217,9 +217,9 @@ Written by `slipwindow run --scope full` (slipwindow/compare.py) from the measur
 | SCE | D=1 SCD=0, Q rise | hold rise | 0.5 | 0.01 | -173.2 | -8.5 | -89.5 | -115.0 | weste-harris, pushout, pass-fail |
 | SCE | D=1 SCD=0, Q rise | hold rise | 0.5 | 0.5 | -281.2 | -83.5 | -140.0 | -164.5 | weste-harris, pushout, pass-fail |
 | SCE | D=1 SCD=0, Q rise | hold rise | 0.5 | 1.5 | -341.4 | -75.0 | -126.0 | -150.0 | weste-harris, pushout, pass-fail |
-| SCE | D=1 SCD=0, Q rise | hold rise | 1.5 | 0.01 | -141.0 | 10.0 | -104.0 | -126.0 | weste-harris, pushout, pass-fail |
-| SCE | D=1 SCD=0, Q rise | hold rise | 1.5 | 0.5 | -249.1 | -57.5 | -154.5 | -176.5 | weste-harris, pushout, pass-fail |
-| SCE | D=1 SCD=0, Q rise | hold rise | 1.5 | 1.5 | -308.1 | -49.0 | -141.0 | -162.5 | weste-harris, pushout, pass-fail |
+| SCE | D=1 SCD=0, Q rise | hold rise | 1.5 | 0.01 | -141.0 | 10.0 | -104.5 | -126.0 | weste-harris, pushout, pass-fail |
+| SCE | D=1 SCD=0, Q rise | hold rise | 1.5 | 0.5 | -249.1 | -57.5 | -155.0 | -176.5 | weste-harris, pushout, pass-fail |
+| SCE | D=1 SCD=0, Q rise | hold rise | 1.5 | 1.5 | -308.1 | -49.0 | -141.5 | -162.5 | weste-harris, pushout, pass-fail |
 
 ## Grids of pin D
 
