@@ -60,9 +60,19 @@ at its 2.0 ns index failed the check at commit 06f1e90, and single far transient
 commit 781b6de moved tCQ of a falling Q by up to 1.08 ps between leads of 0.6 and 0.8 ns.
 ``reports/far_lead_tt_025C_1v80.md`` (``slipwindow converge --far``) gives tCQ at eight leads around
 the far lead, at each cell's slowest clock slew, in every side state and for both Q edges. From the
-far lead to 0.8 ns further out, tCQ creeps by at most 0.063 ps in every cell. At the fixed 0.8 ns
-lead, tCQ lay from 0.27 ps under (hd dfxtp_1, Q rise) to 0.54 ps over (hdll sdfrtp_1, SCD with
-SCE=1 D=0, Q fall) its value at the furthest lead.
+far lead to 0.8 ns further out, tCQ creeps by at most 0.06 ps in every cell (report at commit
+6f86b9e). At the fixed 0.8 ns lead, tCQ lay from 0.27 ps under (hd dfxtp_1, Q rise) to 0.20 ps
+over (hd sdfrtp_1, SCD with SCE=1 D=0, Q fall) its value at the furthest lead.
+
+Measured again with the far lead (``slipwindow run --scope full`` at commit bac7a90, against the
+records of commit 3610605), no constraint table and no Weste-Harris or pass-fail figure moved.
+tCQ∞ moved by at most 0.21 ps (hd dfxtp_1, CLK 1.5 ns), and nine push-out holds at CLK 1.5 ns
+moved by one 0.5 ps lattice step, none by more. The CLK→Q tables moved by at most 0.26 ps but at
+the largest load of the two hd cells of drive 1, where a falling Q's delay moved by up to 8.65 ps
+(dfxtp_1) and 11.95 ps (sdfrtp_1) at CLK 0.650743 ns; both dfrtp_4 moved by at most 0.13 ps. There the longer lead gives Q more time to settle from the storing
+pulse, which 15 ns of settling per pF does not finish at 0.162 pF: Q is still 39 mV under the rail
+when the capturing edge's ramp begins, and tCQ grows by 7 ps more with D 4.5 ns ahead. This is
+listed as ``miss:delay_tables_q_unsettled_at_large_load``.
 
 Every transient is kept in a cache in the run folder (``build/run/KIT/CORNER/transients``), keyed
 by the deck as loaded with the content of every file it reads (the netlist, and the model

@@ -4,10 +4,10 @@ Written by `slipwindow report` (slipwindow/report.py) from the figure records un
 
 | kit | corner | cell | figure record | measured by |
 |---|---|---|---|---|
-| hd | tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_4 | libs/hd/tt_025C_1v80/sky130_fd_sc_hd__dfrtp_4.figures.json | slipwindow run --scope full at commit b1f4e4a4f7dd |
-| hd | tt_025C_1v80 | sky130_fd_sc_hd__dfxtp_1 | libs/hd/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.figures.json | slipwindow run --scope full at commit b1f4e4a4f7dd |
-| hd | tt_025C_1v80 | sky130_fd_sc_hd__sdfrtp_1 | libs/hd/tt_025C_1v80/sky130_fd_sc_hd__sdfrtp_1.figures.json | slipwindow run --scope full at commit a46d2e4e8c17 |
-| hdll | tt_025C_1v80 | sky130_fd_sc_hdll__dfrtp_4 | libs/hdll/tt_025C_1v80/sky130_fd_sc_hdll__dfrtp_4.figures.json | slipwindow run --scope full at commit b1f4e4a4f7dd |
+| hd | tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_4 | libs/hd/tt_025C_1v80/sky130_fd_sc_hd__dfrtp_4.figures.json | slipwindow run --scope full at commit bac7a908aa7a |
+| hd | tt_025C_1v80 | sky130_fd_sc_hd__dfxtp_1 | libs/hd/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.figures.json | slipwindow run --scope full at commit bac7a908aa7a |
+| hd | tt_025C_1v80 | sky130_fd_sc_hd__sdfrtp_1 | libs/hd/tt_025C_1v80/sky130_fd_sc_hd__sdfrtp_1.figures.json | slipwindow run --scope full at commit bac7a908aa7a |
+| hdll | tt_025C_1v80 | sky130_fd_sc_hdll__dfrtp_4 | libs/hdll/tt_025C_1v80/sky130_fd_sc_hdll__dfrtp_4.figures.json | slipwindow run --scope full at commit bac7a908aa7a |
 
 A row of findings.csv is one measured curve side (a setup or hold, rise or fall constraint) at one slew pair of the kit's index. The shipped value is the kit's table entry there, or the table interpolated bilinearly at a pair that the grid refinement added (marked interpolated, where only the Weste-Harris figure is measured). A shipped setup or hold below the measured one is optimistic under that criterion, and its margin (shipped minus measured) is negative. A missed or failed figure is never counted or drawn. A pin measured in several side states has one row per side state, named with its Q edge in the mode column, and sets_entry tells whether that row's Weste-Harris figure is the entry of the written library.
 
@@ -166,18 +166,18 @@ Pictures: histogram_hdll_tt_025C_1v80_weste_harris.png, histogram_hdll_tt_025C_1
 
 ## Delay medians against the kits
 
-Each cell's own median error of its delays and slews against its kit's tables, beside signoff's pooled median of the library and its recorded constraint median, from reports/medians.json (slipwindow medians --signoff build/signoff/hd --signoff build/signoff/hdll --out reports/medians.md --commit 3d014ef).
+Each cell's own median error of its delays and slews against its kit's tables, beside signoff's pooled median of the library and its recorded constraint median, from reports/medians.json (slipwindow medians --signoff build/signoff/hd --signoff build/signoff/hdll --out reports/medians.md --commit 6f86b9e).
 
 | kit | corner | cell | cell's median (%) | entries | signoff's pooled median (%) | signoff's constraint median (%) | signoff's run |
 |---|---|---|---|---|---|---|---|
-| hd | tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_4 | 19.82 | 324 | 20.79 | 43.58 | signoff/hd.toml at commit 3d014ef, verdict PARTIAL |
-| hd | tt_025C_1v80 | sky130_fd_sc_hd__dfxtp_1 | 24.73 | 196 | 20.79 | 43.58 | signoff/hd.toml at commit 3d014ef, verdict PARTIAL |
-| hd | tt_025C_1v80 | sky130_fd_sc_hd__sdfrtp_1 | 22.15 | 294 | 20.79 | 43.58 | signoff/hd.toml at commit 3d014ef, verdict PARTIAL |
-| hdll | tt_025C_1v80 | sky130_fd_sc_hdll__dfrtp_4 | 19.43 | 836 | 19.43 | 33.92 | signoff/hdll.toml at commit 3d014ef, verdict PARTIAL |
+| hd | tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_4 | 19.82 | 324 | 20.75 | 43.58 | signoff/hd.toml at commit 6f86b9e, verdict PARTIAL |
+| hd | tt_025C_1v80 | sky130_fd_sc_hd__dfxtp_1 | 24.73 | 196 | 20.75 | 43.58 | signoff/hd.toml at commit 6f86b9e, verdict PARTIAL |
+| hd | tt_025C_1v80 | sky130_fd_sc_hd__sdfrtp_1 | 21.87 | 294 | 20.75 | 43.58 | signoff/hd.toml at commit 6f86b9e, verdict PARTIAL |
+| hdll | tt_025C_1v80 | sky130_fd_sc_hdll__dfrtp_4 | 19.43 | 836 | 19.43 | 33.92 | signoff/hdll.toml at commit 6f86b9e, verdict PARTIAL |
 
 ## hd against hdll
 
-Each twin is compared at equal physical slews (index times slew_derate_from_library, 1.0 in hd and 0.75 in hdll) at every pair of hd's own constraint index. hd is measured on its own index; hdll is measured at the same physical slews by extra jobs of the full scope that are not written into its Liberty grid. hdll's shipped value is its table interpolated at that pair, and is compared only where its index covers it, and a physical slew past the end of hdll's index is outside its table. The hdll tables were made with a pre-driver waveform (driver_model snps_predriver), while the project drives straight ramps in both kits, so part of a shipped difference is one of definition. Differences are hdll minus hd.
+Each twin is compared at equal physical slews (index times slew_derate_from_library, 1.0 in hd and 0.75 in hdll) at every pair of hd's own constraint index. hd is measured on its own index; hdll is measured at the same physical slews by extra jobs of the full scope that are not written into its Liberty grid. hdll's shipped value is its table interpolated at that pair, and is compared only where its index covers it, and a physical slew past the end of hdll's index is outside its table. The hdll tables were made with a pre-driver waveform (driver_model snps_predriver), while the project drives straight ramps in both kits, so part of a shipped difference is one of definition. Where a pin is measured in more than one side state, each kit's figure is the larger over the side states measured at the pair, as the written tables take the worse side state, and twins.csv names the side states that set each kit's Weste-Harris figure. Differences are hdll minus hd.
 
 At tt_025C_1v80, Q of sky130_fd_sc_hd__dfrtp_4 carries 0.5 fF and Q of sky130_fd_sc_hdll__dfrtp_4 0.5 fF while their constraints are measured, the first load of each kit's CLK to Q table.
 
@@ -185,26 +185,35 @@ The 5 largest disagreements of the shipped tables and of each criterion:
 
 | compared | hd cell | arc | CLK (ns, physical) | D (ns, physical) | hd (ps) | hdll (ps) | hdll minus hd (ps) |
 |---|---|---|---|---|---|---|---|
-| shipped | sky130_fd_sc_hd__dfrtp_4 | setup fall | 0.5 | 0.5 | 203.42 | 223.83 | 20.41 |
-| shipped | sky130_fd_sc_hd__dfrtp_4 | setup fall | 0.5 | 0.01 | -4.71 | 11.74 | 16.45 |
-| shipped | sky130_fd_sc_hd__dfrtp_4 | hold fall | 0.5 | 0.5 | -122.51 | -137.80 | -15.29 |
-| shipped | sky130_fd_sc_hd__dfrtp_4 | setup fall | 0.01 | 0.5 | 321.21 | 334.53 | 13.32 |
-| shipped | sky130_fd_sc_hd__dfrtp_4 | hold fall | 0.5 | 0.01 | 75.84 | 63.91 | -11.94 |
-| Weste-Harris | sky130_fd_sc_hd__dfrtp_4 | hold fall | 1.5 | 0.5 | -65.50 | 91.00 | 156.50 |
-| Weste-Harris | sky130_fd_sc_hd__dfrtp_4 | setup fall | 0.01 | 1.5 | 560.00 | 617.50 | 57.50 |
-| Weste-Harris | sky130_fd_sc_hd__dfrtp_4 | hold fall | 0.5 | 0.01 | 139.00 | 84.00 | -55.00 |
-| Weste-Harris | sky130_fd_sc_hd__dfrtp_4 | hold fall | 1.5 | 1.5 | -346.00 | -399.50 | -53.50 |
-| Weste-Harris | sky130_fd_sc_hd__dfrtp_4 | setup fall | 0.5 | 1.5 | 496.50 | 549.50 | 53.00 |
-| push-out | sky130_fd_sc_hd__dfrtp_4 | setup fall | 0.01 | 1.5 | 550.00 | 606.50 | 56.50 |
-| push-out | sky130_fd_sc_hd__dfrtp_4 | setup fall | 0.5 | 1.5 | 484.50 | 536.00 | 51.50 |
-| push-out | sky130_fd_sc_hd__dfrtp_4 | setup fall | 1.5 | 1.5 | 472.00 | 523.00 | 51.00 |
-| push-out | sky130_fd_sc_hd__dfrtp_4 | hold fall | 0.01 | 1.5 | -449.50 | -495.50 | -46.00 |
-| push-out | sky130_fd_sc_hd__dfrtp_4 | hold fall | 0.5 | 1.5 | -409.00 | -453.50 | -44.50 |
-| pass-fail | sky130_fd_sc_hd__dfrtp_4 | setup fall | 0.01 | 1.5 | 540.50 | 596.00 | 55.50 |
-| pass-fail | sky130_fd_sc_hd__dfrtp_4 | hold fall | 0.01 | 1.5 | -505.50 | -560.50 | -55.00 |
-| pass-fail | sky130_fd_sc_hd__dfrtp_4 | setup fall | 0.5 | 1.5 | 475.50 | 526.50 | 51.00 |
-| pass-fail | sky130_fd_sc_hd__dfrtp_4 | setup fall | 1.5 | 1.5 | 462.00 | 513.00 | 51.00 |
-| pass-fail | sky130_fd_sc_hd__dfrtp_4 | hold fall | 1.5 | 1.5 | -427.50 | -478.50 | -51.00 |
+| shipped | sky130_fd_sc_hd__dfrtp_4 | D setup fall | 0.5 | 0.5 | 203.42 | 223.83 | 20.41 |
+| shipped | sky130_fd_sc_hd__dfrtp_4 | D setup fall | 0.5 | 0.01 | -4.71 | 11.74 | 16.45 |
+| shipped | sky130_fd_sc_hd__dfrtp_4 | D hold fall | 0.5 | 0.5 | -122.51 | -137.80 | -15.29 |
+| shipped | sky130_fd_sc_hd__dfrtp_4 | D setup fall | 0.01 | 0.5 | 321.21 | 334.53 | 13.32 |
+| shipped | sky130_fd_sc_hd__dfrtp_4 | D hold fall | 0.5 | 0.01 | 75.84 | 63.91 | -11.94 |
+| Weste-Harris | sky130_fd_sc_hd__dfrtp_4 | D hold fall | 1.5 | 0.5 | -65.50 | 91.00 | 156.50 |
+| Weste-Harris | sky130_fd_sc_hd__dfrtp_4 | D setup fall | 0.01 | 1.5 | 560.00 | 617.50 | 57.50 |
+| Weste-Harris | sky130_fd_sc_hd__dfrtp_4 | D hold fall | 0.5 | 0.01 | 139.00 | 84.00 | -55.00 |
+| Weste-Harris | sky130_fd_sc_hd__dfrtp_4 | D hold fall | 1.5 | 1.5 | -346.00 | -399.50 | -53.50 |
+| Weste-Harris | sky130_fd_sc_hd__dfrtp_4 | D setup fall | 0.5 | 1.5 | 496.50 | 549.50 | 53.00 |
+| push-out | sky130_fd_sc_hd__dfrtp_4 | D setup fall | 0.01 | 1.5 | 550.00 | 606.50 | 56.50 |
+| push-out | sky130_fd_sc_hd__dfrtp_4 | D setup fall | 0.5 | 1.5 | 484.50 | 536.00 | 51.50 |
+| push-out | sky130_fd_sc_hd__dfrtp_4 | D setup fall | 1.5 | 1.5 | 472.00 | 523.00 | 51.00 |
+| push-out | sky130_fd_sc_hd__dfrtp_4 | D hold fall | 0.01 | 1.5 | -449.50 | -495.50 | -46.00 |
+| push-out | sky130_fd_sc_hd__dfrtp_4 | D hold fall | 0.5 | 1.5 | -409.00 | -453.50 | -44.50 |
+| pass-fail | sky130_fd_sc_hd__dfrtp_4 | D setup fall | 0.01 | 1.5 | 540.50 | 596.00 | 55.50 |
+| pass-fail | sky130_fd_sc_hd__dfrtp_4 | D hold fall | 0.01 | 1.5 | -505.50 | -560.50 | -55.00 |
+| pass-fail | sky130_fd_sc_hd__dfrtp_4 | D setup fall | 0.5 | 1.5 | 475.50 | 526.50 | 51.00 |
+| pass-fail | sky130_fd_sc_hd__dfrtp_4 | D setup fall | 1.5 | 1.5 | 462.00 | 513.00 | 51.00 |
+| pass-fail | sky130_fd_sc_hd__dfrtp_4 | D hold fall | 1.5 | 1.5 | -427.50 | -478.50 | -51.00 |
+
+The largest disagreement of each pin, by size:
+
+| hd cell | pin | compared | arc | CLK (ns, physical) | D (ns, physical) | hdll minus hd (ps) |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfrtp_4 | D | shipped | setup fall | 0.5 | 0.5 | 20.41 |
+| sky130_fd_sc_hd__dfrtp_4 | D | Weste-Harris | hold fall | 1.5 | 0.5 | 156.50 |
+| sky130_fd_sc_hd__dfrtp_4 | D | push-out | setup fall | 0.01 | 1.5 | 56.50 |
+| sky130_fd_sc_hd__dfrtp_4 | D | pass-fail | setup fall | 0.01 | 1.5 | 55.50 |
 
 Twin figures that were not measured, by physical slew pair:
 
