@@ -606,6 +606,30 @@ def test_far_stimulus_window_holds_every_far_step():
         assert ramp_start - data_crossing == pytest.approx(flop.FAR_LEAD + 1.0371e-12, abs=1e-16)
 
 
+# run in a process of its own, since a process holds one ngspice session
+SETTLE_PROBE = """
+import json, sys
+from pathlib import Path
+import numpy as np
+from slipwindow import flop, kit
+folder = Path(sys.argv[1])
+cell = "sky130_fd_sc_hd__dfxtp_1"
+kit.run("hd", "tt_025C_1v80", [cell], out_root=str(folder / "kit"))
+info = json.loads((folder / "kit" / "hd" / "tt_025C_1v80.json").read_text())
+bench = flop.Bench(info, cell, folder / "run", flop.LARGEST_STEP[info["process"]])
+slew, load = 0.650743, info["cells"][cell]["delays"][0]["index_2"][-1]
+stimulus = flop.far_stimulus(bench, slew, "fall", load)
+stimulus["lead"] = 5e-9
+found = []
+for lead in (flop.far_lead(bench.header, slew), 4.5e-9):
+    wave = bench.run(stimulus, lead, flop.far_settle(bench, load))
+    tcq, captured = flop.outcome(bench, stimulus, wave, False, hold=False)
+    ramp_start = wave["tcap"] - stimulus["xc"] * stimulus["rc"]
+    found.append([tcq, bool(captured), float(np.interp(ramp_start, wave["time"], wave["v(q)"]))])
+print(json.dumps({"load": load, "vdd": bench.vdd, "found": found}))
+"""
+
+
 def test_q_has_not_settled_from_the_storing_pulse_at_the_largest_load(tmp_path):
     # a listed miss (miss:delay_tables_q_unsettled_at_large_load): at the largest load of
     # sky130_fd_sc_hd__dfxtp_1's CLK to Q table, STORED_SETTLE leaves Q short of its rail when the
@@ -613,25 +637,17 @@ def test_q_has_not_settled_from_the_storing_pulse_at_the_largest_load(tmp_path):
     # far lead, because Q has longer to settle, not because D is nearer the clock
     import json
     import shutil
-    import numpy as np
+    import subprocess
+    import sys
     assert shutil.which("ngspice"), "ngspice is not installed"
-    cell = "sky130_fd_sc_hd__dfxtp_1"
-    kit.run("hd", "tt_025C_1v80", [cell], out_root=str(tmp_path / "kit"))
-    info = json.loads((tmp_path / "kit" / "hd" / "tt_025C_1v80.json").read_text())
-    bench = flop.Bench(info, cell, tmp_path / "run", flop.LARGEST_STEP[info["process"]])
-    slew, load = 0.650743, info["cells"][cell]["delays"][0]["index_2"][-1]
-    assert load == pytest.approx(0.162058)
-    stimulus = flop.far_stimulus(bench, slew, "fall", load)
-    stimulus["lead"] = 5e-9
-    found = {}
-    for lead in (flop.far_lead(bench.header, slew), 4.5e-9):
-        wave = bench.run(stimulus, lead, flop.far_settle(bench, load))
-        tcq, captured = flop.outcome(bench, stimulus, wave, False, hold=False)
-        assert captured
-        ramp_start = wave["tcap"] - stimulus["xc"] * stimulus["rc"]
-        found[lead] = (tcq, float(np.interp(ramp_start, wave["time"], wave["v(q)"])))
-    (near_tcq, near_q), (far_tcq, far_q) = found.values()
+    result = subprocess.run([sys.executable, "-c", SETTLE_PROBE, str(tmp_path)], capture_output=True, text=True,
+                            timeout=600)
+    assert result.returncode == 0, result.stderr[-2000:]
+    probe = json.loads(result.stdout.strip().splitlines()[-1])
+    assert probe["load"] == pytest.approx(0.162058)
+    (near_tcq, near_captured, near_q), (far_tcq, far_captured, far_q) = probe["found"]
+    assert near_captured and far_captured
     # at the far lead Q is about 39 mV under the 1.8 V rail and tCQ about 7 ps under its value with D
     # 4.5 ns ahead, where Q is within 1 mV of the rail
-    assert bench.vdd - near_q > 0.03 and bench.vdd - far_q < 0.002
+    assert probe["vdd"] - near_q > 0.03 and probe["vdd"] - far_q < 0.002
     assert far_tcq - near_tcq > 5e-12
