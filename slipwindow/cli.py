@@ -7,7 +7,7 @@ import time
 from pathlib import Path
 
 from . import kit as kit_stage
-from . import committed, compare, figures, liberty, measure, model, twins
+from . import committed, compare, figures, liberty, measure, model, refine, twins
 from .flop import LARGEST_STEP
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -69,6 +69,11 @@ def run(arguments):
               file=sys.stderr)
         return 2
     stages = set(named)
+    try:
+        refine.rule_of()
+    except refine.RefineError as error:
+        print(f"slipwindow: {error}", file=sys.stderr)
+        return 2
     arguments.commit = commit()
     clean = arguments.commit != "unknown" and not arguments.commit.endswith("+changes")
     if arguments.scope == "full" and stages - {"kit"} and not clean:
@@ -118,7 +123,7 @@ def run(arguments):
                     result = measure.run(kit_file, cell, ROOT / scope["measure"], workers, LARGEST_STEP[kit["process"]],
                                          grids=grids, twins=pairs,
                                          run_name=f"slipwindow run --scope {arguments.scope} at commit {arguments.commit}")
-                except (measure.MeasureError, kit_stage.KitError, twins.TwinError) as error:
+                except (measure.MeasureError, kit_stage.KitError, twins.TwinError, refine.RefineError) as error:
                     print(f"slipwindow: {error}", file=sys.stderr)
                     return 2
                 for line in measure.summary(result):
@@ -187,10 +192,11 @@ def directrun(*arguments):
 
 
 def direct_stage(kit, cell, folder, out, workers, measured, results, arguments):
-    """The independent direct runs at the centre of every cell of each written table's grid. A
-    table with a centre that misses its bound, or that has no direct figure, is left out, the
-    fragment is written again without it and judged again; the passing outcome is recorded with
-    the fragment's hash under reports/direct/, which CI holds every committed fragment to."""
+    """The independent direct runs a third along every side of every cell of each written table's
+    grid, where no refinement round measured. A table with a point that misses its bound, or that
+    has no direct figure, is left out, the fragment is written again without it and judged again;
+    the passing outcome is recorded with the fragment's hash under reports/direct/, which CI holds
+    every committed fragment to."""
     fragment = folder / f"{cell}.lib"
     name = f"{kit['kit']}_{kit['corner']}_{cell}"
     direct = out / kit["kit"] / kit["corner"] / f"{cell}.json"
@@ -210,23 +216,24 @@ def direct_stage(kit, cell, folder, out, workers, measured, results, arguments):
         direct.unlink(missing_ok=True)
         status = directrun("run", "--liberty", folder / f"{kit['corner']}.lib", "--cell", cell, "--netlist",
                            kit["cells"][cell]["netlist"], "--kit", kit["kit"], "--corner", kit["corner"],
-                           "--jobs", workers, "--out", out, "--centres")
+                           "--jobs", workers, "--out", out, "--sides")
         if status not in (0, 1) or not direct.is_file():
             print(f"direct {cell}: the direct runs did not run (exit {status})", flush=True)
             return 1
-        if directrun("verdicts", "--liberty", fragment, "--results", direct, "--out", verdicts, "--centres"):
+        if directrun("verdicts", "--liberty", fragment, "--results", direct, "--out", verdicts, "--sides"):
             return 1
         failing = [table for table in json.loads(verdicts.read_text()) if not table["passed"]]
         if not failing:
             return directrun("record", "--fragment", fragment.relative_to(ROOT), "--results", direct.relative_to(ROOT),
-                             "--out", Path("reports") / "direct" / f"{name}.json", "--centres")
+                             "--out", Path("reports") / "direct" / f"{name}.json", "--sides")
         document = json.loads(measured.read_text())
         for table in failing:
             constraint = next(entry for entry in document["constraints"] if entry["pin"] == table["pin"])
-            why = (f"direct runs at the centres of its grid: worst error {table['error'] * 1e12:.2f} ps, "
-                   f"bound {table['bound'] * 1e12:.2f} ps" if table["error"] is not None else "direct runs at the centres of its grid")
+            why = (f"direct runs a third along the sides of its grid: worst error {table['error'] * 1e12:.2f} ps, "
+                   f"bound {table['bound'] * 1e12:.2f} ps" if table["error"] is not None
+                   else "direct runs a third along the sides of its grid")
             if table["unresolved"]:
-                why += f"; {table['unresolved']} centres with no direct figure"
+                why += f"; {table['unresolved']} points with no direct figure"
             constraint.setdefault("left_out", {}).setdefault(f"{table['timing_type']} {table['constraint']}", []).append(why)
             print(f"direct {cell} {table['timing_type']} {table['constraint']}: left out, {why}", flush=True)
         measured.write_text(json.dumps(document, indent=1) + "\n")

@@ -1,4 +1,4 @@
-from . import figures
+from . import figures, refine
 from .report import CRITERIA, Shipped, finding_rows
 
 
@@ -8,8 +8,8 @@ def numbers(values):
 
 def grid_lines(constraint):
     """Each table's grid, and for the full scope each refinement round in brief: the grid, the
-    centres tried and missed with the worst of them, and the splits made. Every centre's figures
-    stay in the measure output."""
+    centres and side midpoints tried and missed with the worst of them, and the splits made. Every
+    figure of them stays in the measure output."""
     pin = constraint["pin"]
     lines = ["", f"## Grids of pin {pin}"]
     refinement = constraint.get("refinement") or {}
@@ -30,19 +30,23 @@ def grid_lines(constraint):
         lines += ["", f"Left out: {pin} {reason_table}: " + "; ".join(shown) + "."]
     if "from" in refinement or not refinement:
         return lines
-    lines += ["", "Each table is refined on its own figures. Each round measures the grid and the centre of every "
-              "cell; a centre further than 0.8 of the bound (5 % or 3 ps) from the bilinear value misses, and each "
-              "missing cell is split at its centre in the axis whose side midpoints need it.", "",
-              f"| table | round | grid | centres | missed | worst error (ps) | its bound (ps) | CLK split at (ns) | "
-              f"{pin} split at (ns) |", "|---|---|---|---|---|---|---|---|---|"]
+    share = refine.share_of()
+    lines += ["", f"Each table is refined on its own figures. Each round measures the grid, the centre of every cell and "
+              f"the midpoint of every side; a side midpoint further than {share:g} of the bound (5 % or 3 ps) from the "
+              f"straight line between its side's ends splits its interval, and a centre further than that from the "
+              f"bilinear value splits its cell in the axis whose sides lie furthest off.", "",
+              f"| table | round | grid | centres | side midpoints | missed | worst error (ps) | its bound (ps) | "
+              f"CLK split at (ns) | {pin} split at (ns) |", "|---|---|---|---|---|---|---|---|---|---|"]
     for table, history in sorted(refinement.items()):
         for record in history["rounds"]:
             found = [entry["tables"][table] for entry in record["centres"] if table in entry["tables"]]
-            worst = max(found, key=lambda item: item["error"] / item["bound"], default=None)
+            beside = [entry["tables"][table] for entry in record.get("side_midpoints", []) if table in entry["tables"]]
+            worst = max(found + beside, key=lambda item: item["error"] / item["bound"], default=None)
             error, bound = ("-", "-") if worst is None else (f"{worst['error'] * 1e12:.2f}", f"{worst['bound'] * 1e12:.2f}")
             lines.append(f"| {table} | {record['round']} | {len(record['index_1'])} x {len(record['index_2'])} | "
-                         f"{len(found)} | {sum(item['miss'] for item in found)} | {error} | {bound} | "
-                         f"{numbers(record['splits']['index_1']) or '-'} | {numbers(record['splits']['index_2']) or '-'} |")
+                         f"{len(found)} | {len(beside)} | {sum(item['miss'] for item in found + beside)} | {error} | "
+                         f"{bound} | {numbers(record['splits']['index_1']) or '-'} | "
+                         f"{numbers(record['splits']['index_2']) or '-'} |")
     return lines
 
 

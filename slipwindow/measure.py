@@ -245,7 +245,7 @@ def by_point(results, extra=()):
     return found
 
 
-def refine_table(pool, tracks, table, index_1, index_2, limit, report, bound, rounds, extra=()):
+def refine_table(pool, tracks, table, index_1, index_2, limit, report, bound, share, rounds, extra=()):
     """The refinement rounds of one table over the tracks of the side states that feed it, with the
     job results of its final grid. Each table of an edge is refined on its own figures, so a hold
     that needs a fine grid does not refine its setup partner. extra holds curves of other side
@@ -263,7 +263,8 @@ def refine_table(pool, tracks, table, index_1, index_2, limit, report, bound, ro
         between.update(found)
         return {point: figures_of(results) for point, results in by_point(found).items()}
 
-    outcome = refine.refine(index_1, index_2, [table], measure_grid, measure_points, bound, rounds)
+    outcome = refine.refine(index_1, index_2, [table], measure_grid, measure_points, bound, rounds, share,
+                            every_side=True)
     outcome["between"] = [dict(related=x, constrained=y, state=result.get("state", ""),
                                transients=result.get("transients", 0), simulated=result.get("simulated", 0),
                                crossing_slope=result.get("hold", {}).get("crossing_slope"),
@@ -362,9 +363,9 @@ def run(kit_file, cell, out_root, workers, largest_step, grids=None, rounds=refi
         except SpiceError as error:
             raise MeasureError(str(error)) from None
         if grids is None:
-            bound = refine.bound_of()
+            bound, share = refine.bound_of(), refine.share_of()
             with ThreadPoolExecutor(max_workers=len(pins)) as threads:
-                futures = {pin: threads.submit(refine_pin, pool, pins[pin], sides[pin], limit, report, bound, rounds)
+                futures = {pin: threads.submit(refine_pin, pool, pins[pin], sides[pin], limit, report, bound, share, rounds)
                            for pin in pins}
                 entries = {pin: future.result() for pin, future in futures.items()}
             axes = {arc_key(arc): (list(arc["index_1"]), list(arc["index_2"])) for arc in arcs}
@@ -470,14 +471,15 @@ def screen_pin(pool, sides, kit_grid, limit, report):
 EDGES = ("rise", "fall")
 
 
-def refine_pin(pool, constraint, sides, limit, report, bound, rounds):
+def refine_pin(pool, constraint, sides, limit, report, bound, share, rounds):
     """Every table of one constrained pin, each on its own grid refined by rule."""
     kit_grid = (list(constraint["index_1"]), list(constraint["index_2"]))
     screening, extra, used = screen_pin(pool, sides, kit_grid, limit, report)
     work = {table: edge for edge in EDGES for table in tables_of(edge)}
     with ThreadPoolExecutor(max_workers=len(work)) as threads:
         futures = {table: threads.submit(refine_table, pool, [pool.track(edge, side) for side in used], table, *kit_grid,
-                                         limit, report, bound, rounds, [curve for curve in extra if curve["edge"] == edge])
+                                         limit, report, bound, share, rounds,
+                                         [curve for curve in extra if curve["edge"] == edge])
                    for table, edge in work.items()}
         refined = {table: future.result() for table, future in futures.items()}
     grids = {table: {"index_1": outcome["index_1"], "index_2": outcome["index_2"]}
@@ -648,6 +650,10 @@ def group_values(group, states):
             raise MeasureError(f"no measured state meets when {group.get('when')!r} of a {name} group")
         values[name] = max(state["delay"] if name.startswith("cell_") else state["transition"] for state in allowed)
     return values
+
+
+# a delay table's centre further than this share of its bound from the bilinear value splits its cell
+DELAY_SHARE = 0.8
 
 
 def delay_bound(value):

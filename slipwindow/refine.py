@@ -1,4 +1,6 @@
+import re
 import tomllib
+from fractions import Fraction
 from itertools import product
 from pathlib import Path
 
@@ -6,9 +8,6 @@ from .table import bilinear, midpoint
 
 ROOT = Path(__file__).resolve().parent.parent
 ACCURACY = ROOT / "signoff" / "accuracy.toml"
-
-# a centre further than this share of the accuracy bound from the bilinear value splits its cell
-SHARE = 0.8
 
 # refinement rounds of the full scope
 ROUNDS = 8
@@ -22,14 +21,75 @@ class RefineError(RuntimeError):
     pass
 
 
+# every key of signoff/accuracy.toml with the test its value must pass
+COORDINATE = re.compile(r"(first|last)( [1-9][0-9]*/[1-9][0-9]*)?")
+
+
+def fraction(text):
+    value = Fraction(text)
+    return 0 < value < 1
+
+
+def coordinates(points):
+    return (isinstance(points, list) and len(points) > 0
+            and all(isinstance(point, list) and len(point) == 2
+                    and all(isinstance(word, str) and COORDINATE.fullmatch(word)
+                            and (" " not in word or fraction(word.split()[1])) for word in point)
+                    for point in points))
+
+
+def positive(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0
+
+
+KEYS = {
+    "unseen": {"relative": positive, "absolute_ps": positive, "points": coordinates,
+               "sides": lambda value: isinstance(value, str) and re.fullmatch(r"[1-9][0-9]*/[1-9][0-9]*", value)
+               is not None and fraction(value),
+               "dyadic_indices": lambda value: value is True},
+    "refine": {"share": lambda value: positive(value) and value <= 1},
+    "paths": {"relative": positive},
+}
+
+
+def rule_of(path=ACCURACY):
+    """signoff/accuracy.toml with every key checked; a missing, unknown or garbled key fails."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise RefineError(f"{path}: cannot read the accuracy rule ({error})") from error
+    unknown = [name for name in data if name not in KEYS]
+    if unknown:
+        raise RefineError(f"{path}: unknown section {', '.join(unknown)}")
+    for section, keys in KEYS.items():
+        found = data.get(section)
+        if not isinstance(found, dict):
+            raise RefineError(f"{path}: no [{section}] section")
+        unknown = [name for name in found if name not in keys]
+        if unknown:
+            raise RefineError(f"{path}: unknown key {', '.join(f'{section}.{name}' for name in unknown)}")
+        for name, valid in keys.items():
+            if name not in found:
+                raise RefineError(f"{path}: no {section}.{name}")
+            try:
+                good = valid(found[name])
+            except (ValueError, ZeroDivisionError, TypeError):
+                good = False
+            if not good:
+                raise RefineError(f"{path}: {section}.{name} = {found[name]!r} is not valid")
+    return data
+
+
 def bound_of(path=ACCURACY):
     """The unseen-point bound of signoff/accuracy.toml as a function of the figure, in seconds."""
-    try:
-        unseen = tomllib.loads(Path(path).read_text())["unseen"]
-        relative, absolute = float(unseen["relative"]), float(unseen["absolute_ps"]) * 1e-12
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
-        raise RefineError(f"{path}: cannot read the unseen bound ({error})") from error
+    unseen = rule_of(path)["unseen"]
+    relative, absolute = float(unseen["relative"]), float(unseen["absolute_ps"]) * 1e-12
     return lambda value: max(relative * abs(value), absolute)
+
+
+def share_of(path=ACCURACY):
+    """The share of the bound past which a side midpoint or centre splits its interval."""
+    return float(rule_of(path)["refine"]["share"])
 
 
 def centre(index, k):
@@ -46,6 +106,15 @@ def sides(index_1, index_2, i, j):
     return {1: [(x, index_2[j]), (x, index_2[j + 1])], 2: [(index_1[i], y), (index_1[i + 1], y)]}
 
 
+def side_ends(index_1, index_2, point, axis):
+    """The grid points at the ends of the side whose midpoint is point, and the interval it splits."""
+    if axis == 1:
+        i = next(k for k in range(len(index_1) - 1) if centre(index_1, k) == point[0])
+        return [(index_1[i], point[1]), (index_1[i + 1], point[1])], i
+    j = next(k for k in range(len(index_2) - 1) if centre(index_2, k) == point[1])
+    return [(point[0], index_2[j]), (point[0], index_2[j + 1])], j
+
+
 def table_values(figures, index_1, index_2, table):
     values = [[figures.get((x, y), {}).get(table) for y in index_2] for x in index_1]
     return None if any(value is None for row in values for value in row) else values
@@ -60,10 +129,7 @@ def side_error(figures, index_1, index_2, i, j, axis, table, bound):
     """Largest share of the bound by which a side midpoint lies off the mean of its side's ends."""
     worst = 0.0
     for point in sides(index_1, index_2, i, j)[axis]:
-        if axis == 1:
-            ends = [(index_1[i], point[1]), (index_1[i + 1], point[1])]
-        else:
-            ends = [(point[0], index_2[j]), (point[0], index_2[j + 1])]
+        ends, _ = side_ends(index_1, index_2, point, axis)
         value = figures.get(point, {}).get(table)
         if value is None:
             return None
@@ -72,71 +138,98 @@ def side_error(figures, index_1, index_2, i, j, axis, table, bound):
     return worst
 
 
-def refine(index_1, index_2, tables, measure_grid, measure_points, bound, rounds=ROUNDS):
-    """The grid of one Q edge's setup and hold tables, refined by rule.
+def refine(index_1, index_2, tables, measure_grid, measure_points, bound, rounds, share, every_side):
+    """The grid of one or more tables, refined by rule.
 
     measure_grid(index_1, index_2) and measure_points(points, index_1, index_2) return
-    {(related, constrained): {table: figure or None, "failed": reason, TABLE_missed: reason}} in
-    seconds. Each round measures the grid and the centre of every cell; a cell whose centre lies
-    further than SHARE of the bound from the bilinear value of a written table misses, and each
-    missing cell is split at its centre in the axis or axes that need it, judged by its side
-    midpoints. A table that still misses after the last round is left out with its error."""
+    {(related, constrained): {table: figure or None, "failed": reason, TABLE_missed: reason}}.
+    Each round measures the grid and the centre of every cell. With every_side it also measures the
+    midpoint of every cell's sides: a side midpoint further than share of the bound from the mean
+    of its side's ends splits the interval it lies in, and a centre further than share of the bound
+    from the bilinear value splits its cell in the axis whose sides lie furthest off, or in both.
+    Without, only a missing centre splits, and the side midpoints of its cell are measured to pick
+    the axis. A table that still has an interval to split after the last round is left out with its
+    error."""
     index_1, index_2 = sorted(index_1), sorted(index_2)
     history = []
     left_out = {}
     known = {}
+
+    def lose(table, reason):
+        left_out.setdefault(table, []).append(reason)
+
     for number in range(1, rounds + 1):
         known.update(measure_grid(index_1, index_2))
-        written = [table for table in tables if table not in left_out]
-        for table in written:
+        for table in [table for table in tables if table not in left_out]:
             if table_values(known, index_1, index_2, table) is None:
-                points = [point for point in product(index_1, index_2) if known.get(point, {}).get(table) is None]
-                left_out[table] = [f"round {number}: no figure at CLK {x:g} ns, D {y:g} ns: {why_missing(known, (x, y), table)}"
-                                   for x, y in points]
-        written = [table for table in tables if table not in left_out]
+                for x, y in product(index_1, index_2):
+                    if known.get((x, y), {}).get(table) is None:
+                        lose(table, f"round {number}: no figure at CLK {x:g} ns, D {y:g} ns: "
+                                    f"{why_missing(known, (x, y), table)}")
         centres = {(i, j): (centre(index_1, i), centre(index_2, j)) for i, j in cells(index_1, index_2)}
-        known.update(measure_points([point for point in centres.values() if point not in known], index_1, index_2))
+        every = sorted({point for i, j in centres for axis in (1, 2) for point in sides(index_1, index_2, i, j)[axis]})
+        wanted = list(centres.values()) + (every if every_side else [])
+        known.update(measure_points([point for point in dict.fromkeys(wanted) if point not in known], index_1, index_2))
 
-        record = {"round": number, "index_1": list(index_1), "index_2": list(index_2), "centres": [], "sides": [],
-                  "splits": {"index_1": [], "index_2": []}}
+        record = {"round": number, "index_1": list(index_1), "index_2": list(index_2), "centres": [],
+                  "side_midpoints": [], "sides": [], "splits": {"index_1": [], "index_2": []}}
+        misses = []
         missing = {}
         for (i, j), point in centres.items():
             entry = {"related": point[0], "constrained": point[1], "tables": {}}
-            for table in written:
+            for table in [table for table in tables if table not in left_out]:
                 value = known.get(point, {}).get(table)
                 if value is None:
-                    left_out.setdefault(table, []).append(
-                        f"round {number}: no figure at the centre CLK {point[0]:g} ns, D {point[1]:g} ns: "
-                        f"{why_missing(known, point, table)}")
+                    lose(table, f"round {number}: no figure at the centre CLK {point[0]:g} ns, D {point[1]:g} ns: "
+                                f"{why_missing(known, point, table)}")
                     continue
                 guess = bilinear(index_1, index_2, table_values(known, index_1, index_2, table), *point)
-                error, limit = abs(value - guess), SHARE * bound(value)
+                error = abs(value - guess)
+                miss = error > share * bound(value)
                 entry["tables"][table] = {"figure": value, "bilinear": guess, "error": error, "bound": bound(value),
-                                          "miss": error > limit}
-                if error > limit:
+                                          "miss": miss}
+                if miss:
                     missing.setdefault((i, j), []).append(table)
+                    misses.append((table, error / bound(value),
+                                   f"at the centre CLK {point[0]:g} ns, D {point[1]:g} ns: {error * 1e12:.2f} ps from "
+                                   f"the bilinear value, bound {bound(value) * 1e12:.2f} ps"))
             record["centres"].append(entry)
-        history.append(record)
+
+        if not every_side:
+            wanted = sorted({point for i, j in missing for axis in (1, 2) for point in sides(index_1, index_2, i, j)[axis]})
+            known.update(measure_points([point for point in wanted if point not in known], index_1, index_2))
+            every = wanted
+
+        split_1, split_2 = set(), set()
+        if every_side:
+            for point in every:
+                axis = 1 if point[0] not in index_1 else 2
+                ends, interval = side_ends(index_1, index_2, point, axis)
+                entry = {"related": point[0], "constrained": point[1], "axis": axis, "tables": {}}
+                for table in [table for table in tables if table not in left_out]:
+                    value = known.get(point, {}).get(table)
+                    if value is None:
+                        lose(table, f"round {number}: no figure at the side midpoint CLK {point[0]:g} ns, "
+                                    f"D {point[1]:g} ns: {why_missing(known, point, table)}")
+                        continue
+                    line = (known[ends[0]][table] + known[ends[1]][table]) / 2
+                    error = abs(value - line)
+                    miss = error > share * bound(value)
+                    entry["tables"][table] = {"figure": value, "line": line, "error": error, "bound": bound(value),
+                                              "miss": miss}
+                    if miss:
+                        (split_1 if axis == 1 else split_2).add(interval)
+                        misses.append((table, error / bound(value),
+                                       f"at the side midpoint CLK {point[0]:g} ns, D {point[1]:g} ns: "
+                                       f"{error * 1e12:.2f} ps from the straight line between its ends, bound "
+                                       f"{bound(value) * 1e12:.2f} ps"))
+                record["side_midpoints"].append(entry)
+
         written = [table for table in tables if table not in left_out]
         missing = {cell: [table for table in names if table in written] for cell, names in missing.items()}
-        missing = {cell: names for cell, names in missing.items() if names}
-        if not missing:
-            break
-        if number == rounds:
-            for cell, names in missing.items():
-                point = centres[cell]
-                for table in names:
-                    found = next(entry for entry in record["centres"] if (entry["related"], entry["constrained"]) == point)
-                    figures = found["tables"][table]
-                    left_out.setdefault(table, []).append(
-                        f"still missed after round {number} at the centre CLK {point[0]:g} ns, D {point[1]:g} ns: "
-                        f"{figures['error'] * 1e12:.2f} ps from the bilinear value, bound {figures['bound'] * 1e12:.2f} ps")
-            break
-
-        wanted = sorted({point for i, j in missing for axis in (1, 2) for point in sides(index_1, index_2, i, j)[axis]})
-        known.update(measure_points([point for point in wanted if point not in known], index_1, index_2))
-        split_1, split_2 = set(), set()
         for (i, j), names in sorted(missing.items()):
+            if not names:
+                continue
             errors = {1: 0.0, 2: 0.0}
             for axis in (1, 2):
                 for table in names:
@@ -145,7 +238,7 @@ def refine(index_1, index_2, tables, measure_grid, measure_points, bound, rounds
                         # a side midpoint with no figure: nothing tells the axes apart
                         error = float("inf")
                     errors[axis] = max(errors[axis], error)
-            need = {axis for axis in (1, 2) if errors[axis] > SHARE}
+            need = {axis for axis in (1, 2) if errors[axis] > share}
             if not need:
                 need = {1, 2} if abs(errors[1] - errors[2]) < TIE else {max(errors, key=errors.get)}
             record["sides"].append({"cell": [i, j], "errors": {str(axis): errors[axis] for axis in (1, 2)},
@@ -154,6 +247,14 @@ def refine(index_1, index_2, tables, measure_grid, measure_points, bound, rounds
                 split_1.add(i)
             if 2 in need:
                 split_2.add(j)
+        misses = [miss for miss in misses if miss[0] in written]
+        history.append(record)
+        if not split_1 and not split_2:
+            break
+        if number == rounds:
+            for table, _, where in sorted(misses, key=lambda miss: -miss[1]):
+                lose(table, f"still missed after round {number} {where}")
+            break
         record["splits"] = {"index_1": [centre(index_1, i) for i in sorted(split_1)],
                             "index_2": [centre(index_2, j) for j in sorted(split_2)]}
         index_1 = sorted(set(index_1) | set(record["splits"]["index_1"]))
