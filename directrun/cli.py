@@ -31,7 +31,8 @@ def judged_arguments(command, library, out=False):
         command.add_argument("--out", required=True)
     command.add_argument("--cell")
     command.add_argument("--accuracy")
-    command.add_argument("--centres", action="store_true", help="judge every cell centre, not the rule's points")
+    command.add_argument("--sides", action="store_true",
+                         help="judge the point a third along every side of every cell, not the rule's points")
 
 
 def parser():
@@ -49,7 +50,8 @@ def parser():
     command.add_argument("--point", type=pair, action="append", default=[])
     command.add_argument("--models")
     command.add_argument("--accuracy")
-    command.add_argument("--centres", action="store_true", help="every cell centre of every table's own grid")
+    command.add_argument("--sides", action="store_true",
+                         help="the point a third along every side of every cell of every table's own grid")
 
     command = commands.add_parser("gate", help="judge a library against the direct points")
     judged_arguments(command, "--liberty")
@@ -94,7 +96,7 @@ def main(argv=None):
         try:
             target, document = run.run(arguments.liberty, arguments.cell, arguments.netlist, arguments.kit,
                                        arguments.corner, arguments.jobs, arguments.out, arguments.point,
-                                       arguments.models, arguments.accuracy, arguments.centres)
+                                       arguments.models, arguments.accuracy, arguments.sides)
         except problems as error:
             print(f"direct-run run: {error}", file=sys.stderr)
             return 2
@@ -132,7 +134,7 @@ def main(argv=None):
     if arguments.command == "gate":
         try:
             passed, lines = gate.judge(arguments.liberty, arguments.results, arguments.cell, arguments.accuracy,
-                                       arguments.centres)
+                                       arguments.sides)
         except problems as error:
             passed, lines = False, [f"error: {error}"]
         return report(lines, passed, "gate")
@@ -159,7 +161,7 @@ def main(argv=None):
     if arguments.command == "verdicts":
         try:
             found = gate.table_verdicts(arguments.liberty, arguments.results, arguments.cell, arguments.accuracy,
-                                        arguments.centres)
+                                        arguments.sides)
         except problems as error:
             print(f"direct-run verdicts: {error}", file=sys.stderr)
             return 2
@@ -178,7 +180,7 @@ def main(argv=None):
     if arguments.command == "record":
         try:
             passed, lines = gate.record(arguments.fragment, arguments.results, arguments.out, arguments.cell,
-                                        arguments.accuracy, arguments.centres)
+                                        arguments.accuracy, arguments.sides)
             print(f"wrote {arguments.out}")
         except (gate.GateError, OSError) as error:
             passed, lines = False, [f"error: {error}; no record was written"]

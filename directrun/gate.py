@@ -156,7 +156,7 @@ def reasons(point, curve):
     return [str(reason) for reason in point["failed"] if curve == "hold" or not str(reason).startswith("hold: ")]
 
 
-def items(liberty, results, cell=None, accuracy=None, centres=False):
+def items(liberty, results, cell=None, accuracy=None, on_sides=False):
     bounds = grid.bounds(accuracy) if accuracy else grid.bounds()
     document = load_results(results)
     if cell is not None and cell != document["cell"]:
@@ -188,30 +188,42 @@ def items(liberty, results, cell=None, accuracy=None, centres=False):
         try:
             edge, curve = library.reading(table.timing_type, table.constraint)
             side = library.pin_states(states, table.pin, written)
-            planned = grid.table_points(bounds.points, table.related_index, table.constrained_index, centres)
+            planned = grid.table_points(bounds, table.related_index, table.constrained_index, on_sides)
         except (library.LibertyError, grid.RuleError) as error:
             found.append(Item(key, f"{table.label}: {error}", False))
             continue
 
-        absorbed = []
-        for point in document["points"]:
-            tags = [tag for tag in point["tables"]
-                    if tag.get("timing_type") == table.timing_type and tag.get("constraint") == table.constraint]
-            if point["pin"] != table.pin or point["related_pin"] != table.related_pin or not tags:
-                continue
-            pair = (float(point["related_slew"]), float(point["constrained_slew"]))
-            if pair in absorbed:
-                continue
-            absorbed.append(pair)
-            if grid.absorbed(pair, table.related_index, table.constrained_index, bounds.least_distance):
-                found.append(Item(key, f"{table.label} ({pair[0]:g}, {pair[1]:g}): the grid absorbs this direct point "
-                                       f"(within {bounds.least_distance:g} of an interval from an index)", False))
+        if bounds.dyadic:
+            found += dyadic_items(document, table, key)
 
         for name, (related, constrained) in planned:
             label = f"{table.label} {name} ({related:g}, {constrained:g})"
             value = grid.bilinear(related, constrained, table.related_index, table.constrained_index, table.values) * unit
             sides = side_figures(document, table, edge, curve, side, related, constrained)
             found.append(entry_item(key, label, curve, value, sides, bounds))
+    return found
+
+
+def dyadic_items(document, table, key):
+    """An index of a written table that is neither a kit index nor the midpoint of two indices of a
+    coarser level fails, because a point a third along its interval could then be one that the
+    refinement measured."""
+    shipped = [entry for entry in document.get("kit_tables") or [] if isinstance(entry, dict)
+               and (entry.get("pin"), entry.get("related_pin"), entry.get("timing_type"), entry.get("constraint")) == key]
+    if len(shipped) != 1 or not all(isinstance(shipped[0].get(name), list) and len(shipped[0][name]) >= 2
+                                    and all(number(value) for value in shipped[0][name])
+                                    for name in ("related_index", "constrained_index")):
+        return [Item(key, f"{table.label}: the results record no kit table of it, so its indices cannot be held "
+                          f"to the kit's", False)]
+    found = []
+    for axis, written, kit in (("index_1", table.related_index, shipped[0]["related_index"]),
+                               ("index_2", table.constrained_index, shipped[0]["constrained_index"])):
+        strangers, missing = grid.coarser_midpoints(written, kit)
+        for value in strangers:
+            found.append(Item(key, f"{table.label} {axis} {value:g}: neither a kit index nor the midpoint of two "
+                                   f"indices of a coarser level", False))
+        for value in missing:
+            found.append(Item(key, f"{table.label} {axis}: the kit index {value:g} is missing", False))
     return found
 
 
@@ -324,21 +336,21 @@ def entry_item(key, label, curve, value, sides, bounds):
                      f"bound {ps(bound)}", error <= bound, error, bound, worst)
 
 
-def judge(liberty, results, cell=None, accuracy=None, centres=False):
+def judge(liberty, results, cell=None, accuracy=None, on_sides=False):
     verdict = Verdicts()
-    for item in items(liberty, results, cell, accuracy, centres):
+    for item in items(liberty, results, cell, accuracy, on_sides):
         verdict(item.text, item.good)
     return verdict.passed, verdict.lines
 
 
-def table_verdicts(liberty, results, cell=None, accuracy=None, centres=False):
+def table_verdicts(liberty, results, cell=None, accuracy=None, on_sides=False):
     """Per table, whether every point passed, the error and bound (seconds) of its worst compared
     point with the side state whose figure set it, how many points failed without a figure to
     compare (a window's edge or a side state without a figure among them), and how many failed
     because a side state's figure lies above its window or every side state's lies below."""
     tables = {}
     header = []
-    for item in items(liberty, results, cell, accuracy, centres):
+    for item in items(liberty, results, cell, accuracy, on_sides):
         if item.key is None:
             header.append(item)
             continue
@@ -451,7 +463,7 @@ def relative(path, root, what):
         raise GateError(f"the {what} {path} lies outside the project root {root}") from None
 
 
-def record(fragment, results, out, cell=None, accuracy=None, centres=False):
+def record(fragment, results, out, cell=None, accuracy=None, on_sides=False):
     """Judge a fragment and write the outcome to out, with every path relative to the project root."""
     root = project_root(accuracy)
     names = {what: relative(path, root, what)
@@ -459,7 +471,7 @@ def record(fragment, results, out, cell=None, accuracy=None, centres=False):
     if accuracy:
         names["accuracy"] = relative(accuracy, root, "accuracy file")
     try:
-        passed, lines = judge(fragment, results, cell, accuracy, centres)
+        passed, lines = judge(fragment, results, cell, accuracy, on_sides)
     except (GateError, library.LibertyError, grid.RuleError) as error:
         passed, lines = False, [f"error: {error}"]
 
@@ -469,8 +481,8 @@ def record(fragment, results, out, cell=None, accuracy=None, centres=False):
         words += ["--cell", cell]
     if accuracy:
         words += ["--accuracy", names["accuracy"]]
-    if centres:
-        words.append("--centres")
+    if on_sides:
+        words.append("--sides")
     fragment_path = Path(fragment)
     document = {
         "fragment": names["fragment"],
@@ -478,7 +490,7 @@ def record(fragment, results, out, cell=None, accuracy=None, centres=False):
         "results": names["results"],
         "results_sha256": sha256(results) if Path(results).is_file() else None,
         "accuracy_sha256": sha256(accuracy or grid.accuracy_file),
-        "points": "centres" if centres else "rule",
+        "points": "sides" if on_sides else "rule",
         "command": shlex.join(words),
         "pass": passed,
         "lines": lines,
@@ -542,7 +554,7 @@ def committed(libs, records):
                              f"({', '.join(named)}): FAIL")
                 passed = False
                 continue
-            if document.get("pass") is True and document.get("points") == "centres":
+            if document.get("pass") is True and document.get("points") == "sides":
                 passes.setdefault(document["sha256"], path)
 
     fragments = sorted(path for path in libs.glob("*/*/*.lib") if path.name != f"{path.parent.name}.lib")
@@ -559,9 +571,9 @@ def committed(libs, records):
         judged += 1
         digest = sha256(path)
         if digest in passes:
-            lines.append(f"{path}: passed at every cell centre in {passes[digest]}: pass")
+            lines.append(f"{path}: passed a third along every side of every cell in {passes[digest]}: pass")
         else:
-            lines.append(f"{path}: no passing direct-run record made with --centres for sha256 {digest[:12]}: FAIL")
+            lines.append(f"{path}: no passing direct-run record made with --sides for sha256 {digest[:12]}: FAIL")
             passed = False
     if not judged:
         lines.append(f"no fragment under {libs} carries setup or hold tables, so nothing was judged")

@@ -211,6 +211,48 @@ def kit_header(kit, corner):
     return path, shown, Header.of(header_values(root, path), path)
 
 
+def cell_text(path, cell):
+    """The kit's header and the one cell group, as a library that liberty-parser reads quickly."""
+    if not path.is_file():
+        raise LibertyError(f"{path}: no such kit Liberty")
+    header, body, depth, opening = [], [], 0, True
+    start = re.compile(r'\s*cell\s*\(\s*"?' + re.escape(cell) + r'"?\s*\)')
+    try:
+        with (gzip.open(path, "rt") if path.suffix == ".gz" else path.open()) as source:
+            for line in source:
+                if body:
+                    body.append(line)
+                    depth += line.count("{") - line.count("}")
+                    if depth <= 0:
+                        break
+                elif re.match(r"\s*cell\s*\(", line):
+                    opening = False
+                    if start.match(line):
+                        body.append(line)
+                        depth = line.count("{") - line.count("}")
+                elif opening:
+                    header.append(line)
+    except (OSError, UnicodeDecodeError, EOFError, zlib.error) as error:
+        raise LibertyError(f"{path}: cannot read ({error})") from error
+    if not body or depth > 0:
+        raise LibertyError(f"{path}: no whole cell group of {cell}")
+    return "".join(header) + "".join(body) + "}\n"
+
+
+def kit_tables(kit, corner, cell):
+    """The kit's own setup and hold tables of the cell, whose indices the written grid refines."""
+    path, shown = kit_liberty(kit, corner)
+    source = cell_text(path, cell)
+    try:
+        root = parse_liberty(source)
+    except Exception as error:
+        raise LibertyError(f"{path}: the group of {cell} is not valid Liberty") from error
+    tables = constraint_tables(root, cell)
+    if not tables:
+        raise LibertyError(f"{path}: the kit's {cell} has no setup or hold table")
+    return tables, shown
+
+
 @dataclass
 class Table:
     pin: str

@@ -23,7 +23,7 @@ def slew_key(value):
     return round(float(value), 9)
 
 
-def plan(tables, rules, points, centres=False, unit=1e-9, states=None):
+def plan(tables, bounds, points, sides=False, unit=1e-9, states=None):
     """One job per slew pair, setup edge of the pin and side state; every side state of a pin runs,
     because a table takes the worse of them."""
     jobs = {}
@@ -41,8 +41,8 @@ def plan(tables, rules, points, centres=False, unit=1e-9, states=None):
 
     for table in tables:
         edge, curve = library.reading(table.timing_type, table.constraint)
-        for name, (related, constrained) in grid.table_points(rules, table.related_index, table.constrained_index,
-                                                              centres):
+        for name, (related, constrained) in grid.table_points(bounds, table.related_index, table.constrained_index,
+                                                              sides):
             value = grid.bilinear(related, constrained, table.related_index, table.constrained_index, table.values)
             for found in entry(table.pin, table.related_pin, related, constrained, edge):
                 found["tables"].append({"timing_type": table.timing_type, "constraint": table.constraint,
@@ -157,7 +157,7 @@ def sha256(path):
 
 
 def run(liberty, cell, netlist, kit, corner, jobs=None, out="build/direct", points=(), models=None, accuracy=None,
-        centres=False):
+        sides=False):
     if kit not in ("hd", "hdll"):
         raise RunError(f"kit {kit!r} is not hd or hdll")
     bounds = grid.bounds(accuracy) if accuracy else grid.bounds()
@@ -165,6 +165,7 @@ def run(liberty, cell, netlist, kit, corner, jobs=None, out="build/direct", poin
     # the ramps and thresholds come from the kit's own header, never from the library being judged,
     # so that a header the characteriser got wrong cannot steer the runs that judge it
     _, kit_liberty, head = library.kit_header(kit, corner)
+    shipped, _ = library.kit_tables(kit, corner, cell)
     root = library.parse(liberty)
     judged = library.judged_header(root, liberty)
     tables = library.constraint_tables(root, cell)
@@ -182,7 +183,7 @@ def run(liberty, cell, netlist, kit, corner, jobs=None, out="build/direct", poin
     models = models_path(models)
     section = corner.split("_")[0]
 
-    entries = plan(tables, bounds.points, points, centres, judged["time_unit"], states)
+    entries = plan(tables, bounds, points, sides, judged["time_unit"], states)
     folder = Path(out) / kit / corner / cell
 
     def job_of(entry, setup_sweep="window"):
@@ -256,7 +257,7 @@ def run(liberty, cell, netlist, kit, corner, jobs=None, out="build/direct", poin
         "kit": kit,
         "corner": corner,
         "cell": cell,
-        "points_judged": "centres" if centres else "rule",
+        "points_judged": "sides" if sides else "rule",
         "liberty": str(Path(liberty).resolve()),
         "liberty_sha256": sha256(liberty),
         "netlist": str(netlist),
@@ -264,6 +265,9 @@ def run(liberty, cell, netlist, kit, corner, jobs=None, out="build/direct", poin
         "section": section,
         "kit_liberty": kit_liberty,
         "kit_header": head.values(),
+        "kit_tables": [{"pin": table.pin, "related_pin": table.related_pin, "timing_type": table.timing_type,
+                        "constraint": table.constraint, "related_index": table.related_index.tolist(),
+                        "constrained_index": table.constrained_index.tolist()} for table in shipped],
         "judged_header": judged,
         "time_unit": head.time_unit,
         "slew_derate_from_library": head.derate,
