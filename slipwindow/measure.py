@@ -699,7 +699,8 @@ def delay_tables(pool, arc, slews, loads, rounds):
                     for pair, figures in found.items()}
 
         outcome = refine.refine(slews, loads, names, lambda first, second: seconds(measure(product(first, second))),
-                                lambda wanted, first, second: seconds(measure(wanted)), delay_bound, rounds + 1)
+                                lambda wanted, first, second: seconds(measure(wanted)), delay_bound, rounds + 1,
+                                DELAY_SHARE, every_side=False)
         slews, loads = outcome["index_1"], outcome["index_2"]
         refinement = {"rounds": [{"round": record["round"], "grid": [len(record["index_1"]), len(record["index_2"])],
                                   "misses": sum(any(found["miss"] for found in entry["tables"].values())

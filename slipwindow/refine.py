@@ -200,7 +200,7 @@ def refine(index_1, index_2, tables, measure_grid, measure_points, bound, rounds
             known.update(measure_points([point for point in wanted if point not in known], index_1, index_2))
             every = wanted
 
-        split_1, split_2 = set(), set()
+        side_splits = []
         if every_side:
             for point in every:
                 axis = 1 if point[0] not in index_1 else 2
@@ -218,7 +218,7 @@ def refine(index_1, index_2, tables, measure_grid, measure_points, bound, rounds
                     entry["tables"][table] = {"figure": value, "line": line, "error": error, "bound": bound(value),
                                               "miss": miss}
                     if miss:
-                        (split_1 if axis == 1 else split_2).add(interval)
+                        side_splits.append((table, axis, interval))
                         misses.append((table, error / bound(value),
                                        f"at the side midpoint CLK {point[0]:g} ns, D {point[1]:g} ns: "
                                        f"{error * 1e12:.2f} ps from the straight line between its ends, bound "
@@ -226,6 +226,8 @@ def refine(index_1, index_2, tables, measure_grid, measure_points, bound, rounds
                 record["side_midpoints"].append(entry)
 
         written = [table for table in tables if table not in left_out]
+        split_1 = {interval for table, axis, interval in side_splits if table in written and axis == 1}
+        split_2 = {interval for table, axis, interval in side_splits if table in written and axis == 2}
         missing = {cell: [table for table in names if table in written] for cell, names in missing.items()}
         for (i, j), names in sorted(missing.items()):
             if not names:

@@ -45,6 +45,17 @@ def test_unknown_stage_fails(tmp_path, monkeypatch, capsys):
     assert "unknown stage 'fit'" in capsys.readouterr().err
 
 
+def test_a_garbled_accuracy_rule_stops_every_stage(tmp_path, monkeypatch, capsys):
+    def garbled():
+        raise cli.refine.RefineError("signoff/accuracy.toml: refine.share = 0 is not valid")
+
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    monkeypatch.setattr(cli.refine, "rule_of", garbled)
+    monkeypatch.setattr(cli.kit_stage, "run", lambda *arguments, **options: pytest.fail("the kit stage ran"))
+    assert cli.main(["run", "--stages", "kit"]) == 2
+    assert "refine.share = 0 is not valid" in capsys.readouterr().err
+
+
 def test_direct_stage_without_a_fragment_names_the_model_stage(kit_root, capsys):
     cell = "sky130_fd_sc_hd__dfxtp_1"
     measured = kit_root / "build" / "sample" / "measure" / "hd" / "tt_025C_1v80" / f"{cell}.json"
@@ -97,11 +108,11 @@ def test_direct_stage_leaves_a_failing_table_out_and_records_the_rest(tmp_path, 
     assert cli.direct_stage(kit, cell, folder, tmp_path / "build" / "direct-full", 2, measured, results, None) == 0
     left = json.loads(measured.read_text())["constraints"][0]["left_out"]
     assert list(left) == ["hold_rising rise_constraint"]
-    assert "worst error 4.10 ps, bound 3.00 ps" in left["hold_rising rise_constraint"][0]
-    assert "1 centres with no direct figure" in left["hold_rising rise_constraint"][0]
+    assert left["hold_rising rise_constraint"] == ["direct runs a third along the sides of its grid: worst error "
+                                                   "4.10 ps, bound 3.00 ps; 1 points with no direct figure"]
     assert len(written) == 1 and results[cell]["constraints"][0]["left_out"] == left
     assert [call[0] for call in calls] == ["run", "verdicts", "run", "verdicts", "record"]
-    assert all("--centres" in call for call in calls)
+    assert all("--sides" in call and "--centres" not in call for call in calls)
     record = calls[-1]
     assert record[record.index("--fragment") + 1] == f"libs/hd/tt_025C_1v80/{cell}.lib"
 
@@ -211,7 +222,7 @@ def test_a_cell_left_out_loses_its_earlier_fragment(kit_root):
 
 
 def test_direct_stage_judges_a_table_of_any_size(tmp_path, monkeypatch):
-    # 12 x 12 points, 121 interval centres: every table goes to the direct runs and none is left out
+    # 12 x 12 points: every table goes to the direct runs and none is left out
     cell, kit, folder = stage_root(tmp_path, monkeypatch)
     index = [0.01 * (n + 1) for n in range(12)]
     grids = {name: {"index_1": index, "index_2": index} for name in ("setup_rising rise_constraint",

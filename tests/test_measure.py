@@ -71,9 +71,8 @@ def test_failed_point_gives_no_table():
     class Failing(FakePool):
         def map(self, function, arguments):
             results = super().map(function, arguments)
-            results[3] = {"slew": results[3]["slew"], "load": results[3]["load"], "failed": "no transition",
-                          "transients": 1, "simulated": 1}
-            return results
+            return [{"slew": 0.1, "load": 0.001, "failed": "no transition", "transients": 1, "simulated": 1}
+                    if (result["slew"], result["load"]) == (0.1, 0.001) else result for result in results]
 
     tables, failed = measure.delay_tables(Failing(lambda s, c: 0.2), ARC, SLEWS, LOADS, rounds=2)
     assert failed and "tables" not in tables["groups"][0]
@@ -284,7 +283,7 @@ def test_setup_and_hold_tables_are_refined_apart():
     side = dict(flop.PLAIN, pin="D")
     pool.modes = {"D": [{"name": "", "fixed": {}, "free": [], "polarity": 1}]}
     kit = {"pin": "D", "related_pin": "CLK", "index_1": [0.01, 0.5, 1.5], "index_2": [0.01, 0.5, 1.5]}
-    entry = measure.refine_pin(pool, kit, [side], 60, lambda *arguments: None, refine.bound_of(), 5)
+    entry = measure.refine_pin(pool, kit, [side], 60, lambda *arguments: None, refine.bound_of(), refine.share_of(), 5)
     grids = entry["grids"]
     for table in ("setup_rising rise_constraint", "setup_rising fall_constraint"):
         assert grids[table] == {"index_1": kit["index_1"], "index_2": kit["index_2"]}
