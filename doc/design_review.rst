@@ -181,7 +181,7 @@ Third review: the refinement rule
 
 The rule that refines constraint grids (``doc/method.rst``, Constraint grids) was given, with the
 plan and the specification's files and nothing else, to one reviewer who had no part in it and
-was told to break it with made-up tables. Its five findings are V1 to V5.
+was told to break it with made-up tables. Its five findings are V1 to V5; V6 came later.
 
 .. list-table::
    :header-rows: 1
@@ -198,11 +198,8 @@ was told to break it with made-up tables. Its five findings are V1 to V5.
        ps with φ(s) = 120 (1 − e^(−s/0.5 ns)) keeps the kit's grid in round 1, yet at CLK 1.4 ns,
        D 0.235 ns the bilinear value lies 6.4 ps from it (bound 3 ps).
      - high
-     - Not taken: the specification's rule reads the centre of every interval. The case is kept
-       and listed (``miss:refine_centres_pass_a_saddle``); the side midpoints of every missing
-       cell are measured and recorded, which shows such a shape where a cell misses.
-     - ``tests/test_refine.py``, the saddle case, which asserts the weakness and will fail once
-       the rule reads more than centres.
+     - Taken with V6: every round reads the side midpoints of every cell.
+     - ``tests/test_refine.py``, the saddle case.
    * - V2
      - Leaving one table out keeps the cell, so OpenSTA makes no check for that constrained edge
        and a path through it reports no violation.
@@ -247,6 +244,12 @@ was told to break it with made-up tables. Its five findings are V1 to V5.
        rounded to 6 significant digits and written with 10.
      - ``[[rebuilt]]`` in ``signoff run signoff/hd.toml`` ties the sample's fragment to the
        committed one.
+   * - V6
+     - Found by independent sweeps: hd dfxtp_1's 3 × 3 setup fall table missed by 13.14 ps at
+       CLK 0.22 ns, D 0.09 ns while every centre passed.
+     - high
+     - Side midpoints every round, split at half the bound; direct runs judge thirds.
+     - ``tests/test_unseen.py``, ``tests/test_refine.py``.
 
 Fourth review: the findings report
 ----------------------------------

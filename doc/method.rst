@@ -148,7 +148,7 @@ table of SCE                       D low, SCD high                 D high, SCD l
 ``hold_rising rise_constraint``    hold partner, Q fall            hold partner, Q rise
 ================================== =============================== ===============================
 
-Each table is refined on its own grid (Constraint grids), on the larger value at each centre where
+Each table is refined on its own grid (Constraint grids), on the larger value at each point where
 several side states or Q edges feed it.
 
 The free pin's levels are screened at the kit's own slew pairs of the pin (nine in tt). Both levels
@@ -273,7 +273,7 @@ Delay tables and capacitance
 
 The CLK→Q tables are measured with the far stimulus: delay and transition of both Q edges at each
 input slew and load, with 0.5 ns plus 20 ns per pF of load for Q to finish its transition. The full
-scope refines each arc's grid by the rule of the constraint grids (below) against 5 % or 2 ps: a
+scope refines each arc's grid against 5 % or 2 ps: a
 cell whose simulated centre lies further than 0.8 of that from the bilinear value of any table of
 the arc is split at its centre, in the axis or axes that its side midpoints show to need it, in up
 to two splitting rounds, so that the table holds 5 % between points.
@@ -337,23 +337,22 @@ partner as fine: D's setup rise table of sdfrtp_1 was refined to 14 × 10 and SC
 23 × 24 by their holds. Each table's grid starts as the kit's, and each round, at most eight:
 
 1. runs the production job at every grid point, seeded from its grid neighbours;
-2. runs it at the centre of every cell (one related-pin interval with one constrained-pin
-   interval), seeded bilinearly from the cell's corners;
-3. compares, for each written table, the Weste-Harris figure at each centre with the bilinear value
-   of the grid there. A cell misses where the difference exceeds 0.8 of the bound of
-   ``signoff/accuracy.toml`` (5 % or 3 ps, whichever is larger).
+2. runs it at the centre of every cell and at the midpoint of every side of every cell, seeded
+   bilinearly from the cell's corners;
+3. compares, for each written table, the Weste-Harris figure at each side midpoint with the
+   straight line between its side's ends, and at each centre with the bilinear value of the grid.
 
-A round in which no cell misses ends the refinement. Otherwise the job also runs at the midpoints
-of each missing cell's four sides. An axis needs a split where the midpoint of a side along it lies
-further than 0.8 of the bound from the mean of that side's ends; where neither axis does, the axis
-with the larger side error is split, and both where the two differ by less than a tenth of the
-bound, which is under the 0.5 ps resolution of the figures at the 3 ps bound. A split inserts the
-interval's midpoint (6 significant digits) into the axis. A table that still misses in the last
-round, or whose grid point or centre has no figure, is left out of the library and listed with its
-error. With five rounds, the full scope at commit b1f4e4a left SCE's two hold tables of sdfrtp_1 out
-with one cell each still missing in round 5 (4.00 ps against the 3.32 ps that 0.8 of its 4.15 ps
-bound allows at CLK 0.07125 ns, SCE 0.040625 ns, where the table bends along the clock slew), while
-every other table of the four cells had stopped by round 5; the limit is eight rounds since.
+The share of the bound that a point may lie off is ``[refine] share`` of ``signoff/accuracy.toml``
+(0.5), and the bound is that of the unseen points (5 % or 3 ps, whichever is larger). A side midpoint
+further off than that splits the interval it lies in. A centre further off than that splits its cell
+in the axis whose side midpoints lie further off, and in both axes where the two differ by less
+than a tenth of the bound, which is under the 0.5 ps resolution of the figures at the 3 ps bound. A
+round that splits nothing ends the refinement. The share is half the bound because a step or a kink
+between two points, such as a change of the worse side state, can lie up to twice as far off as it
+shows at the midpoint. A split inserts the interval's midpoint (6 significant digits) into the
+axis, so every index is a kit index or the midpoint of two indices of a coarser level. A table that
+still has an interval to split in the last round, or whose grid point, centre or side midpoint has
+no figure, is left out of the library and listed with its error.
 
 At the kit's slew pairs a job measures all three criteria, which the criteria report compares with
 the kit's tables. At the pairs that refinement adds it measures the Weste-Harris figures alone,
@@ -368,8 +367,8 @@ not depend on which round, table or neighbour first asked for it, so the written
 ones that CI reproduces. The sample scope never refines: it measures on the grids of the committed
 fragment, constraint and delay, table by table, and a missing or unreadable fragment stops it. A
 table that the committed fragment leaves out has no grid there, so the sample leaves it out too.
-The measure output and the criteria report record each round, the centres tried, the side
-midpoints and the splits.
+The measure output and the criteria report record each round, the centres and side midpoints
+tried, and the splits.
 
 The direct-run reference
 ------------------------
@@ -458,16 +457,25 @@ the gate, and the full scope's direct stage stops instead of leaving tables out.
 that misreads the kit's derate therefore drives other ramps than the direct runs, and its library
 fails the gate by its header even before its tables are compared.
 
-CI's gate judges the slew pairs that the rule in ``signoff/accuracy.toml`` makes from each
-table's own grid: the centre of the last interval in both axes, and the centre of the first
-related-pin interval with the last constrained-pin interval. The full scope judges the centre of
-every cell of every table (``--centres``); a table with a centre that misses the bound, or that has
-no direct figure, is left out, the fragment is written again and judged again, and the passing
-outcome is recorded with the fragment's hash under ``reports/direct/``. Every centre of every
-table is judged, whatever the size of its grid. Both compare the Liberty
-value with the direct figure within 5 % or 3 ps, whichever is larger, and fail a direct point
-that lies within a tenth of an interval of a grid index. Records name paths relative to the
-project's root, and CI accepts a committed fragment only with a passing record of its centres.
+The direct runs judge points that no refinement round measures. Refinement measures only at dyadic
+fractions of the kit's intervals, and a point a third along an interval of the final grid is never
+one of them. CI's gate judges three points per table, each coordinate an index of the table's own
+grid or a fraction along its first or last interval (``[unseen] points`` of
+``signoff/accuracy.toml``): a third along the first related-pin interval at the first
+constrained-pin index, the last related-pin index two thirds along the last constrained-pin
+interval, and two thirds along the last related-pin interval with a third along the first
+constrained-pin interval. The full scope judges the point a third along every side of every cell of
+every table's final grid (``--sides``), with no cap on their count. There, a table with a point
+that misses the bound, or that has no direct figure, is left out, the fragment is written again and
+judged again, and the passing outcome is recorded with the fragment's hash under
+``reports/direct/``. Both compare the Liberty value with the direct figure within 5 % or 3 ps,
+whichever is larger.
+
+An index of a judged table that is neither an index of the kit's own table nor the midpoint of two
+indices of a coarser level fails the gate, because a third along its interval could then fall on a
+point that refinement measured. ``directrun run`` reads the kit's own tables of the cell from the
+kit's Liberty and records them (``kit_tables``) for this. Records name paths relative to the
+project's root, and CI accepts a committed fragment only with a passing record of its sides.
 
 Findings against the shipped tables
 -----------------------------------

@@ -19,12 +19,20 @@ def kit_root(tmp_path, monkeypatch):
 
 
 # a skipped test is a failure, because the suite runs only where every tool and file it needs is
-# installed; pytest itself would exit 0 on a skip
+# installed; pytest itself would exit 0 on a skip. A failing case kept as a listed miss is marked
+# xfail with its row's key as the reason, and that row must stand in signoff/pending
 skipped = []
+PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
+
+
+def listed(reason):
+    key = reason.split()[0] if reason else ""
+    rows = [line.split()[0] for line in PENDING.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    return key.startswith("miss:") and key in rows
 
 
 def pytest_runtest_logreport(report):
-    if report.skipped:
+    if report.skipped and not (hasattr(report, "wasxfail") and listed(report.wasxfail)):
         skipped.append(report.nodeid)
 
 

@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import time
+from fractions import Fraction
 from pathlib import Path
 
 import numpy as np
@@ -18,6 +19,9 @@ cell = "sky130_fd_sc_hd__dfxtp_1"
 dfrtp_hdll = cases / "dfrtp_hdll.lib"
 dfrtp = "sky130_fd_sc_hdll__dfrtp_4"
 kit_case = cases / "kit.lib"
+scan = cases / "sdfrtp.lib"
+sdfrtp = "sky130_fd_sc_hd__sdfrtp_1"
+scan_ports = "CLK D RESET_B SCD SCE VGND VNB VPB VPWR Q"
 ps = 1e-12
 tt = "tt_025C_1v80"
 
@@ -59,10 +63,21 @@ def header_of(root):
 small_header = header_of(library.parse(small)).values()
 
 
-def results(path, points, name=cell):
+dfxtp_tables = [("D", "CLK", timing_type, constraint) for timing_type in ("setup_rising", "hold_rising")
+                for constraint in ("fall_constraint", "rise_constraint")]
+
+
+def shipped(keys, index=(0.01, 0.5, 1.5)):
+    """The kit's own tables of the judged ones, each on the kit's grid."""
+    return [{"pin": pin, "related_pin": related_pin, "timing_type": timing_type, "constraint": constraint,
+             "related_index": list(index), "constrained_index": list(index)}
+            for pin, related_pin, timing_type, constraint in keys]
+
+
+def results(path, points, name=cell, keys=dfxtp_tables):
     path.write_text(json.dumps({
         "cell": name, "kit_liberty": "$PDK_ROOT/" + layout["hd"].format(corner=tt), "kit_header": small_header,
-        "judged_header": small_header, "points": points,
+        "judged_header": small_header, "kit_tables": shipped(keys), "points": points,
     }))
     return path
 
@@ -78,9 +93,16 @@ def edit(path, field, **values):
     return path
 
 
+def cell_group(path):
+    text = path.read_text()
+    return text[text.index("    cell ("): text.rindex("}")]
+
+
 def kit_text(derate=1.0, drop=None):
+    """The made-up kit, whose buffer is followed by the judged cells with their own tables."""
     text = kit_case.read_text().replace("slew_derate_from_library : 1.0000000000;",
                                         f"slew_derate_from_library : {derate:.10f};")
+    text = text[:text.rindex("}")] + "".join(cell_group(path) for path in (small, dfrtp_hdll, scan)) + "}\n"
     if drop:
         text = "".join(line for line in text.splitlines(keepends=True) if not line.strip().startswith(f"{drop} :"))
     return text
@@ -123,13 +145,17 @@ def point(related, constrained, q_edge, setup=None, hold=None, tables=(), failed
     }
 
 
+# the locked points on the kit's grid: a third along 0.01-0.5 is 0.173333, two thirds along 0.5-1.5 is 1.166667
+locked = {"first 1/3, first": (0.01 + 0.49 / 3, 0.01), "last, last 2/3": (1.5, 0.5 + 2 / 3),
+          "last 2/3, first 1/3": (0.5 + 2 / 3, 0.01 + 0.49 / 3)}
+
+
 def full_results(path, setup_rise, setup_fall, hold_rise, hold_fall, failed=()):
-    rules = ("last,last", "first,last")
     points = []
-    for rule, (related, constrained) in zip(rules, ((1.0, 1.0), (0.255, 1.0))):
+    for rule, (related, constrained) in locked.items():
         points.append(point(related, constrained, "rise", setup_rise, hold_fall,
                             [("setup_rising", "rise_constraint", rule), ("hold_rising", "fall_constraint", rule)],
-                            failed if rule == "last,last" else ()))
+                            failed if rule == "first 1/3, first" else ()))
         points.append(point(related, constrained, "fall", setup_fall, hold_rise,
                             [("setup_rising", "fall_constraint", rule), ("hold_rising", "rise_constraint", rule)]))
     return results(path, points)
@@ -160,28 +186,103 @@ def test_bilinear_on_four_different_corners():
 
 
 def test_rule_points_on_the_kit_grid():
-    rules = grid.bounds().points
-    points = dict(grid.rule_points(rules, [0.01, 0.5, 1.5], [0.01, 0.5, 1.5]))
-    assert points["last,last"] == pytest.approx((1.0, 1.0))
-    assert points["first,last"] == pytest.approx((0.255, 1.0))
+    points = dict(grid.rule_points(grid.bounds().points, [0.01, 0.5, 1.5], [0.01, 0.5, 1.5]))
+    assert list(points) == list(locked)
+    for name, spot in locked.items():
+        assert points[name] == pytest.approx(spot)
+
+
+def test_rule_points_on_a_refined_grid():
+    points = grid.rule_points(grid.bounds().points, [0.01, 0.255, 0.5, 1.5], [0.01, 0.5, 1.0, 1.5])
+    assert [name for name, _ in points] == ["first 1/3, first", "last, last 2/3", "last 2/3, first 1/3"]
+
+    # 0.01 + 0.245 / 3, 1.0 + 0.5 * 2 / 3, 0.5 + 1.0 * 2 / 3 and 0.01 + 0.49 / 3
+    assert [value for _, spot in points for value in spot] == pytest.approx(
+        [0.09166667, 0.01, 1.5, 1.33333333, 1.16666667, 0.17333333], abs=1e-8)
+
+
+def test_along_an_axis():
+    index = [0.01, 0.5, 1.5]
+    assert grid.along("first", index) == 0.01 and grid.along("last", index) == 1.5
+    assert grid.along("first 2/3", index) == pytest.approx(0.33666667, abs=1e-8)
+    assert grid.along("last 1/4", index) == pytest.approx(0.75)
+    for word, axis in (("middle", index), ("last", [0.5])):
+        with pytest.raises(grid.RuleError):
+            grid.along(word, axis)
 
 
 def test_bounds_come_from_the_locked_file():
     bounds = grid.bounds()
     assert bounds.relative == 0.05
     assert bounds.absolute == pytest.approx(3 * ps, abs=1e-16)
-    assert bounds.least_distance == 0.1
+    assert bounds.points == [("first 1/3", "first"), ("last", "last 2/3"), ("last 2/3", "first 1/3")]
+    assert bounds.sides == Fraction(1, 3)
+    assert bounds.dyadic is True
+    assert bounds.share == 0.5
+    assert bounds.paths == 0.10
     assert bounds.limit(100 * ps) == pytest.approx(5 * ps, abs=1e-16)
     assert bounds.limit(-20 * ps) == pytest.approx(3 * ps, abs=1e-16)
 
 
-def test_distance_to_either_neighbour():
-    index = [0.01, 0.5, 1.0, 1.5]
-    assert grid.distance(1.0, index) == 0
-    assert grid.distance(0.55, index) == pytest.approx(0.1)
-    assert grid.distance(0.95, index) == pytest.approx(0.1)
-    assert grid.absorbed((0.96, 1.25), index, index, 0.1)
-    assert not grid.absorbed((0.75, 1.25), index, index, 0.1)
+@pytest.mark.parametrize("old, new, message", [
+    ("relative = 0.10\n", "", "no paths.relative"),
+    ("share = 0.5\n", "", "no refine.share"),
+    ("dyadic_indices = true\n", "dyadic_indices = true\nleast_distance = 0.1\n", "unknown key unseen.least_distance"),
+    ("[paths]", "[centres]\nshare = 0.5\n\n[paths]", "unknown section centres"),
+    ("[paths]\n", "[path]\n", "unknown section path"),
+    ('sides = "1/3"', 'sides = "2/1"', "unseen.sides: 2/1 does not lie between 0 and 1"),
+    ('sides = "1/3"', "sides = 0.333", "unseen.sides: 0.333 is not a fraction n/d"),
+    ('["first 1/3", "first"]', '["middle", "first"]', "unseen.points: 'middle' is not first or last"),
+    ('["last", "last 2/3"]', '["last", "last 3/2"]', "unseen.points: 3/2 does not lie between 0 and 1"),
+    ("dyadic_indices = true", "dyadic_indices = false", "unseen.dyadic_indices: False is not true"),
+    ("share = 0.5", "share = 1.5", "refine.share: 1.5 is more than the whole bound"),
+    ("absolute_ps = 3.0", 'absolute_ps = "3"', "unseen.absolute_ps: '3' is not a positive number"),
+    ("absolute_ps = 3.0", "absolute_ps = 3.0\nabsolute_ps = 4.0", "cannot read the accuracy rule"),
+])
+def test_bounds_refuse_a_rule_that_is_not_whole(tmp_path, old, new, message):
+    text = grid.accuracy_file.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "accuracy.toml"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(grid.RuleError, match=re.escape(f"{path}: ") + ".*" + re.escape(message)):
+        grid.bounds(path)
+
+
+def test_side_points_lie_a_third_along_every_side():
+    related, constrained = [0.01, 0.2, 0.6, 1.5], [0.01, 0.5, 1.5]
+    points = grid.side_points(related, constrained, Fraction(1, 3))
+    assert len(points) == 4 * (3 - 1) + 3 * (4 - 1) == 17
+    assert len({name for name, _ in points}) == 17
+
+    thirds = {(round(related[i] + (related[i + 1] - related[i]) / 3, 9), round(value, 9))
+              for i in range(3) for value in constrained}
+    thirds |= {(round(value, 9), round(constrained[j] + (constrained[j + 1] - constrained[j]) / 3, 9))
+               for value in related for j in range(2)}
+    assert {(round(x, 9), round(y, 9)) for _, (x, y) in points} == thirds
+
+    # refinement measures at the grid points, the side midpoints and the cell centres
+    def halves(index):
+        return list(index) + [(low + high) / 2 for low, high in zip(index, index[1:])]
+
+    measured = [(x, y) for x in halves(related) for y in halves(constrained)]
+    for _, (x, y) in points:
+        assert all(abs(x - first) > 1e-6 or abs(y - second) > 1e-6 for first, second in measured)
+
+
+def test_coarser_midpoints():
+    kit = [0.01, 0.5, 1.5]
+    split = [0.01, 0.07125, 0.1325, 0.255, 0.5, 1.5]
+    assert grid.coarser_midpoints(split, kit) == ([], [])
+    assert grid.coarser_midpoints(list(reversed(split)), kit) == ([], [])
+    assert grid.coarser_midpoints([0.255, 1.5, 0.07125, 0.01, 0.5, 0.1325], kit) == ([], [])
+    assert grid.coarser_midpoints(split, [1.5, 0.01, 0.5]) == ([], [])
+    assert grid.coarser_midpoints([0.01, 0.5, 1.0, 1.5], kit) == ([], [])
+
+    # a third of an interval, and a second split without the first
+    assert grid.coarser_midpoints([0.01, 0.173333, 0.5, 1.5], kit) == ([0.173333], [])
+    assert grid.coarser_midpoints([0.01, 0.07125, 0.255, 0.5, 1.5], kit) == ([0.07125], [])
+    assert grid.coarser_midpoints([0.01, 0.255, 1.5], kit) == ([], [0.5])
+    assert grid.coarser_midpoints([0.005, 0.01, 0.5, 1.5], kit) == ([0.005], [])
 
 
 def test_ramp_follows_thresholds_and_derate():
@@ -205,7 +306,7 @@ def test_gate_passes_a_library_that_matches(tmp_path):
     found = full_results(tmp_path / "results.json", 200 * ps, 300 * ps, -100 * ps, -200 * ps)
     passed, lines = gate.judge(lib, found)
     assert passed, lines
-    assert len(lines) == 9
+    assert len(lines) == 1 + 4 * 3
 
 
 def test_gate_fails_when_rise_and_fall_are_exchanged(tmp_path):
@@ -213,7 +314,7 @@ def test_gate_fails_when_rise_and_fall_are_exchanged(tmp_path):
     found = full_results(tmp_path / "results.json", 200 * ps, 300 * ps, -100 * ps, -200 * ps)
     passed, lines = gate.judge(lib, found)
     assert not passed
-    assert sum(line.endswith("FAIL") for line in lines) == 4
+    assert sum(line.endswith("FAIL") for line in lines) == 2 * 3
 
 
 @pytest.mark.parametrize("direct, offset, good", [
@@ -229,14 +330,48 @@ def test_gate_bound_edges(tmp_path, direct, offset, good):
     assert passed == good, lines
 
 
-def test_refined_grid_absorbs_an_unseen_point(tmp_path):
+def test_a_refined_grid_moves_the_locked_points(tmp_path):
     index = [0.01, 0.5, 1.0, 1.5]
     lib = liberty(tmp_path / "lib.lib", index, index, four(0.2, 0.3, -0.1, -0.2, index))
     found = full_results(tmp_path / "results.json", 200 * ps, 300 * ps, -100 * ps, -200 * ps)
     passed, lines = gate.judge(lib, found)
     assert not passed
-    assert any("absorbs" in line and "(1, 1)" in line for line in lines)
-    assert any("no direct result" in line and "(1.25, 1.25)" in line for line in lines)
+
+    # 1.0 halves the kit's 0.5-1.5, so the indices pass; the points on its last intervals have no run
+    assert not any("index_" in line for line in lines)
+    assert sum("first 1/3, first (0.173333, 0.01): liberty" in line and line.endswith("pass") for line in lines) == 4
+    assert sum("last, last 2/3 (1.5, 1.33333): no direct result" in line for line in lines) == 4
+    assert sum("last 2/3, first 1/3 (1.33333, 0.173333): no direct result" in line for line in lines) == 4
+
+
+@pytest.mark.parametrize("index, message", [
+    ([0.01, 0.173333, 0.5, 1.5], " 0.173333: neither a kit index nor the midpoint of two indices of a coarser level"),
+    ([0.01, 0.07125, 0.255, 0.5, 1.5], " 0.07125: neither a kit index nor the midpoint of two indices of a coarser level"),
+    ([0.01, 0.255, 1.5], ": the kit index 0.5 is missing"),
+])
+def test_gate_holds_each_index_to_the_kit(tmp_path, index, message):
+    lib = liberty(tmp_path / "lib.lib", index, index, four(0.2, 0.3, -0.1, -0.2, index))
+    found = full_results(tmp_path / "results.json", 200 * ps, 300 * ps, -100 * ps, -200 * ps)
+    passed, lines = gate.judge(lib, found)
+    assert not passed
+    for axis in ("index_1", "index_2"):
+        assert sum(line.endswith(f" {axis}{message}: FAIL") for line in lines) == 4
+
+
+def test_gate_reads_a_locked_point_off_the_grid_bilinearly(tmp_path):
+    tables = four(0.2, 0.3, -0.1, -0.2)
+    rise = [[0.10, 0.12, 0.15], [0.20, 0.23, 0.27], [0.32, 0.36, 0.41]]
+    tables["setup_rising"] = (rise, tables["setup_rising"][1])
+    lib = liberty(tmp_path / "lib.lib", [0.01, 0.5, 1.5], [0.01, 0.5, 1.5], tables)
+
+    # two thirds along CLK 0.5-1.5 and a third along D 0.01-0.5: 2/9 of (0.5, 0.01), 4/9 of (1.5, 0.01),
+    # 1/9 of (0.5, 0.5) and 2/9 of (1.5, 0.5)
+    value = (2 * 0.20 + 4 * 0.32 + 1 * 0.23 + 2 * 0.36) / 9 * 1e-9
+    found = full_results(tmp_path / "results.json", value, 300 * ps, -100 * ps, -200 * ps)
+    label = "D/CLK/setup_rising/rise_constraint last 2/3, first 1/3 (1.16667, 0.173333): liberty 292.22 ps"
+    judged = [item for item in gate.items(lib, found) if item.text.startswith(label)]
+    assert len(judged) == 1 and judged[0].good
+    assert judged[0].error == pytest.approx(0, abs=1e-18)
 
 
 def test_missing_results_file_fails(tmp_path, capsys):
@@ -279,8 +414,8 @@ def test_failed_point_fails(tmp_path):
     assert sum("the direct point failed" in line for line in lines) == 2
 
 
-@pytest.mark.parametrize("bad", ["last,last", "first,last"])
-def test_one_bad_point_in_either_order_fails(tmp_path, bad):
+@pytest.mark.parametrize("bad", list(locked))
+def test_one_bad_point_in_any_order_fails(tmp_path, bad):
     lib = liberty(tmp_path / "lib.lib", [0.01, 0.5, 1.5], [0.01, 0.5, 1.5], four(0.2, 0.2, 0.2, 0.2))
     found = full_results(tmp_path / "results.json", *([200 * ps] * 4))
     document = json.loads(found.read_text())
@@ -351,6 +486,22 @@ def test_gate_fails_results_without_a_kit_header(tmp_path):
     assert not passed
     assert failing(lines) == ["header: the results record no kit_header, so the judged header cannot be held to "
                               "the kit's: FAIL"]
+
+
+def test_gate_fails_results_without_a_kit_table(tmp_path):
+    lib, found = matched(tmp_path)
+    document = json.loads(found.read_text())
+    document["kit_tables"] = [entry for entry in document["kit_tables"] if entry["timing_type"] != "hold_rising"
+                              or entry["constraint"] != "fall_constraint"]
+    found.write_text(json.dumps(document))
+    passed, lines = gate.judge(lib, found)
+    assert not passed
+    assert failing(lines) == ["D/CLK/hold_rising/fall_constraint: the results record no kit table of it, so its "
+                              "indices cannot be held to the kit's: FAIL"]
+
+    passed, lines = gate.judge(lib, edit(found, "kit_tables"))
+    assert not passed
+    assert len(failing(lines)) == 4 and all("the results record no kit table of it" in line for line in failing(lines))
 
 
 def test_gate_fails_a_garbled_kit_header(tmp_path):
@@ -456,6 +607,52 @@ def test_kit_header_of_a_broken_gzip(pdk):
         library.kit_header("hdll", tt)
 
 
+def test_kit_tables_of_one_cell_among_several(pdk):
+    path = pdk / layout["hd"].format(corner=tt)
+    text = library.cell_text(path, cell)
+    assert text.startswith('library ("made_up_kit__tt_025C_1v80")') and "lu_table_template" in text
+    assert re.findall(r'cell \("(\w+)"\)', text) == [cell]
+
+    found, shown = library.kit_tables("hd", tt, cell)
+    assert shown == "$PDK_ROOT/" + layout["hd"].format(corner=tt)
+    own = library.constraint_tables(library.parse(small), cell)
+    assert [(table.label, table.values.tolist()) for table in found] == [(table.label, table.values.tolist())
+                                                                         for table in own]
+    assert {table.pin for table in library.kit_tables("hd", tt, sdfrtp)[0]} == {"D", "SCD", "SCE"}
+
+
+def test_kit_tables_of_the_gzipped_hdll(pdk):
+    found, shown = library.kit_tables("hdll", tt, dfrtp)
+    assert shown == "$PDK_ROOT/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz"
+    assert [table.label for table in found] == [table.label for table in
+                                                library.constraint_tables(library.parse(dfrtp_hdll), dfrtp)]
+    assert all(table.related_index.tolist() == table.constrained_index.tolist() == [0.01, 0.5, 1.5] for table in found)
+
+
+@pytest.mark.parametrize("name, cut, message", [
+    ("sky130_fd_sc_hd__dfxtp_2", False, "no whole cell group of sky130_fd_sc_hd__dfxtp_2"),
+    ("sky130_fd_sc_hd__dfxtp", False, "no whole cell group of sky130_fd_sc_hd__dfxtp"),
+    (cell, True, f"no whole cell group of {cell}"),
+    ("made_up_kit__buf_1", False, "the kit's made_up_kit__buf_1 has no setup or hold table"),
+])
+def test_kit_tables_refuse_a_cell_that_is_missing_or_cut_off(pdk, name, cut, message):
+    text = kit_text()
+    if cut:
+        text = text[:text.index('pin ("Q")', text.index(f'cell ("{cell}")'))]
+    path = kit_file(pdk, "hd", text)
+    with pytest.raises(library.LibertyError, match=re.escape(f"{path}: {message}") + "$"):
+        library.kit_tables("hd", tt, name)
+
+
+def test_run_stops_on_a_kit_without_the_cell(tmp_path, capsys, pdk):
+    kit_file(pdk, "hdll", kit_case.read_text())
+    netlist = dfrtp_netlist(tmp_path / "dfrtp.spice")
+    assert cli.main(["run", "--liberty", str(dfrtp_hdll), "--netlist", str(netlist), "--cell", dfrtp, "--kit", "hdll",
+                     "--corner", tt, "--out", str(tmp_path / "out"), "--models", str(small)]) == 2
+    assert f"no whole cell group of {dfrtp}" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
 def test_run_stops_on_a_kit_header_without_derate(tmp_path, capsys, pdk):
     path = kit_file(pdk, "hdll", kit_text(drop="slew_derate_from_library"))
     netlist = dfrtp_netlist(tmp_path / "dfrtp.spice")
@@ -544,13 +741,13 @@ def project(tmp_path):
     fragment.write_text(text[text.index("    cell ("): text.rindex("}")])
     (corner / "tt_025C_1v80.lib").write_text("not parsed, because the assembled library is skipped")
     (tmp_path / "build").mkdir()
-    found = centre_results(tmp_path / "build" / "results.json", 200 * ps, 300 * ps, -100 * ps, -200 * ps)
+    found = side_results(tmp_path / "build" / "results.json", 200 * ps, 300 * ps, -100 * ps, -200 * ps)
     return fragment, found, tmp_path / "signoff" / "accuracy.toml"
 
 
-def centre_results(path, setup_rise, setup_fall, hold_rise, hold_fall, index=(0.01, 0.5, 1.5)):
+def side_results(path, setup_rise, setup_fall, hold_rise, hold_fall, index=(0.01, 0.5, 1.5)):
     points = []
-    for name, (related, constrained) in grid.centre_points(index, index):
+    for name, (related, constrained) in grid.side_points(index, index, Fraction(1, 3)):
         points.append(point(related, constrained, "rise", setup_rise, hold_fall,
                             [("setup_rising", "rise_constraint", name), ("hold_rising", "fall_constraint", name)]))
         points.append(point(related, constrained, "fall", setup_fall, hold_rise,
@@ -572,40 +769,56 @@ def test_record_and_committed(tmp_path, capsys):
     out = tmp_path / "reports" / "direct" / "dfxtp.json"
 
     assert committed(tmp_path) == 1
-    assert record(fragment, found, accuracy, out, "--centres") == 0
+    assert record(fragment, found, accuracy, out, "--sides") == 0
     document = json.loads(out.read_text())
     assert document["pass"] is True and len(document["sha256"]) == 64
-    assert document["points"] == "centres"
+    assert document["points"] == "sides"
     assert document["fragment"] == f"libs/hd/tt_025C_1v80/{cell}.lib"
     assert document["results"] == "build/results.json"
     assert document["command"] == (f"python3 -m directrun record --fragment libs/hd/tt_025C_1v80/{cell}.lib "
                                    f"--results build/results.json --out reports/direct/dfxtp.json "
-                                   f"--accuracy signoff/accuracy.toml --centres")
+                                   f"--accuracy signoff/accuracy.toml --sides")
     assert str(tmp_path) not in out.read_text()
     assert committed(tmp_path) == 0
 
     fragment.write_text(fragment.read_text().replace("0.2000000000", "0.2500000000"))
     assert committed(tmp_path) == 1
-    assert record(fragment, found, accuracy, out, "--centres") == 1
+    assert record(fragment, found, accuracy, out, "--sides") == 1
     assert committed(tmp_path) == 1
     assert "FAIL" in capsys.readouterr().out
 
 
-def test_committed_refuses_a_record_without_centres(tmp_path, capsys):
-    fragment, found, accuracy = project(tmp_path)
+def test_committed_refuses_a_record_without_sides(tmp_path, capsys):
+    fragment, _, accuracy = project(tmp_path)
+    found = full_results(tmp_path / "build" / "rules.json", 200 * ps, 300 * ps, -100 * ps, -200 * ps)
     out = tmp_path / "reports" / "direct" / "dfxtp.json"
     assert record(fragment, found, accuracy, out) == 0
     assert json.loads(out.read_text())["points"] == "rule"
     capsys.readouterr()
     assert committed(tmp_path) == 1
-    assert "no passing direct-run record made with --centres" in capsys.readouterr().out
+    assert "no passing direct-run record made with --sides" in capsys.readouterr().out
+
+
+def test_committed_refuses_a_passing_record_made_at_the_centres(tmp_path, capsys):
+    fragment, found, accuracy = project(tmp_path)
+    out = tmp_path / "reports" / "direct" / "dfxtp.json"
+    assert record(fragment, found, accuracy, out, "--sides") == 0
+    capsys.readouterr()
+    assert committed(tmp_path) == 0
+    assert "passed a third along every side of every cell in" in capsys.readouterr().out
+
+    document = json.loads(out.read_text())
+    document.update(points="centres", command=document["command"].replace("--sides", "--centres"))
+    out.write_text(json.dumps(document))
+    assert committed(tmp_path) == 1
+    assert "no passing direct-run record made with --sides" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("field", ["fragment", "results", "command"])
 def test_committed_refuses_a_record_with_an_absolute_path(tmp_path, capsys, field):
     fragment, found, accuracy = project(tmp_path)
     out = tmp_path / "reports" / "direct" / "dfxtp.json"
-    assert record(fragment, found, accuracy, out, "--centres") == 0
+    assert record(fragment, found, accuracy, out, "--sides") == 0
     assert committed(tmp_path) == 0
     document = json.loads(out.read_text())
     if field == "command":
@@ -622,10 +835,10 @@ def test_record_refuses_a_path_outside_the_project(tmp_path, capsys):
     fragment, found, accuracy = project(tmp_path / "project")
     outside = shutil.copy(found, tmp_path / "results.json")
     out = tmp_path / "project" / "reports" / "direct" / "dfxtp.json"
-    assert record(fragment, outside, accuracy, out, "--centres") == 1
+    assert record(fragment, outside, accuracy, out, "--sides") == 1
     assert not out.exists()
     assert "outside the project root" in capsys.readouterr().out
-    assert record(fragment, found, accuracy, tmp_path / "dfxtp.json", "--centres") == 1
+    assert record(fragment, found, accuracy, tmp_path / "dfxtp.json", "--sides") == 1
     assert not (tmp_path / "dfxtp.json").exists()
 
 
@@ -633,7 +846,7 @@ def test_record_of_a_missing_fragment_fails(tmp_path):
     fragment, found, accuracy = project(tmp_path)
     fragment.unlink()
     out = tmp_path / "reports" / "direct" / "dfxtp.json"
-    assert record(fragment, found, accuracy, out, "--centres") == 1
+    assert record(fragment, found, accuracy, out, "--sides") == 1
     assert json.loads(out.read_text())["pass"] is False
     assert committed(tmp_path) == 1
 
@@ -641,7 +854,7 @@ def test_record_of_a_missing_fragment_fails(tmp_path):
 def test_committed_with_a_garbled_record_fails(tmp_path, capsys):
     fragment, found, accuracy = project(tmp_path)
     out = tmp_path / "reports" / "direct" / "dfxtp.json"
-    assert record(fragment, found, accuracy, out, "--centres") == 0
+    assert record(fragment, found, accuracy, out, "--sides") == 0
     out.write_text(out.read_text()[:40])
     assert committed(tmp_path) == 1
     assert "not readable JSON" in capsys.readouterr().out
@@ -921,18 +1134,18 @@ def constraint_table(timing_type, constraint, related_index, constrained_index, 
                          np.array(values))
 
 
-def test_hold_centres_off_the_setup_grid_take_a_setup_window():
+def test_hold_sides_off_the_setup_grid_take_a_setup_window():
     bounds = grid.bounds()
     setup = constraint_table("setup_rising", "rise_constraint", [0.01, 0.5, 1.5], [0.01, 0.5, 1.5],
                              [[0.1, 0.2, 0.3], [0.15, 0.25, 0.35], [0.2, 0.3, 0.45]])
     hold = constraint_table("hold_rising", "fall_constraint", [0.01, 0.25, 1.5], [0.01, 0.75, 1.5], flat(-0.1))
     other = constraint_table("setup_rising", "fall_constraint", [0.01, 0.25, 1.5], [0.01, 0.75, 1.5], flat(0.2))
-    entries = run.plan([setup, hold, other], bounds.points, [], centres=True)
-    assert len(entries) == 12
+    entries = run.plan([setup, hold, other], bounds, [], sides=True)
+    assert len(entries) == 3 * 12
 
-    # each hold centre of Q rise lies off the setup grid of Q rise, and Q fall has no hold table
+    # no side point of the hold grid of Q rise is one of the setup grid, and Q fall has no hold table
     hold_only = [entry for entry in entries if {tag["curve"] for tag in entry["tables"]} == {"hold"}]
-    assert len(hold_only) == 4 and {entry["edge"] for entry in hold_only} == {"rise"}
+    assert len(hold_only) == 12 and {entry["edge"] for entry in hold_only} == {"rise"}
     for entry in hold_only:
         value = grid.bilinear(entry["related_slew"], entry["constrained_slew"], setup.related_index,
                               setup.constrained_index, setup.values) * 1e-9
@@ -953,11 +1166,11 @@ def test_hold_centres_off_the_setup_grid_take_a_setup_window():
     assert result["again"] == "full" and "no tpcq from the setup curve, so no Weste-Harris hold" in result["hold"]["failed"]
 
 
-def test_hold_centre_without_its_setup_table_keeps_the_full_sweep():
+def test_hold_side_without_its_setup_table_keeps_the_full_sweep():
     bounds = grid.bounds()
     hold = constraint_table("hold_rising", "fall_constraint", [0.01, 0.25, 1.5], [0.01, 0.75, 1.5], flat(-0.1))
     other = constraint_table("setup_rising", "fall_constraint", [0.01, 0.5, 1.5], [0.01, 0.5, 1.5], flat(0.2))
-    entries = run.plan([hold, other], bounds.points, [], centres=True)
+    entries = run.plan([hold, other], bounds, [], sides=True)
     for entry in entries:
         assert "tpcq_table" not in entry
         if entry["edge"] == "rise":
@@ -999,7 +1212,7 @@ def test_second_runs_after_a_coarse_step_or_a_failed_setup_window(tmp_path, monk
     netlist.write_text(f".subckt {cell} CLK D VGND VNB VPB VPWR Q\n.ends\n")
     monkeypatch.setattr(sweep, "run", fake_run)
     _, document = run.run(lib, cell, netlist, "hd", "tt_025C_1v80", 2, tmp_path / "out", models=small)
-    assert len(document["points"]) == 4
+    assert len(document["points"]) == 2 * 3
     for entry in document["points"]:
         first = entry["first_run"]
         assert entry["transients"] == 30 and entry["cpu_seconds"] == 2.0
@@ -1009,10 +1222,10 @@ def test_second_runs_after_a_coarse_step_or_a_failed_setup_window(tmp_path, monk
             assert first["setup_sweep"] == "finest" and entry["windows"]["setup"]["step"] == pytest.approx(1 * ps)
         assert entry["windows"]["hold"]["step"] == pytest.approx(2 * ps)
         assert entry["failed"] == [] and entry["setup"]["weste_harris"] == pytest.approx(350 * ps)
-    assert document["transients"] == 120
+    assert document["transients"] == 2 * 3 * 30
 
 
-# centres
+# sides
 
 def edge_liberty(path, grids, values):
     """A Liberty whose Q rise tables (setup rise, hold fall) and Q fall tables lie on their own grids."""
@@ -1037,49 +1250,53 @@ def edge_liberty(path, grids, values):
 grids = {"rise": ([0.01, 0.2, 0.6, 1.5], [0.01, 0.5, 1.5]), "fall": ([0.01, 0.3, 0.9, 1.5], [0.01, 0.25, 1.5])}
 
 
-def test_centres_of_each_q_edge_grid(tmp_path):
+def test_sides_of_each_q_edge_grid(tmp_path):
     lib = edge_liberty(tmp_path / "lib.lib", grids,
                        {"setup_rising": (0.1, 0.3), "hold_rising": (-0.05, -0.15)})
     tables = library.constraint_tables(library.parse(lib), cell)
-    entries = run.plan(tables, grid.bounds().points, [], centres=True)
+    entries = run.plan(tables, grid.bounds(), [], sides=True)
     for q_edge, (related, constrained) in grids.items():
         mine = [entry for entry in entries if entry["q_edge"] == q_edge]
-        assert len(mine) == 6
-        expected = {(round((related[i] + related[i + 1]) / 2, 9), round((constrained[j] + constrained[j + 1]) / 2, 9))
-                    for i in range(3) for j in range(2)}
+        assert len(mine) == 4 * 2 + 3 * 3
+        expected = {(round(related[i] + (related[i + 1] - related[i]) / 3, 9), round(value, 9))
+                    for i in range(3) for value in constrained}
+        expected |= {(round(value, 9), round(constrained[j] + (constrained[j + 1] - constrained[j]) / 3, 9))
+                     for value in related for j in range(2)}
         assert {(entry["related_slew"], entry["constrained_slew"]) for entry in mine} == expected
         for entry in mine:
             assert len(entry["tables"]) == 2
             assert {library.reading(tag["timing_type"], tag["constraint"])[0] for tag in entry["tables"]} == {q_edge}
-        names = [tag["point"] for entry in mine for tag in entry["tables"]]
-        assert sum("(last,last)" in name for name in names) == 2
-        assert sum("(first,last)" in name for name in names) == 2
+            assert len({tag["point"] for tag in entry["tables"]}) == 1
+            assert re.fullmatch(r"side (\d-\d,\d|\d,\d-\d)", entry["tables"][0]["point"])
 
-    rule_entries = run.plan(tables, grid.bounds().points, [])
-    assert len(rule_entries) == 4
+    rule_entries = run.plan(tables, grid.bounds(), [])
+    assert len(rule_entries) == 2 * 3
 
 
-def test_centres_need_an_interval():
+def test_sides_need_an_interval():
     with pytest.raises(grid.RuleError):
-        grid.centre_points([0.5], [0.01, 0.5])
+        grid.side_points([0.5], [0.01, 0.5], Fraction(1, 3))
 
 
-def test_gate_with_centres(tmp_path):
+def test_gate_with_sides(tmp_path):
     lib = liberty(tmp_path / "lib.lib", [0.01, 0.5, 1.5], [0.01, 0.5, 1.5], four(0.2, 0.3, -0.1, -0.2))
-    found = centre_results(tmp_path / "centres.json", 200 * ps, 300 * ps, -100 * ps, -200 * ps)
-    passed, lines = gate.judge(lib, found, centres=True)
+    found = side_results(tmp_path / "sides.json", 200 * ps, 300 * ps, -100 * ps, -200 * ps)
+    passed, lines = gate.judge(lib, found, on_sides=True)
     assert passed, lines
-    assert len(lines) == 17
+    assert len(lines) == 1 + 4 * 12
+
+    # of the locked points only the first lies on a side, a third along CLK 0.01-0.5 at D 0.01
     rules = full_results(tmp_path / "rules.json", 200 * ps, 300 * ps, -100 * ps, -200 * ps)
-    passed, lines = gate.judge(lib, rules, centres=True)
+    passed, lines = gate.judge(lib, rules, on_sides=True)
     assert not passed
-    assert sum("no direct result" in line for line in lines) == 8
+    assert sum("no direct result" in line for line in lines) == 4 * 11
+    assert sum("side 1-2,1 (0.173333, 0.01): liberty" in line and line.endswith("pass") for line in lines) == 4
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_table_verdicts_take_the_worst_point(tmp_path, order):
     lib = liberty(tmp_path / "lib.lib", [0.01, 0.5, 1.5], [0.01, 0.5, 1.5], four(0.2, 0.3, -0.1, -0.2))
-    found = centre_results(tmp_path / "centres.json", 200 * ps, 300 * ps, -100 * ps, -200 * ps)
+    found = side_results(tmp_path / "sides.json", 200 * ps, 300 * ps, -100 * ps, -200 * ps)
     document = json.loads(found.read_text())
     rises = [entry for entry in document["points"] if entry["q_edge"] == "rise"]
     rises[order[0]]["setup"]["weste_harris"] = 204 * ps
@@ -1088,7 +1305,7 @@ def test_table_verdicts_take_the_worst_point(tmp_path, order):
     rises[2]["failed"] = ["hold: the Weste-Harris hold lies at the window's edge"]
     found.write_text(json.dumps(document))
 
-    verdicts = gate.table_verdicts(lib, found, centres=True)
+    verdicts = gate.table_verdicts(lib, found, on_sides=True)
     assert len(verdicts) == 4
     setup = verdicts[("D", "CLK", "setup_rising", "rise_constraint")]
     assert not setup["passed"]
@@ -1115,14 +1332,14 @@ def test_a_failed_hold_leaves_its_setup_table_standing(tmp_path):
 
 def test_plan_shares_curves_between_tables():
     tables = library.constraint_tables(library.parse(small), cell)
-    entries = run.plan(tables, grid.bounds().points, [])
-    assert len(entries) == 4
+    entries = run.plan(tables, grid.bounds(), [])
+    assert len(entries) == 2 * 3
     for entry in entries:
         assert len(entry["tables"]) == 2
         q_edges = {library.reading(tag["timing_type"], tag["constraint"])[0] for tag in entry["tables"]}
         assert q_edges == {entry["q_edge"]}
-    entries = run.plan(tables, grid.bounds().points, [(0.5, 1.0), (1.0, 1.0)])
-    assert len(entries) == 6
+    entries = run.plan(tables, grid.bounds(), [(0.5, 1.0), locked["last, last 2/3"]])
+    assert len(entries) == 2 * 3 + 2
     assert sum(entry["requested"] for entry in entries) == 4
 
 
@@ -1428,7 +1645,7 @@ def test_run_holds_the_clear_and_derates_every_ramp(tmp_path, monkeypatch, pdk):
     assert document["held"] == {"RESET_B": {"attribute": "clear", "expression": "!RESET_B", "level": "high",
                                             "voltage": 1.8}}
     assert document["slew_derate_from_library"] == 0.75
-    assert len(works) == 6
+    assert len(works) == 2 * 3 + 2
     for work in works:
         assert work.held == {"RESET_B": 1.8}
         assert work.clock_ramp == pytest.approx(work.related_slew * 1.25e-9, abs=1e-16)
@@ -1475,6 +1692,8 @@ def test_results_record_the_kit_and_the_judged_header(tmp_path, monkeypatch, pdk
     assert document["kit_liberty"] == "$PDK_ROOT/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz"
     assert document["kit_header"]["slew_derate_from_library"] == document["slew_derate_from_library"] == 0.75
     assert document["judged_header"]["slew_derate_from_library"] == 1.0
+    assert document["points_judged"] == "rule"
+    assert document["kit_tables"] == shipped(dfxtp_tables)
     assert document["kit_header"]["time_unit"] == document["judged_header"]["time_unit"] == 1e-9
     assert str(pdk) not in json.dumps({key: document[key] for key in ("kit_liberty", "kit_header", "judged_header")})
 
@@ -1531,11 +1750,6 @@ def test_real_dfrtp_with_its_clear_held(tmp_path):
 
 # cells with side pins
 
-scan = cases / "sdfrtp.lib"
-sdfrtp = "sky130_fd_sc_hd__sdfrtp_1"
-scan_ports = "CLK D RESET_B SCD SCE VGND VNB VPB VPWR Q"
-
-
 def states_of(next_state, inputs, state=("IQ", "IQ_N")):
     return {pin: [(found.levels, found.polarity) for found in side]
             for pin, side in library.side_states(next_state, set(inputs), set(state)).items()}
@@ -1586,9 +1800,9 @@ def test_run_plans_every_side_state(tmp_path, monkeypatch, pdk):
     netlist.write_text(f".subckt {sdfrtp} {scan_ports}\n.ends\n")
     works = recorded_jobs(monkeypatch)
     _, document = run.run(scan, sdfrtp, netlist, "hd", tt, 1, tmp_path / "out", models=small)
-    assert len(works) == 24
+    assert len(works) == 36
     sce = sorted((work.edge, work.q_edge, tuple(work.levels.items()), tuple(work.held.items()))
-                 for work in works if work.pin == "SCE" and work.related_slew == 1.0)
+                 for work in works if work.pin == "SCE" and work.related_slew == 1.5)
     assert sce == [
         ("fall", "fall", (("D", 0), ("SCD", 1)), (("RESET_B", 1.8), ("D", 0.0), ("SCD", 1.8))),
         ("fall", "rise", (("D", 1), ("SCD", 0)), (("RESET_B", 1.8), ("D", 1.8), ("SCD", 0.0))),
@@ -1612,12 +1826,13 @@ def scan_results(path, figures_of=None, failed_of=None, outside_of=None):
     changed, failed or placed outside its window."""
     root = library.parse(scan)
     _, states = library.next_state(root, sdfrtp)
-    entries = run.plan(library.constraint_tables(root, sdfrtp), grid.bounds().points, [], states=states)
+    tables = library.constraint_tables(root, sdfrtp)
+    entries = run.plan(tables, grid.bounds(), [], states=states)
     for entry in entries:
         entry.update(setup={"failed": []}, hold={"failed": []}, failed=[])
         for tag in entry["tables"]:
             entry[tag["curve"]]["weste_harris"] = tag["value"]
-            if tag["point"] == "last,last" and tag["timing_type"] == "setup_rising" and entry["edge"] == "rise":
+            if tag["point"] == "last, last 2/3" and tag["timing_type"] == "setup_rising" and entry["edge"] == "rise":
                 levels = tuple(entry["levels"].items())
                 if figures_of and levels in figures_of.get(entry["pin"], {}):
                     entry["setup"]["weste_harris"] = tag["value"] + figures_of[entry["pin"]][levels]
@@ -1629,7 +1844,8 @@ def scan_results(path, figures_of=None, failed_of=None, outside_of=None):
                     entry["failed"] = [f"setup: {reason}"]
                     shape = run.window([tag["value"]], grid.bounds(), 1 * ps)
                     entry["windows"] = {"setup": {"low": shape.low, "high": shape.high, "step": shape.step}}
-    return results(path, entries, sdfrtp)
+    return results(path, entries, sdfrtp,
+                   [(table.pin, table.related_pin, table.timing_type, table.constraint) for table in tables])
 
 
 def test_scan_results_at_the_liberty_values_pass(tmp_path):
@@ -1651,7 +1867,7 @@ def test_a_table_takes_the_worse_side_state(tmp_path, pin, low, high):
     assert verdict["error"] == pytest.approx(2 * ps, abs=1e-15)
     worse = " ".join(f"{name}={level}" for name, level in high)
     assert verdict["state"].startswith(worse + " Q ")
-    assert any(f"from {worse} Q " in line and "last,last" in line for line in verdict["lines"])
+    assert any(f"from {worse} Q " in line and "last, last 2/3" in line for line in verdict["lines"])
 
     found = scan_results(tmp_path / "results.json", {pin: {low: 0.0, high: 20 * ps}})
     verdict = gate.table_verdicts(scan, found)[(pin, "CLK", "setup_rising", "rise_constraint")]
@@ -1673,10 +1889,10 @@ def test_gate_shows_the_slope_of_the_side_state_that_set_a_hold(tmp_path, capsys
     lines = capsys.readouterr().out.splitlines()
 
     shown = [line for line in lines if line.startswith("D/CLK/hold_rising/fall_constraint ")]
-    assert len(shown) == 2 and all(
+    assert len(shown) == 3 and all(
         re.search(r"from SCE=0 SCD=1 Q rise .*, error 2\.00 ps, slope -0\.083, bound .*: pass$", line) for line in shown)
     edge = [line for line in lines if line.startswith("D/CLK/hold_rising/rise_constraint ")]
-    assert len(edge) == 2 and all(f"error 2.00 ps, no slope ({figures.at_edge}), bound" in line for line in edge)
+    assert len(edge) == 3 and all(f"error 2.00 ps, no slope ({figures.at_edge}), bound" in line for line in edge)
     assert not any("slope" in line for line in lines if "setup_rising" in line)
 
 
@@ -1716,7 +1932,7 @@ def test_a_side_state_below_its_window_is_passed_over(tmp_path, below):
     assert verdict["passed"], verdict["lines"]
     assert verdict["error"] == pytest.approx(2 * ps, abs=1e-15) and verdict["unresolved"] == 0
     named = " ".join(f"{name}={level}" for name, level in enables[below])
-    assert any("last,last" in line and f"; {named} Q " in line and "below its window" in line
+    assert any("last, last 2/3" in line and f"; {named} Q " in line and "below its window" in line
                for line in verdict["lines"])
 
     # a window that lies over the other figure, as one planned from another library may, proves nothing
@@ -1776,13 +1992,13 @@ def test_side_states_out_of_their_setup_window_are_swept_in_full(tmp_path, monke
     netlist.write_text(f".subckt {sdfrtp} {scan_ports}\n.ends\n")
     _, document = run.run(scan, sdfrtp, netlist, "hd", tt, 2, tmp_path / "scan", models=small)
     again = [entry for entry in document["points"] if "first_run" in entry]
-    assert len(again) == 4 and {entry["pin"] for entry in again} == {"SCE"}
+    assert len(again) == 6 and {entry["pin"] for entry in again} == {"SCE"}
     for entry in again:
         assert entry["levels"] == {"D": 1, "SCD": 0} and entry["failed"] == []
         assert entry["first_run"]["setup_sweep"] == "full" and entry["first_run"]["outside"] == {"setup": "below"}
         assert entry["windows"]["setup"] is None and entry["windows"]["hold"]["step"] == pytest.approx(2 * ps)
         assert entry["transients"] == 30
-    assert document["transients"] == 24 * 15 + 4 * 15
+    assert document["transients"] == 36 * 15 + 6 * 15
 
     # a cell without side pins is swept again only where its own run asks for it
     lib = liberty(tmp_path / "lib.lib", [0.01, 0.5, 1.5], [0.01, 0.5, 1.5], four(0.35, 0.35, -0.1, -0.1))
@@ -1790,7 +2006,7 @@ def test_side_states_out_of_their_setup_window_are_swept_in_full(tmp_path, monke
     netlist.write_text(f".subckt {cell} CLK D VGND VNB VPB VPWR Q\n.ends\n")
     _, document = run.run(lib, cell, netlist, "hd", tt, 2, tmp_path / "single", models=small)
     assert not any("first_run" in entry for entry in document["points"])
-    assert len(document["failed"]) == 2
+    assert len(document["failed"]) == 3
 
 
 def test_verdicts_of_a_scan_flop(tmp_path):

@@ -340,3 +340,24 @@ def test_the_rule_comes_from_the_locked_file(tmp_path):
     assert locked(100 * PS) == pytest.approx(5 * PS)
     assert locked(-10 * PS) == pytest.approx(3 * PS)
     assert refine.share_of(rule(tmp_path, with_line("share", "share = 0.8"))) == 0.8
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_split_asked_by_a_table_left_out_in_the_same_round_is_dropped(order):
+    # the hold table misses at one side midpoint and has no figure at another, so it is left out
+    # in round 1; the setup table is a plane, so nothing is split and no second round is measured
+    class Lost(Table):
+        def figures(self, point):
+            found = super().figures(point)
+            if point == (0.255, 0.01):
+                found[HOLD] += 10 * PS
+            if point == (1.0, 1.5):
+                found[HOLD] = None
+                found[f"{HOLD}_missed"] = "not met up to 308.0 ps"
+            return found
+
+    tables = [SETUP, HOLD][::order]
+    table = Lost(plane)
+    outcome = refine.refine(KIT, KIT, tables, table.grid, table.points, bound, 3, 0.5, True)
+    assert HOLD in outcome["left_out"] and SETUP not in outcome["left_out"]
+    assert len(outcome["rounds"]) == 1 and outcome["index_1"] == KIT and outcome["index_2"] == KIT

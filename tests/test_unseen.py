@@ -1,0 +1,63 @@
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from directrun import grid, library, run, sweep
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNER = "tt_025C_1v80"
+
+# a point on no written grid and at no cell centre, where the kit's 3 x 3 setup grid missed by
+# 13 ps (miss:hd_tt_dfxtp_1_setup_fall_unseen_point)
+POINT = (0.22, 0.09)
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set, so the sky130 kit cannot be found"
+    return Path(root)
+
+
+def committed_table(cell, timing_type, constraint):
+    root = library.parse(ROOT / "libs" / "hd" / CORNER / f"{CORNER}.lib")
+    found = [table for table in library.constraint_tables(root, cell)
+             if (table.pin, table.timing_type, table.constraint) == ("D", timing_type, constraint)]
+    assert len(found) == 1, f"the committed library has {len(found)} D {timing_type} {constraint} tables of {cell}"
+    return root, found[0]
+
+
+@pytest.mark.slow
+@pytest.mark.xfail(strict=True, reason="miss:hd_tt_dfxtp_1_setup_fall_unseen_point")
+def test_committed_setup_fall_of_dfxtp_1_at_an_unseen_point(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not installed"
+    cell = "sky130_fd_sc_hd__dfxtp_1"
+    root, table = committed_table(cell, "setup_rising", "fall_constraint")
+    bounds = grid.bounds()
+    written = grid.bilinear(*POINT, table.related_index, table.constrained_index, table.values) * 1e-9
+
+    # the window of the direct runs around the written value: a figure outside it is further than
+    # the bound from it, so the setup fails
+    step = sweep.steps["setup"] * run.scale(bounds.limit(written), sweep.steps["setup"])
+    shape = run.window([written], bounds, step)
+    _, _, head = library.kit_header("hd", CORNER)
+    electrical = library.electrical(root, cell, "CLK", CORNER)
+    kit = kit_root() / "sky130A"
+    job = sweep.Job(
+        name="unseen", folder=str(tmp_path / "unseen"), cell=cell, corner=CORNER,
+        models=str(kit / "libs.tech" / "combined" / "sky130.lib.spice"), section="tt",
+        netlist=str(kit / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"),
+        temperature=electrical.temperature, supplies=electrical.supplies, power=electrical.power,
+        ground=electrical.ground, related_pin="CLK", pin="D", output=electrical.output, load=electrical.load,
+        related_slew=POINT[0], constrained_slew=POINT[1], q_edge="fall", edge="fall",
+        clock_ramp=head.ramp(POINT[0], "rise"), data_ramps={edge: head.ramp(POINT[1], edge) for edge in ("rise", "fall")},
+        input_threshold=head.input_threshold, output_threshold=head.output_threshold,
+        runs=(True, False), windows=(shape, None))
+    setup = sweep.run(job)["setup"]
+
+    assert setup["failed"] == [], (f"written {written * 1e12:.2f} ps at CLK {POINT[0]} ns, D {POINT[1]} ns: "
+                                   f"{'; '.join(setup['failed'])}")
+    error = abs(setup["weste_harris"] - written)
+    assert error <= bounds.limit(setup["weste_harris"]), (
+        f"written {written * 1e12:.2f} ps, direct {setup['weste_harris'] * 1e12:.2f} ps, error {error * 1e12:.2f} ps")

@@ -16,8 +16,9 @@ and runs the main job, the sample scope; the second runs the tests.
 The sample scope characterises sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hdll__dfrtp_4 at
 tt_025C_1v80 afresh into `build/sample/`, on the grids of the committed fragments under `libs/`. `python3 -m slipwindow run
 --scope full` characterises every cell and corner that is built so far, refines the grid of each
-constraint table by rule, runs the direct runs at the centre of every cell of each written table,
-and writes the libraries that are committed under `libs/` with their records under
+constraint table by rule (each round reads the centre and the side midpoints of every cell), runs
+the direct runs a third along every side of every cell of each written table, where no round
+measured, and writes the libraries that are committed under `libs/` with their records under
 `reports/direct/`. It refuses every stage but the kit stage while `slipwindow/`, `directrun/` or
 `decks/` differ from the commit, because each record names the commit of the code that made it.
 
@@ -29,11 +30,11 @@ and writes the libraries that are committed under `libs/` with their records und
 | `slipwindow medians --signoff build/signoff/hd [--signoff build/signoff/hdll] --out FILE --commit C` | each kit's and each cell's median error against the kit's tables, from signoff's reference check (FILE and its `.json` record) |
 | `slipwindow report [--out DIR]` | findings against the shipped tables, the hd and hdll twin table and the histograms, from the committed figure records and the kits' Liberty, with no simulation |
 | `slipwindow report --signoff build/signoff/shipped_hd [--signoff ...]` | each shipped setup or hold that signoff's arcs check fails must be optimistic in `reports/findings.csv` |
-| `python3 -m directrun run --liberty LIB --cell CELL --netlist NETLIST --kit hd\|hdll --corner CORNER [--centres] [--point S,S]` | the independent direct runs at the locked rule's slew pairs, or at every cell centre |
-| `python3 -m directrun gate --liberty LIB --results RESULTS [--centres]` | the direct-run accuracy gate |
+| `python3 -m directrun run --liberty LIB --cell CELL --netlist NETLIST --kit hd\|hdll --corner CORNER [--sides] [--point S,S]` | the independent direct runs at the three locked points of each table, or a third along every side of every cell |
+| `python3 -m directrun gate --liberty LIB --results RESULTS [--sides]` | the direct-run accuracy gate, which also fails a table index that is neither the kit's nor a midpoint of a coarser level |
 | `python3 -m directrun criteria --results RESULTS --measure MEASURE --point S,S` | every criterion of the measure output against the direct runs at one pair |
 | `python3 -m directrun check ...` | the gate and the criteria check together |
-| `python3 -m directrun committed --libs libs --records reports/direct` | every committed fragment has a passing record of its centres |
+| `python3 -m directrun committed --libs libs --records reports/direct` | every committed fragment has a passing record of its sides |
 
 Transients are cached in `build/run/`, keyed by the deck, the files it reads and every parameter,
 so a run after a change simulates only what the change touches.
