@@ -245,15 +245,18 @@ def direct_stage(kit, cell, folder, out, workers, measured, results, arguments):
 
 def write_library(kit, results, folder, arguments, cells=None):
     """Each measured cell's fragment, and the library of the kit and corner from the fragments of
-    every cell of the scope: a cell not measured in this run keeps the fragment already written."""
+    every cell of the scope: a cell not measured in this run keeps the fragment already written,
+    and one without a fragment is left out."""
     folder.mkdir(parents=True, exist_ok=True)
     fragments = []
     left_out = []
     for cell in cells or list(results):
         if cell not in results:
+            # a cell left out for a measured miss has no fragment; signoff's liberty check lists it
             kept = folder / f"{cell}.lib"
             if not kept.is_file():
-                raise SystemExit(f"slipwindow: {kept.relative_to(ROOT)} is missing; measure {cell} first")
+                left_out.append(f"{cell}: no fragment in {kept.parent.relative_to(ROOT)}")
+                continue
             fragments.append(kept.read_text())
             continue
         measured = results[cell]

@@ -284,3 +284,16 @@ def test_changes_outside_the_code_keep_the_commit_clean(tmp_path):
     (tmp_path / "decks/new.sp").write_text("* deck\n")
     assert cli.commit(tmp_path).endswith("+changes") and cli.changed_code(tmp_path) == ["decks/new.sp"]
     assert cli.commit(tmp_path / "nowhere") == "unknown"
+
+
+def test_a_cell_without_a_fragment_is_left_out_of_the_library(kit_root, capsys):
+    kit = json.loads((kit_root / "build" / "kit" / "hd" / "tt_025C_1v80.json").read_text())
+    folder = kit_root / "libs" / "hd" / "tt_025C_1v80"
+    folder.mkdir(parents=True)
+    kept, missing = "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4"
+    (folder / f"{kept}.lib").write_text(f'cell ("{kept}") {{\n}}\n')
+    arguments = SimpleNamespace(scope="full", commit="0" * 12)
+    cli.write_library(kit, {}, folder, arguments, [kept, missing])
+    library = (folder / "tt_025C_1v80.lib").read_text()
+    assert kept in library and missing not in library
+    assert f"left out: {missing}: no fragment in libs/hd/tt_025C_1v80" in capsys.readouterr().out
