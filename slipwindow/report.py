@@ -339,6 +339,13 @@ def checked_pin(record, constraint):
 
 # findings
 
+def fragment_of(record):
+    """Whether the written library holds the cell: a record read from libs/ beside no fragment is
+    that of a cell left out for a measured miss."""
+    path = record.get("path")
+    return path is None or path.with_name(f"{record['cell']}.lib").is_file()
+
+
 def finding_rows(record, shipped):
     rows = []
     kit, corner, cell = record["kit"], record["corner"], record["cell"]
@@ -356,7 +363,9 @@ def finding_rows(record, shipped):
                        "sets_entry": sets_entry(entries, curve, case), "related_pin": constraint["related_pin"],
                        "case": case, "timing_type": TABLES[case][0], "table": TABLES[case][1], "related_slew": x,
                        "constrained_slew": y, "shipped": value, "at": at, "run": record["run"], "notes": []}
-                if " ".join(TABLES[case]) in constraint["left_out"]:
+                if not fragment_of(record):
+                    row["notes"].append("the cell is left out of the written library")
+                elif " ".join(TABLES[case]) in constraint["left_out"]:
                     row["notes"].append(f"{' '.join(TABLES[case])} is left out of the written library")
                 for key in CRITERIA:
                     figure, state, reason = measured(curve, side, key)
@@ -595,9 +604,10 @@ def findings_md(records, rows, twin, medians, histograms, command):
     lines = ["# Findings against the shipped tables", "",
              f"Written by `{command}` (slipwindow/report.py) from the figure records under libs/ and the kits' "
              "shipped Liberty, with no simulation. The full table is findings.csv, the twin table twins.csv.", "",
-             "| kit | corner | cell | figure record | measured by |", "|---|---|---|---|---|"]
+             "| kit | corner | cell | figure record | measured by | in the written library |", "|---|---|---|---|---|---|"]
     lines += [f"| {record['kit']} | {record['corner']} | {record['cell']} | {record['path'].as_posix()} | "
-              f"{record['run']} |" for record in records]
+              f"{record['run']} | {'yes' if fragment_of(record) else 'no, left out for a measured miss'} |"
+              for record in records]
     lines += ["", "A row of findings.csv is one measured curve side (a setup or hold, rise or fall constraint) at "
               "one slew pair of the kit's index. The shipped value is the kit's table entry there, or the table "
               "interpolated bilinearly at a pair that the grid refinement added (marked interpolated, where only "

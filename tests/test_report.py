@@ -665,3 +665,16 @@ def test_a_side_off_its_tables_grid_makes_no_row():
                 and row["related_slew"] == SCAN_INDEX[-1]]
     assert [row for row in rows if row["pin"] == "D" and row["case"] == "setup_rise"
             and row["related_slew"] == SCAN_INDEX[-1]]
+
+
+def test_a_record_beside_no_fragment_is_that_of_a_cell_left_out(tmp_path):
+    make_records(tmp_path / "libs")
+    (tmp_path / "libs" / "hd" / CORNER / f"{HD}.lib").write_text(f'cell ("{HD}") {{\n}}\n')
+    (tmp_path / "medians.json").write_text(json.dumps({"command": "slipwindow medians", "runs": []}))
+    rows, _ = report.write(tmp_path / "libs", tmp_path / "medians.json", tmp_path / "out", "slipwindow report", shipped())
+    note = "the cell is left out of the written library"
+    assert not any(note in row["notes"] for row in rows if row["cell"] == HD)
+    assert all(note in row["notes"] for row in rows if row["cell"] == HDLL)
+    text = (tmp_path / "out" / "findings.md").read_text()
+    assert f"{HD}.figures.json | slipwindow run --scope full at commit 0123456 | yes |" in text
+    assert f"{HDLL}.figures.json | slipwindow run --scope full at commit 0123456 | no, left out for a measured miss |" in text
