@@ -9,8 +9,8 @@ from directrun import grid, library, run, sweep
 ROOT = Path(__file__).resolve().parent.parent
 CORNER = "tt_025C_1v80"
 
-# a point on no written grid and at no cell centre, where the kit's 3 x 3 setup grid missed by
-# 13 ps (miss:hd_tt_dfxtp_1_setup_fall_unseen_point)
+# a point that no refinement round can measure (3/7 and 8/49 of the kit's first intervals), where
+# the kit's 3 x 3 setup grids of both cells missed by 13 ps
 POINT = (0.22, 0.09)
 
 
@@ -29,10 +29,9 @@ def committed_table(cell, timing_type, constraint):
 
 
 @pytest.mark.slow
-@pytest.mark.xfail(strict=True, reason="miss:hd_tt_dfxtp_1_setup_fall_unseen_point")
-def test_committed_setup_fall_of_dfxtp_1_at_an_unseen_point(tmp_path):
+@pytest.mark.parametrize("cell", ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4"])
+def test_committed_setup_fall_at_an_unseen_point(tmp_path, cell):
     assert shutil.which("ngspice"), "ngspice is not installed"
-    cell = "sky130_fd_sc_hd__dfxtp_1"
     root, table = committed_table(cell, "setup_rising", "fall_constraint")
     bounds = grid.bounds()
     written = grid.bilinear(*POINT, table.related_index, table.constrained_index, table.values) * 1e-9
@@ -53,7 +52,8 @@ def test_committed_setup_fall_of_dfxtp_1_at_an_unseen_point(tmp_path):
         related_slew=POINT[0], constrained_slew=POINT[1], q_edge="fall", edge="fall",
         clock_ramp=head.ramp(POINT[0], "rise"), data_ramps={edge: head.ramp(POINT[1], edge) for edge in ("rise", "fall")},
         input_threshold=head.input_threshold, output_threshold=head.output_threshold,
-        runs=(True, False), windows=(shape, None))
+        runs=(True, False), windows=(shape, None),
+        held={pin.pin: electrical.voltage(pin.level) for pin in library.held(root, cell)})
     setup = sweep.run(job)["setup"]
 
     assert setup["failed"] == [], (f"written {written * 1e12:.2f} ps at CLK {POINT[0]} ns, D {POINT[1]} ns: "

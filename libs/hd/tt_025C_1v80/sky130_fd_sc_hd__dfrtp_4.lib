@@ -47,38 +47,50 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
         timing () {
             related_pin : "CLK";
             timing_type : "hold_rising";
-            rise_constraint ("constraint_7x8") {
-                index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
-                index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
-                values ("-0.0195, -0.0395, -0.0525, -0.0695, -0.086, -0.092, -0.093, -0.084", \
-                        "-0.009, -0.028, -0.04, -0.0555, -0.0715, -0.0775, -0.0785, -0.07", \
-                        "-0.0045, -0.0235, -0.0355, -0.0505, -0.066, -0.0725, -0.073, -0.0645", \
-                        "-0.0015, -0.0195, -0.0315, -0.0465, -0.062, -0.0685, -0.069, -0.061", \
-                        "-0.003, -0.0205, -0.0325, -0.0475, -0.063, -0.0695, -0.0705, -0.063", \
-                        "-0.0195, -0.0365, -0.0485, -0.063, -0.0785, -0.0855, -0.087, -0.0805", \
-                        "-0.044, -0.0605, -0.072, -0.087, -0.1025, -0.109, -0.111, -0.105");
+            rise_constraint ("constraint_9x9") {
+                index_1 ("0.01, 0.040625, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
+                index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.5");
+                values ("-0.0195, -0.0395, -0.0525, -0.0695, -0.0795, -0.086, -0.092, -0.093, -0.084", \
+                        "-0.013, -0.032, -0.0445, -0.0605, -0.0705, -0.077, -0.083, -0.084, -0.0755", \
+                        "-0.009, -0.028, -0.04, -0.0555, -0.0655, -0.0715, -0.0775, -0.0785, -0.07", \
+                        "-0.0045, -0.0235, -0.0355, -0.0505, -0.06, -0.066, -0.0725, -0.073, -0.0645", \
+                        "-0.0015, -0.0195, -0.0315, -0.0465, -0.056, -0.062, -0.0685, -0.069, -0.061", \
+                        "-0.003, -0.0205, -0.0325, -0.0475, -0.057, -0.063, -0.0695, -0.0705, -0.063", \
+                        "-0.01, -0.027, -0.039, -0.054, -0.063, -0.0695, -0.076, -0.0775, -0.0705", \
+                        "-0.0195, -0.0365, -0.0485, -0.063, -0.0725, -0.0785, -0.0855, -0.087, -0.0805", \
+                        "-0.044, -0.0605, -0.072, -0.087, -0.0965, -0.1025, -0.109, -0.111, -0.105");
             }
         }
         timing () {
             related_pin : "CLK";
             timing_type : "setup_rising";
-            rise_constraint ("constraint_7x7") {
-                index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
-                index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
-                values ("0.041, 0.061, 0.077, 0.0995, 0.1255, 0.1465, 0.1475", \
-                        "0.0295, 0.0495, 0.064, 0.084, 0.108, 0.1275, 0.128", \
-                        "0.026, 0.0455, 0.0595, 0.0785, 0.1005, 0.118, 0.118", \
-                        "0.023, 0.042, 0.0555, 0.074, 0.095, 0.1105, 0.1085", \
-                        "0.0245, 0.043, 0.0565, 0.0735, 0.093, 0.1055, 0.103", \
-                        "0.0395, 0.057, 0.0695, 0.0855, 0.1005, 0.112, 0.1095", \
-                        "0.061, 0.0775, 0.086, 0.1, 0.117, 0.129, 0.126");
+            rise_constraint ("constraint_10x9") {
+                index_1 ("0.01, 0.040625, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.25, 1.5");
+                index_2 ("0.01, 0.07125, 0.1325, 0.19375, 0.255, 0.5, 0.75, 1, 1.5");
+                values ("0.041, 0.061, 0.077, 0.0895, 0.0995, 0.1255, 0.1395, 0.1465, 0.1475", \
+                        "0.033, 0.053, 0.0685, 0.08, 0.0895, 0.115, 0.1285, 0.1355, 0.1365", \
+                        "0.0295, 0.0495, 0.064, 0.075, 0.084, 0.108, 0.121, 0.1275, 0.128", \
+                        "0.026, 0.0455, 0.0595, 0.07, 0.0785, 0.1005, 0.1125, 0.118, 0.118", \
+                        "0.023, 0.042, 0.0555, 0.066, 0.074, 0.095, 0.106, 0.1105, 0.1085", \
+                        "0.0245, 0.043, 0.0565, 0.066, 0.0735, 0.093, 0.1025, 0.1055, 0.103", \
+                        "0.0305, 0.0485, 0.0615, 0.071, 0.0785, 0.096, 0.1035, 0.107, 0.1045", \
+                        "0.0395, 0.057, 0.0695, 0.0785, 0.0855, 0.1005, 0.108, 0.112, 0.1095", \
+                        "0.0495, 0.067, 0.079, 0.0875, 0.0935, 0.1075, 0.116, 0.1195, 0.117", \
+                        "0.061, 0.0775, 0.086, 0.0935, 0.1, 0.117, 0.1255, 0.129, 0.126");
             }
-            fall_constraint ("constraint_3x3") {
-                index_1 ("0.01, 0.5, 1.5");
-                index_2 ("0.01, 0.5, 1.5");
-                values ("0.0905, 0.296, 0.56", \
-                        "0.024, 0.227, 0.4965", \
-                        "0.0125, 0.213, 0.483");
+            fall_constraint ("constraint_10x6") {
+                index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
+                index_2 ("0.01, 0.1325, 0.255, 0.5, 1, 1.5");
+                values ("0.0905, 0.1465, 0.202, 0.296, 0.4425, 0.56", \
+                        "0.0705, 0.1265, 0.1825, 0.2755, 0.4215, 0.5395", \
+                        "0.0585, 0.1145, 0.17, 0.263, 0.4095, 0.5285", \
+                        "0.042, 0.0985, 0.1535, 0.2465, 0.394, 0.514", \
+                        "0.0315, 0.088, 0.1425, 0.2355, 0.383, 0.504", \
+                        "0.024, 0.0805, 0.135, 0.227, 0.375, 0.4965", \
+                        "0.015, 0.0715, 0.1255, 0.217, 0.365, 0.487", \
+                        "0.011, 0.0675, 0.121, 0.2125, 0.36, 0.4825", \
+                        "0.0105, 0.0675, 0.1205, 0.2115, 0.359, 0.4815", \
+                        "0.0125, 0.0695, 0.1225, 0.213, 0.3605, 0.483");
             }
         }
     }

@@ -46,38 +46,49 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
         timing () {
             related_pin : "CLK";
             timing_type : "hold_rising";
-            rise_constraint ("constraint_7x7") {
-                index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
-                index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
-                values ("-0.019, -0.0385, -0.0515, -0.0675, -0.0835, -0.089, -0.0795", \
-                        "-0.008, -0.0265, -0.0385, -0.054, -0.069, -0.0745, -0.066", \
-                        "-0.0035, -0.022, -0.034, -0.049, -0.064, -0.0695, -0.0605", \
-                        "0, -0.0185, -0.03, -0.045, -0.06, -0.066, -0.057", \
-                        "-0.0015, -0.019, -0.031, -0.0455, -0.0605, -0.0675, -0.0595", \
-                        "-0.018, -0.035, -0.0465, -0.0615, -0.0765, -0.084, -0.077", \
-                        "-0.042, -0.0585, -0.0705, -0.085, -0.1, -0.108, -0.1015");
+            rise_constraint ("constraint_9x9") {
+                index_1 ("0.01, 0.040625, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
+                index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.5");
+                values ("-0.019, -0.0385, -0.0515, -0.0675, -0.0775, -0.0835, -0.089, -0.089, -0.0795", \
+                        "-0.012, -0.031, -0.0435, -0.059, -0.0685, -0.0745, -0.08, -0.08, -0.071", \
+                        "-0.008, -0.0265, -0.0385, -0.054, -0.063, -0.069, -0.0745, -0.0745, -0.066", \
+                        "-0.0035, -0.022, -0.034, -0.049, -0.058, -0.064, -0.0695, -0.0695, -0.0605", \
+                        "0, -0.0185, -0.03, -0.045, -0.054, -0.06, -0.0655, -0.066, -0.057", \
+                        "-0.0015, -0.019, -0.031, -0.0455, -0.0545, -0.0605, -0.0665, -0.0675, -0.0595", \
+                        "-0.0085, -0.0255, -0.0375, -0.052, -0.061, -0.067, -0.0735, -0.0745, -0.067", \
+                        "-0.018, -0.035, -0.0465, -0.0615, -0.0705, -0.0765, -0.0825, -0.084, -0.077", \
+                        "-0.042, -0.0585, -0.0705, -0.085, -0.094, -0.1, -0.1065, -0.108, -0.1015");
             }
         }
         timing () {
             related_pin : "CLK";
             timing_type : "setup_rising";
-            rise_constraint ("constraint_7x7") {
-                index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
-                index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
-                values ("0.0385, 0.0585, 0.0745, 0.0965, 0.122, 0.1415, 0.142", \
-                        "0.0265, 0.046, 0.0605, 0.0805, 0.104, 0.122, 0.1225", \
-                        "0.022, 0.0415, 0.055, 0.074, 0.096, 0.1125, 0.1115", \
-                        "0.0185, 0.037, 0.0505, 0.0685, 0.0885, 0.104, 0.102", \
-                        "0.018, 0.0365, 0.0495, 0.066, 0.085, 0.099, 0.0965", \
-                        "0.03, 0.047, 0.0595, 0.076, 0.094, 0.1065, 0.104", \
-                        "0.05, 0.067, 0.0795, 0.0955, 0.1125, 0.1245, 0.1215");
+            rise_constraint ("constraint_9x8") {
+                index_1 ("0.01, 0.040625, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
+                index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
+                values ("0.0385, 0.0585, 0.0745, 0.0965, 0.122, 0.135, 0.1415, 0.142", \
+                        "0.0305, 0.0505, 0.0655, 0.0865, 0.111, 0.124, 0.1305, 0.131", \
+                        "0.0265, 0.046, 0.0605, 0.0805, 0.104, 0.1165, 0.122, 0.1225", \
+                        "0.022, 0.0415, 0.055, 0.074, 0.096, 0.1075, 0.1125, 0.1115", \
+                        "0.0185, 0.037, 0.0505, 0.0685, 0.0885, 0.0995, 0.104, 0.102", \
+                        "0.018, 0.0365, 0.0495, 0.066, 0.085, 0.095, 0.099, 0.0965", \
+                        "0.0225, 0.0405, 0.053, 0.0695, 0.0875, 0.097, 0.101, 0.0985", \
+                        "0.03, 0.047, 0.0595, 0.076, 0.094, 0.103, 0.1065, 0.104", \
+                        "0.05, 0.067, 0.0795, 0.0955, 0.1125, 0.121, 0.1245, 0.1215");
             }
-            fall_constraint ("constraint_3x3") {
-                index_1 ("0.01, 0.5, 1.5");
-                index_2 ("0.01, 0.5, 1.5");
-                values ("0.088, 0.292, 0.552", \
-                        "0.0205, 0.2225, 0.489", \
-                        "0.0085, 0.208, 0.475");
+            fall_constraint ("constraint_10x6") {
+                index_1 ("0.01, 0.040625, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.5");
+                index_2 ("0.01, 0.1325, 0.255, 0.5, 1, 1.5");
+                values ("0.088, 0.1435, 0.199, 0.292, 0.436, 0.552", \
+                        "0.076, 0.132, 0.188, 0.2805, 0.4245, 0.5405", \
+                        "0.0675, 0.1235, 0.1795, 0.2715, 0.4155, 0.5315", \
+                        "0.0555, 0.1115, 0.167, 0.259, 0.404, 0.5205", \
+                        "0.039, 0.095, 0.1505, 0.2425, 0.388, 0.5065", \
+                        "0.0285, 0.0845, 0.139, 0.231, 0.377, 0.4965", \
+                        "0.0205, 0.077, 0.131, 0.2225, 0.369, 0.489", \
+                        "0.011, 0.068, 0.1215, 0.212, 0.3585, 0.4795", \
+                        "0.0065, 0.064, 0.117, 0.2075, 0.3535, 0.4745", \
+                        "0.0085, 0.065, 0.118, 0.208, 0.354, 0.475");
             }
         }
     }

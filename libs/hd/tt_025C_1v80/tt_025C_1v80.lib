@@ -1,4 +1,4 @@
-/* slipwindow_hd_tt_025C_1v80: written by 'slipwindow run --scope full' at commit bac7a908aa7a */
+/* slipwindow_hd_tt_025C_1v80: written by 'slipwindow run --scope full' at commit 2ed2a5b7eaad */
 /* from the project's own ngspice runs; no table is taken from the kit's Liberty */
 library ("slipwindow_hd_tt_025C_1v80") {
     technology ("cmos");
@@ -35,71 +35,29 @@ library ("slipwindow_hd_tt_025C_1v80") {
     voltage_map ("VPB", 1.8);
     voltage_map ("VPWR", 1.8);
     voltage_map ("VPWRIN", 1.8);
-    lu_table_template ("constraint_10x8") {
+    lu_table_template ("constraint_10x6") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
         index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
-        index_2 ("1, 2, 3, 4, 5, 6, 7, 8");
-    }
-    lu_table_template ("constraint_12x11") {
-        variable_1 : "related_pin_transition";
-        variable_2 : "constrained_pin_transition";
-        index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12");
-        index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
-    }
-    lu_table_template ("constraint_3x3") {
-        variable_1 : "related_pin_transition";
-        variable_2 : "constrained_pin_transition";
-        index_1 ("1, 2, 3");
-        index_2 ("1, 2, 3");
-    }
-    lu_table_template ("constraint_4x3") {
-        variable_1 : "related_pin_transition";
-        variable_2 : "constrained_pin_transition";
-        index_1 ("1, 2, 3, 4");
-        index_2 ("1, 2, 3");
-    }
-    lu_table_template ("constraint_4x4") {
-        variable_1 : "related_pin_transition";
-        variable_2 : "constrained_pin_transition";
-        index_1 ("1, 2, 3, 4");
-        index_2 ("1, 2, 3, 4");
-    }
-    lu_table_template ("constraint_6x3") {
-        variable_1 : "related_pin_transition";
-        variable_2 : "constrained_pin_transition";
-        index_1 ("1, 2, 3, 4, 5, 6");
-        index_2 ("1, 2, 3");
-    }
-    lu_table_template ("constraint_6x6") {
-        variable_1 : "related_pin_transition";
-        variable_2 : "constrained_pin_transition";
-        index_1 ("1, 2, 3, 4, 5, 6");
         index_2 ("1, 2, 3, 4, 5, 6");
     }
-    lu_table_template ("constraint_7x6") {
+    lu_table_template ("constraint_10x9") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
-        index_1 ("1, 2, 3, 4, 5, 6, 7");
-        index_2 ("1, 2, 3, 4, 5, 6");
+        index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
+        index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
     }
-    lu_table_template ("constraint_7x7") {
+    lu_table_template ("constraint_9x8") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
-        index_1 ("1, 2, 3, 4, 5, 6, 7");
-        index_2 ("1, 2, 3, 4, 5, 6, 7");
-    }
-    lu_table_template ("constraint_7x8") {
-        variable_1 : "related_pin_transition";
-        variable_2 : "constrained_pin_transition";
-        index_1 ("1, 2, 3, 4, 5, 6, 7");
+        index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
         index_2 ("1, 2, 3, 4, 5, 6, 7, 8");
     }
-    lu_table_template ("constraint_8x8") {
+    lu_table_template ("constraint_9x9") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
-        index_1 ("1, 2, 3, 4, 5, 6, 7, 8");
-        index_2 ("1, 2, 3, 4, 5, 6, 7, 8");
+        index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
+        index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
     }
     lu_table_template ("delay_7x7") {
         variable_1 : "input_net_transition";
@@ -161,38 +119,49 @@ library ("slipwindow_hd_tt_025C_1v80") {
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
-                rise_constraint ("constraint_7x7") {
-                    index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
-                    index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
-                    values ("-0.019, -0.0385, -0.0515, -0.0675, -0.0835, -0.089, -0.0795", \
-                            "-0.008, -0.0265, -0.0385, -0.054, -0.069, -0.0745, -0.066", \
-                            "-0.0035, -0.022, -0.034, -0.049, -0.064, -0.0695, -0.0605", \
-                            "0, -0.0185, -0.03, -0.045, -0.06, -0.066, -0.057", \
-                            "-0.0015, -0.019, -0.031, -0.0455, -0.0605, -0.0675, -0.0595", \
-                            "-0.018, -0.035, -0.0465, -0.0615, -0.0765, -0.084, -0.077", \
-                            "-0.042, -0.0585, -0.0705, -0.085, -0.1, -0.108, -0.1015");
+                rise_constraint ("constraint_9x9") {
+                    index_1 ("0.01, 0.040625, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
+                    index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.5");
+                    values ("-0.019, -0.0385, -0.0515, -0.0675, -0.0775, -0.0835, -0.089, -0.089, -0.0795", \
+                            "-0.012, -0.031, -0.0435, -0.059, -0.0685, -0.0745, -0.08, -0.08, -0.071", \
+                            "-0.008, -0.0265, -0.0385, -0.054, -0.063, -0.069, -0.0745, -0.0745, -0.066", \
+                            "-0.0035, -0.022, -0.034, -0.049, -0.058, -0.064, -0.0695, -0.0695, -0.0605", \
+                            "0, -0.0185, -0.03, -0.045, -0.054, -0.06, -0.0655, -0.066, -0.057", \
+                            "-0.0015, -0.019, -0.031, -0.0455, -0.0545, -0.0605, -0.0665, -0.0675, -0.0595", \
+                            "-0.0085, -0.0255, -0.0375, -0.052, -0.061, -0.067, -0.0735, -0.0745, -0.067", \
+                            "-0.018, -0.035, -0.0465, -0.0615, -0.0705, -0.0765, -0.0825, -0.084, -0.077", \
+                            "-0.042, -0.0585, -0.0705, -0.085, -0.094, -0.1, -0.1065, -0.108, -0.1015");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
-                rise_constraint ("constraint_7x7") {
-                    index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
-                    index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
-                    values ("0.0385, 0.0585, 0.0745, 0.0965, 0.122, 0.1415, 0.142", \
-                            "0.0265, 0.046, 0.0605, 0.0805, 0.104, 0.122, 0.1225", \
-                            "0.022, 0.0415, 0.055, 0.074, 0.096, 0.1125, 0.1115", \
-                            "0.0185, 0.037, 0.0505, 0.0685, 0.0885, 0.104, 0.102", \
-                            "0.018, 0.0365, 0.0495, 0.066, 0.085, 0.099, 0.0965", \
-                            "0.03, 0.047, 0.0595, 0.076, 0.094, 0.1065, 0.104", \
-                            "0.05, 0.067, 0.0795, 0.0955, 0.1125, 0.1245, 0.1215");
+                rise_constraint ("constraint_9x8") {
+                    index_1 ("0.01, 0.040625, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
+                    index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
+                    values ("0.0385, 0.0585, 0.0745, 0.0965, 0.122, 0.135, 0.1415, 0.142", \
+                            "0.0305, 0.0505, 0.0655, 0.0865, 0.111, 0.124, 0.1305, 0.131", \
+                            "0.0265, 0.046, 0.0605, 0.0805, 0.104, 0.1165, 0.122, 0.1225", \
+                            "0.022, 0.0415, 0.055, 0.074, 0.096, 0.1075, 0.1125, 0.1115", \
+                            "0.0185, 0.037, 0.0505, 0.0685, 0.0885, 0.0995, 0.104, 0.102", \
+                            "0.018, 0.0365, 0.0495, 0.066, 0.085, 0.095, 0.099, 0.0965", \
+                            "0.0225, 0.0405, 0.053, 0.0695, 0.0875, 0.097, 0.101, 0.0985", \
+                            "0.03, 0.047, 0.0595, 0.076, 0.094, 0.103, 0.1065, 0.104", \
+                            "0.05, 0.067, 0.0795, 0.0955, 0.1125, 0.121, 0.1245, 0.1215");
                 }
-                fall_constraint ("constraint_3x3") {
-                    index_1 ("0.01, 0.5, 1.5");
-                    index_2 ("0.01, 0.5, 1.5");
-                    values ("0.088, 0.292, 0.552", \
-                            "0.0205, 0.2225, 0.489", \
-                            "0.0085, 0.208, 0.475");
+                fall_constraint ("constraint_10x6") {
+                    index_1 ("0.01, 0.040625, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.5");
+                    index_2 ("0.01, 0.1325, 0.255, 0.5, 1, 1.5");
+                    values ("0.088, 0.1435, 0.199, 0.292, 0.436, 0.552", \
+                            "0.076, 0.132, 0.188, 0.2805, 0.4245, 0.5405", \
+                            "0.0675, 0.1235, 0.1795, 0.2715, 0.4155, 0.5315", \
+                            "0.0555, 0.1115, 0.167, 0.259, 0.404, 0.5205", \
+                            "0.039, 0.095, 0.1505, 0.2425, 0.388, 0.5065", \
+                            "0.0285, 0.0845, 0.139, 0.231, 0.377, 0.4965", \
+                            "0.0205, 0.077, 0.131, 0.2225, 0.369, 0.489", \
+                            "0.011, 0.068, 0.1215, 0.212, 0.3585, 0.4795", \
+                            "0.0065, 0.064, 0.117, 0.2075, 0.3535, 0.4745", \
+                            "0.0085, 0.065, 0.118, 0.208, 0.354, 0.475");
                 }
             }
         }
@@ -303,38 +272,50 @@ library ("slipwindow_hd_tt_025C_1v80") {
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
-                rise_constraint ("constraint_7x8") {
-                    index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
-                    index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
-                    values ("-0.0195, -0.0395, -0.0525, -0.0695, -0.086, -0.092, -0.093, -0.084", \
-                            "-0.009, -0.028, -0.04, -0.0555, -0.0715, -0.0775, -0.0785, -0.07", \
-                            "-0.0045, -0.0235, -0.0355, -0.0505, -0.066, -0.0725, -0.073, -0.0645", \
-                            "-0.0015, -0.0195, -0.0315, -0.0465, -0.062, -0.0685, -0.069, -0.061", \
-                            "-0.003, -0.0205, -0.0325, -0.0475, -0.063, -0.0695, -0.0705, -0.063", \
-                            "-0.0195, -0.0365, -0.0485, -0.063, -0.0785, -0.0855, -0.087, -0.0805", \
-                            "-0.044, -0.0605, -0.072, -0.087, -0.1025, -0.109, -0.111, -0.105");
+                rise_constraint ("constraint_9x9") {
+                    index_1 ("0.01, 0.040625, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
+                    index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.5");
+                    values ("-0.0195, -0.0395, -0.0525, -0.0695, -0.0795, -0.086, -0.092, -0.093, -0.084", \
+                            "-0.013, -0.032, -0.0445, -0.0605, -0.0705, -0.077, -0.083, -0.084, -0.0755", \
+                            "-0.009, -0.028, -0.04, -0.0555, -0.0655, -0.0715, -0.0775, -0.0785, -0.07", \
+                            "-0.0045, -0.0235, -0.0355, -0.0505, -0.06, -0.066, -0.0725, -0.073, -0.0645", \
+                            "-0.0015, -0.0195, -0.0315, -0.0465, -0.056, -0.062, -0.0685, -0.069, -0.061", \
+                            "-0.003, -0.0205, -0.0325, -0.0475, -0.057, -0.063, -0.0695, -0.0705, -0.063", \
+                            "-0.01, -0.027, -0.039, -0.054, -0.063, -0.0695, -0.076, -0.0775, -0.0705", \
+                            "-0.0195, -0.0365, -0.0485, -0.063, -0.0725, -0.0785, -0.0855, -0.087, -0.0805", \
+                            "-0.044, -0.0605, -0.072, -0.087, -0.0965, -0.1025, -0.109, -0.111, -0.105");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
-                rise_constraint ("constraint_7x7") {
-                    index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
-                    index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
-                    values ("0.041, 0.061, 0.077, 0.0995, 0.1255, 0.1465, 0.1475", \
-                            "0.0295, 0.0495, 0.064, 0.084, 0.108, 0.1275, 0.128", \
-                            "0.026, 0.0455, 0.0595, 0.0785, 0.1005, 0.118, 0.118", \
-                            "0.023, 0.042, 0.0555, 0.074, 0.095, 0.1105, 0.1085", \
-                            "0.0245, 0.043, 0.0565, 0.0735, 0.093, 0.1055, 0.103", \
-                            "0.0395, 0.057, 0.0695, 0.0855, 0.1005, 0.112, 0.1095", \
-                            "0.061, 0.0775, 0.086, 0.1, 0.117, 0.129, 0.126");
+                rise_constraint ("constraint_10x9") {
+                    index_1 ("0.01, 0.040625, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.25, 1.5");
+                    index_2 ("0.01, 0.07125, 0.1325, 0.19375, 0.255, 0.5, 0.75, 1, 1.5");
+                    values ("0.041, 0.061, 0.077, 0.0895, 0.0995, 0.1255, 0.1395, 0.1465, 0.1475", \
+                            "0.033, 0.053, 0.0685, 0.08, 0.0895, 0.115, 0.1285, 0.1355, 0.1365", \
+                            "0.0295, 0.0495, 0.064, 0.075, 0.084, 0.108, 0.121, 0.1275, 0.128", \
+                            "0.026, 0.0455, 0.0595, 0.07, 0.0785, 0.1005, 0.1125, 0.118, 0.118", \
+                            "0.023, 0.042, 0.0555, 0.066, 0.074, 0.095, 0.106, 0.1105, 0.1085", \
+                            "0.0245, 0.043, 0.0565, 0.066, 0.0735, 0.093, 0.1025, 0.1055, 0.103", \
+                            "0.0305, 0.0485, 0.0615, 0.071, 0.0785, 0.096, 0.1035, 0.107, 0.1045", \
+                            "0.0395, 0.057, 0.0695, 0.0785, 0.0855, 0.1005, 0.108, 0.112, 0.1095", \
+                            "0.0495, 0.067, 0.079, 0.0875, 0.0935, 0.1075, 0.116, 0.1195, 0.117", \
+                            "0.061, 0.0775, 0.086, 0.0935, 0.1, 0.117, 0.1255, 0.129, 0.126");
                 }
-                fall_constraint ("constraint_3x3") {
-                    index_1 ("0.01, 0.5, 1.5");
-                    index_2 ("0.01, 0.5, 1.5");
-                    values ("0.0905, 0.296, 0.56", \
-                            "0.024, 0.227, 0.4965", \
-                            "0.0125, 0.213, 0.483");
+                fall_constraint ("constraint_10x6") {
+                    index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
+                    index_2 ("0.01, 0.1325, 0.255, 0.5, 1, 1.5");
+                    values ("0.0905, 0.1465, 0.202, 0.296, 0.4425, 0.56", \
+                            "0.0705, 0.1265, 0.1825, 0.2755, 0.4215, 0.5395", \
+                            "0.0585, 0.1145, 0.17, 0.263, 0.4095, 0.5285", \
+                            "0.042, 0.0985, 0.1535, 0.2465, 0.394, 0.514", \
+                            "0.0315, 0.088, 0.1425, 0.2355, 0.383, 0.504", \
+                            "0.024, 0.0805, 0.135, 0.227, 0.375, 0.4965", \
+                            "0.015, 0.0715, 0.1255, 0.217, 0.365, 0.487", \
+                            "0.011, 0.0675, 0.121, 0.2125, 0.36, 0.4825", \
+                            "0.0105, 0.0675, 0.1205, 0.2115, 0.359, 0.4815", \
+                            "0.0125, 0.0695, 0.1225, 0.213, 0.3605, 0.483");
                 }
             }
         }
@@ -433,310 +414,6 @@ library ("slipwindow_hd_tt_025C_1v80") {
             capacitance : 0.001903017583;
             rise_capacitance : 0.001900500306;
             fall_capacitance : 0.00190553486;
-        }
-    }
-    cell ("sky130_fd_sc_hd__sdfrtp_1") {
-        area : 31.28;
-            ff ("IQ","IQ_N") {
-                clear : "!RESET_B";
-                clocked_on : "CLK";
-                next_state : "(D&!SCE) | (SCD&SCE)";
-            }
-            pg_pin ("VGND") {
-                pg_type : "primary_ground";
-                related_bias_pin : "VNB";
-                voltage_name : "VGND";
-            }
-            pg_pin ("VNB") {
-                pg_type : "pwell";
-                physical_connection : "device_layer";
-                voltage_name : "VNB";
-            }
-            pg_pin ("VPB") {
-                pg_type : "nwell";
-                physical_connection : "device_layer";
-                voltage_name : "VPB";
-            }
-            pg_pin ("VPWR") {
-                pg_type : "primary_power";
-                related_bias_pin : "VPB";
-                voltage_name : "VPWR";
-            }
-        pin ("CLK") {
-            direction : "input";
-            clock : "true";
-            related_ground_pin : "VGND";
-            related_power_pin : "VPWR";
-            max_transition : 1.5;
-            capacitance : 0.00205607759;
-            rise_capacitance : 0.002056531262;
-            fall_capacitance : 0.002055623917;
-        }
-        pin ("D") {
-            direction : "input";
-            clock : "false";
-            related_ground_pin : "VGND";
-            related_power_pin : "VPWR";
-            max_transition : 1.5;
-            capacitance : 0.001192248887;
-            rise_capacitance : 0.001215876928;
-            fall_capacitance : 0.001168620846;
-            timing () {
-                related_pin : "CLK";
-                timing_type : "hold_rising";
-                rise_constraint ("constraint_6x6") {
-                    index_1 ("0.01, 0.1325, 0.255, 0.5, 1, 1.5");
-                    index_2 ("0.01, 0.1325, 0.255, 0.5, 1, 1.5");
-                    values ("-0.0385, -0.0765, -0.099, -0.1235, -0.1415, -0.1435", \
-                            "-0.027, -0.0635, -0.0845, -0.109, -0.1295, -0.1335", \
-                            "-0.0265, -0.0625, -0.083, -0.1075, -0.1285, -0.132", \
-                            "-0.0335, -0.0695, -0.0895, -0.1135, -0.1345, -0.139", \
-                            "-0.0595, -0.0945, -0.115, -0.138, -0.159, -0.164", \
-                            "-0.0915, -0.126, -0.147, -0.17, -0.191, -0.196");
-                }
-                fall_constraint ("constraint_10x8") {
-                    index_1 ("0.01, 0.1325, 0.19375, 0.255, 0.3775, 0.5, 0.625, 0.75, 1, 1.5");
-                    index_2 ("0.01, 0.040625, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
-                    values ("-0.0935, -0.1025, -0.1135, -0.138, -0.1895, -0.273, -0.4035, -0.5115", \
-                            "-0.0585, -0.067, -0.0785, -0.1045, -0.1595, -0.2485, -0.386, -0.4985", \
-                            "-0.045, -0.0535, -0.0655, -0.092, -0.1485, -0.2385, -0.378, -0.492", \
-                            "-0.0345, -0.043, -0.055, -0.0815, -0.139, -0.23, -0.3715, -0.4865", \
-                            "-0.019, -0.0275, -0.0395, -0.0665, -0.1245, -0.2185, -0.362, -0.478", \
-                            "-0.008, -0.0175, -0.0295, -0.0575, -0.1165, -0.211, -0.3565, -0.4725", \
-                            "-0.0015, -0.0115, -0.0235, -0.0515, -0.111, -0.206, -0.353, -0.4695", \
-                            "0.002, -0.0075, -0.0205, -0.048, -0.1075, -0.202, -0.35, -0.468", \
-                            "0.006, -0.004, -0.0165, -0.0435, -0.1015, -0.1965, -0.347, -0.4675", \
-                            "0.0125, 0.003, -0.0085, -0.0325, -0.0865, -0.184, -0.345, -0.4725");
-                }
-            }
-            timing () {
-                related_pin : "CLK";
-                timing_type : "setup_rising";
-                rise_constraint ("constraint_7x6") {
-                    index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
-                    index_2 ("0.01, 0.1325, 0.255, 0.5, 1, 1.5");
-                    values ("0.0715, 0.111, 0.1385, 0.1745, 0.2095, 0.222", \
-                            "0.0565, 0.0955, 0.123, 0.157, 0.1915, 0.2035", \
-                            "0.0525, 0.091, 0.1165, 0.1495, 0.183, 0.1945", \
-                            "0.052, 0.0895, 0.114, 0.1445, 0.176, 0.187", \
-                            "0.0575, 0.0945, 0.1175, 0.146, 0.1755, 0.186", \
-                            "0.079, 0.1145, 0.137, 0.164, 0.1915, 0.201", \
-                            "0.108, 0.143, 0.1655, 0.191, 0.217, 0.226");
-                }
-                fall_constraint ("constraint_4x3") {
-                    index_1 ("0.01, 0.255, 0.5, 1.5");
-                    index_2 ("0.01, 0.5, 1.5");
-                    values ("0.1725, 0.363, 0.627", \
-                            "0.131, 0.3225, 0.591", \
-                            "0.1195, 0.3115, 0.5825", \
-                            "0.1305, 0.322, 0.5945");
-                }
-            }
-        }
-        pin ("Q") {
-            direction : "output";
-            function : "IQ";
-            related_ground_pin : "VGND";
-            related_power_pin : "VPWR";
-            max_capacitance : 0.183115;
-            max_transition : 1.506733;
-            timing () {
-                related_pin : "CLK";
-                timing_sense : "non_unate";
-                timing_type : "rising_edge";
-                cell_rise ("delay_7x7") {
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.0013374, 0.0035773, 0.00956858, 0.0255941, 0.0684593, 0.183115");
-                    values ("0.156982983, 0.1665048681, 0.1868468306, 0.2335971173, 0.3528512779, 0.6688947035, 1.512860576", \
-                            "0.161540116, 0.1710632317, 0.1914039938, 0.2381565597, 0.3574079997, 0.6734528793, 1.517416434", \
-                            "0.1717358314, 0.1812585239, 0.2016000082, 0.2483509426, 0.3676043679, 0.6836489339, 1.527614894", \
-                            "0.1898309974, 0.1993529195, 0.2196940505, 0.2664479226, 0.3857011458, 0.7017469897, 1.545712548", \
-                            "0.2134485081, 0.2229727184, 0.2433116164, 0.290064287, 0.4093199666, 0.7253702013, 1.569335455", \
-                            "0.237780089, 0.247305728, 0.2676482758, 0.314395626, 0.4336506233, 0.749708437, 1.593678006", \
-                            "0.244032116, 0.2535679892, 0.2739139943, 0.3206539729, 0.4399131294, 0.7559940257, 1.599977799");
-                }
-                cell_fall ("delay_7x7") {
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.0013374, 0.0035773, 0.00956858, 0.0255941, 0.0684593, 0.183115");
-                    values ("0.1676687825, 0.1759992825, 0.1911628898, 0.218958014, 0.2761370905, 0.4147496014, 0.7574552616", \
-                            "0.1722976119, 0.180626697, 0.1957901773, 0.2235869206, 0.2807648927, 0.4193974132, 0.7625915953", \
-                            "0.1829236757, 0.1912528953, 0.2064179949, 0.2342143844, 0.2913919693, 0.4300674969, 0.7743521521", \
-                            "0.2005260806, 0.2088569579, 0.2240220381, 0.2518189355, 0.3089959311, 0.447749493, 0.7941893926", \
-                            "0.2227008924, 0.2310286637, 0.2461989209, 0.2739957622, 0.331173575, 0.4700332081, 0.8203524746", \
-                            "0.2433763698, 0.2517075644, 0.2668800212, 0.2946782538, 0.3518550118, 0.4908164722, 0.8472668794", \
-                            "0.2401667394, 0.2484995101, 0.2636749491, 0.2914746717, 0.3486514383, 0.4876552395, 0.8511680682");
-                }
-                rise_transition ("delay_7x7") {
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.0013374, 0.0035773, 0.00956858, 0.0255941, 0.0684593, 0.183115");
-                    values ("0.01904246797, 0.02784771033, 0.04977280275, 0.1098285068, 0.2764262709, 0.725806504, 1.928354949", \
-                            "0.01904242937, 0.0278393974, 0.04976553034, 0.1098283671, 0.2764262746, 0.7258063781, 1.928354944", \
-                            "0.0190433075, 0.0278392417, 0.04976868755, 0.1098289939, 0.2764263789, 0.7258065098, 1.92835496", \
-                            "0.0190452499, 0.02783982425, 0.04977608947, 0.1098300079, 0.2764266165, 0.7258065179, 1.92835493", \
-                            "0.01905265494, 0.02783548496, 0.04977861297, 0.1098337075, 0.2764286514, 0.7258067408, 1.928355161", \
-                            "0.01906991703, 0.02785637928, 0.04979034297, 0.1098383155, 0.2764278024, 0.7258065597, 1.928355189", \
-                            "0.01912418644, 0.02792425376, 0.04983591421, 0.1098618382, 0.276433784, 0.7258074192, 1.928355726");
-                }
-                fall_transition ("delay_7x7") {
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.0013374, 0.0035773, 0.00956858, 0.0255941, 0.0684593, 0.183115");
-                    values ("0.01851198908, 0.0233167088, 0.03337286027, 0.05723323427, 0.119706579, 0.2957903393, 0.7790832008", \
-                            "0.01851217639, 0.02331762506, 0.03337447577, 0.05723101743, 0.1197081453, 0.2957898018, 0.7790827443", \
-                            "0.01851271113, 0.02331788717, 0.03337497764, 0.05723308664, 0.1197079715, 0.295787889, 0.7790815675", \
-                            "0.01851354964, 0.02331863872, 0.03337415232, 0.05722961825, 0.1197082572, 0.2957859023, 0.7790798771", \
-                            "0.01851690927, 0.02331526397, 0.03337168752, 0.05723522577, 0.1197074679, 0.295781817, 0.7790769078", \
-                            "0.01852152421, 0.02332824249, 0.03337741463, 0.0572362764, 0.1197045561, 0.2957789586, 0.7790728998", \
-                            "0.01853400826, 0.02334070041, 0.03339015781, 0.05724294635, 0.1197122552, 0.2957783744, 0.7790691433");
-                }
-            }
-            timing () {
-                related_pin : "RESET_B";
-                timing_sense : "positive_unate";
-                timing_type : "clear";
-                cell_fall ("delay_7x7") {
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.0013374, 0.0035773, 0.00956858, 0.0255941, 0.0684593, 0.183115");
-                    values ("0.105765885, 0.1145132124, 0.130484686, 0.1606014824, 0.2164051765, 0.3572592931, 0.6904915646", \
-                            "0.111237726, 0.119980639, 0.1359536257, 0.1660760275, 0.2218957452, 0.3627861116, 0.6966989963", \
-                            "0.1246677688, 0.1334036003, 0.1493630249, 0.1794757456, 0.235333445, 0.3762837171, 0.7117360946", \
-                            "0.1569671209, 0.165678738, 0.1816364435, 0.2117052627, 0.2677083451, 0.408645232, 0.747380864", \
-                            "0.2313250433, 0.2403438807, 0.2566198743, 0.2867366879, 0.3436314763, 0.4838419269, 0.8287437899", \
-                            "0.3632962133, 0.3753950715, 0.3966298972, 0.43112373, 0.4916632046, 0.6305148564, 0.9843939997", \
-                            "0.5797375928, 0.5964204064, 0.6251992497, 0.668290375, 0.7361612314, 0.8743915515, 1.237715825");
-                }
-                fall_transition ("delay_7x7") {
-                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.0013374, 0.0035773, 0.00956858, 0.0255941, 0.0684593, 0.183115");
-                    values ("0.02033848455, 0.02573469124, 0.03686265698, 0.0592809627, 0.1231386641, 0.2977700145, 0.7775089518", \
-                            "0.02033918239, 0.02573527276, 0.03686191357, 0.05928202212, 0.1231453219, 0.2977517076, 0.7775062191", \
-                            "0.02033096559, 0.0257262608, 0.03686693146, 0.05928381575, 0.1231623838, 0.2976937375, 0.7774996759", \
-                            "0.02027464064, 0.02567596392, 0.03687345309, 0.05929000939, 0.1231898993, 0.2974431127, 0.7774852903", \
-                            "0.02212784532, 0.02714059235, 0.03775621065, 0.05956997849, 0.1230970982, 0.2963548932, 0.7774749154", \
-                            "0.03255823764, 0.03860696369, 0.04969466972, 0.06836415117, 0.1267366478, 0.2951417531, 0.7774749024", \
-                            "0.04956211162, 0.05733924665, 0.07121199216, 0.0900097315, 0.1359754475, 0.2957087497, 0.7780247156");
-                }
-            }
-        }
-        pin ("RESET_B") {
-            direction : "input";
-            clock : "false";
-            related_ground_pin : "VGND";
-            related_power_pin : "VPWR";
-            max_transition : 1.5;
-            capacitance : 0.001932126771;
-            rise_capacitance : 0.001902455708;
-            fall_capacitance : 0.001961797835;
-        }
-        pin ("SCD") {
-            direction : "input";
-            clock : "false";
-            related_ground_pin : "VGND";
-            related_power_pin : "VPWR";
-            max_transition : 1.5;
-            capacitance : 0.001237470893;
-            rise_capacitance : 0.001258329258;
-            fall_capacitance : 0.001216612528;
-            timing () {
-                related_pin : "CLK";
-                timing_type : "hold_rising";
-                rise_constraint ("constraint_3x3") {
-                    index_1 ("0.01, 0.5, 1.5");
-                    index_2 ("0.01, 0.5, 1.5");
-                    values ("-0.0925, -0.1745, -0.2265", \
-                            "-0.1015, -0.188, -0.2515", \
-                            "-0.1675, -0.2565, -0.325");
-                }
-                fall_constraint ("constraint_3x3") {
-                    index_1 ("0.01, 0.5, 1.5");
-                    index_2 ("0.01, 0.5, 1.5");
-                    values ("-0.162, -0.336, -0.5965", \
-                            "-0.0945, -0.28, -0.5635", \
-                            "-0.077, -0.2625, -0.5725");
-                }
-            }
-            timing () {
-                related_pin : "CLK";
-                timing_type : "setup_rising";
-                rise_constraint ("constraint_3x3") {
-                    index_1 ("0.01, 0.5, 1.5");
-                    index_2 ("0.01, 0.5, 1.5");
-                    values ("0.1495, 0.2445, 0.3265", \
-                            "0.134, 0.227, 0.3055", \
-                            "0.189, 0.2825, 0.361");
-                }
-                fall_constraint ("constraint_4x3") {
-                    index_1 ("0.01, 0.255, 0.5, 1.5");
-                    index_2 ("0.01, 0.5, 1.5");
-                    values ("0.273, 0.452, 0.743", \
-                            "0.233, 0.412, 0.706", \
-                            "0.2235, 0.4025, 0.6985", \
-                            "0.236, 0.4165, 0.715");
-                }
-            }
-        }
-        pin ("SCE") {
-            direction : "input";
-            clock : "false";
-            related_ground_pin : "VGND";
-            related_power_pin : "VPWR";
-            max_transition : 1.5;
-            capacitance : 0.003309910905;
-            rise_capacitance : 0.003315724187;
-            fall_capacitance : 0.003304097623;
-            timing () {
-                related_pin : "CLK";
-                timing_type : "hold_rising";
-                rise_constraint ("constraint_12x11") {
-                    index_1 ("0.01, 0.07125, 0.1325, 0.163125, 0.19375, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
-                    index_2 ("0.01, 0.040625, 0.07125, 0.1325, 0.19375, 0.255, 0.3775, 0.5, 0.75, 1, 1.5");
-                    values ("-0.0805, -0.0905, -0.1015, -0.1245, -0.1455, -0.159, -0.168, -0.172, -0.174, -0.1715, -0.159", \
-                            "-0.0735, -0.0835, -0.0945, -0.117, -0.133, -0.142, -0.1505, -0.1545, -0.1565, -0.154, -0.1415", \
-                            "-0.0725, -0.0825, -0.0935, -0.1055, -0.1175, -0.1255, -0.1345, -0.1385, -0.1405, -0.1385, -0.1265", \
-                            "-0.0685, -0.08, -0.087, -0.097, -0.11, -0.118, -0.127, -0.131, -0.1335, -0.1315, -0.1195", \
-                            "-0.06, -0.0715, -0.0785, -0.0895, -0.103, -0.1115, -0.12, -0.1245, -0.127, -0.125, -0.1135", \
-                            "-0.044, -0.0555, -0.0625, -0.077, -0.09, -0.099, -0.108, -0.1125, -0.1155, -0.1135, -0.1025", \
-                            "-0.02, -0.0325, -0.041, -0.0585, -0.0715, -0.08, -0.0895, -0.0945, -0.098, -0.0965, -0.085", \
-                            "-0.0085, -0.02, -0.0305, -0.0485, -0.061, -0.069, -0.078, -0.0835, -0.0875, -0.086, -0.075", \
-                            "-0.0015, -0.0135, -0.0245, -0.043, -0.0535, -0.061, -0.07, -0.075, -0.079, -0.0775, -0.066", \
-                            "0, -0.0135, -0.0245, -0.041, -0.051, -0.058, -0.067, -0.072, -0.0755, -0.075, -0.0635", \
-                            "0.003, -0.011, -0.0225, -0.0365, -0.047, -0.0535, -0.0625, -0.067, -0.0705, -0.07, -0.059", \
-                            "0.01, -0.0045, -0.015, -0.029, -0.038, -0.0445, -0.053, -0.0575, -0.061, -0.06, -0.049");
-                }
-                fall_constraint ("constraint_8x8") {
-                    index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
-                    index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
-                    values ("-0.0795, -0.107, -0.1325, -0.173, -0.234, -0.2845, -0.329, -0.4095", \
-                            "-0.07, -0.0975, -0.1235, -0.1635, -0.2245, -0.275, -0.3195, -0.4", \
-                            "-0.067, -0.0945, -0.1205, -0.1605, -0.2215, -0.2725, -0.317, -0.3975", \
-                            "-0.0665, -0.094, -0.1135, -0.1565, -0.2215, -0.272, -0.3165, -0.397", \
-                            "-0.055, -0.0705, -0.0895, -0.1335, -0.2185, -0.279, -0.3235, -0.4045", \
-                            "-0.0465, -0.0615, -0.0805, -0.1245, -0.2105, -0.2825, -0.335, -0.416", \
-                            "-0.0415, -0.0575, -0.0765, -0.12, -0.207, -0.28, -0.345, -0.43", \
-                            "-0.036, -0.052, -0.071, -0.113, -0.204, -0.2805, -0.3495, -0.462");
-                }
-            }
-            timing () {
-                related_pin : "CLK";
-                timing_type : "setup_rising";
-                rise_constraint ("constraint_4x4") {
-                    index_1 ("0.01, 0.255, 0.5, 1.5");
-                    index_2 ("0.01, 0.5, 1, 1.5");
-                    values ("0.216, 0.2805, 0.354, 0.3975", \
-                            "0.176, 0.253, 0.3235, 0.3645", \
-                            "0.1665, 0.2575, 0.325, 0.365", \
-                            "0.178, 0.3105, 0.373, 0.41");
-                }
-                fall_constraint ("constraint_6x3") {
-                    index_1 ("0.01, 0.1325, 0.255, 0.5, 1, 1.5");
-                    index_2 ("0.01, 0.5, 1.5");
-                    values ("0.2045, 0.3605, 0.6035", \
-                            "0.174, 0.3305, 0.5755", \
-                            "0.163, 0.32, 0.5665", \
-                            "0.1515, 0.3095, 0.559", \
-                            "0.15, 0.3085, 0.5595", \
-                            "0.163, 0.321, 0.5725");
-                }
-            }
         }
     }
 }

@@ -47,38 +47,48 @@ cell ("sky130_fd_sc_hdll__dfrtp_4") {
         timing () {
             related_pin : "CLK";
             timing_type : "hold_rising";
-            rise_constraint ("constraint_6x6") {
-                index_1 ("0.01, 0.1325, 0.255, 0.5, 1, 1.5");
-                index_2 ("0.01, 0.1325, 0.255, 0.5, 1, 1.5");
-                values ("-0.022, -0.05, -0.0665, -0.086, -0.101, -0.101", \
-                        "-0.007, -0.034, -0.049, -0.067, -0.081, -0.081", \
-                        "-0.003, -0.0295, -0.044, -0.0615, -0.0755, -0.076", \
-                        "-0.002, -0.0275, -0.0425, -0.0595, -0.074, -0.0745", \
-                        "-0.013, -0.0375, -0.052, -0.069, -0.0835, -0.0845", \
-                        "-0.031, -0.055, -0.07, -0.087, -0.101, -0.1025");
+            rise_constraint ("constraint_9x9") {
+                index_1 ("0.01, 0.040625, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
+                index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.5");
+                values ("-0.022, -0.0375, -0.05, -0.0665, -0.078, -0.086, -0.096, -0.101, -0.101", \
+                        "-0.0155, -0.0315, -0.043, -0.0595, -0.0705, -0.078, -0.0885, -0.093, -0.0935", \
+                        "-0.0115, -0.027, -0.039, -0.0545, -0.065, -0.0725, -0.0825, -0.0875, -0.0875", \
+                        "-0.007, -0.0225, -0.034, -0.049, -0.0595, -0.067, -0.0765, -0.081, -0.081", \
+                        "-0.003, -0.018, -0.0295, -0.044, -0.0545, -0.0615, -0.071, -0.0755, -0.076", \
+                        "-0.002, -0.0165, -0.0275, -0.0425, -0.0525, -0.0595, -0.069, -0.074, -0.0745", \
+                        "-0.006, -0.0205, -0.031, -0.046, -0.0555, -0.063, -0.0725, -0.077, -0.078", \
+                        "-0.013, -0.0265, -0.0375, -0.052, -0.062, -0.069, -0.0785, -0.0835, -0.0845", \
+                        "-0.031, -0.045, -0.055, -0.07, -0.0795, -0.087, -0.096, -0.101, -0.1025");
             }
         }
         timing () {
             related_pin : "CLK";
             timing_type : "setup_rising";
-            rise_constraint ("constraint_7x6") {
-                index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
-                index_2 ("0.01, 0.1325, 0.255, 0.5, 1, 1.5");
-                values ("0.0455, 0.0745, 0.095, 0.122, 0.1495, 0.16", \
-                        "0.0335, 0.0625, 0.082, 0.1075, 0.134, 0.144", \
-                        "0.03, 0.058, 0.076, 0.1, 0.1245, 0.1335", \
-                        "0.0265, 0.054, 0.0715, 0.094, 0.1165, 0.124", \
-                        "0.0255, 0.0525, 0.07, 0.0915, 0.1135, 0.1195", \
-                        "0.036, 0.062, 0.079, 0.0995, 0.1195, 0.124", \
-                        "0.054, 0.0795, 0.0955, 0.1155, 0.134, 0.134");
+            rise_constraint ("constraint_9x8") {
+                index_1 ("0.01, 0.040625, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
+                index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
+                values ("0.0455, 0.061, 0.0745, 0.095, 0.122, 0.139, 0.1495, 0.16", \
+                        "0.0375, 0.053, 0.067, 0.0875, 0.114, 0.1305, 0.1415, 0.1515", \
+                        "0.0335, 0.049, 0.0625, 0.082, 0.1075, 0.1235, 0.134, 0.144", \
+                        "0.03, 0.0455, 0.058, 0.076, 0.1, 0.115, 0.1245, 0.1335", \
+                        "0.0265, 0.042, 0.054, 0.0715, 0.094, 0.108, 0.1165, 0.124", \
+                        "0.0255, 0.0405, 0.0525, 0.07, 0.0915, 0.105, 0.1135, 0.1195", \
+                        "0.0295, 0.044, 0.056, 0.073, 0.094, 0.107, 0.115, 0.1205", \
+                        "0.036, 0.0505, 0.062, 0.079, 0.0995, 0.112, 0.1195, 0.124", \
+                        "0.054, 0.0685, 0.0795, 0.0955, 0.1155, 0.127, 0.134, 0.134");
             }
-            fall_constraint ("constraint_4x3") {
-                index_1 ("0.01, 0.255, 0.5, 1.5");
-                index_2 ("0.01, 0.5, 1.5");
-                values ("0.097, 0.268, 0.5195", \
-                        "0.055, 0.2255, 0.476", \
-                        "0.037, 0.206, 0.4565", \
-                        "0.016, 0.1835, 0.4315");
+            fall_constraint ("constraint_9x5") {
+                index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.5");
+                index_2 ("0.01, 0.255, 0.5, 1, 1.5");
+                values ("0.097, 0.1845, 0.268, 0.406, 0.5195", \
+                        "0.0805, 0.168, 0.252, 0.3895, 0.5025", \
+                        "0.0695, 0.1575, 0.241, 0.3775, 0.491", \
+                        "0.055, 0.1425, 0.2255, 0.362, 0.476", \
+                        "0.0445, 0.132, 0.2145, 0.351, 0.465", \
+                        "0.037, 0.1245, 0.206, 0.3425, 0.4565", \
+                        "0.0265, 0.114, 0.1945, 0.3305, 0.4445", \
+                        "0.02, 0.108, 0.188, 0.323, 0.437", \
+                        "0.016, 0.1045, 0.1835, 0.318, 0.4315");
             }
         }
     }

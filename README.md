@@ -54,7 +54,10 @@ library leaves out these tables:
 
 In dfxtp_1 and both dfrtp_4 the Weste-Harris hold of a rising Q has no figure at the slowest clock
 slews, because the setup curve dips below its settled delay there (Measurement method, Criteria).
-Every table of sdfrtp_1 is written. With two of a cell of this table in a register-to-register
+sky130_fd_sc_hd__sdfrtp_1 is left out of `libs/hd/tt_025C_1v80` whole until its tables are measured
+on the grids that the side rule gives (Measurement method, Constraint grids), because its SCD
+setup_rising rise_constraint on the kit's grid misses at a point between grid points; its row in
+`signoff/pending` gives the error. With two of a cell of this table in a register-to-register
 path, OpenSTA 3.1.0 reports the check of the kept edge of the pin at the capturing flip-flop, and
 for the left-out edge `report_checks` with `-rise_to` or `-fall_to` answers "No paths found". A
 path that ends in a left-out edge at one of these cells must therefore be checked by other means

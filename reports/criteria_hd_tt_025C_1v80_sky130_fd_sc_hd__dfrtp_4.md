@@ -46,23 +46,28 @@ Written by `slipwindow run --scope full` (slipwindow/compare.py) from the measur
 | table | CLK index (ns) | D index (ns) |
 |---|---|---|
 | hold_rising fall_constraint | 0.01, 0.5, 1.5 | 0.01, 0.5, 1.5 |
-| hold_rising rise_constraint | 0.01, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5 | 0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5 |
-| setup_rising fall_constraint | 0.01, 0.5, 1.5 | 0.01, 0.5, 1.5 |
-| setup_rising rise_constraint | 0.01, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5 | 0.01, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5 |
+| hold_rising rise_constraint | 0.01, 0.040625, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5 | 0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.5 |
+| setup_rising fall_constraint | 0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 | 0.01, 0.1325, 0.255, 0.5, 1, 1.5 |
+| setup_rising rise_constraint | 0.01, 0.040625, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.25, 1.5 | 0.01, 0.07125, 0.1325, 0.19375, 0.255, 0.5, 0.75, 1, 1.5 |
 
 Left out: D hold_rising fall_constraint: round 1: no figure at CLK 1.5 ns, D 0.01 ns: the job: not met up to 308.0 ps, where tCQ is 340.60 ps.
 
-Each table is refined on its own figures. Each round measures the grid and the centre of every cell; a centre further than 0.8 of the bound (5 % or 3 ps) from the bilinear value misses, and each missing cell is split at its centre in the axis whose side midpoints need it.
+Each table is refined on its own figures. Each round measures the grid, the centre of every cell and the midpoint of every side; a side midpoint further than 0.5 of the bound (5 % or 3 ps) from the straight line between its side's ends splits its interval, and a centre further than that from the bilinear value splits its cell in the axis whose sides lie furthest off.
 
-| table | round | grid | centres | missed | worst error (ps) | its bound (ps) | CLK split at (ns) | D split at (ns) |
-|---|---|---|---|---|---|---|---|---|
-| hold_rising fall_constraint | 1 | 3 x 3 | 0 | 0 | - | - | - | - |
-| hold_rising rise_constraint | 1 | 3 x 3 | 4 | 4 | 9.88 | 3.15 | 0.255, 1 | 0.255, 1 |
-| hold_rising rise_constraint | 2 | 5 x 5 | 16 | 6 | 6.37 | 3.00 | 0.1325 | 0.1325, 0.75 |
-| hold_rising rise_constraint | 3 | 6 x 7 | 30 | 5 | 4.13 | 3.93 | 0.07125 | 0.07125 |
-| hold_rising rise_constraint | 4 | 7 x 8 | 42 | 0 | 1.25 | 3.00 | - | - |
-| setup_rising fall_constraint | 1 | 3 x 3 | 4 | 0 | 5.87 | 7.68 | - | - |
-| setup_rising rise_constraint | 1 | 3 x 3 | 4 | 3 | 11.62 | 4.28 | 0.255, 1 | 0.255, 1 |
-| setup_rising rise_constraint | 2 | 5 x 5 | 16 | 6 | 6.25 | 3.00 | 0.1325 | 0.1325 |
-| setup_rising rise_constraint | 3 | 6 x 6 | 25 | 2 | 3.63 | 3.75 | 0.07125 | 0.07125 |
-| setup_rising rise_constraint | 4 | 7 x 7 | 36 | 0 | 1.75 | 3.00 | - | - |
+| table | round | grid | centres | side midpoints | missed | worst error (ps) | its bound (ps) | CLK split at (ns) | D split at (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| hold_rising fall_constraint | 1 | 3 x 3 | 0 | 0 | 0 | - | - | - | - |
+| hold_rising rise_constraint | 1 | 3 x 3 | 4 | 12 | 16 | 14.50 | 3.00 | 0.255, 1 | 0.255, 1 |
+| hold_rising rise_constraint | 2 | 5 x 5 | 16 | 40 | 23 | 8.00 | 3.00 | 0.1325 | 0.1325, 0.3775, 0.75 |
+| hold_rising rise_constraint | 3 | 6 x 8 | 35 | 82 | 25 | 4.50 | 3.00 | 0.07125, 0.75 | 0.07125 |
+| hold_rising rise_constraint | 4 | 8 x 9 | 56 | 127 | 4 | 2.00 | 3.03 | 0.040625 | - |
+| hold_rising rise_constraint | 5 | 9 x 9 | 64 | 144 | 0 | 1.25 | 3.00 | - | - |
+| setup_rising fall_constraint | 1 | 3 x 3 | 4 | 12 | 12 | 15.25 | 3.00 | 0.255, 1 | 0.255, 1 |
+| setup_rising fall_constraint | 2 | 5 x 5 | 16 | 40 | 7 | 7.75 | 3.00 | 0.1325, 0.3775, 0.75 | 0.1325 |
+| setup_rising fall_constraint | 3 | 8 x 6 | 35 | 82 | 4 | 4.00 | 3.53 | 0.07125, 1.25 | - |
+| setup_rising fall_constraint | 4 | 10 x 6 | 45 | 104 | 0 | 1.87 | 3.82 | - | - |
+| setup_rising rise_constraint | 1 | 3 x 3 | 4 | 12 | 15 | 14.75 | 3.68 | 0.255, 1 | 0.255, 1 |
+| setup_rising rise_constraint | 2 | 5 x 5 | 16 | 40 | 20 | 7.50 | 3.00 | 0.1325, 0.75 | 0.1325, 0.75 |
+| setup_rising rise_constraint | 3 | 7 x 7 | 36 | 84 | 24 | 4.00 | 3.00 | 0.07125, 1.25 | 0.07125, 0.19375 |
+| setup_rising rise_constraint | 4 | 9 x 9 | 64 | 144 | 7 | 2.25 | 3.00 | 0.040625 | - |
+| setup_rising rise_constraint | 5 | 10 x 9 | 72 | 161 | 0 | 2.00 | 4.33 | - | - |

@@ -46,23 +46,28 @@ Written by `slipwindow run --scope full` (slipwindow/compare.py) from the measur
 | table | CLK index (ns) | D index (ns) |
 |---|---|---|
 | hold_rising fall_constraint | 0.01, 0.5, 1.5 | 0.01, 0.5, 1.5 |
-| hold_rising rise_constraint | 0.01, 0.1325, 0.255, 0.5, 1, 1.5 | 0.01, 0.1325, 0.255, 0.5, 1, 1.5 |
-| setup_rising fall_constraint | 0.01, 0.255, 0.5, 1.5 | 0.01, 0.5, 1.5 |
-| setup_rising rise_constraint | 0.01, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5 | 0.01, 0.1325, 0.255, 0.5, 1, 1.5 |
+| hold_rising rise_constraint | 0.01, 0.040625, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5 | 0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.5 |
+| setup_rising fall_constraint | 0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.5 | 0.01, 0.255, 0.5, 1, 1.5 |
+| setup_rising rise_constraint | 0.01, 0.040625, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5 | 0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5 |
 
 Left out: D hold_rising fall_constraint: round 1: no figure at CLK 1.5 ns, D 0.01 ns: the job: not met up to 306.0 ps, where tCQ is 362.49 ps.
 
-Each table is refined on its own figures. Each round measures the grid and the centre of every cell; a centre further than 0.8 of the bound (5 % or 3 ps) from the bilinear value misses, and each missing cell is split at its centre in the axis whose side midpoints need it.
+Each table is refined on its own figures. Each round measures the grid, the centre of every cell and the midpoint of every side; a side midpoint further than 0.5 of the bound (5 % or 3 ps) from the straight line between its side's ends splits its interval, and a centre further than that from the bilinear value splits its cell in the axis whose sides lie furthest off.
 
-| table | round | grid | centres | missed | worst error (ps) | its bound (ps) | CLK split at (ns) | D split at (ns) |
-|---|---|---|---|---|---|---|---|---|
-| hold_rising fall_constraint | 1 | 3 x 3 | 0 | 0 | - | - | - | - |
-| hold_rising rise_constraint | 1 | 3 x 3 | 4 | 2 | 7.13 | 3.00 | 0.255, 1 | 0.255, 1 |
-| hold_rising rise_constraint | 2 | 5 x 5 | 16 | 6 | 5.00 | 3.00 | 0.1325 | 0.1325 |
-| hold_rising rise_constraint | 3 | 6 x 6 | 25 | 0 | 2.38 | 3.00 | - | - |
-| setup_rising fall_constraint | 1 | 3 x 3 | 4 | 1 | 9.50 | 7.12 | 0.255 | - |
-| setup_rising fall_constraint | 2 | 4 x 3 | 6 | 0 | 10.00 | 17.55 | - | - |
-| setup_rising rise_constraint | 1 | 3 x 3 | 4 | 2 | 7.38 | 3.95 | 0.255, 1 | 0.255, 1 |
-| setup_rising rise_constraint | 2 | 5 x 5 | 16 | 6 | 4.12 | 3.00 | 0.1325 | 0.1325 |
-| setup_rising rise_constraint | 3 | 6 x 6 | 25 | 1 | 3.00 | 3.00 | 0.07125 | - |
-| setup_rising rise_constraint | 4 | 7 x 6 | 30 | 0 | 1.13 | 3.00 | - | - |
+| table | round | grid | centres | side midpoints | missed | worst error (ps) | its bound (ps) | CLK split at (ns) | D split at (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| hold_rising fall_constraint | 1 | 3 x 3 | 0 | 0 | 0 | - | - | - | - |
+| hold_rising rise_constraint | 1 | 3 x 3 | 4 | 12 | 16 | 11.75 | 3.00 | 0.255, 1 | 0.255, 1 |
+| hold_rising rise_constraint | 2 | 5 x 5 | 16 | 40 | 21 | 6.25 | 3.00 | 0.1325 | 0.1325, 0.3775, 0.75 |
+| hold_rising rise_constraint | 3 | 6 x 8 | 35 | 82 | 21 | 3.75 | 3.25 | 0.07125, 0.75 | 0.07125 |
+| hold_rising rise_constraint | 4 | 8 x 9 | 56 | 127 | 1 | 1.50 | 3.00 | 0.040625 | - |
+| hold_rising rise_constraint | 5 | 9 x 9 | 64 | 144 | 0 | 1.50 | 3.95 | - | - |
+| setup_rising fall_constraint | 1 | 3 x 3 | 4 | 12 | 10 | 12.00 | 3.00 | 0.255, 1 | 0.255, 1 |
+| setup_rising fall_constraint | 2 | 5 x 5 | 16 | 40 | 6 | 6.50 | 3.47 | 0.1325, 0.3775, 0.75 | - |
+| setup_rising fall_constraint | 3 | 8 x 5 | 28 | 67 | 2 | 2.75 | 4.02 | 0.07125 | - |
+| setup_rising fall_constraint | 4 | 9 x 5 | 32 | 76 | 0 | 2.12 | 5.20 | - | - |
+| setup_rising rise_constraint | 1 | 3 x 3 | 4 | 12 | 14 | 11.50 | 3.50 | 0.255, 1 | 0.255, 1 |
+| setup_rising rise_constraint | 2 | 5 x 5 | 16 | 40 | 18 | 6.00 | 3.00 | 0.1325 | 0.1325, 0.75 |
+| setup_rising rise_constraint | 3 | 6 x 7 | 30 | 71 | 11 | 4.25 | 3.00 | 0.07125 | 0.07125 |
+| setup_rising rise_constraint | 4 | 7 x 8 | 42 | 97 | 5 | 2.00 | 3.00 | 0.040625, 0.75 | - |
+| setup_rising rise_constraint | 5 | 9 x 8 | 56 | 127 | 0 | 1.75 | 4.22 | - | - |
