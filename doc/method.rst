@@ -488,8 +488,8 @@ Liberty and nothing else that the runs made, so it simulates nothing, and CI wri
 again and compares it with the committed one. The criteria report beside it
 (``reports/criteria_KIT_CORNER_CELL.md``) gives every criterion at the kit's own pairs and each
 table's grid and refinement rounds in brief. A figure record may hold at most 250 kB and a criteria
-report 100 kB, and every other committed file under ``libs/`` and ``reports/`` 250 kB
-(``slipwindow/files.py``); the record of sdfrtp_1 at commit 781b6de held 1516 curves in 1.0 MB.
+report 100 kB, ``reports/findings.csv`` 400 kB, and every other committed file under ``libs/`` and
+``reports/`` 250 kB (``slipwindow/files.py``); the record of sdfrtp_1 at commit 781b6de held 1516 curves in 1.0 MB.
 
 A record names the commit of the code that made it. The full scope refuses every stage but the kit
 stage while ``slipwindow/``, ``directrun/`` or ``decks/`` differ from that commit or hold a file

@@ -6,7 +6,7 @@ from test_paths import ROOT, committed
 
 @pytest.mark.parametrize("name, limit", [("sky130_fd_sc_hd__dfxtp_1.figures.json", 250_000),
                                          ("criteria_hd_tt_025C_1v80_sky130_fd_sc_hd__dfxtp_1.md", 100_000),
-                                         ("findings.csv", 250_000)])
+                                         ("findings.csv", 400_000), ("twins.csv", 250_000)])
 def test_a_file_just_over_its_size_fails(tmp_path, name, limit):
     path = tmp_path / name
     path.write_bytes(b"x" * limit)

@@ -2,12 +2,12 @@
 
 Written by `slipwindow report` (slipwindow/report.py) from the figure records under libs/ and the kits' shipped Liberty, with no simulation. The full table is findings.csv, the twin table twins.csv.
 
-| kit | corner | cell | figure record | measured by |
-|---|---|---|---|---|
-| hd | tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_4 | libs/hd/tt_025C_1v80/sky130_fd_sc_hd__dfrtp_4.figures.json | slipwindow run --scope full at commit bac7a908aa7a |
-| hd | tt_025C_1v80 | sky130_fd_sc_hd__dfxtp_1 | libs/hd/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.figures.json | slipwindow run --scope full at commit bac7a908aa7a |
-| hd | tt_025C_1v80 | sky130_fd_sc_hd__sdfrtp_1 | libs/hd/tt_025C_1v80/sky130_fd_sc_hd__sdfrtp_1.figures.json | slipwindow run --scope full at commit bac7a908aa7a |
-| hdll | tt_025C_1v80 | sky130_fd_sc_hdll__dfrtp_4 | libs/hdll/tt_025C_1v80/sky130_fd_sc_hdll__dfrtp_4.figures.json | slipwindow run --scope full at commit bac7a908aa7a |
+| kit | corner | cell | figure record | measured by | in the written library |
+|---|---|---|---|---|---|
+| hd | tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_4 | libs/hd/tt_025C_1v80/sky130_fd_sc_hd__dfrtp_4.figures.json | slipwindow run --scope full at commit 2ed2a5b7eaad | yes |
+| hd | tt_025C_1v80 | sky130_fd_sc_hd__dfxtp_1 | libs/hd/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.figures.json | slipwindow run --scope full at commit 9a16db11b286 | yes |
+| hd | tt_025C_1v80 | sky130_fd_sc_hd__sdfrtp_1 | libs/hd/tt_025C_1v80/sky130_fd_sc_hd__sdfrtp_1.figures.json | slipwindow run --scope full at commit bac7a908aa7a | no, left out for a measured miss |
+| hdll | tt_025C_1v80 | sky130_fd_sc_hdll__dfrtp_4 | libs/hdll/tt_025C_1v80/sky130_fd_sc_hdll__dfrtp_4.figures.json | slipwindow run --scope full at commit 9a16db11b286 | yes |
 
 A row of findings.csv is one measured curve side (a setup or hold, rise or fall constraint) at one slew pair of the kit's index. The shipped value is the kit's table entry there, or the table interpolated bilinearly at a pair that the grid refinement added (marked interpolated, where only the Weste-Harris figure is measured). A shipped setup or hold below the measured one is optimistic under that criterion, and its margin (shipped minus measured) is negative. A missed or failed figure is never counted or drawn. A pin measured in several side states has one row per side state, named with its Q edge in the mode column, and sets_entry tells whether that row's Weste-Harris figure is the entry of the written library.
 
@@ -15,17 +15,17 @@ A row of findings.csv is one measured curve side (a setup or hold, rise or fall 
 
 | kit | corner | criterion | side | at the kit's index: optimistic / compared | interpolated: optimistic / compared | missed or failed |
 |---|---|---|---|---|---|---|
-| hd | tt_025C_1v80 | Weste-Harris | setup | 23 / 144 | 36 / 154 | 0 |
-| hd | tt_025C_1v80 | Weste-Harris | hold | 121 / 141 | 483 / 541 | 3 |
-| hd | tt_025C_1v80 | push-out | setup | 21 / 144 | 4 / 4 | 0 |
+| hd | tt_025C_1v80 | Weste-Harris | setup | 23 / 144 | 115 / 320 | 0 |
+| hd | tt_025C_1v80 | Weste-Harris | hold | 121 / 141 | 518 / 598 | 3 |
+| hd | tt_025C_1v80 | push-out | setup | 21 / 144 | 7 / 7 | 0 |
 | hd | tt_025C_1v80 | push-out | hold | 113 / 144 | 0 / 0 | 0 |
-| hd | tt_025C_1v80 | pass-fail | setup | 21 / 144 | 4 / 4 | 0 |
+| hd | tt_025C_1v80 | pass-fail | setup | 21 / 144 | 7 / 7 | 0 |
 | hd | tt_025C_1v80 | pass-fail | hold | 99 / 144 | 0 / 0 | 0 |
-| hdll | tt_025C_1v80 | Weste-Harris | setup | 9 / 18 | 10 / 36 | 0 |
-| hdll | tt_025C_1v80 | Weste-Harris | hold | 11 / 17 | 16 / 27 | 1 |
-| hdll | tt_025C_1v80 | push-out | setup | 8 / 18 | 1 / 1 | 0 |
+| hdll | tt_025C_1v80 | Weste-Harris | setup | 9 / 18 | 35 / 99 | 0 |
+| hdll | tt_025C_1v80 | Weste-Harris | hold | 11 / 17 | 46 / 72 | 1 |
+| hdll | tt_025C_1v80 | push-out | setup | 8 / 18 | 2 / 2 | 0 |
 | hdll | tt_025C_1v80 | push-out | hold | 6 / 18 | 0 / 0 | 0 |
-| hdll | tt_025C_1v80 | pass-fail | setup | 6 / 18 | 1 / 1 | 0 |
+| hdll | tt_025C_1v80 | pass-fail | setup | 6 / 18 | 2 / 2 | 0 |
 | hdll | tt_025C_1v80 | pass-fail | hold | 4 / 18 | 0 / 0 | 0 |
 
 ## The 5 worst entries
@@ -48,20 +48,20 @@ A row of findings.csv is one measured curve side (a setup or hold, rise or fall 
 | hd | tt_025C_1v80 | pass-fail | sky130_fd_sc_hd__sdfrtp_1 | SCE hold rise, D=1 SCD=0, Q rise | 0.5 | 1.5 | -341.42 | -150.00 | -191.43 |
 | hd | tt_025C_1v80 | pass-fail | sky130_fd_sc_hd__sdfrtp_1 | SCE hold rise, D=1 SCD=0, Q rise | 1.5 | 1.5 | -308.06 | -162.50 | -145.56 |
 | hdll | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hdll__dfrtp_4 | D hold fall | 1.5 | 0.5 | -32.18 | 94.00 | -126.18 |
+| hdll | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hdll__dfrtp_4 | D hold rise | 0.07125 | 1.5 | -177.88 (interpolated) | -87.50 | -90.38 |
 | hdll | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hdll__dfrtp_4 | D hold rise | 0.1325 | 1.5 | -169.62 (interpolated) | -81.00 | -88.62 |
+| hdll | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hdll__dfrtp_4 | D hold rise | 0.040625 | 1.5 | -182.01 (interpolated) | -93.50 | -88.51 |
 | hdll | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hdll__dfrtp_4 | D setup rise | 1.5 | 0.1325 | -7.27 (interpolated) | 79.50 | -86.77 |
-| hdll | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hdll__dfrtp_4 | D hold rise | 0.01 | 1.5 | -186.13 | -101.00 | -85.14 |
-| hdll | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hdll__dfrtp_4 | D setup rise | 1.5 | 0.01 | -28.66 | 54.00 | -82.66 |
 | hdll | tt_025C_1v80 | push-out | sky130_fd_sc_hdll__dfrtp_4 | D hold rise | 0.01 | 1.5 | -186.13 | -115.50 | -70.64 |
+| hdll | tt_025C_1v80 | push-out | sky130_fd_sc_hdll__dfrtp_4 | D setup rise | 1.5 | 0.07125 | -17.96 (interpolated) | 50.00 | -67.97 |
 | hdll | tt_025C_1v80 | push-out | sky130_fd_sc_hdll__dfrtp_4 | D setup rise | 1.5 | 0.1325 | -7.27 (interpolated) | 60.50 | -67.77 |
 | hdll | tt_025C_1v80 | push-out | sky130_fd_sc_hdll__dfrtp_4 | D setup rise | 1.5 | 0.01 | -28.66 | 36.00 | -64.66 |
 | hdll | tt_025C_1v80 | push-out | sky130_fd_sc_hdll__dfrtp_4 | D setup fall | 1.5 | 0.5 | 110.64 | 174.00 | -63.36 |
-| hdll | tt_025C_1v80 | push-out | sky130_fd_sc_hdll__dfrtp_4 | D setup fall | 1.5 | 0.01 | -55.52 | 7.00 | -62.52 |
 | hdll | tt_025C_1v80 | pass-fail | sky130_fd_sc_hdll__dfrtp_4 | D setup rise | 1.5 | 0.1325 | -7.27 (interpolated) | 57.00 | -64.27 |
+| hdll | tt_025C_1v80 | pass-fail | sky130_fd_sc_hdll__dfrtp_4 | D setup rise | 1.5 | 0.07125 | -17.96 (interpolated) | 46.00 | -63.97 |
 | hdll | tt_025C_1v80 | pass-fail | sky130_fd_sc_hdll__dfrtp_4 | D hold rise | 0.01 | 1.5 | -186.13 | -122.50 | -63.63 |
 | hdll | tt_025C_1v80 | pass-fail | sky130_fd_sc_hdll__dfrtp_4 | D setup rise | 1.5 | 0.01 | -28.66 | 32.50 | -61.16 |
 | hdll | tt_025C_1v80 | pass-fail | sky130_fd_sc_hdll__dfrtp_4 | D setup fall | 1.5 | 0.5 | 110.64 | 167.00 | -56.36 |
-| hdll | tt_025C_1v80 | pass-fail | sky130_fd_sc_hdll__dfrtp_4 | D setup fall | 1.5 | 0.01 | -55.52 | 0.50 | -56.02 |
 
 ## Side states
 
@@ -105,8 +105,8 @@ A Weste-Harris hold is where the hold curve falls to tpcq, so an error in tpcq m
 
 | kit | corner | written hold entries | crossing flatter than 0.1 | at the pass-fail edge |
 |---|---|---|---|---|
-| hd | tt_025C_1v80 | 435 | 74 | 0 |
-| hdll | tt_025C_1v80 | 36 | 0 | 0 |
+| hd | tt_025C_1v80 | 492 | 74 | 0 |
+| hdll | tt_025C_1v80 | 81 | 0 | 0 |
 
 ## Histograms
 
@@ -166,14 +166,14 @@ Pictures: histogram_hdll_tt_025C_1v80_weste_harris.png, histogram_hdll_tt_025C_1
 
 ## Delay medians against the kits
 
-Each cell's own median error of its delays and slews against its kit's tables, beside signoff's pooled median of the library and its recorded constraint median, from reports/medians.json (slipwindow medians --signoff build/signoff/hd --signoff build/signoff/hdll --out reports/medians.md --commit 6f86b9e).
+Each cell's own median error of its delays and slews against its kit's tables, beside signoff's pooled median of the library and its recorded constraint median, from reports/medians.json (slipwindow medians --signoff build/signoff/hd --signoff build/signoff/hdll --out reports/medians.md --commit 2580e32).
 
 | kit | corner | cell | cell's median (%) | entries | signoff's pooled median (%) | signoff's constraint median (%) | signoff's run |
 |---|---|---|---|---|---|---|---|
-| hd | tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_4 | 19.82 | 324 | 20.75 | 43.58 | signoff/hd.toml at commit 6f86b9e, verdict PARTIAL |
-| hd | tt_025C_1v80 | sky130_fd_sc_hd__dfxtp_1 | 24.73 | 196 | 20.75 | 43.58 | signoff/hd.toml at commit 6f86b9e, verdict PARTIAL |
-| hd | tt_025C_1v80 | sky130_fd_sc_hd__sdfrtp_1 | 21.87 | 294 | 20.75 | 43.58 | signoff/hd.toml at commit 6f86b9e, verdict PARTIAL |
-| hdll | tt_025C_1v80 | sky130_fd_sc_hdll__dfrtp_4 | 19.43 | 836 | 19.43 | 33.92 | signoff/hdll.toml at commit 6f86b9e, verdict PARTIAL |
+| hd | tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_4 | 19.82 | 324 | 20.27 | 34.36 | signoff/hd.toml at commit 2580e32, verdict PARTIAL |
+| hd | tt_025C_1v80 | sky130_fd_sc_hd__dfxtp_1 | 24.73 | 196 | 20.27 | 34.36 | signoff/hd.toml at commit 2580e32, verdict PARTIAL |
+| hd | tt_025C_1v80 | sky130_fd_sc_hd__sdfrtp_1 | no figure: the cell is not in signoff's reference rows | | | | |
+| hdll | tt_025C_1v80 | sky130_fd_sc_hdll__dfrtp_4 | 19.43 | 836 | 19.43 | 30.34 | signoff/hdll.toml at commit 2580e32, verdict PARTIAL |
 
 ## hd against hdll
 
