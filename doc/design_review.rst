@@ -245,10 +245,10 @@ was told to break it with made-up tables. Its five findings are V1 to V5; V6 cam
      - ``[[rebuilt]]`` in ``signoff run signoff/hd.toml`` ties the sample's fragment to the
        committed one.
    * - V6
-     - Found by independent sweeps: hd dfxtp_1's 3 × 3 setup fall table missed by 13.14 ps at
-       CLK 0.22 ns, D 0.09 ns while every centre passed.
+     - Direct runs at commit 8c04f1c: hd dfxtp_1's 3 × 3 setup fall table missed by 13.14 ps at
+       CLK 0.22 ns, D 0.09 ns; every centre passed.
      - high
-     - Side midpoints every round, split at half the bound; direct runs judge thirds.
+     - Side midpoints every round, split at half the bound; direct runs at thirds.
      - ``tests/test_unseen.py``, ``tests/test_refine.py``.
 
 Fourth review: the findings report
