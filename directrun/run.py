@@ -3,6 +3,7 @@ import json
 import math
 import os
 from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 from directrun import figures, grid, library, sweep
@@ -139,6 +140,48 @@ def attempt(job):
         return {"setup": dict(failed), "hold": dict(failed), "cpu_seconds": 0.0}
 
 
+@dataclass(frozen=True)
+class Bench:
+    """What every job of one cell shares: the judged library, the kit's ramps and the files simulated."""
+    root: object
+    cell: str
+    corner: str
+    head: object
+    bounds: object
+    netlist: Path
+    models: Path
+    folder: Path
+
+
+def job_of(entry, bench, setup_sweep="window"):
+    windows, runs = sweeps(entry, bench.bounds, setup_sweep)
+    entry["windows"] = {curve: None if shape is None else {
+        "centre": shape.centre, "half": shape.half, "step": shape.step, "bound": shape.bound,
+        "low": shape.low, "high": shape.high, "count": shape.count,
+    } for curve, shape in zip(("setup", "hold"), windows)}
+    entry["runs"] = {"setup": runs[0], "hold": runs[1]}
+    name = job_name(entry) + ("" if setup_sweep == "window" else f"_{setup_sweep}")
+    electrical = library.electrical(bench.root, bench.cell, entry["related_pin"], bench.corner)
+    head = bench.head
+    return sweep.Job(
+        name=name,
+        folder=str((bench.folder / name).resolve()),
+        cell=bench.cell, corner=bench.corner, models=str(bench.models), section=bench.corner.split("_")[0],
+        netlist=str(bench.netlist),
+        temperature=electrical.temperature, supplies=electrical.supplies,
+        power=electrical.power, ground=electrical.ground,
+        related_pin=entry["related_pin"], pin=entry["pin"], output=electrical.output, load=electrical.load,
+        related_slew=entry["related_slew"], constrained_slew=entry["constrained_slew"], q_edge=entry["q_edge"],
+        edge=entry["edge"], levels=entry["levels"],
+        clock_ramp=head.ramp(entry["related_slew"], "rise"),
+        data_ramps={edge: head.ramp(entry["constrained_slew"], edge) for edge in ("rise", "fall")},
+        input_threshold=head.input_threshold, output_threshold=head.output_threshold,
+        runs=runs, windows=windows,
+        held={**{pin.pin: electrical.voltage(pin.level) for pin in library.held(bench.root, bench.cell)},
+              **{pin: electrical.voltage("high" if level else "low") for pin, level in entry["levels"].items()}},
+    )
+
+
 def models_path(given):
     if given:
         path = Path(given)
@@ -184,35 +227,9 @@ def run(liberty, cell, netlist, kit, corner, jobs=None, out="build/direct", poin
     section = corner.split("_")[0]
 
     entries = plan(tables, bounds, points, sides, judged["time_unit"], states)
-    folder = Path(out) / kit / corner / cell
+    bench = Bench(root, cell, corner, head, bounds, netlist, models, Path(out) / kit / corner / cell)
 
-    def job_of(entry, setup_sweep="window"):
-        windows, runs = sweeps(entry, bounds, setup_sweep)
-        entry["windows"] = {curve: None if shape is None else {
-            "centre": shape.centre, "half": shape.half, "step": shape.step, "bound": shape.bound,
-            "low": shape.low, "high": shape.high, "count": shape.count,
-        } for curve, shape in zip(("setup", "hold"), windows)}
-        entry["runs"] = {"setup": runs[0], "hold": runs[1]}
-        name = job_name(entry) + ("" if setup_sweep == "window" else f"_{setup_sweep}")
-        electrical = library.electrical(root, cell, entry["related_pin"], corner)
-        return sweep.Job(
-            name=name,
-            folder=str((folder / name).resolve()),
-            cell=cell, corner=corner, models=str(models), section=section, netlist=str(netlist),
-            temperature=electrical.temperature, supplies=electrical.supplies,
-            power=electrical.power, ground=electrical.ground,
-            related_pin=entry["related_pin"], pin=entry["pin"], output=electrical.output, load=electrical.load,
-            related_slew=entry["related_slew"], constrained_slew=entry["constrained_slew"], q_edge=entry["q_edge"],
-            edge=entry["edge"], levels=entry["levels"],
-            clock_ramp=head.ramp(entry["related_slew"], "rise"),
-            data_ramps={edge: head.ramp(entry["constrained_slew"], edge) for edge in ("rise", "fall")},
-            input_threshold=head.input_threshold, output_threshold=head.output_threshold,
-            runs=runs, windows=windows,
-            held={**{pin.pin: electrical.voltage(pin.level) for pin in held},
-                  **{pin: electrical.voltage("high" if level else "low") for pin, level in entry["levels"].items()}},
-        )
-
-    outcomes = execute([job_of(entry) for entry in entries], jobs)
+    outcomes = execute([job_of(entry, bench) for entry in entries], jobs)
     for entry, outcome in zip(entries, outcomes):
         entry["transients"] = sum(outcome[curve].get("transients", 0) for curve in ("setup", "hold"))
         entry["reused"] = outcome.get("reused", False)
@@ -230,7 +247,7 @@ def run(liberty, cell, netlist, kit, corner, jobs=None, out="build/direct", poin
     # setup figure with its true error, which lies outside the window and so fails the bound anyway
     again = [number for number, outcome in enumerate(outcomes) if outcome.get("again")]
     if again:
-        repeated = execute([job_of(entries[number], outcomes[number]["again"]) for number in again], jobs)
+        repeated = execute([job_of(entries[number], bench, outcomes[number]["again"]) for number in again], jobs)
         for number, outcome in zip(again, repeated):
             entries[number]["first_run"] = {
                 "setup_sweep": outcomes[number]["again"],

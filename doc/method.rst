@@ -69,8 +69,9 @@ records of commit 3610605), no constraint table and no Weste-Harris or pass-fail
 tCQ∞ moved by at most 0.21 ps (hd dfxtp_1, CLK 1.5 ns), and nine push-out holds at CLK 1.5 ns
 moved by one 0.5 ps lattice step, none by more. The CLK→Q tables moved by at most 0.26 ps but at
 the largest load of the two hd cells of drive 1, where a falling Q's delay moved by up to 8.65 ps
-(dfxtp_1) and 11.95 ps (sdfrtp_1) at CLK 0.650743 ns; both dfrtp_4 moved by at most 0.13 ps. There the longer lead gives Q more time to settle from the storing
-pulse, which 15 ns of settling per pF does not finish at 0.162 pF: Q is still 39 mV under the rail
+(dfxtp_1) and 11.95 ps (sdfrtp_1) at CLK 0.650743 ns; both dfrtp_4 moved by at most 0.13 ps.
+There the longer lead gives Q more time to settle from the storing pulse, which 15 ns of settling
+per pF does not finish at 0.162 pF: Q is still 39 mV under the rail
 when the capturing edge's ramp begins, and tCQ grows by 7 ps more with D 4.5 ns ahead. This is
 listed as ``miss:delay_tables_q_unsettled_at_large_load``.
 

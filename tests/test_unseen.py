@@ -36,24 +36,18 @@ def test_committed_setup_fall_at_an_unseen_point(tmp_path, cell):
     bounds = grid.bounds()
     written = grid.bilinear(*POINT, table.related_index, table.constrained_index, table.values) * 1e-9
 
-    # the window of the direct runs around the written value: a figure outside it is further than
-    # the bound from it, so the setup fails
-    step = sweep.steps["setup"] * run.scale(bounds.limit(written), sweep.steps["setup"])
-    shape = run.window([written], bounds, step)
-    _, _, head = library.kit_header("hd", CORNER)
-    electrical = library.electrical(root, cell, "CLK", CORNER)
     kit = kit_root() / "sky130A"
-    job = sweep.Job(
-        name="unseen", folder=str(tmp_path / "unseen"), cell=cell, corner=CORNER,
-        models=str(kit / "libs.tech" / "combined" / "sky130.lib.spice"), section="tt",
-        netlist=str(kit / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"),
-        temperature=electrical.temperature, supplies=electrical.supplies, power=electrical.power,
-        ground=electrical.ground, related_pin="CLK", pin="D", output=electrical.output, load=electrical.load,
-        related_slew=POINT[0], constrained_slew=POINT[1], q_edge="fall", edge="fall",
-        clock_ramp=head.ramp(POINT[0], "rise"), data_ramps={edge: head.ramp(POINT[1], edge) for edge in ("rise", "fall")},
-        input_threshold=head.input_threshold, output_threshold=head.output_threshold,
-        runs=(True, False), windows=(shape, None),
-        held={pin.pin: electrical.voltage(pin.level) for pin in library.held(root, cell)})
+    bench = run.Bench(root, cell, CORNER, library.kit_header("hd", CORNER)[2], bounds,
+                      kit / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice",
+                      kit / "libs.tech" / "combined" / "sky130.lib.spice", tmp_path)
+    entry = {"pin": "D", "related_pin": "CLK", "related_slew": POINT[0], "constrained_slew": POINT[1],
+             "edge": "fall", "q_edge": "fall", "levels": {}, "requested": False,
+             "tables": [{"curve": "setup", "value": written}]}
+
+    # the direct runs' window around the written value: a figure outside it is further than the
+    # bound from it, so the setup fails
+    job = run.job_of(entry, bench)
+    assert job.runs == (True, False) and job.windows[0].centre == written
     setup = sweep.run(job)["setup"]
 
     assert setup["failed"] == [], (f"written {written * 1e12:.2f} ps at CLK {POINT[0]} ns, D {POINT[1]} ns: "
