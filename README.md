@@ -50,20 +50,20 @@ library leaves out these tables:
 |---|---|---|---|---|
 | `libs/hd/tt_025C_1v80` | sky130_fd_sc_hd__dfxtp_1 | D | hold_rising fall_constraint | the hold of a falling D at the rising edge of CLK |
 | `libs/hd/tt_025C_1v80` | sky130_fd_sc_hd__dfrtp_4 | D | hold_rising fall_constraint | the hold of a falling D at the rising edge of CLK |
+| `libs/hd/tt_025C_1v80` | sky130_fd_sc_hd__sdfrtp_1 | SCE | hold_rising fall_constraint | the hold of a falling SCE at the rising edge of CLK |
 | `libs/hdll/tt_025C_1v80` | sky130_fd_sc_hdll__dfrtp_4 | D | hold_rising fall_constraint | the hold of a falling D at the rising edge of CLK |
 
 In dfxtp_1 and both dfrtp_4 the Weste-Harris hold of a rising Q has no figure at the slowest clock
 slews, because the setup curve dips below its settled delay there (Measurement method, Criteria).
-sky130_fd_sc_hd__sdfrtp_1 is left out of `libs/hd/tt_025C_1v80` whole until its tables are measured
-on the grids that the side rule gives (Measurement method, Constraint grids), because its SCD
-setup_rising rise_constraint on the kit's grid misses at a point between grid points; its row in
-`signoff/pending` gives the error. With two of a cell of this table in a register-to-register
-path, OpenSTA 3.1.0 reports the check of the kept edge of the pin at the capturing flip-flop, and
-for the left-out edge `report_checks` with `-rise_to` or `-fall_to` answers "No paths found". A
-path that ends in a left-out edge at one of these cells must therefore be checked by other means
-before sign-off, for instance against the kit's own table or with a transient of the path.
-`tests/test_left_out.py` holds this table to the committed figure records and to the `miss:` rows,
-and runs OpenSTA on each library to confirm both answers.
+In sdfrtp_1 the hold of a falling SCE has no figure at one side midpoint that refinement reads (CLK
+0.5 ns, SCE 0.875 ns, with D low and SCD high), because ngspice stops there with "timestep too
+small", and a table with a missing figure is not written. With two of a cell of this table in a
+register-to-register path, OpenSTA 3.1.0 reports the check of the kept edge of the pin at the
+capturing flip-flop, and for the left-out edge `report_checks` with `-rise_to` or `-fall_to`
+answers "No paths found". A path that ends in a left-out edge at one of these cells must therefore
+be checked by other means before sign-off, for instance against the kit's own table or with a
+transient of the path. `tests/test_left_out.py` holds this table to the committed figure records
+and to the `miss:` rows, and runs OpenSTA on each library to confirm both answers.
 
 ## Tools
 

@@ -225,83 +225,97 @@ Written by `slipwindow run --scope full` (slipwindow/compare.py) from the measur
 
 | table | CLK index (ns) | D index (ns) |
 |---|---|---|
-| hold_rising fall_constraint | 0.01, 0.1325, 0.19375, 0.255, 0.3775, 0.5, 0.625, 0.75, 1, 1.5 | 0.01, 0.040625, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5 |
-| hold_rising rise_constraint | 0.01, 0.1325, 0.255, 0.5, 1, 1.5 | 0.01, 0.1325, 0.255, 0.5, 1, 1.5 |
-| setup_rising fall_constraint | 0.01, 0.255, 0.5, 1.5 | 0.01, 0.5, 1.5 |
-| setup_rising rise_constraint | 0.01, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5 | 0.01, 0.1325, 0.255, 0.5, 1, 1.5 |
+| hold_rising fall_constraint | 0.01, 0.07125, 0.1325, 0.19375, 0.255, 0.31625, 0.3775, 0.5, 0.625, 0.75, 1, 1.25, 1.5 | 0.01, 0.0253125, 0.040625, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 1, 1.5 |
+| hold_rising rise_constraint | 0.01, 0.040625, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5 | 0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5 |
+| setup_rising fall_constraint | 0.01, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5 | 0.01, 0.5, 1, 1.5 |
+| setup_rising rise_constraint | 0.01, 0.040625, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5 | 0.01, 0.1325, 0.255, 0.5, 1, 1.5 |
 
 Screening of SCD at the kit's pairs: the levels agree (largest difference 0.500 ps, tolerance 0.5 ps; every figure agrees). Off the kit's pairs the grid runs SCE=0 SCD=0.
 
-Each table is refined on its own figures. Each round measures the grid and the centre of every cell; a centre further than 0.8 of the bound (5 % or 3 ps) from the bilinear value misses, and each missing cell is split at its centre in the axis whose side midpoints need it.
+Each table is refined on its own figures. Each round measures the grid, the centre of every cell and the midpoint of every side; a side midpoint further than 0.5 of the bound (5 % or 3 ps) from the straight line between its side's ends splits its interval, and a centre further than that from the bilinear value splits its cell in the axis whose sides lie furthest off.
 
-| table | round | grid | centres | missed | worst error (ps) | its bound (ps) | CLK split at (ns) | D split at (ns) |
-|---|---|---|---|---|---|---|---|---|
-| hold_rising fall_constraint | 1 | 3 x 3 | 4 | 1 | 7.38 | 6.95 | 0.255 | 0.255 |
-| hold_rising fall_constraint | 2 | 4 x 4 | 9 | 3 | 8.00 | 3.33 | 0.1325, 1 | 0.1325 |
-| hold_rising fall_constraint | 3 | 6 x 5 | 20 | 5 | 5.87 | 3.00 | 0.3775, 0.75 | 0.07125, 1 |
-| hold_rising fall_constraint | 4 | 8 x 7 | 42 | 3 | 3.13 | 3.00 | 0.19375, 0.625 | 0.040625 |
-| hold_rising fall_constraint | 5 | 10 x 8 | 63 | 0 | 4.37 | 7.32 | - | - |
-| hold_rising rise_constraint | 1 | 3 x 3 | 4 | 2 | 12.88 | 5.75 | 0.255, 1 | 0.255 |
-| hold_rising rise_constraint | 2 | 5 x 4 | 12 | 7 | 6.87 | 3.25 | 0.1325 | 0.1325, 1 |
-| hold_rising rise_constraint | 3 | 6 x 6 | 25 | 0 | 2.37 | 3.93 | - | - |
-| setup_rising fall_constraint | 1 | 3 x 3 | 4 | 1 | 14.12 | 11.38 | 0.255 | - |
-| setup_rising fall_constraint | 2 | 4 x 3 | 6 | 0 | 8.75 | 11.93 | - | - |
-| setup_rising rise_constraint | 1 | 3 x 3 | 4 | 1 | 11.38 | 6.85 | 1 | 0.255 |
-| setup_rising rise_constraint | 2 | 4 x 4 | 9 | 4 | 12.63 | 6.58 | 0.255 | 0.1325 |
-| setup_rising rise_constraint | 3 | 5 x 5 | 16 | 4 | 8.00 | 3.65 | 0.1325 | 1 |
-| setup_rising rise_constraint | 4 | 6 x 6 | 25 | 1 | 4.50 | 3.85 | 0.07125 | - |
-| setup_rising rise_constraint | 5 | 7 x 6 | 30 | 0 | 1.62 | 4.10 | - | - |
+| table | round | grid | centres | side midpoints | missed | worst error (ps) | its bound (ps) | CLK split at (ns) | D split at (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| hold_rising fall_constraint | 1 | 3 x 3 | 4 | 12 | 11 | 16.25 | 3.00 | 0.255, 1 | 0.255, 1 |
+| hold_rising fall_constraint | 2 | 5 x 5 | 16 | 40 | 15 | 8.00 | 3.33 | 0.1325, 0.3775, 0.75, 1.25 | 0.1325, 0.3775 |
+| hold_rising fall_constraint | 3 | 9 x 7 | 48 | 110 | 16 | 4.38 | 3.00 | 0.19375 | 0.07125 |
+| hold_rising fall_constraint | 4 | 10 x 8 | 63 | 142 | 12 | 2.50 | 3.00 | 0.07125, 0.625 | 0.040625 |
+| hold_rising fall_constraint | 5 | 12 x 9 | 88 | 195 | 1 | 1.50 | 3.00 | 0.31625 | 0.0253125 |
+| hold_rising fall_constraint | 6 | 13 x 10 | 108 | 237 | 0 | 5.75 | 14.47 | - | - |
+| hold_rising rise_constraint | 1 | 3 x 3 | 4 | 12 | 14 | 18.00 | 4.95 | 0.255, 1 | 0.255, 1 |
+| hold_rising rise_constraint | 2 | 5 x 5 | 16 | 40 | 16 | 7.75 | 3.13 | 0.1325 | 0.1325 |
+| hold_rising rise_constraint | 3 | 6 x 6 | 25 | 60 | 12 | 3.25 | 3.00 | 0.07125 | 0.07125, 0.75 |
+| hold_rising rise_constraint | 4 | 7 x 8 | 42 | 97 | 2 | 1.75 | 3.00 | 0.040625 | - |
+| hold_rising rise_constraint | 5 | 8 x 8 | 49 | 112 | 0 | 2.25 | 5.67 | - | - |
+| setup_rising fall_constraint | 1 | 3 x 3 | 4 | 12 | 7 | 15.00 | 6.55 | 0.255, 1 | 1 |
+| setup_rising fall_constraint | 2 | 5 x 4 | 12 | 31 | 3 | 9.75 | 7.10 | 0.1325 | - |
+| setup_rising fall_constraint | 3 | 6 x 4 | 15 | 38 | 1 | 5.75 | 7.58 | 0.07125 | - |
+| setup_rising fall_constraint | 4 | 7 x 4 | 18 | 45 | 0 | 2.25 | 5.83 | - | - |
+| setup_rising rise_constraint | 1 | 3 x 3 | 4 | 12 | 13 | 12.50 | 3.00 | 0.255, 1 | 0.255, 1 |
+| setup_rising rise_constraint | 2 | 5 x 5 | 16 | 40 | 17 | 9.25 | 3.00 | 0.1325 | 0.1325 |
+| setup_rising rise_constraint | 3 | 6 x 6 | 25 | 60 | 6 | 5.50 | 3.00 | 0.07125 | - |
+| setup_rising rise_constraint | 4 | 7 x 6 | 30 | 71 | 1 | 3.00 | 3.05 | 0.040625 | - |
+| setup_rising rise_constraint | 5 | 8 x 6 | 35 | 82 | 0 | 4.25 | 8.93 | - | - |
 
 ## Grids of pin SCD
 
 | table | CLK index (ns) | SCD index (ns) |
 |---|---|---|
-| hold_rising fall_constraint | 0.01, 0.5, 1.5 | 0.01, 0.5, 1.5 |
-| hold_rising rise_constraint | 0.01, 0.5, 1.5 | 0.01, 0.5, 1.5 |
-| setup_rising fall_constraint | 0.01, 0.255, 0.5, 1.5 | 0.01, 0.5, 1.5 |
-| setup_rising rise_constraint | 0.01, 0.5, 1.5 | 0.01, 0.5, 1.5 |
+| hold_rising fall_constraint | 0.01, 0.255, 0.3775, 0.5, 1.5 | 0.01, 0.5, 1, 1.5 |
+| hold_rising rise_constraint | 0.01, 0.07125, 0.1325, 0.255, 0.5, 1.5 | 0.01, 0.1325, 0.255, 0.5, 1, 1.5 |
+| setup_rising fall_constraint | 0.01, 0.1325, 0.255, 0.5, 1, 1.5 | 0.01, 0.5, 1.5 |
+| setup_rising rise_constraint | 0.01, 0.07125, 0.1325, 0.255, 0.5, 1.5 | 0.01, 0.255, 0.5, 1, 1.5 |
 
 Screening of D at the kit's pairs: the levels disagree (largest difference 40.500 ps, tolerance 0.5 ps; hold weste_harris differs by 40.500 ps at SCE rise CLK 0.01 ns, SCD 1.5 ns). Off the kit's pairs the grid runs SCE=1 D=0, SCE=1 D=1.
 
-Each table is refined on its own figures. Each round measures the grid and the centre of every cell; a centre further than 0.8 of the bound (5 % or 3 ps) from the bilinear value misses, and each missing cell is split at its centre in the axis whose side midpoints need it.
+Each table is refined on its own figures. Each round measures the grid, the centre of every cell and the midpoint of every side; a side midpoint further than 0.5 of the bound (5 % or 3 ps) from the straight line between its side's ends splits its interval, and a centre further than that from the bilinear value splits its cell in the axis whose sides lie furthest off.
 
-| table | round | grid | centres | missed | worst error (ps) | its bound (ps) | CLK split at (ns) | SCD split at (ns) |
-|---|---|---|---|---|---|---|---|---|
-| hold_rising fall_constraint | 1 | 3 x 3 | 4 | 0 | 6.13 | 10.60 | - | - |
-| hold_rising rise_constraint | 1 | 3 x 3 | 4 | 0 | 7.13 | 9.28 | - | - |
-| setup_rising fall_constraint | 1 | 3 x 3 | 4 | 1 | 13.75 | 16.20 | 0.255 | - |
-| setup_rising fall_constraint | 2 | 4 x 3 | 6 | 0 | 8.50 | 16.70 | - | - |
-| setup_rising rise_constraint | 1 | 3 x 3 | 4 | 0 | 6.75 | 9.10 | - | - |
+| table | round | grid | centres | side midpoints | missed | worst error (ps) | its bound (ps) | CLK split at (ns) | SCD split at (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| hold_rising fall_constraint | 1 | 3 x 3 | 4 | 12 | 5 | 7.75 | 6.02 | 0.255 | 1 |
+| hold_rising fall_constraint | 2 | 4 x 4 | 9 | 24 | 1 | 3.00 | 5.22 | 0.3775 | - |
+| hold_rising fall_constraint | 3 | 5 x 4 | 12 | 31 | 0 | 2.25 | 6.95 | - | - |
+| hold_rising rise_constraint | 1 | 3 x 3 | 4 | 12 | 9 | 10.50 | 7.20 | 0.255 | 0.255, 1 |
+| hold_rising rise_constraint | 2 | 4 x 5 | 12 | 31 | 6 | 4.50 | 4.35 | 0.1325 | 0.1325 |
+| hold_rising rise_constraint | 3 | 5 x 6 | 20 | 49 | 2 | 3.25 | 4.33 | 0.07125 | - |
+| hold_rising rise_constraint | 4 | 6 x 6 | 25 | 60 | 0 | 3.75 | 9.55 | - | - |
+| setup_rising fall_constraint | 1 | 3 x 3 | 4 | 12 | 4 | 15.25 | 11.65 | 0.255, 1 | - |
+| setup_rising fall_constraint | 2 | 5 x 3 | 8 | 22 | 2 | 9.50 | 12.17 | 0.1325 | - |
+| setup_rising fall_constraint | 3 | 6 x 3 | 10 | 27 | 0 | 5.75 | 12.63 | - | - |
+| setup_rising rise_constraint | 1 | 3 x 3 | 4 | 12 | 10 | 15.25 | 6.33 | 0.255 | 0.255, 1 |
+| setup_rising rise_constraint | 2 | 4 x 5 | 12 | 31 | 9 | 10.50 | 6.38 | 0.1325 | - |
+| setup_rising rise_constraint | 3 | 5 x 5 | 16 | 40 | 2 | 6.00 | 6.63 | 0.07125 | - |
+| setup_rising rise_constraint | 4 | 6 x 5 | 20 | 49 | 0 | 3.50 | 7.90 | - | - |
 
 ## Grids of pin SCE
 
 | table | CLK index (ns) | SCE index (ns) |
 |---|---|---|
-| hold_rising fall_constraint | 0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5 | 0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.5 |
-| hold_rising rise_constraint | 0.01, 0.07125, 0.1325, 0.163125, 0.19375, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 | 0.01, 0.040625, 0.07125, 0.1325, 0.19375, 0.255, 0.3775, 0.5, 0.75, 1, 1.5 |
-| setup_rising fall_constraint | 0.01, 0.1325, 0.255, 0.5, 1, 1.5 | 0.01, 0.5, 1.5 |
-| setup_rising rise_constraint | 0.01, 0.255, 0.5, 1.5 | 0.01, 0.5, 1, 1.5 |
+| hold_rising fall_constraint | 0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.5 | 0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.5 |
+| hold_rising rise_constraint | 0.01, 0.07125, 0.1325, 0.147813, 0.163125, 0.19375, 0.255, 0.31625, 0.3775, 0.5, 0.625, 0.75, 1, 1.25, 1.375, 1.5 | 0.01, 0.040625, 0.07125, 0.1325, 0.19375, 0.255, 0.31625, 0.3775, 0.5, 0.75, 1, 1.25, 1.5 |
+| setup_rising fall_constraint | 0.01, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5 | 0.01, 0.5, 1, 1.5 |
+| setup_rising rise_constraint | 0.01, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1, 1.25, 1.5 | 0.01, 0.07125, 0.1325, 0.19375, 0.255, 0.3775, 0.5, 1, 1.5 |
 
-Each table is refined on its own figures. Each round measures the grid and the centre of every cell; a centre further than 0.8 of the bound (5 % or 3 ps) from the bilinear value misses, and each missing cell is split at its centre in the axis whose side midpoints need it.
+Left out: SCE hold_rising fall_constraint: round 3: no figure at the side midpoint CLK 0.5 ns, D 0.875 ns: D=0 SCD=1: ngspice reported on 'tran 2.000000e-12 2.776870e-09 0 2.000000e-12': stderr doAnalyses: TRAN:  Timestep too small; time = 2.27687e-09, timestep = 2.5e-24: trouble with node "xdut.a_1767_21#" | stderr tran simulation(s) aborted.
 
-| table | round | grid | centres | missed | worst error (ps) | its bound (ps) | CLK split at (ns) | SCE split at (ns) |
-|---|---|---|---|---|---|---|---|---|
-| hold_rising fall_constraint | 1 | 3 x 3 | 4 | 3 | 8.38 | 6.00 | 1 | 0.255, 1 |
-| hold_rising fall_constraint | 2 | 4 x 5 | 12 | 2 | 7.00 | 4.02 | - | 0.1325 |
-| hold_rising fall_constraint | 3 | 4 x 6 | 15 | 2 | 4.12 | 3.07 | 0.255, 0.75 | 0.07125 |
-| hold_rising fall_constraint | 4 | 6 x 7 | 30 | 2 | 6.25 | 4.02 | 0.1325 | 0.75 |
-| hold_rising fall_constraint | 5 | 7 x 8 | 42 | 1 | 4.00 | 4.15 | 0.07125 | - |
-| hold_rising fall_constraint | 6 | 8 x 8 | 49 | 0 | 3.38 | 4.42 | - | - |
-| hold_rising rise_constraint | 1 | 3 x 3 | 4 | 4 | 23.12 | 3.00 | 0.255 | 0.255, 1 |
-| hold_rising rise_constraint | 2 | 4 x 5 | 12 | 5 | 13.00 | 3.00 | 0.1325, 0.3775 | 0.1325, 0.3775, 0.75 |
-| hold_rising rise_constraint | 3 | 6 x 8 | 35 | 4 | 5.50 | 3.00 | 1 | 0.07125, 0.19375 |
-| hold_rising rise_constraint | 4 | 7 x 10 | 54 | 11 | 3.62 | 3.00 | 0.07125, 0.75, 1.25 | 0.040625 |
-| hold_rising rise_constraint | 5 | 10 x 11 | 90 | 1 | 2.88 | 3.33 | 0.19375 | - |
-| hold_rising rise_constraint | 6 | 11 x 11 | 100 | 1 | 3.38 | 3.75 | 0.163125 | - |
-| hold_rising rise_constraint | 7 | 12 x 11 | 110 | 0 | 2.38 | 3.00 | - | - |
-| setup_rising fall_constraint | 1 | 3 x 3 | 4 | 2 | 17.50 | 11.95 | 0.255, 1 | - |
-| setup_rising fall_constraint | 2 | 5 x 3 | 8 | 1 | 12.00 | 12.50 | 0.1325 | - |
-| setup_rising fall_constraint | 3 | 6 x 3 | 10 | 0 | 7.88 | 12.97 | - | - |
-| setup_rising rise_constraint | 1 | 3 x 3 | 4 | 1 | 14.62 | 10.78 | 0.255 | - |
-| setup_rising rise_constraint | 2 | 4 x 3 | 6 | 1 | 13.00 | 16.15 | - | 1 |
-| setup_rising rise_constraint | 3 | 4 x 4 | 9 | 0 | 5.37 | 11.30 | - | - |
+Each table is refined on its own figures. Each round measures the grid, the centre of every cell and the midpoint of every side; a side midpoint further than 0.5 of the bound (5 % or 3 ps) from the straight line between its side's ends splits its interval, and a centre further than that from the bilinear value splits its cell in the axis whose sides lie furthest off.
+
+| table | round | grid | centres | side midpoints | missed | worst error (ps) | its bound (ps) | CLK split at (ns) | SCE split at (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| hold_rising fall_constraint | 1 | 3 x 3 | 4 | 12 | 9 | 16.25 | 8.65 | 0.255, 1 | 0.255, 1 |
+| hold_rising fall_constraint | 2 | 5 x 5 | 16 | 40 | 15 | 6.00 | 3.35 | 0.1325, 0.3775, 0.75 | 0.1325, 0.3775, 0.75 |
+| hold_rising fall_constraint | 3 | 8 x 8 | 49 | 65 | 7 | 3.25 | 3.50 | - | - |
+| hold_rising rise_constraint | 1 | 3 x 3 | 4 | 12 | 12 | 23.12 | 3.00 | 0.255 | 0.255, 1 |
+| hold_rising rise_constraint | 2 | 4 x 5 | 12 | 31 | 25 | 13.00 | 3.00 | 0.1325, 0.3775, 1 | 0.1325, 0.3775, 0.75, 1.25 |
+| hold_rising rise_constraint | 3 | 7 x 9 | 48 | 110 | 45 | 7.50 | 3.00 | 0.07125, 0.19375, 0.31625, 0.75, 1.25 | 0.07125, 0.19375 |
+| hold_rising rise_constraint | 4 | 12 x 11 | 110 | 241 | 15 | 3.87 | 4.00 | 0.163125, 0.625, 1.375 | 0.040625, 0.31625 |
+| hold_rising rise_constraint | 5 | 15 x 13 | 168 | 362 | 2 | 2.75 | 4.42 | 0.147813 | - |
+| hold_rising rise_constraint | 6 | 16 x 13 | 180 | 387 | 0 | 2.00 | 4.00 | - | - |
+| setup_rising fall_constraint | 1 | 3 x 3 | 4 | 12 | 7 | 15.00 | 8.15 | 0.255, 1 | 1 |
+| setup_rising fall_constraint | 2 | 5 x 4 | 12 | 31 | 3 | 9.75 | 8.70 | 0.1325 | - |
+| setup_rising fall_constraint | 3 | 6 x 4 | 15 | 38 | 2 | 5.75 | 9.18 | 0.07125 | - |
+| setup_rising fall_constraint | 4 | 7 x 4 | 18 | 45 | 0 | 4.87 | 11.25 | - | - |
+| setup_rising rise_constraint | 1 | 3 x 3 | 4 | 12 | 12 | 15.25 | 8.80 | 0.255, 1 | 0.255, 1 |
+| setup_rising rise_constraint | 2 | 5 x 5 | 16 | 40 | 13 | 20.25 | 11.55 | 0.1325, 1.25 | 0.1325, 0.3775 |
+| setup_rising rise_constraint | 3 | 7 x 7 | 36 | 84 | 6 | 6.88 | 9.90 | 0.07125, 0.75 | 0.07125, 0.19375 |
+| setup_rising rise_constraint | 4 | 9 x 9 | 64 | 144 | 0 | 5.37 | 10.75 | - | - |
