@@ -6,7 +6,7 @@ Written by `slipwindow report` (slipwindow/report.py) from the figure records un
 |---|---|---|---|---|---|
 | hd | tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_4 | libs/hd/tt_025C_1v80/sky130_fd_sc_hd__dfrtp_4.figures.json | slipwindow run --scope full at commit 2ed2a5b7eaad | yes |
 | hd | tt_025C_1v80 | sky130_fd_sc_hd__dfxtp_1 | libs/hd/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.figures.json | slipwindow run --scope full at commit 9a16db11b286 | yes |
-| hd | tt_025C_1v80 | sky130_fd_sc_hd__sdfrtp_1 | libs/hd/tt_025C_1v80/sky130_fd_sc_hd__sdfrtp_1.figures.json | slipwindow run --scope full at commit bac7a908aa7a | no, left out for a measured miss |
+| hd | tt_025C_1v80 | sky130_fd_sc_hd__sdfrtp_1 | libs/hd/tt_025C_1v80/sky130_fd_sc_hd__sdfrtp_1.figures.json | slipwindow run --scope full at commit 9e2bc758ccf4 | yes |
 | hdll | tt_025C_1v80 | sky130_fd_sc_hdll__dfrtp_4 | libs/hdll/tt_025C_1v80/sky130_fd_sc_hdll__dfrtp_4.figures.json | slipwindow run --scope full at commit 9a16db11b286 | yes |
 
 A row of findings.csv is one measured curve side (a setup or hold, rise or fall constraint) at one slew pair of the kit's index. The shipped value is the kit's table entry there, or the table interpolated bilinearly at a pair that the grid refinement added (marked interpolated, where only the Weste-Harris figure is measured). A shipped setup or hold below the measured one is optimistic under that criterion, and its margin (shipped minus measured) is negative. A missed or failed figure is never counted or drawn. A pin measured in several side states has one row per side state, named with its Q edge in the mode column, and sets_entry tells whether that row's Weste-Harris figure is the entry of the written library.
@@ -15,8 +15,8 @@ A row of findings.csv is one measured curve side (a setup or hold, rise or fall 
 
 | kit | corner | criterion | side | at the kit's index: optimistic / compared | interpolated: optimistic / compared | missed or failed |
 |---|---|---|---|---|---|---|
-| hd | tt_025C_1v80 | Weste-Harris | setup | 23 / 144 | 115 / 320 | 0 |
-| hd | tt_025C_1v80 | Weste-Harris | hold | 121 / 141 | 518 / 598 | 3 |
+| hd | tt_025C_1v80 | Weste-Harris | setup | 23 / 144 | 115 / 546 | 0 |
+| hd | tt_025C_1v80 | Weste-Harris | hold | 121 / 141 | 806 / 904 | 3 |
 | hd | tt_025C_1v80 | push-out | setup | 21 / 144 | 7 / 7 | 0 |
 | hd | tt_025C_1v80 | push-out | hold | 113 / 144 | 0 / 0 | 0 |
 | hd | tt_025C_1v80 | pass-fail | setup | 21 / 144 | 7 / 7 | 0 |
@@ -32,11 +32,11 @@ A row of findings.csv is one measured curve side (a setup or hold, rise or fall 
 
 | kit | corner | criterion | cell | arc | CLK (ns) | constrained pin (ns) | shipped (ps) | measured (ps) | margin (ps) |
 |---|---|---|---|---|---|---|---|---|---|
+| hd | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hd__sdfrtp_1 | SCE hold rise, D=1 SCD=0, Q rise | 0.31625 | 1.5 | -366.37 (interpolated) | -93.00 | -273.37 |
 | hd | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hd__sdfrtp_1 | SCE hold rise, D=1 SCD=0, Q rise | 0.3775 | 1.5 | -358.05 (interpolated) | -85.00 | -273.06 |
 | hd | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hd__sdfrtp_1 | SCE hold rise, D=1 SCD=0, Q rise | 0.255 | 1.5 | -374.68 (interpolated) | -102.50 | -272.19 |
 | hd | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hd__sdfrtp_1 | SCE hold rise, D=1 SCD=0, Q rise | 0.19375 | 1.5 | -383.00 (interpolated) | -113.50 | -269.50 |
-| hd | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hd__sdfrtp_1 | SCE hold rise, D=1 SCD=0, Q rise | 0.163125 | 1.5 | -387.16 (interpolated) | -119.50 | -267.66 |
-| hd | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hd__sdfrtp_1 | SCE hold rise, D=1 SCD=0, Q rise | 0.75 | 1.5 | -333.08 (interpolated) | -66.00 | -267.08 |
+| hd | tt_025C_1v80 | Weste-Harris | sky130_fd_sc_hd__sdfrtp_1 | SCE hold rise, D=1 SCD=0, Q rise | 0.625 | 1.5 | -337.25 (interpolated) | -69.00 | -268.25 |
 | hd | tt_025C_1v80 | push-out | sky130_fd_sc_hd__sdfrtp_1 | SCE hold rise, D=1 SCD=0, Q rise | 0.01 | 1.5 | -407.94 | -156.00 | -251.94 |
 | hd | tt_025C_1v80 | push-out | sky130_fd_sc_hd__sdfrtp_1 | SCE hold fall, D=1 SCD=0, Q fall | 0.01 | 1.5 | -661.85 | -413.00 | -248.85 |
 | hd | tt_025C_1v80 | push-out | sky130_fd_sc_hd__sdfrtp_1 | SCE hold rise, D=1 SCD=0, Q rise | 0.5 | 1.5 | -341.42 | -126.00 | -215.43 |
@@ -71,30 +71,29 @@ Where several side states feed one entry, the written library takes the largest 
 
 | pin | table | side state | written entries it set | written entries |
 |---|---|---|---|---|
-| D | setup_rising rise_constraint | SCE=0 SCD=0 Q rise | 42 | 42 |
-| D | setup_rising rise_constraint | SCE=0 SCD=1 Q rise | 9 | 42 |
-| D | setup_rising fall_constraint | SCE=0 SCD=0 Q fall | 12 | 12 |
-| D | setup_rising fall_constraint | SCE=0 SCD=1 Q fall | 9 | 12 |
-| D | hold_rising rise_constraint | SCE=0 SCD=0 Q fall | 35 | 36 |
-| D | hold_rising rise_constraint | SCE=0 SCD=1 Q fall | 9 | 36 |
-| D | hold_rising fall_constraint | SCE=0 SCD=0 Q rise | 79 | 80 |
-| D | hold_rising fall_constraint | SCE=0 SCD=1 Q rise | 8 | 80 |
-| SCD | setup_rising rise_constraint | SCE=1 D=0 Q rise | 8 | 9 |
-| SCD | setup_rising rise_constraint | SCE=1 D=1 Q rise | 1 | 9 |
-| SCD | setup_rising fall_constraint | SCE=1 D=0 Q fall | 0 | 12 |
-| SCD | setup_rising fall_constraint | SCE=1 D=1 Q fall | 12 | 12 |
-| SCD | hold_rising rise_constraint | SCE=1 D=0 Q fall | 0 | 9 |
-| SCD | hold_rising rise_constraint | SCE=1 D=1 Q fall | 9 | 9 |
-| SCD | hold_rising fall_constraint | SCE=1 D=0 Q rise | 9 | 9 |
-| SCD | hold_rising fall_constraint | SCE=1 D=1 Q rise | 0 | 9 |
-| SCE | setup_rising rise_constraint | D=0 SCD=1 Q rise | 12 | 16 |
-| SCE | setup_rising rise_constraint | D=1 SCD=0 Q fall | 4 | 16 |
-| SCE | setup_rising fall_constraint | D=0 SCD=1 Q fall | 18 | 18 |
-| SCE | setup_rising fall_constraint | D=1 SCD=0 Q rise | 0 | 18 |
-| SCE | hold_rising rise_constraint | D=0 SCD=1 Q fall | 12 | 132 |
-| SCE | hold_rising rise_constraint | D=1 SCD=0 Q rise | 120 | 132 |
-| SCE | hold_rising fall_constraint | D=0 SCD=1 Q rise | 28 | 64 |
-| SCE | hold_rising fall_constraint | D=1 SCD=0 Q fall | 37 | 64 |
+| D | setup_rising rise_constraint | SCE=0 SCD=0 Q rise | 48 | 48 |
+| D | setup_rising rise_constraint | SCE=0 SCD=1 Q rise | 9 | 48 |
+| D | setup_rising fall_constraint | SCE=0 SCD=0 Q fall | 28 | 28 |
+| D | setup_rising fall_constraint | SCE=0 SCD=1 Q fall | 9 | 28 |
+| D | hold_rising rise_constraint | SCE=0 SCD=0 Q fall | 63 | 64 |
+| D | hold_rising rise_constraint | SCE=0 SCD=1 Q fall | 9 | 64 |
+| D | hold_rising fall_constraint | SCE=0 SCD=0 Q rise | 129 | 130 |
+| D | hold_rising fall_constraint | SCE=0 SCD=1 Q rise | 8 | 130 |
+| SCD | setup_rising rise_constraint | SCE=1 D=0 Q rise | 29 | 30 |
+| SCD | setup_rising rise_constraint | SCE=1 D=1 Q rise | 1 | 30 |
+| SCD | setup_rising fall_constraint | SCE=1 D=0 Q fall | 0 | 18 |
+| SCD | setup_rising fall_constraint | SCE=1 D=1 Q fall | 18 | 18 |
+| SCD | hold_rising rise_constraint | SCE=1 D=0 Q fall | 0 | 36 |
+| SCD | hold_rising rise_constraint | SCE=1 D=1 Q fall | 36 | 36 |
+| SCD | hold_rising fall_constraint | SCE=1 D=0 Q rise | 20 | 20 |
+| SCD | hold_rising fall_constraint | SCE=1 D=1 Q rise | 0 | 20 |
+| SCE | setup_rising rise_constraint | D=0 SCD=1 Q rise | 43 | 81 |
+| SCE | setup_rising rise_constraint | D=1 SCD=0 Q fall | 39 | 81 |
+| SCE | setup_rising fall_constraint | D=0 SCD=1 Q fall | 28 | 28 |
+| SCE | setup_rising fall_constraint | D=1 SCD=0 Q rise | 0 | 28 |
+| SCE | hold_rising rise_constraint | D=0 SCD=1 Q fall | 14 | 208 |
+| SCE | hold_rising rise_constraint | D=1 SCD=0 Q rise | 194 | 208 |
+| SCE | hold_rising fall_constraint | none, the table is left out | | |
 
 The levels of SCD under D agreed at the kit's pairs, with a largest difference of 0.50 ps, and SCE=0 SCD=0 was run off them.
 The levels of D under SCD disagreed at the kit's pairs, with a largest difference of 40.50 ps, and SCE=1 D=0, SCE=1 D=1 were run off them.
@@ -105,7 +104,7 @@ A Weste-Harris hold is where the hold curve falls to tpcq, so an error in tpcq m
 
 | kit | corner | written hold entries | crossing flatter than 0.1 | at the pass-fail edge |
 |---|---|---|---|---|
-| hd | tt_025C_1v80 | 492 | 74 | 0 |
+| hd | tt_025C_1v80 | 620 | 119 | 0 |
 | hdll | tt_025C_1v80 | 81 | 0 | 0 |
 
 ## Histograms
@@ -166,14 +165,14 @@ Pictures: histogram_hdll_tt_025C_1v80_weste_harris.png, histogram_hdll_tt_025C_1
 
 ## Delay medians against the kits
 
-Each cell's own median error of its delays and slews against its kit's tables, beside signoff's pooled median of the library and its recorded constraint median, from reports/medians.json (slipwindow medians --signoff build/signoff/hd --signoff build/signoff/hdll --out reports/medians.md --commit 2580e32).
+Each cell's own median error of its delays and slews against its kit's tables, beside signoff's pooled median of the library and its recorded constraint median, from reports/medians.json (slipwindow medians --signoff build/signoff/hd --signoff build/signoff/hdll --out reports/medians.md --commit 9d87a04).
 
 | kit | corner | cell | cell's median (%) | entries | signoff's pooled median (%) | signoff's constraint median (%) | signoff's run |
 |---|---|---|---|---|---|---|---|
-| hd | tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_4 | 19.82 | 324 | 20.27 | 34.36 | signoff/hd.toml at commit 2580e32, verdict PARTIAL |
-| hd | tt_025C_1v80 | sky130_fd_sc_hd__dfxtp_1 | 24.73 | 196 | 20.27 | 34.36 | signoff/hd.toml at commit 2580e32, verdict PARTIAL |
-| hd | tt_025C_1v80 | sky130_fd_sc_hd__sdfrtp_1 | no figure: the cell is not in signoff's reference rows | | | | |
-| hdll | tt_025C_1v80 | sky130_fd_sc_hdll__dfrtp_4 | 19.43 | 836 | 19.43 | 30.34 | signoff/hdll.toml at commit 2580e32, verdict PARTIAL |
+| hd | tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_4 | 19.82 | 324 | 20.75 | 40.14 | signoff/hd.toml at commit 9d87a04, verdict PARTIAL |
+| hd | tt_025C_1v80 | sky130_fd_sc_hd__dfxtp_1 | 24.73 | 196 | 20.75 | 40.14 | signoff/hd.toml at commit 9d87a04, verdict PARTIAL |
+| hd | tt_025C_1v80 | sky130_fd_sc_hd__sdfrtp_1 | 21.87 | 294 | 20.75 | 40.14 | signoff/hd.toml at commit 9d87a04, verdict PARTIAL |
+| hdll | tt_025C_1v80 | sky130_fd_sc_hdll__dfrtp_4 | 19.43 | 836 | 19.43 | 30.34 | signoff/hdll.toml at commit 9d87a04, verdict PARTIAL |
 
 ## hd against hdll
 
