@@ -491,8 +491,9 @@ again and compares it with the committed one. The criteria report beside it
 table's grid and refinement rounds in brief. A figure record or a direct-run record may hold at
 most 400 kB, a criteria report 100 kB, ``reports/findings.csv`` 400 kB, and every other committed
 file under ``libs/`` and ``reports/`` 250 kB (``slipwindow/files.py``). The record of sdfrtp_1 at
-commit 781b6de held 1516 curves in 1.0 MB; on the side rule its figure record is 275 kB and its
-direct-run record, a line for each of 1219 judged table points, 293 kB.
+commit 781b6de held 1516 curves in 1.0 MB. From the full scope at commit 9e2bc75, on the side rule,
+its figure record is 275 kB and its direct-run record, a line for each of 1219 judged table points,
+293 kB.
 
 A record names the commit of the code that made it. The full scope refuses every stage but the kit
 stage while ``slipwindow/``, ``directrun/`` or ``decks/`` differ from that commit or hold a file
