@@ -2,9 +2,12 @@ Measurement method
 ==================
 
 slip-window measures each constrained pin of a sequential cell with ngspice on the kit's own
-netlist and device models (``libs.tech/combined/sky130.lib.spice`` at the corner's section and
-temperature). The setup and hold curves of the Weste-Harris method give the three criteria; the
-Weste-Harris figures are written to Liberty, the other two stay in the measure output.
+device models (``libs.tech/combined/sky130.lib.spice`` at the corner's section and temperature)
+and on the kit's schematic netlists, which carry neither wiring capacitance nor junction areas,
+so its delays and constraints are those of the schematic and not of the drawn cell until
+netlists extracted with Magic are measured (a later release). The setup and hold curves of the
+Weste-Harris method give the three criteria; the Weste-Harris figures are written to Liberty, the
+other two stay in the measure output.
 
 Stimulus
 --------

@@ -2,8 +2,10 @@
 
 slip-window characterises the setup and hold of sky130 sequential cells again with ngspice, by
 the Weste-Harris method and two other criteria, and writes Liberty that OpenSTA and Yosys read.
-Every table it writes comes from its own ngspice runs on the kit's netlists; the shipped tables
-are read only to compare with.
+Every table it writes comes from its own ngspice runs on the kit's schematic netlists, which
+carry neither wiring capacitance nor junction areas, so its delays and constraints are those of
+the schematic and not of the drawn cell until netlists extracted with Magic are measured (a later
+release); the shipped tables are read only to compare with.
 
 ## Set-up and use
 
