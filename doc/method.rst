@@ -491,12 +491,13 @@ once and a row of values a curve. ``slipwindow report`` reads these records and 
 Liberty and nothing else that the runs made, so it simulates nothing, and CI writes the report
 again and compares it with the committed one. The criteria report beside it
 (``reports/criteria_KIT_CORNER_CELL.md``) gives every criterion at the kit's own pairs and each
-table's grid and refinement rounds in brief. A figure record or a direct-run record may hold at
-most 400 kB, a criteria report 100 kB, ``reports/findings.csv`` 400 kB, and every other committed
-file under ``libs/`` and ``reports/`` 250 kB (``slipwindow/files.py``). The record of sdfrtp_1 at
-commit 781b6de held 1516 curves in 1.0 MB. From the full scope at commit 9e2bc75, on the side rule,
-its figure record is 275 kB and its direct-run record, a line for each of 1219 judged table points,
-293 kB.
+table's grid and refinement rounds in brief. A figure record may hold at most 250 kB, a criteria
+report 100 kB, and every other committed file under ``libs/`` and ``reports/`` 250 kB
+(``slipwindow/files.py``). The record of sdfrtp_1 at commit 781b6de held 1516 curves in 1.0 MB.
+From the full scope at commit 9e2bc75, on the side rule, its figure record is 275 kB and its
+direct-run record, a line for each of 1219 judged table points, 293 kB; with
+``reports/findings.csv`` (339 kB) they are over their limits, a listed miss in ``signoff/pending``
+until a shorter record format is built.
 
 A record names the commit of the code that made it. The full scope refuses every stage but the kit
 stage while ``slipwindow/``, ``directrun/`` or ``decks/`` differ from that commit or hold a file

@@ -14,10 +14,8 @@ def read_json(path, error, hint=""):
 
 
 # committed records stay short: the largest a file under reports/ or libs/ may be, in bytes, by
-# the first pattern its name matches; findings.csv holds a row per curve side of every refined grid,
-# and a cell's figure and direct-run records grow with its grids and side states
-SIZES = (("*.figures.json", 400_000), ("direct/*.json", 400_000), ("criteria_*.md", 100_000),
-         ("findings.csv", 400_000), ("*", 250_000))
+# the first pattern its name matches
+SIZES = (("*.figures.json", 250_000), ("criteria_*.md", 100_000), ("*", 250_000))
 
 
 def oversized(paths):
