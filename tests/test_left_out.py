@@ -3,6 +3,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import pytest
 from liberty.parser import parse_liberty
 
 from slipwindow import report
@@ -134,3 +135,12 @@ def test_opensta_checks_only_the_kept_edge(tmp_path):
             assert "No paths found" in present and check not in present, output
         else:
             assert check in present and "Endpoint: capture" in present, output
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="miss:hd_tt_sdfrtp_1_sce_hold_fall_no_figure")
+def test_sdfrtp_1_holds_its_sce_hold_fall():
+    cell = library_cell("libs/hd/tt_025C_1v80", "sky130_fd_sc_hd__sdfrtp_1")
+    found = [(unquoted(timing["timing_type"]), group.group_name)
+             for pin in cell.get_groups("pin") if unquoted(pin.args[0]) == "SCE"
+             for timing in pin.get_groups("timing") for group in timing.groups]
+    assert ("hold_rising", "fall_constraint") in found, sorted(set(found))

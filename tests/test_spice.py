@@ -3,6 +3,8 @@ import sys
 import textwrap
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -85,3 +87,62 @@ def test_second_session_in_one_process_is_refused(tmp_path):
     """
     run = run_session(body, tmp_path)
     assert "one ngspice session per process" in run.stdout, run.stdout + run.stderr
+
+
+# a stub of libngspice's command call that stops the first `stops` tran commands as ngspice-45
+# stopped one of hd sdfrtp_1's, with its own words on stderr, and passes every other command on
+STUB = """
+    real = session.lib
+    sent = []
+
+    class Stub:
+        stops = {stops}
+
+        def __getattr__(self, name):
+            return getattr(real, name)
+
+        def ngSpice_Command(self, text):
+            sent.append(text.decode())
+            if text.startswith(b"tran") and Stub.stops > 0:
+                Stub.stops -= 1
+                for line in ({message!r}, "stderr tran simulation(s) aborted"):
+                    session._on_text(line.encode(), 0, None)
+                return 0
+            return real.ngSpice_Command(text)
+
+    session.lib = Stub()
+"""
+
+STOP = 'stderr doAnalyses: TRAN:  Timestep too small; time = 2.27687e-09, timestep = 2.5e-24: trouble with node "x"'
+
+
+def stub_run(tmp_path, stops, message=STOP):
+    (tmp_path / "rc.sp").write_text(RC)
+    run = textwrap.dedent(f"""
+        from pathlib import Path
+        import numpy as np
+    """) + textwrap.dedent(STUB.format(stops=stops, message=message)) + textwrap.dedent(f"""
+        session.load(Path({str(tmp_path / "rc.sp")!r}).read_text())
+        try:
+            wave = session.transient({{"r": 2e3}}, 1e-11, 8e-9, 1e-11, ["v(out)"])
+            t = np.interp(0.632, wave["v(out)"], wave["time"]) - 1.005e-9
+            print(f"tau {{t * 1e9:.3f}}")
+        except SpiceError as error:
+            print("failed:", type(error).__name__, error)
+        print("retries", session.retries, "transients", session.transients)
+        print("tran", " | ".join(line for line in sent if line.startswith("tran")))
+    """)
+    outcome = run_session(run, tmp_path)
+    assert outcome.returncode == 0, outcome.stderr
+    return outcome.stdout
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="miss:solver_stop_not_run_again")
+def test_a_transient_stopped_once_is_run_again_with_a_smaller_step(tmp_path):
+    out = stub_run(tmp_path, stops=1)
+    # the retried run gives the figure: r times c by hand is 2 ns
+    tau = float(next(line for line in out.splitlines() if line.startswith("tau")).split()[1])
+    assert abs(tau - 2.0) < 0.04, out
+    assert "retries 1 transients 2" in out
+    # the second run has its step and step limit 0.985 times the first's, and the same stop
+    assert "tran tran 1.000000e-11 8.000000e-09 0 1.000000e-11 | tran 9.850000e-12 8.000000e-09 0 9.850000e-12" in out
