@@ -39,7 +39,7 @@ def _start_worker(kit, cell, folder, largest_step):
 
 def _constraint(clock_slew, data_slew, edge, side, seed, limit, every):
     start, clock = _bench.transients, time.process_time()
-    hits = _bench.session.hits
+    hits, retries = _bench.session.hits, _bench.session.retries
     q_edge = flop.q_edge_of(edge, side["polarity"])
     try:
         result = flop.setup_hold_job(_bench, clock_slew, data_slew, q_edge, seed, limit, every, side)
@@ -49,6 +49,7 @@ def _constraint(clock_slew, data_slew, edge, side, seed, limit, every):
                   "transients": _bench.transients - start + _bench.session.hits - hits}
     result["simulated"] = _bench.transients - start
     result["cached"] = _bench.session.hits - hits
+    result["retried"] = _bench.session.retries - retries
     result["ramp"] = ramp_time(_bench.header, data_slew, edge) * 1e-9
     result["cpu_seconds"] = round(time.process_time() - clock, 2)
     return result
@@ -63,7 +64,7 @@ def _clear(pin, slew, load, states):
 
 
 def _states(function, slew, load):
-    clock, start, hits = time.process_time(), _bench.transients, _bench.session.hits
+    clock, start, hits, retries = time.process_time(), _bench.transients, _bench.session.hits, _bench.session.retries
     try:
         result = {"slew": slew, "load": load, "states": function(_bench, slew, load)}
     except (SearchError, SpiceError) as error:
@@ -71,14 +72,17 @@ def _states(function, slew, load):
     result["cpu_seconds"] = time.process_time() - clock
     result["simulated"] = _bench.transients - start
     result["transients"] = result["simulated"] + _bench.session.hits - hits
+    result["retried"] = _bench.session.retries - retries
     return result
 
 
 def _capacitance(slew):
+    retries = _bench.session.retries
     try:
-        return flop.capacitance_point(_bench, slew)
+        result = flop.capacitance_point(_bench, slew)
     except (SearchError, SpiceError) as error:
-        return {"failed": str(error)}
+        result = {"failed": str(error)}
+    return result, _bench.session.retries - retries
 
 
 class Pool:
@@ -342,13 +346,13 @@ def run(kit_file, cell, out_root, workers, largest_step, grids=None, rounds=refi
     started = time.time()
     folder = ROOT / "build" / "run" / kit["kit"] / kit["corner"]
     pool = Pool(kit, cell, folder, largest_step, workers)
-    counts = {"transients": 0, "simulated": 0}
+    counts = {"transients": 0, "simulated": 0, "retried": 0}
     lock = threading.Lock()
 
     def report(track, result):
         with lock:
-            counts["transients"] += result.get("transients", 0)
-            counts["simulated"] += result.get("simulated", 0)
+            for key in counts:
+                counts[key] += result.get(key, 0)
         state = result.get("failed") or f"{result['transients']} transients, {result.get('simulated', 0)} simulated"
         print(f"  {cell} {track[1]} {track[0]} {track[2] or '-'} CLK {result['related_slew']} D {result['constrained_slew']}: "
               f"{state}", file=log, flush=True)
@@ -393,7 +397,8 @@ def run(kit_file, cell, out_root, workers, largest_step, grids=None, rounds=refi
             tables, arc_failed = delay_tables(pool, arc, *axes[arc_key(arc)], delay_rounds)
             delays.append(tables)
             failed_delays += arc_failed
-        capacitance = pool.map(_capacitance, [(constraint["index_2"][0],)])[0]
+        capacitance, retried = pool.map(_capacitance, [(constraint["index_2"][0],)])[0]
+        counts["retried"] += retried
     finally:
         pool.close()
 
@@ -403,8 +408,8 @@ def run(kit_file, cell, out_root, workers, largest_step, grids=None, rounds=refi
         capacitance = {}
     failed = failed_delays + [f"capacitance: {reason}" for reason in failed_capacitance]
     for tables in delays:
-        counts["transients"] += tables.pop("transients")
-        counts["simulated"] += tables.pop("simulated")
+        for key in counts:
+            counts[key] += tables.pop(key)
     every_job = [curve for entry in entries.values() for curve in entry["curves"] + entry["twin_curves"]]
     cpu = {"constraints": round(sum(c.get("cpu_seconds", 0) for c in every_job), 1),
            "delays": round(sum(tables.pop("cpu_seconds") for tables in delays), 1)}
@@ -419,6 +424,7 @@ def run(kit_file, cell, out_root, workers, largest_step, grids=None, rounds=refi
         "failed_points": {"delays": failed_delays, "capacitance": failed_capacitance},
         "transients": counts["transients"],
         "simulated": counts["simulated"],
+        "retried": counts["retried"],
         "jobs": {"count": len(jobs), "transients": sum(c["transients"] for c in jobs),
                  "simulated": sum(c.get("simulated", 0) for c in jobs)},
         "cpu_seconds": cpu,
@@ -567,7 +573,8 @@ def summary(result):
 
     counts = result["jobs"]
     line = (f"measure {result['kit']} {result['corner']} {result['cell']}: {result['seconds']:.1f} s, "
-            f"{result['transients']} transients of which {result['simulated']} simulated; "
+            f"{result['transients']} transients of which {result['simulated']} simulated and "
+            f"{result['retried']} run once more after a solver stop; "
             f"{counts['count']} constraint jobs, {counts['transients'] / max(counts['count'], 1):.1f} transients "
             f"and {counts['simulated'] / max(counts['count'], 1):.1f} simulated per job; "
             f"CPU {result['cpu_seconds']['constraints']:.0f} s for the constraints and "
@@ -668,7 +675,7 @@ def delay_tables(pool, arc, slews, loads, rounds):
     midpoints show to need it, in up to `rounds` splitting rounds."""
     points = {}
     failed = []
-    counts = {"transients": 0, "simulated": 0, "cpu_seconds": 0.0}
+    counts = {"transients": 0, "simulated": 0, "retried": 0, "cpu_seconds": 0.0}
     groups = arc["groups"]
     names = [f"{number} {name}" for number, group in enumerate(groups) for name in group["tables"]]
 

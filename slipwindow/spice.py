@@ -15,6 +15,10 @@ class SpiceError(RuntimeError):
     pass
 
 
+class SolverStop(SpiceError):
+    """ngspice stopped a transient with "timestep too small"."""
+
+
 class _VectorInfo(ctypes.Structure):
     _fields_ = [
         ("name", ctypes.c_char_p),
@@ -35,6 +39,13 @@ _FAILURE = re.compile(
     r"error|timestep too small|aborted|singular matrix|could not find|not found|no such|unknown|failed",
     re.IGNORECASE)
 _HARMLESS = re.compile(r"^(note|warning): |using spice|no compatibility mode|circuit: ", re.IGNORECASE)
+_STOP = re.compile(r"timestep too small", re.IGNORECASE)
+
+# ngspice-45 stops a transient now and then with "timestep too small" where a source corner falls a
+# rounding error away from a time step. Such a transient is run once more with its step and step
+# limit this much smaller, which moves the time steps off that corner, and only a second stop fails
+# it; a smaller limit is at least as fine as the one the convergence test chose.
+RETRY_STEP = 0.985
 
 
 def find_library():
@@ -103,6 +114,8 @@ class Session:
         self.exited = False
         self.transients = 0
         self.hits = 0
+        # transients run once more after a solver stop
+        self.retries = 0
         self.settings = []
         self.alterations = {}
         self.deck = None
@@ -140,12 +153,13 @@ class Session:
         start = len(self.output)
         status = self.lib.ngSpice_Command(text.encode())
         lines = self.output[start:]
+        stopped = SolverStop if not self.exited and any(_STOP.search(line) for line in lines) else SpiceError
         if status != 0 or self.exited:
-            raise SpiceError(f"ngspice failed on '{text}': {' | '.join(lines[-5:])}")
+            raise stopped(f"ngspice failed on '{text}': {' | '.join(lines[-5:])}")
         problems = [line for line in lines if line.startswith("stderr") and _FAILURE.search(line)
                     and not _HARMLESS.search(line[7:])]
         if problems:
-            raise SpiceError(f"ngspice reported on '{text}': {' | '.join(problems[:5])}")
+            raise stopped(f"ngspice reported on '{text}': {' | '.join(problems[:5])}")
         return lines
 
     def load(self, deck_text):
@@ -196,8 +210,15 @@ class Session:
     def transient(self, parameters, step, stop, largest_step, vectors):
         for name, value in parameters.items():
             self.command(f"alterparam {name}={value:.9e}")
-        line = f"tran {step:.6e} {stop:.6e} 0 {largest_step:.6e}"
         names = ("time", *vectors)
+        try:
+            return self._tran(step, stop, largest_step, names)
+        except SolverStop:
+            self.retries += 1
+            return self._tran(step * RETRY_STEP, stop, largest_step * RETRY_STEP, names)
+
+    def _tran(self, step, stop, largest_step, names):
+        line = f"tran {step:.6e} {stop:.6e} 0 {largest_step:.6e}"
         key = self.key(line, names) if self.cache is not None else None
         stored = self.cache.read(key, names) if key else None
         if stored is not None:
@@ -205,8 +226,8 @@ class Session:
             self.hits += 1
         else:
             self._send("reset")
-            self._send(line)
             self.transients += 1
+            self._send(line)
             result = {name: self.vector(name) for name in names}
             self._send("destroy all")
         if result["time"][-1] < stop * (1 - 1e-6):

@@ -189,7 +189,7 @@ def measured(cpu=(10.0,) * 8, process="tt"):
             "constraints": [{"pin": "D", "related_pin": "CLK", "curves": curves, "left_out": {}, "twin_curves": [],
                              "grids": {table: {"index_1": index, "index_2": index} for table in TABLES}}],
             "failed": [], "failed_points": {"delays": [], "capacitance": []},
-            "transients": 130, "simulated": 110, "jobs": {"count": len(curves), "transients": 120, "simulated": 100},
+            "transients": 130, "simulated": 110, "retried": 0, "jobs": {"count": len(curves), "transients": 120, "simulated": 100},
             "cpu_seconds": {"constraints": sum(cpu), "delays": 12.0}, "seconds": 40.0}
 
 
@@ -219,6 +219,19 @@ def test_summary_of_a_clean_cell_counts_zeros():
     assert lines[0].startswith("measure hd tt_025C_1v80 sky130_fd_sc_hd__dfxtp_1: 40.0 s, ")
     assert lines[0].endswith("failed: constraint jobs 0, delay points 0, capacitance points 0; "
                              "constraint tables left out 0")
+
+
+def test_summary_counts_the_transients_run_once_more():
+    result = measured()
+    result["retried"] = 3
+    assert "130 transients of which 110 simulated and 3 run once more after a solver stop; " in measure.summary(result)[0]
+
+
+def test_summary_without_a_retry_count_fails():
+    result = measured()
+    del result["retried"]
+    with pytest.raises(KeyError):
+        measure.summary(result)
 
 
 def test_summary_listing_is_capped():

@@ -3,8 +3,6 @@ import sys
 import textwrap
 from pathlib import Path
 
-import pytest
-
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -137,7 +135,6 @@ def stub_run(tmp_path, stops, message=STOP):
     return outcome.stdout
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="miss:solver_stop_not_run_again")
 def test_a_transient_stopped_once_is_run_again_with_a_smaller_step(tmp_path):
     out = stub_run(tmp_path, stops=1)
     # the retried run gives the figure: r times c by hand is 2 ns
@@ -146,3 +143,22 @@ def test_a_transient_stopped_once_is_run_again_with_a_smaller_step(tmp_path):
     assert "retries 1 transients 2" in out
     # the second run has its step and step limit 0.985 times the first's, and the same stop
     assert "tran tran 1.000000e-11 8.000000e-09 0 1.000000e-11 | tran 9.850000e-12 8.000000e-09 0 9.850000e-12" in out
+
+
+def test_a_transient_stopped_twice_fails(tmp_path):
+    out = stub_run(tmp_path, stops=2)
+    assert "failed: SolverStop ngspice reported on 'tran 9.850000e-12" in out and "Timestep too small" in out
+    assert "retries 1 transients 2" in out
+    # no third run
+    assert "tran tran 1.000000e-11 8.000000e-09 0 1.000000e-11 | tran 9.850000e-12 8.000000e-09 0 9.850000e-12\n" in out
+
+
+def test_a_transient_that_completes_is_run_once(tmp_path):
+    out = stub_run(tmp_path, stops=0)
+    assert "retries 0 transients 1" in out and "tran tran 1.000000e-11 8.000000e-09 0 1.000000e-11\n" in out
+
+
+def test_another_failure_is_not_run_again(tmp_path):
+    out = stub_run(tmp_path, stops=1, message="stderr Error: singular matrix:  check node x")
+    assert "failed: SpiceError ngspice reported on 'tran 1.000000e-11" in out
+    assert "retries 0 transients 1" in out
