@@ -1,8 +1,16 @@
+import json
 import math
+import os
+import subprocess
+import sys
+import textwrap
+from pathlib import Path
 
 import pytest
 
 from slipwindow import flop, measure, model, refine
+
+ROOT = Path(__file__).resolve().parent.parent
 
 SLEWS = [0.01, 0.1, 1.0]
 LOADS = [0.001, 0.01, 0.1]
@@ -334,3 +342,62 @@ def test_a_job_asked_for_twice_runs_and_is_reported_once():
     for _ in range(2):
         pool.collect(key, first, lambda track, result: reported.append(result))
     assert reported == [{"transients": 3}]
+
+
+# a constraint job of hd dfxtp_1 on ngspice, with the first transient of the job stopped by a stub
+# of libngspice's command call as ngspice-45 stopped one of hd sdfrtp_1's
+JOB = textwrap.dedent("""
+    import json, sys
+    from pathlib import Path
+    from slipwindow import flop, kit, measure
+
+    out, stops = Path(sys.argv[1]), int(sys.argv[2])
+    kit.run("hd", "tt_025C_1v80", ["sky130_fd_sc_hd__dfxtp_1"], out_root=str(out / "kit"))
+    found = json.loads((out / "kit" / "hd" / "tt_025C_1v80.json").read_text())
+    measure._bench = flop.Bench(found, "sky130_fd_sc_hd__dfxtp_1", out / "run", flop.LARGEST_STEP["tt"])
+    real = measure._bench.session.lib
+
+    class Stub:
+        stops = 0
+
+        def __getattr__(self, name):
+            return getattr(real, name)
+
+        def ngSpice_Command(self, text):
+            if text.startswith(b"tran") and Stub.stops > 0:
+                Stub.stops -= 1
+                measure._bench.session._on_text(b'stderr doAnalyses: TRAN:  Timestep too small; time = 2.27687e-09, '
+                                                b'timestep = 2.5e-24: trouble with node "x"', 0, None)
+                return 0
+            return real.ngSpice_Command(text)
+
+    measure._bench.session.lib = Stub()
+    Stub.stops = stops
+    side = flop.sides(found["cells"]["sky130_fd_sc_hd__dfxtp_1"], "D")[0]
+    # seeded near the figures of an unseeded run, as a job between finished neighbours is
+    seed = {"setup_weste_harris": 38.5e-12, "hold_weste_harris": -32.5e-12, "spread": flop.CLOSE_SEED}
+    result = measure._constraint(0.01, 0.01, "rise", side, seed, flop.JOB_LIMIT["tt"], False)
+    print(json.dumps({key: result.get(key) for key in ("failed", "retried", "simulated")}
+                     | {side: result[side]["weste_harris"] for side in ("setup", "hold") if side in result}))
+""")
+
+
+def constraint_job(tmp_path, stops):
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set, so the sky130 kit cannot be found"
+    run = subprocess.run([sys.executable, "-c", JOB, str(tmp_path / f"stops{stops}"), str(stops)],
+                         capture_output=True, text=True, timeout=600, cwd=ROOT)
+    assert run.returncode == 0, run.stderr[-2000:]
+    return json.loads(run.stdout.splitlines()[-1])
+
+
+@pytest.mark.slow
+def test_a_job_whose_first_transient_stops_keeps_its_figures(tmp_path):
+    clean = constraint_job(tmp_path, 0)
+    stopped = constraint_job(tmp_path, 1)
+    assert clean["failed"] is None and clean["retried"] == 0
+    assert stopped["failed"] is None and stopped["retried"] == 1
+    assert stopped["simulated"] == clean["simulated"] + 1
+    # the first transient, run again at a 1.97 ps step limit, moves each figure by far less than
+    # the direct runs' 3 ps
+    for side in ("setup", "hold"):
+        assert clean[side] is not None and abs(stopped[side] - clean[side]) < 0.5e-12, (clean, stopped)
