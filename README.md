@@ -26,7 +26,7 @@ measured, and writes the libraries that are committed under `libs/` with their r
 
 | command | what it does |
 |---|---|
-| `slipwindow run [--scope sample\|full] [--stages ...] [--kits ...] [--cells ...] [--jobs N]` | the kit, measure, model and compare stages, and for the full scope the direct runs on every written fragment; `--stages` runs exactly the stages named, for every kit of the scope, and `--cells` measures only the cells named, the library keeping the fragments already written of the others. Each measured cell's summary counts its failed constraint jobs, failed delay and capacitance points and left-out tables apart, and gives the CPU per constraint job against the budget of 25 CPU-seconds a job at tt |
+| `slipwindow run [--scope sample\|full] [--stages ...] [--kits ...] [--cells ...] [--jobs N]` | the kit, measure, model and compare stages, and for the full scope the direct runs on every written fragment; `--stages` runs exactly the stages named, for every kit of the scope, and `--cells` measures only the cells named, the library keeping the fragments already written of the others. Each measured cell's summary counts its transients run once more after ngspice stopped them, its failed constraint jobs, failed delay and capacitance points and left-out tables apart, and gives the CPU per constraint job against the budget of 25 CPU-seconds a job at tt |
 | `slipwindow converge [--steps ...]` | the convergence test of the largest time step, written to `reports/` |
 | `slipwindow converge --far [--jobs N]` | tCQ far from the clock at the slowest clock ramp of every cell of the full scope, per side state and Q edge, at leads around the far stimulus's, written to `reports/far_lead_CORNER.md` |
 | `slipwindow medians --signoff build/signoff/hd [--signoff build/signoff/hdll] --out FILE --commit C` | each kit's and each cell's median error against the kit's tables, from signoff's reference check (FILE and its `.json` record) |
