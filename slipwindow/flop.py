@@ -59,6 +59,13 @@ PUSHOUT = 1.1
 # capturing edges take the table's slews
 STORING_RAMP = 20e-12
 
+# ngspice-45 stops with "timestep too small" where a corner of the timed ramp falls a rounding error
+# away from one of the clock's: where tDC is (1 - xd) rd - (1 - xc) rc both ramps end together, as
+# at 312.5 ps at CLK 0.5 ns, SCE 0.875 ns in hd sdfrtp_1, and a smaller step limit stopped there at
+# the same time. Such a transient is run once more with tDC this much larger, which moves its tCQ
+# by no more than that times the slope of the setup curve there
+MOVED_TDC = 1e-15
+
 # time that Q is given to reach the stored level, per pF of load, before D moves
 STORED_SETTLE = 15e-9
 
@@ -266,7 +273,8 @@ class Bench:
         clock_end = tcap + (1 - stimulus["xc"]) * stimulus["rc"]
         data_end = tcap - tdc + (1 - stimulus["xd"]) * stimulus["rd"]
         stop = max(clock_end, data_end) + settle
-        wave = self.session.transient(parameters, self.largest_step, stop, self.largest_step, self.vectors)
+        wave = self.session.transient(parameters, self.largest_step, stop, self.largest_step, self.vectors,
+                                      moved={"tdc": tdc + MOVED_TDC})
         wave["tcap"] = tcap
         return wave
 

@@ -41,10 +41,10 @@ _FAILURE = re.compile(
 _HARMLESS = re.compile(r"^(note|warning): |using spice|no compatibility mode|circuit: ", re.IGNORECASE)
 _STOP = re.compile(r"timestep too small", re.IGNORECASE)
 
-# ngspice-45 stops a transient now and then with "timestep too small" where a source corner falls a
-# rounding error away from a time step. Such a transient is run once more with its step and step
-# limit this much smaller, which moves the time steps off that corner, and only a second stop fails
-# it; a smaller limit is at least as fine as the one the convergence test chose.
+# ngspice-45 stops a transient now and then with "timestep too small". Such a transient is run once
+# more, with the parameters that its caller moves for that, or else with its step and step limit
+# this much smaller, which is at least as fine as the limit the convergence test chose; only a
+# second stop fails it
 RETRY_STEP = 0.985
 
 
@@ -207,7 +207,9 @@ class Session:
         }
         return hashlib.sha256(json.dumps(parts).encode()).hexdigest()
 
-    def transient(self, parameters, step, stop, largest_step, vectors):
+    def transient(self, parameters, step, stop, largest_step, vectors, moved=None):
+        """The vectors of one transient. moved holds the parameters to change, and their values,
+        for the second run of a transient that ngspice stopped."""
         for name, value in parameters.items():
             self.command(f"alterparam {name}={value:.9e}")
         names = ("time", *vectors)
@@ -215,7 +217,11 @@ class Session:
             return self._tran(step, stop, largest_step, names)
         except SolverStop:
             self.retries += 1
-            return self._tran(step * RETRY_STEP, stop, largest_step * RETRY_STEP, names)
+            if not moved:
+                return self._tran(step * RETRY_STEP, stop, largest_step * RETRY_STEP, names)
+        for name, value in moved.items():
+            self.command(f"alterparam {name}={value:.9e}")
+        return self._tran(step, stop, largest_step, names)
 
     def _tran(self, step, stop, largest_step, names):
         line = f"tran {step:.6e} {stop:.6e} 0 {largest_step:.6e}"

@@ -323,7 +323,7 @@ def test_timed_ramp_never_starts_before_the_quiet_time(tdc):
 def test_window_ends_a_settling_time_after_the_last_input_move():
     seen = {}
 
-    def transient(parameters, step, stop, largest, vectors):
+    def transient(parameters, step, stop, largest, vectors, moved=None):
         seen.update(parameters, stop=stop)
         return {"time": np.array([0.0, stop])}
 
@@ -339,10 +339,22 @@ def test_window_ends_a_settling_time_after_the_last_input_move():
         flop.Bench.run(bench, hold, -0.31e-9 - hold["rd"] / 2, 1e-9)
 
 
+def test_a_stopped_constraint_transient_moves_only_its_tdc():
+    seen = {}
+
+    def transient(parameters, step, stop, largest, vectors, moved=None):
+        seen.update(parameters=dict(parameters), moved=moved)
+        return {"time": np.array([0.0, stop])}
+
+    bench = fake_bench(transient)
+    flop.Bench.run(bench, stimulus(("hold_fall", 0, 1, 0)), 0.1e-9, 1e-9)
+    assert seen["moved"] == {"tdc": 0.1e-9 + 1e-15} and seen["parameters"]["tdc"] == 0.1e-9
+
+
 def test_far_delay_and_the_delay_table_share_one_transient():
     calls = []
 
-    def transient(parameters, step, stop, largest, vectors):
+    def transient(parameters, step, stop, largest, vectors, moved=None):
         calls.append((tuple(sorted(parameters.items())), stop))
         tcap = parameters["tcap"]
         time = np.linspace(0, stop, 20001)

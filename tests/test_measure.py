@@ -401,3 +401,43 @@ def test_a_job_whose_first_transient_stops_keeps_its_figures(tmp_path):
     # the direct runs' 3 ps
     for side in ("setup", "hold"):
         assert clean[side] is not None and abs(stopped[side] - clean[side]) < 0.5e-12, (clean, stopped)
+
+
+# the transient of hd sdfrtp_1 that ngspice-45 stopped in the full scope at commit 9e2bc75: SCE's
+# setup move with D=0 SCD=1 at CLK 0.5 ns, SCE 0.875 ns, where a tDC of 312.5 ps ends SCE's ramp a
+# rounding error away from the clock's
+STOPPED = textwrap.dedent("""
+    import json, sys
+    from pathlib import Path
+    from slipwindow import flop, kit
+
+    out = Path(sys.argv[1])
+    cell = "sky130_fd_sc_hd__sdfrtp_1"
+    kit.run("hd", "tt_025C_1v80", [cell], out_root=str(out / "kit"))
+    found = json.loads((out / "kit" / "hd" / "tt_025C_1v80.json").read_text())
+    bench = flop.Bench(found, cell, out / "run", flop.LARGEST_STEP["tt"])
+    side = next(side for side in flop.sides(found["cells"][cell], "SCE") if side["state"] == "D=0 SCD=1")
+    q_edge = flop.q_edge_of("rise", side["polarity"])
+    stimulus = bench.stimulus(0.5, 0.875, flop.CASES[q_edge]["setup"], bench.delay_load, side=side)
+    rows = []
+    for tdc in (312.5e-12, 312e-12, 313e-12):
+        wave = bench.run(stimulus, tdc, bench.window["settle"])
+        tcq, captured = flop.outcome(bench, stimulus, wave, q_edge == "rise", hold=False)
+        rows.append({"tdc": tdc, "tcq": float(tcq), "captured": bool(captured), "retries": bench.session.retries})
+    print(json.dumps(rows))
+""")
+
+
+@pytest.mark.slow
+def test_the_transient_that_ngspice_stopped_gives_its_figure(tmp_path):
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set, so the sky130 kit cannot be found"
+    run = subprocess.run([sys.executable, "-c", STOPPED, str(tmp_path)], capture_output=True, text=True,
+                         timeout=600, cwd=ROOT)
+    assert run.returncode == 0, run.stderr[-2000:]
+    stopped, early, late = json.loads(run.stdout.splitlines()[-1])
+    # the first run stopped and the second, 1 fs further from the clock, completed; the runs half a
+    # lattice step either side needed no second run
+    assert stopped["retries"] == 1 and early["retries"] == 1 and late["retries"] == 1
+    assert stopped["captured"] and early["captured"] and late["captured"]
+    # on the setup curve tCQ falls as D leads the clock by more
+    assert late["tcq"] < stopped["tcq"] < early["tcq"], (early, stopped, late)

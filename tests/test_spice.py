@@ -114,7 +114,7 @@ STUB = """
 STOP = 'stderr doAnalyses: TRAN:  Timestep too small; time = 2.27687e-09, timestep = 2.5e-24: trouble with node "x"'
 
 
-def stub_run(tmp_path, stops, message=STOP):
+def stub_run(tmp_path, stops, message=STOP, moved=None):
     (tmp_path / "rc.sp").write_text(RC)
     run = textwrap.dedent(f"""
         from pathlib import Path
@@ -122,7 +122,7 @@ def stub_run(tmp_path, stops, message=STOP):
     """) + textwrap.dedent(STUB.format(stops=stops, message=message)) + textwrap.dedent(f"""
         session.load(Path({str(tmp_path / "rc.sp")!r}).read_text())
         try:
-            wave = session.transient({{"r": 2e3}}, 1e-11, 8e-9, 1e-11, ["v(out)"])
+            wave = session.transient({{"r": 2e3}}, 1e-11, 8e-9, 1e-11, ["v(out)"], moved={moved!r})
             t = np.interp(0.632, wave["v(out)"], wave["time"]) - 1.005e-9
             print(f"tau {{t * 1e9:.3f}}")
         except SpiceError as error:
@@ -162,3 +162,17 @@ def test_another_failure_is_not_run_again(tmp_path):
     out = stub_run(tmp_path, stops=1, message="stderr Error: singular matrix:  check node x")
     assert "failed: SpiceError ngspice reported on 'tran 1.000000e-11" in out
     assert "retries 0 transients 1" in out
+
+
+def test_a_stopped_transient_runs_again_with_the_parameters_its_caller_moves(tmp_path):
+    out = stub_run(tmp_path, stops=1, moved={"r": 3e3})
+    # the second run has the moved r and the first run's step: r times c by hand is 3 ns
+    tau = float(next(line for line in out.splitlines() if line.startswith("tau")).split()[1])
+    assert abs(tau - 3.0) < 0.06, out
+    assert "retries 1 transients 2" in out
+    assert "tran tran 1.000000e-11 8.000000e-09 0 1.000000e-11 | tran 1.000000e-11 8.000000e-09 0 1.000000e-11\n" in out
+
+
+def test_a_transient_stopped_twice_with_moved_parameters_fails(tmp_path):
+    out = stub_run(tmp_path, stops=2, moved={"r": 3e3})
+    assert "failed: SolverStop" in out and "retries 1 transients 2" in out
