@@ -19,8 +19,8 @@ First review
      - fix
      - test or run that covers it
    * - R1
-     - A transient stopped by ngspice with "timestep too small" left a job without a figure and
-       sdfrtp_1's SCE hold_rising fall_constraint out of the library.
+     - A transient that ngspice stopped with "timestep too small" left a job without a figure
+       and sdfrtp_1's SCE hold_rising fall_constraint out of the library.
      - high
-     - Run once more at a 0.985 times smaller step.
-     - ``tests/test_spice.py``; ``tests/test_measure.py``.
+     - Run it once more with tDC 1 fs larger.
+     - ``tests/test_measure.py``, the stopped transient.

@@ -46,9 +46,13 @@ The transient ends 0.5 ns after both the clock and D have stopped moving; that e
 next clock edge. D may lead the capturing edge by up to 0.8 ns plus half its ramp at tt, and
 follow it by up to 0.3 ns plus half its ramp. The capturing edge is placed 37.1 fs off the 0.5 ps
 lattice of the other source corners, because ngspice stops with "timestep too small" where a
-source corner falls within a rounding error of a time step. A transient that ngspice stops so all
-the same is run once more with its step and step limit 0.985 times smaller (1.97 ps at tt), and
-only a second stop fails its job; each cell's summary counts these second runs.
+source corner falls within a rounding error of a time step. It stops so too where the timed ramp
+ends a rounding error away from the clock's ramp, at a tDC of (1 − xd) rd − (1 − xc) rc (312.5 ps at
+CLK 0.5 ns, SCE 0.875 ns in sdfrtp_1). A constraint transient that ngspice stops is run once more
+with tDC 1 fs larger, which moves its tCQ by no more than 1 fs times the setup curve's slope; a
+delay, clear or capacitance transient is run once more with its step and step limit 0.985 times
+smaller. Only a second stop fails the job or point, and each cell's summary counts these second
+runs.
 
 tCQ with D far from the clock (tCQ∞) comes from a far stimulus: a 20 ps D edge whose threshold
 crossing comes 0.8 ns before the capturing edge's ramp begins. Its lead from the clock's threshold
