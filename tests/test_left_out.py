@@ -137,7 +137,7 @@ def test_opensta_checks_only_the_kept_edge(tmp_path):
             assert check in present and "Endpoint: capture" in present, output
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="miss:hd_tt_sdfrtp_1_sce_hold_fall_no_figure")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="miss:hd_tt_sdfrtp_1_sce_hold_fall_no_record")
 def test_sdfrtp_1_holds_its_sce_hold_fall():
     cell = library_cell("libs/hd/tt_025C_1v80", "sky130_fd_sc_hd__sdfrtp_1")
     found = [(unquoted(timing["timing_type"]), group.group_name)

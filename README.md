@@ -57,16 +57,16 @@ library leaves out these tables:
 
 In dfxtp_1 and both dfrtp_4 the Weste-Harris hold of a rising Q has no figure at the slowest clock
 slews, because the setup curve dips below its settled delay there (Measurement method, Criteria).
-In sdfrtp_1 the hold of a falling SCE has no figure at one side midpoint that refinement reads (CLK
-0.5 ns, SCE 0.875 ns, with D low and SCD high), because ngspice stopped there with "timestep too
-small" in the full scope at commit 9e2bc75, and a table with a missing figure is not written. With
-two of a cell of this table in a register-to-register path, OpenSTA 3.1.0 reports the check of the
-kept edge of the pin at the capturing flip-flop, and for the left-out edge `report_checks` with
-`-rise_to` or `-fall_to` answers "No paths found". A path that ends in a left-out edge at one of
-these cells must therefore be checked by other means before sign-off, for instance against the
-kit's own table or with a transient of the path. `tests/test_left_out.py` holds this table to the
-committed figure records and to the `miss:` rows, and runs OpenSTA on each library to confirm both
-answers.
+In sdfrtp_1 the hold of a falling SCE, which the full scope at commit 08e73f4 measures 10 × 9,
+passed at all 161 of its points a third along the sides in a direct run of that table alone, but a
+fragment is written only once every table of its cell has passed there in one run, and the direct
+runs of the cell's other eleven tables have not been made with it. With two of a cell of this table
+in a register-to-register path, OpenSTA 3.1.0 reports the check of the kept edge of the pin at the
+capturing flip-flop, and for the left-out edge `report_checks` with `-rise_to` or `-fall_to`
+answers "No paths found". A path that ends in a left-out edge at one of these cells must therefore
+be checked by other means before sign-off, for instance against the kit's own table or with a
+transient of the path. `tests/test_left_out.py` holds this table to the committed figure records
+and to the `miss:` rows, and runs OpenSTA on each library to confirm both answers.
 
 ## Tools
 
